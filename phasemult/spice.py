@@ -1,0 +1,202 @@
+# ==============================================================================
+# spice.py : deck assembly and ngspice runs
+# ==============================================================================
+"""Assemble a bench deck around the project's cells and run ngspice on it.
+
+Under signoff the corner header and the cell netlist come from
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST. Outside it the same two files are
+written here from the locked corner table and cells/.
+"""
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ROOT / "cells"
+LIMITS = ROOT / "signoff" / "phasemult.limits.toml"
+COMMON = ROOT / "bench" / "common.sp"
+KIT = ROOT / "build" / "kit"
+
+# Cells that hold other cells. signoff lists leaves only, so decks include these.
+PARENTS = ("vcdl", "phasemult")
+
+MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FAILURE = re.compile(r"(^|\s)(error|aborted|timestep too small|singular matrix|"
+                     r"simulation interrupted|no simulations run)", re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+def corners():
+    table = tomllib.loads(LIMITS.read_text())
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def header_text(corner_name, wire_scale=None, seed=1):
+    """A header like the one signoff writes for a corner."""
+    corner = corners()[corner_name]
+    params = dict(corner.get("params", {}))
+    if wire_scale is not None:
+        params["wire_scale"] = wire_scale
+    models = pdk_root() / "asap7" / "models" / "ngspice" / MODEL_FILES[corner["process"]]
+    lines = [f"* {corner_name} wire_scale={params['wire_scale']}",
+             f".include {models}",
+             f".option seed={seed}",
+             f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}"]
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def header_values(header):
+    """Corner values read back from a header: vdd, temp and every .param."""
+    values = {}
+    for line in header.splitlines():
+        match = re.match(r"^\.param\s+(\w+)\s*=\s*(\S+)", line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+        match = re.match(r"^\.temp\s+(\S+)", line)
+        if match:
+            values["temp"] = float(match.group(1))
+    for name in ("vdd", "temp", "wire_scale", "rspread", "cspread"):
+        if name not in values:
+            raise SpiceError(f"corner header lacks {name}")
+    return values
+
+
+def leaf_netlist():
+    """Every leaf cell of cells/, as signoff would hand it to a bench."""
+    parts = []
+    for path in sorted(CELLS.glob("*.sp")):
+        if path.stem not in PARENTS:
+            parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+# ------------------------------------------------------------------------------
+# Run context
+# ------------------------------------------------------------------------------
+
+class Context:
+    """Where a bench runs and which header and cells it uses."""
+
+    def __init__(self, bench, corner="tt", wire_scale=None, seed=1):
+        if "SIGNOFF_HEADER" in os.environ:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.workdir = Path(os.environ["SIGNOFF_DIR"])
+            self.corner = os.environ.get("SIGNOFF_CORNER", corner)
+        else:
+            tag = f"{corner}_ws{wire_scale if wire_scale is not None else 'x'}"
+            self.workdir = ROOT / "build" / "run" / bench / tag
+            self.workdir.mkdir(parents=True, exist_ok=True)
+            self.header = self.workdir / "header.spice"
+            self.header.write_text(header_text(corner, wire_scale, seed))
+            self.netlist = self.workdir / "cells.spice"
+            self.netlist.write_text(leaf_netlist())
+            self.corner = corner
+        self.values = header_values(self.header.read_text())
+        self.vdd = self.values["vdd"]
+
+    def prelude(self, kit=("R",)):
+        """Include lines that every deck of this context starts with."""
+        lines = [f".include {self.header}",
+                 f".include {COMMON}"]
+        for flavour in kit:
+            path = KIT / f"asap7sc7p5t_28_{flavour}.sp"
+            if not path.is_file():
+                raise SpiceError(f"{path} is missing; run make kit")
+            lines.append(f".include {path}")
+        lines.append(f".include {self.netlist}")
+        lines += [f".include {CELLS / (name + '.sp')}" for name in PARENTS
+                  if (CELLS / (name + ".sp")).is_file()]
+        return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+
+def write_spiceinit(folder):
+    osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+
+
+def run(context, name, body, kit=("R",), timeout=3600):
+    """Run one deck in the context's folder; return its log and printed figures.
+
+    body holds the title line, sources, instances, analysis and a .control
+    block. A deck whose analysis did not finish, or that printed an ngspice
+    error, raises SpiceError.
+    """
+    folder = context.workdir
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    title, _, rest = body.partition("\n")
+    deck = folder / f"{name}.sp"
+    deck.write_text(title + "\n" + context.prelude(kit) + rest)
+    log = folder / f"{name}.log"
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SpiceError(f"{name}: ngspice ran past {timeout} s") from error
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exited {result.returncode}; see {log}")
+    for line in text.splitlines():
+        if FAILURE.search(line) and "warning" not in line.lower():
+            raise SpiceError(f"{name}: {line.strip()} (see {log})")
+    if "spice_done" not in text:
+        raise SpiceError(f"{name}: the deck did not reach its end marker; see {log}")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return text, figures
+
+
+def read_table(path, columns):
+    """Read a wrdata file: time and value pairs, one pair per vector."""
+    import numpy as np
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * columns:
+        raise SpiceError(f"{path}: expected {2 * columns} columns")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def main(argv):
+    """python3 -m phasemult.spice DECK [corner] [wire_scale]: run a plain bench deck."""
+    if len(argv) < 2:
+        sys.exit("usage: python3 -m phasemult.spice DECK [corner] [wire_scale]")
+    deck = Path(argv[1])
+    corner = argv[2] if len(argv) > 2 else "tt"
+    wire_scale = float(argv[3]) if len(argv) > 3 else None
+    context = Context(deck.stem, corner, wire_scale)
+    text, figures = run(context, deck.stem, deck.read_text())
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
