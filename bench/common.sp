@@ -11,3 +11,9 @@
 * Wire load
 * cw is the 0.15 fF that every local net carries, placed by its driver.
 .param cw = {0.15e-15*wire_scale}
+
+* Convergence
+* A band switch that is off leaves its capacitor floating, and BSIM-CMG then
+* returns NaN in the transient. A 1 Gohm shunt on every node cures it and
+* leaks under 1 nA.
+.options rshunt=1e9

@@ -7,6 +7,7 @@ Under signoff the corner header and the cell netlist come from
 $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Outside it the same two files are
 written here from the locked corner table and cells/.
 """
+import copy
 import os
 import re
 import subprocess
@@ -26,7 +27,7 @@ PARENTS = ("vcdl", "phasemult")
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-FAILURE = re.compile(r"(^|\s)(error|aborted|timestep too small|singular matrix|"
+FAILURE = re.compile(r"(^|\s)(error\b|aborted|timestep too small|singular matrix|"
                      r"simulation interrupted|no simulations run)", re.IGNORECASE)
 
 
@@ -116,6 +117,12 @@ class Context:
         self.values = header_values(self.header.read_text())
         self.vdd = self.values["vdd"]
 
+    def child(self, name):
+        """The same header and cells, run in a subfolder."""
+        sub = copy.copy(self)
+        sub.workdir = self.workdir / name
+        return sub
+
     def prelude(self, kit=("R",)):
         """Include lines that every deck of this context starts with."""
         lines = [f".include {self.header}",
@@ -140,12 +147,13 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
 
 
-def run(context, name, body, kit=("R",), timeout=3600):
+def run(context, name, body, kit=("R",), timeout=3600, stopped=False):
     """Run one deck in the context's folder; return its log and printed figures.
 
     body holds the title line, sources, instances, analysis and a .control
     block. A deck whose analysis did not finish, or that printed an ngspice
-    error, raises SpiceError.
+    error, raises SpiceError. With stopped, the deck ends its transient on a
+    'stop when' condition, which must then have been met.
     """
     folder = context.workdir
     folder.mkdir(parents=True, exist_ok=True)
@@ -163,7 +171,12 @@ def run(context, name, body, kit=("R",), timeout=3600):
     log.write_text(text)
     if result.returncode != 0:
         raise SpiceError(f"{name}: ngspice exited {result.returncode}; see {log}")
-    for line in text.splitlines():
+    lines = text.splitlines()
+    if stopped:
+        if not any("condition met: stop" in line for line in lines):
+            raise SpiceError(f"{name}: the stop condition was never met; see {log}")
+        lines = [line for line in lines if line.strip() != "run simulation interrupted"]
+    for line in lines:
         if FAILURE.search(line) and "warning" not in line.lower():
             raise SpiceError(f"{name}: {line.strip()} (see {log})")
     if "spice_done" not in text:

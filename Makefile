@@ -1,0 +1,56 @@
+# ==============================================================================
+# Makefile : benches, tests and sign-off of the phase multiplier
+# ==============================================================================
+
+CORNER     ?= tt
+WIRE_SCALE ?= 1
+KIT        := build/kit/asap7sc7p5t_28_R.sp
+BENCHES    := line pump pfd comb
+
+.PHONY: kit $(BENCHES) lock unit signoff test plots clean
+.NOTPARALLEL:
+
+# ------------------------------------------------------------------------------
+# Kit cells
+# ------------------------------------------------------------------------------
+
+kit: $(KIT)
+
+$(KIT): tools/kitcells.py
+	python3 tools/kitcells.py
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+# A bench with its own script runs that, a plain deck goes through the runner.
+$(BENCHES): $(KIT)
+	if [ -f bench/$@.py ]; then \
+	    python3 bench/$@.py --corner $(CORNER) --wire-scale $(WIRE_SCALE); \
+	else \
+	    python3 -m phasemult.spice bench/$@.sp $(CORNER) $(WIRE_SCALE); \
+	fi
+
+lock: $(KIT)
+	python3 bench/lock.py --corner $(CORNER) --wire-scale $(WIRE_SCALE)
+
+plots: $(KIT)
+	python3 bench/line.py --corner tt --points 5 --jobs 4 --json build/plots/line_tt.json
+	python3 bench/lock.py --corner tt --json build/plots/lock_tt.json
+	python3 doc/plots.py
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+unit:
+	python3 -m pytest -q tests
+
+signoff: $(KIT)
+	signoff run signoff/phasemult.toml
+
+test: unit signoff
+	@if [ -f signoff/pending ]; then cat signoff/pending; fi
+
+clean:
+	rm -rf build

@@ -1,0 +1,200 @@
+=============
+Design review
+=============
+
+1. Review of the plan
+=====================
+
+Before any circuit was designed, the plan was read by reviewers who had no
+part in it and were given only the requirements and the plan. They worked
+concrete cases by hand at the worst corner and reported only faults that they
+could show. No circuit was simulated in the review. Every fault was fixed in
+the plan, and no limit of the product specification was eased.
+
+Each fault needs a test or run that would fail if it came back. Where the part
+that carries a fix is not built yet, the row says so and names the test that
+will cover it.
+
+1.1 Findings
+------------
+
+The findings of the design review of the plan are listed in the table below.
+T is the reference period and D the reference duty cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 11 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - R1
+     - At ss and 667 MHz with D from 50 to 70%, a band between 1.5T and 2T
+       reads short because tap 12 is high again after (2 - D)T. The binary
+       search keeps band 6 and the loop locks at 2T, so ten periods give 30
+       output edges instead of 60.
+     - Blocks lock
+     - The line reads short only for an all-zero word or for a single run of
+       ones that ends at tap 12. The search runs upward from band 0, so no
+       probe is longer than 1.23T.
+     - Not covered yet, because the logic is not built. The logic bench must
+       place bands at 1.5T to 2T with D at 30, 50 and 70%, and the
+       ``output_count`` row must hold.
+   * - R2
+     - The up and dn pulses overlap for the whole reset path, 60 to 110 ps
+       with kit flip-flops rather than 30 ps. A 5% pump mismatch then gives
+       4.5 to 5.5 ps of static error at ss, and a plain current source drifts
+       by 6 to 10% near ``vhi``.
+     - Fails static phase error
+     - A replica pump servoes the up current to the down current within 1.5%
+       over the control window. The error budget uses the overlap that the
+       PFD bench measures at each corner.
+     - Pump bench (up to down mismatch at ``vlo``, mid-window and ``vhi``) and
+       PFD bench (overlap), with the ``static_phase_error`` row.
+   * - R3
+     - The PFD ref input sees the 15 ps receiver edge while fb sees a 100 ps
+       starved ramp. Their clock-to-Q delays differ by about 8.5 ps, and
+       stage 1 driven by a sharp edge moves by about 9 ps.
+     - Fails static phase error, degrades spacing
+     - A replica stage 0 after the receiver drives both the line and the PFD
+       ref input. Taps 0 and 12 carry identical loads.
+     - Line bench (stage 0 delay against stage 12 delay) and lock bench
+       (error from tap 0 to tap 12, ``static_phase_error`` row).
+   * - R4
+     - With the pump dead or ``vctrl`` stuck at ``vhi``, a line of 0.89T
+       gives the same tap word as a locked line. Lock is asserted, and a
+       reference below the range never reaches ``cal_fail``.
+     - Breaks lock detection
+     - A replica stage 13 is sampled as well. Lock requires ``q11`` = 1 and
+       ``q13`` = 0, which bounds the line to 12T/13 to 12T/11.
+     - Not covered yet, because the logic is not built. The logic bench must
+       include a stuck pump, a reference 10% below the range and a drifting
+       line that loses lock.
+   * - R5
+     - Trips set at exactly 45%, 55% and 10 ps sit on the outer limits of the
+       monitor rows. Comparator offset or replica mismatch puts about half
+       of the parts outside.
+     - Fails monitor rows
+     - Ratiometric taps at 46% and 54% with a 40-fin comparator pair. The
+       8 ps spacing offset is a fixed share of the replica load, and the
+       arbiter is symmetric. Section 2 shows that this fix is incomplete.
+     - Not covered yet, because the monitor is not built. The monitor bench
+       must shift edges of both signs at every corner for the
+       ``duty_monitor_low``, ``duty_monitor_high`` and ``spacing_monitor``
+       rows.
+   * - R6
+     - At 0.2 mW for the line, the starving devices run at a gm/I of 10/V
+       and the switches cross the ramp at 5.6 mV/ps. A stage then has about
+       3.8 ps sigma, which gives 4 ps rms spacing and a -19 dBc spur.
+     - Fails spacing and spur
+     - A gm/I of 5/V or less with about 100 fins for each starving device and
+       switch, counting every device on the ramp. The line takes about
+       2.4 mW.
+     - Not covered yet, because the mismatch bench is not built. It must run
+       20 seeds with ``delvtrand`` on every FinFET of the line for the
+       ``phase_spacing`` and ``spur`` rows.
+   * - R7
+     - Systematic skews of 7 ps, 1.5 ps of shared-path mismatch at the worst
+       of 20 samples and the static error add to more than 7.5 ps, which
+       gives 46.5% duty.
+     - Degrades duty
+     - Systematic skews are cut to 5 ps, and 1.5 ps is kept for shared-path
+       mismatch.
+     - Not covered yet, because the mismatch bench is not built. It must
+       give duty at every corner and both wire scales for the
+       ``duty_cycle`` row.
+   * - R8
+     - The loop is sampled. At ff a gain g of 0.294 already gives 37 MHz,
+       and T0/T with a weak degeneration adds 10%, which gives 42 MHz.
+     - Fails bandwidth at ff
+     - A regulated V-to-I, T0/T held to 5% and the centre set at 17 MHz with
+       the sampled-loop formula.
+     - Not covered yet, because the model is not built. The model bench must
+       report bandwidth at both ends of the selected band at every corner
+       for the ``loop_bandwidth`` row.
+   * - R9
+     - At 0.665 V, ``V0`` moves by about +85 mV at ss and -40 C and by about
+       -110 mV at ff and 125 C. A control window fixed in volts loses 667 MHz
+       at the first crossing and 400 MHz at the second.
+     - Blocks lock at the crossings
+     - The window is fixed in current by a replica V-to-I with a
+       low-threshold V-to-I, and the slowest band is sized to 3.75 ns at
+       typical.
+     - Line bench, which reads ``vlo`` and ``vhi`` from the bias block at
+       each corner (``fref_min`` and ``fref_max`` rows). The crossing runs
+       (slow and cold, fast and hot at low supply, passives against
+       transistors) are not run yet.
+   * - R10
+     - The run-time table of the plan adds up to 306 CPU-minutes (38 minutes
+       on 8 cores), and the mismatch bench as planned takes about 50 minutes
+       a run.
+     - Misses the CI aim
+     - One transient for each seed, with the line-length error scaled out.
+       Lock runs stop on a settling criterion and are started first.
+     - Lock bench, which records its CPU time at each corner. The mismatch
+       bench is not built yet.
+   * - R11
+     - In 1x mode with D below 50%, the 6-spacing windows leave the combiner
+       node ``x`` floating twice a period. Above 50% the output phase moves
+       with D.
+     - Minor, 1x mode only
+     - 1x is built from two 3-spacing windows in each half period, with
+       separate enables.
+     - Not covered yet, because the 1x mode is not built. The combiner bench
+       must run 1x at D of 30 and 70%.
+
+2. Second review of the plan
+============================
+
+A later reading of the plan found three further faults, all in the
+production-test monitor. The monitor is not built, so no simulation was run
+for them. Each rule is carried into the monitor's description and will be
+covered by the monitor bench. The table below lists them in the same form as
+section 1.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 11 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - S1
+     - The spacing offset is a fixed 6.4% of the replica stage load, so it
+       scales with the stage delay. The trip is 8 ps at 667 MHz (125 ps
+       stage) but 13.3 ps at 400 MHz (208 ps stage). It exceeds 10 ps below
+       about 533 MHz, where a phase shifted by 12 ps passes.
+     - Fails ``spacing_monitor`` at low reference frequency
+     - A programmable offset with at least two settings chosen by reference
+       frequency (about 6% and 4.5%). Both settings keep the trip within 6
+       to 10 ps if the change-over is placed between 500 and 625 MHz. The
+       spacing threshold is also run at 400 MHz.
+     - Not covered yet. The rule is carried into the monitor's description.
+   * - S2
+     - No planned run includes mismatch in the monitor thresholds. With
+       40 fins a side the comparator pair has 4.7 mV sigma (14 mV at
+       3 sigma), while 1% of duty is only 7 mV. The offset is then 2% of
+       duty, so a 46% trip can move to 44%. The replica's 1.1 ps sigma moves
+       the 8 ps spacing trip to 11.3 ps at 3 sigma.
+     - Fails monitor rows in a share of parts
+     - The monitor thresholds are run over the 20 mismatch seeds. The
+       comparator gets about 170 fins a side, and the replica and arbiter are
+       enlarged or trimmed.
+     - Not covered yet. The rule is carried into the monitor's description.
+   * - S3
+     - For duty D the two averages are D times VDD and (1 - D) times VDD. A
+       divider between them gives aD + (1 - a)(1 - D) times VDD, which equals
+       ``avg(clk_out)`` only at D = 50% for any a below 1. Both selections
+       therefore trip at 50%, and a good part at 48% is flagged.
+     - Fails ``duty_monitor_low`` and ``duty_monitor_high``
+     - A new reference: ``clk_out`` and ``clk_outb`` are summed through
+       equal resistors with a third resistor to ``vss`` (about 5.75 times
+       the summing resistor) to give 0.46 of their sum. ``avg(clk_out)`` is
+       compared with it for low duty and ``avg(clk_outb)`` for high duty,
+       which trips at 46% and 54%. The sum is filtered on its own so that it
+       does not load the two averages.
+     - Not covered yet. The rule is carried into the monitor's description.

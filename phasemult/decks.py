@@ -1,0 +1,113 @@
+# ==============================================================================
+# decks.py : bench decks around the project's cells
+# ==============================================================================
+"""Deck texts shared by the line, lock and model benches.
+
+Each is a plain ngspice deck body: title line, sources, instances, analysis
+and a .control block ending in 'echo spice_done'. spice.run adds the corner
+header, the common parameters and the cells.
+"""
+
+BANDS = 8
+TAPS = 14
+
+WINDOW = """* line bench, control window
+Vdd   vdd   0 {vdd}
+Ven   en    0 {vdd}
+Vctrl vctrl 0 0
+xbias vctrl en vbn vbp icp vlo vhi vdd 0 bias
+xcp   0 vdd 0 vdd icp vctrl vdd 0 cp
+.control
+op
+let window_lo = v(vlo)
+let window_hi = v(vhi)
+print window_lo window_hi
+echo spice_done
+.endc
+.end
+"""
+
+
+def line_deck(band, vctrl, vdd, title):
+    bits = [(band >> k) & 1 for k in range(3)]
+    taps = " ".join(f"tap{k}" for k in range(TAPS))
+    lines = [f"* {title}",
+             "Vdd   vdd   0 {vdd}",
+             "Ven   en    0 {vdd}",
+             "Voff  off   0 0",
+             f"Vctrl vctrl 0 {vctrl:.6f}"]
+    lines += [f"Vband{k} band{k} 0 {bit * vdd:.4f}" for k, bit in enumerate(bits)]
+    lines += ["",
+              "* Reference through its source impedance",
+              "Vref  ref_src 0 pulse(0 {vdd} 200p 30p 30p 15n 40n)",
+              "Rref  ref_src ref_in 50",
+              "xrx   ref_in ref_buf vdd 0 rx",
+              "",
+              "* Line with its bias, pump and PFD loads",
+              "xbias vctrl en vbn vbp icp vlo vhi vdd 0 bias",
+              "xpfd  tap0 tap12 off up upb dn dnb vdd 0 pfd",
+              "xcp   up upb dn dnb icp vctrl vdd 0 cp",
+              f"xline ref_buf {taps} vbn vbp band0 band1 band2 vdd 0 vcdl",
+              "",
+              "* Tap buffers, each phase output with 4 fF"]
+    for k in range(TAPS):
+        lines.append(f"xtap{k} tap{k} ph{k} phb{k} vdd 0 tapbuf")
+        lines.append(f"Cph{k} ph{k} 0 4f")
+    threshold = 0.7 * vdd
+    lines += ["",
+              ".tran 1p 12n 0 5p",
+              ".options method=trap",
+              ".control",
+              f"stop when v(tap13) > {threshold:.4f}",
+              "run",
+              "wrdata line.txt v(ref_buf) v(tap0) v(tap11) v(tap12)",
+              "echo spice_done",
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+
+LOCK_PROBES = ("v(xdut.tap0)", "v(xdut.tap12)", "v(clk_out)", "v(xdut.vctrl)", "i(Vdd)")
+
+
+def lock_deck(band, vdd, period, cycles, release, enable, title):
+    """The whole IP at transistor level, preset to vhi in a fixed band.
+
+    preset holds vctrl at vhi until release; the PFD is enabled at enable and
+    retimes that to the next tap-0 edge. The control pins are the logic's
+    outputs, held by the bench because the logic is not part of this run.
+    """
+    bits = [(band >> k) & 1 for k in range(3)]
+    phases = " ".join(f"ph{k}" for k in range(12))
+    edge = 30e-12
+    lines = [f"* {title}",
+             "Vdd     vdd     0 {vdd}",
+             "Vbiasen bias_en 0 {vdd}",
+             "Vmult0  mult0   0 0",
+             "Vmult1  mult1   0 0"]
+    lines += [f"Vband{k}  band{k}   0 {bit * vdd:.4f}" for k, bit in enumerate(bits)]
+    lines += [f"Vpreset preset  0 pwl(0 {vdd:.4f} {release:.4e} {vdd:.4f} {release + edge:.4e} 0)",
+              f"Vpfden  pfd_en  0 pwl(0 0 {enable:.4e} 0 {enable + edge:.4e} {vdd:.4f})",
+              "",
+              "* Reference through its source impedance",
+              f"Vref    ref_src 0 pulse(0 {vdd:.4f} 500p {edge:.3e} {edge:.3e} "
+              f"{period / 2 - edge:.5e} {period:.5e})",
+              "Rref    ref_src ref_in 50",
+              "",
+              "* The IP and its loads",
+              f"xdut ref_in {phases} clk_out clk_outb band0 band1 band2 preset pfd_en bias_en",
+              "+ mult0 mult1 vdd 0 phasemult"]
+    lines += [f"Cph{k} ph{k} 0 4f" for k in range(12)]
+    lines += ["Cout  clk_out  0 50f",
+              "Coutb clk_outb 0 2f",
+              "",
+              f".tran 1p {cycles * period:.5e} 0 5p",
+              ".options method=trap",
+              ".control",
+              "run",
+              "wrdata lock.txt " + " ".join(LOCK_PROBES),
+              "echo spice_done",
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines)

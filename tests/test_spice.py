@@ -1,0 +1,100 @@
+# ==============================================================================
+# test_spice.py : corner headers and ngspice runs
+# ==============================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from phasemult import spice  # noqa: E402
+
+DIVIDER = """\
+resistor divider
+V1  in  0   {vdd}
+R1  in  out {1k*rspread}
+R2  out 0   {1k*rspread}
+.control
+op
+let half = v(out)
+print half
+echo spice_done
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Corner headers
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def fake_pdk(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+
+
+@pytest.mark.parametrize("corner, wire_scale, expected", [
+    ("ss", 2,    {"vdd": 0.665, "temp": 125, "wire_scale": 2, "rspread": 1.2, "cspread": 1.2}),
+    ("ff", None, {"vdd": 0.735, "temp": -40, "wire_scale": 1, "rspread": 0.8, "cspread": 0.8}),
+])
+def test_header_values(fake_pdk, corner, wire_scale, expected):
+    values = spice.header_values(spice.header_text(corner, wire_scale))
+    for name, value in expected.items():
+        assert values[name] == pytest.approx(value, abs=1e-12)
+
+
+@pytest.mark.parametrize("name", ["vdd", "temp", "wire_scale", "rspread", "cspread"])
+def test_header_lacking_value(fake_pdk, name):
+    lines = spice.header_text("ss", 2).splitlines()
+    kept = [line for line in lines
+            if not (line.startswith(f".param {name}=") or
+                    (name == "temp" and line.startswith(".temp")))]
+    assert len(kept) == len(lines) - 1
+    with pytest.raises(spice.SpiceError):
+        spice.header_values("\n".join(kept))
+
+
+# ------------------------------------------------------------------------------
+# ngspice runs
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def context_at(tmp_path, monkeypatch):
+    """A context that sees no project cells and writes only under tmp_path."""
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    monkeypatch.setattr(spice, "CELLS", tmp_path / "cells")
+
+    def make(corner):
+        context = spice.Context("unit", corner)
+        context.workdir = tmp_path / "run"
+        return context
+    return make
+
+
+@pytest.mark.parametrize("corner, half", [("tt", 0.35), ("ss", 0.3325)])
+def test_divider_figure(context_at, corner, half):
+    text, figures = spice.run(context_at(corner), "divider", DIVIDER, kit=())
+    assert figures["half"] == pytest.approx(half, abs=1e-6)
+
+
+def test_ngspice_error_raises(context_at):
+    body = DIVIDER.replace("R2  out 0   {1k*rspread}",
+                           "N1  out in 0 0 no_such_model nfin=2")
+    with pytest.raises(spice.SpiceError):
+        spice.run(context_at("tt"), "unknown_model", body, kit=())
+
+
+def test_missing_end_marker_raises(context_at):
+    body = DIVIDER.replace("echo spice_done\n", "")
+    with pytest.raises(spice.SpiceError, match="end marker"):
+        spice.run(context_at("tt"), "no_marker", body, kit=())
+
+
+def test_control_error_raises(context_at):
+    # ngspice exits 0 after an error inside .control, so only the log shows it.
+    body = DIVIDER.replace("let half = v(out)", "let half = no_such_vector + 1")
+    with pytest.raises(spice.SpiceError, match="invalid"):
+        spice.run(context_at("tt"), "control_error", body, kit=())
