@@ -23,6 +23,7 @@ TOLERANCE = 1e-12     # settled error band
 HOLD = 16             # cycles inside the band to count as settled
 COUNT_PERIODS = 10    # locked periods over which edges and power are taken
 START_SHORT = 0.9     # line length at vhi, as a share of the period, in the preset band
+MAX_STEPS = (2e-12, 1e-12)  # a failed closed-loop run is tried once more at half the step
 
 
 # ------------------------------------------------------------------------------
@@ -102,7 +103,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--wire-scale", type=float, default=None)
     parser.add_argument("--freq-mhz", type=float, default=667.0)
-    parser.add_argument("--cycles", type=int, default=110, help="cycle limit of the closed loop")
+    parser.add_argument("--cycles", type=int, default=75, help="cycle limit of the closed loop")
     parser.add_argument("--band", type=int, default=None, help="skip the search and use this band")
     parser.add_argument("--json", type=Path, default=None)
     args = parser.parse_args(argv)
@@ -116,10 +117,17 @@ def main(argv=None):
 
     release = 2 * period
     enable = 3 * period
-    deck = decks.lock_deck(band, context.vdd, period, args.cycles, release, enable,
-                           f"lock bench, band {band}, {args.freq_mhz:.1f} MHz")
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(context, "loop", deck)
+    for max_step in MAX_STEPS:
+        deck = decks.lock_deck(band, context.vdd, period, args.cycles, release, enable,
+                               f"lock bench, band {band}, {args.freq_mhz:.1f} MHz", max_step)
+        try:
+            spice.run(context, "loop", deck)
+            break
+        except spice.SpiceError as error:
+            if "timestep too small" not in str(error).lower() or max_step == MAX_STEPS[-1]:
+                raise
+            print(f"note: {error}; again with a {max_step / 2 * 1e12:.0f} ps step", file=sys.stderr)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     time, (tap0, tap12, clk_out, vctrl, current) = spice.read_table(
         context.workdir / "lock.txt", len(decks.LOCK_PROBES))

@@ -47,4 +47,8 @@ xcomb3 pu_a3 pu_b3 pd_a3 pd_b3 pu_en3 pd_en3 x vdd vss comb_cell
 xcomb4 pu_a4 pu_b4 pd_a4 pd_b4 pu_en4 pd_en4 x vdd vss comb_cell
 xcomb5 pu_a5 pu_b5 pd_a5 pd_b5 pu_en5 pd_en5 x vdd vss comb_cell
 xout  x clk_out clk_outb vdd vss outbuf
+
+* Wire load
+* x has six drivers, so its wire load is placed here once.
+Cw_x  x vss {cw}
 .ends phasemult

@@ -71,12 +71,16 @@ def line_deck(band, vctrl, vdd, title):
 LOCK_PROBES = ("v(xdut.tap0)", "v(xdut.tap12)", "v(clk_out)", "v(xdut.vctrl)", "i(Vdd)")
 
 
-def lock_deck(band, vdd, period, cycles, release, enable, title):
+def lock_deck(band, vdd, period, cycles, release, enable, title, max_step=2e-12):
     """The whole IP at transistor level, preset to vhi in a fixed band.
 
     preset holds vctrl at vhi until release; the PFD is enabled at enable and
     retimes that to the next tap-0 edge. The control pins are the logic's
     outputs, held by the bench because the logic is not part of this run.
+
+    The whole IP needs gear integration and a step of 2 ps: with trap and
+    5 ps the OSDI devices return NaN within the first period, and with gear
+    and 4 ps within the first fifteen.
     """
     bits = [(band >> k) & 1 for k in range(3)]
     phases = " ".join(f"ph{k}" for k in range(12))
@@ -102,8 +106,8 @@ def lock_deck(band, vdd, period, cycles, release, enable, title):
     lines += ["Cout  clk_out  0 50f",
               "Coutb clk_outb 0 2f",
               "",
-              f".tran 1p {cycles * period:.5e} 0 5p",
-              ".options method=trap",
+              f".tran 1p {cycles * period:.5e} 0 {max_step:.3e}",
+              ".options method=gear klu",
               ".control",
               "run",
               "wrdata lock.txt " + " ".join(LOCK_PROBES),

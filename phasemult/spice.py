@@ -169,8 +169,6 @@ def run(context, name, body, kit=("R",), timeout=3600, stopped=False):
         raise SpiceError(f"{name}: ngspice ran past {timeout} s") from error
     text = result.stdout + result.stderr
     log.write_text(text)
-    if result.returncode != 0:
-        raise SpiceError(f"{name}: ngspice exited {result.returncode}; see {log}")
     lines = text.splitlines()
     if stopped:
         if not any("condition met: stop" in line for line in lines):
@@ -179,6 +177,8 @@ def run(context, name, body, kit=("R",), timeout=3600, stopped=False):
     for line in lines:
         if FAILURE.search(line) and "warning" not in line.lower():
             raise SpiceError(f"{name}: {line.strip()} (see {log})")
+    if result.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exited {result.returncode}; see {log}")
     if "spice_done" not in text:
         raise SpiceError(f"{name}: the deck did not reach its end marker; see {log}")
     figures = {}

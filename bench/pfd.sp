@@ -1,0 +1,112 @@
+* pfd.sp : PFD overlap, pulse widths and start-up order into the pump
+* ==============================================================================
+* The first line is the deck title. phasemult.spice places the corner header,
+* common parameters, kit cells and project cells right after it.
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Supplies and pump bias
+* ------------------------------------------------------------------------------
+Vdd       vdd    0     {vdd}
+Vss       vss    0     0
+Iicp      vdd    icp   35u
+Vctrl     vctrl  0     0.35
+
+* ------------------------------------------------------------------------------
+* Inputs
+* ------------------------------------------------------------------------------
+* ref and fb stand in for starved-stage taps: 100 ps linear edges (80 ps from
+* 10 to 90%) behind 500 ohm. The fb delay is changed for each case.
+.param period = 1.5n
+.param start  = 0.3n
+Vref_src  ref_src  0  pulse(0 {vdd} {start} 100p 100p {period/2-100p} {period})
+Vfb_src   fb_src   0  pulse(0 {vdd} {start} 100p 100p {period/2-100p} {period})
+Rref      ref_src  ref  500
+Rfb       fb_src   fb   500
+
+* en leaves a kit inverter, rising in the middle of a reference cycle.
+Ven_src   en_src   0  pwl(0 {vdd} 0.95n {vdd} 0.97n 0)
+Xen_drv   vss vdd en_src en INVx1_ASAP7_75t_R
+
+* ------------------------------------------------------------------------------
+* PFD into the pump
+* ------------------------------------------------------------------------------
+Xpfd      ref fb en up upb dn dnb vdd vss pfd
+Xcp       up upb dn dnb icp vctrl vdd vss cp
+
+.csparam supply = {vdd}
+.csparam cycle  = {period}
+.csparam first  = {start}
+.options method=trap abstol=1e-10 vntol=1e-5
+
+.control
+save v(up) v(dn) v(upb) v(dnb) i(Vctrl)
+let half = supply/2
+let pulse_width = cycle/2 - 100p
+set half = "$&half"
+set pulse_width = "$&pulse_width"
+
+* equal inputs, then ref leading and fb leading by 20 ps
+set cases  = ( equal ref_leads fb_leads )
+set delays = ( 0 20p -20p )
+let k = 1
+while k <= 3
+  set name  = $cases[$&k]
+  set delay = $delays[$&k]
+  let fb_start = first + $delay
+  alter @Vfb_src[pulse] = [ 0 $&supply $&fb_start 100p 100p $pulse_width $&cycle ]
+  tran 1p 5.3n
+
+  * fourth ref cycle, two after en
+  let window = first + 3*cycle - 0.3n
+  meas tran up_rise when v(up)=$half rise=1 td=$&window
+  meas tran up_fall when v(up)=$half fall=1 td=$&window
+  meas tran dn_rise when v(dn)=$half rise=1 td=$&window
+  meas tran dn_fall when v(dn)=$half fall=1 td=$&window
+  let up_ps = (up_fall - up_rise)*1e12
+  let dn_ps = (dn_fall - dn_rise)*1e12
+  let last_rise = up_rise
+  if dn_rise > up_rise
+    let last_rise = dn_rise
+  end
+  let first_fall = up_fall
+  if dn_fall < up_fall
+    let first_fall = dn_fall
+  end
+  let overlap_ps = (first_fall - last_rise)*1e12
+  if k = 1
+    echo "overlap_ps = $&overlap_ps"
+    echo "up_equal_ps = $&up_ps"
+    echo "dn_equal_ps = $&dn_ps"
+
+    * net pump charge over that cycle, scaled by the 35 uA bias current
+    let window_end = window + cycle
+    meas tran charge integ i(Vctrl) from=$&window to=$&window_end
+    let charge_fc = charge*1e15
+    let offset_ps = charge/35u*1e12
+    echo "net_charge_fc = $&charge_fc"
+    echo "offset_ps = $&offset_ps"
+  else
+    echo "up_{$name}_ps = $&up_ps"
+    echo "dn_{$name}_ps = $&dn_ps"
+  end
+  let k = k + 1
+end
+
+* start-up: fb 0.5 ns behind ref, as for a short line at vhi
+let fb_start = first + 0.5n
+alter @Vfb_src[pulse] = [ 0 $&supply $&fb_start 100p 100p $pulse_width $&cycle ]
+tran 1p 4n
+meas tran up_first when v(up)=$half rise=1 td=0.9n
+meas tran dn_first when v(dn)=$half rise=1 td=0.9n
+meas tran dn_first_fall when v(dn)=$half fall=1 td=0.9n
+let first_is_dn = 0
+if dn_first < up_first
+  let first_is_dn = 1
+end
+let first_dn_ps = (dn_first_fall - dn_first)*1e12
+echo "first_is_dn = $&first_is_dn"
+echo "first_dn_ps = $&first_dn_ps"
+echo spice_done
+.endc
+.end

@@ -1,0 +1,123 @@
+# ==============================================================================
+# test_bench_figures.py : figures of the line and lock benches
+# ==============================================================================
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from phasemult import measure
+
+BENCH = Path(__file__).resolve().parents[1] / "bench"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, BENCH / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+line = load("line")
+lock = load("lock")
+
+LOW, HIGH = 0.2, 0.33
+
+
+def points(slow, fast):
+    out = [{"band": b, "vctrl": LOW, "line_ps": d} for b, d in enumerate(slow)]
+    out += [{"band": b, "vctrl": HIGH, "line_ps": d} for b, d in enumerate(fast)]
+    return out
+
+
+# ------------------------------------------------------------------------------
+# Line
+# ------------------------------------------------------------------------------
+
+SLOW = [1300.0, 1700, 2200, 2700, 3300, 3800, 4400, 4900]
+FAST = [880.0, 1120, 1420, 1760, 2110, 2470, 2830, 3190]
+
+
+def test_line_range():
+    result = line.figures_from(points(SLOW, FAST), LOW, HIGH)
+    assert result["fmin_mhz"] == pytest.approx(1e6 / 4900)
+    assert result["fmax_mhz"] == pytest.approx(1e6 / 880)
+
+
+@pytest.mark.parametrize("worst", [0, 6])
+def test_line_overlap_takes_the_worst_band(worst):
+    fast = list(FAST)
+    fast[worst + 1] = SLOW[worst] / 1.03
+    result = line.figures_from(points(SLOW, fast), LOW, HIGH)
+    assert result["overlap_min_pct"] == pytest.approx(3.0)
+    assert result["overlap_min_band"] == worst
+
+
+def test_line_missing_band_fails():
+    with pytest.raises(ValueError):
+        line.figures_from(points(SLOW[:-1], FAST), LOW, HIGH)
+
+
+def test_line_swapped_window_fails():
+    with pytest.raises(ValueError):
+        line.figures_from(points(FAST, SLOW), LOW, HIGH)
+
+
+# ------------------------------------------------------------------------------
+# Lock
+# ------------------------------------------------------------------------------
+
+PERIOD = 1.5e-9
+STEP = 2e-12
+
+
+def clock(edges, stop, width=0.3e-9, high=0.7, edge=40e-12):
+    """Rising edges at the given times, each held high for width."""
+    t = np.arange(0, stop, STEP)
+    v = np.zeros_like(t)
+    for time in edges:
+        v = np.maximum(v, np.clip((t - time) / edge + 0.5, 0, 1) * (t < time + width))
+    return t, high * v
+
+
+def loop_waves(static_ps, decay=0.8, cycles=60, out_per_period=6):
+    ref = 1e-9 + PERIOD * np.arange(cycles)
+    error = (static_ps + 200 * decay ** np.arange(cycles)) * 1e-12
+    fb = ref + error
+    stop = ref[-1] + PERIOD
+    t, tap0 = clock(ref, stop)
+    _, tap12 = clock(fb, stop)
+    out = 1e-9 + PERIOD / out_per_period * np.arange(cycles * out_per_period)
+    _, clk = clock(out, stop, width=PERIOD / out_per_period / 2, edge=20e-12)
+    supply = np.full_like(t, 10e-3)
+    return t, tap0, tap12, clk, supply
+
+
+@pytest.mark.parametrize("static_ps", [2.5, -2.5])
+def test_lock_settles_with_its_static_error(static_ps):
+    t, tap0, tap12, clk, supply = loop_waves(static_ps)
+    result = lock.analyse(t, tap0, tap12, clk, supply, 0.7, PERIOD, 2e-9)
+    assert result["locked"] == 1
+    assert result["phase_error_ps"] == pytest.approx(2.5, abs=0.2)
+    assert np.sign(result["phase_error_signed_ps"]) == np.sign(static_ps)
+    assert result["out_cycles"] == 60
+    assert result["power_mw"] == pytest.approx(7.0, rel=1e-3)
+
+
+def test_lock_counts_a_wrong_multiple():
+    t, tap0, tap12, clk, supply = loop_waves(1.0, out_per_period=5)
+    result = lock.analyse(t, tap0, tap12, clk, supply, 0.7, PERIOD, 2e-9)
+    assert result["out_cycles"] == 50
+
+
+def test_lock_that_never_settles():
+    t, tap0, tap12, clk, supply = loop_waves(0.0, decay=0.995)
+    result = lock.analyse(t, tap0, tap12, clk, supply, 0.7, PERIOD, 2e-9)
+    assert result["locked"] == 0
+
+
+def test_lock_with_a_dead_feedback_fails():
+    t, tap0, _, clk, supply = loop_waves(0.0)
+    with pytest.raises(measure.MeasureError):
+        lock.analyse(t, tap0, np.zeros_like(t), clk, supply, 0.7, PERIOD, 2e-9)
