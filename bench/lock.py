@@ -115,11 +115,11 @@ def main(argv=None):
     band = args.band if args.band is not None else search_band(context, vhi, period)
     print(f"preset_band = {band}")
 
-    release = 2 * period
-    enable = 3 * period
+    release = decks.RAMP + 3 * period
+    enable = release + period
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for max_step in MAX_STEPS:
-        deck = decks.lock_deck(band, context.vdd, period, args.cycles, release, enable,
+        deck = decks.lock_deck(band, context.vdd, vhi, period, args.cycles, release, enable,
                                f"lock bench, band {band}, {args.freq_mhz:.1f} MHz", max_step)
         try:
             spice.run(context, "loop", deck)

@@ -68,13 +68,19 @@ def line_deck(band, vctrl, vdd, title):
 
 
 
+RAMP = 1e-9           # supply and control ramp at power-up
 LOCK_PROBES = ("v(xdut.tap0)", "v(xdut.tap12)", "v(clk_out)", "v(xdut.vctrl)", "i(Vdd)")
 
 
-def lock_deck(band, vdd, period, cycles, release, enable, title, max_step=2e-12):
+def lock_deck(band, vdd, vhi, period, cycles, release, enable, title, max_step=2e-12):
     """The whole IP at transistor level, preset to vhi in a fixed band.
 
-    preset holds vctrl at vhi until release; the PFD is enabled at enable and
+    The supply and the control pins ramp up over RAMP and the transient starts
+    from zero without an operating point: the whole IP has no DC solution that
+    ngspice finds reliably, and a power-up is what the part sees anyway.
+    vctrl starts at vhi, because the preset switch and the window string
+    would take several nanoseconds to charge the filter from zero. preset
+    holds it there until release; the PFD is enabled at enable and
     retimes that to the next tap-0 edge. The control pins are the logic's
     outputs, held by the bench because the logic is not part of this run.
 
@@ -85,17 +91,19 @@ def lock_deck(band, vdd, period, cycles, release, enable, title, max_step=2e-12)
     bits = [(band >> k) & 1 for k in range(3)]
     phases = " ".join(f"ph{k}" for k in range(12))
     edge = 30e-12
+    high = f"pwl(0 0 {RAMP:.3e} {vdd:.4f})"
     lines = [f"* {title}",
-             "Vdd     vdd     0 {vdd}",
-             "Vbiasen bias_en 0 {vdd}",
+             f"Vdd     vdd     0 {high}",
+             f"Vbiasen bias_en 0 {high}",
              "Vmult0  mult0   0 0",
              "Vmult1  mult1   0 0"]
-    lines += [f"Vband{k}  band{k}   0 {bit * vdd:.4f}" for k, bit in enumerate(bits)]
-    lines += [f"Vpreset preset  0 pwl(0 {vdd:.4f} {release:.4e} {vdd:.4f} {release + edge:.4e} 0)",
+    lines += [f"Vband{k}  band{k}   0 {high if bit else 0}" for k, bit in enumerate(bits)]
+    lines += [f"Vpreset preset  0 pwl(0 0 {RAMP:.3e} {vdd:.4f} {release:.4e} {vdd:.4f} "
+              f"{release + edge:.4e} 0)",
               f"Vpfden  pfd_en  0 pwl(0 0 {enable:.4e} 0 {enable + edge:.4e} {vdd:.4f})",
               "",
               "* Reference through its source impedance",
-              f"Vref    ref_src 0 pulse(0 {vdd:.4f} 500p {edge:.3e} {edge:.3e} "
+              f"Vref    ref_src 0 pulse(0 {vdd:.4f} {2 * RAMP:.3e} {edge:.3e} {edge:.3e} "
               f"{period / 2 - edge:.5e} {period:.5e})",
               "Rref    ref_src ref_in 50",
               "",
@@ -106,7 +114,8 @@ def lock_deck(band, vdd, period, cycles, release, enable, title, max_step=2e-12)
     lines += ["Cout  clk_out  0 50f",
               "Coutb clk_outb 0 2f",
               "",
-              f".tran 1p {cycles * period:.5e} 0 {max_step:.3e}",
+              f".ic v(xdut.vctrl)={vhi:.5f}",
+              f".tran 1p {cycles * period:.5e} 0 {max_step:.3e} uic",
               ".options method=gear klu",
               ".control",
               "run",
