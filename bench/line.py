@@ -101,10 +101,11 @@ def main(argv=None):
     print(f"overlap_min_band = {result['overlap_min_band']}")
     print(f"stage0_ps = {at_fast['stage0_ps']:.2f}")
     print(f"stage12_ps = {at_fast['stage12_ps']:.2f}")
-    if args.json:
-        args.json.parent.mkdir(parents=True, exist_ok=True)
-        args.json.write_text(json.dumps({"corner": context.corner, "vlo": low, "vhi": high,
-                                         "points": points}, indent=1))
+    data = {"corner": context.corner, "wire_scale": context.values["wire_scale"],
+            "vlo": low, "vhi": high, "points": points}
+    for path in [context.workdir / "line.json"] + ([args.json] if args.json else []):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(data, indent=1))
 
 
 if __name__ == "__main__":

@@ -140,13 +140,14 @@ def main(argv=None):
         if key in result:
             print(f"{key} = {result[key]:.4g}")
     print(f"locked = {result['locked']}")
-    if args.json:
-        args.json.parent.mkdir(parents=True, exist_ok=True)
-        step = max(1, time.size // 4000)
-        result.update({"corner": context.corner, "band": band, "period_ns": period * 1e9,
-                       "time_ns": (time[::step] * 1e9).tolist(),
-                       "vctrl_v": vctrl[::step].tolist()})
-        args.json.write_text(json.dumps(result))
+    step = max(1, time.size // 4000)
+    result.update({"corner": context.corner, "band": band, "period_ns": period * 1e9,
+                   "wire_scale": context.values["wire_scale"],
+                   "time_ns": (time[::step] * 1e9).tolist(),
+                   "vctrl_v": vctrl[::step].tolist()})
+    for path in [context.workdir / "lock.json"] + ([args.json] if args.json else []):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(result))
 
 
 if __name__ == "__main__":

@@ -119,9 +119,10 @@ T is the reference period and D the reference duty cycle.
        -110 mV at ff and 125 C. A control window fixed in volts loses 667 MHz
        at the first crossing and 400 MHz at the second.
      - Blocks lock at the crossings
-     - The window is fixed in current by a replica V-to-I with a
-       low-threshold V-to-I, and the slowest band is sized to 3.75 ns at
-       typical.
+     - The V-to-I is regulated, so the master current is vctrl / R with no
+       threshold term. The window is taken from a resistor string across
+       the supply, so it is fixed in current as a share of vdd / R, and the
+       slowest band reaches 4.9 ns at typical.
      - Line bench, which reads ``vlo`` and ``vhi`` from the bias block at
        each corner (``fref_min`` and ``fref_max`` rows). The crossing runs
        (slow and cold, fast and hot at low supply, passives against

@@ -32,7 +32,8 @@ def tuning(data, out):
         axis.text(data["vlo"], period, label, fontsize=7, va="bottom")
     axis.set_xlabel("vctrl (V), vlo to vhi from the bias block")
     axis.set_ylabel("tap 0 to tap 12 delay (ns)")
-    axis.set_title(f"Line tuning, {data['corner']}, transistors (line bench)", fontsize=9)
+    axis.set_title(f"Line tuning, {data['corner']}, wire scale {data.get('wire_scale', 1):g}, "
+                   "transistors (line bench)", fontsize=9)
     axis.legend(fontsize=7, ncol=2)
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -49,8 +50,8 @@ def lock(data, out):
     bottom.set_ylabel("tap 12 minus tap 0 (ps)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(alpha=0.3)
-    top.set_title(f"Lock from preset, {data['corner']}, band {data['band']}, "
-                  f"transistors (lock bench)", fontsize=9)
+    top.set_title(f"Lock from preset, {data['corner']}, wire scale {data.get('wire_scale', 1):g}, "
+                  f"band {data['band']}, transistors (lock bench)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
 

@@ -25,3 +25,43 @@ The line bench first drove a 1 ns pulse. In band 7 at `vlo` the falling edge run
 ## 6. Closed loop stops with "timestep too small"
 
 The whole IP with trapezoidal integration and a 5 ps step stopped within the first two periods with "timestep too small", at the same time for any tolerance, because the OSDI devices returned NaN in a Newton step. Removing the combiner cells cured it, and so did a smaller step. The lock bench now uses gear integration, the KLU solver and a 4 ps step, and retries once at 2 ps.
+
+## 7. Whole-IP operating point not found
+
+After the output path was finished, ngspice could no longer find the DC operating point of the whole IP: with KLU it failed at once, and with the default solver `op` gave NaN after six minutes of gmin and source stepping. The lock bench no longer asks for one. It ramps the supply and the control pins up over 1 ns from zero, with `vctrl` started at `vhi` by an initial condition, which is also the part's own power-up.
+
+## 8. Combiner duty 52.4% at typical and 54.0% at slow
+
+Every combiner device had 4 fins, so the three-high pull-up was slow and its strength moved with the corner. The enable and closing devices, which sit away from `x`, were widened to 12 fins and the opening devices trimmed to 7 P and 4 N fins. The duty spread over corners fell from 2.8% to about 0.2% (combiner bench).
+
+## 9. A replica first stage in the output buffer moved duty the wrong way
+
+A three-high replica as the first output stage was meant to cancel the combiner's skew, but it moved duty the wrong way at slow. It was replaced by a plain inverter, and duty is trimmed with the stage ratios.
+
+## 10. Even and odd taps with different skew
+
+At 6x only the odd `ph` and the even `phb` carry combiner gates, so even and odd taps differed by 1.2 ps of `ph` to `phb` skew. Phase select now gives the unused nets the same routes and a dummy inverter as load.
+
+## 11. Tap buffer skew over 1.5 ps at doubled wire load
+
+With a 1+2-fin pass gate, `phb` was more sensitive to wire load than the strong `ph` driver, and the skew reached 1.8 to 2.0 ps at wire scale 2. A 2+2-fin pass gate on super-low-threshold devices, an 8/14-fin `ph` driver and a 3/3-fin cross pair bring it to -0.49 to +0.86 ps (combiner bench).
+
+## 12. Tap buffer threshold mismatch
+
+With a 12-fin input inverter the tap buffer's delay sigma was 0.54 ps, which gives 0.5 to 1.2 ps of spacing error against a 0.6 ps budget. A 24-fin input inverter gives 0.34 to 0.38 ps (scratch mismatch runs of the combiner bench, not yet a project bench).
+
+## 13. Dummy FinFETs with every terminal on one rail
+
+Gate-load dummies with drain, source and bulk on one rail left the operating point singular on one mismatch seed. Each dummy is now a small inverter.
+
+## 14. Combiner bench measures
+
+The first combiner measures gave a duty of -40% and a skew of -1497 ps, because `meas` skips a crossing whose time step straddles its start time and the counting loop stopped at 6. Each search now starts at least 30 ps before its edge, and cycles are counted from the waveform.
+
+## 15. Slow pump recovery with the servo on the up gate
+
+Driving the up source's gate directly from the servo amplifier recovered far too slowly from large steps. The up source is now biased from a PMOS diode fed from `icp`, so it follows the pump current at once, and the servo only trims that diode's current.
+
+## 16. Dummy-node buffer error dumped into vctrl
+
+The first buffer that holds the pump's dummy node at `vctrl` was about 10 mV off, and that charge was dumped into `vctrl` on every pulse, giving several picoseconds of offset. A two-stage NMOS-input buffer holds the dummy within 0.3 mV.
