@@ -112,6 +112,10 @@ def main(argv=None):
     period = 1e-6 / args.freq_mhz
     _, window = spice.run(context, "window", decks.WINDOW)
     vhi = window["window_hi"]
+    settle, _ = spice.run(context, "settle", decks.SETTLE.replace("{vhi}", f"{vhi:.5f}"))
+    start = decks.initial_conditions(settle)
+    if len(start) < 20:
+        raise spice.SpiceError(f"settle deck gave only {len(start)} bias and pump nets")
     band = args.band if args.band is not None else search_band(context, vhi, period)
     print(f"preset_band = {band}")
 
@@ -120,7 +124,8 @@ def main(argv=None):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for max_step in MAX_STEPS:
         deck = decks.lock_deck(band, context.vdd, vhi, period, args.cycles, release, enable,
-                               f"lock bench, band {band}, {args.freq_mhz:.1f} MHz", max_step)
+                               f"lock bench, band {band}, {args.freq_mhz:.1f} MHz", max_step,
+                               start)
         try:
             spice.run(context, "loop", deck)
             break

@@ -8,6 +8,8 @@ and a .control block ending in 'echo spice_done'. spice.run adds the corner
 header, the common parameters and the cells.
 """
 
+import re
+
 BANDS = 8
 TAPS = 14
 
@@ -68,19 +70,45 @@ def line_deck(band, vctrl, vdd, title):
 
 
 
-RAMP = 1e-9           # supply and control ramp at power-up
+RAMP = 1e-9           # settling of the nets that start at zero
+SETTLE = WINDOW.replace("* line bench, control window", "* lock bench, bias and pump at vhi") \
+    .replace("Vctrl vctrl 0 0", "Vctrl vctrl 0 {vhi}") \
+    .replace("print window_lo window_hi", "print all")
+
+# Nets of the settle deck that also exist in the top level under xdut
+SETTLE_NETS = ("vbn", "vbp", "icp", "vlo", "vhi")
+
+
+def initial_conditions(text):
+    """.ic lines for the bias and pump nets from 'print all' of the settle deck.
+
+    The pump's servo and dummy-node amplifiers settle in microseconds from
+    zero, so the closed loop starts with them at their operating point.
+    """
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"^\s*([a-z][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if name.startswith(("xbias.", "xcp.")) or name in SETTLE_NETS:
+            lines.append(f".ic v(xdut.{name})={float(value):.6g}")
+    return lines
+
+
 LOCK_PROBES = ("v(xdut.tap0)", "v(xdut.tap12)", "v(clk_out)", "v(xdut.vctrl)", "i(Vdd)")
 
 
-def lock_deck(band, vdd, vhi, period, cycles, release, enable, title, max_step=2e-12):
+def lock_deck(band, vdd, vhi, period, cycles, release, enable, title, max_step=2e-12,
+              start=()):
     """The whole IP at transistor level, preset to vhi in a fixed band.
 
-    The supply and the control pins ramp up over RAMP and the transient starts
-    from zero without an operating point: the whole IP has no DC solution that
-    ngspice finds reliably, and a power-up is what the part sees anyway.
-    vctrl starts at vhi, because the preset switch and the window string
-    would take several nanoseconds to charge the filter from zero. preset
-    holds it there until release; the PFD is enabled at enable and
+    The transient starts without an operating point, because ngspice finds
+    no DC solution of the whole IP reliably. vctrl starts at vhi, and the
+    bias and pump nets start where the settle deck puts them (start), since
+    the pump's servo would take microseconds to settle from zero. Every other
+    net starts at zero and settles within RAMP and the first periods. preset
+    holds vctrl at vhi until release; the PFD is enabled at enable and
     retimes that to the next tap-0 edge. The control pins are the logic's
     outputs, held by the bench because the logic is not part of this run.
 
@@ -91,14 +119,14 @@ def lock_deck(band, vdd, vhi, period, cycles, release, enable, title, max_step=2
     bits = [(band >> k) & 1 for k in range(3)]
     phases = " ".join(f"ph{k}" for k in range(12))
     edge = 30e-12
-    high = f"pwl(0 0 {RAMP:.3e} {vdd:.4f})"
+    high = f"{vdd:.4f}"
     lines = [f"* {title}",
              f"Vdd     vdd     0 {high}",
              f"Vbiasen bias_en 0 {high}",
              "Vmult0  mult0   0 0",
              "Vmult1  mult1   0 0"]
     lines += [f"Vband{k}  band{k}   0 {high if bit else 0}" for k, bit in enumerate(bits)]
-    lines += [f"Vpreset preset  0 pwl(0 0 {RAMP:.3e} {vdd:.4f} {release:.4e} {vdd:.4f} "
+    lines += [f"Vpreset preset  0 pwl(0 {vdd:.4f} {release:.4e} {vdd:.4f} "
               f"{release + edge:.4e} 0)",
               f"Vpfden  pfd_en  0 pwl(0 0 {enable:.4e} 0 {enable + edge:.4e} {vdd:.4f})",
               "",
@@ -115,6 +143,7 @@ def lock_deck(band, vdd, vhi, period, cycles, release, enable, title, max_step=2
               "Coutb clk_outb 0 2f",
               "",
               f".ic v(xdut.vctrl)={vhi:.5f}",
+              *start,
               f".tran 1p {cycles * period:.5e} 0 {max_step:.3e} uic",
               ".options method=gear klu",
               ".control",
