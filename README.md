@@ -20,13 +20,15 @@ The table gives the figures measured so far. All come from transistor-level runs
 
 | figure | limit | measured | run |
 |---|---|---|---|
-| reference range covered | 400 to 667 MHz | 317 to 768 MHz at the worst corners | line bench, ss and ff, wire scale 1, transistors |
-| least band overlap | at least 10% | 13.1% | line bench, ss, wire scale 1, transistors |
-| lock from preset, 667 MHz | locked | locked in 28 cycles | lock bench, tt, wire scale 1, transistors |
-| static phase error | at most 4 ps | 3.68 ps | lock bench, tt, wire scale 1, transistors |
+| reference range covered | 400 to 667 MHz | 316 to 761 MHz at the worst corners | line bench, ss and ff, wire scale 1, transistors |
+| least band overlap | at least 10% | 13.3% | line bench, ss, wire scale 1, transistors |
+| lock from preset, 667 MHz | locked | settled in 34 cycles and held | lock bench, tt, wire scale 1, transistors |
+| static phase error | at most 4 ps | 158.8 ps, missed | lock bench, tt, wire scale 1, transistors |
 | output edges in ten periods | 60 | 60 | lock bench, tt, wire scale 1, transistors |
-| power in lock | at most 16 mW | 1.46 mW | lock bench, tt, wire scale 1, transistors |
-| CPU time of the lock run | | 2580 s | lock bench, tt, one thread |
+| power in lock | at most 16 mW | 1.51 mW | lock bench, tt, wire scale 1, transistors |
+| CPU time of the lock run | | 1502 s | lock bench, tt, one thread |
+
+Every figure above comes from the sign-off run of CI on this landing. The loop settles and holds at typical, but with tap 12 leading tap 0 by 159 ps, so the static phase error row is missed by far. An earlier run of the same loop with an earlier revision of the output path and the pump settled at -3.7 ps, and the cause of the offset has not been found yet.
 
 Loop bandwidth, phase spacing, duty cycle and spur over mismatch, random jitter and the monitor thresholds are not measured yet. Every unmet row and every part not yet built is listed in `signoff/pending`.
 

@@ -46,37 +46,39 @@ The top-level subcircuit `phasemult` has the ports below. Supplies are `vdd` and
 
 The bias generator forces the control voltage `vctrl` across a degeneration resistor with a PMOS-input error amplifier, so the master current is `vctrl / R` and the stage current is eight times that. The control window `vlo` to `vhi` is a fixed share of the supply, which fixes it in current as a share of `vdd / R`. The window is 0.200 to 0.330 V at typical.
 
-Each stage is two current-starved inverters. Eight bands switch 26, 52 and 104 fF onto both nodes of every stage, on top of a fixed 45 fF. The line delay from tap 0 to tap 12 spans the ranges in the table below (line bench, transistors, wire scale 1).
+Each stage is two current-starved inverters. Eight bands switch 26, 52 and 104 fF onto both nodes of every stage, on top of a fixed 45 fF. The line delay from tap 0 to tap 12 spans the ranges in the table below (line bench in the sign-off run of CI, transistors, wire scale 1). Doubling the wire load moves each figure by less than 0.3%.
 
 | corner | band 0 at `vhi` | band 7 at `vlo` | lowest `fref` | highest `fref` | least overlap |
 |---|---|---|---|---|---|
-| tt | 0.88 ns | 4.91 ns | 204 MHz | 1135 MHz | 16.6% |
-| ss | 1.30 ns | 7.51 ns | 133 MHz | 768 MHz | 13.1% |
-| ff | 0.60 ns | 3.15 ns | 317 MHz | 1669 MHz | 20.5% |
+| tt | 0.89 ns | 4.93 ns | 203 MHz | 1122 MHz | 16.9% |
+| ss | 1.31 ns | 7.53 ns | 133 MHz | 761 MHz | 13.3% |
+| ff | 0.61 ns | 3.17 ns | 316 MHz | 1645 MHz | 20.8% |
 
-To start, the band is chosen with `preset` high, the loop is released, and the PFD is enabled just after a tap-0 edge, so the first edge that it sees is tap 12. The pump current follows the stage current (0.4 of the master), so the loop gain per cycle stays near 0.15 across the window. At typical the loop settles from a 27% phase error in 28 cycles (section 5).
+To start, the band is chosen with `preset` high, the loop is released, and the PFD is enabled just after a tap-0 edge, so the first edge that it sees is tap 12. The pump current follows the stage current (0.4 of the master), so the loop gain per cycle is set near 0.15 with the 1 pF filter. At typical the loop settles from a 25% phase error in 34 cycles (section 5).
 
 The combiner cell i pulls `x` up while `ph[2i]` is high and `ph[2i+1]` is low, and down while `ph[2i+1]` is high and `ph[2i+2]` is low. The windows open and close on rising phase edges only, so the reference duty cycle does not reach the output.
 
 ## 5. Results
 
-The figures below were measured on the schematic with transistors, at the corners of the sign-off configuration. The run that made each figure is named in the last column.
+The figures below were measured on the schematic with transistors, in the sign-off run that `.ci/run` made on a clean clone of this release. The bench and wire scale are named in the last column.
 
 | figure | limit | value | corner | run |
 |---|---|---|---|---|
-| lowest reference reached | at most 400 MHz | 133 to 317 MHz | ss, tt, ff | line bench, wire scale 1 |
-| highest reference reached | at least 667 MHz | 768 to 1669 MHz | ss, tt, ff | line bench, wire scale 1 |
-| least band overlap | at least 10% | 13.1 to 20.5% | ss, tt, ff | line bench, wire scale 1 |
-| closed loop locked | 1 | 1 | tt | lock bench, wire scale 1 |
-| static phase error | at most 4 ps | 3.68 ps | tt | lock bench, wire scale 1 |
-| output edges in ten periods | 60 | 60 | tt | lock bench, wire scale 1 |
-| power in lock | at most 16 mW | 1.46 mW | tt | lock bench, wire scale 1 |
-| pump mismatch, `vlo`, mid, `vhi` | within 1.5% | 0.016, 0.001, -0.007% | tt | pump bench |
-| PFD overlap | at most 110 ps | 112.6 ps | tt | PFD bench, wire scale 1 |
-| output duty cycle, no mismatch | 47 to 53% | 49.77% | tt | combiner bench |
-| tap buffer `ph` to `phb` skew | within 1.5 ps | 0.25 ps | tt | combiner bench |
+| lowest reference reached | at most 400 MHz | 133, 203, 316 MHz | ss, tt, ff | line bench, wire scale 1 |
+| highest reference reached | at least 667 MHz | 761, 1122, 1645 MHz | ss, tt, ff | line bench, wire scale 1 |
+| least band overlap | at least 10% | 13.3, 16.9, 20.8% | ss, tt, ff | line bench, wire scale 1 |
+| closed loop settled and held | 1 | 1, 1 | tt | lock bench, wire scale 1 and 2 |
+| static phase error | at most 4 ps | 158.8, 165.4 ps, missed | tt | lock bench, wire scale 1 and 2 |
+| output edges in ten periods | 60 | 60, 60 | tt | lock bench, wire scale 1 and 2 |
+| power in lock | at most 16 mW | 1.51, 1.52 mW | tt | lock bench, wire scale 1 and 2 |
+| pump mismatch at `vlo`, mid, `vhi` | within 1.5% | 0.016, 0.001, -0.007% | tt | pump bench |
+| PFD overlap | at most 110 ps | 112.6, 118.1 ps, missed | tt | PFD bench, wire scale 1 and 2 |
+| output duty cycle, no mismatch | 47 to 53% | 49.77% | tt | combiner bench, run by hand |
+| tap buffer `ph` to `phb` skew | within 1.5 ps | 0.25 ps | tt | combiner bench, run by hand |
 
-The closed-loop run at typical took 2580 s of CPU time on one thread. Loop bandwidth, phase spacing, duty cycle and spur over mismatch, random jitter and the monitor rows are not measured yet, because the model, the mismatch bench, the noise estimate and the monitor do not exist.
+The loop settles in 34 cycles from a 25% phase error, but it holds tap 12 159 ps ahead of tap 0, which is far outside the static phase error row. An earlier run of the same loop, with earlier revisions of the pump and the output path and started from a DC operating point, settled at -3.7 ps. The offset appeared with the final revisions of those blocks, and its cause has not been found yet. The pump bench shows up and down currents matched within 0.1%, so the pump alone does not explain it.
+
+A closed-loop run at typical takes about 1500 s of CPU time on one thread. Loop bandwidth, phase spacing, duty cycle and spur over mismatch, random jitter and the monitor rows are not measured yet, because the model, the mismatch bench, the noise estimate and the monitor do not exist.
 
 ## 6. Benches
 
@@ -93,3 +95,13 @@ Every bench is a Python script or a plain ngspice deck in `bench/`. The command 
 ## 7. Open items
 
 Every row that is not met, and every block of the specification that is not built, is listed in `signoff/pending`, which CI prints. The main ones are the logic, the phase-domain model, the mismatch bench, the noise estimate, the production-test monitor and the tap sampler.
+
+### 7.1 Rules for the production-test monitor
+
+A second reading of the plan found three faults in the monitor, which is not built yet. Its design must keep to the rules below, and its bench must show each one.
+
+| rule | reason |
+|---|---|
+| The spacing sampler's offset is programmable, with at least two settings chosen by reference frequency (about 6% and 4.5% of the replica load), and the spacing threshold is run at 400 MHz as well as 667 MHz. | A fixed 6.4% share trips at 8 ps at 667 MHz but at 13.3 ps at 400 MHz, above the 10 ps limit below about 533 MHz. |
+| The monitor thresholds are run over the 20 mismatch seeds, with about 170 fins a side in the comparator and a larger or trimmed spacing replica and arbiter. | With 40 fins a side the 3-sigma offset is 2% of duty, and the replica's 1.1 ps sigma moves the 8 ps trip to 11.3 ps. |
+| The duty reference is 0.46 of the sum of `clk_out` and `clk_outb` (equal summing resistors and a third to `vss`), compared with the average of `clk_out` for low duty and of `clk_outb` for high duty. | A divider between the two averages equals the average of `clk_out` only at 50% duty, so both selections would trip at 50%. |

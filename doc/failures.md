@@ -65,3 +65,7 @@ Driving the up source's gate directly from the servo amplifier recovered far too
 ## 16. Dummy-node buffer error dumped into vctrl
 
 The first buffer that holds the pump's dummy node at `vctrl` was about 10 mV off, and that charge was dumped into `vctrl` on every pulse, giving several picoseconds of offset. A two-stage NMOS-input buffer holds the dummy within 0.3 mV.
+
+## 17. Closed loop settles with tap 12 159 ps ahead of tap 0
+
+With the final revisions of the pump, the PFD and the output path, the loop at typical settles in 34 cycles and holds, but with tap 12 leading tap 0 by 159 ps (165 ps at doubled wire load). `vctrl` dips on every dn pulse and recovers during the overlap, so in the loop the up current delivers as much charge in the overlap as the down current does in the overlap plus 159 ps, about 2.4 times the down current. An earlier run with earlier revisions of the pump and the output path, started from a DC operating point, settled at -3.7 ps. Starting the pump's servo at its operating point did not change the offset, and neither did the earlier pump revision with the final output path. The pump and PFD benches, with an ideal current into `icp` and an ideal `vctrl`, show the currents matched within 0.1% and less than 1 ps of offset, so the cause lies in how the blocks work together and has not been found. The static phase error row stays open.
