@@ -26,7 +26,8 @@ The table gives the figures measured so far. All come from transistor-level runs
 | static phase error | at most 4 ps | 158.8 ps, missed | lock bench, tt, wire scale 1, transistors |
 | output edges in ten periods | 60 | 60 | lock bench, tt, wire scale 1, transistors |
 | power in lock | at most 16 mW | 1.51 mW | lock bench, tt, wire scale 1, transistors |
-| CPU time of the lock run | | 1502 s | lock bench, tt, one thread |
+| CPU time of the lock run | | 1477 to 1593 s a corner | lock bench, tt, ss and ff, one thread |
+| CI run time | aim 30 min | 36 min 14 s | `.ci/run` on a clean clone, 8 cores |
 
 Every figure above comes from the sign-off run of CI on this landing. The loop settles and holds at typical, but with tap 12 leading tap 0 by 159 ps, so the static phase error row is missed by far. An earlier run of the same loop with an earlier revision of the output path and the pump settled at -3.7 ps, and the cause of the offset has not been found yet.
 

@@ -78,7 +78,7 @@ The figures below were measured on the schematic with transistors, in the sign-o
 
 The loop settles in 34 cycles from a 25% phase error, but it holds tap 12 159 ps ahead of tap 0, which is far outside the static phase error row. An earlier run of the same loop, with earlier revisions of the pump and the output path and started from a DC operating point, settled at -3.7 ps. The offset appeared with the final revisions of those blocks, and its cause has not been found yet. The pump bench shows up and down currents matched within 0.1%, so the pump alone does not explain it.
 
-A closed-loop run at typical takes about 1500 s of CPU time on one thread. Loop bandwidth, phase spacing, duty cycle and spur over mismatch, random jitter and the monitor rows are not measured yet, because the model, the mismatch bench, the noise estimate and the monitor do not exist.
+A closed-loop run takes 1477 to 1593 s of CPU time on one thread at the three corners, and the whole `.ci/run` took 36 min 14 s on 8 cores. At the other corners the loop also settles and holds, with 60 output edges in ten periods, but with tap 12 ahead by 193 to 200 ps at ss and 120 to 124 ps at ff. Loop bandwidth, phase spacing, duty cycle and spur over mismatch, random jitter and the monitor rows are not measured yet, because the model, the mismatch bench, the noise estimate and the monitor do not exist.
 
 ## 6. Benches
 
