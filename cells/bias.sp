@@ -25,10 +25,13 @@ Nlda  mir  mir  vss  vss nmos_lvt  nfin=4 l=40n delvtrand={dvt(4)}
 Nldb  vbp  mir  vss  vss nmos_lvt  nfin=4 l=40n delvtrand={dvt(4)}
 
 * V-to-I master
-* The amplifier holds src at vctrl, so the master carries vctrl/R plus the floor.
+* The amplifier holds src at vctrl, so the master carries vctrl/R plus the
+* sink below. The floor is set by the amplifier instead: its output cannot
+* rise above the tail node, so at vctrl = 0 the master still carries about
+* 45% of its vhi current (DC sweep at typical).
 Nmas src vbp vdd vdd pmos_slvt nfin=10 l=40n delvtrand={dvt(10)}      $ 1/8 of a stage's starving device
 Rdeg src vss {3.5k*rspread}
-Nflr src nref vss vss nmos_lvt nfin=1 l=40n delvtrand={dvt(1)}        $ minimum-current floor, about 5 uA
+Nflr src nref vss vss nmos_lvt nfin=1 l=40n delvtrand={dvt(1)}        $ sinks about 5 uA from src
 
 * NMOS stage bias
 Ncpn vbn vbp vdd vdd pmos_slvt nfin=10 l=40n delvtrand={dvt(10)}      $ copy of the master current

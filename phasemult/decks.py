@@ -69,7 +69,6 @@ def line_deck(band, vctrl, vdd, title):
     return "\n".join(lines)
 
 
-
 RAMP = 1e-9           # settling of the nets that start at zero
 SETTLE = WINDOW.replace("* line bench, control window", "* lock bench, bias and pump at vhi") \
     .replace("Vctrl vctrl 0 0", "Vctrl vctrl 0 {vhi}") \
