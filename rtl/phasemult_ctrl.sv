@@ -1,0 +1,115 @@
+// =============================================================================
+// phasemult_ctrl.sv : phase multiplier control logic
+// =============================================================================
+
+module phasemult_ctrl (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [13:1] q,
+  input  logic        ref_lost,
+  input  logic        reg_we,
+  input  logic [1:0]  reg_addr,
+  input  logic [7:0]  reg_wdata,
+  output logic [7:0]  reg_rdata,
+  output logic        bias_en,
+  output logic        preset,
+  output logic        pfd_en,
+  output logic [2:0]  band,
+  output logic [1:0]  mult,
+  output logic        locked,
+  output logic        cal_fail
+);
+
+  logic        regs_rst_n;
+  logic        seq_rst_n;
+  logic [13:1] word;
+  logic        short_line, two_runs, long_line, in_window;
+  logic        enable, restart, override_en, short_counts, lost;
+  logic [2:0]  override_band, state;
+
+  // ---------------------------------------------------------------------------
+  // Resets
+  // ---------------------------------------------------------------------------
+  // ref_lost clears the sequencer at once, with no reference edge, and its
+  // release waits for two edges of the returning reference. The registers
+  // see rst_n alone so that CTRL and TEST survive a lost reference.
+
+  phasemult_reset_sync regs_reset (
+    .clk    (clk),
+    .arst_n (rst_n),
+    .rst_n  (regs_rst_n)
+  );
+
+  phasemult_reset_sync seq_reset (
+    .clk    (clk),
+    .arst_n (rst_n && !ref_lost),
+    .rst_n  (seq_rst_n)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Sampler word
+  // ---------------------------------------------------------------------------
+
+  phasemult_word_sync word_sync (
+    .clk   (clk),
+    .rst_n (seq_rst_n),
+    .d     (q),
+    .q     (word)
+  );
+
+  phasemult_word classes (
+    .q          (word),
+    .short_line (short_line),
+    .two_runs   (two_runs),
+    .long_line  (long_line),
+    .in_window  (in_window)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Sequencer and registers
+  // ---------------------------------------------------------------------------
+
+  phasemult_seq sequencer (
+    .clk           (clk),
+    .rst_n         (seq_rst_n),
+    .enable        (enable),
+    .restart       (restart),
+    .short_counts  (short_counts),
+    .override_en   (override_en),
+    .override_band (override_band),
+    .short_line    (short_line),
+    .two_runs      (two_runs),
+    .long_line     (long_line),
+    .in_window     (in_window),
+    .state         (state),
+    .band          (band),
+    .preset        (preset),
+    .pfd_en        (pfd_en),
+    .locked        (locked),
+    .cal_fail      (cal_fail),
+    .lost          (lost)
+  );
+
+  phasemult_regs registers (
+    .clk           (clk),
+    .rst_n         (regs_rst_n),
+    .we            (reg_we),
+    .addr          (reg_addr),
+    .wdata         (reg_wdata),
+    .rdata         (reg_rdata),
+    .locked        (locked),
+    .cal_fail      (cal_fail),
+    .band          (band),
+    .state         (state),
+    .lost          (lost),
+    .enable        (enable),
+    .mult          (mult),
+    .override_en   (override_en),
+    .override_band (override_band),
+    .short_counts  (short_counts),
+    .restart       (restart)
+  );
+
+  assign bias_en = enable;
+
+endmodule

@@ -1,0 +1,45 @@
+// =============================================================================
+// phasemult_pkg.sv : logic timing constants and sequencer codes
+// =============================================================================
+
+package phasemult_pkg;
+
+  // ---------------------------------------------------------------------------
+  // Timing constants (reference cycles)
+  // ---------------------------------------------------------------------------
+  // One constant a line: the phase-domain model reads them with a pattern.
+
+  localparam int BIAS_SETTLE_CYCLES = 64;
+  localparam int PROBE_SETTLE_CYCLES = 32;
+  localparam int PROBE_VOTE_CYCLES = 16;
+  localparam int LOCK_CYCLES = 64;
+  localparam int UNLOCK_CYCLES = 4;
+  localparam int LOCK_TIMEOUT_CYCLES = 1024;
+  localparam int RELOCK_ATTEMPTS = 4;
+  localparam int TEST_BIAS_SETTLE_CYCLES = 4;
+  localparam int TEST_LOCK_CYCLES = 8;
+  localparam int TEST_PRESET_CYCLES = 4;
+  localparam int SYNC_STAGES = 2;
+
+  // ---------------------------------------------------------------------------
+  // Sequencer states (STATUS bits 7:5)
+  // ---------------------------------------------------------------------------
+
+  localparam logic [2:0] STATE_RESET   = 3'd0;
+  localparam logic [2:0] STATE_BIAS    = 3'd1;
+  localparam logic [2:0] STATE_SEARCH  = 3'd2;
+  localparam logic [2:0] STATE_PRESET  = 3'd3;
+  localparam logic [2:0] STATE_LOCKING = 3'd4;
+  localparam logic [2:0] STATE_LOCKED  = 3'd5;
+  localparam logic [2:0] STATE_FAIL    = 3'd6;
+
+  // ---------------------------------------------------------------------------
+  // Register addresses
+  // ---------------------------------------------------------------------------
+
+  localparam logic [1:0] ADDR_CTRL   = 2'd0;
+  localparam logic [1:0] ADDR_TEST   = 2'd1;
+  localparam logic [1:0] ADDR_STATUS = 2'd2;
+  localparam logic [1:0] ADDR_LOSS   = 2'd3;
+
+endpackage
