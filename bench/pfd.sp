@@ -16,16 +16,25 @@ Vctrl     vctrl  0     0.35
 * Inputs
 * ------------------------------------------------------------------------------
 * ref and fb stand in for starved-stage taps: 100 ps linear edges (80 ps from
-* 10 to 90%) behind 500 ohm. The fb delay is changed for each case.
+* 10 to 90%) behind 500 ohm. fb trails ref by 0.5 ns for the first two
+* cycles, as for a short line at vhi, skips the third and is level with ref
+* in the fourth.
 .param period = 1.5n
-.param start  = 0.3n
+.param start  = 0.2n
+.param late   = 0.5n
 Vref_src  ref_src  0  pulse(0 {vdd} {start} 100p 100p {period/2-100p} {period})
-Vfb_src   fb_src   0  pulse(0 {vdd} {start} 100p 100p {period/2-100p} {period})
+Vfb_src   fb_src   0  pwl(0 0
++ {start+late}             0      {start+late+100p}             {vdd}
++ {start+late+period/2}    {vdd}  {start+late+period/2+100p}    0
++ {start+late+period}      0      {start+late+period+100p}      {vdd}
++ {start+late+1.5*period}  {vdd}  {start+late+1.5*period+100p}  0
++ {start+3*period}         0      {start+3*period+100p}         {vdd}
++ {start+3.5*period}       {vdd}  {start+3.5*period+100p}       0)
 Rref      ref_src  ref  500
 Rfb       fb_src   fb   500
 
-* en leaves a kit inverter, rising in the middle of a reference cycle.
-Ven_src   en_src   0  pwl(0 {vdd} 0.95n {vdd} 0.97n 0)
+* en leaves a kit inverter, rising in the middle of the first cycle.
+Ven_src   en_src   0  pwl(0 {vdd} {start+period/2} {vdd} {start+period/2+20p} 0)
 Xen_drv   vss vdd en_src en INVx1_ASAP7_75t_R
 
 * ------------------------------------------------------------------------------
@@ -37,69 +46,20 @@ Xcp       up upb dn dnb icp vctrl vdd vss cp
 .csparam supply = {vdd}
 .csparam cycle  = {period}
 .csparam first  = {start}
-.options method=trap abstol=1e-10 vntol=1e-5
+.options method=trap abstol=1e-10 vntol=1e-5 klu
 
 .control
-save v(up) v(dn) v(upb) v(dnb) i(Vctrl)
+save v(up) v(dn) i(Vctrl)
 let half = supply/2
-let pulse_width = cycle/2 - 100p
 set half = "$&half"
-set pulse_width = "$&pulse_width"
+tran 1p 5.3n 0 2p
 
-* equal inputs, then ref leading and fb leading by 20 ps
-set cases  = ( equal ref_leads fb_leads )
-set delays = ( 0 20p -20p )
-let k = 1
-while k <= 3
-  set name  = $cases[$&k]
-  set delay = $delays[$&k]
-  let fb_start = first + $delay
-  alter @Vfb_src[pulse] = [ 0 $&supply $&fb_start 100p 100p $pulse_width $&cycle ]
-  tran 1p 5.3n
-
-  * fourth ref cycle, two after en
-  let window = first + 3*cycle - 0.3n
-  meas tran up_rise when v(up)=$half rise=1 td=$&window
-  meas tran up_fall when v(up)=$half fall=1 td=$&window
-  meas tran dn_rise when v(dn)=$half rise=1 td=$&window
-  meas tran dn_fall when v(dn)=$half fall=1 td=$&window
-  let up_ps = (up_fall - up_rise)*1e12
-  let dn_ps = (dn_fall - dn_rise)*1e12
-  let last_rise = up_rise
-  if dn_rise > up_rise
-    let last_rise = dn_rise
-  end
-  let first_fall = up_fall
-  if dn_fall < up_fall
-    let first_fall = dn_fall
-  end
-  let overlap_ps = (first_fall - last_rise)*1e12
-  if k = 1
-    echo "overlap_ps = $&overlap_ps"
-    echo "up_equal_ps = $&up_ps"
-    echo "dn_equal_ps = $&dn_ps"
-
-    * net pump charge over that cycle, scaled by the 35 uA bias current
-    let window_end = window + cycle
-    meas tran charge integ i(Vctrl) from=$&window to=$&window_end
-    let charge_fc = charge*1e15
-    let offset_ps = charge/35u*1e12
-    echo "net_charge_fc = $&charge_fc"
-    echo "offset_ps = $&offset_ps"
-  else
-    echo "up_{$name}_ps = $&up_ps"
-    echo "dn_{$name}_ps = $&dn_ps"
-  end
-  let k = k + 1
-end
-
-* start-up: fb 0.5 ns behind ref, as for a short line at vhi
-let fb_start = first + 0.5n
-alter @Vfb_src[pulse] = [ 0 $&supply $&fb_start 100p 100p $pulse_width $&cycle ]
-tran 1p 4n
-meas tran up_first when v(up)=$half rise=1 td=0.9n
-meas tran dn_first when v(dn)=$half rise=1 td=0.9n
-meas tran dn_first_fall when v(dn)=$half fall=1 td=0.9n
+* start-up: the PFD is enabled by the second ref edge, so the first edge it
+* counts is fb, half a nanosecond later
+let enabled = first + cycle
+meas tran up_first when v(up)=$half rise=1 td=$&enabled
+meas tran dn_first when v(dn)=$half rise=1 td=$&enabled
+meas tran dn_first_fall when v(dn)=$half fall=1 td=$&enabled
 let first_is_dn = 0
 if dn_first < up_first
   let first_is_dn = 1
@@ -107,6 +67,38 @@ end
 let first_dn_ps = (dn_first_fall - dn_first)*1e12
 echo "first_is_dn = $&first_is_dn"
 echo "first_dn_ps = $&first_dn_ps"
+
+* equal inputs in the fourth cycle
+let window = first + 3*cycle - 0.3n
+let window_end = window + cycle
+meas tran up_rise when v(up)=$half rise=1 td=$&window
+meas tran up_fall when v(up)=$half fall=1 td=$&window
+meas tran dn_rise when v(dn)=$half rise=1 td=$&window
+meas tran dn_fall when v(dn)=$half fall=1 td=$&window
+if up_rise > window_end or dn_rise > window_end
+  echo "error: no pulse in the equal-input cycle"
+end
+let up_ps = (up_fall - up_rise)*1e12
+let dn_ps = (dn_fall - dn_rise)*1e12
+let last_rise = up_rise
+if dn_rise > up_rise
+  let last_rise = dn_rise
+end
+let first_fall = up_fall
+if dn_fall < up_fall
+  let first_fall = dn_fall
+end
+let overlap_ps = (first_fall - last_rise)*1e12
+echo "overlap_ps = $&overlap_ps"
+echo "up_equal_ps = $&up_ps"
+echo "dn_equal_ps = $&dn_ps"
+
+* net pump charge over that cycle, scaled by the 35 uA bias current
+meas tran charge integ i(Vctrl) from=$&window to=$&window_end
+let charge_fc = charge*1e15
+let offset_ps = charge/35u*1e12
+echo "net_charge_fc = $&charge_fc"
+echo "offset_ps = $&offset_ps"
 echo spice_done
 .endc
 .end

@@ -7,10 +7,11 @@
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------
+* The bias block gives the pump its icp at each vctrl level, and the window.
 Vdd       vdd    0     {vdd}
 Vss       vss    0     0
-Iicp      vdd    icp   35u
-Vctrl     vctrl  0     0.35
+Vctrl     vctrl  0     0.3
+Xbias     vctrl vdd vbn vbp icp vlo vhi vdd vss bias
 
 * ------------------------------------------------------------------------------
 * Switch drive
@@ -38,8 +39,17 @@ Xcp       up upb dn dnb icp vctrl vdd vss cp
 .options method=trap abstol=1e-10 vntol=1e-5
 
 .control
+op
+let low  = v(vlo)
+let high = v(vhi)
+let middle = (low + high)/2
+echo "vlo_v = $&low"
+echo "vhi_v = $&high"
 set names  = ( vlo vhi mid )
-set levels = ( 0.20 0.50 0.35 )
+set levels = ( "$&low" "$&high" "$&middle" )
+
+* the loop counter lives in the const plot, which every later analysis sees
+setplot const
 let k = 1
 while k <= 3
   set name  = $names[$&k]
@@ -72,7 +82,7 @@ while k <= 3
 end
 
 * net charge per cycle with both switches pulsing, offset referred to I_dn
-save i(Vctrl)
+save i(Vctrl) v(vlo)
 set idn_mid = $idn
 alter Vup_in  dc = $&supply
 alter Vupb_in dc = 0
@@ -83,8 +93,8 @@ while k <= 3
   set name  = $names[$&k]
   set level = $levels[$&k]
   alter Vctrl dc = $level
-  tran 0.5p 12.5n
-  meas tran charge integ i(Vctrl) from=10.2n to=11.7n
+  tran 1p 3.5n 0 2p
+  meas tran charge integ i(Vctrl) from=1.7n to=3.2n
   let charge_fc = charge*1e15
   let offset_ps = charge/$idn_mid*1e12
   if k = 3
