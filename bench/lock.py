@@ -4,9 +4,11 @@
 # ==============================================================================
 """The whole IP in ngspice: band search by line probes, then the closed loop.
 
-Prints locked, phase_error_ps, out_cycles and power_mw, with the preset
-band, the initial phase error, the settling cycle and the CPU time of the
-closed-loop run.
+The loop starts from the DC point of the whole IP with the reference held
+and the control pins at the logic's reset values. Prints locked,
+phase_error_ps, out_cycles and power_mw, with the operating point, the
+preset band, the initial phase error, the settling cycle and the CPU time of
+the closed-loop run.
 """
 import argparse
 import json
@@ -19,11 +21,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from phasemult import decks, measure, spice  # noqa: E402
 
-TOLERANCE = 1e-12     # settled error band
-HOLD = 16             # cycles inside the band to count as settled
-COUNT_PERIODS = 10    # locked periods over which edges and power are taken
-START_SHORT = 0.9     # line length at vhi, as a share of the period, in the preset band
+TOLERANCE = 1e-12           # settled error band
+HOLD = 16                   # cycles inside the band to count as settled
+COUNT_PERIODS = 10          # locked periods over which edges and power are taken
+START_ERROR = 0.10          # least phase error at the start, as a share of the period
+PROBE_MARGIN = 0.02         # line in the IP against the probe deck, as a share of the period
+PUMP_TOLERANCE = 2e-3       # bias and pump nets, whole IP against the pump alone, volts
 MAX_STEPS = (2e-12, 1e-12)  # a failed closed-loop run is tried once more at half the step
+LOOP_TIMEOUT = 4 * 3600     # wall seconds, since one closed-loop run can pass an hour
 
 
 # ------------------------------------------------------------------------------
@@ -43,20 +48,60 @@ def line_delay(context, band, vctrl):
     return stop[0] - start[0]
 
 
-def search_band(context, vhi, period):
-    """Band 0 upward at vhi; keep the band below the first that reads long.
+def pick_band(delays, period):
+    """The band with the longest line at vhi that still leaves START_ERROR to correct.
 
-    Long here means more than 0.9 of a period, so that the loop starts with at
-    least 10% of a period to correct.
+    delays holds the line at vhi of bands 0 upward. The probe deck carries
+    slightly different loads from the IP, so PROBE_MARGIN is kept in hand.
     """
+    limit = (1 - START_ERROR - PROBE_MARGIN) * period
+    short = [band for band, delay in enumerate(delays) if delay <= limit]
+    if not short:
+        raise spice.SpiceError("every band reads long at vhi: reference too slow for the line")
+    return max(short, key=lambda band: delays[band])
+
+
+def search_band(context, vhi, period):
+    """Probe bands 0 upward at vhi until one reads long, then pick among them."""
+    delays = []
     for band in range(decks.BANDS):
         delay = line_delay(context, band, vhi)
         print(f"probe_b{band}_ns = {delay * 1e9:.4f}")
-        if delay > START_SHORT * period:
-            if band == 0:
-                raise spice.SpiceError("band 0 reads long at vhi: reference too slow for every band")
-            return band - 1
-    return decks.BANDS - 1
+        delays.append(delay)
+        if delay > (1 - START_ERROR - PROBE_MARGIN) * period:
+            break
+    return pick_band(delays, period)
+
+
+# ------------------------------------------------------------------------------
+# Operating point
+# ------------------------------------------------------------------------------
+
+def operating_point(context, band):
+    """DC point of the whole IP in reset, and its pump against the pump alone."""
+    deck = decks.operating_deck(band, context.vdd, f"lock bench, operating point in band {band}")
+    text, figures = spice.run(context, "op", deck)
+    for name in ("op_vctrl", "op_x", "op_clk_out", "op_ref_lost", "op_idd"):
+        if name not in figures:
+            raise spice.SpiceError(f"operating point: {name} was not printed")
+    whole = decks.node_voltages(text)
+    alone_text, _ = spice.run(context, "pump_alone",
+                              decks.pump_deck(figures["op_vctrl"], "lock bench, pump alone"))
+    nets = decks.pump_differences(decks.node_voltages(alone_text), whole)
+    worst = max(nets, key=lambda name: abs(nets[name][1] - nets[name][0]))
+    deviation = nets[worst][1] - nets[worst][0]
+    print(f"op_vctrl_v = {figures['op_vctrl']:.4f}")
+    print(f"op_ref_lost_v = {figures['op_ref_lost']:.4f}")
+    print(f"op_clk_out_v = {figures['op_clk_out']:.4f}")
+    print(f"op_idd_ua = {figures['op_idd'] * 1e6:.1f}")
+    print(f"op_pump_nets = {len(nets)}")
+    print(f"op_pump_dev_mv = {deviation * 1e3:.3f}")
+    print(f"note: largest pump or bias difference on {worst}", file=sys.stderr)
+    if abs(deviation) > PUMP_TOLERANCE:
+        raise spice.SpiceError(f"operating point: {worst} is {deviation * 1e3:.1f} mV off the pump alone")
+    if figures["op_ref_lost"] < 0.9 * context.vdd:
+        raise spice.SpiceError("operating point: ref_lost is low with the reference held")
+    return figures
 
 
 # ------------------------------------------------------------------------------
@@ -66,16 +111,21 @@ def search_band(context, vhi, period):
 def analyse(time, tap0, tap12, clk_out, supply, vdd, period, enable):
     """Per-cycle error from tap 0 to tap 12, settling, count and power."""
     half = vdd / 2
-    ref_edges = measure.crossings(time, tap0, half)
+    all_edges = measure.crossings(time, tap0, half)
     fb_edges = measure.crossings(time, tap12, half)
-    ref_edges = ref_edges[ref_edges > enable + period]
+    before = all_edges[all_edges < enable]
+    ref_edges = all_edges[all_edges > enable + period]
+    if before.size == 0:
+        raise measure.MeasureError("no reference edge before enable")
     if ref_edges.size < HOLD + COUNT_PERIODS + 2:
         raise measure.MeasureError("too few reference edges after enable")
+    start_error = measure.lag(before[-1:], fb_edges, period)
     errors = measure.lag(ref_edges, fb_edges, period)
-    if errors.size != ref_edges.size:
+    if start_error.size != 1 or errors.size != ref_edges.size:
         raise measure.MeasureError("a tap-0 edge has no tap-12 edge within half a period")
 
-    result = {"initial_error_pct": 100 * abs(errors[0]) / period,
+    # the start error is taken at the last edge before the PFD can act
+    result = {"initial_error_pct": 100 * abs(start_error[0]) / period,
               "errors_ps": (errors * 1e12).tolist(),
               "edges_ns": (ref_edges * 1e9).tolist()}
     settle = measure.settled_index(errors, TOLERANCE, HOLD)
@@ -112,34 +162,31 @@ def main(argv=None):
     period = 1e-6 / args.freq_mhz
     _, window = spice.run(context, "window", decks.WINDOW)
     vhi = window["window_hi"]
-    settle, _ = spice.run(context, "settle", decks.SETTLE.replace("{vhi}", f"{vhi:.5f}"))
-    start = decks.initial_conditions(settle)
-    if len(start) < 20:
-        raise spice.SpiceError(f"settle deck gave only {len(start)} bias and pump nets")
     band = args.band if args.band is not None else search_band(context, vhi, period)
     print(f"preset_band = {band}")
+    operating_point(context, band)
 
-    release = decks.RAMP + 3 * period
+    release = decks.REF_START + 3 * period
     enable = release + period
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for max_step in MAX_STEPS:
-        deck = decks.lock_deck(band, context.vdd, vhi, period, args.cycles, release, enable,
-                               f"lock bench, band {band}, {args.freq_mhz:.1f} MHz", max_step,
-                               start)
+        deck = decks.lock_deck(band, context.vdd, period, args.cycles, release, enable,
+                               f"lock bench, band {band}, {args.freq_mhz:.1f} MHz", max_step)
         try:
-            spice.run(context, "loop", deck)
+            spice.run(context, "loop", deck, timeout=LOOP_TIMEOUT)
             break
         except spice.SpiceError as error:
             if "timestep too small" not in str(error).lower() or max_step == MAX_STEPS[-1]:
                 raise
             print(f"note: {error}; again with a {max_step / 2 * 1e12:.0f} ps step", file=sys.stderr)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    time, (tap0, tap12, clk_out, vctrl, current) = spice.read_table(
+    time, (tap0, tap12, clk_out, vctrl, current, _) = spice.read_table(
         context.workdir / "lock.txt", len(decks.LOCK_PROBES))
     # ngspice gives a source's current into its + node, so the supply draw is -i(Vdd)
     result = analyse(time, tap0, tap12, clk_out, -current, context.vdd, period, enable)
 
     print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s_per_cycle = {cpu / args.cycles:.2f}")
     print(f"initial_error_pct = {result['initial_error_pct']:.2f}")
     for key in ("settle_cycles", "phase_error_signed_ps", "phase_error_ps", "out_cycles", "power_mw"):
         if key in result:
@@ -153,6 +200,9 @@ def main(argv=None):
     for path in [context.workdir / "lock.json"] + ([args.json] if args.json else []):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(result))
+    if result["initial_error_pct"] < 100 * START_ERROR:
+        raise spice.SpiceError(f"the loop started only {result['initial_error_pct']:.1f}% of a period "
+                               "from lock")
 
 
 if __name__ == "__main__":

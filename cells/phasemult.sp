@@ -2,7 +2,8 @@
 * phasemult.sp : edge-combining DLL multiplier, top level
 * ==============================================================================
 .subckt phasemult ref_in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 clk_out clk_outb
-+ band0 band1 band2 preset pfd_en bias_en mult0 mult1 vdd vss
++ band0 band1 band2 preset pfd_en bias_en mult0 mult1 ref_buf
++ q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 ref_lost vdd vss
 
 * Reference and loop
 xrx   ref_in ref_buf vdd vss rx
@@ -12,6 +13,13 @@ xcp   up upb dn dnb icp vctrl vdd vss cp
 xpfd  tap0 tap12 pfd_en up upb dn dnb vdd vss pfd
 xline ref_buf tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 vbn vbp band0 band1 band2
 + vdd vss vcdl
+
+* Tap sampler and reference detector
+* The detector holds x at vss while no reference edge comes, because every
+* combiner window is then closed and x would float.
+xsamp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13
++ q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 vdd vss tapsamp
+xdet  ref_buf ref_lost x vdd vss refdet
 
 * Tap buffers
 * ph0 is tap 12, aligned with the next tap-0 edge. Taps 0 and 13 drive spare

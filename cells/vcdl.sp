@@ -1,5 +1,5 @@
 * ==============================================================================
-* vcdl.sp : delay line, stage 0 to stage 13, equal tap loads
+* vcdl.sp : delay line, stage 0 to stage 13, clock-pin dummies
 * ==============================================================================
 .subckt vcdl in tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13
 + vbn vbp band0 band1 band2 vdd vss
@@ -22,28 +22,11 @@ xstage11 tap10 tap11  vbn vbp band0 band1 band2 vdd vss vcdl_stage
 xstage12 tap11 tap12  vbn vbp band0 band1 band2 vdd vss vcdl_stage
 xstage13 tap12 tap13  vbn vbp band0 band1 band2 vdd vss vcdl_stage
 
-* Sampler inputs
-* Each tap carries one sampler D pin. Until the tap sampler is built, the kit
-* inverter with the D pin's 3-fin gates stands in for it.
-xsample0  vss vdd tap0   nc_s0   INVx1_ASAP7_75t_R
-xsample1  vss vdd tap1   nc_s1   INVx1_ASAP7_75t_R
-xsample2  vss vdd tap2   nc_s2   INVx1_ASAP7_75t_R
-xsample3  vss vdd tap3   nc_s3   INVx1_ASAP7_75t_R
-xsample4  vss vdd tap4   nc_s4   INVx1_ASAP7_75t_R
-xsample5  vss vdd tap5   nc_s5   INVx1_ASAP7_75t_R
-xsample6  vss vdd tap6   nc_s6   INVx1_ASAP7_75t_R
-xsample7  vss vdd tap7   nc_s7   INVx1_ASAP7_75t_R
-xsample8  vss vdd tap8   nc_s8   INVx1_ASAP7_75t_R
-xsample9  vss vdd tap9   nc_s9   INVx1_ASAP7_75t_R
-xsample10 vss vdd tap10  nc_s10  INVx1_ASAP7_75t_R
-xsample11 vss vdd tap11  nc_s11  INVx1_ASAP7_75t_R
-xsample12 vss vdd tap12  nc_s12  INVx1_ASAP7_75t_R
-xsample13 vss vdd tap13  nc_s13  INVx1_ASAP7_75t_R
-
 * Clock-pin dummies
 * Taps 0 and 12 clock the PFD, whose ref and fb pins are two flip-flop clock
 * inputs each. Every other tap gets two kit inverters with the same 2-fin
-* clock-pin gates.
+* clock-pin gates. The tap sampler beside the line adds its own equal load
+* to every tap.
 xclock1_0   vss vdd tap1   nc_c1_0   INVxp67_ASAP7_75t_R
 xclock1_1   vss vdd tap1   nc_c1_1   INVxp67_ASAP7_75t_R
 xclock2_0   vss vdd tap2   nc_c2_0   INVxp67_ASAP7_75t_R

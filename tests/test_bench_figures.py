@@ -21,6 +21,7 @@ def load(name):
 
 line = load("line")
 lock = load("lock")
+refloss = load("refloss")
 
 LOW, HIGH = 0.2, 0.33
 
@@ -117,7 +118,109 @@ def test_lock_that_never_settles():
     assert result["locked"] == 0
 
 
+def test_lock_initial_error_is_taken_before_enable():
+    t, tap0, tap12, clk, supply = loop_waves(2.5)
+    result = lock.analyse(t, tap0, tap12, clk, supply, 0.7, PERIOD, 2e-9)
+    assert result["initial_error_pct"] == pytest.approx(100 * 202.5e-12 / PERIOD, abs=0.2)
+
+
+def test_lock_without_an_edge_before_enable_fails():
+    t, tap0, tap12, clk, supply = loop_waves(2.5)
+    with pytest.raises(measure.MeasureError):
+        lock.analyse(t, tap0, tap12, clk, supply, 0.7, PERIOD, 0.5e-9)
+
+
+@pytest.mark.parametrize("delays, band", [([0.80, 0.85, 0.87, 0.95], 2),
+                                          ([0.87, 0.80], 0),
+                                          ([0.80, 0.87], 1),
+                                          ([0.50, 0.89], 0)])
+def test_band_pick_keeps_ten_percent(delays, band):
+    assert lock.pick_band([d * PERIOD for d in delays], PERIOD) == band
+
+
+def test_band_pick_with_every_band_long_fails():
+    with pytest.raises(Exception):
+        lock.pick_band([0.95 * PERIOD, 1.2 * PERIOD], PERIOD)
+
+
 def test_lock_with_a_dead_feedback_fails():
     t, tap0, _, clk, supply = loop_waves(0.0)
     with pytest.raises(measure.MeasureError):
         lock.analyse(t, tap0, np.zeros_like(t), clk, supply, 0.7, PERIOD, 2e-9)
+
+
+# ------------------------------------------------------------------------------
+# Missing reference
+# ------------------------------------------------------------------------------
+
+VDD = 0.7
+REF_EDGES = [2e-9, 3.5e-9, 5e-9, 6.5e-9]
+
+
+def ramp(t, time, rising, edge=30e-12):
+    """0 to 1 (or 1 to 0) through time."""
+    share = np.clip((t - time) / edge + 0.5, 0, 1)
+    return share if rising else 1 - share
+
+
+def loss_waves(detect=17e-9, rail=1, sag=0.0, lost_falls=True, stop=40e-9, early=None):
+    t = np.arange(0, stop, STEP)
+    _, ref = clock(REF_EDGES, stop, width=0.75e-9, high=VDD)
+    lost = np.ones_like(t)
+    if lost_falls:
+        lost = ramp(t, REF_EDGES[0] + 0.8e-9, False) + ramp(t, REF_EDGES[-1] + detect, True)
+    if early is not None:
+        lost = np.maximum(lost, ramp(t, early, True) * ramp(t, early + 0.3e-9, False))
+    lost = VDD * np.clip(lost, 0, 1)
+    running = 0.5 * VDD * (1 + np.sign(np.sin(2 * np.pi * t / 0.25e-9)))
+    held = VDD * rail - sag * np.clip((t - 30e-9) / 5e-9, 0, 1)
+    out = np.where(t < REF_EDGES[-1] + detect + 0.2e-9, running, held)
+    supply = np.where(t < REF_EDGES[-1] + detect, 3e-3, 480e-6)
+    return t, ref, lost, out, supply
+
+
+@pytest.mark.parametrize("detect", [12e-9, 25e-9])
+def test_refloss_detection_time(detect):
+    result = refloss.analyse(*loss_waves(detect=detect), VDD)
+    assert result["detect_ns"] == pytest.approx(detect * 1e9, abs=0.05)
+    assert result["out_rail_v"] == pytest.approx(0, abs=1e-6)
+    assert result["idd_ua"] == pytest.approx(480, rel=1e-3)
+
+
+@pytest.mark.parametrize("rail", [0, 1])
+def test_refloss_takes_the_rail_that_clk_out_holds(rail):
+    result = refloss.analyse(*loss_waves(rail=rail), VDD)
+    assert result["out_level"] == rail
+    assert result["out_rail_v"] == pytest.approx(0, abs=1e-6)
+
+
+def test_refloss_catches_a_drifting_output():
+    result = refloss.analyse(*loss_waves(sag=0.1), VDD)
+    assert result["out_rail_v"] == pytest.approx(0.1, abs=1e-3)
+
+
+def test_refloss_without_detection_fails():
+    t, ref, lost, out, supply = loss_waves()
+    with pytest.raises(measure.MeasureError):
+        refloss.analyse(t, ref, np.minimum(lost, 0.1), out, supply, VDD)
+
+
+def test_refloss_with_ref_lost_never_falling_fails():
+    with pytest.raises(measure.MeasureError):
+        refloss.analyse(*loss_waves(lost_falls=False), VDD)
+
+
+def test_refloss_with_a_trip_while_running_fails():
+    with pytest.raises(measure.MeasureError):
+        refloss.analyse(*loss_waves(early=4.2e-9), VDD)
+
+
+def test_refloss_run_too_short_after_detection_fails():
+    with pytest.raises(measure.MeasureError):
+        refloss.analyse(*loss_waves(detect=17e-9, stop=25e-9), VDD)
+
+
+def test_refloss_without_a_reference_fails():
+    t, ref, lost, out, supply = loss_waves()
+    with pytest.raises(measure.MeasureError):
+        refloss.analyse(t, np.zeros_like(t), lost, out, supply, VDD)

@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# refloss.py : missing reference on the whole IP
+# ==============================================================================
+"""The whole IP with a reference that stops, held low in one run and high in the other.
+
+Prints detect_ns, out_rail_v and idd_ua for each run, from the last rising
+reference edge to ref_lost, from clk_out to its rail over the hold, and
+from the supply at the end.
+"""
+import argparse
+import json
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from phasemult import decks, measure, spice  # noqa: E402
+
+CYCLES = 4              # reference periods before the stop
+TAIL = 34e-9            # run after the stop, past the slowest detection
+HOLD_DELAY = 1e-9       # from ref_lost to the start of the hold window
+HOLD_MIN = 2e-9         # shortest hold window that is judged
+IDD_WINDOW = 1e-9       # supply current averaged over the end of the run
+RUN_TIMEOUT = 2 * 3600  # wall seconds for one run
+
+
+# ------------------------------------------------------------------------------
+# Analysis
+# ------------------------------------------------------------------------------
+
+def analyse(time, ref_buf, ref_lost, clk_out, supply, vdd):
+    """Detection time, distance of clk_out from its rail over the hold, end current."""
+    half = vdd / 2
+    edges = measure.crossings(time, ref_buf, half)
+    if edges.size < 2:
+        raise measure.MeasureError("the reference never ran")
+    last = edges[-1]
+    falls = measure.crossings(time, ref_lost, half, "fall")
+    falls = falls[(falls > edges[0]) & (falls < last)]
+    if falls.size == 0:
+        raise measure.MeasureError("ref_lost never fell while the reference ran")
+    rises = measure.crossings(time, ref_lost, half)
+    if np.any((rises > falls[0]) & (rises <= last)):
+        raise measure.MeasureError("ref_lost rose while the reference was running")
+    rises = rises[rises > last]
+    if rises.size == 0:
+        raise measure.MeasureError("ref_lost never rose after the last reference edge")
+    detect = rises[0] - last
+
+    hold = time >= rises[0] + HOLD_DELAY
+    if time[-1] - (rises[0] + HOLD_DELAY) < HOLD_MIN:
+        raise measure.MeasureError("the run ends too soon after ref_lost to judge the hold")
+    rail = vdd if clk_out[-1] > half else 0.0
+    out_rail = float(np.max(np.abs(clk_out[hold] - rail)))
+    idd = measure.average_power(time, supply, vdd, time[-1] - IDD_WINDOW, time[-1]) / vdd
+    return {"detect_ns": detect * 1e9, "out_rail_v": out_rail, "out_level": int(rail > 0),
+            "idd_ua": idd * 1e6}
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def run_case(context, band, period, level):
+    name = "high" if level else "low"
+    sub = context.child(name)
+    deck = decks.refloss_deck(band, context.vdd, period, CYCLES, level, TAIL,
+                              f"refloss bench, reference stopped {name}")
+    spice.run(sub, "refloss", deck, timeout=RUN_TIMEOUT)
+    time, (ref_buf, ref_lost, clk_out, current, _) = spice.read_table(
+        sub.workdir / "refloss.txt", len(decks.REFLOSS_PROBES))
+    # ngspice gives a source's current into its + node, so the supply draw is -i(Vdd)
+    return analyse(time, ref_buf, ref_lost, clk_out, -current, context.vdd)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--wire-scale", type=float, default=None)
+    parser.add_argument("--freq-mhz", type=float, default=667.0)
+    parser.add_argument("--band", type=int, default=0)
+    parser.add_argument("--json", type=Path, default=None)
+    args = parser.parse_args(argv)
+
+    context = spice.Context("refloss", args.corner, args.wire_scale)
+    period = 1e-6 / args.freq_mhz
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    results = {}
+    for level in (0, 1):
+        result = run_case(context, args.band, period, level)
+        results["high" if level else "low"] = result
+        print(f"stopped_level = {level}")
+        for key in ("detect_ns", "out_rail_v", "idd_ua"):
+            print(f"{key} = {result[key]:.4g}")
+        print(f"out_level = {result['out_level']}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    print(f"cpu_s = {cpu:.1f}")
+    data = {"corner": context.corner, "wire_scale": context.values["wire_scale"],
+            "band": args.band, "period_ns": period * 1e9, "runs": results}
+    for path in [context.workdir / "refloss.json"] + ([args.json] if args.json else []):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(data, indent=1))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,71 @@
+# ==============================================================================
+# test_decks.py : deck texts and operating-point comparison
+# ==============================================================================
+import pytest
+
+from phasemult import decks
+
+LOG = """\
+Doing analysis at TEMP = 25.000000
+xdut.vbn                            0.428100
+xdut.xcp.replica = 3.300100e-01
+xdut.xcp.dummy = 3.300000e-01
+xdut.icp = 2.413500e-01
+op_vctrl = 3.299936e-01
+"""
+
+ALONE = {"vbn": 0.4280, "icp": 0.24135, "xcp.replica": 0.33012, "xcp.dummy": 0.33,
+         "vctrl": 0.33, "xbias.enb": 0.0}
+WHOLE = {"xdut.vbn": 0.4281, "xdut.icp": 0.24135, "xdut.xcp.replica": 0.3301,
+         "xdut.xcp.dummy": 0.33, "xdut.xbias.enb": 0.0, "xdut.vctrl": 0.33}
+
+
+def test_node_voltages_reads_print_all():
+    nodes = decks.node_voltages(LOG)
+    assert nodes["xdut.xcp.replica"] == pytest.approx(0.33001)
+    assert nodes["op_vctrl"] == pytest.approx(0.3299936)
+    assert "xdut.vbn" not in nodes
+
+
+def test_pump_differences_pairs_each_net():
+    nets = decks.pump_differences(ALONE, WHOLE)
+    assert set(nets) == {"vbn", "icp", "xcp.replica", "xcp.dummy", "xbias.enb"}
+    assert nets["vbn"] == (0.4280, 0.4281)
+
+
+def test_pump_net_missing_from_the_ip_fails():
+    whole = dict(WHOLE)
+    del whole["xdut.xcp.dummy"]
+    with pytest.raises(KeyError):
+        decks.pump_differences(ALONE, whole)
+
+
+def test_pump_alone_without_pump_nets_fails():
+    with pytest.raises(KeyError):
+        decks.pump_differences({"vbn": 0.43}, WHOLE)
+
+
+def test_reference_runs_then_holds_low():
+    period = 1.5e-9
+    points = decks.reference_edges(period, 3)
+    rises = [t for (t, level), (_, before) in zip(points[1:], points) if level and not before]
+    assert rises == pytest.approx([decks.REF_START + k * period + decks.EDGE for k in range(3)])
+    assert points[-1][1] == 0
+    times = [t for t, _ in points]
+    assert times == sorted(times)
+
+
+def test_refloss_deck_holds_the_reference_high():
+    deck = decks.refloss_deck(0, 0.7, 1.5e-9, 3, 1, 30e-9, "t")
+    source = next(line for line in deck.splitlines() if line.startswith("Vref"))
+    assert source.rstrip(")").split()[-1] == "0.7000"
+    deck = decks.refloss_deck(0, 0.7, 1.5e-9, 3, 0, 30e-9, "t")
+    source = next(line for line in deck.splitlines() if line.startswith("Vref"))
+    assert source.rstrip(")").split()[-1] == "0.0000"
+
+
+def test_lock_deck_starts_from_the_operating_point():
+    deck = decks.lock_deck(3, 0.7, 1.5e-9, 10, 6.5e-9, 8e-9, "t")
+    assert "uic" not in deck
+    assert ".ic" not in deck
+    assert "ref_lost vdd 0 phasemult" in deck
