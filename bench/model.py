@@ -1,0 +1,396 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model.py : loop parameters from block benches, bandwidth, cold start
+# ==============================================================================
+"""Loop parameters measured on transistors, run through the phase-domain model."""
+import argparse
+import ast
+import operator
+import re
+import resource
+import shlex
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
+import line  # noqa: E402
+from model import coldstart, loop, sampler  # noqa: E402
+from model.params import BANDS, LoopParams  # noqa: E402
+from phasemult import spice  # noqa: E402
+from phasemult import measure as waves  # noqa: E402
+
+F_HIGH = 667e6
+F_LOW = 400e6
+# Two points between vlo and vhi hold K_dl at the window ends within about 5% of
+# a seven-point sweep (band 2 at typical), where one point was 13% low at vhi.
+MIDDLE_POINTS = 2
+
+# PFD stand-in inputs: starved-stage edges behind a real source impedance. The
+# overlap is the PFD's reset loop and does not depend on the period, so a short
+# period keeps the transient short.
+PFD_EDGE = 100e-12
+PFD_START = 0.3e-9
+PFD_PERIOD = 0.8e-9
+PFD_STEPS = (5e-12, 2e-12)  # a run that stops on its step is tried once more at 2 ps
+
+
+# ------------------------------------------------------------------------------
+# Line
+# ------------------------------------------------------------------------------
+
+def line_delay(context, band, vctrl):
+    """Tap 0 to tap 12 from the line bench's own deck and measurement."""
+    return line.delay_point(context, band, vctrl)["line_ps"] * 1e-12
+
+
+def selected_band(fast_delays, period):
+    """Band 0 upward at vhi, keeping the band below the first that reads long."""
+    for band, delay in enumerate(fast_delays):
+        if not sampler.reads_short(sampler.sampler_word(delay, period)):
+            if band == 0:
+                raise spice.SpiceError("band 0 reads long at vhi: the reference is too fast "
+                                       "for every band")
+            return band - 1
+    return BANDS - 1
+
+
+def fill_table(curve, selected, fast, band7_slow):
+    """Delay table over the grid from the selected band's curve.
+
+    Every band runs on the same stage current, so each curve is taken as the
+    selected band's curve scaled to its own delay at vhi. Its log-delay span
+    is stretched linearly in band index so that band 7 meets its own delay
+    at vlo. Entries that were simulated are kept as they are.
+    """
+    curve = np.asarray(curve, dtype=float)
+    shape = np.log(curve / curve[-1])
+    stretch = 1.0
+    if selected != BANDS - 1:
+        stretch = np.log(band7_slow / fast[BANDS - 1]) / shape[0]
+    table = np.empty((BANDS, curve.size))
+    for band in range(BANDS):
+        share = (band - selected) / (BANDS - 1 - selected) if selected != BANDS - 1 else 0.0
+        power = 1 + (stretch - 1) * share
+        table[band] = fast[band] * np.exp(power * shape)
+    table[selected] = curve
+    return table
+
+
+# ------------------------------------------------------------------------------
+# Pump and PFD
+# ------------------------------------------------------------------------------
+
+def pump_deck(levels, vdd):
+    """Bias block feeding the pump at each vctrl, up alone, then dn alone."""
+    high = f"{vdd:.4f}"
+    lines = ["* model bench, pump currents from the bias block",
+             f"Vdd     vdd    0 {high}",
+             f"Ven     en     0 {high}",
+             f"Vctrl   vctrl  0 {levels[0]:.5f}",
+             "Vup_in  up_in  0 0",
+             f"Vupb_in upb_in 0 {high}",
+             f"Vdn_in  dn_in  0 {high}",
+             "Vdnb_in dnb_in 0 0",
+             "",
+             "* Switch drive through kit inverters",
+             "xdrv_up  0 vdd up_in  up  INVx2_ASAP7_75t_R",
+             "xdrv_upb 0 vdd upb_in upb INVx2_ASAP7_75t_R",
+             "xdrv_dn  0 vdd dn_in  dn  INVx2_ASAP7_75t_R",
+             "xdrv_dnb 0 vdd dnb_in dnb INVx2_ASAP7_75t_R",
+             "",
+             "xbias vctrl en vbn vbp icp vlo vhi vdd 0 bias",
+             "xcp   up upb dn dnb icp vctrl vdd 0 cp",
+             "",
+             ".control"]
+    for k, level in enumerate(levels):
+        lines += [f"alter Vctrl dc = {level:.5f}",
+                  "alter Vup_in dc = 0",
+                  f"alter Vupb_in dc = {high}",
+                  f"alter Vdn_in dc = {high}",
+                  "alter Vdnb_in dc = 0",
+                  "op",
+                  f"let iup_{k} = i(Vctrl)",
+                  f"print iup_{k}",
+                  f"alter Vup_in dc = {high}",
+                  "alter Vupb_in dc = 0",
+                  "alter Vdn_in dc = 0",
+                  f"alter Vdnb_in dc = {high}",
+                  "op",
+                  f"let idn_{k} = -i(Vctrl)",
+                  f"print idn_{k}"]
+    lines += ["echo spice_done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pump_currents(context, levels):
+    _, figures = spice.run(context.child("pump"), "pump", pump_deck(levels, context.vdd))
+    up, dn = [], []
+    for k in range(len(levels)):
+        if f"iup_{k}" not in figures or f"idn_{k}" not in figures:
+            raise spice.SpiceError(f"pump currents at {levels[k]:.4f} V not printed")
+        up.append(figures[f"iup_{k}"])
+        dn.append(figures[f"idn_{k}"])
+    up, dn = np.array(up), np.array(dn)
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise spice.SpiceError(f"pump currents of the wrong sign: up {up}, dn {dn}")
+    return up, dn
+
+
+def overlap_deck(vctrl, vdd, max_step=PFD_STEPS[0]):
+    """PFD with equal inputs into the pump, icp from the bias block.
+
+    en is high from the start, so the first reference edge enables the PFD
+    and the second gives the pulses that are measured.
+    """
+    high = f"{vdd:.4f}"
+    period = PFD_PERIOD
+    width = period / 2 - PFD_EDGE
+    source = (f"pulse(0 {high} {PFD_START:.4e} {PFD_EDGE:.3e} {PFD_EDGE:.3e} "
+              f"{width:.5e} {period:.5e})")
+    lines = ["* model bench, PFD overlap",
+             f"Vdd     vdd     0 {high}",
+             f"Ven     en      0 {high}",
+             f"Vctrl   vctrl   0 {vctrl:.5f}",
+             f"Vref    ref_src 0 {source}",
+             f"Vfb     fb_src  0 {source}",
+             "Rref    ref_src ref 500",
+             "Rfb     fb_src  fb  500",
+             "Vpfd_en en_src  0 0",
+             "xen_drv 0 vdd en_src pfd_en INVx1_ASAP7_75t_R",
+             "",
+             "xbias vctrl en vbn vbp icp vlo vhi vdd 0 bias",
+             "xpfd  ref fb pfd_en up upb dn dnb vdd 0 pfd",
+             "xcp   up upb dn dnb icp vctrl vdd 0 cp",
+             "",
+             f".tran 1p {PFD_START + 1.75 * period:.5e} 0 {max_step:.3e}",
+             ".options method=trap",
+             ".control",
+             "run",
+             "wrdata pfd.txt v(up) v(dn)",
+             "echo spice_done",
+             ".endc",
+             ".end", ""]
+    return "\n".join(lines)
+
+
+def pfd_overlap(context, vctrl):
+    """Overlap of the up and dn pulses of the second reference edge."""
+    sub = context.child("pfd")
+    for max_step in PFD_STEPS:
+        try:
+            spice.run(sub, "pfd", overlap_deck(vctrl, context.vdd, max_step))
+            break
+        except spice.SpiceError as error:
+            if "timestep too small" not in str(error).lower() or max_step == PFD_STEPS[-1]:
+                raise
+            print(f"note: {error}; again with a {PFD_STEPS[-1] * 1e12:.0f} ps step", file=sys.stderr)
+    time, (up, dn) = spice.read_table(sub.workdir / "pfd.txt", 2)
+    return overlap_from(time, up, dn, context.vdd / 2, PFD_START + PFD_PERIOD, PFD_PERIOD)
+
+
+def overlap_from(time, up, dn, level, start, period):
+    """min(fall) - max(rise) of the first up and dn pulses that rise near start or later."""
+    edges = {}
+    for name, wave in (("up", up), ("dn", dn)):
+        rise = waves.crossings(time, wave, level)
+        fall = waves.crossings(time, wave, level, "fall")
+        rise = rise[rise >= start - period / 4]
+        if rise.size == 0:
+            raise waves.MeasureError(f"no {name} pulse in the last cycle")
+        fall = fall[fall > rise[0]]
+        if fall.size == 0:
+            raise waves.MeasureError(f"{name} pulse does not end")
+        edges[name] = (rise[0], fall[0])
+    overlap = min(edges["up"][1], edges["dn"][1]) - max(edges["up"][0], edges["dn"][0])
+    if not 0 < overlap < period / 2:
+        raise waves.MeasureError(f"overlap of {overlap * 1e12:.1f} ps is not a PFD reset pulse")
+    return float(overlap)
+
+
+# ------------------------------------------------------------------------------
+# Loop filter
+# ------------------------------------------------------------------------------
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+          "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", re.IGNORECASE)
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
+             ast.Div: operator.truediv, ast.USub: operator.neg, ast.UAdd: operator.pos}
+
+
+def spice_value(text, names):
+    """A SPICE value or {expression} of numbers and parameters."""
+    expression = text.strip()
+    if expression.startswith("{") and expression.endswith("}"):
+        expression = expression[1:-1]
+
+    def number(match):
+        scale = SUFFIX.get((match.group(2) or "").lower(), 1.0)
+        return repr(float(match.group(1)) * scale)
+
+    try:
+        tree = ast.parse(NUMBER.sub(number, expression), mode="eval")
+    except SyntaxError as error:
+        raise ValueError(f"cannot read {text}") from error
+
+    def evaluate(node):
+        if isinstance(node, ast.Expression):
+            return evaluate(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name):
+            if node.id not in names:
+                raise ValueError(f"unknown parameter {node.id} in {text}")
+            return float(names[node.id])
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](evaluate(node.left), evaluate(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](evaluate(node.operand))
+        raise ValueError(f"cannot evaluate {text}")
+
+    return evaluate(tree)
+
+
+def filter_capacitance(netlist, names):
+    """Capacitance of the lf cell from its vctrl port to either supply."""
+    match = re.search(r"^\.subckt\s+lf\s+(.*?)$(.*?)^\.ends", netlist,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise ValueError("no lf subcircuit in the netlist")
+    ports = match.group(1).split()
+    if len(ports) < 3 or ports[-2:] != ["vdd", "vss"]:
+        raise ValueError(f"lf ports {ports} do not end in vdd vss")
+    node = ports[0]
+    total = 0.0
+    for text in match.group(2).splitlines():
+        fields = text.split("$")[0].split()
+        if not fields or not fields[0].lower().startswith("c") or len(fields) < 4:
+            continue
+        if {fields[1], fields[2]} in ({node, "vss"}, {node, "vdd"}):
+            total += spice_value(fields[3], names)
+    if total <= 0:
+        raise ValueError(f"lf holds no capacitor on {node}")
+    return total
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+
+def measure(context, freq_hz=F_HIGH, known=None):
+    """LoopParams at the context's corner for a reference at freq_hz.
+
+    known maps (band, "vhi") to a line delay that the calling bench has
+    already simulated in this run, so that it is not simulated twice.
+    """
+    period = 1 / freq_hz
+    low, high = line.window(context)
+    known = known or {}
+
+    fast = [known.get((band, "vhi")) or line_delay(context, band, high) for band in range(BANDS)]
+    band = selected_band(fast, period)
+
+    levels = list(np.linspace(low, high, MIDDLE_POINTS + 2))
+    levels[0], levels[-1] = low, high
+    curve = [line_delay(context, band, level) for level in levels[:-1]] + [fast[band]]
+    band7_slow = curve[0] if band == BANDS - 1 else line_delay(context, BANDS - 1, low)
+
+    grid = np.array(levels)
+    table = fill_table(curve, band, np.array(fast), band7_slow)
+    measured = np.zeros(table.shape, dtype=bool)
+    measured[:, -1] = True
+    measured[band, :] = True
+    measured[BANDS - 1, 0] = True
+
+    interpolant = PchipInterpolator(grid, curve)
+    if not curve[0] > period > curve[-1]:
+        raise spice.SpiceError(f"band {band} does not reach {freq_hz / 1e6:.0f} MHz "
+                               f"({curve[-1] * 1e9:.3f} to {curve[0] * 1e9:.3f} ns)")
+    lock = brentq(lambda v: interpolant(v) - period, low, high, xtol=1e-6)
+
+    pump_levels = [low, lock, high]
+    up, dn = pump_currents(context, pump_levels)
+    overlap = pfd_overlap(context, lock)
+    c_lf = filter_capacitance(context.netlist.read_text(), context.values)
+
+    return LoopParams(corner=context.corner, vlo=low, vhi=high, vctrl_grid=grid, delay=table,
+                      i_up=float(up[1]), i_dn=float(dn[1]), overlap=overlap, c_lf=c_lf,
+                      pump_vctrl=np.array(pump_levels), pump_up=up, pump_dn=dn,
+                      measured=measured, wire_scale=context.values["wire_scale"])
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def figures(params):
+    """Bandwidth at both window ends and cold start at both ends of the range."""
+    period = 1 / F_HIGH
+    band, _ = coldstart.search_band(params, period)
+    lock = loop.lock_vctrl(params, band, period)
+    if lock is None:
+        raise loop.LoopError(f"band {band} has no lock point at {F_HIGH / 1e6:.0f} MHz")
+    i_up, i_dn = params.pump_currents(lock)
+    return {"bw_mhz": [loop.bandwidth(params, band, period, v) / 1e6
+                       for v in (params.vlo, params.vhi)],
+            "cold_start_us": [coldstart.cold_start(params, 1 / f) * 1e6 for f in (F_LOW, F_HIGH)],
+            "band": band,
+            "vlock_v": lock,
+            "kdl_ps_per_mv": params.line_gain(lock, band) * 1e9,
+            "iup_ua": i_up * 1e6,
+            "idn_ua": i_dn * 1e6,
+            "overlap_ps": params.overlap * 1e12,
+            "clf_pf": params.c_lf * 1e12,
+            "g": loop.gain(params, band, period, lock)}
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--wire-scale", type=float, default=None)
+    parser.add_argument("--save", type=Path, default=None, help="write the LoopParams JSON here")
+    args = parser.parse_args(argv)
+
+    try:
+        context = spice.Context("model", args.corner, args.wire_scale)
+        params = measure(context)
+        result = figures(params)
+    except (spice.SpiceError, waves.MeasureError, ValueError, RuntimeError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+
+    for value in result["bw_mhz"]:
+        print(f"bw_mhz = {value:.3f}")
+    for value in result["cold_start_us"]:
+        print(f"cold_start_us = {value:.4f}")
+    print(f"vlo_v = {params.vlo:.4f}")
+    print(f"vhi_v = {params.vhi:.4f}")
+    for name in ("band", "vlock_v", "kdl_ps_per_mv", "iup_ua", "idn_ua", "overlap_ps",
+                 "clf_pf", "g"):
+        print(f"{name} = {result[name]:.4g}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+    params.save(context.workdir / "params.json")
+    if args.save:
+        command = ["python3", "bench/model.py", "--corner", args.corner]
+        if args.wire_scale is not None:
+            command += ["--wire-scale", f"{args.wire_scale:g}"]
+        params.generated_by = shlex.join(command + ["--save", str(args.save)])
+        params.save(args.save)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

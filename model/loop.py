@@ -1,0 +1,128 @@
+# ==============================================================================
+# loop.py : first-order DLL, one reference cycle a step
+# ==============================================================================
+import control
+import numpy as np
+from scipy.optimize import brentq
+
+from .sampler import sampler_word
+
+
+class LoopError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Time-domain loop
+# ------------------------------------------------------------------------------
+
+class Loop:
+    """Line, PFD, pump and C_lf, advanced once a reference cycle."""
+
+    def __init__(self, params, band, period, duty=0.5):
+        self.params = params
+        self.band = band
+        self.period = period
+        self.duty = duty
+        self.vctrl = params.vhi
+        self.drift = 1.0
+        self.stuck_pump = False
+        self.stuck_vhi = False
+
+    def line_delay(self):
+        return self.drift * self.params.line_delay(self.vctrl, self.band)
+
+    def charge(self, error):
+        """Net pump charge of one cycle for error = T_line - T.
+
+        Both pulses last the overlap. Tap 12 late (error > 0) stretches up,
+        tap 12 early stretches dn, and neither pulse outlasts the period.
+        """
+        i_up, i_dn = self.params.pump_currents(self.vctrl)
+        overlap = self.params.overlap
+        up = min(overlap + max(error, 0.0), self.period)
+        dn = min(overlap + max(-error, 0.0), self.period)
+        return i_up * up - i_dn * dn
+
+    def step(self, preset=False, pfd_en=True):
+        params = self.params
+        if preset or self.stuck_vhi:
+            self.vctrl = params.vhi
+        vctrl = self.vctrl
+
+        # Line and sampler
+        line_delay = self.line_delay()
+        error = line_delay - self.period
+        word = sampler_word(line_delay, self.period, self.duty)
+
+        # Pump into C_lf
+        if pfd_en and not preset and not self.stuck_pump:
+            self.vctrl += self.charge(error) / params.c_lf
+
+        # The delay table ends at the window, so vctrl is held inside it.
+        self.vctrl = float(np.clip(self.vctrl, params.vlo, params.vhi))
+        if self.stuck_vhi:
+            self.vctrl = params.vhi
+        return {"vctrl": vctrl, "line_delay": line_delay, "error": error, "q": word}
+
+
+def step_response(params, band, period, vctrl0, cycles, duty=0.5):
+    """Per-cycle phase error T_line - T after release from preset at vctrl0."""
+    loop = Loop(params, band, period, duty)
+    loop.vctrl = vctrl0
+    return np.array([loop.step(False, True)["error"] for _ in range(cycles)])
+
+
+# ------------------------------------------------------------------------------
+# Small-signal loop
+# ------------------------------------------------------------------------------
+
+def lock_vctrl(params, band, period):
+    """vctrl at which T_line = T in the band, or None outside the window."""
+    def excess(vctrl):
+        return params.line_delay(vctrl, band) - period
+    if excess(params.vlo) < 0 or excess(params.vhi) > 0:
+        return None
+    return brentq(excess, params.vlo, params.vhi, xtol=1e-7)
+
+
+def gain(params, band, period, vctrl):
+    """g = K_dl I_cp / C_lf, with I_cp the mean of the up and down currents."""
+    i_up, i_dn = params.pump_currents(vctrl)
+    return params.line_gain(vctrl, band) * 0.5 * (i_up + i_dn) / params.c_lf
+
+
+def closed_loop(g, period):
+    """Phase transfer g / (z - (1 - g)) of the sampled loop."""
+    return control.tf([g], [1, -(1 - g)], dt=period)
+
+
+def bandwidth_from_gain(g, period):
+    """-3 dB frequency of g / (z - (1 - g)) in Hz."""
+    if not 0 < g < 2 / (1 + np.sqrt(2)):
+        raise LoopError(f"loop gain {g:.4g} a cycle has no -3 dB point below f_ref / 2")
+    system = closed_loop(g, period)
+
+    def drop(theta):
+        return abs(complex(system(np.exp(1j * theta)))) - 1 / np.sqrt(2)
+
+    theta = brentq(drop, 1e-9, np.pi, xtol=1e-12)
+    return theta / (2 * np.pi * period)
+
+
+def bandwidth_closed_form(g, period):
+    """Solution of |exp(j 2 pi f T) - (1 - g)| = sqrt(2) g."""
+    a = 1 - g
+    return np.arccos((1 + a * a - 2 * g * g) / (2 * a)) / (2 * np.pi * period)
+
+
+def bandwidth(params, band, period, vctrl):
+    return bandwidth_from_gain(gain(params, band, period, vctrl), period)
+
+
+def static_error(params, vctrl):
+    """Settled T_line - T at which up and dn charges balance."""
+    i_up, i_dn = params.pump_currents(vctrl)
+    if i_up >= i_dn:
+        return -params.overlap * (i_up - i_dn) / i_dn
+    return params.overlap * (i_dn - i_up) / i_up

@@ -1,0 +1,176 @@
+# ==============================================================================
+# test_model_bench.py : measurements of the model bench
+# ==============================================================================
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import loop
+from model.params import BANDS, LoopParams
+from phasemult import measure
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "bench" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load("model")
+
+PERIOD = 1 / 667e6
+
+
+# ------------------------------------------------------------------------------
+# Loop filter value
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, value", [
+    ("{1p*cspread}", 1.2e-12),
+    ("100f", 1e-13),
+    ("{2*500f*cspread}", 1.2e-12),
+    ("{1.5e-12/cspread}", 1.25e-12),
+    ("2.2pF", 2.2e-12),
+])
+def test_spice_values(text, value):
+    assert bench.spice_value(text, {"cspread": 1.2}) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["{1p*rspread}", "{1p**2}", "{__import__('os')}", "{1p*}"])
+def test_unreadable_values_fail(text):
+    with pytest.raises(ValueError):
+        bench.spice_value(text, {"cspread": 1.2})
+
+
+FILTER = """\
+.subckt lf vctrl preset vhi vdd vss
+Clf   vctrl vss {1p*cspread}
+Cpar  vctrl vdd 50f
+Cw    preset_b vss {cw}
+Nsw   vctrl preset vhi vss nmos_rvt l=20n nfin=8
+.ends lf
+"""
+
+
+def test_filter_capacitance_sums_the_vctrl_capacitors():
+    value = bench.filter_capacitance("* cells\n" + FILTER, {"cspread": 0.8, "cw": 0.15e-15})
+    assert value == pytest.approx(0.8e-12 + 50e-15)
+
+
+def test_filter_of_the_project():
+    text = (ROOT / "cells" / "lf.sp").read_text()
+    assert bench.filter_capacitance(text, {"cspread": 1.2, "cw": 0.15e-15}) > 0.5e-12
+
+
+@pytest.mark.parametrize("text", [
+    "* no filter here\n",
+    FILTER.replace("Clf   vctrl vss {1p*cspread}\n", "").replace("Cpar  vctrl vdd 50f\n", ""),
+    FILTER.replace("vdd vss\n", "vss vdd\n", 1),
+])
+def test_filter_without_its_capacitor_fails(text):
+    with pytest.raises(ValueError):
+        bench.filter_capacitance(text, {"cspread": 1.0, "cw": 0.15e-15})
+
+
+# ------------------------------------------------------------------------------
+# PFD overlap
+# ------------------------------------------------------------------------------
+
+def pulse(time, rise, fall, edge=10e-12, high=0.7):
+    up = np.clip((time - rise) / edge + 0.5, 0, 1)
+    down = np.clip((time - fall) / edge + 0.5, 0, 1)
+    return high * (up - down)
+
+
+TIME = np.arange(0, 2e-9, 1e-12)
+
+
+@pytest.mark.parametrize("up, dn", [((1.20e-9, 1.33e-9), (1.23e-9, 1.36e-9)),
+                                    ((1.23e-9, 1.36e-9), (1.20e-9, 1.33e-9))])
+def test_overlap_of_staggered_pulses(up, dn):
+    first = (0.4e-9, 0.5e-9)
+    waves = [pulse(TIME, *first) + pulse(TIME, *edges) for edges in (up, dn)]
+    overlap = bench.overlap_from(TIME, *waves, 0.35, 1.1e-9, 0.8e-9)
+    assert overlap == pytest.approx(100e-12, abs=0.5e-12)
+
+
+def test_missing_pulse_fails():
+    up = pulse(TIME, 1.2e-9, 1.3e-9)
+    with pytest.raises(measure.MeasureError):
+        bench.overlap_from(TIME, up, np.zeros_like(TIME), 0.35, 1.1e-9, 0.8e-9)
+
+
+def test_pulses_that_never_meet_fail():
+    up = pulse(TIME, 1.2e-9, 1.3e-9)
+    dn = pulse(TIME, 1.4e-9, 1.5e-9)
+    with pytest.raises(measure.MeasureError):
+        bench.overlap_from(TIME, up, dn, 0.35, 1.1e-9, 0.8e-9)
+
+
+# ------------------------------------------------------------------------------
+# Band selection and delay table
+# ------------------------------------------------------------------------------
+
+FAST = np.array([0.89, 1.13, 1.44, 1.77, 2.12, 2.48, 2.84, 3.21]) * 1e-9
+
+
+def test_band_selected_at_667_mhz():
+    assert bench.selected_band(FAST, PERIOD) == 2
+    assert bench.selected_band(FAST, 1 / 400e6) == 5
+
+
+def test_reference_faster_than_band_0_fails():
+    with pytest.raises(Exception, match="band 0"):
+        bench.selected_band(FAST, 0.8e-9)
+
+
+def test_reference_slower_than_every_band_keeps_band_7():
+    assert bench.selected_band(FAST, 5e-9) == BANDS - 1
+
+
+@pytest.mark.parametrize("selected", [2, 5])
+def test_table_keeps_the_simulated_delays(selected):
+    curve = FAST[selected] * np.array([1.48, 1.2, 1.0])
+    slow7 = FAST[7] * 1.52
+    table = bench.fill_table(curve, selected, FAST, slow7)
+    assert table.shape == (BANDS, 3)
+    assert table[:, -1] == pytest.approx(FAST)
+    assert table[selected] == pytest.approx(curve)
+    assert table[7, 0] == pytest.approx(slow7)
+    assert np.all(np.diff(table, axis=1) < 0)
+
+
+def test_table_with_band_7_selected():
+    curve = FAST[7] * np.array([1.5, 1.2, 1.0])
+    table = bench.fill_table(curve, 7, FAST, curve[0])
+    assert table[0] == pytest.approx(FAST[0] * curve / curve[-1])
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def synthetic_params():
+    grid = np.array([0.20, 0.265, 0.33])
+    curve = FAST[2] * np.array([1.48, 1.2, 1.0])
+    table = bench.fill_table(curve, 2, FAST, FAST[7] * 1.52)
+    return LoopParams(corner="tt", vlo=0.2, vhi=0.33, vctrl_grid=grid, delay=table,
+                      i_up=33e-6, i_dn=33e-6, overlap=110e-12, c_lf=1e-12)
+
+
+def test_figures_of_a_known_loop():
+    params = synthetic_params()
+    result = bench.figures(params)
+    assert result["band"] == 2
+    lock = loop.lock_vctrl(params, 2, PERIOD)
+    assert result["vlock_v"] == pytest.approx(lock)
+    assert result["kdl_ps_per_mv"] == pytest.approx(params.line_gain(lock, 2) * 1e9)
+    assert result["g"] == pytest.approx(params.line_gain(lock, 2) * 33e-6 / 1e-12)
+    low, high = result["bw_mhz"]
+    assert low > high > 0
+    assert result["cold_start_us"][0] > result["cold_start_us"][1] > 0
