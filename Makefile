@@ -5,9 +5,9 @@
 CORNER     ?= tt
 WIRE_SCALE ?= 1
 KIT        := build/kit/asap7sc7p5t_28_R.sp
-BENCHES    := line pump pfd comb
+BENCHES    := line pump pfd comb model pumpstart transfer refloss
 
-.PHONY: kit $(BENCHES) lock unit signoff test plots clean
+.PHONY: kit $(BENCHES) lock lock-full logic unit signoff test plots clean
 .NOTPARALLEL:
 
 # ------------------------------------------------------------------------------
@@ -33,6 +33,13 @@ $(BENCHES): $(KIT)
 
 lock: $(KIT)
 	python3 bench/lock.py --corner $(CORNER) --wire-scale $(WIRE_SCALE)
+
+# The logic inside the transistor deck from reset to lock, about an hour of CPU
+lock-full: $(KIT)
+	python3 bench/lock.py --full --corner $(CORNER) --wire-scale $(WIRE_SCALE)
+
+logic:
+	python3 bench/logic.py
 
 plots: $(KIT)
 	python3 bench/line.py --corner tt --points 5 --jobs 4 --json build/plots/line_tt.json

@@ -13,7 +13,8 @@
 .param cw = {0.15e-15*wire_scale}
 
 * Convergence
-* A band switch that is off leaves its capacitor floating, and BSIM-CMG then
-* returns NaN in the transient. A 1 Gohm shunt on every node cures it and
-* leaks under 1 nA.
+* The kit flip-flops hold nodes that see only off FinFETs at the operating
+* point, and the OSDI devices take no gmin, so no deck with the PFD finds its
+* operating point without a path to ground. A 1 Gohm shunt on every node
+* gives one and leaks under 1 nA.
 .options rshunt=1e9

@@ -2,24 +2,47 @@
 # ==============================================================================
 # lock.py : closed loop on transistors, from preset to lock
 # ==============================================================================
-"""The whole IP in ngspice: band search by line probes, then the closed loop.
+"""Closed loop at a corner: the logic locking the fitted model, then transistors in lock.
 
-The loop starts from the DC point of the whole IP with the reference held
-and the control pins at the logic's reset values. Prints locked,
-phase_error_ps, out_cycles and power_mw, with the operating point, the
-preset band, the initial phase error, the settling cycle and the CPU time of
-the closed-loop run.
+A whole transistor lock with the logic in the loop takes well over 30
+CPU-minutes a corner, so two runs serve in its place. The loop parameters
+are measured first by the model bench's block decks at the same corner. In
+the settling run the RTL, at its full counts, searches the band and locks
+the phase-domain model fitted to them, and its own lock flag must be
+asserted and held. The transistor run then starts the whole IP in lock, at
+the settling run's band and control voltage moved by a phase step, and
+shows the output count, a correction of the right sign, the static phase
+error and the power. The model runs the same step for model_error_pct.
+With --full the logic instead runs inside the transistor deck through
+d_cosim, from the DC point in reset to lock.
 """
 import argparse
+import importlib.util
 import json
+import os
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import curve_fit
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import compare, loop  # noqa: E402
 from phasemult import decks, measure, spice  # noqa: E402
+
+
+def load_bench(name):
+    """A bench script as a module, under a name that cannot shadow the model package."""
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "bench" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+model_bench = load_bench("model")
 
 TOLERANCE = 1e-12           # settled error band
 HOLD = 16                   # cycles inside the band to count as settled
@@ -29,24 +52,20 @@ PROBE_MARGIN = 0.02         # line in the IP against the probe deck, as a share 
 PUMP_TOLERANCE = 2e-3       # bias and pump nets, whole IP against the pump alone, volts
 MAX_STEPS = (2e-12, 1e-12)  # a failed closed-loop run is tried once more at half the step
 LOOP_TIMEOUT = 4 * 3600     # wall seconds, since one closed-loop run can pass an hour
+COMPARE_CYCLES = 30         # cycles of the phase step compared with the model
+SETTLE_CYCLES = 900         # settling run at full counts, search and lock included
+STEP_CYCLES = 18            # transistor run in lock, fourteen cycles with the PFD on
+STEP_RUN_IN = 4             # periods before the PFD acts, so that the line runs periodically
+STEP_SHARE = 0.03           # phase step of the transistor run, line long, as a share of the period
+STEP_SETTINGS = (("trap", 3e-12, True), ("trap", 3e-12, False), ("gear", 2e-12, False))
+FIT_RMS = 1e-12             # largest rms departure of the step from a first-order decay
+RTL = ROOT / "rtl"
+HARNESS = ROOT / "bench" / "lock_ctrl.sv"
 
 
 # ------------------------------------------------------------------------------
-# Band search
+# Preset band
 # ------------------------------------------------------------------------------
-
-def line_delay(context, band, vctrl):
-    sub = context.child(f"probe_b{band}")
-    deck = decks.line_deck(band, vctrl, context.vdd, f"lock bench, band {band} probe at vhi")
-    spice.run(sub, "line", deck, stopped=True)
-    time, (_, tap0, _, tap12) = spice.read_table(sub.workdir / "line.txt", 4)
-    half = context.vdd / 2
-    start = measure.crossings(time, tap0, half)
-    stop = measure.crossings(time, tap12, half)
-    if start.size == 0 or stop.size == 0:
-        raise spice.SpiceError(f"band {band} probe: no edge through the line")
-    return stop[0] - start[0]
-
 
 def pick_band(delays, period):
     """The band with the longest line at vhi that still leaves START_ERROR to correct.
@@ -61,16 +80,21 @@ def pick_band(delays, period):
     return max(short, key=lambda band: delays[band])
 
 
-def search_band(context, vhi, period):
-    """Probe bands 0 upward at vhi until one reads long, then pick among them."""
-    delays = []
-    for band in range(decks.BANDS):
-        delay = line_delay(context, band, vhi)
-        print(f"probe_b{band}_ns = {delay * 1e9:.4f}")
-        delays.append(delay)
-        if delay > (1 - START_ERROR - PROBE_MARGIN) * period:
-            break
-    return pick_band(delays, period)
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+
+def compile_logic(folder, band):
+    """The RTL and the lock bench's register writes, compiled for d_cosim."""
+    program = folder / "ctl.vvp"
+    sources = [RTL / "phasemult_pkg.sv"] + sorted(
+        path for path in RTL.glob("*.sv") if path.name != "phasemult_pkg.sv")
+    command = ["iverilog", "-g2012", "-o", str(program), "-s", "lock_ctrl",
+               f"-Plock_ctrl.BAND={band}", *map(str, sources), str(HARNESS)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise spice.SpiceError(f"iverilog failed: {result.stderr.strip()}")
+    return program
 
 
 # ------------------------------------------------------------------------------
@@ -108,8 +132,26 @@ def operating_point(context, band):
 # Lock analysis
 # ------------------------------------------------------------------------------
 
-def analyse(time, tap0, tap12, clk_out, supply, vdd, period, enable):
-    """Per-cycle error from tap 0 to tap 12, settling, count and power."""
+def rising_time(time, wave, vdd):
+    """First time wave rises through vdd/2, or None."""
+    edges = measure.crossings(time, wave, vdd / 2)
+    return float(edges[0]) if edges.size else None
+
+
+def flag_held(time, flag, vdd):
+    """Time the logic's lock flag is asserted, and whether it stays high to the end."""
+    asserted = rising_time(time, flag, vdd)
+    if asserted is None:
+        return None, False
+    return asserted, bool(np.all(flag[time > asserted + 50e-12] > vdd / 2))
+
+
+def analyse(time, tap0, tap12, clk_out, supply, vdd, period, enable, flag=None):
+    """Per-cycle error from tap 0 to tap 12, settling, count and power.
+
+    With flag (the logic's lock flag), locked also needs the flag asserted
+    and held to the end of the run.
+    """
     half = vdd / 2
     all_edges = measure.crossings(time, tap0, half)
     fb_edges = measure.crossings(time, tap12, half)
@@ -139,6 +181,13 @@ def analyse(time, tap0, tap12, clk_out, supply, vdd, period, enable):
     start_index = (settle or 0) + HOLD
     enough = settle is not None and start_index + COUNT_PERIODS < ref_edges.size
     result["locked"] = int(held and enough)
+    result["step_ps"] = [float(start_error[0]) * 1e12] + result["errors_ps"]
+    if flag is not None:
+        asserted, flag_on = flag_held(time, flag, vdd)
+        result["flag_held"] = int(flag_on)
+        if asserted is not None:
+            result["flag_cycle"] = int(np.count_nonzero(ref_edges < asserted))
+        result["locked"] = int(held and enough and flag_on)
     if enough:
         start = ref_edges[start_index]
         stop = start + COUNT_PERIODS * period
@@ -148,30 +197,181 @@ def analyse(time, tap0, tap12, clk_out, supply, vdd, period, enable):
     return result
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--wire-scale", type=float, default=None)
-    parser.add_argument("--freq-mhz", type=float, default=667.0)
-    parser.add_argument("--cycles", type=int, default=75, help="cycle limit of the closed loop")
-    parser.add_argument("--band", type=int, default=None, help="skip the search and use this band")
-    parser.add_argument("--json", type=Path, default=None)
-    args = parser.parse_args(argv)
+# ------------------------------------------------------------------------------
+# Settling run: logic and model
+# ------------------------------------------------------------------------------
 
-    context = spice.Context("lock", args.corner, args.wire_scale)
-    period = 1e-6 / args.freq_mhz
-    _, window = spice.run(context, "window", decks.WINDOW)
-    vhi = window["window_hi"]
-    band = args.band if args.band is not None else search_band(context, vhi, period)
-    print(f"preset_band = {band}")
+def settling_run(folder, params, period, cycles=SETTLE_CYCLES):
+    """The RTL at full counts closed around the model; the per-cycle record."""
+    from cocotb_tools.runner import get_runner
+
+    folder.mkdir(parents=True, exist_ok=True)
+    params_path = folder / "params.json"
+    params.save(params_path)
+    record = folder / "settle.json"
+    record.unlink(missing_ok=True)
+    sources = [RTL / "phasemult_pkg.sv"] + sorted(
+        path for path in RTL.glob("*.sv") if path.name != "phasemult_pkg.sv")
+    sys.path[:0] = [str(ROOT / "bench"), str(ROOT)]
+    os.environ.update({"LOCK_PARAMS": str(params_path), "LOCK_PERIOD": repr(period),
+                       "LOCK_CYCLES": str(cycles), "LOCK_RECORD": str(record)})
+    runner = get_runner("icarus")
+    runner.build(sources=sources, hdl_toplevel="phasemult_ctrl", build_dir=folder,
+                 timescale=("1ps", "1ps"), always=True, log_file=folder / "build.log")
+    runner.test(test_module="lock_settle", hdl_toplevel="phasemult_ctrl", build_dir=folder,
+                test_dir=folder, results_xml=str(folder / "results.xml"),
+                timescale=("1ps", "1ps"), log_file=folder / "cocotb.log")
+    if not record.is_file():
+        raise spice.SpiceError(f"the settling run left no record, see {folder / 'cocotb.log'}")
+    return json.loads(record.read_text())
+
+
+def analyse_settling(record, period):
+    """Lock flag, band and lock point of the settling run."""
+    flag = np.asarray(record["locked"], dtype=int)
+    errors = np.asarray(record["line_delay"], dtype=float) - period
+    if flag.size < HOLD or flag.size != errors.size:
+        raise measure.MeasureError("settling record is short or garbled")
+    result = {"cal_fail": int(max(record["cal_fail"]))}
+    asserted = np.flatnonzero(flag)
+    held = asserted.size > 0 and bool(np.all(flag[asserted[0]:] == 1))
+    result["flag_held"] = int(held)
+    if asserted.size:
+        result["flag_cycle"] = int(asserted[0])
+    settle = measure.settled_index(errors, TOLERANCE, HOLD)
+    result["settled"] = int(settle is not None and held and not result["cal_fail"])
+    result["band"] = int(record["band"][-1])
+    result["vctrl"] = float(record["vctrl"][-1])
+    result["error_ps"] = float(errors[-1]) * 1e12
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Transistor run in lock
+# ------------------------------------------------------------------------------
+
+def decay(n, final, amplitude, ratio):
+    return final + amplitude * ratio ** n
+
+
+def analyse_step(time, tap0, tap12, clk_out, supply, vdd, period, enable):
+    """Phase step on transistors: sequence, fitted static error, count and power.
+
+    The sequence starts at the last tap-0 edge before the PFD can act. The
+    static error is the asymptote of a first-order decay fitted to it.
+    """
+    half = vdd / 2
+    all_edges = measure.crossings(time, tap0, half)
+    fb_edges = measure.crossings(time, tap12, half)
+    before = all_edges[all_edges < enable]
+    after = all_edges[all_edges > enable]
+    if before.size == 0 or after.size < COUNT_PERIODS + 4:
+        raise measure.MeasureError("too few reference edges around enable")
+    edges = np.concatenate([before[-1:], after])
+    sequence = measure.lag(edges, fb_edges, period)
+    if sequence.size != edges.size:
+        raise measure.MeasureError("a tap-0 edge has no tap-12 edge within half a period")
+
+    steps = np.arange(sequence.size, dtype=float)
+    picoseconds = sequence * 1e12
+    start = picoseconds[0]
+    reach = period / 2 * 1e12
+    try:
+        (final, amplitude, ratio), _ = curve_fit(
+            decay, steps, picoseconds, p0=(picoseconds[-1], start - picoseconds[-1], 0.8),
+            bounds=([-reach, -2 * reach, 0.0], [reach, 2 * reach, 0.999]))
+    except (RuntimeError, ValueError) as error:
+        raise measure.MeasureError(f"no decay fits the phase step: {error}") from error
+    residual = picoseconds - decay(steps, final, amplitude, ratio)
+    first = np.diff(picoseconds[:4])
+    # The step is many times the static error, so a right correction moves toward zero
+    right_sign = bool(np.all(np.sign(first) == -np.sign(start)))
+    result = {"step_ps": picoseconds.tolist(),
+              "start_error_ps": float(start),
+              "phase_error_signed_ps": float(final),
+              "phase_error_ps": abs(float(final)),
+              "ratio": float(ratio),
+              "fit_rms_ps": float(np.sqrt(np.mean(residual ** 2))),
+              "remaining_ps": abs(float(amplitude * ratio ** steps[-1])),
+              "right_sign": int(right_sign)}
+    stop = edges[-1]
+    begin = stop - COUNT_PERIODS * period
+    out_edges = measure.crossings(time, clk_out, half)
+    result["out_cycles"] = measure.count_between(out_edges, begin, stop)
+    result["power_mw"] = measure.average_power(time, supply, vdd, begin, stop) * 1e3
+    result["settled"] = int(right_sign and result["fit_rms_ps"] < FIT_RMS * 1e12)
+    return result
+
+
+def step_run(context, params, band, vctrl_lock, period, cycles=STEP_CYCLES):
+    """The whole IP started in lock, moved by STEP_SHARE of a period."""
+    gain = params.line_gain(vctrl_lock, band)
+    vctrl0 = max(vctrl_lock - STEP_SHARE * period / gain, params.vlo)
+    enable = decks.REF_START + STEP_RUN_IN * period
+    for setting in STEP_SETTINGS:
+        deck = decks.step_deck(band, context.vdd, period, cycles, vctrl0, enable,
+                               f"lock bench, transistors in lock, band {band}", setting)
+        try:
+            spice.run(context, "step", deck, timeout=LOOP_TIMEOUT)
+            break
+        except spice.SpiceError as error:
+            if setting == STEP_SETTINGS[-1]:
+                raise
+            print(f"note: {error}; again with the next setting", file=sys.stderr)
+    time, (tap0, tap12, clk_out, vctrl, current, _) = spice.read_table(
+        context.workdir / "step.txt", len(decks.STEP_PROBES))
+    # ngspice gives a source's current into its + node, so the supply draw is -i(Vdd)
+    result = analyse_step(time, tap0, tap12, clk_out, -current, context.vdd, period, enable)
+    result.update({"vctrl0": vctrl0, "time_ns": (time[::20] * 1e9).tolist(),
+                   "vctrl_v": vctrl[::20].tolist()})
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def two_runs(context, params, period):
+    record = settling_run(context.workdir / "settle", params, period)
+    settle = analyse_settling(record, period)
+    trace = {"vctrl_v": record["vctrl"], "flag": record["locked"],
+             "error_ps": [(delay - period) * 1e12 for delay in record["line_delay"]]}
+    band = settle["band"]
+    print(f"settle_band = {band}")
+    print(f"settle_flag_cycle = {settle.get('flag_cycle', -1)}")
+    print(f"settle_flag_held = {settle['flag_held']}")
+    print(f"settle_cal_fail = {settle['cal_fail']}")
+    print(f"settle_vctrl_v = {settle['vctrl']:.5f}")
+    print(f"settle_error_ps = {settle['error_ps']:.3f}")
     operating_point(context, band)
 
-    release = decks.REF_START + 3 * period
-    enable = release + period
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    step = step_run(context, params, band, settle["vctrl"], period)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    sequence = np.array(step["step_ps"]) * 1e-12
+    predicted = loop.step_response(params, band, period, step["vctrl0"], sequence.size)
+    step["model_error_pct"] = compare.model_error_pct(sequence, predicted)
+    step["model_step_ps"] = (predicted * 1e12).tolist()
+    step["locked"] = int(settle["settled"] and step["settled"])
+    print(f"step_cpu_s = {cpu:.1f}")
+    print(f"step_cpu_s_per_cycle = {cpu / STEP_CYCLES:.2f}")
+    for key in ("start_error_ps", "phase_error_signed_ps", "phase_error_ps", "ratio",
+                "fit_rms_ps", "remaining_ps", "right_sign", "out_cycles", "power_mw",
+                "model_error_pct"):
+        print(f"{key} = {step[key]:.4g}")
+    print(f"locked = {step['locked']}")
+    step.update({"settle": settle, "settle_trace": trace, "band": band})
+    return step
+
+
+def full_run(context, params, period, cycles, band):
+    """The logic inside the transistor deck, from the DC point in reset to lock."""
+    operating_point(context, 0)
+    program = compile_logic(context.workdir, band)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     for max_step in MAX_STEPS:
-        deck = decks.lock_deck(band, context.vdd, period, args.cycles, release, enable,
-                               f"lock bench, band {band}, {args.freq_mhz:.1f} MHz", max_step)
+        deck = decks.lock_deck(context.vdd, period, cycles,
+                               f"lock bench, logic in the loop, band {band}", program, max_step)
         try:
             spice.run(context, "loop", deck, timeout=LOOP_TIMEOUT)
             break
@@ -180,29 +380,58 @@ def main(argv=None):
                 raise
             print(f"note: {error}; again with a {max_step / 2 * 1e12:.0f} ps step", file=sys.stderr)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    time, (tap0, tap12, clk_out, vctrl, current, _) = spice.read_table(
+    time, (tap0, tap12, clk_out, vctrl, current, _, pfd_en, flag) = spice.read_table(
         context.workdir / "lock.txt", len(decks.LOCK_PROBES))
-    # ngspice gives a source's current into its + node, so the supply draw is -i(Vdd)
-    result = analyse(time, tap0, tap12, clk_out, -current, context.vdd, period, enable)
-
+    enable = rising_time(time, pfd_en, context.vdd)
+    if enable is None:
+        raise spice.SpiceError("the logic never raised pfd_en")
+    result = analyse(time, tap0, tap12, clk_out, -current, context.vdd, period, enable, flag)
+    measured = np.array(result["step_ps"][:COMPARE_CYCLES]) * 1e-12
+    predicted = loop.step_response(params, band, period, params.vhi, measured.size)
+    result["model_error_pct"] = compare.model_error_pct(measured, predicted)
     print(f"cpu_s = {cpu:.1f}")
-    print(f"cpu_s_per_cycle = {cpu / args.cycles:.2f}")
+    print(f"cpu_s_per_cycle = {cpu / cycles:.2f}")
     print(f"initial_error_pct = {result['initial_error_pct']:.2f}")
-    for key in ("settle_cycles", "phase_error_signed_ps", "phase_error_ps", "out_cycles", "power_mw"):
+    for key in ("settle_cycles", "flag_cycle", "phase_error_signed_ps", "phase_error_ps",
+                "out_cycles", "power_mw", "model_error_pct"):
         if key in result:
             print(f"{key} = {result[key]:.4g}")
+    print(f"flag_held = {result['flag_held']}")
     print(f"locked = {result['locked']}")
     step = max(1, time.size // 4000)
-    result.update({"corner": context.corner, "band": band, "period_ns": period * 1e9,
-                   "wire_scale": context.values["wire_scale"],
-                   "time_ns": (time[::step] * 1e9).tolist(),
-                   "vctrl_v": vctrl[::step].tolist()})
-    for path in [context.workdir / "lock.json"] + ([args.json] if args.json else []):
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(result))
+    result.update({"band": band, "time_ns": (time[::step] * 1e9).tolist(),
+                   "vctrl_v": vctrl[::step].tolist(), "flag_v": flag[::step].tolist()})
     if result["initial_error_pct"] < 100 * START_ERROR:
         raise spice.SpiceError(f"the loop started only {result['initial_error_pct']:.1f}% of a period "
                                "from lock")
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--wire-scale", type=float, default=None)
+    parser.add_argument("--freq-mhz", type=float, default=667.0)
+    parser.add_argument("--full", action="store_true",
+                        help="the logic inside the transistor deck, from reset to lock")
+    parser.add_argument("--cycles", type=int, default=80, help="reference cycles of a full run")
+    parser.add_argument("--band", type=int, default=None, help="preset band of a full run")
+    parser.add_argument("--json", type=Path, default=None)
+    args = parser.parse_args(argv)
+
+    context = spice.Context("lock_full" if args.full else "lock", args.corner, args.wire_scale)
+    period = 1e-6 / args.freq_mhz
+    params = model_bench.measure(context.child("model"), 1 / period, search_only=True)
+    if args.full:
+        band = args.band if args.band is not None else pick_band(params.delay[:, -1], period)
+        result = full_run(context, params, period, args.cycles, band)
+    else:
+        result = two_runs(context, params, period)
+    result.update({"corner": context.corner, "period_ns": period * 1e9,
+                   "wire_scale": context.values["wire_scale"], "full": args.full})
+    for path in [context.workdir / "lock.json"] + ([args.json] if args.json else []):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(result))
 
 
 if __name__ == "__main__":

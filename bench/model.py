@@ -283,30 +283,47 @@ def filter_capacitance(netlist, names):
 # Parameters
 # ------------------------------------------------------------------------------
 
-def measure(context, freq_hz=F_HIGH, known=None):
+def measure(context, freq_hz=F_HIGH, known=None, search_only=False):
     """LoopParams at the context's corner for a reference at freq_hz.
 
     known maps (band, "vhi") to a line delay that the calling bench has
-    already simulated in this run, so that it is not simulated twice.
+    already simulated in this run, so that it is not simulated twice. With
+    search_only the bands at vhi are simulated only up to the first that
+    reads long, as the band search probes them, and the slower bands and
+    band 7 at vlo follow the step of the last two simulated bands. This
+    serves a bench that locks at freq_hz alone.
     """
     period = 1 / freq_hz
     low, high = line.window(context)
     known = known or {}
 
-    fast = [known.get((band, "vhi")) or line_delay(context, band, high) for band in range(BANDS)]
+    fast = []
+    for band in range(BANDS):
+        fast.append(known.get((band, "vhi")) or line_delay(context, band, high))
+        word = sampler.sampler_word(fast[-1], period)
+        if search_only and band > 0 and not sampler.reads_short(word):
+            break
+    simulated = len(fast)
+    while len(fast) < BANDS:
+        fast.append(fast[-1] * fast[-1] / fast[-2])
     band = selected_band(fast, period)
 
     levels = list(np.linspace(low, high, MIDDLE_POINTS + 2))
     levels[0], levels[-1] = low, high
     curve = [line_delay(context, band, level) for level in levels[:-1]] + [fast[band]]
-    band7_slow = curve[0] if band == BANDS - 1 else line_delay(context, BANDS - 1, low)
+    if band == BANDS - 1:
+        band7_slow = curve[0]
+    elif search_only:
+        band7_slow = fast[BANDS - 1] * curve[0] / curve[-1]
+    else:
+        band7_slow = line_delay(context, BANDS - 1, low)
 
     grid = np.array(levels)
     table = fill_table(curve, band, np.array(fast), band7_slow)
     measured = np.zeros(table.shape, dtype=bool)
-    measured[:, -1] = True
+    measured[:simulated, -1] = True
     measured[band, :] = True
-    measured[BANDS - 1, 0] = True
+    measured[BANDS - 1, 0] = not search_only or band == BANDS - 1
 
     interpolant = PchipInterpolator(grid, curve)
     if not curve[0] > period > curve[-1]:

@@ -14,9 +14,14 @@ Xff_dn       vss vdd fb  vss vdd set_n dn_q      DFFASRHQNx1_ASAP7_75t_R
 * ------------------------------------------------------------------------------
 * Enable retiming
 * ------------------------------------------------------------------------------
-* The twin flip-flop on fb gives fb the same clock load as ref.
-Xff_en       vss vdd ref en  enable_n            DFFHQNx1_ASAP7_75t_R
-Xff_twin     vss vdd fb  en twin_n               DFFHQNx1_ASAP7_75t_R
+* The twin flip-flop on fb gives fb the same clock load as ref. A low en
+* resets both at once, so that enable_n is high at the DC point and the clear
+* holds the phase flip-flops. A static clock otherwise leaves every latch here
+* without a defined state, which gmin stepping under KLU cannot resolve.
+* Only the rising enable is retimed. That is harmless, because en falls only
+* when the logic restarts or clears the loop.
+Xff_en       vss vdd ref en  en  vdd enable_n    DFFASRHQNx1_ASAP7_75t_R
+Xff_twin     vss vdd fb  en  en  vdd twin_n      DFFASRHQNx1_ASAP7_75t_R
 
 * ------------------------------------------------------------------------------
 * Clear

@@ -128,6 +128,9 @@ Cw_pd_en5 pd_en5 vss {cw}
 * comb_cell (ph carries pu_b and pd_a, phb carries pu_a and pd_b).
 * Each dummy is a small inverter. A FinFET with every terminal on one rail
 * left the operating point singular in some mismatch samples.
+* Each dummy output also carries 1 fF, about what x shows one opener. With
+* its wire load alone it switched within a fraction of a picosecond, and the
+* whole-IP transient failed there with NaN.
 
 Rload_p_ph0   ph0   load_p_ph0   {20*rspread}
 Rload_n_ph0   ph0   load_n_ph0   {20*rspread}
@@ -136,6 +139,7 @@ Nload_n_ph0   dummy_ph0   load_n_ph0   vss vss nmos_lvt nfin=4  l=20n delvtrand=
 Cw_load_p_ph0   load_p_ph0   vss {cw}
 Cw_load_n_ph0   load_n_ph0   vss {cw}
 Cw_dummy_ph0    dummy_ph0    vss {cw}
+Cdummy_ph0      dummy_ph0    vss {1f*cspread}
 
 Rload_p_ph2   ph2   load_p_ph2   {20*rspread}
 Rload_n_ph2   ph2   load_n_ph2   {20*rspread}
@@ -144,6 +148,7 @@ Nload_n_ph2   dummy_ph2   load_n_ph2   vss vss nmos_lvt nfin=4  l=20n delvtrand=
 Cw_load_p_ph2   load_p_ph2   vss {cw}
 Cw_load_n_ph2   load_n_ph2   vss {cw}
 Cw_dummy_ph2    dummy_ph2    vss {cw}
+Cdummy_ph2      dummy_ph2    vss {1f*cspread}
 
 Rload_p_ph4   ph4   load_p_ph4   {20*rspread}
 Rload_n_ph4   ph4   load_n_ph4   {20*rspread}
@@ -152,6 +157,7 @@ Nload_n_ph4   dummy_ph4   load_n_ph4   vss vss nmos_lvt nfin=4  l=20n delvtrand=
 Cw_load_p_ph4   load_p_ph4   vss {cw}
 Cw_load_n_ph4   load_n_ph4   vss {cw}
 Cw_dummy_ph4    dummy_ph4    vss {cw}
+Cdummy_ph4      dummy_ph4    vss {1f*cspread}
 
 Rload_p_ph6   ph6   load_p_ph6   {20*rspread}
 Rload_n_ph6   ph6   load_n_ph6   {20*rspread}
@@ -160,6 +166,7 @@ Nload_n_ph6   dummy_ph6   load_n_ph6   vss vss nmos_lvt nfin=4  l=20n delvtrand=
 Cw_load_p_ph6   load_p_ph6   vss {cw}
 Cw_load_n_ph6   load_n_ph6   vss {cw}
 Cw_dummy_ph6    dummy_ph6    vss {cw}
+Cdummy_ph6      dummy_ph6    vss {1f*cspread}
 
 Rload_p_ph8   ph8   load_p_ph8   {20*rspread}
 Rload_n_ph8   ph8   load_n_ph8   {20*rspread}
@@ -168,6 +175,7 @@ Nload_n_ph8   dummy_ph8   load_n_ph8   vss vss nmos_lvt nfin=4  l=20n delvtrand=
 Cw_load_p_ph8   load_p_ph8   vss {cw}
 Cw_load_n_ph8   load_n_ph8   vss {cw}
 Cw_dummy_ph8    dummy_ph8    vss {cw}
+Cdummy_ph8      dummy_ph8    vss {1f*cspread}
 
 Rload_p_ph10  ph10  load_p_ph10  {20*rspread}
 Rload_n_ph10  ph10  load_n_ph10  {20*rspread}
@@ -176,6 +184,7 @@ Nload_n_ph10  dummy_ph10  load_n_ph10  vss vss nmos_lvt nfin=4  l=20n delvtrand=
 Cw_load_p_ph10  load_p_ph10  vss {cw}
 Cw_load_n_ph10  load_n_ph10  vss {cw}
 Cw_dummy_ph10   dummy_ph10   vss {cw}
+Cdummy_ph10     dummy_ph10   vss {1f*cspread}
 
 Rload_p_phb1  phb1  load_p_phb1  {20*rspread}
 Rload_n_phb1  phb1  load_n_phb1  {20*rspread}
@@ -184,6 +193,7 @@ Nload_n_phb1  dummy_phb1  load_n_phb1  vss vss nmos_lvt nfin=12 l=20n delvtrand=
 Cw_load_p_phb1  load_p_phb1  vss {cw}
 Cw_load_n_phb1  load_n_phb1  vss {cw}
 Cw_dummy_phb1   dummy_phb1   vss {cw}
+Cdummy_phb1     dummy_phb1   vss {1f*cspread}
 
 Rload_p_phb3  phb3  load_p_phb3  {20*rspread}
 Rload_n_phb3  phb3  load_n_phb3  {20*rspread}
@@ -192,6 +202,7 @@ Nload_n_phb3  dummy_phb3  load_n_phb3  vss vss nmos_lvt nfin=12 l=20n delvtrand=
 Cw_load_p_phb3  load_p_phb3  vss {cw}
 Cw_load_n_phb3  load_n_phb3  vss {cw}
 Cw_dummy_phb3   dummy_phb3   vss {cw}
+Cdummy_phb3     dummy_phb3   vss {1f*cspread}
 
 Rload_p_phb5  phb5  load_p_phb5  {20*rspread}
 Rload_n_phb5  phb5  load_n_phb5  {20*rspread}
@@ -200,6 +211,7 @@ Nload_n_phb5  dummy_phb5  load_n_phb5  vss vss nmos_lvt nfin=12 l=20n delvtrand=
 Cw_load_p_phb5  load_p_phb5  vss {cw}
 Cw_load_n_phb5  load_n_phb5  vss {cw}
 Cw_dummy_phb5   dummy_phb5   vss {cw}
+Cdummy_phb5     dummy_phb5   vss {1f*cspread}
 
 Rload_p_phb7  phb7  load_p_phb7  {20*rspread}
 Rload_n_phb7  phb7  load_n_phb7  {20*rspread}
@@ -208,6 +220,7 @@ Nload_n_phb7  dummy_phb7  load_n_phb7  vss vss nmos_lvt nfin=12 l=20n delvtrand=
 Cw_load_p_phb7  load_p_phb7  vss {cw}
 Cw_load_n_phb7  load_n_phb7  vss {cw}
 Cw_dummy_phb7   dummy_phb7   vss {cw}
+Cdummy_phb7     dummy_phb7   vss {1f*cspread}
 
 Rload_p_phb9  phb9  load_p_phb9  {20*rspread}
 Rload_n_phb9  phb9  load_n_phb9  {20*rspread}
@@ -216,6 +229,7 @@ Nload_n_phb9  dummy_phb9  load_n_phb9  vss vss nmos_lvt nfin=12 l=20n delvtrand=
 Cw_load_p_phb9  load_p_phb9  vss {cw}
 Cw_load_n_phb9  load_n_phb9  vss {cw}
 Cw_dummy_phb9   dummy_phb9   vss {cw}
+Cdummy_phb9     dummy_phb9   vss {1f*cspread}
 
 Rload_p_phb11 phb11 load_p_phb11 {20*rspread}
 Rload_n_phb11 phb11 load_n_phb11 {20*rspread}
@@ -224,4 +238,5 @@ Nload_n_phb11 dummy_phb11 load_n_phb11 vss vss nmos_lvt nfin=12 l=20n delvtrand=
 Cw_load_p_phb11 load_p_phb11 vss {cw}
 Cw_load_n_phb11 load_n_phb11 vss {cw}
 Cw_dummy_phb11  dummy_phb11  vss {cw}
+Cdummy_phb11    dummy_phb11  vss {1f*cspread}
 .ends phsel

@@ -199,3 +199,116 @@ section 1.1.
        which trips at 46% and 54%. The sum is filtered on its own so that it
        does not load the two averages.
      - Not covered yet. The rule is carried into the monitor's description.
+
+3. Review of the first closed loop
+==================================
+
+The first closed loop on transistors was read as netlists and waveforms, and
+the lock at typical was run again with current probes in a copy of the pump.
+Four faults were shown. The table below lists them in the same form as
+section 1.1, with the coverage that the project now has.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 11 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - L1
+     - At tt and 667 MHz the loop settles with tap 12 159 ps ahead of tap 0
+       (193 ps at ss, 120 ps at ff). Each up pulse carries about 79 uA and
+       each dn pulse 32 uA. The pump's dummy node sits 184 mV above
+       ``vctrl`` and its local ``vbp`` 41 mV below its DC value before the
+       PFD is enabled, and ``vbp`` moves only 4 mV in the next 57 ns. The up
+       mirror is twice the down current by construction, a servo with a
+       1-fin tail into 1.5 pF removes half, and the dummy buffer can only
+       source.
+     - Fails static phase error by 40x
+     - Up and down sources matched by construction, so that the servo trims
+       a few percent. A dummy-node buffer that sinks and sources, and a
+       servo that settles within the bias-settle time at every corner.
+     - PUMPSTART_COVERAGE
+   * - L2
+     - With the reference stopped every combiner window is closed and ``x``
+       has no DC path. ``clk_out`` is undefined after a lost reference, the
+       output buffer can draw crowbar current, and ngspice finds no
+       operating point of the whole IP, so the lock run started from
+       ``.ic`` values of a separate deck.
+     - Product fault, no operating point
+     - A transistor reference-activity detector (``refdet``) asserts
+       ``ref_lost`` when no reference edge has come for several periods. It
+       pulls ``x`` to a rail and clears the sequencer of the logic. The
+       lock run starts from the DC operating point of the whole IP with the
+       reference held.
+     - REFLOSS_COVERAGE
+   * - L3
+     - The PFD overlap is 112.6 ps at tt and up to 168 ps at ss, over the
+       110 ps budget. Every picosecond of overlap turns pump mismatch into
+       phase error.
+     - Multiplies pump mismatch
+     - A shorter reset path with no dead zone.
+     - OVERLAP_COVERAGE
+   * - L4
+     - A lock run takes 25 to 38 CPU-minutes with gear, KLU and a 2 ps step,
+       because trap or a larger step returns NaN. The whole CI run used
+       338 CPU-minutes, about 170 minutes on a 2-core machine against the
+       120-minute limit of CI.
+     - CI past its aim, at risk on 2 cores
+     - NAN_FIX
+     - CPU time of each bench in the datasheet, and the CI time in the
+       README.
+
+4. Review of the revised plan
+=============================
+
+The plan as revised for L1 and L2 was read again, with the next work items,
+and five faults were shown. P3 concerns the monitor and is carried with it.
+The table below lists the other four.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 11 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - P1
+     - With the logic in the transistor lock run at 667 MHz, reset, 100 ns
+       of bias settle, the step into the lock window, 64 cycles of lock
+       count, the sampler and synchroniser latency and 10 cycles to show the
+       flag held make about 150 cycles, about 50 CPU-minutes.
+     - Lock run too slow
+     - A test register bit (TEST bit 0) shortens the bias-settle and lock
+       counts in the transistor run. The cocotb bench runs the full counts.
+     - P1_COVERAGE
+   * - P2
+     - Each bench at its own target still sums to about 243 CPU-minutes,
+       over the 200 that keep a 2-core machine inside the CI limit.
+     - CI budget
+     - A budget for each bench, a corner and wire scale.
+     - Measured CPU time of each bench in the datasheet.
+   * - P4
+     - References 10% beyond the specified range (360 and 733 MHz) lie
+       inside the reach of the bands, so a faithful model locks them and a
+       ``cal_fail`` requirement fails.
+     - Logic bench cannot be met honestly
+     - The unreachable case is a period beyond the slowest band at ``vlo``
+       or below the fastest band at ``vhi`` at the model's corner, and must
+       end in ``cal_fail``. At 10% beyond the specified range either lock or
+       ``cal_fail`` passes, never a false lock.
+     - Cocotb cases at both, in the ``logic_bench`` row.
+   * - P5
+     - The logic is clocked by ``ref_buf``. When the reference stops, its
+       registers freeze with lock set and the pull on ``x`` off, every
+       window closes and ``x`` drifts to mid-rail while the status reads
+       locked.
+     - Product fault (L2 again)
+     - ``ref_lost`` from the transistor detector clears the sequencer
+       asynchronously and pulls ``x`` to a rail with no reference edge.
+     - REFLOSS_COVERAGE (transistors) and the missing-reference case of the
+       cocotb bench (``logic_bench`` row).

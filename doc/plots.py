@@ -41,17 +41,32 @@ def tuning(data, out):
 
 
 def lock(data, out):
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
-    top.plot(data["time_ns"], data["vctrl_v"], linewidth=0.8)
-    top.set_ylabel("vctrl (V)")
-    top.grid(alpha=0.3)
-    bottom.plot(data["edges_ns"], data["errors_ps"], marker=".", markersize=3, linewidth=0.8)
-    bottom.axhline(0, color="grey", linewidth=0.8)
-    bottom.set_ylabel("tap 12 minus tap 0 (ps)")
-    bottom.set_xlabel("time (ns)")
-    bottom.grid(alpha=0.3)
-    top.set_title(f"Lock from preset, {data['corner']}, wire scale {data.get('wire_scale', 1):g}, "
-                  f"band {data['band']}, transistors (lock bench)", fontsize=9)
+    trace = data["settle_trace"]
+    cycles = range(len(trace["vctrl_v"]))
+    figure, axes = plt.subplots(4, 1, figsize=(6, 8), dpi=100)
+    axes[0].plot(cycles, trace["vctrl_v"], linewidth=0.8)
+    axes[0].set_ylabel("vctrl (V)")
+    axes[1].plot(cycles, trace["error_ps"], linewidth=0.8)
+    axes[1].set_ylim(-400, 400)
+    axes[1].set_ylabel("T_line - T (ps)")
+    axes[2].step(cycles, trace["flag"], where="post", linewidth=0.8)
+    axes[2].set_ylabel("lock flag")
+    axes[2].set_xlabel("reference cycle")
+    axes[0].set_title(f"Settling run, {data['corner']}, wire scale {data.get('wire_scale', 1):g}: "
+                      "RTL at full counts around the fitted model (lock bench)", fontsize=8)
+    steps = range(len(data["step_ps"]))
+    axes[3].plot(steps, data["step_ps"], marker="o", markersize=3, linewidth=0.8,
+                 label="transistors")
+    axes[3].plot(steps, data["model_step_ps"], marker="x", markersize=3, linewidth=0.8,
+                 label="model")
+    axes[3].axhline(data["phase_error_signed_ps"], color="grey", linewidth=0.8, linestyle="--")
+    axes[3].set_ylabel("tap 12 - tap 0 (ps)")
+    axes[3].set_xlabel("reference cycle from the PFD release")
+    axes[3].set_title(f"Phase step in lock, band {data['band']}, transistors (lock bench)",
+                      fontsize=8)
+    axes[3].legend(fontsize=7)
+    for axis in axes:
+        axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out)
 

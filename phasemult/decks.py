@@ -101,19 +101,21 @@ def top_netlist(band, vdd, reference, preset, pfd_en):
     """Sources, the IP and its loads. reference, preset and pfd_en are PWL texts.
 
     The control pins stand in for the logic's outputs and start at its reset
-    values, so that the DC point is the one the part reaches by itself.
+    values, so that the DC point is the one the part reaches by itself. With
+    preset None the deck drives no control pin, and the logic must.
     """
     bits = [(band >> k) & 1 for k in range(3)]
     phases = " ".join(f"ph{k}" for k in range(12))
     high = f"{vdd:.4f}"
-    lines = [f"Vdd     vdd     0 {high}",
-             f"Vbiasen bias_en 0 {high}",
-             "Vmult0  mult0   0 0",
-             "Vmult1  mult1   0 0"]
-    lines += [f"Vband{k}  band{k}   0 {high if bit else 0}" for k, bit in enumerate(bits)]
-    lines += [f"Vpreset preset  0 {preset}",
-              f"Vpfden  pfd_en  0 {pfd_en}",
-              "",
+    lines = [f"Vdd     vdd     0 {high}"]
+    if preset is not None:
+        lines += [f"Vbiasen bias_en 0 {high}",
+                  "Vmult0  mult0   0 0",
+                  "Vmult1  mult1   0 0"]
+        lines += [f"Vband{k}  band{k}   0 {high if bit else 0}" for k, bit in enumerate(bits)]
+        lines += [f"Vpreset preset  0 {preset}",
+                  f"Vpfden  pfd_en  0 {pfd_en}"]
+    lines += ["",
               "* Reference through its source impedance",
               f"Vref    ref_src 0 {reference}",
               "Rref    ref_src ref_in 50",
@@ -219,35 +221,115 @@ def refloss_deck(band, vdd, period, cycles, level, tail, title, max_step=2e-12):
 
 
 LOCK_PROBES = ("v(xdut.tap0)", "v(xdut.tap12)", "v(clk_out)", "v(xdut.vctrl)", "i(Vdd)",
-               "v(ref_lost)")
+               "v(ref_lost)", "v(pfd_en)", "v(locked)")
+
+# Logic ports in the order of the d_cosim top, vectors most significant first
+LOGIC_INPUTS = ("ref_buf", "rst_n", *[f"q{k}" for k in range(TAPS - 1, 0, -1)], "ref_lost")
+LOGIC_INVERTED = ("preset", "bias_en")
+LOGIC_OUTPUTS = ("pfd_en", "band2", "band1", "band0", "mult1", "mult0", "locked", "cal_fail")
+LOGIC_DRIVE = 200           # ohms, output drive of the logic into the analog pins
+RESET_RELEASE = 1e-9        # rst_n rises before the reference starts
 
 
-def lock_deck(band, vdd, period, cycles, release, enable, title, max_step=2e-12):
-    """The whole IP at transistor level, from its DC point in reset to lock.
+def logic_controls(vdd, program):
+    """The control logic in Icarus through d_cosim, driving the IP's control pins.
+
+    program is the compiled lock_ctrl top. Every bridge output sits at its low
+    level at the operating point, before the logic has run, and lock_ctrl
+    gives preset and bias_en inverted, so the operating point sees the logic's
+    reset values: preset and bias_en high, everything else low.
+    """
+    half = vdd / 2
+    inputs = " ".join(LOGIC_INPUTS)
+    digital_in = " ".join(f"d_{name}" for name in LOGIC_INPUTS)
+    inverted = " ".join(f"d_{name}_n" for name in LOGIC_INVERTED)
+    outputs = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
+    lines = ["* Control logic",
+             f"Vrst    rst_n   0 pwl(0 {vdd:.4f} 10p {vdd:.4f} 30p 0 {RESET_RELEASE:.3e} 0 "
+             f"{RESET_RELEASE + EDGE:.3e} {vdd:.4f})",
+             f".model to_logic adc_bridge(in_low={half:.4f} in_high={half:.4f} "
+             "rise_delay=1p fall_delay=1p)",
+             f".model from_logic dac_bridge(out_low=0 out_high={vdd:.4f} out_undef=0 "
+             "t_rise=20p t_fall=20p)",
+             f".model from_logic_inverted dac_bridge(out_low={vdd:.4f} out_high=0 "
+             f"out_undef={vdd:.4f} t_rise=20p t_fall=20p)",
+             f'.model logic d_cosim simulation="ivlng" sim_args=["{program}"] delay=1e-12',
+             f"alogic_in  [{inputs}] [{digital_in}] to_logic",
+             f"alogic     [{digital_in}] [{inverted} {outputs}] null logic",
+             f"alogic_inv [{inverted}] [{' '.join(f'{n}_drive' for n in LOGIC_INVERTED)}] "
+             "from_logic_inverted",
+             f"alogic_out [{outputs}] [{' '.join(f'{n}_drive' for n in LOGIC_OUTPUTS)}] "
+             "from_logic"]
+    lines += [f"Rlogic_{name} {name}_drive {name} {LOGIC_DRIVE}"
+              for name in LOGIC_INVERTED + LOGIC_OUTPUTS]
+    lines += ["Clocked locked 0 1f", "Ccal_fail cal_fail 0 1f"]
+    return lines
+
+
+def lock_deck(vdd, period, cycles, title, program, max_step=2e-12):
+    """The whole IP and its control logic, from the DC point in reset to lock.
 
     The transient starts from the operating point with the reference held
-    low, preset high and the PFD off. The reference starts at REF_START,
-    preset falls at release and pfd_en rises at enable, which the PFD retimes
-    to the next tap-0 edge.
+    low and the logic's outputs at their reset values. The reference starts
+    at REF_START, and from then on the logic alone drives band, preset and
+    pfd_en.
 
-    The whole IP needs gear integration and a step of 2 ps: with trap and
-    5 ps the OSDI devices return NaN within the first period, and with gear
-    and 4 ps within the first fifteen. KLU is left out because it finds no
-    operating point of the whole IP with the current pump and PFD, where the
-    default solver does. The default solver costs about twice the CPU time.
+    ngspice cuts trtol to 1 for every deck with XSPICE devices, which would
+    shorten every step of the analog part. xtrtol keeps the default of 7, so
+    the time step is the one of the same deck without the logic.
     """
     stop = REF_START + cycles * period
     reference = pwl(reference_edges(period, cycles + 1), vdd)
-    preset = pwl([(0, 1), (release, 1), (release + EDGE, 0)], vdd)
-    pfd_en = pwl([(0, 0), (enable, 0), (enable + EDGE, 1)], vdd)
     lines = [f"* {title}"]
-    lines += top_netlist(band, vdd, reference, preset, pfd_en)
+    lines += top_netlist(0, vdd, reference, None, None)
+    lines += ["", *logic_controls(vdd, program)]
     lines += ["",
               f".tran 1p {stop:.5e} 0 {max_step:.3e}",
-              ".options method=gear",
+              ".options method=gear xtrtol=7",
               ".control",
               "run",
               "wrdata lock.txt " + " ".join(LOCK_PROBES),
+              "echo spice_done",
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+STEP_PROBES = ("v(xdut.tap0)", "v(xdut.tap12)", "v(clk_out)", "v(xdut.vctrl)", "i(Vdd)",
+               "v(pfd_en)")
+
+
+def step_deck(band, vdd, period, cycles, vctrl0, enable, title, method=("trap", 3e-12, True)):
+    """The whole IP on transistors alone, started in lock with a phase step.
+
+    The loop capacitor starts at vctrl0, the lock point of the settling run
+    moved by the phase step, and every other net at the DC point that this
+    charge sets with the reference held. The deck drives the control pins as
+    the logic holds them in lock, and pfd_en rises at enable, which the PFD
+    retimes to the next tap-0 edge.
+
+    The OSDI model has no Newton limiting, so a net of a fraction of a
+    femtofarad that switches inside one step can be driven volts past the
+    rails and turn to NaN. Trap with a 3 ps step is within 0.2 ps of a 2 ps
+    step, and gear at 2 ps is the fallback. KLU halves the CPU time of the
+    whole IP, but the latches of the kit flip-flops leave some operating
+    points without a solution under it, so the default solver is the
+    fallback.
+    """
+    integration, max_step, klu = method
+    stop = REF_START + cycles * period
+    reference = pwl(reference_edges(period, cycles + 1), vdd)
+    pfd_en = pwl([(0, 0), (enable, 0), (enable + EDGE, 1)], vdd)
+    lines = [f"* {title}"]
+    lines += top_netlist(band, vdd, reference, "0", pfd_en)
+    lines += ["",
+              f".ic v(xdut.vctrl)={vctrl0:.6f}",
+              f".tran 1p {stop:.5e} 0 {max_step:.3e}",
+              f".options method={integration}" + (" klu" if klu else ""),
+              ".save " + " ".join(STEP_PROBES),
+              ".control",
+              "run",
+              "wrdata step.txt " + " ".join(STEP_PROBES),
               "echo spice_done",
               ".endc",
               ".end", ""]

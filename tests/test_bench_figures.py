@@ -224,3 +224,79 @@ def test_refloss_without_a_reference_fails():
     t, ref, lost, out, supply = loss_waves()
     with pytest.raises(measure.MeasureError):
         refloss.analyse(t, np.zeros_like(t), lost, out, supply, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Lock bench, two runs
+# ------------------------------------------------------------------------------
+
+def step_waves(static_ps, start_ps, ratio=0.84, cycles=18, run_in=4, out_per_period=6):
+    ref = 1e-9 + PERIOD * np.arange(cycles)
+    settle = np.concatenate([np.ones(run_in), ratio ** np.arange(1, cycles - run_in + 1)])
+    error = (static_ps + (start_ps - static_ps) * settle) * 1e-12
+    fb = ref + error
+    stop = ref[-1] + PERIOD
+    t, tap0 = clock(ref, stop)
+    _, tap12 = clock(fb, stop)
+    out = 1e-9 + PERIOD / out_per_period * np.arange(cycles * out_per_period)
+    _, clk = clock(out, stop, width=PERIOD / out_per_period / 2, edge=20e-12)
+    enable = ref[run_in - 1] + PERIOD / 2
+    return t, tap0, tap12, clk, np.full_like(t, 2e-3), enable
+
+
+@pytest.mark.parametrize("static_ps, start_ps", [(1.5, 45.0), (-1.5, 45.0), (2.0, -60.0)])
+def test_step_gives_the_asymptote(static_ps, start_ps):
+    t, tap0, tap12, clk, supply, enable = step_waves(static_ps, start_ps)
+    result = lock.analyse_step(t, tap0, tap12, clk, supply, 0.7, PERIOD, enable)
+    assert result["phase_error_signed_ps"] == pytest.approx(static_ps, abs=0.1)
+    assert result["start_error_ps"] == pytest.approx(start_ps, abs=0.1)
+    assert result["ratio"] == pytest.approx(0.84, abs=0.01)
+    assert result["right_sign"] == 1 and result["settled"] == 1
+    assert result["out_cycles"] == 60
+    assert result["power_mw"] == pytest.approx(1.4, rel=1e-3)
+
+
+def test_step_moving_away_is_the_wrong_sign():
+    t, tap0, tap12, clk, supply, enable = step_waves(0.0, 20.0, ratio=1.1)
+    result = lock.analyse_step(t, tap0, tap12, clk, supply, 0.7, PERIOD, enable)
+    assert result["right_sign"] == 0
+    assert result["settled"] == 0
+
+
+def test_step_without_feedback_edges_fails():
+    t, tap0, tap12, clk, supply, enable = step_waves(0.0, 20.0)
+    with pytest.raises(measure.MeasureError):
+        lock.analyse_step(t, tap0, np.zeros_like(t), clk, supply, 0.7, PERIOD, enable)
+
+
+def settle_record(flags, errors_ps, bands=None, cal_fail=0):
+    size = len(flags)
+    return {"locked": flags, "cal_fail": [cal_fail] * size, "band": bands or [2] * size,
+            "line_delay": [PERIOD + e * 1e-12 for e in errors_ps], "vctrl": [0.31] * size}
+
+
+def test_settling_flag_held_and_settled():
+    errors = list(200 * 0.8 ** np.arange(80))
+    flags = [0] * 40 + [1] * 40
+    result = lock.analyse_settling(settle_record(flags, errors), PERIOD)
+    assert result["flag_held"] == 1 and result["flag_cycle"] == 40 and result["settled"] == 1
+
+
+def test_settling_flag_dropped_is_not_locked():
+    errors = list(200 * 0.8 ** np.arange(80))
+    flags = [0] * 40 + [1] * 30 + [0] * 10
+    result = lock.analyse_settling(settle_record(flags, errors), PERIOD)
+    assert result["flag_held"] == 0 and result["settled"] == 0
+
+
+def test_settling_with_cal_fail_is_not_locked():
+    errors = list(200 * 0.8 ** np.arange(80))
+    result = lock.analyse_settling(settle_record([1] * 80, errors, cal_fail=1), PERIOD)
+    assert result["settled"] == 0
+
+
+def test_settling_record_garbled_fails():
+    record = settle_record([1] * 40, [0.0] * 40)
+    record["line_delay"] = record["line_delay"][:10]
+    with pytest.raises(measure.MeasureError):
+        lock.analyse_settling(record, PERIOD)

@@ -65,7 +65,34 @@ def test_refloss_deck_holds_the_reference_high():
 
 
 def test_lock_deck_starts_from_the_operating_point():
-    deck = decks.lock_deck(3, 0.7, 1.5e-9, 10, 6.5e-9, 8e-9, "t")
+    deck = decks.lock_deck(0.7, 1.5e-9, 10, "t", "/run/ctl.vvp")
     assert "uic" not in deck
     assert ".ic" not in deck
     assert "ref_lost vdd 0 phasemult" in deck
+
+
+def test_lock_deck_leaves_the_control_pins_to_the_logic():
+    deck = decks.lock_deck(0.7, 1.5e-9, 10, "t", "/run/ctl.vvp")
+    sources = [line.split()[1] for line in deck.splitlines() if line.startswith("V")]
+    for pin in ("preset", "pfd_en", "bias_en", "band0", "band1", "band2", "mult0", "mult1"):
+        assert pin not in sources
+        assert f"Rlogic_{pin} {pin}_drive {pin}" in deck
+    assert 'sim_args=["/run/ctl.vvp"]' in deck
+
+
+def test_logic_ports_follow_the_harness_order():
+    deck = decks.lock_deck(0.7, 1.5e-9, 10, "t", "/run/ctl.vvp")
+    bridge = next(line for line in deck.splitlines() if line.startswith("alogic_in"))
+    inputs = bridge.split("]")[0].strip("alogic_in [").split()
+    assert inputs[:3] == ["ref_buf", "rst_n", "q13"]
+    assert inputs[-2:] == ["q1", "ref_lost"]
+    cosim = next(line for line in deck.splitlines() if line.startswith("alogic "))
+    outputs = cosim.split("[")[2].split("]")[0].split()
+    assert outputs[:3] == ["d_preset_n", "d_bias_en_n", "d_pfd_en"]
+    assert outputs[3:6] == ["d_band2", "d_band1", "d_band0"]
+
+
+def test_inverted_bridge_gives_the_reset_level_at_the_operating_point():
+    deck = decks.lock_deck(0.7, 1.5e-9, 10, "t", "/run/ctl.vvp")
+    model = next(line for line in deck.splitlines() if "from_logic_inverted dac_bridge" in line)
+    assert "out_low=0.7000" in model and "out_high=0 " in model

@@ -174,3 +174,52 @@ def test_figures_of_a_known_loop():
     low, high = result["bw_mhz"]
     assert low > high > 0
     assert result["cold_start_us"][0] > result["cold_start_us"][1] > 0
+
+
+# ------------------------------------------------------------------------------
+# Measurement for one reference
+# ------------------------------------------------------------------------------
+
+class FakeContext:
+    corner = "tt"
+    values = {"wire_scale": 1, "cspread": 1.0}
+
+    class netlist:
+        @staticmethod
+        def read_text():
+            return ".subckt lf vctrl preset vhi vdd vss\nClf vctrl vss {1p*cspread}\n.ends lf\n"
+
+
+def fake_line(calls):
+    def line_delay(context, band, vctrl):
+        calls.append((band, round(vctrl, 4)))
+        return FAST[band] * (1 + 3.7 * (0.33 - vctrl))
+    return line_delay
+
+
+@pytest.fixture
+def fake_blocks(monkeypatch):
+    calls = []
+    monkeypatch.setattr(bench, "line_delay", fake_line(calls))
+    monkeypatch.setattr(bench.line, "window", lambda context: (0.2, 0.33))
+    monkeypatch.setattr(bench, "pump_currents",
+                        lambda context, levels: (np.full(3, 39e-6), np.full(3, 39e-6)))
+    monkeypatch.setattr(bench, "pfd_overlap", lambda context, vctrl: 60e-12)
+    return calls
+
+
+def test_search_only_probes_up_to_the_first_long_band(fake_blocks):
+    params = bench.measure(FakeContext(), 667e6, search_only=True)
+    probed = sorted({band for band, vctrl in fake_blocks if vctrl == 0.33})
+    assert probed == [0, 1, 2, 3]
+    assert (7, 0.2) not in fake_blocks
+    assert params.measured[:4, -1].all() and not params.measured[4:, -1].any()
+    assert params.delay[4:, -1] == pytest.approx(FAST[3] * (FAST[3] / FAST[2]) ** np.arange(1, 5))
+
+
+def test_full_measure_probes_every_band(fake_blocks):
+    params = bench.measure(FakeContext(), 667e6)
+    probed = sorted({band for band, vctrl in fake_blocks if vctrl == 0.33})
+    assert probed == list(range(BANDS))
+    assert (7, 0.2) in fake_blocks
+    assert params.measured[:, -1].all()

@@ -69,3 +69,39 @@ The first buffer that holds the pump's dummy node at `vctrl` was about 10 mV off
 ## 17. Closed loop settles with tap 12 159 ps ahead of tap 0
 
 With the final revisions of the pump, the PFD and the output path, the loop at typical settles in 34 cycles and holds, but with tap 12 leading tap 0 by 159 ps (165 ps at doubled wire load). `vctrl` dips on every dn pulse and recovers during the overlap, so in the loop the up current delivers as much charge in the overlap as the down current does in the overlap plus 159 ps, about 2.4 times the down current. An earlier run with earlier revisions of the pump and the output path, started from a DC operating point, settled at -3.7 ps. Starting the pump's servo at its operating point did not change the offset, and neither did the earlier pump revision with the final output path. The pump and PFD benches, with an ideal current into `icp` and an ideal `vctrl`, show the currents matched within 0.1% and less than 1 ps of offset, so the cause lies in how the blocks work together and has not been found. The static phase error row stays open.
+
+## 18. Pump left with up at twice the down current after power-up
+
+The first pump mirrored icp at twice the down current into the up source and relied on a servo, with a 1-fin tail into 1.5 pF, to remove half. After a supply ramp the servo output started at vdd and slewed at about 1.2 mV/ns, so the up current was still 55% high 150 ns later (pump start-up bench, tt, the first pump). In the closed loop this was the 159 ps static phase error of entry 17. The pump now copies icp into the up source at a nominal 75% and a bounded trim adds 0 to 25%, so the servo starts with up about 20% low and trims the rest within 15 to 37 ns over corners. The dummy-node buffer idles at twice icp so that it sinks and sources.
+
+## 19. Pump trim range too small
+
+With a trim of plus or minus 8%, the pump at ss and `vlo` saturated the trim and left 1.9% of mismatch, because output conductance alone moves the up-to-down ratio by about 11% over the window and corners. Longer source devices (80 and 160 nm) did not reduce it. The copy was set 9 fins against the 12-fin diode with a 3-fin trim, for a range of 0 to 25%.
+
+## 20. PFD overlap set by the flip-flops' clear-to-output path
+
+Replacing the AND and NOR clear with one AOI21 still left 112 ps of overlap at ss and wire scale 2, because the kit flip-flop's clear-to-output delay (about 75 ps at ss) dominates. NAND gates on the clear now blank both outputs, so that path is no longer in the overlap, which is 58.5 ps at tt and 93.1 ps at ss (PFD bench, wire scale 2 at ss). A reset delay of two inverters then gave a 35 ps overlap and a runt dn pulse at tt, so the delay has four.
+
+## 21. PFD input asymmetry through the clear gate
+
+The transfer bench gave a zero crossing of 0.99 ps at ss, because up rose 1.2 ps later than dn. `up_q` and `dn_q` loaded different pins of the AOI. A twin AOI with the pins swapped gives both equal loads, and the zero crossing is 0.42 ps at ss.
+
+## 22. Transfer bench accuracy
+
+With gear integration the zero crossing of net charge was about 1 ps off, and trap with a step of 5 ps or more either stopped on its step or was 0.4 to 1.1 ps off. The transfer bench uses trap with a 2 ps step and integrates the charge inside the simulator. A 1 ps step agrees with it within 0.03 ps at tt and ss.
+
+## 23. Reference detector that could not empty its timer
+
+The first reference-activity detector used a 100 fF timer and an 8-fin discharge path, which took the timer only from 0.70 to 0.39 V in one edge window. A 50 fF timer and a 12-fin stack empty it in one window. With 250 kOhm the detector tripped at 9.8 ns at ff, so the resistor is 500 kOhm (10.9 ns at ff, 25.8 ns at ss).
+
+## 24. Short counts written during the bias settle
+
+Writing TEST bit 0 after the bias settle had passed its short count made the equality compare miss, and the timer would wrap for about 2048 cycles. The counts now compare with greater-or-equal, and a write that changes the override or the short counts restarts the sequencer.
+
+## 25. Tap sampler samples late
+
+The tap sampler clocks its flip-flops from tap 0 through one buffer, whose output lags tap 0 by 47.7 ps at tt (slow tap ramp, fourteen clock pins). It read q10 to q13 high where the rule for a sample at the tap-0 edge gives q9 to q12, which moves the lock window and the short rule by 3 to 4% of a period.
+
+## 26. Line bench measures the first edge after a rest
+
+The line bench and the model bench time one rising edge through a line that has rested at its DC point. In the lock bench at tt (band 2, `vctrl` 0.323 V, wire scale 1), that first edge gave a tap-0 to tap-12 error of -40 ps, in line with the model's -43 ps, but every later edge of the periodic reference ran about 70 ps (4.7%) faster, and the loop settled near 0.297 V where the model, built from first-edge delays, puts lock at 0.312 V. The starved stages' internal nodes hold a different charge after a long rest than between edges at 667 MHz. The lock bench now lets the line run four periods before the PFD acts. The delay tables of the line bench and the model still come from first edges, so the model misses its agreement with the transistors, and the range and overlap figures are those of a first edge. The line decks must time an edge of a periodic reference instead.
