@@ -54,11 +54,12 @@ MAX_STEPS = (2e-12, 1e-12)  # a failed closed-loop run is tried once more at hal
 LOOP_TIMEOUT = 4 * 3600     # wall seconds, since one closed-loop run can pass an hour
 COMPARE_CYCLES = 30         # cycles of the phase step compared with the model
 SETTLE_CYCLES = 900         # settling run at full counts, search and lock included
-STEP_CYCLES = 18            # transistor run in lock, fourteen cycles with the PFD on
+STEP_CYCLES = 34            # transistor run in lock, thirty cycles with the PFD on
+TAIL = 8                    # last cycles of the step that must hold inside TOLERANCE
 STEP_RUN_IN = 4             # periods before the PFD acts, so that the line runs periodically
-STEP_SHARE = 0.03           # phase step of the transistor run, line long, as a share of the period
+STEP_SHARE = 0.03           # phase step of the transistor run, line short, as a share of the period
+FIT_SKIP = 3                # first cycles of the step, while the edges in flight take up the change
 STEP_SETTINGS = (("trap", 3e-12, True), ("trap", 3e-12, False), ("gear", 2e-12, False))
-FIT_RMS = 1e-12             # largest rms departure of the step from a first-order decay
 RTL = ROOT / "rtl"
 HARNESS = ROOT / "bench" / "lock_ctrl.sv"
 
@@ -258,7 +259,10 @@ def analyse_step(time, tap0, tap12, clk_out, supply, vdd, period, enable):
     """Phase step on transistors: sequence, fitted static error, count and power.
 
     The sequence starts at the last tap-0 edge before the PFD can act. The
-    static error is the asymptote of a first-order decay fitted to it.
+    static error is the mean of the last cycles, which must hold inside
+    TOLERANCE. The asymptote of a first-order decay fitted from cycle
+    FIT_SKIP on, where the edges already in the line have taken up the
+    change of vctrl, is printed beside it.
     """
     half = vdd / 2
     all_edges = measure.crossings(time, tap0, half)
@@ -276,37 +280,43 @@ def analyse_step(time, tap0, tap12, clk_out, supply, vdd, period, enable):
     picoseconds = sequence * 1e12
     start = picoseconds[0]
     reach = period / 2 * 1e12
+    fitted = steps >= FIT_SKIP
     try:
         (final, amplitude, ratio), _ = curve_fit(
-            decay, steps, picoseconds, p0=(picoseconds[-1], start - picoseconds[-1], 0.8),
-            bounds=([-reach, -2 * reach, 0.0], [reach, 2 * reach, 0.999]))
+            decay, steps[fitted], picoseconds[fitted],
+            p0=(picoseconds[-1], start - picoseconds[-1], 0.8),
+            bounds=([-reach, -4 * reach, 0.0], [reach, 4 * reach, 0.999]))
     except (RuntimeError, ValueError) as error:
         raise measure.MeasureError(f"no decay fits the phase step: {error}") from error
-    residual = picoseconds - decay(steps, final, amplitude, ratio)
+    residual = (picoseconds - decay(steps, final, amplitude, ratio))[fitted]
     first = np.diff(picoseconds[:4])
     # The step is many times the static error, so a right correction moves toward zero
     right_sign = bool(np.all(np.sign(first) == -np.sign(start)))
+    tail = picoseconds[-TAIL:]
+    held = bool(np.all(np.abs(tail - tail.mean()) <= TOLERANCE * 1e12))
     result = {"step_ps": picoseconds.tolist(),
               "start_error_ps": float(start),
-              "phase_error_signed_ps": float(final),
-              "phase_error_ps": abs(float(final)),
+              "phase_error_signed_ps": float(tail[-TAIL // 2:].mean()),
+              "phase_error_ps": abs(float(tail[-TAIL // 2:].mean())),
+              "phase_error_fit_ps": float(final),
               "ratio": float(ratio),
               "fit_rms_ps": float(np.sqrt(np.mean(residual ** 2))),
               "remaining_ps": abs(float(amplitude * ratio ** steps[-1])),
-              "right_sign": int(right_sign)}
+              "right_sign": int(right_sign),
+              "held": int(held)}
     stop = edges[-1]
     begin = stop - COUNT_PERIODS * period
     out_edges = measure.crossings(time, clk_out, half)
     result["out_cycles"] = measure.count_between(out_edges, begin, stop)
     result["power_mw"] = measure.average_power(time, supply, vdd, begin, stop) * 1e3
-    result["settled"] = int(right_sign and result["fit_rms_ps"] < FIT_RMS * 1e12)
+    result["settled"] = int(right_sign and held)
     return result
 
 
 def step_run(context, params, band, vctrl_lock, period, cycles=STEP_CYCLES):
     """The whole IP started in lock, moved by STEP_SHARE of a period."""
     gain = params.line_gain(vctrl_lock, band)
-    vctrl0 = max(vctrl_lock - STEP_SHARE * period / gain, params.vlo)
+    vctrl0 = min(vctrl_lock + STEP_SHARE * period / gain, params.vhi)
     enable = decks.REF_START + STEP_RUN_IN * period
     for setting in STEP_SETTINGS:
         deck = decks.step_deck(band, context.vdd, period, cycles, vctrl0, enable,
@@ -355,9 +365,9 @@ def two_runs(context, params, period):
     step["locked"] = int(settle["settled"] and step["settled"])
     print(f"step_cpu_s = {cpu:.1f}")
     print(f"step_cpu_s_per_cycle = {cpu / STEP_CYCLES:.2f}")
-    for key in ("start_error_ps", "phase_error_signed_ps", "phase_error_ps", "ratio",
-                "fit_rms_ps", "remaining_ps", "right_sign", "out_cycles", "power_mw",
-                "model_error_pct"):
+    for key in ("start_error_ps", "phase_error_signed_ps", "phase_error_ps",
+                "phase_error_fit_ps", "ratio", "fit_rms_ps", "remaining_ps", "right_sign",
+                "held", "out_cycles", "power_mw", "model_error_pct"):
         print(f"{key} = {step[key]:.4g}")
     print(f"locked = {step['locked']}")
     step.update({"settle": settle, "settle_trace": trace, "band": band})

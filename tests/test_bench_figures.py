@@ -230,7 +230,7 @@ def test_refloss_without_a_reference_fails():
 # Lock bench, two runs
 # ------------------------------------------------------------------------------
 
-def step_waves(static_ps, start_ps, ratio=0.84, cycles=18, run_in=4, out_per_period=6):
+def step_waves(static_ps, start_ps, ratio=0.75, cycles=34, run_in=4, out_per_period=6):
     ref = 1e-9 + PERIOD * np.arange(cycles)
     settle = np.concatenate([np.ones(run_in), ratio ** np.arange(1, cycles - run_in + 1)])
     error = (static_ps + (start_ps - static_ps) * settle) * 1e-12
@@ -250,7 +250,8 @@ def test_step_gives_the_asymptote(static_ps, start_ps):
     result = lock.analyse_step(t, tap0, tap12, clk, supply, 0.7, PERIOD, enable)
     assert result["phase_error_signed_ps"] == pytest.approx(static_ps, abs=0.1)
     assert result["start_error_ps"] == pytest.approx(start_ps, abs=0.1)
-    assert result["ratio"] == pytest.approx(0.84, abs=0.01)
+    assert result["ratio"] == pytest.approx(0.75, abs=0.01)
+    assert result["phase_error_fit_ps"] == pytest.approx(static_ps, abs=0.1)
     assert result["right_sign"] == 1 and result["settled"] == 1
     assert result["out_cycles"] == 60
     assert result["power_mw"] == pytest.approx(1.4, rel=1e-3)
@@ -300,3 +301,11 @@ def test_settling_record_garbled_fails():
     record["line_delay"] = record["line_delay"][:10]
     with pytest.raises(measure.MeasureError):
         lock.analyse_settling(record, PERIOD)
+
+
+def test_step_still_decaying_is_not_settled():
+    t, tap0, tap12, clk, supply, enable = step_waves(1.0, -120.0, ratio=0.93)
+    result = lock.analyse_step(t, tap0, tap12, clk, supply, 0.7, PERIOD, enable)
+    assert result["right_sign"] == 1
+    assert result["held"] == 0 and result["settled"] == 0
+    assert result["phase_error_ps"] > 4
