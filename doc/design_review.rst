@@ -39,9 +39,10 @@ T is the reference period and D the reference duty cycle.
      - The line reads short only for an all-zero word or for a single run of
        ones that ends at tap 12. The search runs upward from band 0, so no
        probe is longer than 1.23T.
-     - Not covered yet, because the logic is not built. The logic bench must
-       place bands at 1.5T to 2T with D at 30, 50 and 70%, and the
-       ``output_count`` row must hold.
+     - Logic bench cases ``duty_30``, ``duty_50`` and ``duty_70`` with bands
+       3 to 7 between 1.52T and 1.97T (``logic_bench`` row). A short rule
+       that reads tap 12 alone fails two of them. The ``output_count`` row
+       of the lock bench.
    * - R2
      - The up and dn pulses overlap for the whole reset path, 60 to 110 ps
        with kit flip-flops rather than 30 ps. A 5% pump mismatch then gives
@@ -69,9 +70,10 @@ T is the reference period and D the reference duty cycle.
      - Breaks lock detection
      - A replica stage 13 is sampled as well. Lock requires ``q11`` = 1 and
        ``q13`` = 0, which bounds the line to 12T/13 to 12T/11.
-     - Not covered yet, because the logic is not built. The logic bench must
-       include a stuck pump, a reference 10% below the range and a drifting
-       line that loses lock.
+     - Logic bench cases ``stuck_pump``, ``stuck_vhi``,
+       ``unreachable_slow``, ``beyond_360`` and ``drift`` (``logic_bench``
+       row), and the planted fault ``lock_ignores_q13``, which makes three of
+       them fail.
    * - R5
      - Trips set at exactly 45%, 55% and 10 ps sit on the outer limits of the
        monitor rows. Comparator offset or replica mismatch puts about half
@@ -111,9 +113,9 @@ T is the reference period and D the reference duty cycle.
      - Fails bandwidth at ff
      - A regulated V-to-I, T0/T held to 5% and the centre set at 17 MHz with
        the sampled-loop formula.
-     - Not covered yet, because the model is not built. The model bench must
-       report bandwidth at both ends of the selected band at every corner
-       for the ``loop_bandwidth`` row.
+     - Model bench, bandwidth at both ends of the selected band at every
+       corner (``loop_bandwidth`` row). The row is missed at ss and ff,
+       because the loop gain still changes across a band, and stays open.
    * - R9
      - At 0.665 V, ``V0`` moves by about +85 mV at ss and -40 C and by about
        -110 mV at ff and 125 C. A control window fixed in volts loses 667 MHz
@@ -230,7 +232,11 @@ section 1.1, with the coverage that the project now has.
      - Up and down sources matched by construction, so that the servo trims
        a few percent. A dummy-node buffer that sinks and sources, and a
        servo that settles within the bias-settle time at every corner.
-     - PUMPSTART_COVERAGE
+     - Pump start-up bench (``pump_start_match``, ``pump_start_settle``),
+       PFD and pump transfer bench (``pfd_pump_zero``) and the
+       ``static_phase_error`` row of the lock bench. The lock bench also
+       compares every pump and bias net at the DC point of the whole IP with
+       the pump alone at the same ``vctrl`` and fails beyond 2 mV.
    * - L2
      - With the reference stopped every combiner window is closed and ``x``
        has no DC path. ``clk_out`` is undefined after a lost reference, the
@@ -243,21 +249,32 @@ section 1.1, with the coverage that the project now has.
        pulls ``x`` to a rail and clears the sequencer of the logic. The
        lock run starts from the DC operating point of the whole IP with the
        reference held.
-     - REFLOSS_COVERAGE
+     - Missing-reference bench at tt (``refloss_detect``,
+       ``refloss_out_rail``, ``refloss_idd``). The transistor run of the
+       lock bench starts from the DC point of the whole IP, and the bench
+       fails if ``ref_lost`` is low there.
    * - L3
      - The PFD overlap is 112.6 ps at tt and up to 168 ps at ss, over the
        110 ps budget. Every picosecond of overlap turns pump mismatch into
        phase error.
      - Multiplies pump mismatch
      - A shorter reset path with no dead zone.
-     - OVERLAP_COVERAGE
+     - PFD bench (``pfd_overlap``) and the gain ratio of the transfer bench
+       near zero skew (``pfd_dead_zone``), with the planted fault
+       ``pfd_no_reset_delay``.
    * - L4
      - A lock run takes 25 to 38 CPU-minutes with gear, KLU and a 2 ps step,
        because trap or a larger step returns NaN. The whole CI run used
        338 CPU-minutes, about 170 minutes on a 2-core machine against the
        120-minute limit of CI.
      - CI past its aim, at risk on 2 cores
-     - NAN_FIX
+     - The NaN comes from sub-femtofarad nets that switch inside one step
+       and are driven volts past the rails by a model without Newton
+       limiting (the phase-select dummies first, then combiner stack nodes
+       and kit flip-flop nodes). The dummies carry 1 fF, and the transistor
+       run uses trap with a 3 ps step and KLU, with fallbacks. The kit
+       flip-flop nodes still bound the step, and a lock run remains far
+       above its budget, which stays open.
      - CPU time of each bench in the datasheet, and the CI time in the
        README.
 
@@ -285,7 +302,11 @@ The table below lists the other four.
      - Lock run too slow
      - A test register bit (TEST bit 0) shortens the bias-settle and lock
        counts in the transistor run. The cocotb bench runs the full counts.
-     - P1_COVERAGE
+     - A whole transistor lock with the logic in the deck was timed first
+       (16 cycles in 1680 s). Even with the short counts it would take well
+       over 30 CPU-minutes, so the lock bench uses the two runs that the
+       specification allows, and ``make lock-full`` keeps the whole run
+       outside CI. The cocotb cases run the full counts.
    * - P2
      - Each bench at its own target still sums to about 243 CPU-minutes,
        over the 200 that keep a 2-core machine inside the CI limit.
@@ -310,5 +331,6 @@ The table below lists the other four.
      - Product fault (L2 again)
      - ``ref_lost`` from the transistor detector clears the sequencer
        asynchronously and pulls ``x`` to a rail with no reference edge.
-     - REFLOSS_COVERAGE (transistors) and the missing-reference case of the
-       cocotb bench (``logic_bench`` row).
+     - Missing-reference bench at tt (transistors) and the
+       ``missing_reference`` case of the cocotb bench (``logic_bench``
+       row).

@@ -1,41 +1,48 @@
 # phasemult
 
-phasemult is an edge-combining DLL frequency multiplier on ASAP7 FinFETs for the receive lanes of a serial link. A 12-stage current-starved delay line locks to one period of a 400 to 667 MHz reference. Its twelve phases and a 6x clock of 2.4 to 4.0 GHz leave the block, at 0.7 V from -40 to 125 C. Every analog block is hand-written transistor-level SPICE, and the closed loop locks on transistors in ngspice.
+phasemult is an edge-combining DLL frequency multiplier on ASAP7 FinFETs for the receive lanes of a serial link. A 12-stage current-starved delay line locks to one period of a 400 to 667 MHz reference. Its twelve phases and a 6x clock of 2.4 to 4.0 GHz leave the block, at 0.7 V from -40 to 125 C. Every analog block is hand-written transistor-level SPICE, the control logic is SystemVerilog, and a phase-domain model in Python takes its parameters from the block benches.
 
 ```
  ref_in -> [rx] -> ref_buf -> [stage 0] -tap0-> [stage 1] ... [stage 12] -tap12-> [stage 13]
-                                  |                                  |
-                                  +------------> [PFD] <-------------+
-                                                   | up, dn
-                                                [pump] -> vctrl (1 pF, preset to vhi)
-                                                   |
-                                         [bias] <--+--> vbn, vbp to every stage, icp to the pump
+              |       |            |                                  |
+              |       |            +------------> [PFD] <-------------+
+              |       |                             | up, dn
+              |       |                          [pump] -> vctrl (1 pF, preset to vhi)
+              |       |                             |
+              |       |                   [bias] <--+--> vbn, vbp to every stage, icp to the pump
+              |       +-> [refdet] -> ref_lost (holds x, clears the logic)
+              +-> logic clock          tap0 clocks [tap sampler] on taps 1..13 -> q[13:1] -> [logic]
+                                                                        -> band, preset, pfd_en
 
  tap k -> [tap buffer] -> ph[k], phb[k] -> [phase select] -> 6 x [combiner cell] -> x -> [output buffer] -> clk_out
 ```
 
 ## Results
 
-The table gives the figures measured so far. All come from transistor-level runs of the schematic (no layout exists on this kit), with the bench and corner named. `doc/datasheet.md` holds the rest.
+The table gives the main figures of this release. No layout exists on this kit, so every figure comes from the schematic with estimated wire loads, or from the model where it says so. `doc/datasheet.md` holds the rest, with the run that made each figure.
 
 | figure | limit | measured | run |
 |---|---|---|---|
-| reference range covered | 400 to 667 MHz | 316 to 761 MHz at the worst corners | line bench, ss and ff, wire scale 1, transistors |
-| least band overlap | at least 10% | 13.3% | line bench, ss, wire scale 1, transistors |
-| lock from preset, 667 MHz | locked | settled in 34 cycles and held | lock bench, tt, wire scale 1, transistors |
-| static phase error | at most 4 ps | 158.8 ps, missed | lock bench, tt, wire scale 1, transistors |
-| output edges in ten periods | 60 | 60 | lock bench, tt, wire scale 1, transistors |
-| power in lock | at most 16 mW | 1.51 mW | lock bench, tt, wire scale 1, transistors |
-| CPU time of the lock run | | 1477 to 1593 s a corner | lock bench, tt, ss and ff, one thread |
-| CI run time | aim 30 min | 36 min 14 s | `.ci/run` on a clean clone, 8 cores |
+| reference range covered | 400 to 667 MHz | 133 to 761 MHz at ss, 316 to 1645 MHz at ff | line bench, previous release's sign-off run, wire scale 1, transistors |
+| PFD overlap | at most 110 ps | 58.5 ps at tt, 93.1 ps at ss | PFD bench by hand, transistors |
+| zero of the PFD and pump transfer | within 1 ps | 0.15 ps at tt, 0.42 ps at ss | transfer bench by hand, transistors |
+| pump mismatch after power-up | within 1.5%, settled in 96 ns | at most 0.23%, settled in 15 to 37 ns | pump start-up bench by hand, transistors |
+| lock flag of the logic | asserted and held | cycle 358 of 900 at tt, held | lock bench settling run by hand, RTL around the model |
+| static phase error | at most 4 ps | -1.1 ps at tt in the last cycle, still settling | lock bench transistor run by hand, tt, wire scale 1 |
+| output edges in ten periods | 60 | 60 at tt | lock bench transistor run by hand |
+| power in lock | at most 16 mW | 1.85 mW at tt | lock bench transistor run by hand |
+| loop bandwidth at both ends of the band | 10 to 40 MHz | 16.9 to 26.7 at tt, 8.6 to 9.3 at ss, 28.0 to 46.2 at ff, missed | model bench by hand, wire scale 1, model |
+| model against transistors | within 20% | 186%, missed | lock bench by hand, tt |
+| logic bench, reset test | no failure, no unknown output | 0, 0 | logic bench, Icarus and cocotb |
+| CPU time of `.ci/run` | 200 CPU-minutes | several hundred, missed | section 7 of the datasheet |
 
-Every figure above comes from the sign-off run of CI on this landing. The loop settles and holds at typical, but with tap 12 leading tap 0 by 159 ps, so the static phase error row is missed by far. An earlier run of the same loop with an earlier revision of the output path and the pump settled at -3.7 ps, and the cause of the offset has not been found yet.
+SIGNOFF_LINE
 
-Loop bandwidth, phase spacing, duty cycle and spur over mismatch, random jitter and the monitor thresholds are not measured yet. Every unmet row and every part not yet built is listed in `signoff/pending`.
+The loop now settles toward zero phase error, where the first closed loop held tap 12 159 ps ahead of tap 0. The up source of the pump is matched to the down source by construction and its servo settles within the bias-settle time, the PFD's overlap is within its budget, and the DC point of the whole IP is defined by the reference detector. The model's line table, the bandwidth spread across a band and the CPU time of the benches are open, as are the blocks not yet built. Every unmet row and every part not yet built is listed in `signoff/pending`.
 
 ## Tools
 
-The project needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, GNU make and Python 3.11 with the packages in `requirements.txt`.
+The project needs ngspice 45 with OSDI and its `d_cosim` code model for Icarus, Icarus Verilog 13 with `libvvp`, the ASAP7 kit under `$PDK_ROOT`, GNU make and Python 3.11 with the packages in `requirements.txt` (cocotb among them).
 
 It also needs `signoff`, the project's sign-off command, installed on the machine. `make test` runs it on `signoff/phasemult.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off.
 
@@ -46,16 +53,18 @@ On a fresh machine with the tools above, these two commands run the main job (th
     python3 -m pip install -r requirements.txt && make lock
     make test
 
-`make line`, `make pump`, `make pfd` and `make comb` run one bench at `CORNER` (default tt) and `WIRE_SCALE` (default 1). `make plots` redraws the figures in `doc/`. CI runs `.ci/run`, which installs what it uses and then runs `make test`.
+`make line`, `make pump`, `make pfd`, `make comb`, `make model`, `make pumpstart`, `make transfer` and `make refloss` run one bench at `CORNER` (default tt) and `WIRE_SCALE` (default 1). `make logic` runs the logic bench, and `make lock-full` runs the transistor lock with the logic inside the deck, which takes about an hour of CPU. `make plots` redraws the figures in `doc/`. CI runs `.ci/run`, which installs what it uses and then runs `make test`.
 
 ## Layout
 
 | folder | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block |
-| `bench/` | bench decks and scripts |
+| `rtl/` | control logic in SystemVerilog |
+| `model/` | phase-domain model |
+| `bench/` | bench decks, scripts and the logic's testbenches |
 | `phasemult/` | deck assembly, ngspice runner and measurements |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures, plots |
-| `tests/` | unit tests of the measurement code |
+| `tests/` | unit tests of the measurement code, and the planted faults |
 | `tools/` | kit cell conversion |

@@ -4,32 +4,35 @@
 
 phasemult is a delay-locked frequency multiplier for the receive lanes of a multi-lane serial link, designed on the ASAP7 FinFET kit. A 12-stage current-starved delay line is locked to one period of a 400 to 667 MHz reference. Its twelve taps leave the block as equally spaced phases, and pairs of phases drive six combiner cells whose shared node toggles on each selected rising edge, so a 6x clock of 2.4 to 4.0 GHz is built without an oscillator in the path. The supply is 0.7 V (0.665 to 0.735 V) over -40 to 125 C.
 
-This release holds every analog block of the loop and the output path as transistor-level SPICE. The logic, the phase-domain model, the production-test monitor and the tap sampler are not built yet (section 7).
+Every analog block is transistor-level SPICE, and the control logic is synthesisable SystemVerilog. No layout exists, so every figure below comes from the schematic with its estimated wire loads, or from the phase-domain model, as stated with the figure. The production-test monitor, the mismatch and noise benches and the factors other than 6x are not built yet (section 8).
 
 ## 2. Blocks
 
-The loop and the output path are built from the cells below. Every cell is one hand-written subcircuit in `cells/`, and every FinFET of the project's own cells carries a threshold offset for mismatch runs.
+The IP is built from the cells below. Every cell is one hand-written subcircuit in `cells/`, and every FinFET of the project's own cells carries a threshold offset for mismatch runs.
 
 | block | file | function |
 |---|---|---|
 | input receiver | `rx.sp` | two inverters that square the reference into `ref_buf` |
 | delay stage | `vcdl_stage.sp` | two current-starved inverters, three binary switched loads on each node |
 | delay line | `vcdl.sp` | stage 0, twelve line stages and stage 13, with equal loads on taps 0 to 13 |
+| tap sampler | `tapsamp.sp` | thirteen kit flip-flops that sample taps 1 to 13 on the rising edge of tap 0 |
 | bias generator | `bias.sp` | regulated V-to-I, stage and pump bias from one master, control window |
-| PFD | `pfd.sp` | two kit flip-flops with delayed reset, enable retimed by tap 0 |
-| charge pump | `cp.sp` | current steering, up current servoed to the down current by a replica |
+| PFD | `pfd.sp` | two kit flip-flops with delayed reset and gated outputs, enable retimed by tap 0 |
+| charge pump | `cp.sp` | current steering, up source matched to the down source by construction and trimmed by a replica servo |
 | loop filter | `lf.sp` | one 1 pF capacitor and the preset switch to `vhi` |
+| reference detector | `refdet.sp` | asserts `ref_lost` when no reference edge has come for about 17 ns, and holds `x` |
 | tap buffer | `tapbuf.sp` | `ph` and `phb` with matched delay |
 | phase select | `phsel.sp` | routes for the 6x windows and matching dummy loads |
 | combiner cell | `comb_cell.sp` | pull-up and pull-down windows onto the shared node `x` |
 | output buffer | `outbuf.sp` | tapered chain into 50 fF, and `clk_outb` |
 | top level | `phasemult.sp` | connects all of the above |
+| control logic | `rtl/` | start-up sequencer, band search, false-lock protection, lock detection, registers (section 5) |
 
-The reference passes stage 0 before the line, so both PFD inputs are starved-stage edges with the same slope. Stage 13 loads tap 12 like every other tap. Taps 0 and 12 clock two flip-flops each in the PFD, and every other tap carries two kit inverters with the same clock-pin gates. Until the tap sampler is built, one kit inverter on every tap stands in for its D pin.
+The reference passes stage 0 before the line, so both PFD inputs are starved-stage edges with the same slope. Stage 13 loads tap 12 like every other tap. Taps 0 and 12 clock two flip-flops each in the PFD, and every other tap carries two kit inverters with the same clock-pin gates. Every tap carries one sampler input or an equal dummy.
 
 ## 3. Ports
 
-The top-level subcircuit `phasemult` has the ports below. Supplies are `vdd` and `vss`.
+The top-level subcircuit `phasemult` has the ports below. Supplies are `vdd` and `vss`. The control pins are driven by the control logic of section 5.
 
 | port | direction | function |
 |---|---|---|
@@ -41,12 +44,17 @@ The top-level subcircuit `phasemult` has the ports below. Supplies are `vdd` and
 | `pfd_en` | in | enables the PFD, retimed by tap 0 |
 | `bias_en` | in | enables the bias generator |
 | `mult[1:0]` | in | multiplication factor, 00 is 6x (the only factor built) |
+| `ref_buf` | out | squared reference, the logic clock |
+| `q[13:1]` | out | tap sampler word |
+| `ref_lost` | out | high while no reference edge has come for about 17 ns (tt) |
 
 ## 4. Operation
 
+### 4.1 Line and bias
+
 The bias generator forces the control voltage `vctrl` across a degeneration resistor with a PMOS-input error amplifier, so the master current is `vctrl / R` and the stage current is eight times that. The control window `vlo` to `vhi` is a fixed share of the supply, which fixes it in current as a share of `vdd / R`. The window is 0.200 to 0.330 V at typical.
 
-Each stage is two current-starved inverters. Eight bands switch 26, 52 and 104 fF onto both nodes of every stage, on top of a fixed 45 fF. The line delay from tap 0 to tap 12 spans the ranges in the table below (line bench in the sign-off run of CI, transistors, wire scale 1). Doubling the wire load moves each figure by less than 0.3%.
+Each stage is two current-starved inverters. Eight bands switch 26, 52 and 104 fF onto both nodes of every stage, on top of a fixed 45 fF. The line delay from tap 0 to tap 12 spans the ranges in the table below (line bench in the sign-off run of the previous release, transistors, wire scale 1). Doubling the wire load moves each figure by less than 0.3%.
 
 | corner | band 0 at `vhi` | band 7 at `vlo` | lowest `fref` | highest `fref` | least overlap |
 |---|---|---|---|---|---|
@@ -54,49 +62,244 @@ Each stage is two current-starved inverters. Eight bands switch 26, 52 and 104 f
 | ss | 1.31 ns | 7.53 ns | 133 MHz | 761 MHz | 13.3% |
 | ff | 0.61 ns | 3.17 ns | 316 MHz | 1645 MHz | 20.8% |
 
-To start, the band is chosen with `preset` high, the loop is released, and the PFD is enabled just after a tap-0 edge, so the first edge that it sees is tap 12. The pump current follows the stage current (0.4 of the master), so the loop gain per cycle is set near 0.15 with the 1 pF filter. At typical the loop settles from a 25% phase error in 34 cycles (section 5).
+The tap sampler's data buffers, added in this release, changed the tap loads. The line bench run by hand with them gave 761.7 MHz at ss and 1647.5 MHz at ff for the highest reference, and least overlaps of 13.3% (ss, bands 0 to 5) and 20.8% (ff, bands 0 to 4), before those runs were stopped. These delays are those of the first edge through a line that has rested at its DC point. At tt the periodic line at 667 MHz runs about 4.7% faster (section 6.3).
+
+### 4.2 Loop
+
+The PFD compares tap 0 with tap 12 one period later. Its up and dn outputs are blanked while its clear is active, so the overlap for equal inputs is the reset loop alone (58.5 ps at tt, 93.1 ps at ss and wire scale 2). The pump copies `icp` into the down source at 1:1 and into the up source at a nominal 75%, and a replica at `vctrl` trims the up current by 0 to 25% through a servo that settles within 15 to 37 ns of power-up or of a `vctrl` step. The dummy node that takes the steered current is held at `vctrl` by a buffer that sinks and sources. The pump current follows the stage current, so the loop gain per cycle is near 0.16 at typical with the 1 pF filter.
+
+### 4.3 Start-up
+
+The logic starts the loop as follows. With `preset` high the bias settles for 64 cycles, and then the band search probes bands from 0 upward with `vctrl` at `vhi`, keeping the band below the first that reads long. The kept band is held at `vhi` for 32 cycles, `preset` is released and `pfd_en` raised. The PFD retimes the enable to a tap-0 edge, so the first edge that it sees is tap 12 and the loop starts in the right direction. Lock is flagged after 64 consecutive cycles with the line between 12T/13 and 12T/11. The model gives a cold start of 0.53 us at 667 MHz and 1.25 us at 400 MHz at tt (section 6.2).
+
+### 4.4 Lost reference
+
+When the reference stops, the reference detector asserts `ref_lost` within 17 ns at tt (11 ns at ff, 26 ns at ss, detector runs outside CI). `ref_lost` pulls the combiner node `x` to `vss`, so `clk_out` holds `vdd` and the output buffer draws no crossover current, and it clears the sequencer of the logic without a reference edge. With the reference held, `ref_lost` is high at the DC point, so the DC point of the whole IP is defined. The hold device adds less than 0.011 ps of duty error at 667 MHz.
+
+### 4.5 Output
 
 The combiner cell i pulls `x` up while `ph[2i]` is high and `ph[2i+1]` is low, and down while `ph[2i+1]` is high and `ph[2i+2]` is low. The windows open and close on rising phase edges only, so the reference duty cycle does not reach the output.
 
-## 5. Results
+## 5. Control logic
 
-The figures below were measured on the schematic with transistors, in the sign-off run that `.ci/run` made on a clean clone of this release. The bench and wire scale are named in the last column.
+The control logic starts the loop, chooses the band, guards against false lock and reports lock. It is synthesisable SystemVerilog in `rtl/` with `phasemult_ctrl` as its top module, and it is clocked by the receiver output `ref_buf`. The asynchronous active-low reset `rst_n` is released synchronously through a two-stage reset synchroniser. The tap sampler word `q[13:1]` is taken on the rising edge of tap 0, so it is synchronised into the reference domain through `SYNC_STAGES` flip-flops on each bit.
 
-| figure | limit | value | corner | run |
+The logic is built from the modules below, one to a file.
+
+| module | function |
+|---|---|
+| `phasemult_pkg` | timing constants, state codes and register addresses |
+| `phasemult_ctrl` | top level |
+| `phasemult_reset_sync` | asynchronous assertion, synchronous release |
+| `phasemult_word_sync` | sampler word into the reference domain |
+| `phasemult_word` | short line, second run, long line and lock window from the word |
+| `phasemult_seq` | start-up sequencer, band search, false-lock protection and lock detection |
+| `phasemult_regs` | CTRL, TEST, STATUS and LOSS |
+
+Yosys (`read_slang`, `synth -top phasemult_ctrl`) maps the logic to 436 generic cells, 86 of them flip-flops, with no latch. Mapped to the ASAP7 RVT cells at typical it takes 405 cells and 57.5 um2, of which the 86 flip-flops with asynchronous reset take 32.6 um2.
+
+### 5.1 Ports
+
+The ports of `phasemult_ctrl` are listed in the following table. Every output is driven from a flip-flop except `reg_rdata`, `bias_en` and `mult`, which come straight from registers through the read multiplexer or a wire.
+
+| port | direction | width | function |
+|---|---|---|---|
+| `clk` | in | 1 | logic clock, `ref_buf` |
+| `rst_n` | in | 1 | asynchronous reset, active low |
+| `q` | in | 13 | tap sampler word `q[13:1]`, tap k sampled on the rising edge of tap 0 |
+| `ref_lost` | in | 1 | reference-activity detector, high while the reference is absent |
+| `reg_we` | in | 1 | register write enable, sampled on `clk` |
+| `reg_addr` | in | 2 | register address |
+| `reg_wdata` | in | 8 | register write data |
+| `reg_rdata` | out | 8 | register read data of `reg_addr`, combinational |
+| `bias_en` | out | 1 | bias generator enable, equal to CTRL.enable |
+| `preset` | out | 1 | ties `vctrl` to `vhi` while high |
+| `pfd_en` | out | 1 | PFD enable, retimed to a tap-0 edge inside the PFD |
+| `band` | out | 3 | coarse band, 0 is the fastest |
+| `mult` | out | 2 | multiplication factor, equal to CTRL.mult |
+| `locked` | out | 1 | lock flag |
+| `cal_fail` | out | 1 | calibration failed |
+
+### 5.2 Registers
+
+The four registers are listed in the following table. Writes take effect on the rising edge of `clk` while `reg_we` is high, and writes to STATUS and LOSS are ignored. Unused bits read 0.
+
+| address | name | bits | reset | function |
 |---|---|---|---|---|
-| lowest reference reached | at most 400 MHz | 133, 203, 316 MHz | ss, tt, ff | line bench, wire scale 1 |
-| highest reference reached | at least 667 MHz | 761, 1122, 1645 MHz | ss, tt, ff | line bench, wire scale 1 |
-| least band overlap | at least 10% | 13.3, 16.9, 20.8% | ss, tt, ff | line bench, wire scale 1 |
-| closed loop settled and held | 1 | 1, 1 | tt | lock bench, wire scale 1 and 2 |
-| static phase error | at most 4 ps | 158.8, 165.4 ps, missed | tt | lock bench, wire scale 1 and 2 |
-| output edges in ten periods | 60 | 60, 60 | tt | lock bench, wire scale 1 and 2 |
-| power in lock | at most 16 mW | 1.51, 1.52 mW | tt | lock bench, wire scale 1 and 2 |
-| pump mismatch at `vlo`, mid, `vhi` | within 1.5% | 0.016, 0.001, -0.007% | tt | pump bench |
-| PFD overlap | at most 110 ps | 112.6, 118.1 ps, missed | tt | PFD bench, wire scale 1 and 2 |
-| output duty cycle, no mismatch | 47 to 53% | 49.77% | tt | combiner bench, run by hand |
-| tap buffer `ph` to `phb` skew | within 1.5 ps | 0.25 ps | tt | combiner bench, run by hand |
+| 0 | CTRL | 0 | 1 | enable, drives `bias_en` and runs the sequencer |
+| 0 | CTRL | 2:1 | 00 | `mult` |
+| 0 | CTRL | 3 | 0 | band override enable, skips the band search |
+| 0 | CTRL | 6:4 | 000 | override band |
+| 1 | TEST | 0 | 0 | short counts, uses `TEST_BIAS_SETTLE_CYCLES`, `TEST_PRESET_CYCLES` and `TEST_LOCK_CYCLES` |
+| 2 | STATUS | 0 | 0 | `locked` |
+| 2 | STATUS | 1 | 0 | `cal_fail` |
+| 2 | STATUS | 4:2 | 000 | `band` |
+| 2 | STATUS | 7:5 | 000 | sequencer state (section 5.3) |
+| 3 | LOSS | 7:0 | 0 | loss-of-lock count, saturating at 255 |
 
-The loop settles in 34 cycles from a 25% phase error, but it holds tap 12 159 ps ahead of tap 0, which is far outside the static phase error row. An earlier run of the same loop, with earlier revisions of the pump and the output path and started from a DC operating point, settled at -3.7 ps. The offset appeared with the final revisions of those blocks, and its cause has not been found yet. The pump bench shows up and down currents matched within 0.1%, so the pump alone does not explain it.
+Clearing CTRL.enable holds the sequencer in its reset state and turns the bias off. A write that changes CTRL bits 6:3 or TEST bit 0 restarts the sequencer from its reset state, so the override and the short counts can be written in any order after reset. A change of `mult` alone never disturbs lock. For a run with the override and short counts, CTRL should be written before TEST, so that the short bias settle starts only once the override is in place.
 
-A closed-loop run takes 1477 to 1593 s of CPU time on one thread at the three corners, and the whole `.ci/run` took 36 min 14 s on 8 cores. At the other corners the loop also settles and holds, with 60 output edges in ten periods, but with tap 12 ahead by 193 to 200 ps at ss and 120 to 124 ps at ff. Loop bandwidth, phase spacing, duty cycle and spur over mismatch, random jitter and the monitor rows are not measured yet, because the model, the mismatch bench, the noise estimate and the monitor do not exist.
+### 5.3 Sequencer
 
-## 6. Benches
+The sequencer states and their codes in STATUS bits 7:5 are given in the following table. `preset` is high and `pfd_en` low in every state but LOCKING and LOCKED.
 
-Every bench is a Python script or a plain ngspice deck in `bench/`. The command benches read the corner header and the cell netlist that `signoff` hands them.
+| code | state | action | leaves for |
+|---|---|---|---|
+| 0 | RESET | one cycle after reset, or held while CTRL.enable is 0 | BIAS |
+| 1 | BIAS | waits `BIAS_SETTLE_CYCLES` for the bias and pump servo | SEARCH, or PRESET with the override |
+| 2 | SEARCH | probes bands from 0 upward with `vctrl` at `vhi` | PRESET, or FAIL when band 0 reads long |
+| 3 | PRESET | holds the kept band at `vhi` for `PROBE_SETTLE_CYCLES` | LOCKING |
+| 4 | LOCKING | releases `preset`, raises `pfd_en`, counts cycles in the lock window | LOCKED, or a new attempt |
+| 5 | LOCKED | asserts `locked`, counts cycles outside the window | a new attempt on loss of lock |
+| 6 | FAIL | asserts `cal_fail` and keeps `vctrl` at `vhi` until reset or a restart | |
 
-| bench | what it measures | rows |
+Each probe of the band search lasts `PROBE_SETTLE_CYCLES` of settling and `PROBE_VOTE_CYCLES` of voting. The band reads short when more than half of the voting cycles show a short word. The search stops at the first band that reads long and keeps the band below it. Band 0 reading long means the reference period is shorter than the fastest band at `vhi`, which ends in FAIL at once. Band 7 reading short is kept, and a reference slower than every band then runs out of time in LOCKING.
+
+LOCKING enters LOCKED after `LOCK_CYCLES` consecutive cycles in the lock window. An attempt fails when `LOCK_TIMEOUT_CYCLES` pass in LOCKING without lock, or when the false-lock rule of section 5.5 fires. A failed attempt starts a new one with `preset` high and a new band search, and the sequencer goes to FAIL after `RELOCK_ATTEMPTS` failed attempts in a row. In LOCKED, `UNLOCK_CYCLES` consecutive cycles outside the window count as a loss of lock. LOSS is incremented and a new attempt starts with the attempt count cleared.
+
+### 5.4 Timing constants
+
+The timing constants below are held in `phasemult_pkg`, one `localparam int` a line. The phase-domain model reads them from that file.
+
+| constant | cycles | use |
 |---|---|---|
-| `line.py` | line delay at `vlo` and `vhi` of every band, with the bias block's window, rx, PFD, pump and tap buffers around the line | `fref_min`, `fref_max`, `band_overlap` |
-| `lock.py` | band probes, then the whole IP from power-up with `vctrl` at `vhi`, until the cycle limit | `lock_typical`, `lock_all_corners`, `static_phase_error`, `output_count`, `power` |
-| `pump.sp` | up and down currents at `vlo`, mid-window and `vhi`, and the charge of a 100 ps overlap | `pump_match_vlo`, `pump_match_mid`, `pump_match_vhi` |
-| `pfd.sp` | overlap for equal inputs, widths for 20 ps leads, first pulse after enable | `pfd_overlap` |
-| `comb.sp` | tap buffers, phase select, combiner and output buffer from ideal-timed taps | none yet |
+| `BIAS_SETTLE_CYCLES` | 64 | bias settle after reset |
+| `PROBE_SETTLE_CYCLES` | 32 | settle of each probe and of the kept band |
+| `PROBE_VOTE_CYCLES` | 16 | majority vote of each probe |
+| `LOCK_CYCLES` | 64 | consecutive cycles in the window for lock |
+| `UNLOCK_CYCLES` | 4 | consecutive cycles outside for loss of lock, and for a false-lock re-preset |
+| `LOCK_TIMEOUT_CYCLES` | 1024 | cycles in LOCKING before an attempt fails |
+| `RELOCK_ATTEMPTS` | 4 | failed attempts before FAIL |
+| `TEST_BIAS_SETTLE_CYCLES` | 4 | bias settle with TEST.short set |
+| `TEST_LOCK_CYCLES` | 8 | lock count with TEST.short set |
+| `TEST_PRESET_CYCLES` | 4 | hold at `vhi` before LOCKING with TEST.short set |
+| `SYNC_STAGES` | 2 | synchroniser flip-flops on each sampler bit |
 
-## 7. Open items
+From reset to lock the logic needs about 600 reference cycles when the search runs to band 7, which is 1.5 us at 400 MHz. From reset to FAIL by four timeouts it needs about 5830 cycles.
 
-Every row that is not met, and every block of the specification that is not built, is listed in `signoff/pending`, which CI prints. The main ones are the logic, the phase-domain model, the mismatch bench, the noise estimate, the production-test monitor and the tap sampler.
+### 5.5 Rules
 
-### 7.1 Rules for the production-test monitor
+The sampler bit `q[k]` is tap k on the rising edge of tap 0. For a line of delay `T_line = 12 d`, a reference period `T` and a reference duty cycle `D`, `q[k]` is 1 exactly when `((-k d) mod T) < D T`. The rules below hold for `D` from 30 to 70% and for any line up to 3.6 periods.
+
+| rule | condition on the word | meaning |
+|---|---|---|
+| short (R1) | `q[12:1]` all zeros, or one run of ones that ends at tap 12 | `T_line < T` |
+| lock window (R4) | `q11 = 1` and `q13 = 0` | `12T/13 < T_line < 12T/11` outside the false-lock cases |
+| second run | two or more runs of ones in `q[12:1]` | a line of about `(2 - D) T` or more |
+| long line | `q11 = 0` and the word not short | `T_line > 12T/11` |
+
+The short rule is a word in which every 1 has a 1 above it. A line between 1.5 and 2 periods can leave tap 12 high, but its word then holds a second run, so it reads long. Because the search moves upward and stops at the first long band, every probe that is kept is below one period.
+
+Without `q13`, a line of 0.89T (a dead pump, or `vctrl` stuck at `vhi`) would give the same word as a locked line. Stage 13 is sampled so that such a line stays outside the window, and a reference slower than every band ends in FAIL by timeouts.
+
+While LOCKING, a second run or a long line for `UNLOCK_CYCLES` consecutive cycles ends the attempt, and the new attempt starts again with `preset` high, at minimum delay. The filter keeps a single metastable sample from restarting the loop. Between T and 12T/11 `q11` is high, and below T the word is always short, so neither condition fires on the way up to lock. The alias of the lock window near 2T always shows two runs.
+
+`ref_lost` clears the sequencer reset synchroniser asynchronously, so `locked`, `pfd_en` and `cal_fail` fall and `preset` rises without a reference edge. The reset is released two edges after `ref_lost` falls, and the sequencer starts again from RESET. CTRL, TEST and LOSS are reset by `rst_n` alone and keep their values.
+
+### 5.6 Verification
+
+Two testbenches run under `bench/logic.py`, which has no corner. The Icarus reset test holds `rst_n` low with every input at a known value, releases it, and counts the output bits that are X or Z, `reg_rdata` at all four addresses included. The cocotb testbench closes the loop around the phase-domain model at the typical parameters (`model/corners/tt.json`). Each reference cycle the model is stepped with the logic's `band`, `preset` and `pfd_en`, and its sampler word drives `q`. Every case runs the full counts except `short_override`. In every case, lock held for more than 8 cycles with the model's line outside 12T/13 to 12T/11 is a false lock and fails the case.
+
+The cases and their results are listed in the following table (Icarus, typical model parameters, 35 CPU-seconds for the whole bench).
+
+| case | condition | pass when | result |
+|---|---|---|---|
+| `lock_400`, `lock_533`, `lock_667` | 50% duty | lock in the band the search should keep (5, 3, 2), line in the window for 400 cycles | pass |
+| `duty_30`, `duty_50`, `duty_70` | band 2 at 0.85T and bands 3 to 7 at 1.52T to 1.97T at `vhi` | lock in band 2, never at 2T | pass |
+| `unreachable_slow` | period 1.25 times band 7 at `vlo` | `cal_fail`, no lock | pass |
+| `unreachable_fast` | period 0.8 times band 0 at `vhi` | `cal_fail`, no lock | pass |
+| `beyond_360`, `beyond_733` | 10% beyond the specified range | lock or `cal_fail`, no false lock | pass (lock in bands 5 and 1) |
+| `stuck_pump`, `stuck_vhi` | kept band at 0.88T at `vhi`, 613 MHz | no lock, `cal_fail` after four timeouts | pass |
+| `drift` | line scale ramped over 2000 cycles to 3% past 12T/11 at `vhi` | loss of lock counted in LOSS, lock again in a faster band | pass (bands 3 then 2) |
+| `reset_in_lock` | `rst_n` pulsed while locking and while locked | outputs at reset values before any edge, lock again | pass |
+| `missing_reference` | clock stopped, then `ref_lost` raised | `locked` low before any edge, CTRL kept, lock again | pass |
+| `short_override` | TEST.short and the override band set | lock in the override band, no search | pass |
+
+The reset test reports no unknown output. A planted bug that drops `q13` from the lock window makes `unreachable_slow`, `stuck_pump` and `stuck_vhi` fail, because a line of 0.8T to 0.88T then reads as locked.
+
+## 6. Results
+
+Every figure below names the run that made it. "Sign-off run" is the `signoff run` of `.ci/run` on a clean clone of this release, whose figures are given in section 6.5 where it finished. The other runs were made by hand on one corner at a time while the blocks were designed, and each says on which cells.
+
+### 6.1 Blocks of the loop
+
+The pump, PFD, transfer and start-up benches give the figures below (transistors, by hand, the cells of this release except where noted). The PFD row at ss and ff and the transfer rows at ss and ff were taken before the PFD's enable flip-flops were given their reset by `en`, which was checked at tt and left the tt figures unchanged.
+
+| figure | limit | tt, wire scale 1 / 2 | ss, wire scale 1 / 2 | ff, wire scale 1 / 2 |
+|---|---|---|---|---|
+| pump mismatch at `vlo`, mid, `vhi` | within 1.5% | -0.05, -0.08, -0.14% | +0.05, -0.13, -0.23% | -0.03, -0.06, -0.10% |
+| PFD overlap | at most 110 ps | 58.5 / 63.8 ps | 84.9 / 93.1 ps | 41.3 / 44.9 ps |
+| pump start-up, worst mismatch | within 1.5% | -0.13% | -0.23% | -0.10% |
+| pump start-up, settling | at most 96 ns | 25.3 / 25.2 ns | 37.2 / 37.1 ns | 15.4 / 15.4 ns |
+| zero of net charge against skew | within 1 ps | 0.15 / 0.12 ps | 0.42 / 0.25 ps | 0.34 / -0.07 ps |
+| gain near zero over gain at 20 ps | at least 0.5 | 1.15 / 1.11 | 1.07 / 1.06 | 1.28 / 1.29 |
+| tap sampler instant after tap 0 (rising / falling data) | | -9.2 / +10.8 ps | -12.5 / +17.5 ps | -5.8 / +4.2 ps |
+
+The pump mismatch does not depend on the wire load, so one set of figures stands for both wire scales.
+
+### 6.2 Model
+
+The model bench gives the figures below (phase-domain model with parameters from block benches at the corner, wire scale 1, by hand on the cells before the sampler's data buffers and the PFD enable reset). The bandwidth is taken at 667 MHz with the gain of each end of the selected band.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| bandwidth at `vlo` / `vhi` | 10 to 40 MHz | 26.7 / 16.9 MHz | 9.3 / 8.6 MHz, missed | 46.2 / 28.0 MHz, missed |
+| bandwidth at the lock point | | 18.9 MHz | 12.7 MHz | 33.4 MHz |
+| loop gain a cycle at lock | | 0.163 | 0.112 | 0.268 |
+| band at 667 MHz, lock `vctrl` | | 2, 0.313 V | 0, 0.266 V | 4, 0.313 V |
+| line gain at lock | | 4.15 ps/mV | 5.04 ps/mV | 4.39 ps/mV |
+| pump current up / down | | 39.2 / 39.3 uA | 26.7 / 26.8 uA | 48.8 / 48.9 uA |
+| cold start at 400 / 667 MHz | at most 3 us (stretch) | 1.25 / 0.53 us | 0.90 / 0.40 us | 1.37 / 0.68 us |
+
+The loop gain is not constant across a band. The pump current at `vlo` is 0.56 to 0.58 of its value at `vhi`, while the line gain rises 1.9 to 2.6 times, and at ss the V-to-I runs short of headroom near `vhi`. The ratio of 5.4 between the extremes cannot be fitted into the 4:1 of the bandwidth row by `C_lf` or the pump ratio alone, so the row stays open.
+
+### 6.3 Closed loop
+
+A whole transistor lock with the logic inside the deck (`make lock-full`) was timed at tt: 16 reference cycles from the DC point took 1680 s on one thread, with the logic releasing `preset` and raising `pfd_en` in cycle 14 and `vctrl` moving from 0.330 to 0.309 V by the end. A run to lock would take well over 30 CPU-minutes a corner, so the lock bench uses two runs in its place. The settling run closes the RTL, at its full counts, around the model fitted to the corner's block benches: the logic searches the band and locks, and its own lock flag must be asserted and held. The transistor run starts the whole IP from its DC point with the loop capacitor at the settling run's lock point moved by a 3% step, lets the line run four periods, releases the PFD and runs thirty cycles. Its error must move toward zero and hold inside 1 ps over its last eight cycles. The plot `doc/lock_tt.png` shows both runs.
+
+At tt (wire scale 1, by hand on the cells before the sampler's data buffers, twenty cycles with the PFD on after a run-in of two periods), the settling run searched band 2 and asserted lock in cycle 358, held to the end. In the transistor run every edge after the first ran about 70 ps faster than the first edge through the rested line, which the line and model benches time, so the loop settled near 0.297 V where the model puts lock at 0.312 V. The error moved from -109 ps toward zero at a ratio near 0.82 a cycle and reached -1.1 ps in the last cycle, with 60 output edges in ten periods and 1.85 mW. The model's step response, from the first-edge table, differs by 186% of the step, so the model misses its agreement row.
+
+### 6.4 Logic and missing reference
+
+The logic bench (`bench/logic.py`, Icarus and cocotb, no corner) reports no failing case and no unknown output after reset, in 35 CPU-seconds (section 5.6). The missing-reference bench at tt (wire scale 1, by hand on the cells before the sampler's data buffers) gives the figures below.
+
+| figure | limit | reference stopped low | reference stopped high |
+|---|---|---|---|
+| last edge to `ref_lost` | 10 to 30 ns | 17.13 ns | 17.21 ns |
+| `clk_out` from its rail | at most 20 mV | 1 uV | 1 uV |
+| supply current | at most 1000 uA | 550.8 uA | 552 uA |
+
+The detector alone trips 17.1 ns (tt), 25.2 ns (ss) and 10.9 ns (ff) after the last edge, and at 400 MHz with 30% duty its timer peaks at 58, 39 and 96 mV against a trip near half the supply (detector runs by hand). The remaining 550 uA is the static draw of the bias generator, the pump and the window divider.
+
+### 6.5 Sign-off run
+
+SIGNOFF
+
+## 7. Benches
+
+Every bench is a Python script or a plain ngspice deck in `bench/`. The command benches read the corner header and the cell netlist that `signoff` hands them, and run one ngspice thread at a time. The CPU times below are those of runs by hand on a loaded 8-core machine, for one corner and wire scale, against the budget of the plan.
+
+| bench | what it measures | rows | CPU time | budget |
+|---|---|---|---|---|
+| `lock.py` | block decks for the model, settling run of the logic around the model, whole IP in lock on transistors | `lock_typical`, `lock_all_corners`, `static_phase_error`, `output_count`, `power`, `model_agreement` | about 35 min (13 model, 1.5 operating point, 0.5 settling, 30 to 60 s a cycle in lock) | 8 min |
+| `model.py` | window, line delays, pump currents, PFD overlap, then bandwidth and cold start | `loop_bandwidth`, `cold_start` | 9 to 24 min | 2 min |
+| `line.py` | line delay at `vlo` and `vhi` of every band | `fref_min`, `fref_max`, `band_overlap` | about 25 min (1.5 min a point) | 2 min |
+| `refloss.py` | whole IP, reference stopped low and high | `refloss_detect`, `refloss_out_rail`, `refloss_idd` (tt) | 42 min | 2 min |
+| `pump.sp` | up and down currents over the window | `pump_match_vlo`, `pump_match_mid`, `pump_match_vhi` | 9 to 15 s | 1 min |
+| `pfd.sp` | overlap for equal inputs, first pulse after enable | `pfd_overlap` | 31 to 45 s | 1 min |
+| `transfer.py` | net pump charge against input skew | `pfd_pump_zero`, `pfd_dead_zone` | 45 to 58 s | 1 min |
+| `pumpstart.py` | pump after a supply ramp and `vctrl` steps | `pump_start_match`, `pump_start_settle` | 11 to 20 s | 1 min |
+| `logic.py` | Icarus reset test and cocotb cases around the model | `logic_bench`, `logic_reset` | 35 s | 10 min with the flow |
+| `sampler.py` | sampling instant of the tap sampler | none, run by hand | under 1 min a corner | |
+| `comb.sp` | tap buffers, phase select, combiner and output buffer | none, run by hand | | |
+
+Three planted faults come with the benches. Each is a patch that `signoff` applies to a copy of the project. `pump_mirror_double` halves the pump's `icp` diode, so both pump currents double, and the model's bandwidth leaves its row at tt. `pfd_no_reset_delay` removes the PFD's reset delay, which opens a dead zone that the transfer bench's gain ratio catches. `lock_ignores_q13` drops `q13` from the lock window, and the logic bench then locks a dead pump and an unreachable reference.
+
+## 8. Open items
+
+Every row that is not met, and every block of the specification that is not built, is listed in `signoff/pending`, which CI prints. The loop bandwidth spread across a band, the model's agreement (its first-edge line table), the CPU time of the benches and the transistor lock with the logic in the deck are open. The mismatch bench, the noise estimate, the production-test monitor, the logic's layout flow and the factors other than 6x are not built.
+
+### 8.1 Rules for the production-test monitor
 
 A second reading of the plan found three faults in the monitor, which is not built yet. Its design must keep to the rules below, and its bench must show each one.
 

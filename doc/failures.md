@@ -100,8 +100,24 @@ Writing TEST bit 0 after the bias settle had passed its short count made the equ
 
 ## 25. Tap sampler samples late
 
-The tap sampler clocks its flip-flops from tap 0 through one buffer, whose output lags tap 0 by 47.7 ps at tt (slow tap ramp, fourteen clock pins). It read q10 to q13 high where the rule for a sample at the tap-0 edge gives q9 to q12, which moves the lock window and the short rule by 3 to 4% of a period.
+The tap sampler clocks its flip-flops from tap 0 through one buffer, whose output lags tap 0 by 47.7 ps at tt (slow tap ramp, fourteen clock pins). It read q10 to q13 high where the rule for a sample at the tap-0 edge gives q9 to q12, which moves the lock window and the short rule by 3 to 4% of a period. Each tap now drives one BUFx2, on tap 0 for the clock and on taps 1 to 13 for the data, and each data net carries an INVx8 input in place of the clock pins beyond one D pin. The sampling instant is -9.2 ps for rising and +10.8 ps for falling data at tt, within 18 ps at every corner (sampler bench).
 
 ## 26. Line bench measures the first edge after a rest
 
 The line bench and the model bench time one rising edge through a line that has rested at its DC point. In the lock bench at tt (band 2, `vctrl` 0.323 V, wire scale 1), that first edge gave a tap-0 to tap-12 error of -40 ps, in line with the model's -43 ps, but every later edge of the periodic reference ran about 70 ps (4.7%) faster, and the loop settled near 0.297 V where the model, built from first-edge delays, puts lock at 0.312 V. The starved stages' internal nodes hold a different charge after a long rest than between edges at 667 MHz. The lock bench now lets the line run four periods before the PFD acts. The delay tables of the line bench and the model still come from first edges, so the model misses its agreement with the transistors, and the range and overlap figures are those of a first edge. The line decks must time an edge of a periodic reference instead.
+
+## 27. NaN at steps above 3 ps in the whole IP
+
+The cause of entry 6 is a net of a fraction of a femtofarad that switches in well under a picosecond from 4 to 12 fins. Within a 4 or 5 ps step the Newton iterate goes volts past the rails, where the OSDI BSIM-CMG model, which has no Newton limiting, returns absurd currents, and the next solve turns to NaN. The truncation-error control never sees such a net, because its charge is about a hundredth of `chgtol`. The first such nets were the outputs of the phase-select dummy loads, which carried 0.15 fF and now carry 1 fF. The combiner stack nodes and the nodes inside the kit flip-flops come next, and the kit cells cannot be changed, so the transistor run of the lock bench uses trap with a 3 ps step, which agrees with a 2 ps step within 0.2 ps, and falls back to gear at 2 ps. The 1 Gohm shunt stays, because without it both the floating band capacitors and the kit flip-flops leave the operating point without a solution.
+
+## 28. No operating point under KLU
+
+The PFD's enable flip-flop held its state through a static clock, so with `en` low it could settle with the PFD enabled, and the clear loop through the phase flip-flops then had no definite DC solution. KLU's gmin stepping failed there. The enable flip-flops now take their reset from `en`, so a low `en` holds the PFD cleared and gives it one DC state. The latches of the tap sampler's flip-flops are still undefined at DC, and the line deck finds no operating point under KLU in some bands, so the line and model benches use the default solver at about twice the CPU time.
+
+## 29. Whole transistor lock too slow for CI
+
+With the tap sampler's thirteen kit flip-flops the whole IP costs about 60 to 100 CPU-seconds a reference cycle, and a lock with the logic inside the deck (`make lock-full`) would take well over an hour of CPU a corner. The lock bench therefore uses two runs, as the specification allows for a lock run over 30 minutes a corner: the logic locking the model fitted to the corner's block benches, and the whole IP on transistors started in lock. The CPU budget of the lock bench stays open.
+
+## 30. Control pins low at the operating point with the logic in the deck
+
+ngspice evaluates the bridges from the logic before the logic has run, so every bridge output sits at its low level at the DC point, which would start the loop with `preset` and `bias_en` low. The lock bench's logic top gives both inverted, and inverting bridges restore them, so the DC point sees the logic's reset values. ngspice also cuts `trtol` to 1 whenever XSPICE devices are present, which would shorten every step of the analog part, so the deck sets `xtrtol` to the default of 7.
