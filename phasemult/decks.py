@@ -51,7 +51,11 @@ def line_deck(band, vctrl, vdd, title):
               "xpfd  tap0 tap12 off up upb dn dnb vdd 0 pfd",
               "xcp   up upb dn dnb icp vctrl vdd 0 cp",
               f"xline ref_buf {taps} vbn vbp band0 band1 band2 vdd 0 vcdl",
-              f"xsamp {taps} {SAMPLES} vdd 0 tapsamp",
+              "",
+              "* Sampler inputs",
+              "* Every tap drives exactly one BUFx2 of the tap sampler, which keeps the",
+              "* flip-flops behind it off the tap, so the buffers alone load the line.",
+              *[f"xsample{k} 0 vdd tap{k} sample{k} BUFx2_ASAP7_75t_R" for k in range(TAPS)],
               "",
               "* Tap buffers, each phase output with 4 fF"]
     for k in range(TAPS):

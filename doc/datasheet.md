@@ -62,7 +62,7 @@ Each stage is two current-starved inverters. Eight bands switch 26, 52 and 104 f
 | ss | 1.31 ns | 7.53 ns | 133 MHz | 761 MHz | 13.3% |
 | ff | 0.61 ns | 3.17 ns | 316 MHz | 1645 MHz | 20.8% |
 
-The tap sampler's data buffers, added in this release, changed the tap loads. The line bench run by hand with them gave 761.7 MHz at ss and 1647.5 MHz at ff for the highest reference, and least overlaps of 13.3% (ss, bands 0 to 5) and 20.8% (ff, bands 0 to 4), before those runs were stopped. These delays are those of the first edge through a line that has rested at its DC point. At tt the periodic line at 667 MHz runs about 4.7% faster (section 6.3).
+The tap sampler's data buffers, added in this release, changed the tap loads. The line bench run by hand with them gave 761.7 MHz at ss and 1647.5 MHz at ff for the highest reference, and least overlaps of 13.3% (ss, bands 0 to 5) and 20.8% (ff, bands 0 to 4), before those runs were stopped. The line bench loads every tap with the sampler's BUFx2 alone, since the buffer keeps the flip-flops behind it off the tap, which cuts a line deck from about 100 to about 40 CPU-seconds at tt. These delays are those of the first edge through a line that has rested at its DC point. At tt the periodic line at 667 MHz runs about 4.7% faster (section 6.3).
 
 ### 4.2 Loop
 
