@@ -59,7 +59,10 @@ TAIL = 8                    # last cycles of the step that must hold inside TOLE
 STEP_RUN_IN = 4             # periods before the PFD acts, so that the line runs periodically
 STEP_SHARE = 0.03           # phase step of the transistor run, line short, as a share of the period
 FIT_SKIP = 3                # first cycles of the step, while the edges in flight take up the change
-STEP_SETTINGS = (("trap", 3e-12, True), ("trap", 3e-12, False), ("gear", 2e-12, False))
+# A step that stops on its time step is the NaN of a fast net, which the
+# solver does not cure, so the next setting is gear at 2 ps; the default
+# solver comes last, for an operating point that KLU cannot find.
+STEP_SETTINGS = (("trap", 3e-12, True), ("gear", 2e-12, True), ("gear", 2e-12, False))
 RTL = ROOT / "rtl"
 HARNESS = ROOT / "bench" / "lock_ctrl.sv"
 

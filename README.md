@@ -23,7 +23,7 @@ The table gives the main figures of this release. No layout exists on this kit, 
 
 | figure | limit | measured | run |
 |---|---|---|---|
-| reference range covered | 400 to 667 MHz | 133 to 761 MHz at ss, 316 to 1645 MHz at ff | line bench, previous release's sign-off run, wire scale 1, transistors |
+| reference range covered | 400 to 667 MHz | 133 to 762 MHz at ss, 316 to 1648 MHz at ff | line bench, sign-off run on commit afdc55a, wire scale 1, transistors |
 | PFD overlap | at most 110 ps | 58.5 ps at tt, 93.1 ps at ss | PFD bench by hand, transistors |
 | zero of the PFD and pump transfer | within 1 ps | 0.15 ps at tt, 0.42 ps at ss | transfer bench by hand, transistors |
 | pump mismatch after power-up | within 1.5%, settled in 96 ns | at most 0.23%, settled in 15 to 37 ns | pump start-up bench by hand, transistors |
@@ -31,12 +31,12 @@ The table gives the main figures of this release. No layout exists on this kit, 
 | static phase error | at most 4 ps | -1.1 ps at tt in the last cycle, still settling | lock bench transistor run by hand, tt, wire scale 1 |
 | output edges in ten periods | 60 | 60 at tt | lock bench transistor run by hand |
 | power in lock | at most 16 mW | 1.85 mW at tt | lock bench transistor run by hand |
-| loop bandwidth at both ends of the band | 10 to 40 MHz | 16.9 to 26.7 at tt, 8.6 to 9.3 at ss, 28.0 to 46.2 at ff, missed | model bench by hand, wire scale 1, model |
+| loop bandwidth at both ends of the band | 10 to 40 MHz | 16.8 to 26.6 at tt, 8.6 to 9.3 at ss, 28.0 to 46.1 at ff, missed | model bench, sign-off run on commit afdc55a, wire scale 1, model |
 | model against transistors | within 20% | 186%, missed | lock bench by hand, tt |
 | logic bench, reset test | no failure, no unknown output | 0, 0 | logic bench, Icarus and cocotb |
-| CPU time of `.ci/run` | 200 CPU-minutes | several hundred, missed | section 7 of the datasheet |
+| CPU time of `.ci/run` | 200 CPU-minutes | several hundred, missed | bench CPU times in section 7 of the datasheet |
 
-SIGNOFF_LINE
+The line and model figures were taken again in the sign-off run of `.ci/run` on a clean clone of commit afdc55a and agree with the rows above. That run's lock benches had not finished when this README was written, so no lock figure of a sign-off run is given here, and no whole `.ci/run` of this release has been seen to end.
 
 The loop now settles toward zero phase error, where the first closed loop held tap 12 159 ps ahead of tap 0. The up source of the pump is matched to the down source by construction and its servo settles within the bias-settle time, the PFD's overlap is within its budget, and the DC point of the whole IP is defined by the reference detector. The model's line table, the bandwidth spread across a band and the CPU time of the benches are open, as are the blocks not yet built. Every unmet row and every part not yet built is listed in `signoff/pending`.
 

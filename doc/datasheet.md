@@ -54,15 +54,15 @@ The top-level subcircuit `phasemult` has the ports below. Supplies are `vdd` and
 
 The bias generator forces the control voltage `vctrl` across a degeneration resistor with a PMOS-input error amplifier, so the master current is `vctrl / R` and the stage current is eight times that. The control window `vlo` to `vhi` is a fixed share of the supply, which fixes it in current as a share of `vdd / R`. The window is 0.200 to 0.330 V at typical.
 
-Each stage is two current-starved inverters. Eight bands switch 26, 52 and 104 fF onto both nodes of every stage, on top of a fixed 45 fF. The line delay from tap 0 to tap 12 spans the ranges in the table below (line bench in the sign-off run of the previous release, transistors, wire scale 1). Doubling the wire load moves each figure by less than 0.3%.
+Each stage is two current-starved inverters. Eight bands switch 26, 52 and 104 fF onto both nodes of every stage, on top of a fixed 45 fF. The line delay from tap 0 to tap 12 spans the ranges in the table below (line bench in the sign-off run of `.ci/run` on a clean clone of commit afdc55a, transistors, wire scale 1). Doubling the wire load moves each figure by less than 0.7%. The line bench loads every tap with the sampler's BUFx2 alone, since the buffer keeps the flip-flops behind it off the tap, which cuts a line deck from about 100 to about 40 CPU-seconds at tt.
 
 | corner | band 0 at `vhi` | band 7 at `vlo` | lowest `fref` | highest `fref` | least overlap |
 |---|---|---|---|---|---|
-| tt | 0.89 ns | 4.93 ns | 203 MHz | 1122 MHz | 16.9% |
-| ss | 1.31 ns | 7.53 ns | 133 MHz | 761 MHz | 13.3% |
-| ff | 0.61 ns | 3.17 ns | 316 MHz | 1645 MHz | 20.8% |
+| tt | 0.890 ns | 4.926 ns | 203.0 MHz | 1123.9 MHz | 16.82% |
+| ss | 1.313 ns | 7.529 ns | 132.8 MHz | 761.7 MHz | 13.25% |
+| ff | 0.607 ns | 3.165 ns | 316.0 MHz | 1647.6 MHz | 20.76% |
 
-The tap sampler's data buffers, added in this release, changed the tap loads. The line bench run by hand with them gave 761.7 MHz at ss and 1647.5 MHz at ff for the highest reference, and least overlaps of 13.3% (ss, bands 0 to 5) and 20.8% (ff, bands 0 to 4), before those runs were stopped. The line bench loads every tap with the sampler's BUFx2 alone, since the buffer keeps the flip-flops behind it off the tap, which cuts a line deck from about 100 to about 40 CPU-seconds at tt. These delays are those of the first edge through a line that has rested at its DC point. At tt the periodic line at 667 MHz runs about 4.7% faster (section 6.3).
+These delays are those of the first edge through a line that has rested at its DC point. At tt the periodic line at 667 MHz runs about 4.7% faster (section 6.3).
 
 ### 4.2 Loop
 
@@ -239,13 +239,13 @@ The pump mismatch does not depend on the wire load, so one set of figures stands
 
 ### 6.2 Model
 
-The model bench gives the figures below (phase-domain model with parameters from block benches at the corner, wire scale 1, by hand on the cells before the sampler's data buffers and the PFD enable reset). The bandwidth is taken at 667 MHz with the gain of each end of the selected band.
+The model bench gives the figures below (phase-domain model with parameters from block benches at the corner, wire scale 1). The bandwidth and cold-start rows come from the sign-off run on commit afdc55a, the other rows from runs by hand on the cells before the sampler's data buffers, which gave the same bandwidths within 0.3 MHz. The bandwidth is taken at 667 MHz with the gain of each end of the selected band.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth at `vlo` / `vhi` | 10 to 40 MHz | 26.7 / 16.9 MHz | 9.3 / 8.6 MHz, missed | 46.2 / 28.0 MHz, missed |
+| bandwidth at `vlo` / `vhi` | 10 to 40 MHz | 26.6 / 16.8 MHz | 9.3 / 8.6 MHz, missed | 46.1 / 28.0 MHz, missed |
 | bandwidth at the lock point | | 18.9 MHz | 12.7 MHz | 33.4 MHz |
-| loop gain a cycle at lock | | 0.163 | 0.112 | 0.268 |
+| loop gain a cycle at lock | | 0.163 | 0.113 | 0.268 |
 | band at 667 MHz, lock `vctrl` | | 2, 0.313 V | 0, 0.266 V | 4, 0.313 V |
 | line gain at lock | | 4.15 ps/mV | 5.04 ps/mV | 4.39 ps/mV |
 | pump current up / down | | 39.2 / 39.3 uA | 26.7 / 26.8 uA | 48.8 / 48.9 uA |
@@ -273,7 +273,7 @@ The detector alone trips 17.1 ns (tt), 25.2 ns (ss) and 10.9 ns (ff) after the l
 
 ### 6.5 Sign-off run
 
-SIGNOFF
+The sign-off run of `.ci/run` on a clean clone of commit afdc55a gave the line figures of section 4.1 and the bandwidths of section 6.2 at all six corner and wire-scale pairs. Its lock benches were still running when this datasheet was written: the transistor runs at tt and ss had used about 29 CPU-minutes each at 34 cycles, and at ff trap at 3 ps stopped on its time step at 3.1 ns with either solver, so that run went on with gear at 2 ps. The lock bench now goes from trap straight to gear with KLU after such a stop. No lock figure of that run is given here.
 
 ## 7. Benches
 
@@ -281,9 +281,9 @@ Every bench is a Python script or a plain ngspice deck in `bench/`. The command 
 
 | bench | what it measures | rows | CPU time | budget |
 |---|---|---|---|---|
-| `lock.py` | block decks for the model, settling run of the logic around the model, whole IP in lock on transistors | `lock_typical`, `lock_all_corners`, `static_phase_error`, `output_count`, `power`, `model_agreement` | about 35 min (13 model, 1.5 operating point, 0.5 settling, 30 to 60 s a cycle in lock) | 8 min |
-| `model.py` | window, line delays, pump currents, PFD overlap, then bandwidth and cold start | `loop_bandwidth`, `cold_start` | 9 to 24 min | 2 min |
-| `line.py` | line delay at `vlo` and `vhi` of every band | `fref_min`, `fref_max`, `band_overlap` | about 25 min (1.5 min a point) | 2 min |
+| `lock.py` | block decks for the model, settling run of the logic around the model, whole IP in lock on transistors | `lock_typical`, `lock_all_corners`, `static_phase_error`, `output_count`, `power`, `model_agreement` | about 40 min (6 for the block decks, 1.5 operating point, 0.5 settling run, 30 to 60 s a cycle in lock, 34 cycles) | 8 min |
+| `model.py` | window, line delays, pump currents, PFD overlap, then bandwidth and cold start | `loop_bandwidth`, `cold_start` | 10 to 13 min in the sign-off run | 2 min |
+| `line.py` | line delay at `vlo` and `vhi` of every band | `fref_min`, `fref_max`, `band_overlap` | about 11 min (40 s a point) | 2 min |
 | `refloss.py` | whole IP, reference stopped low and high | `refloss_detect`, `refloss_out_rail`, `refloss_idd` (tt) | 42 min | 2 min |
 | `pump.sp` | up and down currents over the window | `pump_match_vlo`, `pump_match_mid`, `pump_match_vhi` | 9 to 15 s | 1 min |
 | `pfd.sp` | overlap for equal inputs, first pulse after enable | `pfd_overlap` | 31 to 45 s | 1 min |
