@@ -27,18 +27,18 @@ The table gives the main figures of this release. No layout exists on this kit, 
 | PFD overlap | at most 110 ps | 58.5 ps at tt, 93.1 ps at ss | PFD bench by hand, transistors |
 | zero of the PFD and pump transfer | within 1 ps | 0.15 ps at tt, 0.42 ps at ss | transfer bench by hand, transistors |
 | pump mismatch after power-up | within 1.5%, settled in 96 ns | at most 0.23%, settled in 15 to 37 ns | pump start-up bench by hand, transistors |
-| lock flag of the logic | asserted and held | cycle 358 of 900 at tt, held | lock bench settling run by hand, RTL around the model |
-| static phase error | at most 4 ps | -1.1 ps at tt in the last cycle, still settling | lock bench transistor run by hand, tt, wire scale 1 |
-| output edges in ten periods | 60 | 60 at tt | lock bench transistor run by hand |
-| power in lock | at most 16 mW | 1.85 mW at tt | lock bench transistor run by hand |
+| lock flag of the logic | asserted and held | cycle 358 at tt, 270 at ss, held | lock bench settling run, sign-off run on commit afdc55a, RTL around the model |
+| static phase error | at most 4 ps | -0.39 and 0.03 ps at tt, 0.43 and 0.24 ps at ss (wire scale 1 and 2) | lock bench transistor run, sign-off run on commit afdc55a |
+| output edges in ten periods | 60 | 60 at tt and ss | lock bench transistor run, sign-off run on commit afdc55a |
+| power in lock | at most 16 mW | 1.87 mW at tt | lock bench transistor run, sign-off run on commit afdc55a |
 | loop bandwidth at both ends of the band | 10 to 40 MHz | 16.8 to 26.6 at tt, 8.6 to 9.3 at ss, 28.0 to 46.1 at ff, missed | model bench, sign-off run on commit afdc55a, wire scale 1, model |
-| model against transistors | within 20% | 186%, missed | lock bench by hand, tt |
+| model against transistors | within 20% | 70.1% at tt, 22.8% at ss, missed | lock bench, sign-off run on commit afdc55a |
 | logic bench, reset test | no failure, no unknown output | 0, 0 | logic bench, Icarus and cocotb |
 | CPU time of `.ci/run` | 200 CPU-minutes | several hundred, missed | bench CPU times in section 7 of the datasheet |
 
-The line and model figures were taken again in the sign-off run of `.ci/run` on a clean clone of commit afdc55a and agree with the rows above. That run's lock benches had not finished when this README was written, so no lock figure of a sign-off run is given here, and no whole `.ci/run` of this release has been seen to end.
+The sign-off run of `.ci/run` on a clean clone of commit afdc55a had not finished its ff lock runs when this README was written, so no ff lock figure is given, and no whole `.ci/run` of this release has been seen to end.
 
-The loop now settles toward zero phase error, where the first closed loop held tap 12 159 ps ahead of tap 0. The up source of the pump is matched to the down source by construction and its servo settles within the bias-settle time, the PFD's overlap is within its budget, and the DC point of the whole IP is defined by the reference detector. The model's line table, the bandwidth spread across a band and the CPU time of the benches are open, as are the blocks not yet built. Every unmet row and every part not yet built is listed in `signoff/pending`.
+The loop now settles within half a picosecond of zero phase error at tt and ss, where the first closed loop held tap 12 159 ps ahead of tap 0. The up source of the pump is matched to the down source by construction and its servo settles within the bias-settle time, the PFD's overlap is within its budget, and the DC point of the whole IP is defined by the reference detector. The model's line table, the bandwidth spread across a band and the CPU time of the benches are open, as are the blocks not yet built. Every unmet row and every part not yet built is listed in `signoff/pending`.
 
 ## Tools
 

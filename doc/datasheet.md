@@ -257,7 +257,7 @@ The loop gain is not constant across a band. The pump current at `vlo` is 0.56 t
 
 A whole transistor lock with the logic inside the deck (`make lock-full`) was timed at tt: 16 reference cycles from the DC point took 1680 s on one thread, with the logic releasing `preset` and raising `pfd_en` in cycle 14 and `vctrl` moving from 0.330 to 0.309 V by the end. A run to lock would take well over 30 CPU-minutes a corner, so the lock bench uses two runs in its place. The settling run closes the RTL, at its full counts, around the model fitted to the corner's block benches: the logic searches the band and locks, and its own lock flag must be asserted and held. The transistor run starts the whole IP from its DC point with the loop capacitor at the settling run's lock point moved by a 3% step, lets the line run four periods, releases the PFD and runs thirty cycles. Its error must move toward zero and hold inside 1 ps over its last eight cycles. The plot `doc/lock_tt.png` shows both runs.
 
-At tt (wire scale 1, by hand on the cells before the sampler's data buffers, twenty cycles with the PFD on after a run-in of two periods), the settling run searched band 2 and asserted lock in cycle 358, held to the end. In the transistor run every edge after the first ran about 70 ps faster than the first edge through the rested line, which the line and model benches time, so the loop settled near 0.297 V where the model puts lock at 0.312 V. The error moved from -109 ps toward zero at a ratio near 0.82 a cycle and reached -1.1 ps in the last cycle, with 60 output edges in ten periods and 1.85 mW. The model's step response, from the first-edge table, differs by 186% of the step, so the model misses its agreement row.
+A first run of the lock bench at tt by hand, on the cells before the sampler's data buffers and with a run-in of two periods, showed why the run-in is needed: the first edge through the rested line gave -40 ps, in line with the model, but every later edge ran about 70 ps faster, so the line and model benches, which time the first edge, put lock about 15 mV from where the transistors settle (section 6.5 and design failure 26).
 
 ### 6.4 Logic and missing reference
 
@@ -273,7 +273,21 @@ The detector alone trips 17.1 ns (tt), 25.2 ns (ss) and 10.9 ns (ff) after the l
 
 ### 6.5 Sign-off run
 
-The sign-off run of `.ci/run` on a clean clone of commit afdc55a gave the line figures of section 4.1 and the bandwidths of section 6.2 at all six corner and wire-scale pairs. Its lock benches were still running when this datasheet was written: the transistor runs at tt and ss had used about 29 CPU-minutes each at 34 cycles, and at ff trap at 3 ps stopped on its time step at 3.1 ns with either solver, so that run went on with gear at 2 ps. The lock bench now goes from trap straight to gear with KLU after such a stop. No lock figure of that run is given here.
+The sign-off run of `.ci/run` on a clean clone of commit afdc55a gave the line figures of section 4.1, the bandwidths of section 6.2 and the lock figures below at tt and ss (lock bench, two runs, transistors in the second). Its ff lock runs were still going when this datasheet was written, because trap at 3 ps stopped on its time step at 3.1 ns with either solver and the run went on with gear at 2 ps. The lock bench now goes from trap straight to gear with KLU after such a stop. No ff lock figure is given here.
+
+| figure | limit | tt, wire scale 1 / 2 | ss, wire scale 1 / 2 |
+|---|---|---|---|
+| lock flag of the settling run | asserted and held | cycle 358, held | cycle 270, held |
+| band searched by the logic | | 2 | 0 |
+| error at the PFD release | | -105.1 / -105.2 ps | -42.4 / -42.4 ps |
+| static phase error, last four cycles | at most 4 ps | -0.39 / 0.03 ps | 0.43 / 0.24 ps |
+| last eight cycles inside 1 ps | | yes | yes |
+| locked (both runs) | 1 | 1 / 1 | 1 / 1 |
+| output edges in ten periods | 60 | 60 / 60 | 60 / 60 |
+| power in lock | at most 16 mW (tt) | 1.87 / 1.88 mW | 1.32 / 1.33 mW |
+| model against transistors | at most 20% | 70.1 / 70.1%, missed | 22.8 / 22.8%, missed |
+
+The error falls by about 0.82 a cycle at tt and 0.885 at ss once the edges in flight have taken up the change of `vctrl`, against 0.837 and 0.887 from the loop gain of the model. The model misses its agreement because its first-edge line table puts the start of the step 62 ps (tt) and 21 ps (ss) from where the transistors put it. `doc/lock_tt.png` is drawn from the tt run at wire scale 1.
 
 ## 7. Benches
 
