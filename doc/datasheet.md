@@ -287,7 +287,7 @@ The sign-off run of `.ci/run` on a clean clone of commit afdc55a gave the line f
 | power in lock | at most 16 mW (tt) | 1.87 / 1.88 mW | 1.32 / 1.33 mW |
 | model against transistors | at most 20% | 70.1 / 70.1%, missed | 22.8 / 22.8%, missed |
 
-The error falls by about 0.82 a cycle at tt and 0.885 at ss once the edges in flight have taken up the change of `vctrl`, against 0.837 and 0.887 from the loop gain of the model. The model misses its agreement because its first-edge line table puts the start of the step 62 ps (tt) and 21 ps (ss) from where the transistors put it. `doc/lock_tt.png` is drawn from the tt run at wire scale 1.
+The error falls by about 0.82 a cycle at tt and 0.885 at ss once the edges in flight have taken up the change of `vctrl`, against 0.837 and 0.887 from the loop gain of the model. The model misses its agreement for two reasons. At tt its first-edge line table puts the start of the step at -42.8 ps, where the transistors start at -105.1 ps. At ss the starts agree within 1 ps, and the largest difference (9.7 ps in cycle 4) comes from the first cycles, in which the edges already in the line take up the change of `vctrl`, a delay that the model leaves out. `doc/lock_tt.png` is drawn from the tt run at wire scale 1.
 
 ## 7. Benches
 
