@@ -9,12 +9,14 @@ CPU-minutes a corner, so two runs serve in its place. The loop parameters
 are measured first by the model bench's block decks at the same corner. In
 the settling run the RTL, at its full counts, searches the band and locks
 the phase-domain model fitted to them, and its own lock flag must be
-asserted and held. The transistor run then starts the whole IP in lock, at
-the settling run's band and control voltage moved by a phase step, and
-shows the output count, a correction of the right sign, the static phase
-error and the power. The model runs the same step for model_error_pct.
-With --full the logic instead runs inside the transistor deck through
-d_cosim, from the DC point in reset to lock.
+asserted and held. The transistor run then starts the whole IP from its DC
+point at the settling run's band, with vctrl at the settling run's lock
+point moved by a phase step, and runs twelve cycles with the PFD on. It
+shows the output count over ten periods, a correction of the right sign,
+the power, and the static phase error as the skew at which the pump's net
+charge per cycle crosses zero. The model runs the same step for
+model_error_pct. With --full the logic instead runs inside the transistor
+deck through d_cosim, from the DC point in reset to lock.
 """
 import argparse
 import importlib.util
@@ -26,7 +28,6 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import curve_fit
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -52,17 +53,21 @@ PROBE_MARGIN = 0.02         # line in the IP against the probe deck, as a share 
 PUMP_TOLERANCE = 2e-3       # bias and pump nets, whole IP against the pump alone, volts
 MAX_STEPS = (2e-12, 1e-12)  # a failed closed-loop run is tried once more at half the step
 LOOP_TIMEOUT = 4 * 3600     # wall seconds, since one closed-loop run can pass an hour
-COMPARE_CYCLES = 30         # cycles of the phase step compared with the model
+COMPARE_CYCLES = 30         # cycles of a full run compared with the model
 SETTLE_CYCLES = 900         # settling run at full counts, search and lock included
-STEP_CYCLES = 34            # transistor run in lock, thirty cycles with the PFD on
-TAIL = 8                    # last cycles of the step that must hold inside TOLERANCE
-STEP_RUN_IN = 4             # periods before the PFD acts, so that the line runs periodically
+STEP_START = 0.5e-9         # reference held low after the DC point
+STEP_RUN_IN = 6             # periods before the PFD acts, while the bias settles behind the line
+STEP_CYCLES = 12            # transistor run in lock, cycles with the PFD on
 STEP_SHARE = 0.03           # phase step of the transistor run, line short, as a share of the period
 FIT_SKIP = 3                # first cycles of the step, while the edges in flight take up the change
-# A step that stops on its time step is the NaN of a fast net, which the
-# solver does not cure, so the next setting is gear at 2 ps; the default
-# solver comes last, for an operating point that KLU cannot find.
-STEP_SETTINGS = (("trap", 3e-12, True), ("gear", 2e-12, True), ("gear", 2e-12, False))
+END_SHARE = 0.75            # largest share of the start error left at the end of the run
+OUT_PER_PERIOD = 6          # output edges a reference period in 6x mode
+# A run that stops on its time step is tried again at 2 ps, first with trap,
+# which passed the ff stop at 2.6 ns where gear at 3 ps did not, then with
+# gear. The default solver comes last, for an operating point that KLU
+# cannot find.
+STEP_SETTINGS = (("trap", 3e-12, True), ("trap", 2e-12, True), ("gear", 2e-12, True),
+                 ("gear", 2e-12, False))
 RTL = ROOT / "rtl"
 HARNESS = ROOT / "bench" / "lock_ctrl.sv"
 
@@ -254,65 +259,69 @@ def analyse_settling(record, period):
 # Transistor run in lock
 # ------------------------------------------------------------------------------
 
-def decay(n, final, amplitude, ratio):
-    return final + amplitude * ratio ** n
+def charge_zero(edges, errors, time, vctrl, period):
+    """Skew at which the pump's net charge per cycle crosses zero.
+
+    The charge of the compare at each tap-0 edge is C_lf times the change of
+    vctrl from half a period before that edge to half a period after it,
+    where no pump pulse is running. A line through charge against skew
+    gives the skew at which the loop settles, so a run of a few cycles gives
+    the static error without waiting for the step to die out. Returns the
+    zero and the slope in volts a second of skew.
+    """
+    before = np.interp(edges - period / 2, time, vctrl)
+    after = np.interp(edges + period / 2, time, vctrl)
+    inside = edges + period / 2 <= time[-1]
+    if np.count_nonzero(inside) < 3:
+        raise measure.MeasureError("fewer than three compares to fit the pump charge")
+    slope, offset = np.polyfit(errors[inside], (after - before)[inside], 1)
+    # a higher vctrl shortens the line, so a line that is long must be pumped up
+    if not slope > 0:
+        raise measure.MeasureError("the pump charge does not oppose the phase error")
+    return float(-offset / slope), float(slope)
 
 
-def analyse_step(time, tap0, tap12, clk_out, supply, vdd, period, enable):
-    """Phase step on transistors: sequence, fitted static error, count and power.
+def analyse_step(time, tap0, tap12, clk_out, supply, vctrl, vdd, period, enable):
+    """Phase step on transistors: sequence, static error, count and power.
 
     The sequence starts at the last tap-0 edge before the PFD can act. The
-    static error is the mean of the last cycles, which must hold inside
-    TOLERANCE. The asymptote of a first-order decay fitted from cycle
-    FIT_SKIP on, where the edges already in the line have taken up the
-    change of vctrl, is printed beside it.
+    correction has the right sign when every cycle from FIT_SKIP on moves
+    the error toward zero and the run ends with less than END_SHARE of the
+    start error. The static error is the zero of the pump charge per cycle
+    against the error, from the compares with the PFD on. The PFD takes
+    pfd_en on the first tap-0 edge after enable and compares from the next.
     """
     half = vdd / 2
     all_edges = measure.crossings(time, tap0, half)
     fb_edges = measure.crossings(time, tap12, half)
     before = all_edges[all_edges < enable]
     after = all_edges[all_edges > enable]
-    if before.size == 0 or after.size < COUNT_PERIODS + 4:
+    if before.size == 0 or after.size < COUNT_PERIODS + 1:
         raise measure.MeasureError("too few reference edges around enable")
     edges = np.concatenate([before[-1:], after])
     sequence = measure.lag(edges, fb_edges, period)
     if sequence.size != edges.size:
         raise measure.MeasureError("a tap-0 edge has no tap-12 edge within half a period")
 
-    steps = np.arange(sequence.size, dtype=float)
     picoseconds = sequence * 1e12
     start = picoseconds[0]
-    reach = period / 2 * 1e12
-    fitted = steps >= FIT_SKIP
-    try:
-        (final, amplitude, ratio), _ = curve_fit(
-            decay, steps[fitted], picoseconds[fitted],
-            p0=(picoseconds[-1], start - picoseconds[-1], 0.8),
-            bounds=([-reach, -4 * reach, 0.0], [reach, 4 * reach, 0.999]))
-    except (RuntimeError, ValueError) as error:
-        raise measure.MeasureError(f"no decay fits the phase step: {error}") from error
-    residual = (picoseconds - decay(steps, final, amplitude, ratio))[fitted]
-    first = np.diff(picoseconds[:4])
-    # The step is many times the static error, so a right correction moves toward zero
-    right_sign = bool(np.all(np.sign(first) == -np.sign(start)))
-    tail = picoseconds[-TAIL:]
-    held = bool(np.all(np.abs(tail - tail.mean()) <= TOLERANCE * 1e12))
+    moves = np.diff(picoseconds[FIT_SKIP:])
+    right_sign = bool(np.all(np.sign(moves) == -np.sign(start))
+                      and abs(picoseconds[-1]) < END_SHARE * abs(start))
+    compares = slice(loop.PFD_START_CYCLES, None)
+    zero, slope = charge_zero(edges[compares], sequence[compares], time, vctrl, period)
     result = {"step_ps": picoseconds.tolist(),
               "start_error_ps": float(start),
-              "phase_error_signed_ps": float(tail[-TAIL // 2:].mean()),
-              "phase_error_ps": abs(float(tail[-TAIL // 2:].mean())),
-              "phase_error_fit_ps": float(final),
-              "ratio": float(ratio),
-              "fit_rms_ps": float(np.sqrt(np.mean(residual ** 2))),
-              "remaining_ps": abs(float(amplitude * ratio ** steps[-1])),
-              "right_sign": int(right_sign),
-              "held": int(held)}
+              "end_error_ps": float(picoseconds[-1]),
+              "phase_error_signed_ps": zero * 1e12,
+              "phase_error_ps": abs(zero) * 1e12,
+              "charge_slope_uv_per_ps": slope * 1e-6,
+              "right_sign": int(right_sign)}
     stop = edges[-1]
     begin = stop - COUNT_PERIODS * period
     out_edges = measure.crossings(time, clk_out, half)
     result["out_cycles"] = measure.count_between(out_edges, begin, stop)
     result["power_mw"] = measure.average_power(time, supply, vdd, begin, stop) * 1e3
-    result["settled"] = int(right_sign and held)
     return result
 
 
@@ -320,10 +329,11 @@ def step_run(context, params, band, vctrl_lock, period, cycles=STEP_CYCLES):
     """The whole IP started in lock, moved by STEP_SHARE of a period."""
     gain = params.line_gain(vctrl_lock, band)
     vctrl0 = min(vctrl_lock + STEP_SHARE * period / gain, params.vhi)
-    enable = decks.REF_START + STEP_RUN_IN * period
+    enable = STEP_START + STEP_RUN_IN * period
     for setting in STEP_SETTINGS:
-        deck = decks.step_deck(band, context.vdd, period, cycles, vctrl0, enable,
-                               f"lock bench, transistors in lock, band {band}", setting)
+        deck = decks.step_deck(band, context.vdd, period, STEP_RUN_IN + cycles + 1, vctrl0, enable,
+                               f"lock bench, transistors in lock, band {band}", setting,
+                               STEP_START)
         try:
             spice.run(context, "step", deck, timeout=LOOP_TIMEOUT)
             break
@@ -334,7 +344,7 @@ def step_run(context, params, band, vctrl_lock, period, cycles=STEP_CYCLES):
     time, (tap0, tap12, clk_out, vctrl, current, _) = spice.read_table(
         context.workdir / "step.txt", len(decks.STEP_PROBES))
     # ngspice gives a source's current into its + node, so the supply draw is -i(Vdd)
-    result = analyse_step(time, tap0, tap12, clk_out, -current, context.vdd, period, enable)
+    result = analyse_step(time, tap0, tap12, clk_out, -current, vctrl, context.vdd, period, enable)
     result.update({"vctrl0": vctrl0, "time_ns": (time[::20] * 1e9).tolist(),
                    "vctrl_v": vctrl[::20].tolist()})
     return result
@@ -365,12 +375,14 @@ def two_runs(context, params, period):
     predicted = loop.step_response(params, band, period, step["vctrl0"], sequence.size)
     step["model_error_pct"] = compare.model_error_pct(sequence, predicted)
     step["model_step_ps"] = (predicted * 1e12).tolist()
-    step["locked"] = int(settle["settled"] and step["settled"])
+    # Ten locked periods on transistors must give the right count and a right correction
+    count_right = step["out_cycles"] == OUT_PER_PERIOD * COUNT_PERIODS
+    step["locked"] = int(settle["settled"] and step["right_sign"] and count_right)
     print(f"step_cpu_s = {cpu:.1f}")
-    print(f"step_cpu_s_per_cycle = {cpu / STEP_CYCLES:.2f}")
-    for key in ("start_error_ps", "phase_error_signed_ps", "phase_error_ps",
-                "phase_error_fit_ps", "ratio", "fit_rms_ps", "remaining_ps", "right_sign",
-                "held", "out_cycles", "power_mw", "model_error_pct"):
+    print(f"step_cpu_s_per_cycle = {cpu / (STEP_RUN_IN + STEP_CYCLES + 1):.2f}")
+    for key in ("start_error_ps", "end_error_ps", "phase_error_signed_ps", "phase_error_ps",
+                "charge_slope_uv_per_ps", "right_sign", "out_cycles", "power_mw",
+                "model_error_pct"):
         print(f"{key} = {step[key]:.4g}")
     print(f"locked = {step['locked']}")
     step.update({"settle": settle, "settle_trace": trace, "band": band})
@@ -434,7 +446,7 @@ def main(argv=None):
 
     context = spice.Context("lock_full" if args.full else "lock", args.corner, args.wire_scale)
     period = 1e-6 / args.freq_mhz
-    params = model_bench.measure(context.child("model"), 1 / period, search_only=True)
+    params = model_bench.measure(context.child("model"), 1 / period, search_only=True, lag=True)
     if args.full:
         band = args.band if args.band is not None else pick_band(params.delay[:, -1], period)
         result = full_run(context, params, period, args.cycles, band)

@@ -19,6 +19,7 @@ from scipy.optimize import brentq
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
+import biaslag  # noqa: E402
 import line  # noqa: E402
 from model import coldstart, loop, sampler  # noqa: E402
 from model.params import BANDS, LoopParams  # noqa: E402
@@ -45,8 +46,22 @@ PFD_STEPS = (5e-12, 2e-12)  # a run that stops on its step is tried once more at
 # ------------------------------------------------------------------------------
 
 def line_delay(context, band, vctrl):
-    """Tap 0 to tap 12 from the line bench's own deck and measurement."""
-    return line.delay_point(context, band, vctrl)["line_ps"] * 1e-12
+    """Tap 0 to tap 12 of the first edge, from the line bench's own deck."""
+    return line.first_edge_point(context, band, vctrl)["line_ps"] * 1e-12
+
+
+def periodic_share(context, band, vctrl, first_edge):
+    """Settled periodic delay over the first-edge delay at one point.
+
+    A band capacitor that is switched in rests at vdd, where between edges
+    at speed its switch leaves it near vdd - Vt, so the first edge runs
+    slow by a share that hardly moves with vctrl (4.15% at 0.30 V and 4.1%
+    at 0.33 V in band 2 at typical). One periodic run at vhi scales the
+    selected band's first-edge curve to the periodic line that the loop
+    locks.
+    """
+    periodic = line.delay_point(context, band, vctrl)["line_ps"] * 1e-12
+    return periodic / first_edge
 
 
 def selected_band(fast_delays, period):
@@ -283,7 +298,7 @@ def filter_capacitance(netlist, names):
 # Parameters
 # ------------------------------------------------------------------------------
 
-def measure(context, freq_hz=F_HIGH, known=None, search_only=False):
+def measure(context, freq_hz=F_HIGH, known=None, search_only=False, lag=False):
     """LoopParams at the context's corner for a reference at freq_hz.
 
     known maps (band, "vhi") to a line delay that the calling bench has
@@ -291,7 +306,9 @@ def measure(context, freq_hz=F_HIGH, known=None, search_only=False):
     search_only the bands at vhi are simulated only up to the first that
     reads long, as the band search probes them, and the slower bands and
     band 7 at vlo follow the step of the last two simulated bands. This
-    serves a bench that locks at freq_hz alone.
+    serves a bench that locks at freq_hz alone. The selected band's curve is
+    scaled to the periodic line, and with lag the bias lag is measured at
+    the lock point.
     """
     period = 1 / freq_hz
     low, high = line.window(context)
@@ -311,6 +328,8 @@ def measure(context, freq_hz=F_HIGH, known=None, search_only=False):
     levels = list(np.linspace(low, high, MIDDLE_POINTS + 2))
     levels[0], levels[-1] = low, high
     curve = [line_delay(context, band, level) for level in levels[:-1]] + [fast[band]]
+    share = periodic_share(context, band, high, fast[band])
+    curve = [delay * share for delay in curve]
     if band == BANDS - 1:
         band7_slow = curve[0]
     elif search_only:
@@ -331,6 +350,11 @@ def measure(context, freq_hz=F_HIGH, known=None, search_only=False):
                                f"({curve[-1] * 1e9:.3f} to {curve[0] * 1e9:.3f} ns)")
     lock = brentq(lambda v: interpolant(v) - period, low, high, xtol=1e-6)
 
+    bias_tau = 0.0
+    if lag:
+        step = biaslag.STEP if lock - biaslag.STEP < low else -biaslag.STEP
+        bias_tau = biaslag.bias_lag(context.child("biaslag"), lock, band, period, step)["tau"]
+
     pump_levels = [low, lock, high]
     up, dn = pump_currents(context, pump_levels)
     overlap = pfd_overlap(context, lock)
@@ -339,7 +363,8 @@ def measure(context, freq_hz=F_HIGH, known=None, search_only=False):
     return LoopParams(corner=context.corner, vlo=low, vhi=high, vctrl_grid=grid, delay=table,
                       i_up=float(up[1]), i_dn=float(dn[1]), overlap=overlap, c_lf=c_lf,
                       pump_vctrl=np.array(pump_levels), pump_up=up, pump_dn=dn,
-                      measured=measured, wire_scale=context.values["wire_scale"])
+                      measured=measured, wire_scale=context.values["wire_scale"],
+                      bias_tau=bias_tau)
 
 
 # ------------------------------------------------------------------------------

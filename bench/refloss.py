@@ -12,6 +12,7 @@ import argparse
 import json
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -20,10 +21,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from phasemult import decks, measure, spice  # noqa: E402
 
 CYCLES = 4              # reference periods before the stop
-TAIL = 34e-9            # run after the stop, past the slowest detection
+TAIL = 34e-9            # longest run after the stop, past the slowest detection
 HOLD_DELAY = 1e-9       # from ref_lost to the start of the hold window
 HOLD_MIN = 2e-9         # shortest hold window that is judged
 IDD_WINDOW = 1e-9       # supply current averaged over the end of the run
+HOLD = HOLD_DELAY + HOLD_MIN + 0.5e-9   # run on after ref_lost rises
+# A run that stops on its time step is tried again with gear at 2 ps and the default solver
+SETTINGS = (("trap", 3e-12, True), ("gear", 2e-12, False))
 RUN_TIMEOUT = 2 * 3600  # wall seconds for one run
 
 
@@ -67,9 +71,16 @@ def analyse(time, ref_buf, ref_lost, clk_out, supply, vdd):
 def run_case(context, band, period, level):
     name = "high" if level else "low"
     sub = context.child(name)
-    deck = decks.refloss_deck(band, context.vdd, period, CYCLES, level, TAIL,
-                              f"refloss bench, reference stopped {name}")
-    spice.run(sub, "refloss", deck, timeout=RUN_TIMEOUT)
+    for setting in SETTINGS:
+        deck = decks.refloss_deck(band, context.vdd, period, CYCLES, level, TAIL, HOLD,
+                                  f"refloss bench, reference stopped {name}", setting)
+        try:
+            spice.run(sub, "refloss", deck, timeout=RUN_TIMEOUT, stopped=True)
+            break
+        except spice.SpiceError as error:
+            if setting == SETTINGS[-1] or "stop condition" in str(error):
+                raise
+            print(f"note: {error}; again with the next setting", file=sys.stderr)
     time, (ref_buf, ref_lost, clk_out, current, _) = spice.read_table(
         sub.workdir / "refloss.txt", len(decks.REFLOSS_PROBES))
     # ngspice gives a source's current into its + node, so the supply draw is -i(Vdd)
@@ -88,9 +99,10 @@ def main(argv=None):
     context = spice.Context("refloss", args.corner, args.wire_scale)
     period = 1e-6 / args.freq_mhz
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = list(pool.map(lambda level: run_case(context, args.band, period, level), (0, 1)))
     results = {}
-    for level in (0, 1):
-        result = run_case(context, args.band, period, level)
+    for level, result in enumerate(runs):
         results["high" if level else "low"] = result
         print(f"stopped_level = {level}")
         for key in ("detect_ns", "out_rail_v", "idd_ua"):

@@ -114,8 +114,15 @@ T is the reference period and D the reference duty cycle.
      - A regulated V-to-I, T0/T held to 5% and the centre set at 17 MHz with
        the sampled-loop formula.
      - Model bench, bandwidth at both ends of the selected band at every
-       corner (``loop_bandwidth`` row). The row is missed at ss and ff,
-       because the loop gain still changes across a band, and stays open.
+       corner (``loop_bandwidth`` row). The row is missed at ss and ff and
+       stays open. At 667 MHz it allows a gain of 0.090 to 0.311 a cycle at
+       both band ends (3.46:1). The pump current follows R and ``C_lf``
+       (2.5:1 from ss to ff) and the gain follows the band's delay span
+       (1.5:1), so even the plan's ideal V-to-I gives 3.5:1, and the
+       V-to-I floor at ss sits inside the window. A pump bias with a
+       device-strength sink met the row at the three corners but not at
+       the crossings and was not taken. A pump reference free of the R and
+       C spread is the next attempt.
    * - R9
      - At 0.665 V, ``V0`` moves by about +85 mV at ss and -40 C and by about
        -110 mV at ff and 125 C. A control window fixed in volts loses 667 MHz
@@ -268,13 +275,15 @@ section 1.1, with the coverage that the project now has.
        338 CPU-minutes, about 170 minutes on a 2-core machine against the
        120-minute limit of CI.
      - CI past its aim, at risk on 2 cores
-     - The NaN comes from sub-femtofarad nets that switch inside one step
-       and are driven volts past the rails by a model without Newton
-       limiting (the phase-select dummies first, then combiner stack nodes
-       and kit flip-flop nodes). The dummies carry 1 fF, and the transistor
-       run uses trap with a 3 ps step and KLU, with fallbacks. The kit
-       flip-flop nodes still bound the step, and a lock run remains far
-       above its budget, which stays open.
+     - The phase-select dummies carry 1 fF, and the transistor run uses
+       trap with a 3 ps step and KLU, with trap and gear at 2 ps as
+       fallbacks. The whole IP still costs about 30 CPU-seconds a
+       nanosecond (about 700 BSIM-CMG devices at about 12 us each, 3.6
+       Newton iterations a point), so the transistor run is cut to 29 ns:
+       six periods of run-in and twelve compares, with the static error
+       taken from the zero of the pump charge per cycle. The missing-
+       reference runs end 3.5 ns after detection. The lock bench stays
+       above its budget of 8 CPU-minutes, and CI above 200 CPU-minutes.
      - CPU time of each bench in the datasheet, and the CI time in the
        README.
 

@@ -1,11 +1,16 @@
 # ==============================================================================
-# loop.py : first-order DLL, one reference cycle a step
+# loop.py : DLL with lagging stage bias, one reference cycle a step
 # ==============================================================================
 import control
 import numpy as np
 from scipy.optimize import brentq
 
 from .sampler import sampler_word
+
+# Cycles of a phase-step record before the first pump pulse. The record starts
+# at the last tap-0 edge before pfd_en rises, the PFD takes pfd_en on the next
+# tap-0 edge and compares from the edge after that.
+PFD_START_CYCLES = 2
 
 
 class LoopError(ValueError):
@@ -17,7 +22,12 @@ class LoopError(ValueError):
 # ------------------------------------------------------------------------------
 
 class Loop:
-    """Line, PFD, pump and C_lf, advanced once a reference cycle."""
+    """Line, PFD, pump and C_lf, advanced once a reference cycle.
+
+    bias is the vctrl that the stage currents answer to. It follows vctrl
+    through the first-order lag params.bias_tau, and a caller that places the
+    loop in a settled state sets it along with vctrl.
+    """
 
     def __init__(self, params, band, period, duty=0.5):
         self.params = params
@@ -25,12 +35,26 @@ class Loop:
         self.period = period
         self.duty = duty
         self.vctrl = params.vhi
+        self.bias = params.vhi
         self.drift = 1.0
         self.stuck_pump = False
         self.stuck_vhi = False
 
-    def line_delay(self):
-        return self.drift * self.params.line_delay(self.vctrl, self.band)
+    def line_delay(self, vctrl=None):
+        vctrl = self.vctrl if vctrl is None else vctrl
+        return self.drift * self.params.line_delay(vctrl, self.band)
+
+    def bias_shares(self):
+        """Shares of the gap from the stage bias to vctrl that are still open.
+
+        Returns the mean over one edge's transit, which takes about a period
+        near lock, and the share left when the next edge enters the line.
+        """
+        tau = self.params.bias_tau
+        if tau == 0:
+            return 0.0, 0.0
+        left = float(np.exp(-self.period / tau))
+        return tau / self.period * (1 - left), left
 
     def charge(self, error):
         """Net pump charge of one cycle for error = T_line - T.
@@ -50,8 +74,17 @@ class Loop:
             self.vctrl = params.vhi
         vctrl = self.vctrl
 
+        # Stage bias
+        # A pump pulse ends as the next edge enters the line, and the stage
+        # currents follow vctrl only through the bias lag, so the edge sees
+        # vctrl less the part of the gap still open on its way through.
+        transit, left = self.bias_shares()
+        gap = vctrl - self.bias
+        stage_vctrl = vctrl - gap * transit
+        self.bias = vctrl - gap * left
+
         # Line and sampler
-        line_delay = self.line_delay()
+        line_delay = self.line_delay(stage_vctrl)
         error = line_delay - self.period
         word = sampler_word(line_delay, self.period, self.duty)
 
@@ -66,11 +99,18 @@ class Loop:
         return {"vctrl": vctrl, "line_delay": line_delay, "error": error, "q": word}
 
 
-def step_response(params, band, period, vctrl0, cycles, duty=0.5):
-    """Per-cycle phase error T_line - T after release from preset at vctrl0."""
+def step_response(params, band, period, vctrl0, cycles, duty=0.5, idle=PFD_START_CYCLES):
+    """Per-cycle phase error T_line - T from a line settled at vctrl0.
+
+    The first idle cycles pass without a pump pulse, as in a transistor
+    record that starts before pfd_en rises.
+    """
+    if isinstance(idle, bool) or not (isinstance(idle, (int, np.integer)) and idle >= 0):
+        raise LoopError(f"idle cycles must be a count, not {idle!r}")
     loop = Loop(params, band, period, duty)
     loop.vctrl = vctrl0
-    return np.array([loop.step(False, True)["error"] for _ in range(cycles)])
+    loop.bias = vctrl0
+    return np.array([loop.step(False, cycle >= idle)["error"] for cycle in range(cycles)])
 
 
 # ------------------------------------------------------------------------------

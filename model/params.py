@@ -37,6 +37,9 @@ class LoopParams:
 
     # True where a delay entry was simulated rather than scaled from another band
     measured: np.ndarray = None
+
+    # Time constant of the stage bias behind vctrl
+    bias_tau: float = 0.0
     wire_scale: float = None
     generated_by: str = None
     curves: list = field(default=None, init=False, repr=False, compare=False)
@@ -46,7 +49,7 @@ class LoopParams:
             value = getattr(self, name)
             if value is not None:
                 setattr(self, name, np.asarray(value, dtype=bool if name == "measured" else float))
-        for name in ("vlo", "vhi", "i_up", "i_dn", "overlap", "c_lf"):
+        for name in ("vlo", "vhi", "i_up", "i_dn", "overlap", "c_lf", "bias_tau"):
             setattr(self, name, _number(name, getattr(self, name)))
         self.check()
         self.curves = [PchipInterpolator(self.vctrl_grid, row) for row in self.delay]
@@ -77,6 +80,8 @@ class LoopParams:
             raise ParamsError("delay at vhi must rise with the band")
         if self.i_up <= 0 or self.i_dn <= 0 or self.c_lf <= 0 or self.overlap < 0:
             raise ParamsError("pump currents and C_lf must be positive, overlap not negative")
+        if self.bias_tau < 0:
+            raise ParamsError("bias_tau must not be negative")
         pump = (self.pump_vctrl, self.pump_up, self.pump_dn)
         if any(item is not None for item in pump):
             if any(item is None for item in pump):

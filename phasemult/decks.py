@@ -31,7 +31,8 @@ echo spice_done
 """
 
 
-def line_deck(band, vctrl, vdd, title):
+def first_edge_deck(band, vctrl, vdd, title):
+    """The line from rest, timing the first edge of a reference that rises once."""
     bits = [(band >> k) & 1 for k in range(3)]
     taps = " ".join(f"tap{k}" for k in range(TAPS))
     lines = [f"* {title}",
@@ -69,6 +70,96 @@ def line_deck(band, vctrl, vdd, title):
               f"stop when v(tap13) > {threshold:.4f}",
               "run",
               "wrdata line.txt v(ref_buf) v(tap0) v(tap11) v(tap12)",
+              "echo spice_done",
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+LINE_START = 200e-12  # reference ring released
+
+
+def line_deck(segments, vdd, title, edges, limit, max_step=5e-12, klu=False, integration="trap"):
+    """The line in its own periodic run, stepping through (band, vctrl) segments.
+
+    The reference comes from the line itself: tap 5's phase output, inverted
+    by a kit NOR, drives the receiver, so the period is the line delay plus
+    twice the receiver, tap buffer and NOR delays, and it follows the line
+    through every band, vctrl and corner. The NOR holds the reference low
+    at the operating point. A shift register counts edges at tap 12 and
+    moves to the next segment after each group of edges, and the run stops
+    when the last segment has ended or at limit seconds.
+    """
+    half = vdd / 2
+    taps = " ".join(f"tap{k}" for k in range(TAPS))
+    steps = len(segments)
+    lines = [f"* {title}",
+             "Vdd   vdd   0 {vdd}",
+             "Ven   en    0 {vdd}",
+             "Voff  off   0 0",
+             f"Vhold hold  0 pwl(0 {vdd:.4f} {LINE_START:.3e} {vdd:.4f} {LINE_START + EDGE:.3e} 0)",
+             "",
+             "* Reference from the line's own half tap",
+             "xring 0 vdd hold ph5 ref_src NOR2xp33_ASAP7_75t_R",
+             "Rref  ref_src ref_in 50",
+             "xrx   ref_in ref_buf vdd 0 rx",
+             "",
+             "* Line with its bias, pump and PFD loads",
+             "xbias vctrl en vbn vbp icp vlo vhi vdd 0 bias",
+             "xpfd  tap0 tap12 off up upb dn dnb vdd 0 pfd",
+             "xcp   up upb dn dnb icp vctrl vdd 0 cp",
+             f"xline ref_buf {taps} vbn vbp band0 band1 band2 vdd 0 vcdl",
+             "",
+             "* Sampler inputs",
+             "* Every tap drives exactly one BUFx2 of the tap sampler, which keeps the",
+             "* flip-flops behind it off the tap, so the buffers alone load the line.",
+             *[f"xsample{k} 0 vdd tap{k} sample{k} BUFx2_ASAP7_75t_R" for k in range(TAPS)],
+             "",
+             "* Tap buffers, each phase output with 4 fF"]
+    for k in range(TAPS):
+        lines.append(f"xtap{k} tap{k} ph{k} phb{k} vdd 0 tapbuf")
+        lines.append(f"Cph{k} ph{k} 0 4f")
+
+    # One flip-flop a segment and one for the end, exactly one of them high.
+    # The bridge ramps of a step are equal, so vctrl and the band pins move
+    # straight from one segment's value to the next.
+    lines += ["",
+              "* Segment sequencer",
+              f".model seq_in    adc_bridge(in_low={half:.4f} in_high={half:.4f} "
+              "rise_delay=1p fall_delay=1p)",
+              ".model seq_out   dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=100p t_fall=100p)",
+              f".model seq_count d_fdiv(div_factor={edges} high_cycles=1 i_count=1 "
+              "rise_delay=1p fall_delay=1p)",
+              ".model seq_first d_dff(ic=1 clk_delay=1p set_delay=1p reset_delay=1p "
+              "rise_delay=1p fall_delay=1p)",
+              ".model seq_later d_dff(ic=0 clk_delay=1p set_delay=1p reset_delay=1p "
+              "rise_delay=1p fall_delay=1p)",
+              ".model seq_low   d_pulldown",
+              "aseq_low   seq_zero seq_low",
+              "aseq_in    [tap12] [seq_tap12] seq_in",
+              "aseq_count seq_tap12 seq_clock seq_count",
+              "aseq0      seq_zero seq_clock NULL NULL seq_q0 NULL seq_first"]
+    lines += [f"aseq{k:<6} seq_q{k - 1} seq_clock NULL NULL seq_q{k} NULL seq_later"
+              for k in range(1, steps + 1)]
+    lines.append("aseq_out   [" + " ".join(f"seq_q{k}" for k in range(steps + 1)) + "] ["
+                 + " ".join(f"step{k}" for k in range(steps + 1)) + "] seq_out")
+
+    def weighted(values):
+        terms = [f"{value:.6f}*v(step{k})" for k, value in enumerate(values) if value]
+        return " + ".join(terms) if terms else "0"
+
+    lines.append(f"Bvctrl vctrl 0 V = {weighted([v for _, v in segments])}")
+    for bit in range(3):
+        lines.append(f"Bband{bit} band{bit} 0 V = "
+                     f"{weighted([vdd * ((band >> bit) & 1) for band, _ in segments])}")
+    lines.append(f"Bseg   seg   0 V = {weighted(list(range(steps + 1)))}")
+    lines += ["",
+              f".tran 1p {limit:.5e} 0 {max_step:.3e}",
+              f".options method={integration} xtrtol=7" + (" klu" if klu else ""),
+              ".control",
+              f"stop when v(step{steps}) > 0.5",
+              "run",
+              "wrdata line.txt v(ref_buf) v(tap0) v(tap11) v(tap12) v(seg)",
               "echo spice_done",
               ".endc",
               ".end", ""]
@@ -199,13 +290,16 @@ def pump_differences(alone, whole):
 REFLOSS_PROBES = ("v(ref_buf)", "v(ref_lost)", "v(clk_out)", "i(Vdd)", "v(xdut.x)")
 
 
-def refloss_deck(band, vdd, period, cycles, level, tail, title, max_step=2e-12):
+def refloss_deck(band, vdd, period, cycles, level, tail, hold, title,
+                 method=("trap", 3e-12, True)):
     """The IP in preset with a reference that runs for cycles periods and stops.
 
-    level is the level the reference stops at (0 or 1). The run goes on for
-    tail seconds after the last period. Step and solver are those of the
-    lock deck.
+    level is the level the reference stops at (0 or 1). The run ends hold
+    seconds after ref_lost rises, or tail seconds after the last period if
+    it never does, which leaves the stop condition unmet. Step and solver
+    are those of the step deck.
     """
+    integration, max_step, klu = method
     points = reference_edges(period, cycles)
     stop = REF_START + cycles * period
     if level:
@@ -214,9 +308,15 @@ def refloss_deck(band, vdd, period, cycles, level, tail, title, max_step=2e-12):
     lines += top_netlist(band, vdd, pwl(points, vdd), f"{vdd:.4f}", "0")
     lines += ["",
               f".tran 1p {stop + tail:.5e} 0 {max_step:.3e}",
-              ".options method=gear",
+              f".options method={integration}" + (" klu" if klu else ""),
+              ".save " + " ".join(REFLOSS_PROBES),
               ".control",
+              f"stop when time > {stop:.5e} when v(ref_lost) > {vdd / 2:.4f}",
               "run",
+              f"let run_end = time[length(time) - 1] + {hold:.4e}",
+              "delete all",
+              "stop when time > $&run_end",
+              "resume",
               "wrdata refloss.txt " + " ".join(REFLOSS_PROBES),
               "echo spice_done",
               ".endc",
@@ -303,7 +403,8 @@ STEP_PROBES = ("v(xdut.tap0)", "v(xdut.tap12)", "v(clk_out)", "v(xdut.vctrl)", "
                "v(pfd_en)")
 
 
-def step_deck(band, vdd, period, cycles, vctrl0, enable, title, method=("trap", 3e-12, True)):
+def step_deck(band, vdd, period, cycles, vctrl0, enable, title, method=("trap", 3e-12, True),
+              start=REF_START):
     """The whole IP on transistors alone, started in lock with a phase step.
 
     The loop capacitor starts at vctrl0, the lock point of the settling run
@@ -315,14 +416,14 @@ def step_deck(band, vdd, period, cycles, vctrl0, enable, title, method=("trap", 
     The OSDI model has no Newton limiting, so a net of a fraction of a
     femtofarad that switches inside one step can be driven volts past the
     rails and turn to NaN. Trap with a 3 ps step is within 0.2 ps of a 2 ps
-    step, and gear at 2 ps is the fallback. KLU halves the CPU time of the
+    step, and trap and then gear at 2 ps are the fallbacks. KLU halves the CPU time of the
     whole IP, but the latches of the kit flip-flops leave some operating
     points without a solution under it, so the default solver is the
-    fallback.
+    fallback. The reference starts at start.
     """
     integration, max_step, klu = method
-    stop = REF_START + cycles * period
-    reference = pwl(reference_edges(period, cycles + 1), vdd)
+    stop = start + cycles * period
+    reference = pwl(reference_edges(period, cycles + 1, start), vdd)
     pfd_en = pwl([(0, 0), (enable, 0), (enable + EDGE, 1)], vdd)
     lines = [f"* {title}"]
     lines += top_netlist(band, vdd, reference, "0", pfd_en)

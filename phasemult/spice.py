@@ -173,7 +173,8 @@ def run(context, name, body, kit=("R",), timeout=3600, stopped=False):
     if stopped:
         if not any("condition met: stop" in line for line in lines):
             raise SpiceError(f"{name}: the stop condition was never met; see {log}")
-        lines = [line for line in lines if line.strip() != "run simulation interrupted"]
+        lines = [line for line in lines
+                 if line.strip() not in ("run simulation interrupted", "simulation interrupted")]
     for line in lines:
         if FAILURE.search(line) and "warning" not in line.lower():
             raise SpiceError(f"{name}: {line.strip()} (see {log})")

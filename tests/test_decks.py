@@ -56,12 +56,22 @@ def test_reference_runs_then_holds_low():
 
 
 def test_refloss_deck_holds_the_reference_high():
-    deck = decks.refloss_deck(0, 0.7, 1.5e-9, 3, 1, 30e-9, "t")
+    deck = decks.refloss_deck(0, 0.7, 1.5e-9, 3, 1, 30e-9, 3e-9, "t")
     source = next(line for line in deck.splitlines() if line.startswith("Vref"))
     assert source.rstrip(")").split()[-1] == "0.7000"
-    deck = decks.refloss_deck(0, 0.7, 1.5e-9, 3, 0, 30e-9, "t")
+    deck = decks.refloss_deck(0, 0.7, 1.5e-9, 3, 0, 30e-9, 3e-9, "t")
     source = next(line for line in deck.splitlines() if line.startswith("Vref"))
     assert source.rstrip(")").split()[-1] == "0.0000"
+
+
+def test_refloss_deck_stops_after_the_reference_and_ref_lost():
+    deck = decks.refloss_deck(0, 0.7, 1.5e-9, 3, 0, 30e-9, 3e-9, "t")
+    stop = decks.REF_START + 3 * 1.5e-9
+    first = next(line for line in deck.splitlines() if line.startswith("stop when"))
+    assert first == f"stop when time > {stop:.5e} when v(ref_lost) > 0.3500"
+    assert "let run_end = time[length(time) - 1] + 3.0000e-09" in deck
+    tran = next(line for line in deck.splitlines() if line.startswith(".tran"))
+    assert float(tran.split()[2]) == pytest.approx(stop + 30e-9)
 
 
 def test_lock_deck_starts_from_the_operating_point():

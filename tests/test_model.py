@@ -58,7 +58,7 @@ def test_gain_without_a_bandwidth_fails(g):
 def test_step_response_decays_by_one_minus_g():
     params = linear_params()
     start = GRID[1] + 0.1 * PERIOD / SLOPE
-    errors = loop.step_response(params, 3, PERIOD, start, 30)
+    errors = loop.step_response(params, 3, PERIOD, start, 30, idle=0)
     expected = errors[0] * (1 - GAIN) ** np.arange(30)
     assert errors[0] == pytest.approx(-0.1 * PERIOD, rel=1e-6)
     assert errors == pytest.approx(expected, rel=1e-6, abs=1e-18)
@@ -69,14 +69,14 @@ def test_twice_the_pump_current_doubles_g():
     double = linear_params(i_up=2 * CURRENT, i_dn=2 * CURRENT)
     assert loop.gain(double, 3, PERIOD, 0.25) == pytest.approx(2 * loop.gain(single, 3, PERIOD, 0.25))
     start = GRID[1] - 0.1 * PERIOD / SLOPE
-    errors = loop.step_response(double, 3, PERIOD, start, 10)
+    errors = loop.step_response(double, 3, PERIOD, start, 10, idle=0)
     assert errors[1:] / errors[:-1] == pytest.approx([1 - 2 * GAIN] * 9, rel=1e-6)
 
 
 @pytest.mark.parametrize("i_up, i_dn, sign", [(33e-6, 30e-6, -1), (30e-6, 33e-6, +1)])
 def test_unequal_currents_leave_the_charge_balance_error(i_up, i_dn, sign):
     params = linear_params(i_up=i_up, i_dn=i_dn)
-    errors = loop.step_response(params, 3, PERIOD, GRID[-1], 300)
+    errors = loop.step_response(params, 3, PERIOD, GRID[-1], 300, idle=0)
     expected = loop.static_error(params, 0.265)
     assert np.sign(expected) == sign
     assert abs(expected) == pytest.approx(100e-12 * abs(i_up - i_dn) / min(i_up, i_dn))
@@ -272,9 +272,9 @@ def test_missing_package_outside_signoff_gives_the_agreed_values(tmp_path, monke
 def scaled_current(factor):
     params = linear_params()
     start = GRID[1] - 0.2 * PERIOD / SLOPE
-    measured = loop.step_response(params, 3, PERIOD, start, 60)
+    measured = loop.step_response(params, 3, PERIOD, start, 60, idle=0)
     other = linear_params(i_up=factor * CURRENT, i_dn=factor * CURRENT)
-    return compare.model_error_pct(measured, loop.step_response(other, 3, PERIOD, start, 60))
+    return compare.model_error_pct(measured, loop.step_response(other, 3, PERIOD, start, 60, idle=0))
 
 
 @pytest.mark.parametrize("factor", [0.5, 2.0])

@@ -205,7 +205,12 @@ def fake_blocks(monkeypatch):
     monkeypatch.setattr(bench, "pump_currents",
                         lambda context, levels: (np.full(3, 39e-6), np.full(3, 39e-6)))
     monkeypatch.setattr(bench, "pfd_overlap", lambda context, vctrl: 60e-12)
+    monkeypatch.setattr(bench, "periodic_share",
+                        lambda context, band, vctrl, first_edge: PERIODIC_SHARE)
     return calls
+
+
+PERIODIC_SHARE = 0.96
 
 
 def test_search_only_probes_up_to_the_first_long_band(fake_blocks):
@@ -223,3 +228,13 @@ def test_full_measure_probes_every_band(fake_blocks):
     assert probed == list(range(BANDS))
     assert (7, 0.2) in fake_blocks
     assert params.measured[:, -1].all()
+
+
+def test_selected_band_is_scaled_to_the_periodic_line(fake_blocks):
+    params = bench.measure(FakeContext(), 667e6, search_only=True)
+    band = bench.selected_band(params.delay[:, -1] / np.where(np.arange(BANDS) == 2,
+                                                               PERIODIC_SHARE, 1.0), PERIOD)
+    assert band == 2
+    assert params.delay[2, -1] == pytest.approx(FAST[2] * PERIODIC_SHARE)
+    assert params.delay[2, 0] == pytest.approx(FAST[2] * (1 + 3.7 * 0.13) * PERIODIC_SHARE)
+    assert params.delay[1, -1] == pytest.approx(FAST[1])

@@ -255,21 +255,23 @@ The loop gain is not constant across a band. The pump current at `vlo` is 0.56 t
 
 ### 6.3 Closed loop
 
-A whole transistor lock with the logic inside the deck (`make lock-full`) was timed at tt: 16 reference cycles from the DC point took 1680 s on one thread, with the logic releasing `preset` and raising `pfd_en` in cycle 14 and `vctrl` moving from 0.330 to 0.309 V by the end. A run to lock would take well over 30 CPU-minutes a corner, so the lock bench uses two runs in its place. The settling run closes the RTL, at its full counts, around the model fitted to the corner's block benches: the logic searches the band and locks, and its own lock flag must be asserted and held. The transistor run starts the whole IP from its DC point with the loop capacitor at the settling run's lock point moved by a 3% step, lets the line run four periods, releases the PFD and runs thirty cycles. Its error must move toward zero and hold inside 1 ps over its last eight cycles. The plot `doc/lock_tt.png` shows both runs.
+A whole transistor lock with the logic inside the deck (`make lock-full`) was timed at tt: 16 reference cycles from the DC point took 1680 s on one thread, with the logic releasing `preset` and raising `pfd_en` in cycle 14 and `vctrl` moving from 0.330 to 0.309 V by the end. A run to lock would take well over 30 CPU-minutes a corner, so the lock bench uses two runs in its place.
 
-A first run of the lock bench at tt by hand, on the cells before the sampler's data buffers and with a run-in of two periods, showed why the run-in is needed: the first edge through the rested line gave -40 ps, in line with the model, but every later edge ran about 70 ps faster, so the line and model benches, which time the first edge, put lock about 15 mV from where the transistors settle (section 6.5 and design failure 26).
+The settling run closes the RTL, at its full counts, around the model fitted to the corner's block benches: the logic searches the band and locks, and its own lock flag must be asserted and held. The transistor run starts the whole IP from its DC point with the loop capacitor at the settling run's lock point moved by a step of 3% of the period (line short). The reference starts 0.5 ns after the DC point, the line runs six periods while the bias settles behind it, and the PFD then runs twelve compares. The PFD takes `pfd_en` on the first tap-0 edge after it rises and compares from the next one, so the first two samples of the step carry no pump charge.
+
+The transistor run counts as locked when every compare from the third on moves the error toward zero, the last error is under 0.75 of the first, the output gives 60 edges in the last ten periods and the settling run holds its flag. Its static phase error is the skew at which the pump's net charge per cycle crosses zero, from a straight line through charge against error over the compares. The charge of a compare is `C_lf` times the change of `vctrl` from half a period before its tap-0 edge to half a period after, where no pulse runs. This gives the error at which the loop settles without running the thirty or more cycles that the step needs to die out at ss. The model runs the same step from the same `vctrl` with the same two idle samples and its measured bias lag, for `model_error_pct`.
 
 ### 6.4 Logic and missing reference
 
-The logic bench (`bench/logic.py`, Icarus and cocotb, no corner) reports no failing case and no unknown output after reset, in 35 CPU-seconds (section 5.6). The missing-reference bench at tt (wire scale 1, by hand on the cells before the sampler's data buffers) gives the figures below.
+The logic bench (`bench/logic.py`, Icarus and cocotb, no corner) reports no failing case and no unknown output after reset, in 35 CPU-seconds (section 5.6). The missing-reference bench at tt (wire scale 1, by hand on the cells of this release, both runs ending 3.5 ns after `ref_lost` rises) gives the figures below, in 1156 CPU-seconds for the two runs.
 
 | figure | limit | reference stopped low | reference stopped high |
 |---|---|---|---|
 | last edge to `ref_lost` | 10 to 30 ns | 17.13 ns | 17.21 ns |
 | `clk_out` from its rail | at most 20 mV | 1 uV | 1 uV |
-| supply current | at most 1000 uA | 550.8 uA | 552 uA |
+| supply current | at most 1000 uA | 558.4 uA | 559.6 uA |
 
-The detector alone trips 17.1 ns (tt), 25.2 ns (ss) and 10.9 ns (ff) after the last edge, and at 400 MHz with 30% duty its timer peaks at 58, 39 and 96 mV against a trip near half the supply (detector runs by hand). The remaining 550 uA is the static draw of the bias generator, the pump and the window divider.
+The detector alone trips 17.1 ns (tt), 25.2 ns (ss) and 10.9 ns (ff) after the last edge, and at 400 MHz with 30% duty its timer peaks at 58, 39 and 96 mV against a trip near half the supply (detector runs by hand). The remaining 558 uA is the static draw of the bias generator, the pump and the window divider.
 
 ### 6.5 Sign-off run
 

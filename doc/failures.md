@@ -121,3 +121,23 @@ With the tap sampler's thirteen kit flip-flops the whole IP costs about 60 to 10
 ## 30. Control pins low at the operating point with the logic in the deck
 
 ngspice evaluates the bridges from the logic before the logic has run, so every bridge output sits at its low level at the DC point, which would start the loop with `preset` and `bias_en` low. The lock bench's logic top gives both inverted, and inverting bridges restore them, so the DC point sees the logic's reset values. ngspice also cuts `trtol` to 1 whenever XSPICE devices are present, which would shorten every step of the analog part, so the deck sets `xtrtol` to the default of 7.
+
+## 31. Missing-reference runs too long
+
+Each missing-reference run held the reference for 2 ns, ran 4 periods and went on for 34 ns under gear at 2 ps with the default solver, and one run took over 18 CPU-minutes at tt before it was stopped. The runs now use trap at 3 ps with KLU, end 3.5 ns after `ref_lost` rises through a second stop condition, and run side by side. The two runs at tt took 1156 CPU-seconds together and gave the same figures as before (17.13 and 17.21 ns, by hand on the cells of this release).
+
+## 32. The PFD compares one edge after its enable
+
+The PFD takes `pfd_en` on the first tap-0 edge after it rises and compares from the next edge, so the first two samples of the lock bench's step carry no pump charge. The model pumped from the first sample and ran two cycles ahead of the transistors. The model now holds the first two cycles, and the static error of the step is fitted only on compares with the PFD on.
+
+## 33. Stage bias lags the control voltage
+
+The stage currents follow `vctrl` through the error amplifier, `vbp` (300 fF and the 80-fin starving gates of every stage) and the copy into `vbn`. A small step of `vctrl` on a running line moves the line delay with a first-order lag of 1.33 ns at tt, 4.2 ns at ss and 0.64 ns at ff (bias lag bench, band and `vctrl` of the 667 MHz lock point, wire scale 1 and 2 alike). The line's own switching also disturbs the bias after a start from rest, and at ss the delay still drifts by about 1 ps a cycle four periods after the reference starts. The model now carries the lag as a parameter, and the lock bench lets the line run six periods before the PFD acts. At ss the lag is a pole near 38 MHz, close to the loop bandwidth.
+
+## 34. Static error from a settling tail
+
+The transistor run of the lock bench took its static error from the mean of the last cycles, which needed over thirty cycles for the step to die out at ss (about 0.89 a cycle). The run now lasts twelve compares, and the static error is the skew at which the pump's net charge per cycle crosses zero, fitted on charge against error, where the charge is the change of `vctrl` across each compare times `C_lf`. On the sign-off records of commit afdc55a the fit over the first twelve compares gave 0.25 ps at tt and 1.43 ps at ss, against 0.03 and 0.45 ps from the last four of thirty cycles, where the ss tail was still decaying.
+
+## 35. Whole IP stops at ff at one instant under any method
+
+At ff (band 4, wire scale 1) the transistor run of the lock bench stopped at 2.616 ns with trap at 3 ps, trap with `xmu` 0.4 (3.88 ns) and 0.3 (1.65 ns), and gear at 3 ps, each time cutting the step to 1e-23 s, while tap 10, its tap buffer and a combiner cell were switching. A step that fails at every size points to the device evaluation at that state rather than to the truncation error. Trap at 2 and at 2.5 ps passes this point, and gear at 2 ps ran the whole step (29 ns, 1244 CPU-seconds with the failed first try). The cause is not found. The bench now tries trap at 2 ps before gear.
