@@ -73,15 +73,7 @@ def lag_deck(band, vctrl, step, period, vdd, title):
               "xcp   0 vdd 0 vdd icp vctrl vdd 0 cp",
               f"xline ref_buf {taps} vbn vbp band0 band1 band2 vdd 0 vcdl",
               "",
-              f".tran 1p {stop:.5e} 0 {MAX_STEP:.3e}",
-              ".options method=trap klu",
-              ".save " + " ".join(PROBES),
-              ".control",
-              "run",
-              "wrdata biaslag.txt " + " ".join(PROBES),
-              "echo spice_done",
-              ".endc",
-              ".end", ""]
+              *decks.transient(stop, MAX_STEP, "method=trap klu", "biaslag.txt", PROBES)]
     return "\n".join(lines)
 
 

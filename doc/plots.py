@@ -59,7 +59,8 @@ def lock(data, out):
                  label="transistors")
     axes[3].plot(steps, data["model_step_ps"], marker="x", markersize=3, linewidth=0.8,
                  label="model")
-    axes[3].axhline(data["phase_error_signed_ps"], color="grey", linewidth=0.8, linestyle="--")
+    axes[3].axhline(data["phase_error_signed_ps"], color="grey", linewidth=0.8, linestyle="--",
+                    label="zero of the pump charge")
     axes[3].set_ylabel("tap 12 - tap 0 (ps)")
     axes[3].set_xlabel("reference cycle from the PFD release")
     axes[3].set_title(f"Phase step in lock, band {data['band']}, transistors (lock bench)",

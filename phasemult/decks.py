@@ -31,10 +31,30 @@ echo spice_done
 """
 
 
+def loaded_line():
+    """The line with its bias, pump and PFD, the sampler buffers and tap buffers."""
+    taps = " ".join(f"tap{k}" for k in range(TAPS))
+    lines = ["* Line with its bias, pump and PFD loads",
+             "xbias vctrl en vbn vbp icp vlo vhi vdd 0 bias",
+             "xpfd  tap0 tap12 off up upb dn dnb vdd 0 pfd",
+             "xcp   up upb dn dnb icp vctrl vdd 0 cp",
+             f"xline ref_buf {taps} vbn vbp band0 band1 band2 vdd 0 vcdl",
+             "",
+             "* Sampler inputs",
+             "* Every tap drives exactly one BUFx2 of the tap sampler, which keeps the",
+             "* flip-flops behind it off the tap, so the buffers alone load the line.",
+             *[f"xsample{k} 0 vdd tap{k} sample{k} BUFx2_ASAP7_75t_R" for k in range(TAPS)],
+             "",
+             "* Tap buffers, each phase output with 4 fF"]
+    for k in range(TAPS):
+        lines.append(f"xtap{k} tap{k} ph{k} phb{k} vdd 0 tapbuf")
+        lines.append(f"Cph{k} ph{k} 0 4f")
+    return lines
+
+
 def first_edge_deck(band, vctrl, vdd, title):
     """The line from rest, timing the first edge of a reference that rises once."""
     bits = [(band >> k) & 1 for k in range(3)]
-    taps = " ".join(f"tap{k}" for k in range(TAPS))
     lines = [f"* {title}",
              "Vdd   vdd   0 {vdd}",
              "Ven   en    0 {vdd}",
@@ -47,21 +67,7 @@ def first_edge_deck(band, vctrl, vdd, title):
               "Rref  ref_src ref_in 50",
               "xrx   ref_in ref_buf vdd 0 rx",
               "",
-              "* Line with its bias, pump and PFD loads",
-              "xbias vctrl en vbn vbp icp vlo vhi vdd 0 bias",
-              "xpfd  tap0 tap12 off up upb dn dnb vdd 0 pfd",
-              "xcp   up upb dn dnb icp vctrl vdd 0 cp",
-              f"xline ref_buf {taps} vbn vbp band0 band1 band2 vdd 0 vcdl",
-              "",
-              "* Sampler inputs",
-              "* Every tap drives exactly one BUFx2 of the tap sampler, which keeps the",
-              "* flip-flops behind it off the tap, so the buffers alone load the line.",
-              *[f"xsample{k} 0 vdd tap{k} sample{k} BUFx2_ASAP7_75t_R" for k in range(TAPS)],
-              "",
-              "* Tap buffers, each phase output with 4 fF"]
-    for k in range(TAPS):
-        lines.append(f"xtap{k} tap{k} ph{k} phb{k} vdd 0 tapbuf")
-        lines.append(f"Cph{k} ph{k} 0 4f")
+              *loaded_line()]
     threshold = 0.7 * vdd
     lines += ["",
               ".tran 1p 12n 0 5p",
@@ -91,7 +97,6 @@ def line_deck(segments, vdd, title, edges, limit, max_step=5e-12, klu=False, int
     when the last segment has ended or at limit seconds.
     """
     half = vdd / 2
-    taps = " ".join(f"tap{k}" for k in range(TAPS))
     steps = len(segments)
     lines = [f"* {title}",
              "Vdd   vdd   0 {vdd}",
@@ -104,21 +109,7 @@ def line_deck(segments, vdd, title, edges, limit, max_step=5e-12, klu=False, int
              "Rref  ref_src ref_in 50",
              "xrx   ref_in ref_buf vdd 0 rx",
              "",
-             "* Line with its bias, pump and PFD loads",
-             "xbias vctrl en vbn vbp icp vlo vhi vdd 0 bias",
-             "xpfd  tap0 tap12 off up upb dn dnb vdd 0 pfd",
-             "xcp   up upb dn dnb icp vctrl vdd 0 cp",
-             f"xline ref_buf {taps} vbn vbp band0 band1 band2 vdd 0 vcdl",
-             "",
-             "* Sampler inputs",
-             "* Every tap drives exactly one BUFx2 of the tap sampler, which keeps the",
-             "* flip-flops behind it off the tap, so the buffers alone load the line.",
-             *[f"xsample{k} 0 vdd tap{k} sample{k} BUFx2_ASAP7_75t_R" for k in range(TAPS)],
-             "",
-             "* Tap buffers, each phase output with 4 fF"]
-    for k in range(TAPS):
-        lines.append(f"xtap{k} tap{k} ph{k} phb{k} vdd 0 tapbuf")
-        lines.append(f"Cph{k} ph{k} 0 4f")
+             *loaded_line()]
 
     # One flip-flop a segment and one for the end, exactly one of them high.
     # The bridge ramps of a step are equal, so vctrl and the band pins move
@@ -287,6 +278,15 @@ def pump_differences(alone, whole):
     return out
 
 
+def transient(stop, max_step, options, table, probes, save=True):
+    """The closing lines of a transient deck that writes probes to table."""
+    lines = [f".tran 1p {stop:.5e} 0 {max_step:.3e}", f".options {options}"]
+    if save:
+        lines.append(".save " + " ".join(probes))
+    return lines + [".control", "run", f"wrdata {table} " + " ".join(probes),
+                    "echo spice_done", ".endc", ".end", ""]
+
+
 REFLOSS_PROBES = ("v(ref_buf)", "v(ref_lost)", "v(clk_out)", "i(Vdd)", "v(xdut.x)")
 
 
@@ -388,14 +388,8 @@ def lock_deck(vdd, period, cycles, title, program, max_step=2e-12):
     lines += top_netlist(0, vdd, reference, None, None)
     lines += ["", *logic_controls(vdd, program)]
     lines += ["",
-              f".tran 1p {stop:.5e} 0 {max_step:.3e}",
-              ".options method=gear xtrtol=7",
-              ".control",
-              "run",
-              "wrdata lock.txt " + " ".join(LOCK_PROBES),
-              "echo spice_done",
-              ".endc",
-              ".end", ""]
+              *transient(stop, max_step, "method=gear xtrtol=7", "lock.txt", LOCK_PROBES,
+                         save=False)]
     return "\n".join(lines)
 
 
@@ -429,13 +423,6 @@ def step_deck(band, vdd, period, cycles, vctrl0, enable, title, method=("trap", 
     lines += top_netlist(band, vdd, reference, "0", pfd_en)
     lines += ["",
               f".ic v(xdut.vctrl)={vctrl0:.6f}",
-              f".tran 1p {stop:.5e} 0 {max_step:.3e}",
-              f".options method={integration}" + (" klu" if klu else ""),
-              ".save " + " ".join(STEP_PROBES),
-              ".control",
-              "run",
-              "wrdata step.txt " + " ".join(STEP_PROBES),
-              "echo spice_done",
-              ".endc",
-              ".end", ""]
+              *transient(stop, max_step, f"method={integration}" + (" klu" if klu else ""),
+                         "step.txt", STEP_PROBES)]
     return "\n".join(lines)
