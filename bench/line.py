@@ -176,16 +176,17 @@ def run_segments(context, name, segments):
     limit = decks.LINE_START + len(steps) * EDGES * EDGE_BOUND
     title = f"line bench, {len(segments)} segments from band {segments[0][0]}"
     for attempt, (integration, max_step) in enumerate(METHODS, 1):
+        run_name = "line" if attempt == 1 else f"line_retry{attempt - 1}"
         deck = decks.line_deck(steps, context.vdd, title, EDGES, limit, max_step,
                                integration=integration)
         try:
-            spice.run(sub, "line", deck, stopped=True)
+            spice.run(sub, run_name, deck, stopped=True)
             break
-        except spice.SpiceError as error:
+        except spice.SpiceError:
             if attempt == len(METHODS):
                 raise
-            print(f"note: {error}; again with {METHODS[attempt][0]} at "
-                  f"{METHODS[attempt][1] * 1e12:.0f} ps", file=sys.stderr)
+            print(spice.retry_note(sub, run_name, spice.setting_text(integration, max_step),
+                                   spice.setting_text(*METHODS[attempt])), file=sys.stderr)
     time, (ref, tap0, tap11, tap12, seg) = spice.read_table(sub.workdir / "line.txt", 5)
     try:
         return segment_figures(time, ref, tap0, tap11, tap12, seg, context.vdd / 2, steps,

@@ -197,14 +197,17 @@ def overlap_deck(vctrl, vdd, max_step=PFD_STEPS[0]):
 def pfd_overlap(context, vctrl):
     """Overlap of the up and dn pulses of the second reference edge."""
     sub = context.child("pfd")
-    for max_step in PFD_STEPS:
+    for attempt, max_step in enumerate(PFD_STEPS):
+        name = "pfd" if attempt == 0 else f"pfd_retry{attempt}"
         try:
-            spice.run(sub, "pfd", overlap_deck(vctrl, context.vdd, max_step))
+            spice.run(sub, name, overlap_deck(vctrl, context.vdd, max_step))
             break
         except spice.SpiceError as error:
             if "timestep too small" not in str(error).lower() or max_step == PFD_STEPS[-1]:
                 raise
-            print(f"note: {error}; again with a {PFD_STEPS[-1] * 1e12:.0f} ps step", file=sys.stderr)
+            print(spice.retry_note(sub, name, spice.setting_text("trap", max_step),
+                                   spice.setting_text("trap", PFD_STEPS[attempt + 1])),
+                  file=sys.stderr)
     time, (up, dn) = spice.read_table(sub.workdir / "pfd.txt", 2)
     return overlap_from(time, up, dn, context.vdd / 2, PFD_START + PFD_PERIOD, PFD_PERIOD)
 

@@ -190,6 +190,22 @@ def run(context, name, body, kit=("R",), timeout=3600, stopped=False):
     return text, figures
 
 
+def retry_note(context, name, tried, next_try):
+    """Note for a run that failed and is tried again with another setting.
+
+    The failed run's figures are never used, and its log stays in the
+    folder under its own name. The note names that log rather than repeating
+    the ngspice message, which would read as a failure of the run that the
+    bench goes on to use.
+    """
+    return (f"note: {name}: the run with {tried} did not finish, see "
+            f"{context.workdir / (name + '.log')}; again with {next_try}")
+
+
+def setting_text(integration, max_step, klu=False):
+    return f"{integration} at {max_step * 1e12:g} ps" + (" and KLU" if klu else "")
+
+
 def read_table(path, columns):
     """Read a wrdata file: time and value pairs, one pair per vector."""
     import numpy as np

@@ -98,3 +98,14 @@ def test_control_error_raises(context_at):
     body = DIVIDER.replace("let half = v(out)", "let half = no_such_vector + 1")
     with pytest.raises(spice.SpiceError, match="invalid"):
         spice.run(context_at("tt"), "control_error", body, kit=())
+
+
+def test_retry_note_names_the_log_and_both_settings(tmp_path):
+    class Folder:
+        workdir = tmp_path
+
+    note = spice.retry_note(Folder(), "step", spice.setting_text("trap", 3e-12, True),
+                            spice.setting_text("trap", 2e-12, True))
+    assert note == (f"note: step: the run with trap at 3 ps and KLU did not finish, see "
+                    f"{tmp_path / 'step.log'}; again with trap at 2 ps and KLU")
+    assert not spice.FAILURE.search(note)

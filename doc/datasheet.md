@@ -54,7 +54,7 @@ The top-level subcircuit `phasemult` has the ports below. Supplies are `vdd` and
 
 The bias generator forces the control voltage `vctrl` across a degeneration resistor with a PMOS-input error amplifier, so the master current is `vctrl / R` and the stage current is eight times that. The control window `vlo` to `vhi` is a fixed share of the supply, which fixes it in current as a share of `vdd / R`. The window is 0.200 to 0.330 V at typical.
 
-Each stage is two current-starved inverters. Eight bands switch 26, 52 and 104 fF onto both nodes of every stage, on top of a fixed 45 fF. The line delay from tap 0 to tap 12 spans the ranges in the table below (line bench in the sign-off run of `.ci/run` on a clean clone of commit afdc55a, transistors, wire scale 1). Doubling the wire load moves each figure by less than 0.7%. The line bench loads every tap with the sampler's BUFx2 alone, since the buffer keeps the flip-flops behind it off the tap, which cuts a line deck from about 100 to about 40 CPU-seconds at tt.
+Each stage is two current-starved inverters. Eight bands switch 26, 52 and 104 fF onto both nodes of every stage, on top of a fixed 45 fF. The line delay from tap 0 to tap 12 spans the ranges in the table below (line bench in the sign-off runs of `.ci/run` on clean clones of commits afdc55a and 17f4b39, which gave the same figures, transistors, wire scale 1). Doubling the wire load moves each figure by less than 0.7%. The line bench loads every tap with the sampler's BUFx2 alone, since the buffer keeps the flip-flops behind it off the tap, which cuts a line deck from about 100 to about 40 CPU-seconds at tt.
 
 | corner | band 0 at `vhi` | band 7 at `vlo` | lowest `fref` | highest `fref` | least overlap |
 |---|---|---|---|---|---|
@@ -62,11 +62,17 @@ Each stage is two current-starved inverters. Eight bands switch 26, 52 and 104 f
 | ss | 1.313 ns | 7.529 ns | 132.8 MHz | 761.7 MHz | 13.25% |
 | ff | 0.607 ns | 3.165 ns | 316.0 MHz | 1647.6 MHz | 20.76% |
 
-These delays are those of the first edge through a line that has rested at its DC point. At tt the periodic line at 667 MHz runs about 4.7% faster (section 6.3).
+These delays are those of the first edge through a line that has rested at its DC point. In bands 1 to 7 a band capacitor that is switched in rests at `vdd` but runs near `vdd - Vt` at speed, so the settled periodic line runs about 4% faster (design failure 36). The line bench with `--periodic` gives the settled figures below (by hand, wire scale 1, 1257, 1740 and 1502 CPU-seconds), which meet the same rows.
+
+| corner | lowest `fref` | highest `fref` | least overlap |
+|---|---|---|---|
+| tt | 219.7 MHz | 1120.5 MHz | 19.23% |
+| ss | 137.7 MHz | 760.7 MHz | 15.22% |
+| ff | 347.1 MHz | 1644.0 MHz | 23.20% |
 
 ### 4.2 Loop
 
-The PFD compares tap 0 with tap 12 one period later. Its up and dn outputs are blanked while its clear is active, so the overlap for equal inputs is the reset loop alone (58.5 ps at tt, 93.1 ps at ss and wire scale 2). The pump copies `icp` into the down source at 1:1 and into the up source at a nominal 75%, and a replica at `vctrl` trims the up current by 0 to 25% through a servo that settles within 15 to 37 ns of power-up or of a `vctrl` step. The dummy node that takes the steered current is held at `vctrl` by a buffer that sinks and sources. The pump current follows the stage current, so the loop gain per cycle is near 0.16 at typical with the 1 pF filter.
+The PFD compares tap 0 with tap 12 one period later. Its up and dn outputs are blanked while its clear is active, so the overlap for equal inputs is the reset loop alone (58.5 ps at tt, 93.1 ps at ss and wire scale 2). The pump copies `icp` into the down source at 1:1 and into the up source at a nominal 75%, and a replica at `vctrl` trims the up current by 0 to 25% through a servo that settles within 15 to 37 ns of power-up or of a `vctrl` step. The dummy node that takes the steered current is held at `vctrl` by a buffer that sinks and sources. The pump current follows the stage current, so the loop gain per cycle is near 0.16 at typical with the 1 pF filter. The stage currents follow `vctrl` with a lag of 0.64 to 4.2 ns over the corners, set by the error amplifier and the 300 fF on `vbp`.
 
 ### 4.3 Start-up
 
@@ -239,19 +245,23 @@ The pump mismatch does not depend on the wire load, so one set of figures stands
 
 ### 6.2 Model
 
-The model bench gives the figures below (phase-domain model with parameters from block benches at the corner, wire scale 1). The bandwidth and cold-start rows come from the sign-off run on commit afdc55a, the other rows from runs by hand on the cells before the sampler's data buffers, which gave the same bandwidths within 0.3 MHz. The bandwidth is taken at 667 MHz with the gain of each end of the selected band.
+The model takes its parameters from block decks at the corner. The band search reads the first-edge delay of every band at `vhi`, the selected band's curve is read at four points from `vlo` to `vhi` and scaled by one periodic run at `vhi` (section 4.1 and design failure 36), and the pump currents, the PFD overlap and `C_lf` follow. For the lock bench the stage bias lag is measured too, as the time constant with which the line delay follows a 5 mV step of `vctrl` on a running line. The bandwidth is taken at 667 MHz with the gain of each end of the selected band, and it leaves the bias lag out.
+
+The table gives the model bench in the sign-off run of `.ci/run` on commit 17f4b39 (wire scale 1; wire scale 2 within 0.4 MHz and 1 mV, apart from the PFD overlap) and the bias lag from the bias lag bench at the 667 MHz lock point of each corner (by hand, wire scale 1 and 2 alike).
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth at `vlo` / `vhi` | 10 to 40 MHz | 26.6 / 16.8 MHz | 9.3 / 8.6 MHz, missed | 46.1 / 28.0 MHz, missed |
-| bandwidth at the lock point | | 18.9 MHz | 12.7 MHz | 33.4 MHz |
-| loop gain a cycle at lock | | 0.163 | 0.113 | 0.268 |
-| band at 667 MHz, lock `vctrl` | | 2, 0.313 V | 0, 0.266 V | 4, 0.313 V |
-| line gain at lock | | 4.15 ps/mV | 5.04 ps/mV | 4.39 ps/mV |
-| pump current up / down | | 39.2 / 39.3 uA | 26.7 / 26.8 uA | 48.8 / 48.9 uA |
+| bandwidth at `vlo` / `vhi` | 10 to 40 MHz | 25.3 / 16.1 MHz | 9.3 / 8.6 MHz, missed | 41.5 / 25.4 MHz, missed |
+| band at 667 MHz, lock `vctrl` | | 2, 0.2975 V | 0, 0.2658 V | 4, 0.2854 V |
+| loop gain a cycle at lock | | 0.164 | 0.113 | 0.263 |
+| line gain at lock | | 4.45 ps/mV | 5.08 ps/mV | 4.78 ps/mV |
+| pump current up / down | | 36.9 / 37.0 uA | 26.7 / 26.7 uA | 44.0 / 44.0 uA |
+| PFD overlap, wire scale 1 / 2 | | 59.8 / 65.3 ps | 86.6 / 94.7 ps | 43.3 / 46.3 ps |
+| bias lag | | 1.33 ns | 4.2 ns | 0.64 ns |
 | cold start at 400 / 667 MHz | at most 3 us (stretch) | 1.25 / 0.53 us | 0.90 / 0.40 us | 1.37 / 0.68 us |
+| CPU time | 2 min | 956 s | 855 s | 847 s |
 
-The loop gain is not constant across a band. The pump current at `vlo` is 0.56 to 0.58 of its value at `vhi`, while the line gain rises 1.9 to 2.6 times, and at ss the V-to-I runs short of headroom near `vhi`. The ratio of 5.4 between the extremes cannot be fitted into the 4:1 of the bandwidth row by `C_lf` or the pump ratio alone, so the row stays open.
+The loop gain is not constant across a band or over the corners. The pump current follows R and `C_lf`, which spread 2.5:1 from ss to ff with the supply, and at a fixed reference the gain follows the band's delay span, 1.5:1 from `vlo` to `vhi`. The row allows 3.46:1, and at ss the V-to-I floor sits inside the window (`Gm` 0.49/R at `vlo`). A pump bias with a current sink set by device strength was tried outside the product. It met the row at the three corners (11.2 to 33.2 MHz) but gave 7.3 MHz at ss and -40 C and 53.3 MHz at ff and 125 C, and it added 137 uA, so it was not taken. The row stays open. With the bias lag the closed-loop bandwidth at the lock point rises from 19.2 to 23.0 MHz at tt, 12.7 to 17.4 MHz at ss and 32.9 to 38.0 MHz at ff, with no peaking (model by hand).
 
 ### 6.3 Closed loop
 
@@ -293,14 +303,15 @@ The error falls by about 0.82 a cycle at tt and 0.885 at ss once the edges in fl
 
 ## 7. Benches
 
-Every bench is a Python script or a plain ngspice deck in `bench/`. The command benches read the corner header and the cell netlist that `signoff` hands them, and run one ngspice thread at a time. The CPU times below are those of runs by hand on a loaded 8-core machine, for one corner and wire scale, against the budget of the plan.
+Every bench is a Python script or a plain ngspice deck in `bench/`. The command benches read the corner header and the cell netlist that `signoff` hands them, and run one ngspice thread at a time. The CPU times below are those of runs by hand on a loaded 8-core machine, for one corner and wire scale, against the budget of the plan. The whole IP costs about 30 CPU-seconds a nanosecond and the line alone about 9, because every time point evaluates about 700 BSIM-CMG devices at about 12 us each, 3.6 times a point.
 
 | bench | what it measures | rows | CPU time | budget |
 |---|---|---|---|---|
-| `lock.py` | block decks for the model, settling run of the logic around the model, whole IP in lock on transistors | `lock_typical`, `lock_all_corners`, `static_phase_error`, `output_count`, `power`, `model_agreement` | about 40 min (6 for the block decks, 1.5 operating point, 0.5 settling run, 30 to 60 s a cycle in lock, 34 cycles) | 8 min |
-| `model.py` | window, line delays, pump currents, PFD overlap, then bandwidth and cold start | `loop_bandwidth`, `cold_start` | 10 to 13 min in the sign-off run | 2 min |
-| `line.py` | line delay at `vlo` and `vhi` of every band | `fref_min`, `fref_max`, `band_overlap` | about 11 min (40 s a point) | 2 min |
-| `refloss.py` | whole IP, reference stopped low and high | `refloss_detect`, `refloss_out_rail`, `refloss_idd` (tt) | 42 min | 2 min |
+| `lock.py` | block decks and bias lag for the model, settling run of the logic around the model, whole IP in lock on transistors | `lock_typical`, `lock_all_corners`, `static_phase_error`, `output_count`, `power`, `model_agreement` | about 22 min at tt and ss (8 for the block decks and the bias lag, 13 for the 29 ns transistor run, about 40 s a period) | 8 min |
+| `model.py` | window, line delays, one periodic run, pump currents, PFD overlap, then bandwidth and cold start | `loop_bandwidth`, `cold_start` | about 12 min at tt | 2 min |
+| `line.py` | first-edge line delay at `vlo` and `vhi` of every band (`--periodic` for settled periodic delays) | `fref_min`, `fref_max`, `band_overlap` | about 13 min at tt (21 to 29 min with `--periodic`) | 2 min |
+| `refloss.py` | whole IP, reference stopped low and high, each run ending 3.5 ns after `ref_lost` | `refloss_detect`, `refloss_out_rail`, `refloss_idd` (tt) | 19 min for both runs | 2 min |
+| `biaslag.py` | lag of the line delay behind a small step of `vctrl` | none, called by the lock bench | 40 to 57 s | |
 | `pump.sp` | up and down currents over the window | `pump_match_vlo`, `pump_match_mid`, `pump_match_vhi` | 9 to 15 s | 1 min |
 | `pfd.sp` | overlap for equal inputs, first pulse after enable | `pfd_overlap` | 31 to 45 s | 1 min |
 | `transfer.py` | net pump charge against input skew | `pfd_pump_zero`, `pfd_dead_zone` | 45 to 58 s | 1 min |

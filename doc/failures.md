@@ -141,3 +141,11 @@ The transistor run of the lock bench took its static error from the mean of the 
 ## 35. Whole IP stops at ff at one instant under any method
 
 At ff (band 4, wire scale 1) the transistor run of the lock bench stopped at 2.616 ns with trap at 3 ps, trap with `xmu` 0.4 (3.88 ns) and 0.3 (1.65 ns), and gear at 3 ps, each time cutting the step to 1e-23 s, while tap 10, its tap buffer and a combiner cell were switching. A step that fails at every size points to the device evaluation at that state rather than to the truncation error. Trap at 2 and at 2.5 ps passes this point, and gear at 2 ps ran the whole step (29 ns, 1244 CPU-seconds with the failed first try). The cause is not found. The bench now tries trap at 2 ps before gear.
+
+## 36. First edge slow because of the band capacitors
+
+The cause of entry 26 is the band capacitor behind each switch that is on. At rest its node charges to `vdd` through subthreshold current, while between edges at speed the NMOS switch cuts off near `vdd - Vt` (0.57 to 0.58 V at tt against 0.698 V at rest in band 2). The first edge therefore runs 4.0 to 4.15% slow in band 2 at tt over 0.30 to 0.33 V, and band 0, with no capacitor switched in, shows no such difference (-0.6%). After the first edge the delay settles within 0.01% by the fourth, and a period 20% longer adds about 0.17%. A periodic line bench, in which tap 5 drives the reference through a kit NOR so that the period follows the line, gives the settled delays but costs about twice the CPU of the first-edge runs, so the line bench keeps the first edge by default and the model scales its selected band by one periodic run at `vhi`. This put the model's lock point at tt at 0.2975 V, where the transistors lock. A band switch that leaves its capacitor at the same level at rest and at speed would remove the difference in the circuit.
+
+## 37. Periodic line deck without an operating point
+
+The first periodic deck gated the reference with a kit NAND, and its operating point under the default solver went to NaN. A NOR that holds the reference low converges in 968 iterations. Under KLU no line deck with the PFD's kit flip-flops finds its operating point, so the line decks keep the default solver.
