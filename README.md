@@ -37,7 +37,7 @@ The table gives the main figures of this release. No layout exists on this kit, 
 | logic bench, reset test | no failure, no unknown output | 0, 0 | logic bench, Icarus and cocotb |
 | CPU time of `.ci/run` | 200 CPU-minutes | about 400 by the single-run times, missed | bench CPU times in section 7 of the datasheet |
 
-In the sign-off run on commit 17f4b39 the ff lock run at wire scale 1 gave the figures above but was voided by `signoff`, because the bench's note on a retried transient repeated the ngspice message of the stopped try. That run took 87 minutes on 8 cores and ended SIGNOFF FAIL on those four rows alone. The note no longer repeats the message, and no `.ci/run` on a clean clone of the final commit has been seen to end.
+In the sign-off run on commit 17f4b39 the ff lock run at wire scale 1 gave the figures above but was voided by `signoff`, because the bench's note on a retried transient repeated the ngspice message of the stopped try. That run took 87 minutes on 8 cores and ended SIGNOFF FAIL on those four rows alone. The note no longer repeats the message, and `signoff sim` of the lock bench at ff then met every lock row at both wire scales. No `.ci/run` on a clean clone of the final commit has been seen to end.
 
 The loop settles within 2 ps of zero phase error at every corner, where the first closed loop held tap 12 159 ps ahead of tap 0, and the model follows the transistors' phase step within 9%. The up source of the pump is matched to the down source by construction and its servo settles within the bias-settle time, the PFD's overlap is within its budget, and the DC point of the whole IP is defined by the reference detector. The bandwidth spread over the band and the corners and the CPU time of the benches are open, as are the blocks not yet built. Every unmet row and every part not yet built is listed in `signoff/pending`.
 

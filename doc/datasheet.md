@@ -285,7 +285,7 @@ The detector alone trips 17.1 ns (tt), 25.2 ns (ss) and 10.9 ns (ff) after the l
 
 ### 6.5 Sign-off run
 
-The sign-off run of `.ci/run` on a clean clone of commit 17f4b39 (8 cores, 87 minutes in all, 59 of them for the rows and 28 for the faults) gave the line figures of section 4.1, the model figures of section 6.2 and the lock figures below (lock bench, two runs, transistors in the second). At ff and wire scale 1 the transistor run stopped with trap at 3 ps at 1.65 ns and went on with trap at 2 ps, which gave the figures in the table, but the bench's note repeated the ngspice message of the stopped run, so `signoff` voided that run and marked its four rows as giving no value. The note now names the stopped run's log instead, which that run did not yet include.
+The sign-off run of `.ci/run` on a clean clone of commit 17f4b39 (8 cores, 87 minutes in all, 59 of them for the rows and 28 for the faults) gave the line figures of section 4.1, the model figures of section 6.2 and the lock figures below (lock bench, two runs, transistors in the second). At ff and wire scale 1 the transistor run stopped with trap at 3 ps at 1.65 ns and went on with trap at 2 ps, which gave the figures in the table, but the bench's note repeated the ngspice message of the stopped run, so `signoff` voided that run and marked its four rows as giving no value. The note now names the stopped run's log instead, and `signoff sim` of the lock bench at ff on commit 64ba352 then judged every lock row at both wire scales as met, with the figures of the table.
 
 | figure | limit | tt, wire scale 1 / 2 | ss, wire scale 1 / 2 | ff, wire scale 1 / 2 |
 |---|---|---|---|---|

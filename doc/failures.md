@@ -149,3 +149,7 @@ The cause of entry 26 is the band capacitor behind each switch that is on. At re
 ## 37. Periodic line deck without an operating point
 
 The first periodic deck gated the reference with a kit NAND, and its operating point under the default solver went to NaN. A NOR that holds the reference low converges in 968 iterations. Under KLU no line deck with the PFD's kit flip-flops finds its operating point, so the line decks keep the default solver.
+
+## 38. A retried run voided by its own note
+
+The lock bench's note on a retried transient repeated the ngspice message of the try that stopped ("Timestep too small"), and `signoff` voids a run whose output holds an ngspice error. In the sign-off run of commit 17f4b39 the ff run at wire scale 1 therefore gave no value for four rows, although its retry at 2 ps ran to the end and locked. Each try now runs under its own name, so its log stays in the folder, and the note names that log. `signoff sim` of the lock bench at ff then met every lock row.
