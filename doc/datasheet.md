@@ -72,7 +72,7 @@ These delays are those of the first edge through a line that has rested at its D
 
 ### 4.2 Loop
 
-The PFD compares tap 0 with tap 12 one period later. Its up and dn outputs are blanked while its clear is active, so the overlap for equal inputs is the reset loop alone (58.5 ps at tt, 93.1 ps at ss and wire scale 2). The pump copies `icp` into the down source at 1:1 and into the up source at a nominal 75%, and a replica at `vctrl` trims the up current by 0 to 25% through a servo that settles within 15 to 37 ns of power-up or of a `vctrl` step. The dummy node that takes the steered current is held at `vctrl` by a buffer that sinks and sources. The pump current follows the stage current, so the loop gain per cycle is near 0.16 at typical with the 1 pF filter. The stage currents follow `vctrl` with a lag of 0.64 to 4.2 ns over the corners, set by the error amplifier and the 300 fF on `vbp`.
+The PFD compares tap 0 with tap 12 one period later. Its up and dn outputs are blanked while its clear is active, so the overlap for equal inputs is the reset loop alone (58.5 ps at tt, 93.1 ps at ss and wire scale 2). The pump copies `icp` into the down source at 1:1 and into the up source at a nominal 75%, and a replica at `vctrl` trims the up current by 0 to 25% through a servo that settles within 15 to 37 ns of power-up or of a `vctrl` step. The dummy node that takes the steered current is held at `vctrl` by a buffer that sinks and sources. The pump current follows the stage current, so the loop gain per cycle is near 0.16 at typical with the 1 pF filter. The stage currents follow `vctrl` with a lag of 0.64 to 4.2 ns over the corners (bias lag bench by hand, transistors), set by the error amplifier and the 300 fF on `vbp`.
 
 ### 4.3 Start-up
 
@@ -247,7 +247,7 @@ The pump mismatch does not depend on the wire load, so one set of figures stands
 
 The model takes its parameters from block decks at the corner. The band search reads the first-edge delay of every band at `vhi`, the selected band's curve is read at four points from `vlo` to `vhi` and scaled by one periodic run at `vhi` (section 4.1 and design failure 36), and the pump currents, the PFD overlap and `C_lf` follow. For the lock bench the stage bias lag is measured too, as the time constant with which the line delay follows a 5 mV step of `vctrl` on a running line. The bandwidth is taken at 667 MHz with the gain of each end of the selected band, and it leaves the bias lag out.
 
-The table gives the model bench in the sign-off run of `.ci/run` on commit 17f4b39 (wire scale 1; wire scale 2 within 0.4 MHz and 1 mV, apart from the PFD overlap) and the bias lag from the bias lag bench at the 667 MHz lock point of each corner (by hand, wire scale 1 and 2 alike).
+The table gives the model bench in the sign-off run of `.ci/run` on commit 17f4b39 (parameters from transistor block decks, bandwidth and cold start from the model, wire scale 1; wire scale 2 within 0.4 MHz and 1 mV, apart from the PFD overlap) and the bias lag from the bias lag bench at the 667 MHz lock point of each corner (by hand, transistors, wire scale 1 and 2 alike).
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -285,7 +285,7 @@ The detector alone trips 17.1 ns (tt), 25.2 ns (ss) and 10.9 ns (ff) after the l
 
 ### 6.5 Sign-off run
 
-The sign-off run of `.ci/run` on a clean clone of commit 17f4b39 (8 cores, 87 minutes in all, 59 of them for the rows and 28 for the faults) gave the line figures of section 4.1, the model figures of section 6.2 and the lock figures below (lock bench, two runs, transistors in the second). At ff and wire scale 1 the transistor run stopped with trap at 3 ps at 1.65 ns and went on with trap at 2 ps, which gave the figures in the table, but the bench's note repeated the ngspice message of the stopped run, so `signoff` voided that run and marked its four rows as giving no value. The note now names the stopped run's log instead, and `signoff sim` of the lock bench at ff on commit 64ba352 then judged every lock row at both wire scales as met, with the figures of the table.
+The sign-off run of `.ci/run` on a clean clone of commit 17f4b39 (8 cores, 87 minutes in all, 59 of them for the rows and 28 for the faults) gave the line figures of section 4.1, the model figures of section 6.2 and the lock figures below (lock bench, two runs: the settling rows from the RTL around the model, every other row from the transistor run, and the agreement row from both). At ff and wire scale 1 the transistor run stopped with trap at 3 ps at 1.65 ns and went on with trap at 2 ps, which gave the figures in the table, but the bench's note repeated the ngspice message of the stopped run, so `signoff` voided that run and marked its four rows as giving no value. The note now names the stopped run's log instead, and `signoff sim` of the lock bench at ff on commit 64ba352 then judged every lock row at both wire scales as met, with the figures of the table.
 
 | figure | limit | tt, wire scale 1 / 2 | ss, wire scale 1 / 2 | ff, wire scale 1 / 2 |
 |---|---|---|---|---|

@@ -153,3 +153,7 @@ The first periodic deck gated the reference with a kit NAND, and its operating p
 ## 38. A retried run voided by its own note
 
 The lock bench's note on a retried transient repeated the ngspice message of the try that stopped ("Timestep too small"), and `signoff` voids a run whose output holds an ngspice error. In the sign-off run of commit 17f4b39 the ff run at wire scale 1 therefore gave no value for four rows, although its retry at 2 ps ran to the end and locked. Each try now runs under its own name, so its log stays in the folder, and the note names that log. `signoff sim` of the lock bench at ff then met every lock row.
+
+## 39. Bias lag and periodic line benches that misread their runs
+
+The first bias lag fit stopped at its starting guess of 1 ns, because least squares in seconds saw residuals of 1e-12 and ended at once. It now fits in picoseconds and nanoseconds. Without a settling term the ss fit read 3.6 to 4.6 ns, because the delay was still drifting from the start when `vctrl` stepped. A term for the bias settling after the start, sharing the same time constant, gives 4.2 ns with 0.19 ps rms. In the periodic line bench, pairing tap-0 and tap-12 edges by count broke when a start from `uic` swallowed a pulse, so the deck starts from its operating point and each delay must read 6 to 20 stage delays, or the bench fails.
