@@ -175,18 +175,12 @@ def run_segments(context, name, segments):
     steps, report = with_settling(segments)
     limit = decks.LINE_START + len(steps) * EDGES * EDGE_BOUND
     title = f"line bench, {len(segments)} segments from band {segments[0][0]}"
-    for attempt, (integration, max_step) in enumerate(METHODS, 1):
-        run_name = "line" if attempt == 1 else f"line_retry{attempt - 1}"
-        deck = decks.line_deck(steps, context.vdd, title, EDGES, limit, max_step,
-                               integration=integration)
-        try:
-            spice.run(sub, run_name, deck, stopped=True)
-            break
-        except spice.SpiceError:
-            if attempt == len(METHODS):
-                raise
-            print(spice.retry_note(sub, run_name, spice.setting_text(integration, max_step),
-                                   spice.setting_text(*METHODS[attempt])), file=sys.stderr)
+    tries = [("line" if attempt == 0 else f"line_retry{attempt}",
+              decks.line_deck(steps, context.vdd, title, EDGES, limit, max_step,
+                              integration=integration),
+              spice.setting_text(integration, max_step))
+             for attempt, (integration, max_step) in enumerate(METHODS)]
+    spice.run_tries(sub, tries, stopped=True)
     time, (ref, tap0, tap11, tap12, seg) = spice.read_table(sub.workdir / "line.txt", 5)
     try:
         return segment_figures(time, ref, tap0, tap11, tap12, seg, context.vdd / 2, steps,

@@ -330,20 +330,13 @@ def step_run(context, params, band, vctrl_lock, period, cycles=STEP_CYCLES):
     gain = params.line_gain(vctrl_lock, band)
     vctrl0 = min(vctrl_lock + STEP_SHARE * period / gain, params.vhi)
     enable = STEP_START + STEP_RUN_IN * period
-    for attempt, setting in enumerate(STEP_SETTINGS):
-        name = "step" if attempt == 0 else f"step_retry{attempt}"
-        deck = decks.step_deck(band, context.vdd, period, STEP_RUN_IN + cycles + 1, vctrl0, enable,
-                               f"lock bench, transistors in lock, band {band}", setting,
-                               STEP_START)
-        try:
-            spice.run(context, name, deck, timeout=LOOP_TIMEOUT)
-            break
-        except spice.SpiceError:
-            if setting == STEP_SETTINGS[-1]:
-                raise
-            print(spice.retry_note(context, name, spice.setting_text(*setting),
-                                   spice.setting_text(*STEP_SETTINGS[attempt + 1])),
-                  file=sys.stderr)
+    tries = [("step" if attempt == 0 else f"step_retry{attempt}",
+              decks.step_deck(band, context.vdd, period, STEP_RUN_IN + cycles + 1, vctrl0, enable,
+                              f"lock bench, transistors in lock, band {band}", setting,
+                              STEP_START),
+              spice.setting_text(*setting))
+             for attempt, setting in enumerate(STEP_SETTINGS)]
+    spice.run_tries(context, tries, timeout=LOOP_TIMEOUT)
     time, (tap0, tap12, clk_out, vctrl, current, _) = spice.read_table(
         context.workdir / "step.txt", len(decks.STEP_PROBES))
     # ngspice gives a source's current into its + node, so the supply draw is -i(Vdd)
@@ -397,19 +390,12 @@ def full_run(context, params, period, cycles, band):
     operating_point(context, 0)
     program = compile_logic(context.workdir, band)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    for attempt, max_step in enumerate(MAX_STEPS):
-        name = "loop" if attempt == 0 else f"loop_retry{attempt}"
-        deck = decks.lock_deck(context.vdd, period, cycles,
-                               f"lock bench, logic in the loop, band {band}", program, max_step)
-        try:
-            spice.run(context, name, deck, timeout=LOOP_TIMEOUT)
-            break
-        except spice.SpiceError as error:
-            if "timestep too small" not in str(error).lower() or max_step == MAX_STEPS[-1]:
-                raise
-            print(spice.retry_note(context, name, spice.setting_text("gear", max_step),
-                                   spice.setting_text("gear", MAX_STEPS[attempt + 1])),
-                  file=sys.stderr)
+    tries = [("loop" if attempt == 0 else f"loop_retry{attempt}",
+              decks.lock_deck(context.vdd, period, cycles,
+                              f"lock bench, logic in the loop, band {band}", program, max_step),
+              spice.setting_text("gear", max_step))
+             for attempt, max_step in enumerate(MAX_STEPS)]
+    spice.run_tries(context, tries, again=spice.stopped_on_step, timeout=LOOP_TIMEOUT)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     time, (tap0, tap12, clk_out, vctrl, current, _, pfd_en, flag) = spice.read_table(
         context.workdir / "lock.txt", len(decks.LOCK_PROBES))

@@ -197,17 +197,10 @@ def overlap_deck(vctrl, vdd, max_step=PFD_STEPS[0]):
 def pfd_overlap(context, vctrl):
     """Overlap of the up and dn pulses of the second reference edge."""
     sub = context.child("pfd")
-    for attempt, max_step in enumerate(PFD_STEPS):
-        name = "pfd" if attempt == 0 else f"pfd_retry{attempt}"
-        try:
-            spice.run(sub, name, overlap_deck(vctrl, context.vdd, max_step))
-            break
-        except spice.SpiceError as error:
-            if "timestep too small" not in str(error).lower() or max_step == PFD_STEPS[-1]:
-                raise
-            print(spice.retry_note(sub, name, spice.setting_text("trap", max_step),
-                                   spice.setting_text("trap", PFD_STEPS[attempt + 1])),
-                  file=sys.stderr)
+    tries = [("pfd" if attempt == 0 else f"pfd_retry{attempt}",
+              overlap_deck(vctrl, context.vdd, max_step), spice.setting_text("trap", max_step))
+             for attempt, max_step in enumerate(PFD_STEPS)]
+    spice.run_tries(sub, tries, again=spice.stopped_on_step)
     time, (up, dn) = spice.read_table(sub.workdir / "pfd.txt", 2)
     return overlap_from(time, up, dn, context.vdd / 2, PFD_START + PFD_PERIOD, PFD_PERIOD)
 

@@ -71,18 +71,14 @@ def analyse(time, ref_buf, ref_lost, clk_out, supply, vdd):
 def run_case(context, band, period, level):
     name = "high" if level else "low"
     sub = context.child(name)
-    for attempt, setting in enumerate(SETTINGS):
-        run_name = "refloss" if attempt == 0 else f"refloss_retry{attempt}"
-        deck = decks.refloss_deck(band, context.vdd, period, CYCLES, level, TAIL, HOLD,
-                                  f"refloss bench, reference stopped {name}", setting)
-        try:
-            spice.run(sub, run_name, deck, timeout=RUN_TIMEOUT, stopped=True)
-            break
-        except spice.SpiceError as error:
-            if setting == SETTINGS[-1] or "stop condition" in str(error):
-                raise
-            print(spice.retry_note(sub, run_name, spice.setting_text(*setting),
-                                   spice.setting_text(*SETTINGS[attempt + 1])), file=sys.stderr)
+    # a detector that never trips is a result, and no other step would change it
+    tries = [("refloss" if attempt == 0 else f"refloss_retry{attempt}",
+              decks.refloss_deck(band, context.vdd, period, CYCLES, level, TAIL, HOLD,
+                                 f"refloss bench, reference stopped {name}", setting),
+              spice.setting_text(*setting))
+             for attempt, setting in enumerate(SETTINGS)]
+    spice.run_tries(sub, tries, again=lambda error: "stop condition" not in str(error),
+                    timeout=RUN_TIMEOUT, stopped=True)
     time, (ref_buf, ref_lost, clk_out, current, _) = spice.read_table(
         sub.workdir / "refloss.txt", len(decks.REFLOSS_PROBES))
     # ngspice gives a source's current into its + node, so the supply draw is -i(Vdd)

@@ -202,6 +202,27 @@ def retry_note(context, name, tried, next_try):
             f"{context.workdir / (name + '.log')}; again with {next_try}")
 
 
+def run_tries(context, tries, again=lambda error: True, **options):
+    """Run (name, body, setting) tries in turn until one finishes; its name.
+
+    A try that fails is followed by the next one when again(error) holds,
+    with a retry_note on stderr. The last try's failure, or one that again
+    refuses, is raised.
+    """
+    for index, (name, body, setting) in enumerate(tries):
+        try:
+            run(context, name, body, **options)
+            return name
+        except SpiceError as error:
+            if index == len(tries) - 1 or not again(error):
+                raise
+            print(retry_note(context, name, setting, tries[index + 1][2]), file=sys.stderr)
+
+
+def stopped_on_step(error):
+    return "timestep too small" in str(error).lower()
+
+
 def setting_text(integration, max_step, klu=False):
     return f"{integration} at {max_step * 1e12:g} ps" + (" and KLU" if klu else "")
 

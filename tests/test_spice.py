@@ -109,3 +109,54 @@ def test_retry_note_names_the_log_and_both_settings(tmp_path):
     assert note == (f"note: step: the run with trap at 3 ps and KLU did not finish, see "
                     f"{tmp_path / 'step.log'}; again with trap at 2 ps and KLU")
     assert not spice.FAILURE.search(note)
+
+
+def fake_runs(monkeypatch, failures):
+    """spice.run that fails with the given message for each name in failures."""
+    calls = []
+
+    def run(context, name, body, **options):
+        calls.append((name, body, options))
+        if name in failures:
+            raise spice.SpiceError(f"{name}: {failures[name]}")
+        return "", {}
+
+    monkeypatch.setattr(spice, "run", run)
+    return calls
+
+
+TRIES = [("step", "deck 1", "trap at 3 ps"), ("step_retry1", "deck 2", "trap at 2 ps"),
+         ("step_retry2", "deck 3", "gear at 2 ps")]
+
+
+def test_run_tries_stops_at_the_first_run_that_finishes(monkeypatch, tmp_path, capsys):
+    class Folder:
+        workdir = tmp_path
+
+    calls = fake_runs(monkeypatch, {"step": "doAnalyses: TRAN:  Timestep too small"})
+    assert spice.run_tries(Folder(), TRIES, timeout=5) == "step_retry1"
+    assert [(name, body) for name, body, _ in calls] == [("step", "deck 1"),
+                                                         ("step_retry1", "deck 2")]
+    assert calls[1][2] == {"timeout": 5}
+    note = capsys.readouterr().err
+    assert "trap at 3 ps did not finish" in note and "again with trap at 2 ps" in note
+    assert "Timestep" not in note
+
+
+def test_run_tries_raises_the_last_failure(monkeypatch, tmp_path):
+    class Folder:
+        workdir = tmp_path
+
+    fake_runs(monkeypatch, {name: "aborted" for name, _, _ in TRIES})
+    with pytest.raises(spice.SpiceError, match="step_retry2"):
+        spice.run_tries(Folder(), TRIES)
+
+
+def test_run_tries_raises_a_failure_that_no_retry_can_mend(monkeypatch, tmp_path):
+    class Folder:
+        workdir = tmp_path
+
+    calls = fake_runs(monkeypatch, {"step": "the stop condition was never met"})
+    with pytest.raises(spice.SpiceError, match="stop condition"):
+        spice.run_tries(Folder(), TRIES, again=spice.stopped_on_step)
+    assert len(calls) == 1
