@@ -14,9 +14,11 @@ runs cost about twice the CPU. Every block around the line is the
 project's transistor cell.
 """
 import argparse
+import hashlib
 import json
 import resource
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -36,6 +38,16 @@ EDGE_BOUND = 15e-9     # longest period of any corner, for the run's time limit
 # collapsed to nothing, so a failed run is tried again on a shorter step. trap
 # at 5 ps is within 0.05% of a 1 ps step on band 2 at typical.
 METHODS = (("trap", 5e-12), ("trap", 3e-12), ("gear", 2e-12))
+
+# First-edge runs
+# From zero the operating point of the first-edge deck takes direct Newton and
+# then dynamic gmin stepping, about 1500 iterations, because the OSDI model has
+# no Newton limiting. Started from the solution of another band or vctrl of
+# the same corner it converges in under ten, and then also under KLU, which
+# finds no operating point from zero. The first run of a process pays the full
+# search, and every later one starts from the nearest solution held here.
+_starts = {}
+_starts_lock = threading.Lock()
 
 # ------------------------------------------------------------------------------
 # Runs
@@ -168,17 +180,23 @@ def run_segments(context, name, segments):
     """One periodic run through the segments.
 
     The first segment, and each that steps vctrl, runs twice (with_settling).
-    The run keeps the default solver because the PFD's flip-flops leave the
-    operating point of this deck without a solution under KLU.
+    The PFD's flip-flops leave the operating point of this deck without a
+    solution under KLU from zero. A first-edge solution of the same process,
+    where there is one, starts the operating point, and the first try then
+    runs under KLU (b0 at vhi, typical: 78 instead of 107 CPU-s, the same
+    delay). Its retries keep the default solver.
     """
     sub = context.child(name)
     steps, report = with_settling(segments)
     limit = decks.LINE_START + len(steps) * EDGES * EDGE_BOUND
     title = f"line bench, {len(segments)} segments from band {segments[0][0]}"
+    with _starts_lock:
+        start = nearest_start(_starts.get(start_key(context), {}), *segments[0])
     tries = [("line" if attempt == 0 else f"line_retry{attempt}",
               decks.line_deck(steps, context.vdd, title, EDGES, limit, max_step,
-                              integration=integration),
-              spice.setting_text(integration, max_step))
+                              klu=start is not None and attempt == 0,
+                              integration=integration, start=start),
+              spice.setting_text(integration, max_step, start is not None and attempt == 0))
              for attempt, (integration, max_step) in enumerate(METHODS)]
     spice.run_tries(sub, tries, stopped=True)
     time, (ref, tap0, tap11, tap12, seg) = spice.read_table(sub.workdir / "line.txt", 5)
@@ -194,13 +212,49 @@ def delay_point(context, band, vctrl):
     return run_segments(context, name, [(band, vctrl)])[0]
 
 
+def start_key(context):
+    """Solutions are shared only between runs of the same header and cells."""
+    text = context.header.read_text() + context.netlist.read_text()
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def nearest_start(solutions, band, vctrl):
+    """The stored solution of the same band nearest in vctrl, else of the nearest band."""
+    if not solutions:
+        return None
+    key = min(solutions, key=lambda point: (abs(point[0] - band), abs(point[1] - vctrl)))
+    return solutions[key]
+
+
 def first_edge_point(context, band, vctrl):
     """Delay of the first edge through the line from rest, one short run."""
     name = f"first_b{band}_v{int(round(vctrl * 1e4)):04d}"
     sub = context.child(name)
-    deck = decks.first_edge_deck(band, vctrl, context.vdd,
-                                 f"line bench, first edge, band {band}, vctrl {vctrl:.4f} V")
-    spice.run(sub, "line", deck, stopped=True)
+    title = f"line bench, first edge, band {band}, vctrl {vctrl:.4f} V"
+    stored = start_key(context)
+    with _starts_lock:
+        start = nearest_start(_starts.get(stored, {}), band, vctrl)
+
+    # A run from a stored start that fails is tried again from zero under the
+    # default solver.
+    step = decks.FIRST_EDGE_STEP
+    from_zero = (decks.first_edge_deck(band, vctrl, context.vdd, title),
+                 spice.setting_text("trap", step))
+    if start is None:
+        tries = [("line", *from_zero)]
+    else:
+        tries = [("line", decks.first_edge_deck(band, vctrl, context.vdd, title, start=start,
+                                                klu=True),
+                  spice.setting_text("trap", step, True) + " from a stored start"),
+                 ("line_retry1", *from_zero)]
+    used = spice.run_tries(sub, tries, stopped=True)
+    try:
+        solution = decks.initial_solution((sub.workdir / f"{used}.log").read_text())
+    except ValueError as error:
+        raise spice.SpiceError(f"{name}: {error}") from error
+    with _starts_lock:
+        _starts.setdefault(stored, {})[(band, vctrl)] = decks.start_nodes(solution)
+
     time, (ref, tap0, tap11, tap12) = spice.read_table(sub.workdir / "line.txt", 4)
     half = context.vdd / 2
     edges = {name: measure.crossings(time, wave, half)
@@ -256,6 +310,8 @@ def main(argv=None):
         levels = list(np.linspace(high, low, max(args.points, 2)))
         levels[0], levels[-1] = high, low
         if args.periodic:
+            # One first-edge run gives the periodic runs their start.
+            first_edge_point(context, 0, levels[0])
             groups = [[int(band) for band in part]
                       for part in np.array_split(range(BANDS), max(min(args.jobs, BANDS), 1))]
             with ThreadPoolExecutor(max_workers=len(groups)) as pool:
@@ -263,9 +319,11 @@ def main(argv=None):
                     context, f"bands{bands[0]}to{bands[-1]}", plan(bands, levels)), groups)
                 points = [point for run in runs for point in run]
         else:
+            # The first run finds its operating point alone, and the rest start from it.
             jobs = [(band, level) for band in range(BANDS) for level in levels]
+            points = [first_edge_point(context, *jobs[0])]
             with ThreadPoolExecutor(max_workers=max(args.jobs, 1)) as pool:
-                points = list(pool.map(lambda job: first_edge_point(context, *job), jobs))
+                points += pool.map(lambda job: first_edge_point(context, *job), jobs[1:])
         result = figures_from(points, low, high)
     except (spice.SpiceError, measure.MeasureError, ValueError, OSError) as error:
         print(f"line bench failed: {error}", file=sys.stderr)

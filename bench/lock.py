@@ -11,7 +11,7 @@ the settling run the RTL, at its full counts, searches the band and locks
 the phase-domain model fitted to them, and its own lock flag must be
 asserted and held. The transistor run then starts the whole IP from its DC
 point at the settling run's band, with vctrl at the settling run's lock
-point moved by a phase step, and runs twelve cycles with the PFD on. It
+point moved by a phase step, and runs ten cycles with the PFD on. It
 shows the output count over ten periods, a correction of the right sign,
 the power, and the static phase error as the skew at which the pump's net
 charge per cycle crosses zero. The model runs the same step for
@@ -56,8 +56,8 @@ LOOP_TIMEOUT = 4 * 3600     # wall seconds, since one closed-loop run can pass a
 COMPARE_CYCLES = 30         # cycles of a full run compared with the model
 SETTLE_CYCLES = 900         # settling run at full counts, search and lock included
 STEP_START = 0.5e-9         # reference held low after the DC point
-STEP_RUN_IN = 6             # periods before the PFD acts, while the bias settles behind the line
-STEP_CYCLES = 12            # transistor run in lock, cycles with the PFD on
+STEP_RUN_IN = 4             # periods before the PFD acts, while the bias settles behind the line
+STEP_CYCLES = 10            # transistor run in lock, cycles with the PFD on
 STEP_SHARE = 0.03           # phase step of the transistor run, line short, as a share of the period
 FIT_SKIP = 3                # first cycles of the step, while the edges in flight take up the change
 END_SHARE = 0.75            # largest share of the start error left at the end of the run
@@ -439,6 +439,7 @@ def main(argv=None):
     context = spice.Context("lock_full" if args.full else "lock", args.corner, args.wire_scale)
     period = 1e-6 / args.freq_mhz
     params = model_bench.measure(context.child("model"), 1 / period, search_only=True, lag=True)
+    print(f"blocks_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     if args.full:
         band = args.band if args.band is not None else pick_band(params.delay[:, -1], period)
         result = full_run(context, params, period, args.cycles, band)

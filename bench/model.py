@@ -32,6 +32,11 @@ F_LOW = 400e6
 # a seven-point sweep (band 2 at typical), where one point was 13% low at vhi.
 MIDDLE_POINTS = 2
 
+# Band search on simulated bands. Each band adds about 0.37 of band 0's delay
+# at vhi (3.3 to 3.8 times band 0 at band 7 over the corners).
+START_BAND = 2
+BAND_STEP = 0.37
+
 # PFD stand-in inputs: starved-stage edges behind a real source impedance. The
 # overlap is the PFD's reset loop and does not depend on the period, so a short
 # period keeps the transient short.
@@ -64,15 +69,90 @@ def periodic_share(context, band, vctrl, first_edge):
     return periodic / first_edge
 
 
-def selected_band(fast_delays, period):
-    """Band 0 upward at vhi, keeping the band below the first that reads long."""
-    for band, delay in enumerate(fast_delays):
-        if not sampler.reads_short(sampler.sampler_word(delay, period)):
-            if band == 0:
-                raise spice.SpiceError("band 0 reads long at vhi: the reference is too fast "
-                                       "for every band")
-            return band - 1
-    return BANDS - 1
+def reads_short(delay, period):
+    return sampler.reads_short(sampler.sampler_word(delay, period))
+
+
+def bracket(fast, period):
+    """Highest band known to read short and lowest known to read long, -1 and BANDS if none.
+
+    fast maps band to line delay at vhi. A band that reads short above one
+    that reads long is an error, because the line slows with every band.
+    """
+    short = [band for band, delay in fast.items() if reads_short(delay, period)]
+    long = [band for band in fast if band not in short]
+    low, high = max(short, default=-1), min(long, default=BANDS)
+    if low > high:
+        raise spice.SpiceError(f"band {low} reads short at vhi above band {high}, which reads long")
+    return low, high
+
+
+def next_probe(fast, period, low, high):
+    """The band between low and high that the line delays so far predict as the last short one.
+
+    The delay at vhi rises by nearly the same step each band, so two known
+    bands give the step, one band takes BAND_STEP of its band-0 delay a band,
+    and with none the search starts at START_BAND.
+    """
+    known = sorted(fast)
+    if not known:
+        guess = START_BAND
+    elif len(known) == 1:
+        band = known[0]
+        floor = fast[band] / (1 + BAND_STEP * band)
+        guess = (period / floor - 1) / BAND_STEP
+    else:
+        pair = [low, high] if low >= 0 and high < BANDS else sorted(
+            known, key=lambda band: abs(fast[band] - period))[:2]
+        first, second = sorted(pair)
+        step = (fast[second] - fast[first]) / (second - first)
+        guess = first + (period - fast[first]) / step if step > 0 else low + 1
+    return int(np.clip(np.floor(guess), low + 1, high - 1))
+
+
+def band_search(context, period, high, fast):
+    """The band that the band search keeps at period, simulating bands at vhi as needed.
+
+    fast maps band to first-edge delay at vhi and gains every band that is
+    simulated. The line slows with every band, so a band that reads short
+    next to one that reads long settles the search, and the probes home in
+    on that pair rather than climbing from band 0.
+    """
+    for _ in range(BANDS):
+        low, top = bracket(fast, period)
+        if top == 0:
+            raise spice.SpiceError("band 0 reads long at vhi: the reference is too fast "
+                                   "for every band")
+        if low == BANDS - 1 or low + 1 == top:
+            return low
+        band = next_probe(fast, period, low, top)
+        fast[band] = line_delay(context, band, high)
+    raise spice.SpiceError(f"band search at {1e-6 / period:.0f} MHz did not settle")
+
+
+def fast_column(fast):
+    """Delay at vhi of every band, the unsimulated bands on the line through their neighbours.
+
+    Bands between two simulated bands are interpolated, and bands outside
+    them follow the step of the nearest two, so the column keeps the order
+    of the bands that the search read.
+    """
+    known = sorted(fast)
+    if len(known) < 2:
+        raise spice.SpiceError(f"{len(known)} band simulated at vhi, two needed")
+    column = []
+    for band in range(BANDS):
+        if band in fast:
+            column.append(fast[band])
+            continue
+        index = int(np.clip(np.searchsorted(known, band), 1, len(known) - 1))
+        first, second = known[index - 1], known[index]
+        step = (fast[second] - fast[first]) / (second - first)
+        column.append(fast[first] + step * (band - first))
+    column = np.array(column)
+    if np.any(column <= 0) or np.any(np.diff(column) <= 0):
+        raise spice.SpiceError(f"line delays at vhi do not rise with the band: {column}")
+    return column
 
 
 def fill_table(curve, selected, fast, band7_slow):
@@ -298,47 +378,35 @@ def measure(context, freq_hz=F_HIGH, known=None, search_only=False, lag=False):
     """LoopParams at the context's corner for a reference at freq_hz.
 
     known maps (band, "vhi") to a line delay that the calling bench has
-    already simulated in this run, so that it is not simulated twice. With
-    search_only the bands at vhi are simulated only up to the first that
-    reads long, as the band search probes them, and the slower bands and
-    band 7 at vlo follow the step of the last two simulated bands. This
-    serves a bench that locks at freq_hz alone. The selected band's curve is
-    scaled to the periodic line, and with lag the bias lag is measured at
-    the lock point.
+    already simulated in this run, so that it is not simulated twice. Bands
+    at vhi are simulated only as far as the band search at freq_hz needs
+    them, and at F_LOW too unless search_only, which serves a bench that
+    locks at freq_hz alone. Every other band follows the simulated ones
+    (fast_column) and takes the selected band's curve scaled to its own
+    delay at vhi. The selected band's curve is scaled to the periodic line,
+    and with lag the bias lag is measured at the lock point.
     """
     period = 1 / freq_hz
     low, high = line.window(context)
-    known = known or {}
+    fast = {band: delay for (band, end), delay in (known or {}).items() if end == "vhi"}
 
-    fast = []
-    for band in range(BANDS):
-        fast.append(known.get((band, "vhi")) or line_delay(context, band, high))
-        word = sampler.sampler_word(fast[-1], period)
-        if search_only and band > 0 and not sampler.reads_short(word):
-            break
-    simulated = len(fast)
-    while len(fast) < BANDS:
-        fast.append(fast[-1] * fast[-1] / fast[-2])
-    band = selected_band(fast, period)
+    band = band_search(context, period, high, fast)
+    if not search_only:
+        band_search(context, 1 / F_LOW, high, fast)
+    simulated = sorted(fast)
+    column = fast_column(fast)
 
     levels = list(np.linspace(low, high, MIDDLE_POINTS + 2))
     levels[0], levels[-1] = low, high
     curve = [line_delay(context, band, level) for level in levels[:-1]] + [fast[band]]
     share = periodic_share(context, band, high, fast[band])
     curve = [delay * share for delay in curve]
-    if band == BANDS - 1:
-        band7_slow = curve[0]
-    elif search_only:
-        band7_slow = fast[BANDS - 1] * curve[0] / curve[-1]
-    else:
-        band7_slow = line_delay(context, BANDS - 1, low)
 
     grid = np.array(levels)
-    table = fill_table(curve, band, np.array(fast), band7_slow)
+    table = fill_table(curve, band, column, column[BANDS - 1] * curve[0] / curve[-1])
     measured = np.zeros(table.shape, dtype=bool)
-    measured[:simulated, -1] = True
+    measured[simulated, -1] = True
     measured[band, :] = True
-    measured[BANDS - 1, 0] = not search_only or band == BANDS - 1
 
     interpolant = PchipInterpolator(grid, curve)
     if not curve[0] > period > curve[-1]:

@@ -8,6 +8,7 @@ and a .control block ending in 'echo spice_done'. spice.run adds the corner
 header, the common parameters and the cells.
 """
 
+import math
 import re
 
 BANDS = 8
@@ -52,8 +53,21 @@ def loaded_line():
     return lines
 
 
-def first_edge_deck(band, vctrl, vdd, title):
-    """The line from rest, timing the first edge of a reference that rises once."""
+# First-edge run
+# A longer step stops on its step too often. At fast, 7 ps failed in 10 of 16
+# runs (trouble at ref_in) and moved the band overlap by 0.24 points, and at
+# typical 10 ps failed in bands 2 to 4, under KLU as well.
+FIRST_EDGE_STEP = 5e-12
+FIRST_EDGE_SOURCES = ("vdd", "en", "off", "vctrl", "band0", "band1", "band2", "ref_src")
+
+
+def first_edge_deck(band, vctrl, vdd, title, start=None, max_step=FIRST_EDGE_STEP, klu=False):
+    """The line from rest, timing the first edge of a reference that rises once.
+
+    start holds node voltages that the operating point begins from (.nodeset).
+    They only speed up the DC solution, which still ends at this deck's own
+    operating point. The run stops once tap 12 has switched.
+    """
     bits = [(band >> k) & 1 for k in range(3)]
     lines = [f"* {title}",
              "Vdd   vdd   0 {vdd}",
@@ -68,12 +82,14 @@ def first_edge_deck(band, vctrl, vdd, title):
               "xrx   ref_in ref_buf vdd 0 rx",
               "",
               *loaded_line()]
+    if start:
+        lines += nodesets(start, FIRST_EDGE_SOURCES)
     threshold = 0.7 * vdd
     lines += ["",
-              ".tran 1p 12n 0 5p",
-              ".options method=trap",
+              f".tran 1p 12n 0 {max_step:.3e}",
+              ".options method=trap" + (" klu" if klu else ""),
               ".control",
-              f"stop when v(tap13) > {threshold:.4f}",
+              f"stop when v(tap12) > {threshold:.4f}",
               "run",
               "wrdata line.txt v(ref_buf) v(tap0) v(tap11) v(tap12)",
               "echo spice_done",
@@ -82,10 +98,62 @@ def first_edge_deck(band, vctrl, vdd, title):
     return "\n".join(lines)
 
 
+def initial_solution(text):
+    """Node voltages of the 'Initial Transient Solution' table in an ngspice log."""
+    marker = "Initial Transient Solution"
+    if marker not in text:
+        raise ValueError("the log holds no initial transient solution")
+    out = {}
+    for line in text.split(marker, 1)[1].splitlines():
+        fields = line.split()
+        if not fields:
+            if out:
+                break
+            continue
+        if fields[0] == "Node" or set(fields[0]) == {"-"}:
+            continue
+        if len(fields) != 2:
+            raise ValueError(f"unreadable line in the initial solution: {line.strip()!r}")
+        try:
+            value = float(fields[1])
+        except ValueError as error:
+            raise ValueError(f"unreadable value in the initial solution: {line.strip()!r}") \
+                from error
+        if not math.isfinite(value):
+            raise ValueError(f"non-finite value in the initial solution: {line.strip()!r}")
+        if "#" not in fields[0]:
+            out[fields[0]] = value
+    if not out:
+        raise ValueError("the initial transient solution is empty")
+    return out
+
+
+def start_nodes(solution):
+    """The nets of a solution worth a .nodeset.
+
+    The numbered nets inside the extracted kit cells are left out. Their
+    resistors tie each of them to a named net, and a .nodeset costs time in
+    proportion to the node count for each one given.
+    """
+    return {node: volts for node, volts in solution.items()
+            if not node.rsplit(".", 1)[-1].isdigit()}
+
+
 LINE_START = 200e-12  # reference ring released
 
 
-def line_deck(segments, vdd, title, edges, limit, max_step=5e-12, klu=False, integration="trap"):
+LINE_SOURCES = ("vdd", "en", "off", "hold", "vctrl", "band0", "band1", "band2", "seg")
+
+
+def nodesets(start, sources):
+    """.nodeset lines for the nets of start that no source of the deck drives."""
+    lines = ["", "* Start of the operating point"]
+    return lines + [f".nodeset v({node})={volts:.6g}" for node, volts in start.items()
+                    if node not in sources]
+
+
+def line_deck(segments, vdd, title, edges, limit, max_step=5e-12, klu=False, integration="trap",
+              start=None):
     """The line in its own periodic run, stepping through (band, vctrl) segments.
 
     The reference comes from the line itself: tap 5's phase output, inverted
@@ -94,7 +162,8 @@ def line_deck(segments, vdd, title, edges, limit, max_step=5e-12, klu=False, int
     through every band, vctrl and corner. The NOR holds the reference low
     at the operating point. A shift register counts edges at tap 12 and
     moves to the next segment after each group of edges, and the run stops
-    when the last segment has ended or at limit seconds.
+    when the last segment has ended or at limit seconds. start is used as in
+    first_edge_deck.
     """
     half = vdd / 2
     steps = len(segments)
@@ -144,6 +213,8 @@ def line_deck(segments, vdd, title, edges, limit, max_step=5e-12, klu=False, int
         lines.append(f"Bband{bit} band{bit} 0 V = "
                      f"{weighted([vdd * ((band >> bit) & 1) for band, _ in segments])}")
     lines.append(f"Bseg   seg   0 V = {weighted(list(range(steps + 1)))}")
+    if start:
+        lines += nodesets(start, LINE_SOURCES)
     lines += ["",
               f".tran 1p {limit:.5e} 0 {max_step:.3e}",
               f".options method={integration} xtrtol=7" + (" klu" if klu else ""),

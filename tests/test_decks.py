@@ -106,3 +106,88 @@ def test_inverted_bridge_gives_the_reset_level_at_the_operating_point():
     deck = decks.lock_deck(0.7, 1.5e-9, 10, "t", "/run/ctl.vvp")
     model = next(line for line in deck.splitlines() if "from_logic_inverted dac_bridge" in line)
     assert "out_low=0.7000" in model and "out_high=0 " in model
+
+
+# ------------------------------------------------------------------------------
+# First-edge deck
+# ------------------------------------------------------------------------------
+
+SOLUTION_LOG = """\
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+vctrl                                      0.2
+tap0                               1.14907e-06
+xline.xstage0.mid                     0.699996
+xpfd.xff_up.n_m1_d                 1.12923e-07
+xpfd.xff_up.x_pm_dffasrhqnx1_asap7_75t_r%9.12  0.5555
+vdd#branch                        -0.000390738
+
+ Reference value :  0.00000e+00
+"""
+
+
+def test_initial_solution_reads_the_node_table():
+    nodes = decks.initial_solution(SOLUTION_LOG)
+    assert nodes["tap0"] == pytest.approx(1.14907e-06)
+    assert nodes["xline.xstage0.mid"] == pytest.approx(0.699996)
+    assert len(nodes) == 6
+    assert "vdd#branch" not in nodes
+
+
+def test_initial_solution_missing_fails():
+    with pytest.raises(ValueError):
+        decks.initial_solution("Doing analysis at TEMP = 25.000000\n")
+
+
+def test_initial_solution_garbled_fails():
+    with pytest.raises(ValueError):
+        decks.initial_solution(SOLUTION_LOG.replace("0.699996", "0.69x996"))
+    with pytest.raises(ValueError):
+        decks.initial_solution(SOLUTION_LOG.replace("tap0    ", "tap0 nan x"))
+    with pytest.raises(ValueError):
+        decks.initial_solution(SOLUTION_LOG.replace("0.699996", "nan"))
+
+
+def test_initial_solution_empty_fails():
+    with pytest.raises(ValueError):
+        decks.initial_solution("Initial Transient Solution\n\nNode   Voltage\n----   -------\n\n")
+
+
+def test_start_nodes_leave_out_the_numbered_kit_nets():
+    nodes = decks.start_nodes(decks.initial_solution(SOLUTION_LOG))
+    assert "xpfd.xff_up.x_pm_dffasrhqnx1_asap7_75t_r%9.12" not in nodes
+    assert set(nodes) == {"vdd", "vctrl", "tap0", "xline.xstage0.mid", "xpfd.xff_up.n_m1_d"}
+
+
+def test_first_edge_deck_starts_from_the_given_nodes():
+    start = {"vdd": 0.7, "vctrl": 0.33, "band2": 0.7, "tap0": 1e-6, "xline.xstage3.mid": 0.69}
+    deck = decks.first_edge_deck(2, 0.2, 0.7, "t", start=start, klu=True)
+    nodesets = [line for line in deck.splitlines() if line.startswith(".nodeset")]
+    assert nodesets == [".nodeset v(tap0)=1e-06", ".nodeset v(xline.xstage3.mid)=0.69"]
+    assert ".options method=trap klu" in deck.splitlines()
+    assert "Vband1 band1 0 0.7000" in deck and "Vband0 band0 0 0.0000" in deck
+
+
+def test_first_edge_deck_from_zero_keeps_the_default_solver():
+    deck = decks.first_edge_deck(0, 0.2, 0.7, "t")
+    assert ".nodeset" not in deck
+    assert ".options method=trap" in deck.splitlines()
+    assert ".tran 1p 12n 0 5.000e-12" in deck
+
+
+def test_first_edge_deck_stops_once_tap12_has_switched():
+    deck = decks.first_edge_deck(0, 0.2, 0.7, "t", max_step=3e-12)
+    assert "stop when v(tap12) > 0.4900" in deck
+    assert ".tran 1p 12n 0 3.000e-12" in deck
+
+
+def test_line_deck_starts_from_the_nets_its_sources_leave_free():
+    start = {"vdd": 0.7, "hold": 0.7, "seg": 0.0, "vctrl": 0.2, "tap3": 2e-6, "xbias.src": 0.2}
+    deck = decks.line_deck([(0, 0.33)], 0.7, "t", 3, 5e-9, start=start)
+    nodesets = [line for line in deck.splitlines() if line.startswith(".nodeset")]
+    assert nodesets == [".nodeset v(tap3)=2e-06", ".nodeset v(xbias.src)=0.2"]
+    assert ".nodeset" not in decks.line_deck([(0, 0.33)], 0.7, "t", 3, 5e-9)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import loop
+from model import coldstart, loop
 from model.params import BANDS, LoopParams
 from phasemult import measure
 
@@ -119,18 +119,12 @@ def test_pulses_that_never_meet_fail():
 FAST = np.array([0.89, 1.13, 1.44, 1.77, 2.12, 2.48, 2.84, 3.21]) * 1e-9
 
 
-def test_band_selected_at_667_mhz():
-    assert bench.selected_band(FAST, PERIOD) == 2
-    assert bench.selected_band(FAST, 1 / 400e6) == 5
-
-
-def test_reference_faster_than_band_0_fails():
-    with pytest.raises(Exception, match="band 0"):
-        bench.selected_band(FAST, 0.8e-9)
-
-
-def test_reference_slower_than_every_band_keeps_band_7():
-    assert bench.selected_band(FAST, 5e-9) == BANDS - 1
+def climb(fast, period):
+    """The band search as the logic runs it, band 0 upward."""
+    for band, delay in enumerate(fast):
+        if not bench.reads_short(delay, period):
+            return band - 1
+    return BANDS - 1
 
 
 @pytest.mark.parametrize("selected", [2, 5])
@@ -213,28 +207,107 @@ def fake_blocks(monkeypatch):
 PERIODIC_SHARE = 0.96
 
 
-def test_search_only_probes_up_to_the_first_long_band(fake_blocks):
+def probed_at_vhi(calls):
+    return sorted({band for band, vctrl in calls if vctrl == 0.33})
+
+
+def test_search_only_probes_the_pair_around_the_reference(fake_blocks):
     params = bench.measure(FakeContext(), 667e6, search_only=True)
-    probed = sorted({band for band, vctrl in fake_blocks if vctrl == 0.33})
-    assert probed == [0, 1, 2, 3]
+    assert probed_at_vhi(fake_blocks) == [2, 3]
     assert (7, 0.2) not in fake_blocks
-    assert params.measured[:4, -1].all() and not params.measured[4:, -1].any()
-    assert params.delay[4:, -1] == pytest.approx(FAST[3] * (FAST[3] / FAST[2]) ** np.arange(1, 5))
+    assert params.measured[[2, 3], -1].all()
+    assert not params.measured[[0, 1, 4, 5, 6, 7], -1].any()
+    step = FAST[3] - FAST[2]
+    assert params.delay[4:, -1] == pytest.approx(FAST[3] + step * np.arange(1, 5))
+    assert params.delay[:2, -1] == pytest.approx(FAST[2] - step * np.array([2, 1]))
 
 
-def test_full_measure_probes_every_band(fake_blocks):
+def test_full_measure_settles_both_searches(fake_blocks):
     params = bench.measure(FakeContext(), 667e6)
-    probed = sorted({band for band, vctrl in fake_blocks if vctrl == 0.33})
-    assert probed == list(range(BANDS))
-    assert (7, 0.2) in fake_blocks
-    assert params.measured[:, -1].all()
+    assert probed_at_vhi(fake_blocks) == [2, 3, 5, 6]
+    assert (7, 0.2) not in fake_blocks
+    result = bench.figures(params)
+    assert result["band"] == 2
+    assert coldstart.search_band(params, 1 / 400e6) == (5, 7)
+
+
+def test_known_delays_are_not_simulated_again(fake_blocks):
+    known = {(2, "vhi"): FAST[2], (3, "vhi"): FAST[3]}
+    bench.measure(FakeContext(), 667e6, known=known, search_only=True)
+    assert probed_at_vhi(fake_blocks) == []
+    assert sorted(fake_blocks) == [(2, 0.2), (2, 0.2433), (2, 0.2867)]
+
+
+# ------------------------------------------------------------------------------
+# Band search on simulated bands
+# ------------------------------------------------------------------------------
+
+def searched(delays, period):
+    calls = []
+    fast = {}
+
+    class Context:
+        pass
+
+    def line_delay(context, band, vctrl):
+        calls.append(band)
+        return delays[band]
+
+    original = bench.line_delay
+    bench.line_delay = line_delay
+    try:
+        band = bench.band_search(Context(), period, 0.33, fast)
+    finally:
+        bench.line_delay = original
+    return band, calls
+
+
+@pytest.mark.parametrize("period", [PERIOD, 1 / 400e6, 1.2e-9, 1.0e-9, 0.95e-9, 2.9e-9, 3.3e-9])
+def test_search_agrees_with_the_climb_from_band_0(period):
+    band, calls = searched(FAST, period)
+    assert band == climb(FAST, period)
+    assert len(calls) <= 4
+    assert band in calls
+    if band < BANDS - 1:
+        assert band + 1 in calls
+
+
+def test_search_slower_than_every_band_keeps_band_7():
+    band, calls = searched(FAST, 5e-9)
+    assert band == BANDS - 1 and BANDS - 1 in calls
+
+
+def test_search_faster_than_band_0_fails():
+    with pytest.raises(Exception, match="band 0"):
+        searched(FAST, 0.8e-9)
+
+
+@pytest.mark.parametrize("order", [(2, 3), (3, 2)])
+def test_band_that_reads_short_above_a_long_one_fails(order):
+    fast = {order[0]: 1.6e-9, order[1]: 1.4e-9}
+    if order[0] < order[1]:
+        with pytest.raises(Exception, match="reads short"):
+            bench.bracket(fast, PERIOD)
+    else:
+        assert bench.bracket(fast, PERIOD) == (2, 3)
+
+
+def test_column_interpolates_and_extends_the_simulated_bands():
+    column = bench.fast_column({2: 1.4e-9, 3: 1.8e-9, 5: 2.4e-9})
+    assert column == pytest.approx(np.array([0.6, 1.0, 1.4, 1.8, 2.1, 2.4, 2.7, 3.0]) * 1e-9)
+
+
+@pytest.mark.parametrize("fast", [{2: 1.4e-9}, {2: 1.4e-9, 3: 1.3e-9}, {3: 1.0e-9, 4: 1.5e-9}])
+def test_column_without_a_rising_pair_fails(fast):
+    with pytest.raises(Exception):
+        bench.fast_column(fast)
 
 
 def test_selected_band_is_scaled_to_the_periodic_line(fake_blocks):
     params = bench.measure(FakeContext(), 667e6, search_only=True)
-    band = bench.selected_band(params.delay[:, -1] / np.where(np.arange(BANDS) == 2,
-                                                               PERIODIC_SHARE, 1.0), PERIOD)
+    band = climb(params.delay[:, -1] / np.where(np.arange(BANDS) == 2, PERIODIC_SHARE, 1.0),
+                 PERIOD)
     assert band == 2
     assert params.delay[2, -1] == pytest.approx(FAST[2] * PERIODIC_SHARE)
     assert params.delay[2, 0] == pytest.approx(FAST[2] * (1 + 3.7 * 0.13) * PERIODIC_SHARE)
-    assert params.delay[1, -1] == pytest.approx(FAST[1])
+    assert params.delay[1, -1] == pytest.approx(2 * FAST[2] - FAST[3])

@@ -245,7 +245,7 @@ The pump mismatch does not depend on the wire load, so one set of figures stands
 
 ### 6.2 Model
 
-The model takes its parameters from block decks at the corner. The band search reads the first-edge delay of every band at `vhi`, the selected band's curve is read at four points from `vlo` to `vhi` and scaled by one periodic run at `vhi` (section 4.1 and design failure 36), and the pump currents, the PFD overlap and `C_lf` follow. For the lock bench the stage bias lag is measured too, as the time constant with which the line delay follows a 5 mV step of `vctrl` on a running line. The bandwidth is taken at 667 MHz with the gain of each end of the selected band, and it leaves the bias lag out.
+The model takes its parameters from block decks at the corner. The band search simulates only the bands at `vhi` that it needs. It starts at band 2, predicts the band whose line crosses the reference period from the nearly equal step of delay from band to band, and stops at a band that reads short next to one that reads long. The model bench searches at 667 and 400 MHz, and the lock bench at 667 MHz alone. The bands between and beyond those simulated are interpolated in band index and take the selected band's curve shape. The selected band's curve is read at four points from `vlo` to `vhi` and scaled by one periodic run at `vhi` (section 4.1 and design failure 36), and the pump currents, the PFD overlap and `C_lf` follow. For the lock bench the stage bias lag is measured too, as the time constant with which the line delay follows a 5 mV step of `vctrl` on a running line. The bandwidth is taken at 667 MHz with the gain of each end of the selected band, and it leaves the bias lag out.
 
 The table gives the model bench in the sign-off run of `.ci/run` on commit 17f4b39 (parameters from transistor block decks, bandwidth and cold start from the model, wire scale 1; wire scale 2 within 0.4 MHz and 1 mV, apart from the PFD overlap) and the bias lag from the bias lag bench at the 667 MHz lock point of each corner (by hand, transistors, wire scale 1 and 2 alike).
 
@@ -261,13 +261,13 @@ The table gives the model bench in the sign-off run of `.ci/run` on commit 17f4b
 | cold start at 400 / 667 MHz | at most 3 us (stretch) | 1.25 / 0.53 us | 0.90 / 0.40 us | 1.37 / 0.68 us |
 | CPU time | 2 min | 956 s | 855 s | 847 s |
 
-The loop gain is not constant across a band or over the corners. The pump current follows R and `C_lf`, which spread 2.5:1 from ss to ff with the supply, and at a fixed reference the gain follows the band's delay span, 1.5:1 from `vlo` to `vhi`. The row allows 3.46:1, and at ss the V-to-I floor sits inside the window (`Gm` 0.49/R at `vlo`). A pump bias with a current sink set by device strength was tried outside the product. It met the row at the three corners (11.2 to 33.2 MHz) but gave 7.3 MHz at ss and -40 C and 53.3 MHz at ff and 125 C, and it added 137 uA, so it was not taken. The row stays open. With the bias lag the closed-loop bandwidth at the lock point rises from 19.2 to 23.0 MHz at tt, 12.7 to 17.4 MHz at ss and 32.9 to 38.0 MHz at ff, with no peaking (model by hand).
+The loop gain is not constant across a band or over the corners. The pump current follows R and `C_lf`, which spread 2.5:1 from ss to ff with the supply, and at a fixed reference the gain follows the band's delay span, 1.5:1 from `vlo` to `vhi`. The row allows 3.46:1, and at ss the V-to-I floor sits inside the window (`Gm` 0.49/R at `vlo`). A pump bias with a current sink set by device strength was tried outside the product. It met the row at the three corners (11.2 to 33.2 MHz) but gave 7.3 MHz at ss and -40 C and 53.3 MHz at ff and 125 C, and it added 137 uA, so it was not taken. A third attempt, also outside the product, derived the pump current from an 80 fF capacitor charged to `vctrl` each reference cycle (I_cp = 2.5 C vctrl f_ref, with C of the same kind as `C_lf`) and moved the V-to-I's error pair to low-threshold devices. In the model it gave 29.3 / 17.4 MHz at tt, 20.3 / 12.9 MHz at ss, 28.5 / 17.3 MHz at ff, 18.9 / 12.2 MHz at ss, -40 C and 0.665 V, and 22.2 / 17.9 MHz at ff, 125 C and 0.735 V (wire scale 1), for about 40 uA more. Its reference needs up to 70 ns to settle from a cold start and gives no current without a reference clock, so every bench that holds the pump would need a clocked lead-in, and the pump and transfer benches then passed their time limits. It was not taken, and the row stays open (design failure 42). With the bias lag the closed-loop bandwidth at the lock point rises from 19.2 to 23.0 MHz at tt, 12.7 to 17.4 MHz at ss and 32.9 to 38.0 MHz at ff, with no peaking (model by hand).
 
 ### 6.3 Closed loop
 
 A whole transistor lock with the logic inside the deck (`make lock-full`) was timed at tt: 16 reference cycles from the DC point took 1680 s on one thread, with the logic releasing `preset` and raising `pfd_en` in cycle 14 and `vctrl` moving from 0.330 to 0.309 V by the end. A run to lock would take well over 30 CPU-minutes a corner, so the lock bench uses two runs in its place.
 
-The settling run closes the RTL, at its full counts, around the model fitted to the corner's block benches: the logic searches the band and locks, and its own lock flag must be asserted and held. The transistor run starts the whole IP from its DC point with the loop capacitor at the settling run's lock point moved by a step of 3% of the period (line short). The reference starts 0.5 ns after the DC point, the line runs six periods while the bias settles behind it, and the PFD then runs twelve compares. The PFD takes `pfd_en` on the first tap-0 edge after it rises and compares from the next one, so the first two samples of the step carry no pump charge.
+The settling run closes the RTL, at its full counts, around the model fitted to the corner's block benches: the logic searches the band and locks, and its own lock flag must be asserted and held. The transistor run starts the whole IP from its DC point with the loop capacitor at the settling run's lock point moved by a step of 3% of the period (line short). The reference starts 0.5 ns after the DC point, the line runs four periods while the bias settles behind it, and the PFD then runs ten compares. The PFD takes `pfd_en` on the first tap-0 edge after it rises and compares from the next one, so the first two samples of the step carry no pump charge.
 
 The transistor run counts as locked when every compare from the third on moves the error toward zero, the last error is under 0.75 of the first, the output gives 60 edges in the last ten periods and the settling run holds its flag. Its static phase error is the skew at which the pump's net charge per cycle crosses zero, from a straight line through charge against error over the compares. The charge of a compare is `C_lf` times the change of `vctrl` from half a period before its tap-0 edge to half a period after, where no pulse runs. This gives the error at which the loop settles without running the thirty or more cycles that the step needs to die out at ss. The model runs the same step from the same `vctrl` with the same two idle samples and its measured bias lag, for `model_error_pct`.
 

@@ -157,3 +157,15 @@ The lock bench's note on a retried transient repeated the ngspice message of the
 ## 39. Bias lag and periodic line benches that misread their runs
 
 The first bias lag fit stopped at its starting guess of 1 ns, because least squares in seconds saw residuals of 1e-12 and ended at once. It now fits in picoseconds and nanoseconds. Without a settling term the ss fit read 3.6 to 4.6 ns, because the delay was still drifting from the start when `vctrl` stepped. A term for the bias settling after the start, sharing the same time constant, gives 4.2 ns with 0.19 ps rms. In the periodic line bench, pairing tap-0 and tap-12 edges by count broke when a start from `uic` swallowed a pulse, so the deck starts from its operating point and each delay must read 6 to 20 stage delays, or the bench fails.
+
+## 40. Line deck operating points
+
+Every first-edge line deck found its DC point only through dynamic gmin stepping, about 1500 Newton iterations and half the CPU of a point, because the OSDI model has no Newton limiting. The PFD's kit flip-flops take about 1000 of those iterations, and the bias and pump alone 709, so no single block is the cause. A `.nodeset` from another band does not help gmin stepping, which discards the start, and transient stepping (`optran`) did not converge. A start from the solution of another band or `vctrl` of the same corner converges by direct Newton in 8 to 9 iterations, and then also under KLU, which finds no point from zero. The line bench keeps each solution for the rest of its process and starts every later deck from the nearest one, with a retry from zero under the default solver. Only the numbered nets inside the kit cells are left out of the start, because each `.nodeset` costs time and all 5336 nodes cost 7.6 s.
+
+## 41. First-edge runs on a longer step
+
+A 7 ps step held every delay within 0.15% at tt and ss, but at ff 10 of 16 first-edge runs stopped on their step at `ref_in`, and the mix of 7 ps and 5 ps runs moved the band overlap by 0.24 points. 10 ps failed in bands 2 to 4 at tt under KLU too, and gear at 10 or 20 ps failed the same way. The cause at `ref_in` was not found, so the first-edge runs keep 5 ps.
+
+## 42. Loop bandwidth attempt with a switched-capacitor pump reference
+
+A pump reference that charges an 80 fF capacitor to `vctrl` each reference cycle (I_cp = 2.5 C vctrl f_ref) removes the R and C spread from I_cp/C_lf, and with a low-threshold V-to-I pair it brought the model's bandwidth inside its row at tt, ss, ff and the two crossings (gain span 2.1:1 against 4.48:1), in a copy outside the product. Its first sizing was slew-limited and took 159 ns to settle at ss. After resizing it still needs 21 to 70 ns from a cold start, and the pump current is zero without a reference clock, so every bench with the pump would need a clocked lead-in. The pump bench then ran past its time limit and the transfer bench did not finish, so the change was not taken.
