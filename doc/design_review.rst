@@ -279,11 +279,14 @@ section 1.1, with the coverage that the project now has.
        trap with a 3 ps step and KLU, with trap and gear at 2 ps as
        fallbacks. The whole IP still costs about 30 CPU-seconds a
        nanosecond (about 700 BSIM-CMG devices at about 12 us each, 3.6
-       Newton iterations a point), so the transistor run is cut to 29 ns:
-       six periods of run-in and twelve compares, with the static error
-       taken from the zero of the pump charge per cycle. The missing-
-       reference runs end 3.5 ns after detection. The lock bench stays
-       above its budget of 8 CPU-minutes, and CI above 200 CPU-minutes.
+       Newton iterations a point), so the transistor run is cut to 23 ns:
+       four periods of run-in and ten compares, with the static error
+       taken from the zero of the pump charge per cycle. The line decks
+       start from a stored operating point of the same bench, which halves
+       the cost of a point, and the model's band search simulates only the
+       bands around the reference period. The missing-reference runs end
+       3.5 ns after detection. The lock bench stays above its budget of 8
+       CPU-minutes, and CI above 200 CPU-minutes.
      - CPU time of each bench in the datasheet, and the CI time in the
        README.
 

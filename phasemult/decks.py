@@ -274,8 +274,11 @@ def top_netlist(band, vdd, reference, preset, pfd_en):
                   f"Vpfden  pfd_en  0 {pfd_en}"]
     lines += ["",
               "* Reference through its source impedance",
+              "* The pad and wire capacitance keeps ref_in from being a stiff node, on",
+              "* which trap rang and stopped the whole IP at ff on a 3 ps step.",
               f"Vref    ref_src 0 {reference}",
               "Rref    ref_src ref_in 50",
+              "Cref    ref_in  0 200f",
               "",
               "* The IP and its loads",
               f"xdut ref_in {phases} clk_out clk_outb band0 band1 band2 preset pfd_en bias_en",
