@@ -23,21 +23,21 @@ The table gives the main figures of this release. No layout exists on this kit, 
 
 | figure | limit | measured | run |
 |---|---|---|---|
-| reference range covered | 400 to 667 MHz | 133 to 762 MHz at ss, 316 to 1648 MHz at ff (first edge) | line bench, sign-off run on commit 17f4b39, wire scale 1, transistors |
-| PFD overlap | at most 110 ps | 58.5 ps at tt, 93.1 ps at ss | PFD bench, sign-off run on commit 17f4b39, transistors |
-| zero of the PFD and pump transfer | within 1 ps | 0.15 ps at tt, 0.42 ps at ss | transfer bench, sign-off run on commit 17f4b39, transistors |
-| pump mismatch after power-up | within 1.5%, settled in 96 ns | at most 0.23%, settled in 15 to 37 ns | pump start-up bench, sign-off run on commit 17f4b39, transistors |
-| lock flag of the logic | asserted and held | cycle 362 at tt, 272 at ss, 459 at ff, held | lock bench settling run, sign-off run on commit 17f4b39, RTL around the model |
-| static phase error | at most 4 ps | 0.99 to 1.11 ps at tt, 1.17 to 1.69 ps at ss, 0.57 to 0.59 ps at ff | lock bench transistor run, sign-off run on commit 17f4b39 |
-| output edges in ten periods | 60 | 60 at every corner | lock bench transistor run, sign-off run on commit 17f4b39 |
-| power in lock | at most 16 mW | 1.87 mW at tt | lock bench transistor run, sign-off run on commit 17f4b39 |
-| loop bandwidth at both ends of the band | 10 to 40 MHz | 16.1 to 25.3 at tt, 8.6 to 9.3 at ss, 25.4 to 41.5 at ff, missed | model bench, sign-off run on commit 17f4b39, wire scale 1, model |
-| model against transistors | within 20% | 3.2 to 3.6% at tt, 8.8 to 9.0% at ss, 4.1 to 4.5% at ff | lock bench, sign-off run on commit 17f4b39 |
-| missing reference: detection, supply | 10 to 30 ns, at most 1000 uA | 17.1 and 17.2 ns, 559 uA at tt | missing-reference bench, sign-off run on commit 17f4b39, transistors |
+| reference range covered | 400 to 667 MHz | 133 to 762 MHz at ss, 316 to 1648 MHz at ff (first edge) | line bench, sign-off run on commit 37932cf, wire scale 1, transistors |
+| PFD overlap | at most 110 ps | 58.5 ps at tt, 93.1 ps at ss | PFD bench, sign-off run on commit 37932cf, transistors |
+| zero of the PFD and pump transfer | within 1 ps | 0.15 ps at tt, 0.42 ps at ss | transfer bench, sign-off run on commit 37932cf, transistors |
+| pump mismatch after power-up | within 1.5%, settled in 96 ns | at most 0.23%, settled in 15 to 37 ns | pump start-up bench, sign-off run on commit 37932cf, transistors |
+| lock flag of the logic | asserted and held | cycle 362 at tt, 272 at ss, 459 at ff, held | lock bench settling run, sign-off run on commit 37932cf, RTL around the model |
+| static phase error | at most 4 ps | 1.02 to 1.50 ps at tt, 1.47 to 1.83 ps at ss, 0.63 to 1.03 ps at ff | lock bench transistor run, sign-off run on commit 37932cf |
+| output edges in ten periods | 60 | 60 at every corner | lock bench transistor run, sign-off run on commit 37932cf |
+| power in lock | at most 16 mW | 1.87 mW at tt | lock bench transistor run, sign-off run on commit 37932cf |
+| loop bandwidth at both ends of the band | 10 to 40 MHz | 16.1 to 25.3 at tt, 8.6 to 9.3 at ss, 25.5 to 41.5 at ff, missed | model bench, sign-off run on commit 37932cf, wire scale 1, model |
+| model against transistors | within 20% | 3.5% at tt, 8.6 to 8.8% at ss, 4.1 to 4.2% at ff | lock bench, sign-off run on commit 37932cf |
+| missing reference: detection, supply | 10 to 30 ns, at most 1000 uA | 17.1 and 17.2 ns, 559 uA at tt | missing-reference bench, sign-off run on commit 37932cf, transistors |
 | logic bench, reset test | no failure, no unknown output | 0, 0 | logic bench, Icarus and cocotb |
-| CPU time of `.ci/run` | 200 CPU-minutes | about 400 by the single-run times, missed | bench CPU times in section 7 of the datasheet |
+| CPU time of `.ci/run` | 200 CPU-minutes | about 265, missed | benches' own CPU figures in the sign-off run on commit 37932cf, datasheet section 7 |
 
-In the sign-off run on commit 17f4b39 the ff lock run at wire scale 1 gave the figures above but was voided by `signoff`, because the bench's note on a retried transient repeated the ngspice message of the stopped try. That run took 87 minutes on 8 cores and ended SIGNOFF FAIL on those four rows alone. The note no longer repeats the message, and `signoff sim` of the lock bench at ff then met every lock row at both wire scales. No `.ci/run` on a clean clone of the final commit has been seen to end.
+The sign-off run of `.ci/run` on a clean clone of commit 37932cf (8 cores, empty HOME) took 53 min 30 s and ended SIGNOFF OPEN: every row and fault that failed is on the pending list. Its benches report about 265 CPU-minutes in all, against about 450 in the run on commit 17f4b39, so a 2-core machine would still take over two hours.
 
 The loop settles within 2 ps of zero phase error at every corner, where the first closed loop held tap 12 159 ps ahead of tap 0, and the model follows the transistors' phase step within 9%. The up source of the pump is matched to the down source by construction and its servo settles within the bias-settle time, the PFD's overlap is within its budget, and the DC point of the whole IP is defined by the reference detector. The bandwidth spread over the band and the corners and the CPU time of the benches are open, as are the blocks not yet built. Every unmet row and every part not yet built is listed in `signoff/pending`.
 

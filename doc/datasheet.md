@@ -54,7 +54,7 @@ The top-level subcircuit `phasemult` has the ports below. Supplies are `vdd` and
 
 The bias generator forces the control voltage `vctrl` across a degeneration resistor with a PMOS-input error amplifier, so the master current is `vctrl / R` and the stage current is eight times that. The control window `vlo` to `vhi` is a fixed share of the supply, which fixes it in current as a share of `vdd / R`. The window is 0.200 to 0.330 V at typical.
 
-Each stage is two current-starved inverters. Eight bands switch 26, 52 and 104 fF onto both nodes of every stage, on top of a fixed 45 fF. The line delay from tap 0 to tap 12 spans the ranges in the table below (line bench in the sign-off runs of `.ci/run` on clean clones of commits afdc55a and 17f4b39, which gave the same figures, transistors, wire scale 1). Doubling the wire load moves each figure by less than 0.7%. The line bench loads every tap with the sampler's BUFx2 alone, since the buffer keeps the flip-flops behind it off the tap, which cuts a line deck from about 100 to about 40 CPU-seconds at tt.
+Each stage is two current-starved inverters. Eight bands switch 26, 52 and 104 fF onto both nodes of every stage, on top of a fixed 45 fF. The line delay from tap 0 to tap 12 spans the ranges in the table below (line bench in the sign-off runs of `.ci/run` on clean clones of commits afdc55a, 17f4b39 and 37932cf, which gave the same figures within 0.01 in the last place, transistors, wire scale 1). Doubling the wire load moves each figure by less than 0.7%. The line bench loads every tap with the sampler's BUFx2 alone, since the buffer keeps the flip-flops behind it off the tap, which cuts a line deck from about 100 to about 40 CPU-seconds at tt. The first deck of a bench finds its DC point from zero by gmin stepping, and every later deck starts from the nearest solution found so far (design failure 40), which brings a point to 18 CPU-seconds in band 0 and 49 in band 7 at tt.
 
 | corner | band 0 at `vhi` | band 7 at `vlo` | lowest `fref` | highest `fref` | least overlap |
 |---|---|---|---|---|---|
@@ -229,7 +229,7 @@ Every figure below names the run that made it. "Sign-off run" is the `signoff ru
 
 ### 6.1 Blocks of the loop
 
-The pump, PFD, transfer and start-up benches give the figures below (transistors, the cells of this release). The sign-off runs on commits afdc55a and 17f4b39 gave the same figures, apart from the sampler row, which comes from runs by hand.
+The pump, PFD, transfer and start-up benches give the figures below (transistors, the cells of this release). The table gives the sign-off run on commit 37932cf, and the runs on commits afdc55a and 17f4b39 gave the same figures within 0.02 ps and 0.01 in the gain ratio. The sampler row comes from runs by hand.
 
 | figure | limit | tt, wire scale 1 / 2 | ss, wire scale 1 / 2 | ff, wire scale 1 / 2 |
 |---|---|---|---|---|
@@ -237,8 +237,8 @@ The pump, PFD, transfer and start-up benches give the figures below (transistors
 | PFD overlap | at most 110 ps | 58.5 / 63.8 ps | 84.9 / 93.1 ps | 41.3 / 44.9 ps |
 | pump start-up, worst mismatch | within 1.5% | -0.13% | -0.23% | -0.10% |
 | pump start-up, settling | at most 96 ns | 25.3 / 25.2 ns | 37.2 / 37.1 ns | 15.4 / 15.4 ns |
-| zero of net charge against skew | within 1 ps | 0.15 / 0.12 ps | 0.42 / 0.25 ps | 0.34 / -0.07 ps |
-| gain near zero over gain at 20 ps | at least 0.5 | 1.15 / 1.11 | 1.07 / 1.06 | 1.28 / 1.29 |
+| zero of net charge against skew | within 1 ps | 0.15 / 0.12 ps | 0.42 / 0.25 ps | 0.35 / -0.05 ps |
+| gain near zero over gain at 20 ps | at least 0.5 | 1.15 / 1.11 | 1.07 / 1.06 | 1.27 / 1.29 |
 | tap sampler instant after tap 0 (rising / falling data) | | -9.2 / +10.8 ps | -12.5 / +17.5 ps | -5.8 / +4.2 ps |
 
 The pump mismatch does not depend on the wire load, so one set of figures stands for both wire scales.
@@ -247,11 +247,11 @@ The pump mismatch does not depend on the wire load, so one set of figures stands
 
 The model takes its parameters from block decks at the corner. The band search simulates only the bands at `vhi` that it needs. It starts at band 2, predicts the band whose line crosses the reference period from the nearly equal step of delay from band to band, and stops at a band that reads short next to one that reads long. The model bench searches at 667 and 400 MHz, and the lock bench at 667 MHz alone. The bands between and beyond those simulated are interpolated in band index and take the selected band's curve shape. The selected band's curve is read at four points from `vlo` to `vhi` and scaled by one periodic run at `vhi` (section 4.1 and design failure 36), and the pump currents, the PFD overlap and `C_lf` follow. For the lock bench the stage bias lag is measured too, as the time constant with which the line delay follows a 5 mV step of `vctrl` on a running line. The bandwidth is taken at 667 MHz with the gain of each end of the selected band, and it leaves the bias lag out.
 
-The table gives the model bench in the sign-off run of `.ci/run` on commit 17f4b39 (parameters from transistor block decks, bandwidth and cold start from the model, wire scale 1; wire scale 2 within 0.4 MHz and 1 mV, apart from the PFD overlap) and the bias lag from the bias lag bench at the 667 MHz lock point of each corner (by hand, transistors, wire scale 1 and 2 alike).
+The table gives the model bench in the sign-off run of `.ci/run` on commit 37932cf (parameters from transistor block decks, bandwidth and cold start from the model, wire scale 1; wire scale 2 within 0.4 MHz and 1 mV, apart from the PFD overlap) and the bias lag from the bias lag bench at the 667 MHz lock point of each corner (by hand, transistors, wire scale 1 and 2 alike).
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth at `vlo` / `vhi` | 10 to 40 MHz | 25.3 / 16.1 MHz | 9.3 / 8.6 MHz, missed | 41.5 / 25.4 MHz, missed |
+| bandwidth at `vlo` / `vhi` | 10 to 40 MHz | 25.3 / 16.1 MHz | 9.3 / 8.6 MHz, missed | 41.5 / 25.5 MHz, missed |
 | band at 667 MHz, lock `vctrl` | | 2, 0.2975 V | 0, 0.2658 V | 4, 0.2854 V |
 | loop gain a cycle at lock | | 0.164 | 0.113 | 0.263 |
 | line gain at lock | | 4.45 ps/mV | 5.08 ps/mV | 4.78 ps/mV |
@@ -259,7 +259,7 @@ The table gives the model bench in the sign-off run of `.ci/run` on commit 17f4b
 | PFD overlap, wire scale 1 / 2 | | 59.8 / 65.3 ps | 86.6 / 94.7 ps | 43.3 / 46.3 ps |
 | bias lag | | 1.33 ns | 4.2 ns | 0.64 ns |
 | cold start at 400 / 667 MHz | at most 3 us (stretch) | 1.25 / 0.53 us | 0.90 / 0.40 us | 1.37 / 0.68 us |
-| CPU time | 2 min | 956 s | 855 s | 847 s |
+| CPU time, wire scale 1 / 2 | 2 min | 362 / 342 s | 307 / 309 s | 307 / 302 s |
 
 The loop gain is not constant across a band or over the corners. The pump current follows R and `C_lf`, which spread 2.5:1 from ss to ff with the supply, and at a fixed reference the gain follows the band's delay span, 1.5:1 from `vlo` to `vhi`. The row allows 3.46:1, and at ss the V-to-I floor sits inside the window (`Gm` 0.49/R at `vlo`). A pump bias with a current sink set by device strength was tried outside the product. It met the row at the three corners (11.2 to 33.2 MHz) but gave 7.3 MHz at ss and -40 C and 53.3 MHz at ff and 125 C, and it added 137 uA, so it was not taken. A third attempt, also outside the product, derived the pump current from an 80 fF capacitor charged to `vctrl` each reference cycle (I_cp = 2.5 C vctrl f_ref, with C of the same kind as `C_lf`) and moved the V-to-I's error pair to low-threshold devices. In the model it gave 29.3 / 17.4 MHz at tt, 20.3 / 12.9 MHz at ss, 28.5 / 17.3 MHz at ff, 18.9 / 12.2 MHz at ss, -40 C and 0.665 V, and 22.2 / 17.9 MHz at ff, 125 C and 0.735 V (wire scale 1), for about 40 uA more. Its reference needs up to 70 ns to settle from a cold start and gives no current without a reference clock, so every bench that holds the pump would need a clocked lead-in, and the pump and transfer benches then passed their time limits. It was not taken, and the row stays open (design failure 42). With the bias lag the closed-loop bandwidth at the lock point rises from 19.2 to 23.0 MHz at tt, 12.7 to 17.4 MHz at ss and 32.9 to 38.0 MHz at ff, with no peaking (model by hand).
 
@@ -273,7 +273,7 @@ The transistor run counts as locked when every compare from the third on moves t
 
 ### 6.4 Logic and missing reference
 
-The logic bench (`bench/logic.py`, Icarus and cocotb, no corner) reports no failing case and no unknown output after reset, in 35 CPU-seconds (section 5.6). The missing-reference bench at tt (wire scale 1, both runs ending 3.5 ns after `ref_lost` rises) gives the figures below, by hand and in the sign-off run on commit 17f4b39 alike, in 1153 to 1156 CPU-seconds for the two runs.
+The logic bench (`bench/logic.py`, Icarus and cocotb, no corner) reports no failing case and no unknown output after reset, in 35 CPU-seconds (section 5.6). The missing-reference bench at tt (wire scale 1, both runs ending 3.5 ns after `ref_lost` rises) gives the figures below, by hand and in the sign-off runs on commits 17f4b39 and 37932cf alike, in 1153 to 1258 CPU-seconds for the two runs.
 
 | figure | limit | reference stopped low | reference stopped high |
 |---|---|---|---|
@@ -285,41 +285,42 @@ The detector alone trips 17.1 ns (tt), 25.2 ns (ss) and 10.9 ns (ff) after the l
 
 ### 6.5 Sign-off run
 
-The sign-off run of `.ci/run` on a clean clone of commit 17f4b39 (8 cores, 87 minutes in all, 59 of them for the rows and 28 for the faults) gave the line figures of section 4.1, the model figures of section 6.2 and the lock figures below (lock bench, two runs: the settling rows from the RTL around the model, every other row from the transistor run, and the agreement row from both). At ff and wire scale 1 the transistor run stopped with trap at 3 ps at 1.65 ns and went on with trap at 2 ps, which gave the figures in the table, but the bench's note repeated the ngspice message of the stopped run, so `signoff` voided that run and marked its four rows as giving no value. The note now names the stopped run's log instead, and `signoff sim` of the lock bench at ff on commit 64ba352 then judged every lock row at both wire scales as met, with the figures of the table.
+The sign-off run of `.ci/run` on a clean clone of commit 37932cf (8 cores, 53 min 30 s in all, 40 of them for the rows and 13 for the faults) gave the line figures of section 4.1, the model figures of section 6.2 and the lock figures below (lock bench, two runs: the settling rows from the RTL around the model, every other row from the transistor run, and the agreement row from both). At ff and wire scale 1 the transistor run stopped with trap at 3 ps at 11.65 ns and went on with trap at 2 ps, which gave the figures in the table (design failure 43).
 
 | figure | limit | tt, wire scale 1 / 2 | ss, wire scale 1 / 2 | ff, wire scale 1 / 2 |
 |---|---|---|---|---|
 | lock flag of the settling run | asserted and held | cycle 362, held | cycle 272, held | cycle 459, held |
 | band searched by the logic | | 2 | 0 | 4 |
-| lock `vctrl` of the settling run | | 0.2975 / 0.2982 V | 0.2657 / 0.2662 V | 0.2854 / 0.2859 V |
-| error at the PFD release | | -43.6 / -43.5 ps | -41.5 / -41.5 ps | -43.8 / -43.7 ps |
-| error after twelve compares | | -3.42 / -3.27 ps | -9.49 / -9.66 ps | 0.08 / -0.03 ps |
-| static phase error, zero of the pump charge | at most 4 ps | 1.11 / 0.99 ps | 1.69 / 1.17 ps | 0.57 / 0.59 ps |
-| pump charge against error | | 39.5 / 40.0 uV/ps | 24.3 / 24.7 uV/ps | 59.4 / 59.3 uV/ps |
+| lock `vctrl` of the settling run | | 0.2975 / 0.2982 V | 0.2657 / 0.2662 V | 0.2854 / 0.2860 V |
+| error at the PFD release | | -45.0 / -45.0 ps | -44.3 / -44.3 ps | -44.2 / -44.1 ps |
+| error after ten compares | | -6.33 / -6.30 ps | -14.35 / -14.49 ps | -0.53 / -0.16 ps |
+| static phase error, zero of the pump charge | at most 4 ps | 1.02 / 1.50 ps | 1.83 / 1.47 ps | 0.63 / 1.03 ps |
+| pump charge against error | | 39.8 / 39.2 uV/ps | 24.2 / 24.4 uV/ps | 58.7 / 58.8 uV/ps |
 | locked (both runs) | 1 | 1 / 1 | 1 / 1 | 1 / 1 |
 | output edges in ten periods | 60 | 60 / 60 | 60 / 60 | 60 / 60 |
-| power in lock | at most 16 mW (tt) | 1.87 / 1.88 mW | 1.32 / 1.33 mW | 2.42 / 2.44 mW |
-| model against transistors | at most 20% | 3.2 / 3.6% | 9.0 / 8.8% | 4.1 / 4.5% |
-| CPU of the transistor run | | 909 / 885 s | 939 / 915 s | 1093 / 750 s |
+| power in lock | at most 16 mW (tt) | 1.87 / 1.88 mW | 1.32 / 1.33 mW | 2.42 / 2.43 mW |
+| model against transistors | at most 20% | 3.5 / 3.5% | 8.8 / 8.6% | 4.1 / 4.2% |
+| CPU of the block decks and bias lag | | 322 / 300 s | 284 / 308 s | 306 / 317 s |
+| CPU of the transistor run | | 798 / 788 s | 712 / 705 s | 1307 / 764 s |
 
-At ss the error is still -9.5 ps after twelve compares, because the gain is 0.113 a cycle and the bias lags by 4.2 ns, so the static error there rests on the charge against error over -41 to -10 ps. On the sign-off records of commit afdc55a, where the same step ran thirty cycles, the zero of the charge over the first twelve compares and the mean of the last four cycles differed by 1.0 ps at ss and 0.6 ps at tt. `doc/lock_tt.png` is drawn from a run of the same bench by hand at tt (wire scale 1), which gave the same figures as the sign-off run.
+At ss the error is still -14.4 ps after ten compares, because the gain is 0.113 a cycle and the bias lags by 4.2 ns, so the static error there rests on the charge against error over -44 to -14 ps. The run on commit 17f4b39, with six periods of run-in and twelve compares, gave 1.11 / 0.99 ps at tt, 1.69 / 1.17 ps at ss and 0.57 / 0.59 ps at ff, so the shorter run moves the estimate by up to 0.5 ps. On the sign-off records of commit afdc55a, where the same step ran thirty cycles, the zero of the charge over the first twelve compares and the mean of the last four cycles differed by 1.0 ps at ss and 0.6 ps at tt. `doc/lock_tt.png` is drawn from a run of the lock bench by hand at tt (wire scale 1) on commit 142458e, before the reference input carried its pad capacitance, which gave a static error of 1.24 ps and a model error of 3.48%.
 
 ## 7. Benches
 
-Every bench is a Python script or a plain ngspice deck in `bench/`. The command benches read the corner header and the cell netlist that `signoff` hands them, and run one ngspice thread at a time. The CPU times below are those of runs by hand on a loaded 8-core machine, for one corner and wire scale, against the budget of the plan. The whole IP costs about 30 CPU-seconds a nanosecond and the line alone about 9, because every time point evaluates about 700 BSIM-CMG devices at about 12 us each, 3.6 times a point.
+Every bench is a Python script or a plain ngspice deck in `bench/`. The command benches read the corner header and the cell netlist that `signoff` hands them, and run one ngspice thread at a time. The CPU times below are the benches' own figures in the sign-off run of `.ci/run` on commit 37932cf (8 cores under full load), for one corner and wire scale, against the budget of the plan, where a bench prints one, and otherwise those of runs by hand. The benches of that run took about 265 CPU-minutes in all, with the faults, against the 200 that keep a 2-core machine inside CI's time limit. The whole IP costs about 30 CPU-seconds a nanosecond and the line alone about 9, because every time point evaluates about 700 BSIM-CMG devices at about 12 us each, 3.6 times a point.
 
 | bench | what it measures | rows | CPU time | budget |
 |---|---|---|---|---|
-| `lock.py` | block decks and bias lag for the model, settling run of the logic around the model, whole IP in lock on transistors | `lock_typical`, `lock_all_corners`, `static_phase_error`, `output_count`, `power`, `model_agreement` | about 22 min at tt and ss (8 for the block decks and the bias lag, 13 for the 29 ns transistor run, about 40 s a period) | 8 min |
-| `model.py` | window, line delays, one periodic run, pump currents, PFD overlap, then bandwidth and cold start | `loop_bandwidth`, `cold_start` | about 12 min at tt | 2 min |
-| `line.py` | first-edge line delay at `vlo` and `vhi` of every band (`--periodic` for settled periodic delays) | `fref_min`, `fref_max`, `band_overlap` | about 13 min at tt (21 to 29 min with `--periodic`) | 2 min |
-| `refloss.py` | whole IP, reference stopped low and high, each run ending 3.5 ns after `ref_lost` | `refloss_detect`, `refloss_out_rail`, `refloss_idd` (tt) | 19 min for both runs | 2 min |
+| `lock.py` | block decks and bias lag for the model, settling run of the logic around the model, whole IP in lock on transistors | `lock_typical`, `lock_all_corners`, `static_phase_error`, `output_count`, `power`, `model_agreement` | 17 to 19 min (about 5 for the block decks and the bias lag, 12 to 13 for the 23 ns transistor run), 27 min at ff and wire scale 1 with the retry at 2 ps | 8 min |
+| `model.py` | window, line delays of the bands the search needs, one periodic run, pump currents, PFD overlap, then bandwidth and cold start | `loop_bandwidth`, `cold_start` | 302 to 362 s | 2 min |
+| `line.py` | first-edge line delay at `vlo` and `vhi` of every band (`--periodic` for settled periodic delays) | `fref_min`, `fref_max`, `band_overlap` | 385 to 684 s (21 to 29 min with `--periodic` by hand, before the stored starts) | 2 min |
+| `refloss.py` | whole IP, reference stopped low and high, each run ending 3.5 ns after `ref_lost` | `refloss_detect`, `refloss_out_rail`, `refloss_idd` (tt) | 1258 s for both runs | 2 min |
 | `biaslag.py` | lag of the line delay behind a small step of `vctrl` | none, called by the lock bench | 40 to 57 s | |
 | `pump.sp` | up and down currents over the window | `pump_match_vlo`, `pump_match_mid`, `pump_match_vhi` | 9 to 15 s | 1 min |
 | `pfd.sp` | overlap for equal inputs, first pulse after enable | `pfd_overlap` | 31 to 45 s | 1 min |
-| `transfer.py` | net pump charge against input skew | `pfd_pump_zero`, `pfd_dead_zone` | 45 to 58 s | 1 min |
-| `pumpstart.py` | pump after a supply ramp and `vctrl` steps | `pump_start_match`, `pump_start_settle` | 11 to 20 s | 1 min |
-| `logic.py` | Icarus reset test and cocotb cases around the model | `logic_bench`, `logic_reset` | 35 s | 10 min with the flow |
+| `transfer.py` | net pump charge against input skew | `pfd_pump_zero`, `pfd_dead_zone` | 46 to 61 s | 1 min |
+| `pumpstart.py` | pump after a supply ramp and `vctrl` steps | `pump_start_match`, `pump_start_settle` | 9 to 16 s | 1 min |
+| `logic.py` | Icarus reset test and cocotb cases around the model | `logic_bench`, `logic_reset` | 21 s | 10 min with the flow |
 | `sampler.py` | sampling instant of the tap sampler | none, run by hand | under 1 min a corner | |
 | `comb.sp` | tap buffers, phase select, combiner and output buffer | none, run by hand | | |
 

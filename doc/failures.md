@@ -172,4 +172,4 @@ A pump reference that charges an 80 fF capacitor to `vctrl` each reference cycle
 
 ## 43. Reference input as a stiff node
 
-At ff the whole IP's transistor run stopped with trap at 3 ps near 1.65 ns, "trouble with node ref_in", and went on only at 2 ps. The reference reached `ref_in` through 50 ohm with nothing on the node but the receiver's gates, a time constant near 50 fs, on which trap rings when the step is far longer. A 1 mohm source stopped at the same instant, 20 fF on `ref_in` moved the stop to 2.86 ns, and 200 fF (10 ps with the 50 ohm) ran the first 6 ns on 3 ps. The whole-IP decks now carry 200 fF of pad and wire capacitance on `ref_in`. The first-edge line decks, which stop on the same node from a 7 ps step at ff, keep 5 ps and the bare 50 ohm.
+At ff the whole IP's transistor run stopped with trap at 3 ps near 1.65 ns, "trouble with node ref_in", and went on only at 2 ps. The reference reached `ref_in` through 50 ohm with nothing on the node but the receiver's gates, a time constant near 50 fs, on which trap rings when the step is far longer. A 1 mohm source stopped at the same instant, 20 fF on `ref_in` moved the stop to 2.86 ns, and 200 fF (10 ps with the 50 ohm) ran the first 6 ns on 3 ps by hand. The whole-IP decks now carry 200 fF of pad and wire capacitance on `ref_in`, but in the sign-off run on commit 37932cf the ff run at wire scale 1 still stopped at 11.65 ns on the same node and went on at 2 ps, so the cause is not only the time constant and is not found. The first-edge line decks, which stop on the same node from a 7 ps step at ff, keep 5 ps and the bare 50 ohm.
