@@ -121,8 +121,14 @@ T is the reference period and D the reference duty cycle.
        (1.5:1), so even the plan's ideal V-to-I gives 3.5:1, and the
        V-to-I floor at ss sits inside the window. A pump bias with a
        device-strength sink met the row at the three corners but not at
-       the crossings and was not taken. A pump reference free of the R and
-       C spread is the next attempt.
+       the crossings and was not taken. A switched-capacitor pump
+       reference clocked by the reference, with a low-threshold V-to-I
+       pair, met the row in the model at the three corners and the two
+       crossings (12.2 to 29.3 MHz), but its reference needs up to 70 ns to
+       settle and gives no current without a clock, so the benches that
+       hold the pump would need a clocked lead-in past their time limits.
+       It was not taken, and the row waits until the rest of the
+       specification is built.
    * - R9
      - At 0.665 V, ``V0`` moves by about +85 mV at ss and -40 C and by about
        -110 mV at ff and 125 C. A control window fixed in volts loses 667 MHz
