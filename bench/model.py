@@ -155,24 +155,15 @@ def fast_column(fast):
     return column
 
 
-def fill_table(curve, selected, fast, band7_slow):
+def fill_table(curve, selected, fast):
     """Delay table over the grid from the selected band's curve.
 
     Every band runs on the same stage current, so each curve is taken as the
-    selected band's curve scaled to its own delay at vhi. Its log-delay span
-    is stretched linearly in band index so that band 7 meets its own delay
-    at vlo. Entries that were simulated are kept as they are.
+    selected band's curve scaled to its own delay at vhi. The selected
+    band's curve is kept as simulated.
     """
     curve = np.asarray(curve, dtype=float)
-    shape = np.log(curve / curve[-1])
-    stretch = 1.0
-    if selected != BANDS - 1:
-        stretch = np.log(band7_slow / fast[BANDS - 1]) / shape[0]
-    table = np.empty((BANDS, curve.size))
-    for band in range(BANDS):
-        share = (band - selected) / (BANDS - 1 - selected) if selected != BANDS - 1 else 0.0
-        power = 1 + (stretch - 1) * share
-        table[band] = fast[band] * np.exp(power * shape)
+    table = np.outer(np.asarray(fast, dtype=float), curve / curve[-1])
     table[selected] = curve
     return table
 
@@ -403,7 +394,7 @@ def measure(context, freq_hz=F_HIGH, known=None, search_only=False, lag=False):
     curve = [delay * share for delay in curve]
 
     grid = np.array(levels)
-    table = fill_table(curve, band, column, column[BANDS - 1] * curve[0] / curve[-1])
+    table = fill_table(curve, band, column)
     measured = np.zeros(table.shape, dtype=bool)
     measured[simulated, -1] = True
     measured[band, :] = True

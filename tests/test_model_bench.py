@@ -130,19 +130,19 @@ def climb(fast, period):
 @pytest.mark.parametrize("selected", [2, 5])
 def test_table_keeps_the_simulated_delays(selected):
     curve = FAST[selected] * np.array([1.48, 1.2, 1.0])
-    slow7 = FAST[7] * 1.52
-    table = bench.fill_table(curve, selected, FAST, slow7)
+    table = bench.fill_table(curve, selected, FAST)
     assert table.shape == (BANDS, 3)
     assert table[:, -1] == pytest.approx(FAST)
     assert table[selected] == pytest.approx(curve)
-    assert table[7, 0] == pytest.approx(slow7)
     assert np.all(np.diff(table, axis=1) < 0)
 
 
-def test_table_with_band_7_selected():
-    curve = FAST[7] * np.array([1.5, 1.2, 1.0])
-    table = bench.fill_table(curve, 7, FAST, curve[0])
-    assert table[0] == pytest.approx(FAST[0] * curve / curve[-1])
+@pytest.mark.parametrize("selected", [0, 7])
+def test_table_takes_the_selected_shape(selected):
+    curve = FAST[selected] * np.array([1.5, 1.2, 1.0])
+    table = bench.fill_table(curve, selected, FAST)
+    other = 7 - selected
+    assert table[other] == pytest.approx(FAST[other] * np.array([1.5, 1.2, 1.0]))
 
 
 # ------------------------------------------------------------------------------
@@ -152,7 +152,7 @@ def test_table_with_band_7_selected():
 def synthetic_params():
     grid = np.array([0.20, 0.265, 0.33])
     curve = FAST[2] * np.array([1.48, 1.2, 1.0])
-    table = bench.fill_table(curve, 2, FAST, FAST[7] * 1.52)
+    table = bench.fill_table(curve, 2, FAST)
     return LoopParams(corner="tt", vlo=0.2, vhi=0.33, vctrl_grid=grid, delay=table,
                       i_up=33e-6, i_dn=33e-6, overlap=110e-12, c_lf=1e-12)
 

@@ -54,7 +54,7 @@ The top-level subcircuit `phasemult` has the ports below. Supplies are `vdd` and
 
 The bias generator forces the control voltage `vctrl` across a degeneration resistor with a PMOS-input error amplifier, so the master current is `vctrl / R` and the stage current is eight times that. The control window `vlo` to `vhi` is a fixed share of the supply, which fixes it in current as a share of `vdd / R`. The window is 0.200 to 0.330 V at typical.
 
-Each stage is two current-starved inverters. Eight bands switch 26, 52 and 104 fF onto both nodes of every stage, on top of a fixed 45 fF. The line delay from tap 0 to tap 12 spans the ranges in the table below (line bench in the sign-off runs of `.ci/run` on clean clones of commits afdc55a, 17f4b39 and 37932cf, which gave the same figures within 0.01 in the last place, transistors, wire scale 1). Doubling the wire load moves each figure by less than 0.7%. The line bench loads every tap with the sampler's BUFx2 alone, since the buffer keeps the flip-flops behind it off the tap, which cuts a line deck from about 100 to about 40 CPU-seconds at tt. The first deck of a bench finds its DC point from zero by gmin stepping, and every later deck starts from the nearest solution found so far (design failure 40), which brings a point to 18 CPU-seconds in band 0 and 49 in band 7 at tt.
+Each stage is two current-starved inverters. Eight bands switch 26, 52 and 104 fF onto both nodes of every stage, on top of a fixed 45 fF. The line delay from tap 0 to tap 12 spans the ranges in the table below (line bench in the sign-off runs of `.ci/run` on clean clones of commits afdc55a, 17f4b39 and 37932cf, which gave the same figures within 0.01 in the last place, transistors, wire scale 1). Doubling the wire load moves each figure by less than 0.7%. The line bench loads every tap with the sampler's BUFx2 alone, since the buffer keeps the flip-flops behind it off the tap, which cuts a line deck from about 100 to about 40 CPU-seconds at tt. The first deck of a bench finds its DC point from zero by gmin stepping, and every later deck starts from the nearest solution found so far (design failure 40), which brings a point to 18 CPU-seconds in band 0 and 49 in band 7 at tt (transistors, single decks by hand at `vctrl` 0.2 V).
 
 | corner | band 0 at `vhi` | band 7 at `vlo` | lowest `fref` | highest `fref` | least overlap |
 |---|---|---|---|---|---|
@@ -261,7 +261,7 @@ The table gives the model bench in the sign-off run of `.ci/run` on commit 37932
 | cold start at 400 / 667 MHz | at most 3 us (stretch) | 1.25 / 0.53 us | 0.90 / 0.40 us | 1.37 / 0.68 us |
 | CPU time, wire scale 1 / 2 | 2 min | 362 / 342 s | 307 / 309 s | 307 / 302 s |
 
-The loop gain is not constant across a band or over the corners. The pump current follows R and `C_lf`, which spread 2.5:1 from ss to ff with the supply, and at a fixed reference the gain follows the band's delay span, 1.5:1 from `vlo` to `vhi`. The row allows 3.46:1, and at ss the V-to-I floor sits inside the window (`Gm` 0.49/R at `vlo`). A pump bias with a current sink set by device strength was tried outside the product. It met the row at the three corners (11.2 to 33.2 MHz) but gave 7.3 MHz at ss and -40 C and 53.3 MHz at ff and 125 C, and it added 137 uA, so it was not taken. A third attempt, also outside the product, derived the pump current from an 80 fF capacitor charged to `vctrl` each reference cycle (I_cp = 2.5 C vctrl f_ref, with C of the same kind as `C_lf`) and moved the V-to-I's error pair to low-threshold devices. In the model it gave 29.3 / 17.4 MHz at tt, 20.3 / 12.9 MHz at ss, 28.5 / 17.3 MHz at ff, 18.9 / 12.2 MHz at ss, -40 C and 0.665 V, and 22.2 / 17.9 MHz at ff, 125 C and 0.735 V (wire scale 1), for about 40 uA more. Its reference needs up to 70 ns to settle from a cold start and gives no current without a reference clock, so every bench that holds the pump would need a clocked lead-in, and the pump and transfer benches then passed their time limits. It was not taken, and the row stays open (design failure 42). With the bias lag the closed-loop bandwidth at the lock point rises from 19.2 to 23.0 MHz at tt, 12.7 to 17.4 MHz at ss and 32.9 to 38.0 MHz at ff, with no peaking (model by hand).
+The loop gain is not constant across a band or over the corners. The pump current follows R and `C_lf`, which spread 2.5:1 from ss to ff with the supply, and at a fixed reference the gain follows the band's delay span, 1.5:1 from `vlo` to `vhi`. The row allows 3.46:1, and at ss the V-to-I floor sits inside the window (`Gm` 0.49/R at `vlo`). A pump bias with a current sink set by device strength was tried outside the product. It met the row at the three corners (11.2 to 33.2 MHz) but gave 7.3 MHz at ss and -40 C and 53.3 MHz at ff and 125 C, and it added 137 uA, so it was not taken. A third attempt, also outside the product, derived the pump current from an 80 fF capacitor charged to `vctrl` each reference cycle (I_cp = 2.5 C vctrl f_ref, with C of the same kind as `C_lf`) and moved the V-to-I's error pair to low-threshold devices. In the model, with parameters from the copy's transistor block decks by hand, it gave 29.3 / 17.4 MHz at tt, 20.3 / 12.9 MHz at ss, 28.5 / 17.3 MHz at ff, 18.9 / 12.2 MHz at ss, -40 C and 0.665 V, and 22.2 / 17.9 MHz at ff, 125 C and 0.735 V (wire scale 1), for about 40 uA more. Its reference needs up to 70 ns to settle from a cold start and gives no current without a reference clock, so every bench that holds the pump would need a clocked lead-in, and the pump and transfer benches then passed their time limits. It was not taken, and the row stays open (design failure 42). With the bias lag the closed-loop bandwidth at the lock point rises from 19.2 to 23.0 MHz at tt, 12.7 to 17.4 MHz at ss and 32.9 to 38.0 MHz at ff, with no peaking (model by hand).
 
 ### 6.3 Closed loop
 

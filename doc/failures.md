@@ -168,8 +168,12 @@ A 7 ps step held every delay within 0.15% at tt and ss, but at ff 10 of 16 first
 
 ## 42. Loop bandwidth attempt with a switched-capacitor pump reference
 
-A pump reference that charges an 80 fF capacitor to `vctrl` each reference cycle (I_cp = 2.5 C vctrl f_ref) removes the R and C spread from I_cp/C_lf, and with a low-threshold V-to-I pair it brought the model's bandwidth inside its row at tt, ss, ff and the two crossings (gain span 2.1:1 against 4.48:1), in a copy outside the product. Its first sizing was slew-limited and took 159 ns to settle at ss. After resizing it still needs 21 to 70 ns from a cold start, and the pump current is zero without a reference clock, so every bench with the pump would need a clocked lead-in. The pump bench then ran past its time limit and the transfer bench did not finish, so the change was not taken.
+A pump reference that charges an 80 fF capacitor to `vctrl` each reference cycle (I_cp = 2.5 C vctrl f_ref) removes the R and C spread from I_cp/C_lf, and with a low-threshold V-to-I pair it brought the model's bandwidth inside its row at tt, ss, ff and the two crossings (gain span 2.1:1 against 4.48:1), in a copy outside the product. Its first sizing was slew-limited and took 159 ns to settle at ss. With the new reference alone, the V-to-I's floor would still have left ff at 125 C near 9 MHz at `vlo`, and moving the V-to-I's error pair to low-threshold devices lowered that floor (22.2 MHz there). After resizing the reference still needs 21 to 70 ns from a cold start, and the pump current is zero without a reference clock, so every bench with the pump would need a clocked lead-in. The pump bench then ran past its time limit and the transfer bench did not finish, so the change was not taken.
 
 ## 43. Reference input as a stiff node
 
 At ff the whole IP's transistor run stopped with trap at 3 ps near 1.65 ns, "trouble with node ref_in", and went on only at 2 ps. The reference reached `ref_in` through 50 ohm with nothing on the node but the receiver's gates, a time constant near 50 fs, on which trap rings when the step is far longer. A 1 mohm source stopped at the same instant, 20 fF on `ref_in` moved the stop to 2.86 ns, and 200 fF (10 ps with the 50 ohm) ran the first 6 ns on 3 ps by hand. The whole-IP decks now carry 200 fF of pad and wire capacitance on `ref_in`, but in the sign-off run on commit 37932cf the ff run at wire scale 1 still stopped at 11.65 ns on the same node and went on at 2 ps, so the cause is not only the time constant and is not found. The first-edge line decks, which stop on the same node from a 7 ps step at ff, keep 5 ps and the bare 50 ohm.
+
+## 44. Tap sampler power from a separate run
+
+The tap sampler's flip-flops take about half of every time step of the whole-IP transistor run and draw 2.8% of its power (1.895 against 1.842 mW at tt with the sampler cut to its buffers). A separate run of the sampler driven by the taps' waves was tried, so that the lock run could drop the flip-flops and add their power back. Copied point by point into PWL sources, the waves made every point a breakpoint and held the step near 0.6 ps (7278 points in 4.5 ns). Straight ramps through each tap's crossings still cut the step to femtoseconds near 57 and 160 ps, likely at latches left undefined by a static clock. Neither was kept, and the lock run keeps the whole sampler.
