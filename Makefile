@@ -5,9 +5,9 @@
 CORNER     ?= tt
 WIRE_SCALE ?= 1
 KIT        := build/kit/asap7sc7p5t_28_R.sp
-BENCHES    := line pump pfd comb model pumpstart transfer refloss
+BENCHES    := line pump pfd comb model pumpstart transfer refloss mismatch noise
 
-.PHONY: kit $(BENCHES) lock lock-full logic unit signoff test plots clean
+.PHONY: kit $(BENCHES) lock lock-full logic crossings unit signoff test plots margins clean
 .NOTPARALLEL:
 
 # ------------------------------------------------------------------------------
@@ -41,9 +41,14 @@ lock-full: $(KIT)
 logic:
 	python3 bench/logic.py
 
+# Each block's shortest bench at the crossings of the specification's ranges
+crossings: $(KIT)
+	python3 bench/crossings.py
+
 plots: $(KIT)
 	python3 bench/line.py --corner tt --points 5 --jobs 4 --json build/plots/line_tt.json
 	python3 bench/lock.py --corner tt --json build/plots/lock_tt.json
+	python3 bench/noise.py --corner tt --plot doc/phase_noise_tt.png
 	python3 doc/plots.py
 
 # ------------------------------------------------------------------------------
@@ -52,6 +57,12 @@ plots: $(KIT)
 
 unit:
 	python3 -m pytest -q tests
+
+# The datasheet's wire-load margin table from a sign-off run, for example
+# make margins RUN="the sign-off run of commit abc1234"
+VALUES ?= build/signoff/phasemult/spec/values.csv
+margins:
+	python3 tools/margins.py $(VALUES) --run "$(RUN)"
 
 signoff: $(KIT)
 	signoff run signoff/phasemult.toml

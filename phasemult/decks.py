@@ -500,3 +500,100 @@ def step_deck(band, vdd, period, cycles, vctrl0, enable, title, method=("trap", 
               *transient(stop, max_step, f"method={integration}" + (" klu" if klu else ""),
                          "step.txt", STEP_PROBES)]
     return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Periodic line and output path
+# ------------------------------------------------------------------------------
+
+PERIODIC_START = 200e-12    # first reference edge
+PERIODIC_STEP = 5e-12
+PERIODIC_SOURCES = ("vdd", "en", "off", "vctrl", "band0", "band1", "band2", "mult0", "mult1",
+                    "ref_src")
+PHASE_PROBES = tuple(f"v(ph{k})" for k in range(12))
+
+
+def top_line():
+    """The loaded line with the tap buffers wired and loaded as in the top level.
+
+    ph0 is tap 12's buffer, and the buffers of taps 0 and 13 are spares
+    without a load. The bias, pump and PFD, with the PFD off, and one kit
+    buffer a tap for the sampler load the line as in loaded_line().
+    """
+    taps = " ".join(f"tap{k}" for k in range(TAPS))
+    outputs = {0: ("spare_ph0", "spare_phb0"), 12: ("ph0", "phb0"),
+               13: ("spare_ph13", "spare_phb13")}
+    lines = ["* Line with its bias, pump and PFD loads",
+             "xbias vctrl en vbn vbp icp vlo vhi vdd 0 bias",
+             "xpfd  tap0 tap12 off up upb dn dnb vdd 0 pfd",
+             "xcp   up upb dn dnb icp vctrl vdd 0 cp",
+             f"xline ref_buf {taps} vbn vbp band0 band1 band2 vdd 0 vcdl",
+             "",
+             "* Sampler inputs",
+             *[f"xsample{k} 0 vdd tap{k} sample{k} BUFx2_ASAP7_75t_R" for k in range(TAPS)],
+             "",
+             "* Tap buffers"]
+    for k in range(TAPS):
+        ph, phb = outputs.get(k, (f"ph{k}", f"phb{k}"))
+        lines.append(f"xtap{k:<2} tap{k:<2} {ph:<10} {phb:<11} vdd 0 tapbuf")
+    lines += ["", "* Phase output loads", *[f"Cph{k} ph{k} 0 4f" for k in range(12)]]
+    return lines
+
+
+def output_path():
+    """Phase select, combiner, reference detector and output buffer as the top level has them."""
+    phases = " ".join(f"ph{k}" for k in range(12))
+    complements = " ".join(f"phb{k}" for k in range(12))
+    windows = " ".join(f"pu_a{i} pu_b{i} pd_a{i} pd_b{i} pu_en{i} pd_en{i}" for i in range(6))
+    lines = ["* Phase select and edge combiner, 6x",
+             f"xsel {phases} {complements} mult0 mult1 {windows} vdd 0 phsel"]
+    lines += [f"xcomb{i} pu_a{i} pu_b{i} pd_a{i} pd_b{i} pu_en{i} pd_en{i} x vdd 0 comb_cell"
+              for i in range(6)]
+    lines += ["Cw_x  x 0 {cw}",
+              "",
+              "* Reference detector, whose hold device loads x",
+              "xdet  ref_buf ref_lost x vdd 0 refdet",
+              "",
+              "* Output buffer and its loads",
+              "xout  x clk_out clk_outb vdd 0 outbuf",
+              "Cout  clk_out  0 50f",
+              "Coutb clk_outb 0 2f"]
+    return lines
+
+
+def periodic_deck(band, vctrl, vdd, period, stop, title, probes, outputs=False, mismatch=False,
+                  start=None, method=("trap", PERIODIC_STEP, True)):
+    """The line at a fixed vctrl, driven by a reference of period from PERIODIC_START.
+
+    With outputs the phase select, combiner and output buffer are added,
+    and with mismatch every own FinFET takes its threshold offset from the
+    seed of the header. start is used as in first_edge_deck.
+    """
+    integration, max_step, klu = method
+    bits = [(band >> k) & 1 for k in range(3)]
+    high = period / 2 - EDGE
+    lines = [f"* {title}",
+             "Vdd    vdd   0 {vdd}",
+             "Ven    en    0 {vdd}",
+             "Voff   off   0 0",
+             "Vmult0 mult0 0 0",
+             "Vmult1 mult1 0 0",
+             f"Vctrl  vctrl 0 {vctrl:.6f}"]
+    lines += [f"Vband{k} band{k} 0 {bit * vdd:.4f}" for k, bit in enumerate(bits)]
+    if mismatch:
+        lines += ["", ".param mismatch = 1"]
+    lines += ["",
+              "* Reference through its source impedance, with the pad capacitance",
+              f"Vref  ref_src 0 pulse(0 {{vdd}} {PERIODIC_START:.4e} {EDGE:.3e} {EDGE:.3e} "
+              f"{high:.5e} {period:.5e})",
+              "Rref  ref_src ref_in 50",
+              "Cref  ref_in  0 200f",
+              "xrx   ref_in ref_buf vdd 0 rx",
+              "",
+              *top_line()]
+    if outputs:
+        lines += ["", *output_path()]
+    if start:
+        lines += nodesets(start, PERIODIC_SOURCES)
+    options = f"method={integration}" + (" klu" if klu else "")
+    return "\n".join(lines + ["", *transient(stop, max_step, options, "periodic.txt", probes)])
