@@ -77,7 +77,7 @@ BENCHES = {
 }
 
 # Time limits of the sign-off configuration, and these for the rest
-OWN_MINUTES = {"comb": 20, "refdet": 10, "sampler": 20, "line_periodic": 60}
+OWN_MINUTES = {"comb": 20, "refdet": 10, "sampler": 20, "line_periodic": 60, "mismatch": 150}
 
 # Run only when named. The settled periodic line costs about twice the
 # first-edge bench and answers a band overlap near its row. The mismatch
@@ -527,23 +527,9 @@ def detector_deck(vdd, level):
 
 def detection(time, ref_buf, ref_lost, timer, vdd):
     """Last rising reference edge to ref_lost, and the timer's peak while the reference runs."""
-    half = vdd / 2
-    edges = measure.crossings(time, ref_buf, half)
-    if edges.size < 3:
-        raise measure.MeasureError("the reference never ran")
-    last = edges[-1]
-    falls = measure.crossings(time, ref_lost, half, "fall")
-    falls = falls[falls < last]
-    if falls.size == 0:
-        raise measure.MeasureError("ref_lost never fell while the reference ran")
-    rises = measure.crossings(time, ref_lost, half)
-    if np.any((rises > falls[0]) & (rises <= last)):
-        raise measure.MeasureError("ref_lost rose while the reference was running")
-    rises = rises[rises > last]
-    if rises.size == 0:
-        raise measure.MeasureError("ref_lost never rose after the last reference edge")
-    running = (time > edges[1]) & (time < last)
-    return {"detect_ns": (rises[0] - last) * 1e9,
+    edges, lost = measure.loss_detection(time, ref_buf, ref_lost, vdd)
+    running = (time > edges[1]) & (time < edges[-1])
+    return {"detect_ns": (lost - edges[-1]) * 1e9,
             "timer_peak_mv": float(np.max(timer[running])) * 1e3}
 
 

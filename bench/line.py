@@ -16,7 +16,6 @@ project's transistor cell.
 import argparse
 import hashlib
 import json
-import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -285,12 +284,6 @@ def figures_from(points, low, high):
             "overlap_min_band": int(np.argmin(overlaps))}
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt")
@@ -342,7 +335,7 @@ def main(argv=None):
     print(f"overlap_min_band = {result['overlap_min_band']}")
     print(f"stage0_ps = {at_fast['stage0_ps']:.2f}")
     print(f"stage12_ps = {at_fast['stage12_ps']:.2f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     data = {"corner": context.corner, "wire_scale": context.values["wire_scale"],
             "vlo": low, "vhi": high, "points": points}
     for path in [context.workdir / "line.json"] + ([args.json] if args.json else []):

@@ -19,7 +19,6 @@ model_error_pct. With --full the logic instead runs inside the transistor
 deck through d_cosim, from the DC point in reset to lock.
 """
 import argparse
-import importlib.util
 import json
 import os
 import resource
@@ -35,15 +34,7 @@ from model import compare, loop  # noqa: E402
 from phasemult import decks, measure, spice  # noqa: E402
 
 
-def load_bench(name):
-    """A bench script as a module, under a name that cannot shadow the model package."""
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "bench" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-model_bench = load_bench("model")
+model_bench = spice.load_bench("model")
 
 TOLERANCE = 1e-12           # settled error band
 HOLD = 16                   # cycles inside the band to count as settled

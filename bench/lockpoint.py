@@ -4,10 +4,8 @@
 # ==============================================================================
 """Band and vctrl at which the settled periodic line equals one reference period."""
 import argparse
-import importlib.util
 import json
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -20,15 +18,7 @@ import line  # noqa: E402
 from phasemult import decks, measure, spice  # noqa: E402
 
 
-def load_bench(name):
-    """A bench script as a module, under a name that cannot shadow the model package."""
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "bench" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-model_bench = load_bench("model")
+model_bench = spice.load_bench("model")
 
 # Lock search
 TOLERANCE = 1e-12           # periodic line against the period
@@ -199,12 +189,6 @@ def lock_point(context, freq_hz=667e6):
             "trace": trace}
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt")
@@ -224,7 +208,7 @@ def main(argv=None):
     print(f"line_ps = {point['line_s'] * 1e12:.3f}")
     print(f"slope_ps_per_mv = {point['slope_s_per_v'] * 1e9:.4f}")
     print(f"periodic_runs = {len(point['trace'])}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     (context.workdir / "lockpoint.json").write_text(json.dumps(point, indent=1))
     return 0
 

@@ -12,7 +12,6 @@ point's slope.
 import argparse
 import json
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -390,7 +389,7 @@ def run_seeds(context, point, seeds=SEEDS, jobs=1):
     period = point["period"]
 
     # Nominal, one pass more, to show that the settled edges do not move
-    before = cpu_seconds()
+    before = spice.cpu_seconds()
     start = operating_point(context.child("operating"), point)
     nominal = passes_of(run_edges(context.child("nominal"), "nominal", point, point["vctrl"],
                                   start, False, passes=MEASURED + 1))
@@ -402,8 +401,8 @@ def run_seeds(context, point, seeds=SEEDS, jobs=1):
                                f"pass more, over {PERIODIC_LIMIT * 1e12:.2f} ps")
     result = {"nominal": {"length_error_s": first["settled_length_error_s"],
                           "pass_drift_s": drift, "offsets_s": tap_offsets(nominal[-2]), **first},
-              "nominal_cpu_s": cpu_seconds() - before}
-    before = cpu_seconds()
+              "nominal_cpu_s": spice.cpu_seconds() - before}
+    before = spice.cpu_seconds()
 
     with ThreadPoolExecutor(max_workers=max(jobs, 1)) as pool:
         entries = list(pool.map(lambda seed: run_seed(context, point, seed, start), seeds))
@@ -415,7 +414,7 @@ def run_seeds(context, point, seeds=SEEDS, jobs=1):
                 raise spice.SpiceError(f"seeds {earlier['seed']} and {entry['seed']} give the "
                                        "same taps")
     result["seeds"] = entries
-    result["seeds_cpu_s"] = cpu_seconds() - before
+    result["seeds_cpu_s"] = spice.cpu_seconds() - before
     result["spacing_rms_s"] = spacing_rms([entry["spacing_s"] for entry in entries])
     return result
 
@@ -423,12 +422,6 @@ def run_seeds(context, point, seeds=SEEDS, jobs=1):
 # ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
 
 def report(point, result, lock_cpu, cpu):
     nominal = result["nominal"]
@@ -471,13 +464,13 @@ def main(argv=None):
     try:
         context = spice.Context("mismatch", args.corner, args.wire_scale)
         point = lockpoint.lock_point(context, FREQ)
-        lock_cpu = cpu_seconds()
+        lock_cpu = spice.cpu_seconds()
         result = run_seeds(context, point, jobs=args.jobs)
     except (spice.SpiceError, measure.MeasureError, ValueError, OSError) as error:
         print(f"mismatch bench failed: {error}", file=sys.stderr)
         return 1
 
-    for line in report(point, result, lock_cpu, cpu_seconds()):
+    for line in report(point, result, lock_cpu, spice.cpu_seconds()):
         print(line)
 
     def plain(value):

@@ -7,7 +7,6 @@ import argparse
 import ast
 import operator
 import re
-import resource
 import shlex
 import sys
 from pathlib import Path
@@ -23,7 +22,7 @@ import biaslag  # noqa: E402
 import line  # noqa: E402
 from model import coldstart, loop, sampler  # noqa: E402
 from model.params import BANDS, LoopParams  # noqa: E402
-from phasemult import spice  # noqa: E402
+from phasemult import decks, spice  # noqa: E402
 from phasemult import measure as waves  # noqa: E402
 
 F_HIGH = 667e6
@@ -184,14 +183,7 @@ def pump_deck(levels, vdd):
              f"Vdn_in  dn_in  0 {high}",
              "Vdnb_in dnb_in 0 0",
              "",
-             "* Switch drive through kit inverters",
-             "xdrv_up  0 vdd up_in  up  INVx2_ASAP7_75t_R",
-             "xdrv_upb 0 vdd upb_in upb INVx2_ASAP7_75t_R",
-             "xdrv_dn  0 vdd dn_in  dn  INVx2_ASAP7_75t_R",
-             "xdrv_dnb 0 vdd dnb_in dnb INVx2_ASAP7_75t_R",
-             "",
-             "xbias vctrl en vbn vbp icp vlo vhi vdd 0 bias",
-             "xcp   up upb dn dnb icp vctrl vdd 0 cp",
+             *decks.driven_pump(),
              "",
              ".control"]
     for k, level in enumerate(levels):
@@ -447,12 +439,6 @@ def figures(params):
             "g": loop.gain(params, band, period, lock)}
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt")
@@ -477,7 +463,7 @@ def main(argv=None):
     for name in ("band", "vlock_v", "kdl_ps_per_mv", "iup_ua", "idn_ua", "overlap_ps",
                  "clf_pf", "g"):
         print(f"{name} = {result[name]:.4g}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
     params.save(context.workdir / "params.json")
     if args.save:

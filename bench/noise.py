@@ -12,9 +12,7 @@ of the pump and of the output path gives the noise currents, and the
 sampled loop of the phase-domain model shapes each source.
 """
 import argparse
-import importlib.util
 import json
-import resource
 import sys
 from pathlib import Path
 
@@ -580,14 +578,7 @@ def pump_deck(vctrl, vdd, title):
                       "Vdn_in  dn_in  0 0",
                       f"Vdnb_in dnb_in 0 {high}",
                       "",
-                      "* Switch drive through kit inverters",
-                      "xdrv_up  0 vdd up_in  up  INVx2_ASAP7_75t_R",
-                      "xdrv_upb 0 vdd upb_in upb INVx2_ASAP7_75t_R",
-                      "xdrv_dn  0 vdd dn_in  dn  INVx2_ASAP7_75t_R",
-                      "xdrv_dnb 0 vdd dnb_in dnb INVx2_ASAP7_75t_R",
-                      "",
-                      "xbias vctrl en vbn vbp icp vlo vhi vdd 0 bias",
-                      "xcp   up upb dn dnb icp vctrl vdd 0 cp",
+                      *decks.driven_pump(),
                       "",
                       ".control",
                       "op",
@@ -794,16 +785,9 @@ def run_noise(context, point):
     return results
 
 
-def bench_module(name):
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "bench" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def loop_figures(context, point):
     """I_cp, C_lf, the PFD overlap and the loop gain a cycle at the lock point."""
-    model_bench = bench_module("model")
+    model_bench = lockpoint.model_bench
     up, dn = model_bench.pump_currents(context, [point["vctrl"]])
     current = 0.5 * (float(up[0]) + float(dn[0]))
     c_lf = model_bench.filter_capacitance(context.netlist.read_text(), context.values)
@@ -886,12 +870,6 @@ def plot(path, offsets, psd, jitter, carrier, title):
     plt.close(figure_)
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt")
@@ -910,14 +888,14 @@ def main(argv=None):
     offsets = np.geomspace(OFFSET_LOW, OFFSET_HIGH, OFFSET_POINTS)
     try:
         context = spice.Context("noise", args.corner, args.wire_scale)
-        spent = [cpu_seconds()]
+        spent = [spice.cpu_seconds()]
         point = operating_point(context, args)
-        spent.append(cpu_seconds())
+        spent.append(spice.cpu_seconds())
         isf, linearity, kicks = run_kicks(context, point)
-        spent.append(cpu_seconds())
+        spent.append(spice.cpu_seconds())
         noise = run_noise(context, point)
         loop_values = loop_figures(context, point)
-        spent.append(cpu_seconds())
+        spent.append(spice.cpu_seconds())
         psd = estimate(point, isf, noise, loop_values, context.vdd, offsets)
         jitter = {name: rms_jitter(offsets, values) for name, values in psd.items()}
         jitter["total"] = rms_jitter(offsets, sum(psd.values()))
@@ -943,7 +921,7 @@ def main(argv=None):
         print(f"edge_model_{node}_ratio = {ratios[node]:.3f}")
     print(f"note: CPU {spent[1] - spent[0]:.0f} s for the lock point, {spent[2] - spent[1]:.0f} s "
           f"for the kicks, {spent[3] - spent[2]:.0f} s for .noise and the pump and PFD decks")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
     record = {"corner": context.corner, "wire_scale": context.values["wire_scale"],
               "point": {key: value for key, value in point.items() if key != "trace"},

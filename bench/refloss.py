@@ -38,24 +38,11 @@ RUN_TIMEOUT = 2 * 3600  # wall seconds for one run
 def analyse(time, ref_buf, ref_lost, clk_out, supply, vdd):
     """Detection time, distance of clk_out from its rail over the hold, end current."""
     half = vdd / 2
-    edges = measure.crossings(time, ref_buf, half)
-    if edges.size < 2:
-        raise measure.MeasureError("the reference never ran")
-    last = edges[-1]
-    falls = measure.crossings(time, ref_lost, half, "fall")
-    falls = falls[(falls > edges[0]) & (falls < last)]
-    if falls.size == 0:
-        raise measure.MeasureError("ref_lost never fell while the reference ran")
-    rises = measure.crossings(time, ref_lost, half)
-    if np.any((rises > falls[0]) & (rises <= last)):
-        raise measure.MeasureError("ref_lost rose while the reference was running")
-    rises = rises[rises > last]
-    if rises.size == 0:
-        raise measure.MeasureError("ref_lost never rose after the last reference edge")
-    detect = rises[0] - last
+    edges, lost = measure.loss_detection(time, ref_buf, ref_lost, vdd)
+    detect = lost - edges[-1]
 
-    hold = time >= rises[0] + HOLD_DELAY
-    if time[-1] - (rises[0] + HOLD_DELAY) < HOLD_MIN:
+    hold = time >= lost + HOLD_DELAY
+    if time[-1] - (lost + HOLD_DELAY) < HOLD_MIN:
         raise measure.MeasureError("the run ends too soon after ref_lost to judge the hold")
     rail = vdd if clk_out[-1] > half else 0.0
     out_rail = float(np.max(np.abs(clk_out[hold] - rail)))

@@ -32,19 +32,28 @@ echo spice_done
 """
 
 
+def line_with_loads():
+    """The line behind ref_buf with its bias, and the pump and PFD as loads."""
+    taps = " ".join(f"tap{k}" for k in range(TAPS))
+    return ["* Line with its bias, pump and PFD loads",
+            "xbias vctrl en vbn vbp icp vlo vhi vdd 0 bias",
+            "xpfd  tap0 tap12 off up upb dn dnb vdd 0 pfd",
+            "xcp   up upb dn dnb icp vctrl vdd 0 cp",
+            f"xline ref_buf {taps} vbn vbp band0 band1 band2 vdd 0 vcdl"]
+
+
+def sampler_inputs():
+    return [f"xsample{k} 0 vdd tap{k} sample{k} BUFx2_ASAP7_75t_R" for k in range(TAPS)]
+
+
 def loaded_line():
     """The line with its bias, pump and PFD, the sampler buffers and tap buffers."""
-    taps = " ".join(f"tap{k}" for k in range(TAPS))
-    lines = ["* Line with its bias, pump and PFD loads",
-             "xbias vctrl en vbn vbp icp vlo vhi vdd 0 bias",
-             "xpfd  tap0 tap12 off up upb dn dnb vdd 0 pfd",
-             "xcp   up upb dn dnb icp vctrl vdd 0 cp",
-             f"xline ref_buf {taps} vbn vbp band0 band1 band2 vdd 0 vcdl",
+    lines = [*line_with_loads(),
              "",
              "* Sampler inputs",
              "* Every tap drives exactly one BUFx2 of the tap sampler, which keeps the",
              "* flip-flops behind it off the tap, so the buffers alone load the line.",
-             *[f"xsample{k} 0 vdd tap{k} sample{k} BUFx2_ASAP7_75t_R" for k in range(TAPS)],
+             *sampler_inputs(),
              "",
              "* Tap buffers, each phase output with 4 fF"]
     for k in range(TAPS):
@@ -248,6 +257,18 @@ def reference_edges(period, cycles, start=REF_START, duty=0.5):
         points += [(rise + EDGE, 1), (rise + duty * period, 1), (rise + duty * period + EDGE, 0),
                    (rise + period, 0)]
     return points
+
+
+def driven_pump():
+    """Bias and pump with the switch inputs up_in to dnb_in behind kit inverters."""
+    return ["* Switch drive through kit inverters",
+            "xdrv_up  0 vdd up_in  up  INVx2_ASAP7_75t_R",
+            "xdrv_upb 0 vdd upb_in upb INVx2_ASAP7_75t_R",
+            "xdrv_dn  0 vdd dn_in  dn  INVx2_ASAP7_75t_R",
+            "xdrv_dnb 0 vdd dnb_in dnb INVx2_ASAP7_75t_R",
+            "",
+            "xbias vctrl en vbn vbp icp vlo vhi vdd 0 bias",
+            "xcp   up upb dn dnb icp vctrl vdd 0 cp"]
 
 
 def pwl(points, vdd):
@@ -520,17 +541,12 @@ def top_line():
     without a load. The bias, pump and PFD, with the PFD off, and one kit
     buffer a tap for the sampler load the line as in loaded_line().
     """
-    taps = " ".join(f"tap{k}" for k in range(TAPS))
     outputs = {0: ("spare_ph0", "spare_phb0"), 12: ("ph0", "phb0"),
                13: ("spare_ph13", "spare_phb13")}
-    lines = ["* Line with its bias, pump and PFD loads",
-             "xbias vctrl en vbn vbp icp vlo vhi vdd 0 bias",
-             "xpfd  tap0 tap12 off up upb dn dnb vdd 0 pfd",
-             "xcp   up upb dn dnb icp vctrl vdd 0 cp",
-             f"xline ref_buf {taps} vbn vbp band0 band1 band2 vdd 0 vcdl",
+    lines = [*line_with_loads(),
              "",
              "* Sampler inputs",
-             *[f"xsample{k} 0 vdd tap{k} sample{k} BUFx2_ASAP7_75t_R" for k in range(TAPS)],
+             *sampler_inputs(),
              "",
              "* Tap buffers"]
     for k in range(TAPS):

@@ -93,3 +93,28 @@ def average_power(t, current, vdd, start, stop):
         raise MeasureError("power window lies outside the waveform")
     grid = np.linspace(start, stop, 20001)
     return vdd * float(np.mean(np.interp(grid, t, current)))
+
+
+def loss_detection(time, reference, flag, vdd):
+    """Reference edges and the rise of the loss flag after the last of them.
+
+    The flag must fall while the reference runs and stay low until after
+    its last rising edge.
+    """
+    half = vdd / 2
+    edges = crossings(time, reference, half)
+    if edges.size < 2:
+        raise MeasureError("the reference never ran")
+    last = edges[-1]
+    falls = crossings(time, flag, half, "fall")
+    falls = falls[(falls > edges[0]) & (falls < last)]
+    if falls.size == 0:
+        raise MeasureError("the loss flag never fell while the reference ran")
+    rises = crossings(time, flag, half)
+    if np.any((rises > falls[0]) & (rises <= last)):
+        raise MeasureError("the loss flag rose while the reference was running")
+    rises = rises[rises > last]
+    if rises.size == 0:
+        raise MeasureError("the loss flag never rose after the last reference edge")
+    return edges, rises[0]
+

@@ -8,8 +8,10 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST. Outside it the same two files are
 written here from the locked corner table and cells/.
 """
 import copy
+import importlib.util
 import os
 import re
+import resource
 import subprocess
 import sys
 import tomllib
@@ -225,6 +227,21 @@ def stopped_on_step(error):
 
 def setting_text(integration, max_step, klu=False):
     return f"{integration} at {max_step * 1e12:g} ps" + (" and KLU" if klu else "")
+
+
+def load_bench(name):
+    """A bench script as a module, under a name that cannot shadow the model package."""
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "bench" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def cpu_seconds():
+    """CPU of this process and of every ngspice it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def read_table(path, columns):
