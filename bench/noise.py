@@ -23,6 +23,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.append(str(ROOT / "bench"))
 import line  # noqa: E402
+import lockpoint  # noqa: E402
 from model import loop as model_loop  # noqa: E402
 from phasemult import decks, measure, spice  # noqa: E402
 
@@ -716,7 +717,6 @@ def operating_point(context, args):
         low, high = line.window(context)
         return {"band": args.band, "vctrl": args.vctrl, "vlo": low, "vhi": high,
                 "period": 1 / F_LOCK, "line_s": args.line, "slope_s_per_v": args.slope}
-    import lockpoint
     return lockpoint.lock_point(context, freq_hz=F_LOCK)
 
 

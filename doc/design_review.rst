@@ -94,9 +94,14 @@ T is the reference period and D the reference duty cycle.
      - A gm/I of 5/V or less with about 100 fins for each starving device and
        switch, counting every device on the ramp. The line takes about
        2.4 mW.
-     - Not covered yet, because the mismatch bench is not built. It must run
-       20 seeds with ``delvtrand`` on every FinFET of the line for the
-       ``phase_spacing`` and ``spur`` rows.
+     - Mismatch bench (``make mismatch``), 20 fixed seeds with ``delvtrand``
+       on every FinFET of the project's cells, for the ``phase_spacing`` and
+       ``spur`` rows. By hand it gave 1.968 ps rms and -24.3 dBc at worst at
+       tt (20 seeds) and 2.49 ps at ff (6 seeds), so the spacing row is
+       missed at ff. A stage has about 1.4 ps of delay sigma, and the
+       starving devices carry 48 fins where the fix asks for about 100. The
+       bench takes about 75 CPU-minutes a corner and stays outside CI, so
+       both rows stay open.
    * - R7
      - Systematic skews of 7 ps, 1.5 ps of shared-path mismatch at the worst
        of 20 samples and the static error add to more than 7.5 ps, which
@@ -104,9 +109,10 @@ T is the reference period and D the reference duty cycle.
      - Degrades duty
      - Systematic skews are cut to 5 ps, and 1.5 ps is kept for shared-path
        mismatch.
-     - Not covered yet, because the mismatch bench is not built. It must
-       give duty at every corner and both wire scales for the
-       ``duty_cycle`` row.
+     - Mismatch bench, duty of every seed for the ``duty_cycle`` row. By
+       hand every seed met the row (49.04 to 50.43% over tt, ss and ff at
+       wire scale 1). It runs outside CI, so the row is not yet judged at
+       every corner and both wire scales.
    * - R8
      - The loop is sampled. At ff a gain g of 0.294 already gives 37 MHz,
        and T0/T with a weak degeneration adds 10%, which gives 42 MHz.
@@ -139,9 +145,13 @@ T is the reference period and D the reference duty cycle.
        the supply, so it is fixed in current as a share of vdd / R, and the
        slowest band reaches 4.9 ns at typical.
      - Line bench, which reads ``vlo`` and ``vhi`` from the bias block at
-       each corner (``fref_min`` and ``fref_max`` rows). The crossing runs
-       (slow and cold, fast and hot at low supply, passives against
-       transistors) are not run yet.
+       each corner (``fref_min`` and ``fref_max`` rows), and the crossing run
+       (``make crossings``), which holds the line, model and block benches
+       at seven crossings of the ranges. The range rows are met there, but
+       the band overlap fails with fast devices at 125 C (9.48% at 0.665 V,
+       2.95% at 0.735 V, and a gap that holds 667 MHz with slow passives),
+       because the V-to-I's error amplifier cannot turn the master down to
+       ``vlo / R``. It is open.
    * - R10
      - The run-time table of the plan adds up to 306 CPU-minutes (38 minutes
        on 8 cores), and the mismatch bench as planned takes about 50 minutes
@@ -149,8 +159,14 @@ T is the reference period and D the reference duty cycle.
      - Misses the CI aim
      - One transient for each seed, with the line-length error scaled out.
        Lock runs stop on a settling criterion and are started first.
-     - Lock bench, which records its CPU time at each corner. The mismatch
-       bench is not built yet.
+     - Lock bench, which records its CPU time at each corner, and the
+       mismatch bench, which runs one transient for each seed and a second
+       at a corrected ``vctrl`` only where the line is more than 5 ps off.
+       Because the bias generator's offsets give each seed an 82 ps rms
+       line-length error, 19 of 20 seeds need the second transient, and
+       each transient spans three passes while the bias settles, so the
+       bench takes about 75 CPU-minutes a corner against 5 and runs outside
+       CI. The CI time and CPU are recorded in the README.
    * - R11
      - In 1x mode with D below 50%, the 6-spacing windows leave the combiner
        node ``x`` floating twice a period. Above 50% the output phase moves

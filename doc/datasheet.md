@@ -4,7 +4,7 @@
 
 phasemult is a delay-locked frequency multiplier for the receive lanes of a multi-lane serial link, designed on the ASAP7 FinFET kit. A 12-stage current-starved delay line is locked to one period of a 400 to 667 MHz reference. Its twelve taps leave the block as equally spaced phases, and pairs of phases drive six combiner cells whose shared node toggles on each selected rising edge, so a 6x clock of 2.4 to 4.0 GHz is built without an oscillator in the path. The supply is 0.7 V (0.665 to 0.735 V) over -40 to 125 C.
 
-Every analog block is transistor-level SPICE, and the control logic is synthesisable SystemVerilog. No layout exists, so every figure below comes from the schematic with its estimated wire loads, or from the phase-domain model, as stated with the figure. The production-test monitor, the mismatch and noise benches and the factors other than 6x are not built yet (section 8).
+Every analog block is transistor-level SPICE, and the control logic is synthesisable SystemVerilog. No layout exists, so every figure below comes from the schematic with its estimated wire loads, or from the phase-domain model, as stated with the figure. The production-test monitor, the logic's layout flow and the factors other than 6x are not built yet, and the mismatch bench runs outside CI (section 8).
 
 ## 2. Blocks
 
@@ -305,6 +305,83 @@ The sign-off run of `.ci/run` on a clean clone of commit 37932cf (8 cores, 53 mi
 
 At ss the error is still -14.4 ps after ten compares, because the gain is 0.113 a cycle and the bias lags by 4.2 ns, so the static error there rests on the charge against error over -44 to -14 ps. The run on commit 17f4b39, with six periods of run-in and twelve compares, gave 1.11 / 0.99 ps at tt, 1.69 / 1.17 ps at ss and 0.57 / 0.59 ps at ff, so the shorter run moves the estimate by up to 0.5 ps. On the sign-off records of commit afdc55a, where the same step ran thirty cycles, the zero of the charge over the first twelve compares and the mean of the last four cycles differed by 1.0 ps at ss and 0.6 ps at tt. `doc/lock_tt.png` is drawn from a run of the lock bench by hand at tt (wire scale 1) on commit 142458e, before the reference input carried its pad capacitance, which gave a static error of 1.24 ps and a model error of 3.48%.
 
+### 6.6 Mismatch
+
+The mismatch bench (`bench/mismatch.py`, `make mismatch`) runs the loaded line and the output path as the top level wires them (phase select, six combiner cells on `x`, the reference detector's hold device, the output buffer into 50 fF, 4 fF on every phase) with the reference at 667 MHz through 50 ohm and 200 fF. Every FinFET of the project's cells carries `delvtrand` with a sigma of 15 mV for two fins, scaled by the inverse square root of the fin count, and the kit cells carry none. The seeds are 1 to 20. Each seed writes its own copy of the corner header with its seed in place of the header's, because ngspice keeps the first seed of a deck (design failure 45), and the bench fails if two seeds, or a seed and the nominal run, give the same tap edges.
+
+The corner's lock point comes from `bench/lockpoint.py`: the band that the logic's band search keeps, and the `vctrl` at which the settled periodic line is one period within 1 ps, by a secant through periodic runs. Each seed runs one transient at that `vctrl` over three passes of the line, and the edges are extrapolated to the settled line (design failure 46). A seed whose line is more than 5 ps off runs a second transient at a `vctrl` corrected by the lock point's slope, and the remaining length error is scaled out of the tap edges, with each output edge moved by the shift of the tap that drives it. The loop locks tap 12 to the next tap 0 with the static phase error, which the bench cannot measure, so ph0 to ph1 carries 2.5 ps, the design target of the static-error budget, which bounds every lock run so far (1.83 ps at worst), with tap 12 late as in those runs. The spacing figure is the rms of all twelve spacings of all twenty seeds against T/12. Duty is the high time of `clk_out` over one reference period, and the spur is the larger of the 5th and 7th harmonics of the reference against the 6th, from the output edges of one period.
+
+The table gives the bench by hand on the cells of commit ce87be4 (transistors, wire scale 1). tt ran all 20 seeds; ss and ff ran the first 5 and 6 seeds, and tt at wire scale 2 the first seed alone, because a corner takes about 75 CPU-minutes.
+
+| figure | limit | tt, 20 seeds | ss, seeds 1 to 5 | ff, seeds 1 to 6 |
+|---|---|---|---|---|
+| spacing error, rms | at most 2 ps | 1.968 ps | 1.89 ps | 2.49 ps, missed |
+| duty, worst seed (spread) | 47 to 53% | 49.04% (49.04 to 50.40%) | 49.44% (49.44 to 50.43%) | 49.32% (49.32 to 50.37%) |
+| spur at 667 MHz offset, worst seed | at most -23 dBc (-28 stretch) | -24.34 dBc | -26.81 dBc | -25.24 dBc |
+| seeds rerun at a corrected `vctrl` | | 19 of 20 | 5 of 5 | 6 of 6 |
+| lock point: band, `vctrl` | | 2, 0.29721 V | 0, 0.26618 V | 4, 0.28522 V |
+| CPU | 5 min | 74 min | | |
+
+Without mismatch the spacing pattern from ph1 - ph0 to ph0 - ph11 is -2.84, +0.38, +0.43, +0.49, +0.43, -0.16, -0.12, +0.29, +0.46, +0.50, +0.43 and -0.30 ps at tt (with the 2.5 ps static error), the duty 49.94% and the spur -38.9 dBc. At ff the same pattern runs from -3.12 to +0.61 ps. A stage has about 1.4 ps of delay sigma, above the 1.1 ps of the budget, so the spacing row is met at tt by 0.03 ps and missed at ff (design failure 48). The bias generator's offsets move every stage current at once and give each seed an 82 ps rms line-length error at the nominal `vctrl`, which the loop takes up in lock but which costs the second transient in 19 of 20 seeds (design failure 47). The bench stays outside `.ci/run` until it is faster, and its three rows stay open (section 8).
+
+### 6.7 Random jitter
+
+Random jitter is an estimate from simulated sensitivities and device noise (`bench/noise.py`). ngspice devices are silent in transient, so no transient run gives random jitter. The impulse sensitivity of a line stage comes from one transient of the loaded line at the lock point, with 24 charge kicks of 1 fC (4 ps wide) on the first inverter's output and on the stage output of stages 2, 5, 8 and 11, three stages a kick edge and the fourth left free to measure the edge's own drift, and three kicks repeated at 2 fC to check linearity within 10%. The noise currents of those nodes come from `.noise` with the node held at `vdd / 2` and the driving gate's input at the rail the edge ends on (default solver, 100 kHz to 100 GHz). The bias generator's noise on `vbn` and `vbp` is referred to `vctrl`, the pump's noise is taken with up and dn both on and reaches the loop capacitor over the PFD overlap, and the receiver, tap buffers, combiner node and output buffer take an edge model from their node current and capacitance, scaled by the largest shortfall of that model against the kicked line nodes (1.2 to 1.8).
+
+The loop is the model's sampled first-order loop with the gain per cycle from the lock point's line gain, the pump current and `C_lf`. Bias noise is common to every stage and is high-passed by the loop, and pump noise is low-passed. The loop tracks only the common part of the line's noise, so the independent noise of each stage reaches the mean output edge at every offset: at low offsets the output takes 1.06 times one stage's power spectral density, where the whole line would give 12. The estimate assumes each node's noise stationary at its held bias over its sensitive window, no correlation between nodes or stages, a noiseless reference, and the bias lag left out of the loop transfer.
+
+The table gives the estimate by hand on the cells of commit ce87be4 (transistors and model, wire scale 1), integrated from 1 to 100 MHz at 667 MHz. Wire scale 2 at tt gave 0.462 ps.
+
+| source | tt | ss | ff |
+|---|---|---|---|
+| line stages | 0.216 ps | 0.245 ps | 0.190 ps |
+| bias generator | 0.385 ps | 0.465 ps | 0.333 ps |
+| pump | 0.118 ps | 0.149 ps | 0.114 ps |
+| receiver | 0.058 ps | 0.086 ps | 0.038 ps |
+| tap buffers, combiner and output buffer | 0.034 ps | 0.050 ps | 0.018 ps |
+| total (limit 4 ps) | 0.461 ps | 0.555 ps | 0.402 ps |
+| loop bandwidth at the lock point | 18.2 MHz | 12.9 MHz | 30.6 MHz |
+
+`doc/phase_noise_tt.png` shows the phase noise of the 4.0 GHz output by source at tt from the same run.
+
+![Phase noise by source at typical](phase_noise_tt.png)
+
+### 6.8 Crossings
+
+`make crossings` (`bench/crossings.py`) runs each block's shortest bench once, outside CI, at the crossings of the specification's ranges below, all at wire scale 2. It writes a corner header for each in the form that `signoff` writes, runs the benches unchanged, and holds each figure to its row. The first four are the crossings of the sign-off rules, and the last three, also inside the ranges, were found to be worse at high supply.
+
+| crossing | process | `vdd` | temperature | R and C |
+|---|---|---|---|---|
+| ss_cold | ss | 0.665 V | -40 C | 1.2 |
+| ff_hot | ff | 0.665 V | 125 C | 0.8 |
+| ss_fast_rc | ss | 0.665 V | 125 C | 0.8 |
+| ff_slow_rc | ff | 0.735 V | -40 C | 1.2 |
+| ss_cold_high | ss | 0.735 V | -40 C | 1.2 |
+| ff_hot_high | ff | 0.735 V | 125 C | 0.8 |
+| ff_hot_slow_rc | ff | 0.735 V | 125 C | 1.2 |
+
+The table gives the judged figures of the run by hand on the cells of commit ce87be4 (transistors, the model where named). The pump, start-up, PFD, transfer, detector and nominal combiner rows were met at every crossing and are given in one line each. The lock bench is not a block bench and was left out, and so was the whole-IP missing-reference bench, whose detector runs alone here.
+
+| crossing | fmin, fmax, overlap (line) | bandwidth at `vlo` / `vhi` (model) | cold start (model) | random jitter |
+|---|---|---|---|---|
+| ss_cold | 145.7 MHz, 825.9 MHz, 18.53% | 12.94 / 7.84 MHz, missed | 1.008 us | 0.518 ps |
+| ff_hot | 303.1 MHz, 1438 MHz, 9.48%, missed | 18.97 / 25.25 MHz | 1.367 us | 0.517 ps |
+| ss_fast_rc | 194.0 MHz, 1216 MHz, 38.27% | 52.36 / 6.55 MHz, missed | 1.252 us | 0.497 ps |
+| ff_slow_rc | 153.5 MHz, 919.8 MHz, 18.11% | 17.79 / 13.61 MHz | 1.010 us | 0.515 ps |
+| ss_cold_high | 150.2 MHz, 877.7 MHz, 18.59% | 18.45 / 11.24 MHz | 1.010 us | 0.432 ps |
+| ff_hot_high | 336.1 MHz, 1506 MHz, 2.95%, missed | 10.14 / 28.35 MHz | 1.370 us | 0.476 ps |
+| ff_hot_slow_rc | 191.1 MHz, 877.3 MHz, -9.19%, missed | no lock point at 667 MHz | | no lock point |
+| every crossing | pump mismatch within 0.45%, start-up settling 12 to 47 ns, PFD overlap 45 to 93 ps, zero of the pump charge within 0.81 ps, gain ratio at least 1.06, detection 11.2 to 26.0 ns, nominal duty 50.01 to 50.39% | | | |
+
+The band overlap fails at the three hot and fast crossings, and at ff, 0.735 V, 125 C with slow passives a gap from 1.374 to 1.512 ns holds 667 MHz, so neither the model nor the noise bench finds a lock point there. The cause is the V-to-I's error amplifier, whose output cannot rise far enough to turn the master down to `vlo / R` with fast devices hot, and at ss, 125 C and fast passives its input pair leaves its common-mode range at `vlo` (design failure 51). Both stay open in section 8. The settled periodic line at ff_hot gives 10.99% where the first edge gives 9.48%. The tap sampler instant lies within 21 ps of tap 0 at every crossing (20.8 ps falling at ss_fast_rc).
+
+### 6.9 Wire-load margins
+
+The wire loads are doubled (`wire_scale` 2) in place of the layout. The table gives, for every row that runs at both wire scales, the worst figure at each, the margin to the limit and how far it moved.
+
+<!-- margins: begin -->
+<!-- margins: end -->
+
 ## 7. Benches
 
 Every bench is a Python script or a plain ngspice deck in `bench/`. The command benches read the corner header and the cell netlist that `signoff` hands them, and run one ngspice thread at a time. The CPU times below are the benches' own figures in the sign-off run of `.ci/run` on commit 37932cf (8 cores under full load), for one corner and wire scale, against the budget of the plan, where a bench prints one, and otherwise those of runs by hand. The benches of that run took about 265 CPU-minutes in all, with the faults, against the 200 that keep a 2-core machine inside CI's time limit. The whole IP costs about 30 CPU-seconds a nanosecond and the line alone about 9, because every time point evaluates about 700 BSIM-CMG devices at about 12 us each, 3.6 times a point.
@@ -328,7 +405,7 @@ Three planted faults come with the benches. Each is a patch that `signoff` appli
 
 ## 8. Open items
 
-Every row that is not met, and every block of the specification that is not built, is listed in `signoff/pending`, which CI prints. The loop bandwidth over the band and the corners, the first-edge timing of the line bench, the CPU time of the benches and the transistor lock with the logic in the deck are open. The mismatch bench, the noise estimate, the production-test monitor, the logic's layout flow and the factors other than 6x are not built.
+Every row that is not met, and every block of the specification that is not built, is listed in `signoff/pending`, which CI prints. The loop bandwidth over the band and the corners, the first-edge timing of the line bench, the CPU time of the benches and the transistor lock with the logic in the deck are open. The mismatch bench is built but takes about 75 CPU-minutes a corner, so the spacing, duty and spur rows are not yet judged in CI, and the spacing row misses at ff (section 6.6). At the hot and fast crossings the band overlap fails, and at two slow crossings the loop bandwidth leaves its row (section 6.8). The production-test monitor, the logic's layout flow and the factors other than 6x are not built.
 
 ### 8.1 Rules for the production-test monitor
 

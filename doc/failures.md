@@ -177,3 +177,31 @@ At ff the whole IP's transistor run stopped with trap at 3 ps near 1.65 ns, "tro
 ## 44. Tap sampler power from a separate run
 
 The tap sampler's flip-flops take about half of every time step of the whole-IP transistor run and draw 2.8% of its power (1.895 against 1.842 mW at tt with the sampler cut to its buffers). A separate run of the sampler driven by the taps' waves was tried, so that the lock run could drop the flip-flops and add their power back. Copied point by point into PWL sources, the waves made every point a breakpoint and held the step near 0.6 ps (7278 points in 4.5 ns). Straight ramps through each tap's crossings still cut the step to femtoseconds near 57 and 160 ps, likely at latches left undefined by a static clock. Neither was kept, and the lock run keeps the whole sampler.
+
+## 45. Mismatch seed set after the header
+
+A mismatch run that added `.option seed=N` after the corner header drew the same sample for every N, because ngspice keeps the first seed of a deck and only warns ("Multiple 'option seed=val|random' found!"). `set rndseed` in the control block or in `.spiceinit` did not override the header either. The mismatch bench now writes a copy of the corner header for each seed with its seed line replaced, fails on the warning, and fails when two seeds, or a seed and the nominal run, give the same tap edges within 0.01 ps. A unit test runs three inverters in ngspice to show that the seed reaches every instance and that a later seed line is ignored.
+
+## 46. Passes of a line that starts from its DC point
+
+The first pass of the line from its DC point gave ph0 about 60 ps late, and its output window swallowed the `clk_out` edges of ph0 and ph1. The passes after it still moved, because the stage bias settles behind the running line with the bias lag (1.3 ns at tt, 4.2 ns at ss), so each pass differs from the one before by a nearly constant ratio (0.23 at tt, 0.65 at ss, 0.03 at ff). Pass 3 alone was 0.35 ps short of the settled line at tt. The lock-point and mismatch runs now measure passes 1 to 3, use pass 1 for its line length only, and extrapolate the edges of passes 2 and 3 to the settled line with the ratio that the line length shows. One pass more moved the settled nominal spacing by 0.02 ps at tt and 0.12 ps at ss, where the edges scatter by about 0.03 ps on the 3 ps step. A start from a snapshot of the nominal run (`.ic` on every node) gained nothing, because a seed's own bias offset relaxes with the same lag.
+
+## 47. Line length of a mismatch seed
+
+The seeds' line lengths at the nominal lock `vctrl` spread by 82 ps rms at tt (-95 to +209 ps), so 19 of 20 seeds needed the second transient at a corrected `vctrl`. The spread comes from the bias generator's small devices (a 20-fin error pair, 4-fin loads, a 10-fin master, a 6-fin diode and a 1-fin floor device), whose offsets move every stage current at once. Two seeds needed 0.337 and 0.346 V in band 2, above `vhi` (0.330 V), so such parts would lock in the next band, which the band overlap must cover. A linear correction from the lock point's slope left up to 29 ps, which the scaling removes. Larger bias devices are the fix in the circuit, and they are not made yet.
+
+## 48. Phase spacing at ff
+
+Over the 20 seeds at tt the spacing error was 1.968 ps rms against the row's 2 ps, and at ff 2.49 ps over the first 6 seeds. A stage has about 1.4 ps of delay sigma, against 1.1 ps in the plan's budget, and ph0 to ph1 carries 2.5 ps of static phase error plus a systematic -0.3 ps (-2.9 ps in all at tt). Without the static error the rms at tt would be 1.78 ps. ff runs in band 4, so more band switches sit on the ramp and its systematic pattern is larger. The starving devices at about 100 fins, the plan's figure (48 now), are the fix in the circuit, and they are not made yet.
+
+## 49. Kick run of the noise bench at ss
+
+The first impulse-sensitivity run failed its linearity check at ss (19.6% where 10% is allowed), because the line was still settling when the kicks began, about 0.4 ps on a three-stage group at the first kick edge (a ratio of 0.6 an edge at ss against 0.23 at tt). The settling had also shown as a false early tail on the tap's sensitivity. Each kick edge now leaves one of the four kicked stages free, which measures the drift of that edge, and the drift is taken out of the other three.
+
+## 50. Noise analysis without an AC input
+
+The first `.noise` of the stage deck aborted, because its input source had no AC value, and the pump in the same deck kept the operating point from converging. Every held source now carries an AC value, the stage deck has no pump, and the other sources' AC is turned off for each run.
+
+## 51. V-to-I at the hot and fast crossings
+
+At ff and 125 C the band overlap was 9.48% at 0.665 V with passives at 0.8, 2.95% at 0.735 V, and -9.19% at 0.735 V with passives at 1.2, where a gap from 1.374 to 1.512 ns holds 667 MHz (line bench at the crossings, wire scale 2). The V-to-I's error amplifier has a PMOS input pair, and its output `vbp` cannot rise above the pair's tail, so with fast devices hot the master cannot be turned down to `vlo / R`. It runs 12.5 to 80 mV above `vctrl` at `vlo`, and band 0 spans 1.20:1 to 1.31:1 where it spans 1.48:1 at typical. At ss and 125 C with passives at 0.8 the pair runs out of common-mode range from below, the master is 63 mV under `vctrl` at `vlo`, and the model's bandwidth there is 52.4 MHz. In a copy, a pmos_lvt pair in place of pmos_slvt gave 12.99%, 10.09% and 0.89% overlap at the three hot crossings and 36.6 MHz at the ss one. A folded-cascode amplifier gave 20.17% at the worst crossing but 5.34% at ss, 125 C and passives at 0.8, where the master then runs out of headroom at `vhi`. Neither was taken: the fix needs an amplifier whose output reaches near `vdd` and more headroom for the master at the top of the window.
