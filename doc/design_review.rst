@@ -99,7 +99,10 @@ T is the reference period and D the reference duty cycle.
        ``spur`` rows. By hand it gave 1.968 ps rms and -24.3 dBc at worst at
        tt (20 seeds) and 2.49 ps at ff (6 seeds), so the spacing row is
        missed at ff. A stage has about 1.4 ps of delay sigma, and the
-       starving devices carry 48 fins where the fix asks for about 100. The
+       starving devices carry 48 fins where the fix asks for about 100.
+       Twice the fins with a longer gate gave 2.39 ps at ff in a copy,
+       because gm/I rose with the gate length and the ff lock moved to a
+       band with a larger systematic pattern. The
        bench takes about 75 CPU-minutes a corner and stays outside CI, so
        both rows stay open.
    * - R7

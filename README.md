@@ -34,12 +34,16 @@ The table gives the main figures of this release. No layout exists on this kit, 
 | loop bandwidth at both ends of the band | 10 to 40 MHz | 16.1 to 25.3 at tt, 8.6 to 9.3 at ss, 25.5 to 41.5 at ff, missed | model bench, sign-off run on commit 37932cf, wire scale 1, model |
 | model against transistors | within 20% | 3.5% at tt, 8.6 to 8.8% at ss, 4.1 to 4.2% at ff | lock bench, sign-off run on commit 37932cf |
 | missing reference: detection, supply | 10 to 30 ns, at most 1000 uA | 17.1 and 17.2 ns, 559 uA at tt | missing-reference bench, sign-off run on commit 37932cf, transistors |
+| random jitter, 1 to 100 MHz | at most 4 ps | 0.46 ps at tt, 0.58 ps at ss, 0.40 ps at ff | noise bench, sign-off run on commit 2b849f0, estimate from simulated sensitivities and `.noise` |
+| phase spacing error over 20 seeds | at most 2 ps rms | 1.968 ps at tt, 2.49 ps at ff (6 seeds), missed | mismatch bench by hand on the cells of commit ce87be4, transistors |
+| duty cycle, every seed | 47 to 53% | 49.04 to 50.43% at tt, ss and ff | mismatch bench by hand, as above |
+| spur at 667 MHz offset, worst seed | at most -23 dBc | -24.3 dBc at tt | mismatch bench by hand, as above |
 | logic bench, reset test | no failure, no unknown output | 0, 0 | logic bench, Icarus and cocotb |
-| CPU time of `.ci/run` | 200 CPU-minutes | about 265, missed | benches' own CPU figures in the sign-off run on commit 37932cf, datasheet section 7 |
+| CPU time of `.ci/run` | 200 CPU-minutes | about 340, missed | benches' own CPU figures in the sign-off run on commit 2b849f0, datasheet section 7 |
 
-The sign-off run of `.ci/run` on a clean clone of commit 37932cf (8 cores, empty HOME) took 53 min 30 s and ended SIGNOFF OPEN: every row and fault that failed is on the pending list. Its benches report about 265 CPU-minutes in all, against about 450 in the run on commit 17f4b39, so a 2-core machine would still take over two hours.
+The sign-off run of `.ci/run` on a clean clone of commit 2b849f0 (8 cores, empty HOME) took 57 min 54 s and ended SIGNOFF OPEN: every row and fault that failed is on the pending list. Its benches report about 340 CPU-minutes in all, 60 of them for the new noise bench, so a 2-core machine would take nearly three hours. The mismatch bench, at about 75 CPU-minutes a corner, runs outside CI.
 
-The loop settles within 2 ps of zero phase error at every corner, where the first closed loop held tap 12 159 ps ahead of tap 0, and the model follows the transistors' phase step within 9%. The up source of the pump is matched to the down source by construction and its servo settles within the bias-settle time, the PFD's overlap is within its budget, and the DC point of the whole IP is defined by the reference detector. The bandwidth spread over the band and the corners and the CPU time of the benches are open, as are the blocks not yet built. Every unmet row and every part not yet built is listed in `signoff/pending`.
+The loop settles within 2 ps of zero phase error at every corner, where the first closed loop held tap 12 159 ps ahead of tap 0, and the model follows the transistors' phase step within 9%. The up source of the pump is matched to the down source by construction and its servo settles within the bias-settle time, the PFD's overlap is within its budget, and the DC point of the whole IP is defined by the reference detector. The random jitter estimate is 0.40 to 0.58 ps against 4 ps. The bandwidth spread over the band and the corners, the phase spacing at ff, the band overlap at the hot and fast crossings and the CPU time of the benches are open, as are the blocks not yet built. Every unmet row and every part not yet built is listed in `signoff/pending`.
 
 ## Tools
 

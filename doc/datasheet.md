@@ -285,7 +285,7 @@ The detector alone trips 17.1 ns (tt), 25.2 ns (ss) and 10.9 ns (ff) after the l
 
 ### 6.5 Sign-off run
 
-The sign-off run of `.ci/run` on a clean clone of commit 37932cf (8 cores, 53 min 30 s in all, 40 of them for the rows and 13 for the faults) gave the line figures of section 4.1, the model figures of section 6.2 and the lock figures below (lock bench, two runs: the settling rows from the RTL around the model, every other row from the transistor run, and the agreement row from both). At ff and wire scale 1 the transistor run stopped with trap at 3 ps at 11.65 ns and went on with trap at 2 ps, which gave the figures in the table (design failure 43).
+The sign-off run of `.ci/run` on a clean clone of commit 37932cf (8 cores, 53 min 30 s in all, 40 of them for the rows and 13 for the faults) gave the line figures of section 4.1, the model figures of section 6.2 and the lock figures below (lock bench, two runs: the settling rows from the RTL around the model, every other row from the transistor run, and the agreement row from both). At ff and wire scale 1 the transistor run stopped with trap at 3 ps at 11.65 ns and went on with trap at 2 ps, which gave the figures in the table (design failure 43). The sign-off run on commit 2b849f0, which added the noise bench and changed no cell, gave the same line, model and lock rows to the last printed digit.
 
 | figure | limit | tt, wire scale 1 / 2 | ss, wire scale 1 / 2 | ff, wire scale 1 / 2 |
 |---|---|---|---|---|
@@ -322,7 +322,7 @@ The table gives the bench by hand on the cells of commit ce87be4 (transistors, w
 | lock point: band, `vctrl` | | 2, 0.29721 V | 0, 0.26618 V | 4, 0.28522 V |
 | CPU | 5 min | 74 min | | |
 
-Without mismatch the spacing pattern from ph1 - ph0 to ph0 - ph11 is -2.84, +0.38, +0.43, +0.49, +0.43, -0.16, -0.12, +0.29, +0.46, +0.50, +0.43 and -0.30 ps at tt (with the 2.5 ps static error), the duty 49.94% and the spur -38.9 dBc. At ff the same pattern runs from -3.12 to +0.61 ps. A stage has about 1.4 ps of delay sigma, above the 1.1 ps of the budget, so the spacing row is met at tt by 0.03 ps and missed at ff (design failure 48). The bias generator's offsets move every stage current at once and give each seed an 82 ps rms line-length error at the nominal `vctrl`, which the loop takes up in lock but which costs the second transient in 19 of 20 seeds (design failure 47). The bench stays outside `.ci/run` until it is faster, and its three rows stay open (section 8).
+Without mismatch the spacing pattern from ph1 - ph0 to ph0 - ph11 is -2.84, +0.38, +0.43, +0.49, +0.43, -0.16, -0.12, +0.29, +0.46, +0.50, +0.43 and -0.30 ps at tt (with the 2.5 ps static error), the duty 49.94% and the spur -38.9 dBc. At ff the same pattern runs from -3.12 to +0.61 ps. A stage has about 1.4 ps of delay sigma, above the 1.1 ps of the budget, so the spacing row is met at tt by 0.03 ps and missed at ff (design failure 48). Twice the fins in the starving devices, with a longer gate for the same current, gave 2.389 ps at ff over the same seeds in a copy, and was not taken. The bias generator's offsets move every stage current at once and give each seed an 82 ps rms line-length error at the nominal `vctrl`, which the loop takes up in lock but which costs the second transient in 19 of 20 seeds (design failure 47). The bench stays outside `.ci/run` until it is faster, and its three rows stay open (section 8).
 
 ### 6.7 Random jitter
 
@@ -330,19 +330,21 @@ Random jitter is an estimate from simulated sensitivities and device noise (`ben
 
 The loop is the model's sampled first-order loop with the gain per cycle from the lock point's line gain, the pump current and `C_lf`. Bias noise is common to every stage and is high-passed by the loop, and pump noise is low-passed. The loop tracks only the common part of the line's noise, so the independent noise of each stage reaches the mean output edge at every offset: at low offsets the output takes 1.06 times one stage's power spectral density, where the whole line would give 12. The estimate assumes each node's noise stationary at its held bias over its sensitive window, no correlation between nodes or stages, a noiseless reference, and the bias lag left out of the loop transfer.
 
-The table gives the estimate by hand on the cells of commit ce87be4 (transistors and model, wire scale 1), integrated from 1 to 100 MHz at 667 MHz. Wire scale 2 at tt gave 0.462 ps.
+The table gives the estimate in the sign-off run of `.ci/run` on commit 2b849f0 (transistors and model), integrated from 1 to 100 MHz at 667 MHz, at wire scale 1 and 2. The run by hand on the cells of commit ce87be4 gave the same figures at wire scale 1.
 
-| source | tt | ss | ff |
+| source | tt, wire scale 1 / 2 | ss, wire scale 1 / 2 | ff, wire scale 1 / 2 |
 |---|---|---|---|
-| line stages | 0.216 ps | 0.245 ps | 0.190 ps |
-| bias generator | 0.385 ps | 0.465 ps | 0.333 ps |
-| pump | 0.118 ps | 0.149 ps | 0.114 ps |
-| receiver | 0.058 ps | 0.086 ps | 0.038 ps |
-| tap buffers, combiner and output buffer | 0.034 ps | 0.050 ps | 0.018 ps |
-| total (limit 4 ps) | 0.461 ps | 0.555 ps | 0.402 ps |
-| loop bandwidth at the lock point | 18.2 MHz | 12.9 MHz | 30.6 MHz |
+| line stages | 0.216 / 0.215 ps | 0.245 / 0.245 ps | 0.190 / 0.191 ps |
+| bias generator | 0.385 / 0.383 ps | 0.465 / 0.490 ps | 0.333 / 0.332 ps |
+| pump | 0.118 / 0.123 ps | 0.149 / 0.161 ps | 0.114 / 0.118 ps |
+| receiver | 0.058 / 0.059 ps | 0.086 / 0.088 ps | 0.038 / 0.039 ps |
+| tap buffers, combiner and output buffer | 0.034 / 0.034 ps | 0.050 / 0.051 ps | 0.018 / 0.018 ps |
+| total (limit 4 ps) | 0.461 / 0.462 ps | 0.555 / 0.580 ps | 0.402 / 0.403 ps |
+| CPU | 559 / 547 s | 612 / 624 s | 657 / 632 s |
 
-`doc/phase_noise_tt.png` shows the phase noise of the 4.0 GHz output by source at tt from the same run.
+The loop bandwidth at the lock point is 18.2 MHz at tt, 12.9 MHz at ss and 30.6 MHz at ff (wire scale 1, by hand). The bias generator's noise dominates, and the estimate sits a factor of seven inside the row.
+
+`doc/phase_noise_tt.png` shows the phase noise of the 4.0 GHz output by source at tt, from the run by hand at wire scale 1.
 
 ![Phase noise by source at typical](phase_noise_tt.png)
 
@@ -380,11 +382,36 @@ The band overlap fails at the three hot and fast crossings, and at ff, 0.735 V, 
 The wire loads are doubled (`wire_scale` 2) in place of the layout. The table gives, for every row that runs at both wire scales, the worst figure at each, the margin to the limit and how far it moved.
 
 <!-- margins: begin -->
+Generated by tools/margins.py from spec/values.csv of the sign-off run of .ci/run on a clean clone of commit 2b849f0. Margins are in the row's unit, positive inside the limit, and a row marked * loses more than a third of its margin at wire scale 2.
+
+| row | limit | unit | worst, ws 1 | worst, ws 2 | margin, ws 1 | margin, ws 2 | moved | |
+|---|---|---|---|---|---|---|---|---|
+| fref_min | at most 400 | MHz | 316 | 315.2 | 83.99 | 84.8 | +0.81 |  |
+| fref_max | at least 667 | MHz | 761.7 | 760.4 | 94.71 | 93.38 | -1.33 |  |
+| band_overlap | at least 10 | % | 13.25 | 13.18 | 3.25 | 3.18 | -0.07 |  |
+| loop_bandwidth | 10 to 40 | MHz | 41.5 | 41.58 | -1.496 | -1.576 | -0.08 |  |
+| static_phase_error | at most 4 | ps | 1.826 | 1.499 | 2.174 | 2.501 | +0.327 |  |
+| lock_typical | at least 1 |  | 1 | 1 | 0 | 0 | +0 |  |
+| lock_all_corners | at least 1 |  | 1 | 1 | 0 | 0 | +0 |  |
+| output_count | 60 to 60 |  | 60 | 60 | 0 | 0 | +0 |  |
+| model_agreement | at most 20 | % | 8.83 | 8.644 | 11.17 | 11.36 | +0.186 |  |
+| power | at most 16 | mW | 1.868 | 1.882 | 14.13 | 14.12 | -0.014 |  |
+| random_jitter | at most 4 | ps | 0.555 | 0.58 | 3.445 | 3.42 | -0.025 |  |
+| pump_match_vlo | -1.5 to 1.5 | % | -0.05125 | -0.05125 | 1.449 | 1.449 | +0 |  |
+| pump_match_mid | -1.5 to 1.5 | % | -0.1296 | -0.1296 | 1.37 | 1.37 | +0 |  |
+| pump_match_vhi | -1.5 to 1.5 | % | -0.2345 | -0.2345 | 1.266 | 1.266 | +0 |  |
+| pfd_overlap | at most 110 | ps | 84.9 | 93.09 | 25.1 | 16.91 | -8.19 |  |
+| pump_start_match | -1.5 to 1.5 | % | -0.2317 | -0.2317 | 1.268 | 1.268 | +0 |  |
+| pump_start_settle | at most 96 | ns | 37.17 | 37.08 | 58.83 | 58.92 | +0.09 |  |
+| pfd_pump_zero | -1 to 1 | ps | 0.417 | 0.251 | 0.583 | 0.749 | +0.166 |  |
+| pfd_dead_zone | at least 0.5 |  | 1.071 | 1.061 | 0.5707 | 0.5608 | -0.0099 |  |
 <!-- margins: end -->
+
+No margin shrinks by more than a third. The PFD overlap loses the most, 8.2 of its 25.1 ps at ss, because its reset loop runs through the gates and wires that the doubled loads slow, and the line range and overlap move by under 1.4%. The lock rows are pass or fail and have no margin. The spacing, duty and spur rows are not in the table, because the mismatch bench runs outside CI (section 6.6).
 
 ## 7. Benches
 
-Every bench is a Python script or a plain ngspice deck in `bench/`. The command benches read the corner header and the cell netlist that `signoff` hands them, and run one ngspice thread at a time. The CPU times below are the benches' own figures in the sign-off run of `.ci/run` on commit 37932cf (8 cores under full load), for one corner and wire scale, against the budget of the plan, where a bench prints one, and otherwise those of runs by hand. The benches of that run took about 265 CPU-minutes in all, with the faults, against the 200 that keep a 2-core machine inside CI's time limit. The whole IP costs about 30 CPU-seconds a nanosecond and the line alone about 9, because every time point evaluates about 700 BSIM-CMG devices at about 12 us each, 3.6 times a point.
+Every bench is a Python script or a plain ngspice deck in `bench/`. The command benches read the corner header and the cell netlist that `signoff` hands them, and run one ngspice thread at a time. The CPU times below are the benches' own figures in the sign-off run of `.ci/run` on commit 37932cf (8 cores under full load), and for the noise bench in the run on commit 2b849f0, for one corner and wire scale, against the budget of the plan, where a bench prints one, and otherwise those of runs by hand. The benches of the run on commit 2b849f0 took about 340 CPU-minutes in all, with the faults (about 265 before the noise bench), against the 200 that keep a 2-core machine inside CI's time limit. The lock and line benches took nearly the same CPU in both runs, apart from the lock at ff and wire scale 1, which took 32 minutes against 27. The whole IP costs about 30 CPU-seconds a nanosecond and the line alone about 9, because every time point evaluates about 700 BSIM-CMG devices at about 12 us each, 3.6 times a point.
 
 | bench | what it measures | rows | CPU time | budget |
 |---|---|---|---|---|
@@ -392,6 +419,10 @@ Every bench is a Python script or a plain ngspice deck in `bench/`. The command 
 | `model.py` | window, line delays of the bands the search needs, one periodic run, pump currents, PFD overlap, then bandwidth and cold start | `loop_bandwidth`, `cold_start` | 302 to 362 s | 2 min |
 | `line.py` | first-edge line delay at `vlo` and `vhi` of every band (`--periodic` for settled periodic delays) | `fref_min`, `fref_max`, `band_overlap` | 385 to 684 s (21 to 29 min with `--periodic` by hand, before the stored starts) | 2 min |
 | `refloss.py` | whole IP, reference stopped low and high, each run ending 3.5 ns after `ref_lost` | `refloss_detect`, `refloss_out_rail`, `refloss_idd` (tt) | 1258 s for both runs | 2 min |
+| `noise.py` | lock point, impulse sensitivity from charge kicks, `.noise` of the stage, bias, pump and output path, loop transfer from the model | `random_jitter` | 547 to 657 s (about 4 for the lock point, 4 for the kicks, 1 for `.noise`) | 3 min |
+| `mismatch.py` | lock point, 20 seeds of the line and output path, each with a second transient where the line is more than 5 ps off | `phase_spacing`, `duty_cycle`, `spur` (outside CI) | 74 min at tt by hand | 5 min |
+| `lockpoint.py` | band and `vctrl` of the settled periodic line at 667 MHz | none, called by the noise and mismatch benches | 227 to 394 s | |
+| `crossings.py` | the block benches at seven crossings of the ranges | none, run by hand | about 4 CPU-hours | |
 | `biaslag.py` | lag of the line delay behind a small step of `vctrl` | none, called by the lock bench | 40 to 57 s | |
 | `pump.sp` | up and down currents over the window | `pump_match_vlo`, `pump_match_mid`, `pump_match_vhi` | 9 to 15 s | 1 min |
 | `pfd.sp` | overlap for equal inputs, first pulse after enable | `pfd_overlap` | 31 to 45 s | 1 min |

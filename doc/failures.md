@@ -192,7 +192,7 @@ The seeds' line lengths at the nominal lock `vctrl` spread by 82 ps rms at tt (-
 
 ## 48. Phase spacing at ff
 
-Over the 20 seeds at tt the spacing error was 1.968 ps rms against the row's 2 ps, and at ff 2.49 ps over the first 6 seeds. A stage has about 1.4 ps of delay sigma, against 1.1 ps in the plan's budget, and ph0 to ph1 carries 2.5 ps of static phase error plus a systematic -0.3 ps (-2.9 ps in all at tt). Without the static error the rms at tt would be 1.78 ps. ff runs in band 4, so more band switches sit on the ramp and its systematic pattern is larger. The starving devices at about 100 fins, the plan's figure (48 now), are the fix in the circuit, and they are not made yet.
+Over the 20 seeds at tt the spacing error was 1.968 ps rms against the row's 2 ps, and at ff 2.49 ps over the first 6 seeds. A stage has about 1.4 ps of delay sigma, against 1.1 ps in the plan's budget, and ph0 to ph1 carries 2.5 ps of static phase error plus a systematic -0.3 ps (-2.9 ps in all at tt). Without the static error the rms at tt would be 1.78 ps. ff runs in band 4, so more band switches sit on the ramp and its systematic pattern is larger. In a copy, the starving devices at twice the fins with a longer gate for the same current (NMOS 96 fins at 120 nm, PMOS 160 fins at 100 nm) gave 2.389 ps at ff over the same 6 seeds. gm/I rose from 7.35 to 8.66 /V at the longer gate, so the current sigma fell by about 20% rather than 29%, and the steeper line moved the ff lock to band 5 near `vhi`, where the systematic pattern grew to 1.38 ps rms. The change was not taken.
 
 ## 49. Kick run of the noise bench at ss
 
