@@ -315,16 +315,10 @@ def kick_sources(plan, period, stage_delay):
 def kick_deck(band, vctrl, vdd, period, stage_delay, plan, title, start=None, klu=False,
               max_step=MAX_STEP):
     """The loaded line at vctrl, a periodic reference and the kicks of plan."""
-    bits = [(band >> k) & 1 for k in range(3)]
     edges = max(edge for edge, *_ in plan) + 2
     stop = REF_START + (edges - 1) * period + RX_GUESS + (decks.TAPS + 2.5) * stage_delay
     probes = ["v(ref_buf)"] + [f"v(tap{k})" for k in range(decks.TAPS)]
-    lines = [f"* {title}",
-             "Vdd   vdd   0 {vdd}",
-             "Ven   en    0 {vdd}",
-             "Voff  off   0 0",
-             f"Vctrl vctrl 0 {vctrl:.6f}"]
-    lines += [f"Vband{k} band{k} 0 {bit * vdd:.4f}" for k, bit in enumerate(bits)]
+    lines = decks.line_controls(band, vctrl, vdd, title)
     lines += ["",
               "* Reference through its source impedance, pad and wire",
               f"Vref  ref_src 0 pulse(0 {vdd:.4f} {REF_START:.4e} {REF_EDGE:.3e} {REF_EDGE:.3e} "

@@ -70,6 +70,17 @@ FIRST_EDGE_STEP = 5e-12
 FIRST_EDGE_SOURCES = ("vdd", "en", "off", "vctrl", "band0", "band1", "band2", "ref_src")
 
 
+def line_controls(band, vctrl, vdd, title):
+    """Title, supply, enable, PFD off, vctrl and band pins of a line deck."""
+    bits = [(band >> k) & 1 for k in range(3)]
+    lines = [f"* {title}",
+             "Vdd   vdd   0 {vdd}",
+             "Ven   en    0 {vdd}",
+             "Voff  off   0 0",
+             f"Vctrl vctrl 0 {vctrl:.6f}"]
+    return lines + [f"Vband{k} band{k} 0 {bit * vdd:.4f}" for k, bit in enumerate(bits)]
+
+
 def first_edge_deck(band, vctrl, vdd, title, start=None, max_step=FIRST_EDGE_STEP, klu=False):
     """The line from rest, timing the first edge of a reference that rises once.
 
@@ -77,13 +88,7 @@ def first_edge_deck(band, vctrl, vdd, title, start=None, max_step=FIRST_EDGE_STE
     They only speed up the DC solution, which still ends at this deck's own
     operating point. The run stops once tap 12 has switched.
     """
-    bits = [(band >> k) & 1 for k in range(3)]
-    lines = [f"* {title}",
-             "Vdd   vdd   0 {vdd}",
-             "Ven   en    0 {vdd}",
-             "Voff  off   0 0",
-             f"Vctrl vctrl 0 {vctrl:.6f}"]
-    lines += [f"Vband{k} band{k} 0 {bit * vdd:.4f}" for k, bit in enumerate(bits)]
+    lines = line_controls(band, vctrl, vdd, title)
     lines += ["",
               "* Reference through its source impedance",
               "Vref  ref_src 0 pulse(0 {vdd} 200p 30p 30p 15n 40n)",
