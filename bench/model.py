@@ -418,16 +418,30 @@ def measure(context, freq_hz=F_HIGH, known=None, search_only=False, lag=False):
 # Figures
 # ------------------------------------------------------------------------------
 
-def figures(params):
-    """Bandwidth at both window ends and cold start at both ends of the range."""
-    period = 1 / F_HIGH
+def loop_bandwidths(params, period=1 / F_HIGH):
+    """Band, lock point and the bandwidths at vlo, vhi and the lock point, in Hz.
+
+    At each window end the part is one that locks there, its whole delay
+    curve scaled so that the line is one period long.
+    """
     band, _ = coldstart.search_band(params, period)
     lock = loop.lock_vctrl(params, band, period)
     if lock is None:
-        raise loop.LoopError(f"band {band} has no lock point at {F_HIGH / 1e6:.0f} MHz")
+        raise loop.LoopError(f"band {band} has no lock point at {1e-6 / period:.0f} MHz")
+    return {"band": band, "lock": lock,
+            "ends": [loop.locked_bandwidth(params, band, period, v)
+                     for v in (params.vlo, params.vhi)],
+            "at_lock": loop.bandwidth(params, band, period, lock)}
+
+
+def figures(params):
+    """Bandwidth at both window ends and the lock point, cold start at both ends of the range."""
+    period = 1 / F_HIGH
+    bandwidths = loop_bandwidths(params, period)
+    band, lock = bandwidths["band"], bandwidths["lock"]
     i_up, i_dn = params.pump_currents(lock)
-    return {"bw_mhz": [loop.bandwidth(params, band, period, v) / 1e6
-                       for v in (params.vlo, params.vhi)],
+    return {"bw_mhz": [value / 1e6 for value in bandwidths["ends"]],
+            "bw_lock_mhz": bandwidths["at_lock"] / 1e6,
             "cold_start_us": [coldstart.cold_start(params, 1 / f) * 1e6 for f in (F_LOW, F_HIGH)],
             "band": band,
             "vlock_v": lock,
@@ -437,6 +451,20 @@ def figures(params):
             "overlap_ps": params.overlap * 1e12,
             "clf_pf": params.c_lf * 1e12,
             "g": loop.gain(params, band, period, lock)}
+
+
+def report(params, result):
+    """Print the figures, bw_mhz and cold_start_us once for each point."""
+    for value in result["bw_mhz"]:
+        print(f"bw_mhz = {value:.3f}")
+    print(f"bw_lock_mhz = {result['bw_lock_mhz']:.3f}")
+    for value in result["cold_start_us"]:
+        print(f"cold_start_us = {value:.4f}")
+    print(f"vlo_v = {params.vlo:.4f}")
+    print(f"vhi_v = {params.vhi:.4f}")
+    for name in ("band", "vlock_v", "kdl_ps_per_mv", "iup_ua", "idn_ua", "overlap_ps",
+                 "clf_pf", "g"):
+        print(f"{name} = {result[name]:.4g}")
 
 
 def main(argv=None):
@@ -454,15 +482,7 @@ def main(argv=None):
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
-    for value in result["bw_mhz"]:
-        print(f"bw_mhz = {value:.3f}")
-    for value in result["cold_start_us"]:
-        print(f"cold_start_us = {value:.4f}")
-    print(f"vlo_v = {params.vlo:.4f}")
-    print(f"vhi_v = {params.vhi:.4f}")
-    for name in ("band", "vlock_v", "kdl_ps_per_mv", "iup_ua", "idn_ua", "overlap_ps",
-                 "clf_pf", "g"):
-        print(f"{name} = {result[name]:.4g}")
+    report(params, result)
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
     params.save(context.workdir / "params.json")

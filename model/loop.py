@@ -17,6 +17,15 @@ class LoopError(ValueError):
     pass
 
 
+def is_number(value):
+    return (not isinstance(value, bool) and isinstance(value, (int, float, np.integer, np.floating))
+            and bool(np.isfinite(value)))
+
+
+def is_count(value):
+    return not isinstance(value, bool) and isinstance(value, (int, np.integer)) and value >= 0
+
+
 # ------------------------------------------------------------------------------
 # Time-domain loop
 # ------------------------------------------------------------------------------
@@ -105,7 +114,7 @@ def step_response(params, band, period, vctrl0, cycles, duty=0.5, idle=PFD_START
     The first idle cycles pass without a pump pulse, as in a transistor
     record that starts before pfd_en rises.
     """
-    if isinstance(idle, bool) or not (isinstance(idle, (int, np.integer)) and idle >= 0):
+    if not is_count(idle):
         raise LoopError(f"idle cycles must be a count, not {idle!r}")
     loop = Loop(params, band, period, duty)
     loop.vctrl = vctrl0
@@ -130,6 +139,25 @@ def gain(params, band, period, vctrl):
     """g = K_dl I_cp / C_lf, with I_cp the mean of the up and down currents."""
     i_up, i_dn = params.pump_currents(vctrl)
     return params.line_gain(vctrl, band) * 0.5 * (i_up + i_dn) / params.c_lf
+
+
+def locked_gain(params, band, period, vctrl):
+    """g of a part whose line is one period long at vctrl.
+
+    A shift of process, supply, temperature or bias scales the whole delay
+    curve, so the part that locks at vctrl has K_dl scaled by T / T_line(vctrl).
+    At the nominal lock point this is gain().
+    """
+    if not (is_count(band) and band < len(params.curves)):
+        raise LoopError(f"band {band!r} is not a band of the line")
+    if not (is_number(period) and period > 0):
+        raise LoopError(f"period {period!r} is not a positive time")
+
+    # line_delay holds vctrl at the window ends, which would hide a wrong vctrl
+    if not (is_number(vctrl) and params.vlo - 1e-9 <= vctrl <= params.vhi + 1e-9):
+        raise LoopError(f"vctrl {vctrl!r} lies outside the window "
+                        f"{params.vlo:.4f} to {params.vhi:.4f} V")
+    return gain(params, band, period, vctrl) * period / params.line_delay(vctrl, band)
 
 
 def closed_loop(g, period):
@@ -158,6 +186,11 @@ def bandwidth_closed_form(g, period):
 
 def bandwidth(params, band, period, vctrl):
     return bandwidth_from_gain(gain(params, band, period, vctrl), period)
+
+
+def locked_bandwidth(params, band, period, vctrl):
+    """-3 dB frequency of the part that locks at vctrl, in Hz."""
+    return bandwidth_from_gain(locked_gain(params, band, period, vctrl), period)
 
 
 def static_error(params, vctrl):

@@ -168,6 +168,17 @@ def test_entries_of_a_failed_run():
     assert [entry["status"] for entry in lone] == ["failed"]
 
 
+def test_model_bench_shows_the_lock_point_bandwidth():
+    figures = crossings.parse_figures("bw_mhz = 12.5\nbw_mhz = 14.0\nbw_lock_mhz = 15.2\n"
+                                      "g = 0.13\n")
+    entries = {entry["figure"]: entry for entry in crossings.table_entries(
+        "ss_cold", "model", figures, crossings.load_rows())}
+    assert entries["bw_mhz"]["row"] == "loop_bandwidth"
+    assert entries["bw_mhz"]["value"] == 12.5
+    assert entries["bw_lock_mhz"]["status"] == "no row"
+    assert entries["bw_lock_mhz"]["value"] == 15.2
+
+
 def test_alias_rows():
     rows = crossings.load_rows()
     found = {(short, row["name"]) for short, row in crossings.rows_for("refdet", rows)}

@@ -90,6 +90,76 @@ def test_lock_point_of_the_linear_line():
 
 
 # ------------------------------------------------------------------------------
+# Gain of a part locked away from the nominal lock point
+# ------------------------------------------------------------------------------
+# Band 3 runs straight from 2 T at vlo to T / 2 at vhi.
+
+STRETCH_SLOPE = 1.5 * PERIOD / (GRID[-1] - GRID[0])
+STRETCH_GAIN = 0.2
+
+
+def stretched_params():
+    delay = np.empty((BANDS, GRID.size))
+    for band in range(BANDS):
+        delay[band] = 1.3 ** (band - 3) * (2 * PERIOD - STRETCH_SLOPE * (GRID - GRID[0]))
+    return LoopParams(corner="tt", vlo=GRID[0], vhi=GRID[-1], vctrl_grid=GRID, delay=delay,
+                      i_up=0.9 * CURRENT, i_dn=1.1 * CURRENT, overlap=100e-12,
+                      c_lf=STRETCH_SLOPE * CURRENT / STRETCH_GAIN)
+
+
+STRETCH_LOCK = GRID[0] + PERIOD / STRETCH_SLOPE
+
+
+@pytest.mark.parametrize("vctrl, scale", [(GRID[0], 0.5), (GRID[-1], 2.0), (STRETCH_LOCK, 1.0)])
+def test_locked_gain_scales_by_the_period_over_the_line(vctrl, scale):
+    params = stretched_params()
+    assert params.line_delay(vctrl, 3) == pytest.approx(PERIOD / scale, rel=1e-9)
+    expected = STRETCH_GAIN * scale
+    assert loop.gain(params, 3, PERIOD, vctrl) == pytest.approx(STRETCH_GAIN, rel=1e-9)
+    assert loop.locked_gain(params, 3, PERIOD, vctrl) == pytest.approx(expected, rel=1e-9)
+    assert loop.locked_bandwidth(params, 3, PERIOD, vctrl) == pytest.approx(
+        loop.bandwidth_from_gain(expected, PERIOD), rel=1e-9)
+
+
+def test_locked_gain_at_the_lock_point_is_the_gain():
+    params = stretched_params()
+    lock = loop.lock_vctrl(params, 3, PERIOD)
+    assert lock == pytest.approx(STRETCH_LOCK, abs=1e-6)
+    assert loop.locked_gain(params, 3, PERIOD, lock) == pytest.approx(
+        loop.gain(params, 3, PERIOD, lock), rel=1e-6)
+    assert loop.locked_bandwidth(params, 3, PERIOD, lock) == pytest.approx(
+        loop.bandwidth(params, 3, PERIOD, lock), rel=1e-6)
+
+
+def test_line_of_one_period_keeps_the_gain():
+    params = linear_params()
+    assert params.line_delay(GRID[1], 3) == pytest.approx(PERIOD, rel=1e-12)
+    assert loop.locked_gain(params, 3, PERIOD, GRID[1]) == pytest.approx(GAIN, rel=1e-9)
+    assert loop.locked_bandwidth(params, 3, PERIOD, GRID[1]) == pytest.approx(
+        loop.bandwidth(params, 3, PERIOD, GRID[1]), rel=1e-9)
+
+
+@pytest.mark.parametrize("band, period, vctrl", [
+    (-1, PERIOD, 0.25),
+    (BANDS, PERIOD, 0.25),
+    (3.0, PERIOD, 0.25),
+    (True, PERIOD, 0.25),
+    (None, PERIOD, 0.25),
+    (3, 0.0, 0.25),
+    (3, -PERIOD, 0.25),
+    (3, float("nan"), 0.25),
+    (3, None, 0.25),
+    (3, PERIOD, GRID[0] - 0.01),
+    (3, PERIOD, GRID[-1] + 0.01),
+    (3, PERIOD, float("nan")),
+    (3, PERIOD, None),
+])
+def test_locked_gain_of_a_garbled_point_fails(band, period, vctrl):
+    with pytest.raises(loop.LoopError):
+        loop.locked_gain(stretched_params(), band, period, vctrl)
+
+
+# ------------------------------------------------------------------------------
 # Loop controls and fault hooks
 # ------------------------------------------------------------------------------
 

@@ -165,9 +165,37 @@ def test_figures_of_a_known_loop():
     assert result["vlock_v"] == pytest.approx(lock)
     assert result["kdl_ps_per_mv"] == pytest.approx(params.line_gain(lock, 2) * 1e9)
     assert result["g"] == pytest.approx(params.line_gain(lock, 2) * 33e-6 / 1e-12)
-    low, high = result["bw_mhz"]
-    assert low > high > 0
+    assert result["bw_lock_mhz"] == pytest.approx(
+        loop.bandwidth_from_gain(result["g"], PERIOD) / 1e6, rel=1e-9)
     assert result["cold_start_us"][0] > result["cold_start_us"][1] > 0
+
+
+def test_bandwidth_at_the_window_ends_is_the_locked_part():
+    params = synthetic_params()
+    result = bench.figures(params)
+    assert params.line_delay(params.vlo, 2) > 1.4 * PERIOD
+    for vctrl, value in zip((params.vlo, params.vhi), result["bw_mhz"]):
+        line = params.line_delay(vctrl, 2)
+        g = params.line_gain(vctrl, 2) * PERIOD / line * 33e-6 / 1e-12
+        assert value == pytest.approx(loop.bandwidth_from_gain(g, PERIOD) / 1e6, rel=1e-9)
+
+
+def test_reference_slower_than_every_band_has_no_bandwidth():
+    with pytest.raises(loop.LoopError, match="no lock point"):
+        bench.loop_bandwidths(synthetic_params(), 1.1 * FAST[7] * 1.48)
+
+
+def test_report_prints_each_bandwidth(capsys):
+    params = synthetic_params()
+    bench.report(params, bench.figures(params))
+    printed = {}
+    for text in capsys.readouterr().out.splitlines():
+        name, value = text.split(" = ")
+        printed.setdefault(name, []).append(float(value))
+    assert len(printed["bw_mhz"]) == 2 and len(printed["cold_start_us"]) == 2
+    assert len(printed["bw_lock_mhz"]) == 1
+    assert {"vlo_v", "vhi_v", "band", "vlock_v", "kdl_ps_per_mv", "iup_ua", "idn_ua",
+            "overlap_ps", "clf_pf", "g"} <= set(printed)
 
 
 # ------------------------------------------------------------------------------
