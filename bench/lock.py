@@ -338,6 +338,26 @@ def step_run(context, params, band, vctrl_lock, period, cycles=STEP_CYCLES):
 
 
 # ------------------------------------------------------------------------------
+# Bias pole
+# ------------------------------------------------------------------------------
+
+def bias_pole(params, period):
+    """Lag of the stage bias behind vctrl, its pole, and the pole over the widest loop.
+
+    The loop bandwidths are the model's at vlo, vhi and the lock point of
+    the band that the model's search keeps at period.
+    """
+    tau = params.bias_tau
+    if not tau > 0:
+        raise loop.LoopError(f"bias lag of {tau * 1e9:g} ns was not measured")
+    bandwidths = model_bench.loop_bandwidths(params, period)
+    widest = max(bandwidths["ends"] + [bandwidths["at_lock"]])
+    pole = 1 / (2 * np.pi * tau)
+    return {"bias_lag_ns": tau * 1e9, "bias_pole_mhz": pole / 1e6,
+            "bias_pole_ratio": pole / widest}
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
@@ -431,11 +451,15 @@ def main(argv=None):
     period = 1e-6 / args.freq_mhz
     params = model_bench.measure(context.child("model"), 1 / period, search_only=True, lag=True)
     print(f"blocks_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    pole = bias_pole(params, period)
+    for key, value in pole.items():
+        print(f"{key} = {value:.4g}")
     if args.full:
         band = args.band if args.band is not None else pick_band(params.delay[:, -1], period)
         result = full_run(context, params, period, args.cycles, band)
     else:
         result = two_runs(context, params, period)
+    result.update(pole)
     result.update({"corner": context.corner, "period_ns": period * 1e9,
                    "wire_scale": context.values["wire_scale"], "full": args.full})
     for path in [context.workdir / "lock.json"] + ([args.json] if args.json else []):

@@ -9,7 +9,8 @@ import pytest
 
 from phasemult import measure
 
-BENCH = Path(__file__).resolve().parents[1] / "bench"
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "bench"
 
 
 def load(name):
@@ -141,6 +142,45 @@ def test_band_pick_keeps_ten_percent(delays, band):
 def test_band_pick_with_every_band_long_fails():
     with pytest.raises(Exception):
         lock.pick_band([0.95 * PERIOD, 1.2 * PERIOD], PERIOD)
+
+
+BIAS_TAU = 2e-9
+BIAS_POLE = 1 / (2 * np.pi * BIAS_TAU)
+
+
+class LaggedParams:
+    bias_tau = BIAS_TAU
+
+
+@pytest.mark.parametrize("ends, at_lock, widest", [([30e6, 20e6], 25e6, 30e6),
+                                                    ([20e6, 31e6], 25e6, 31e6),
+                                                    ([20e6, 21e6], 26e6, 26e6)])
+def test_bias_pole_over_the_widest_loop(monkeypatch, ends, at_lock, widest):
+    monkeypatch.setattr(lock.model_bench, "loop_bandwidths",
+                        lambda params, period: {"band": 2, "lock": 0.3, "ends": ends,
+                                                "at_lock": at_lock})
+    result = lock.bias_pole(LaggedParams(), PERIOD)
+    assert result["bias_lag_ns"] == pytest.approx(2.0)
+    assert result["bias_pole_mhz"] == pytest.approx(79.577, rel=1e-4)
+    assert result["bias_pole_ratio"] == pytest.approx(BIAS_POLE / widest, rel=1e-12)
+
+
+def test_bias_pole_of_the_typical_parameters():
+    from model.params import LoopParams
+    data = LoopParams.load(ROOT / "model" / "corners" / "tt.json").to_dict()
+    data["bias_tau"] = BIAS_TAU
+    params = LoopParams.from_dict(data)
+    figures = lock.model_bench.figures(params)
+    widest = max(figures["bw_mhz"] + [figures["bw_lock_mhz"]])
+    result = lock.bias_pole(params, 1 / 667e6)
+    assert result["bias_pole_ratio"] == pytest.approx(BIAS_POLE / 1e6 / widest, rel=1e-9)
+
+
+def test_bias_pole_without_a_measured_lag_fails():
+    class Unlagged:
+        bias_tau = 0.0
+    with pytest.raises(lock.loop.LoopError, match="bias lag"):
+        lock.bias_pole(Unlagged(), PERIOD)
 
 
 def test_lock_with_a_dead_feedback_fails():
