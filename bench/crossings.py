@@ -87,6 +87,11 @@ ON_REQUEST = ("line_periodic", "mismatch")
 # Benches whose figures are held to the rows of another bench
 SAME_ROWS = {"line_periodic": "line"}
 
+# Crossings kept as rows of the sign-off configuration, each the worst case of
+# its rows in the crossing run, and the figures each prints there
+KEPT = (("ff_hot_slow_rc", "line"), ("ss_fast_rc", "model"))
+KEPT_FIGURES = {"line": ("fmin_mhz", "fmax_mhz", "overlap_min_pct"), "model": ("bw_mhz",)}
+
 # Figures held to a row of another bench. The combiner's nominal duty is one
 # sample of the duty row, and the detector alone gives the detection time of
 # the missing-reference row.
@@ -316,9 +321,9 @@ def stop_benches(signum, frame):
     os._exit(1)
 
 
-def run_bench(crossing, bench, rows, netlist):
+def run_bench(crossing, bench, rows, netlist, out=None):
     """One bench at one crossing in its own folder; its table lines and CPU seconds."""
-    folder = OUT / crossing / bench
+    folder = (OUT if out is None else out) / crossing / bench
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header_text(crossing))
     (folder / "cells.spice").write_text(netlist)
@@ -549,7 +554,50 @@ def detector():
     return 0
 
 
+# ------------------------------------------------------------------------------
+# Kept crossings
+# ------------------------------------------------------------------------------
+
+def kept(tasks=KEPT):
+    """The kept crossings side by side, as one command bench; prints their figures.
+
+    Under signoff the cells are those it hands over, so that a planted fault
+    reaches the crossings too, and each crossing writes its own header.
+    """
+    if "SIGNOFF_NETLIST" in os.environ:
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        out = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        netlist = spice.leaf_netlist()
+        out = OUT / "kept"
+    rows = load_rows()
+    with ThreadPoolExecutor(max_workers=len(tasks)) as pool:
+        runs = list(pool.map(lambda task: run_bench(*task, rows, netlist, out), tasks))
+
+    cpu = 0.0
+    for (crossing, bench), entries in zip(tasks, runs):
+        failed = [entry for entry in entries if entry["status"] == "failed"]
+        if failed:
+            raise CrossingError(f"{bench} at {crossing}: {failed[0]['note']}")
+        found = {entry["figure"]: entry["values"] for entry in entries}
+        for figure in KEPT_FIGURES[bench]:
+            if not found.get(figure):
+                raise CrossingError(f"{bench} at {crossing} printed no {figure}")
+            for value in found[figure]:
+                print(f"{figure} = {value:.6g}")
+        cpu += entries[0]["cpu_s"]
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
 if __name__ == "__main__":
+    if sys.argv[1:2] == ["kept"]:
+        signal.signal(signal.SIGTERM, stop_benches)
+        signal.signal(signal.SIGINT, stop_benches)
+        try:
+            sys.exit(kept())
+        except (CrossingError, spice.SpiceError, OSError) as error:
+            sys.exit(f"kept crossings: {error}")
     if sys.argv[1:2] == ["detector"]:
         try:
             sys.exit(detector())

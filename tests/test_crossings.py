@@ -286,3 +286,54 @@ def test_record_replaces_only_the_same_run(tmp_path, monkeypatch):
     assert [(row["crossing"], row["value"]) for row in table] == [("ss_cold", 3.0),
                                                                   ("ff_hot", 2.0)]
     assert "| ff_hot | pump | gain |" in (tmp_path / "crossings.md").read_text()
+
+
+# ------------------------------------------------------------------------------
+# Kept crossings
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def kept_benches(tmp_path, monkeypatch):
+    """Fake line and model benches for the kept crossings, run under a signoff-like folder."""
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* planted cells\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setattr(crossings, "bench_minutes", lambda: {"line": 0.05, "model": 0.05})
+
+    def set_benches(line_code, model_code):
+        monkeypatch.setitem(crossings.BENCHES, "line", [sys.executable, "-c", line_code])
+        monkeypatch.setitem(crossings.BENCHES, "model", [sys.executable, "-c", model_code])
+    return set_benches
+
+
+LINE_OK = "print('fmin_mhz = 191.1'); print('fmax_mhz = 877.3'); print('overlap_min_pct = 12.5')"
+MODEL_OK = ("print('bw_mhz = 31.25'); print('bw_mhz = 11.5'); print('cold_start_us = 1.2'); "
+            "print('g = 0.2')")
+
+
+def test_kept_prints_each_crossing_figure_in_order(kept_benches, capsys, tmp_path):
+    kept_benches(LINE_OK, MODEL_OK)
+    assert crossings.kept() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:5] == ["fmin_mhz = 191.1", "fmax_mhz = 877.3", "overlap_min_pct = 12.5",
+                         "bw_mhz = 31.25", "bw_mhz = 11.5"]
+    assert lines[5].startswith("cpu_s = ")
+    assert len(lines) == 6
+    crossing, bench = crossings.KEPT[0]
+    folder = tmp_path / "run" / crossing / bench
+    assert (folder / "cells.spice").read_text() == "* planted cells\n"
+    assert f"* {crossing} " in (folder / "header.spice").read_text()
+
+
+@pytest.mark.parametrize("line_code, model_code", [
+    (LINE_OK, "import sys; print('bw_mhz = 20'); sys.exit(1)"),
+    ("print('fmin_mhz = 191.1'); print('fmax_mhz = 877.3')", MODEL_OK),
+    (LINE_OK, "print('bw_mhz = fast')"),
+    ("import time; time.sleep(30)", MODEL_OK),
+])
+def test_kept_crossing_that_fails_fails(kept_benches, line_code, model_code):
+    kept_benches(line_code, model_code)
+    with pytest.raises(crossings.CrossingError):
+        crossings.kept()
