@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * Filter
 * ------------------------------------------------------------------------------
-Clf          vctrl       vss         {1p*cspread}
+Clf          vctrl       vss         {0.92p*cspread}                 $ centres the loop gain of the slow cold and fast hot crossings
 
 * ------------------------------------------------------------------------------
 * Preset switch
