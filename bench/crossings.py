@@ -89,7 +89,7 @@ SAME_ROWS = {"line_periodic": "line"}
 
 # Crossings kept as rows of the sign-off configuration, each the worst case of
 # its rows in the crossing run, and the figures each prints there
-KEPT = (("ff_hot_slow_rc", "line"), ("ss_fast_rc", "model"))
+KEPT = (("ss_fast_rc", "line"), ("ss_cold", "model"), ("ff_hot_high", "model"))
 KEPT_FIGURES = {"line": ("fmin_mhz", "fmax_mhz", "overlap_min_pct"), "model": ("bw_mhz",)}
 
 # Figures held to a row of another bench. The combiner's nominal duty is one

@@ -315,16 +315,24 @@ MODEL_OK = ("print('bw_mhz = 31.25'); print('bw_mhz = 11.5'); print('cold_start_
 
 def test_kept_prints_each_crossing_figure_in_order(kept_benches, capsys, tmp_path):
     kept_benches(LINE_OK, MODEL_OK)
-    assert crossings.kept() == 0
+    tasks = (("ss_cold", "line"), ("ff_hot", "model"))
+    assert crossings.kept(tasks) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[:5] == ["fmin_mhz = 191.1", "fmax_mhz = 877.3", "overlap_min_pct = 12.5",
                          "bw_mhz = 31.25", "bw_mhz = 11.5"]
     assert lines[5].startswith("cpu_s = ")
     assert len(lines) == 6
-    crossing, bench = crossings.KEPT[0]
-    folder = tmp_path / "run" / crossing / bench
+    folder = tmp_path / "run" / "ss_cold" / "line"
     assert (folder / "cells.spice").read_text() == "* planted cells\n"
-    assert f"* {crossing} " in (folder / "header.spice").read_text()
+    assert "* ss_cold " in (folder / "header.spice").read_text()
+    assert "* ff_hot " in (tmp_path / "run" / "ff_hot" / "model" / "header.spice").read_text()
+
+
+def test_kept_crossings_are_crossings_with_figures():
+    assert crossings.KEPT
+    for crossing, bench in crossings.KEPT:
+        assert crossing in crossings.CROSSINGS
+        assert bench in crossings.KEPT_FIGURES and bench in crossings.BENCHES
 
 
 @pytest.mark.parametrize("line_code, model_code", [
@@ -336,4 +344,4 @@ def test_kept_prints_each_crossing_figure_in_order(kept_benches, capsys, tmp_pat
 def test_kept_crossing_that_fails_fails(kept_benches, line_code, model_code):
     kept_benches(line_code, model_code)
     with pytest.raises(crossings.CrossingError):
-        crossings.kept()
+        crossings.kept((("ss_cold", "line"), ("ff_hot", "model")))
