@@ -371,3 +371,68 @@ The table below lists the other four.
      - Missing-reference bench at tt (transistors) and the
        ``missing_reference`` case of the cocotb bench (``logic_bench``
        row).
+
+5. Review of the corrected lock
+===============================
+
+The lock at every corner with the logic around the model was read as
+netlists, benches, logic and model, and checked by runs outside CI. Nine
+faults were shown. The three below concern the bias generator and the model's
+bandwidth and are closed here. V2, V3, V4, V6, V7 and V9 concern the lock
+bench, the logic's failure state and the recovery from a lost reference, and
+are carried with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 11 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - V1
+     - The model took the loop gain at ``vlo`` and ``vhi`` of the selected
+       band with the nominal curve, where the line is 1.32 T and 0.84 T long
+       at ff, a state that no locked part is in. Corrected, the old design
+       gave 29.7 and 31.3 MHz at ff, and 7.2 and 9.8 MHz at ss with 12.7 MHz
+       at its lock point. The real miss was at ss near ``vlo``, where the
+       V-to-I's floor flattened the current.
+     - Bandwidth judged on states the part cannot reach
+     - A part that locks at a band end has its whole curve scaled, so the
+       band-end gain is ``K_dl(v) T / T_line(v) I_cp(v) / C_lf``. The
+       bandwidth at the lock point is printed as ``bw_lock_mhz``. The V-to-I
+       was redesigned (V5), and the loop filter cut to 0.92 pF to centre
+       the gain spread of the crossings.
+     - Model bench ``bw_mhz`` at both band ends at every corner and wire
+       scale (``loop_bandwidth`` row), with the ``pump_mirror_double``
+       fault. Unit tests with a curve where the correction halves and
+       doubles the gain, and one where the line is one period long. The
+       crossing run, and the ``crossing_loop_bandwidth`` row at the two
+       crossings that bound the gain. The lock bench's ``bias_pole_ratio``
+       row holds the bias pole four times above the widest bandwidth.
+   * - V5
+     - At ff, 0.735 V, 125 C with passives at 1.2, 667 MHz fell into a gap
+       between bands, because the PMOS-input amplifier's output could not
+       rise far enough to turn the master down to ``vlo / R``. At ss,
+       125 C and 0.665 V with fast passives its input pair left its range
+       at ``vlo``.
+     - No lock at a legal operating point
+     - A current-mirror amplifier whose output swings near both rails
+       drives only a master and two copies, and the stage lines come from
+       diodes. Its low-threshold pair stays in range at ``vlo``. With the
+       current exactly ``vctrl / R`` the band overlap at ss, 0.665 V, 125 C
+       with passives at 0.8 fell to 4.84%, so ``vlo`` moved from 0.2857 to
+       0.25 of ``vdd``.
+     - The crossing run (``make crossings``) on the new cells, and the
+       ``crossing_fref_min``, ``crossing_fref_max`` and
+       ``crossing_band_overlap`` rows at the worst crossing of that run.
+   * - V8
+     - With ``bias_en`` low the IP drew 248 uA at ff, mostly in the window
+       divider and ``Rref``, which the enable did not switch.
+     - Power-down current
+     - PMOS switches at the top of the window string and of ``Rref``, and
+       every branch of the amplifier, master and copies off.
+     - Bias and pump current with ``bias_en`` low from a DC point at every
+       corner (bias mismatch bench, ``make biasmismatch``), given in the
+       datasheet.

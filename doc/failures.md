@@ -205,3 +205,27 @@ The first `.noise` of the stage deck aborted, because its input source had no AC
 ## 51. V-to-I at the hot and fast crossings
 
 At ff and 125 C the band overlap was 9.48% at 0.665 V with passives at 0.8, 2.95% at 0.735 V, and -9.19% at 0.735 V with passives at 1.2, where a gap from 1.374 to 1.512 ns holds 667 MHz (line bench at the crossings, wire scale 2). The V-to-I's error amplifier has a PMOS input pair, and its output `vbp` cannot rise above the pair's tail, so with fast devices hot the master cannot be turned down to `vlo / R`. It runs 12.5 to 80 mV above `vctrl` at `vlo`, and band 0 spans 1.20:1 to 1.31:1 where it spans 1.48:1 at typical. At ss and 125 C with passives at 0.8 the pair runs out of common-mode range from below, the master is 63 mV under `vctrl` at `vlo`, and the model's bandwidth there is 52.4 MHz. In a copy, a pmos_lvt pair in place of pmos_slvt gave 12.99%, 10.09% and 0.89% overlap at the three hot crossings and 36.6 MHz at the ss one. A folded-cascode amplifier gave 20.17% at the worst crossing but 5.34% at ss, 125 C and passives at 0.8, where the master then runs out of headroom at `vhi`. Neither was taken: the fix needs an amplifier whose output reaches near `vdd` and more headroom for the master at the top of the window.
+
+## 52. Two-stage V-to-I amplifier
+
+The first redesign of the V-to-I used a two-stage Miller amplifier whose output drove the gates of the master and its copies. It oscillated by tenths of a volt on `src` at tt and ff, because the copy gates on its output put the second pole near the unity-gain frequency, and the master with its degeneration added a gain of about 3.6 inside the loop. A current-mirror amplifier, whose output `vg` is its only high-impedance node and carries the dominant pole with 150 fF, is stable with about 12% undershoot at ff.
+
+## 53. Small master and copies
+
+A 16-fin master and a 32-fin copy with the shortest gate left the copy that feeds the `vbn` diode near triode, and the stage currents fell 4 to 12% below `vctrl / R` at tt and up to 34% at ss, 0.665 V, 125 C with passives at 0.8. The master and copies are now 160 and 320 fins with a 200 nm gate, and a resistor (Rlift, half of R) lifts the master's drain towards `vbn`, so the master and its copies work at about the same drain voltage. That brought the stage currents within about 2% of `vctrl / R` at tt.
+
+## 54. Drain-voltage matching in the bias mirrors
+
+Three ways of matching the drain voltages of the master, its copies and the stage diodes were tried and not taken. PMOS cascodes gated by `vbn` left the master 0.03 to 0.1 V, so the amplifier's output reached the rail at `vhi` at ss and the copies fell up to 47% short. A resistor in every mirror and diode was exact at tt, but its drop follows `vctrl` rather than the devices, so it overcorrected by 18% at ff, 0.735 V, 125 C with passives at 1.2. Diodes cascoded by devices with their gates at the rails gave 6.7% more current than an exact V-to-I at `vhi` at tt. Only Rlift and 420 ohm in the drain of the `vbn` diode were kept.
+
+## 55. Band overlap with an exact V-to-I
+
+With the master current exactly `vctrl / R`, the band overlap at ss, 0.665 V, 125 C with passives at 0.8 fell from 38.27% to 4.84% (line bench at that crossing, wire scale 2), and an ideal bias feeding exactly twice `vctrl / R` into the stage diodes gave only 7.19%. The old figure came from the old amplifier leaving its range at `vlo`, which stretched the band. There the line's intrinsic delay is a large share, so band 0 spans 1.31:1 over the 1.65:1 window, and the copies leave saturation at `vhi`. `vlo` was moved from 0.2857 to 0.25 of `vdd`, which widens the window to 1.89:1 and gave 14.71% at that crossing.
+
+## 56. Window switch
+
+The string that makes `vlo` and `vhi` is switched off with `bias_en` by a PMOS at its top. An 8-fin switch has about 900 ohm on, which put `vlo` 8 mV low. The switch is 96 fins, and Rtop is 76 ohm short to make up for it, so the taps stay within 0.8 mV of their share of `vdd` at every corner and crossing.
+
+## 57. Loop gain after the exact V-to-I
+
+With the new V-to-I and the 1 pF filter, the gain per cycle at 667 MHz was 0.093 at ss, and the bandwidth at `vhi` of the selected band 9.84 MHz at ss and 9.68 MHz at ss, 0.665 V, -40 C with passives at 1.2, while ff, 0.735 V, 125 C with passives at 0.8 gave 35.4 MHz at its lock point (model bench with the corrected band-end gain). The old V-to-I's floor had raised the gain at ss. The spread of 3.66:1 fits the row's 4:1, so the loop filter was cut to 0.92 pF to centre it.
