@@ -7,7 +7,7 @@ phasemult is an edge-combining DLL frequency multiplier on ASAP7 FinFETs for the
               |       |            |                                  |
               |       |            +------------> [PFD] <-------------+
               |       |                             | up, dn
-              |       |                          [pump] -> vctrl (1 pF, preset to vhi)
+              |       |                          [pump] -> vctrl (0.92 pF, preset to vhi)
               |       |                             |
               |       |                   [bias] <--+--> vbn, vbp to every stage, icp to the pump
               |       +-> [refdet] -> ref_lost (holds x, clears the logic)
@@ -23,27 +23,28 @@ The table gives the main figures of this release. No layout exists on this kit, 
 
 | figure | limit | measured | run |
 |---|---|---|---|
-| reference range covered | 400 to 667 MHz | 133 to 762 MHz at ss, 316 to 1648 MHz at ff (first edge) | line bench, sign-off run on commit 37932cf, wire scale 1, transistors |
-| PFD overlap | at most 110 ps | 58.5 ps at tt, 93.1 ps at ss | PFD bench, sign-off run on commit 37932cf, transistors |
-| zero of the PFD and pump transfer | within 1 ps | 0.15 ps at tt, 0.42 ps at ss | transfer bench, sign-off run on commit 37932cf, transistors |
-| pump mismatch after power-up | within 1.5%, settled in 96 ns | at most 0.23%, settled in 15 to 37 ns | pump start-up bench, sign-off run on commit 37932cf, transistors |
-| lock flag of the logic | asserted and held | cycle 362 at tt, 272 at ss, 459 at ff, held | lock bench settling run, sign-off run on commit 37932cf, RTL around the model |
-| static phase error | at most 4 ps | 1.02 to 1.50 ps at tt, 1.47 to 1.83 ps at ss, 0.63 to 1.03 ps at ff | lock bench transistor run, sign-off run on commit 37932cf |
-| output edges in ten periods | 60 | 60 at every corner | lock bench transistor run, sign-off run on commit 37932cf |
-| power in lock | at most 16 mW | 1.87 mW at tt | lock bench transistor run, sign-off run on commit 37932cf |
-| loop bandwidth at both ends of the band | 10 to 40 MHz | 16.1 to 25.3 at tt, 8.6 to 9.3 at ss, 25.5 to 41.5 at ff, missed | model bench, sign-off run on commit 37932cf, wire scale 1, model |
-| model against transistors | within 20% | 3.5% at tt, 8.6 to 8.8% at ss, 4.1 to 4.2% at ff | lock bench, sign-off run on commit 37932cf |
-| missing reference: detection, supply | 10 to 30 ns, at most 1000 uA | 17.1 and 17.2 ns, 559 uA at tt | missing-reference bench, sign-off run on commit 37932cf, transistors |
-| random jitter, 1 to 100 MHz | at most 4 ps | 0.46 ps at tt, 0.58 ps at ss, 0.40 ps at ff | noise bench, sign-off run on commit 2b849f0, estimate from simulated sensitivities and `.noise` |
+| reference range covered | 400 to 667 MHz | 121 to 785 MHz at ss, 271 to 1668 MHz at ff (first edge) | line bench, sign-off run on commit a257bd8, wire scale 1, transistors |
+| band overlap | at least 10% | 27.4% at ss, 14.7% at the worst crossing (ss, 0.665 V, 125 C, passives 0.8) | line bench, sign-off run on commit a257bd8, wire scale 2, transistors |
+| PFD overlap | at most 110 ps | 58.5 ps at tt, 93.1 ps at ss | PFD bench, sign-off run on commit a257bd8, transistors |
+| zero of the PFD and pump transfer | within 1 ps | 0.05 ps at tt, 0.47 ps at ss | transfer bench, sign-off run on commit a257bd8, transistors |
+| pump mismatch after power-up | within 1.5%, settled in 96 ns | at most 0.32%, settled in 16 to 38 ns | pump start-up bench, sign-off run on commit a257bd8, transistors |
+| lock flag of the logic | asserted and held | cycle 363 at tt, 272 at ss, 459 at ff, held | lock bench settling run, sign-off run on commit a257bd8, RTL around the model |
+| static phase error | at most 4 ps | 1.13 to 1.44 ps at tt, 1.78 to 2.24 ps at ss, 0.45 to 0.47 ps at ff | lock bench transistor run, sign-off run on commit a257bd8, zero of the pump charge |
+| output edges in ten periods | 60 | 60 at every corner | lock bench transistor run, sign-off run on commit a257bd8 |
+| power in lock | at most 16 mW | 2.06 mW at tt | lock bench transistor run, sign-off run on commit a257bd8 |
+| loop bandwidth at both ends of the band | 10 to 40 MHz | 19.6 to 20.3 at tt, 10.7 to 11.8 at ss, 35.2 to 35.4 at ff, 10.6 to 36.8 at the crossings | model bench, sign-off run on commit a257bd8, model with transistor block decks |
+| model against transistors | within 20% | 2.3 to 2.6% at tt, 4.3 to 4.6% at ss, 10.1 to 10.4% at ff | lock bench, sign-off run on commit a257bd8 |
+| missing reference: detection, supply | 10 to 30 ns, at most 1000 uA | 17.1 and 17.2 ns, 889 uA at tt | missing-reference bench, sign-off run on commit a257bd8, transistors |
+| random jitter, 1 to 100 MHz | at most 4 ps | 0.62 ps at tt, 0.76 ps at ss, 0.65 ps at ff | noise bench, sign-off run on commit a257bd8, estimate from simulated sensitivities and `.noise` |
 | phase spacing error over 20 seeds | at most 2 ps rms | 1.968 ps at tt, 2.49 ps at ff (6 seeds), missed | mismatch bench by hand on the cells of commit ce87be4, transistors |
 | duty cycle, every seed | 47 to 53% | 49.04 to 50.43% at tt, ss and ff | mismatch bench by hand, as above |
 | spur at 667 MHz offset, worst seed | at most -23 dBc | -24.3 dBc at tt | mismatch bench by hand, as above |
 | logic bench, reset test | no failure, no unknown output | 0, 0 | logic bench, Icarus and cocotb |
-| CPU time of `.ci/run` | 200 CPU-minutes | about 340, missed | benches' own CPU figures in the sign-off run on commit 2b849f0, datasheet section 7 |
+| time of `.ci/run` | 90 min on 8 cores, each bench inside its CPU budget | 64 min 17 s and 369.2 CPU-minutes; line, noise, lock and missing-reference benches over their budgets at one corner each, missed | `.ci/run` on a clean clone of commit a257bd8, Intel Xeon at 2.00 GHz, datasheet section 7 |
 
-The sign-off run of `.ci/run` on a clean clone of commit 2b849f0 (8 cores, empty HOME) took 57 min 54 s and ended SIGNOFF OPEN: every row and fault that failed is on the pending list. Its benches report about 340 CPU-minutes in all, 60 of them for the new noise bench, so a 2-core machine would take nearly three hours. The mismatch bench, at about 75 CPU-minutes a corner, runs outside CI.
+The sign-off run of `.ci/run` on a clean clone of commit a257bd8 (8 cores, empty HOME) took 64 min 17 s and 369.2 CPU-minutes, and ended SIGNOFF OPEN: every row that failed is on the pending list, and all three planted faults were caught. A 2-core machine would take about three hours. The mismatch bench, at about 75 CPU-minutes a corner, runs outside CI.
 
-The loop settles within 2 ps of zero phase error at every corner, where the first closed loop held tap 12 159 ps ahead of tap 0, and the model follows the transistors' phase step within 9%. The up source of the pump is matched to the down source by construction and its servo settles within the bias-settle time, the PFD's overlap is within its budget, and the DC point of the whole IP is defined by the reference detector. The random jitter estimate is 0.40 to 0.58 ps against 4 ps. The bandwidth spread over the band and the corners, the phase spacing at ff, the band overlap at the hot and fast crossings and the CPU time of the benches are open, as are the blocks not yet built. Every unmet row and every part not yet built is listed in `signoff/pending`.
+The bias generator is a regulated V-to-I whose master current is `vctrl / R` from the bottom to the top of the control window at every corner and at seven crossings of the ranges. Its amplifier drives only a master and two copies, and the stage lines settle through diodes, so the stage bias follows `vctrl` with a lag of 0.38 to 1.53 ns, a pole at least 8.8 times the loop bandwidth. With the loop gain taken for a part that locks at each end of its band, the bandwidth is 10.6 to 39.2 MHz over the corners and crossings. The static phase error, from the zero of the pump charge per compare, is at most 2.24 ps, although at ss the ten compares end 15 ps short of lock, so that figure is taken past the skews the run reached. The model follows the transistors' phase step within 10.4%, and the random jitter estimate is 0.57 to 0.76 ps against 4 ps. The phase spacing at ff, the CPU time of four benches, and the blocks not yet built are open. Every unmet row and every part not yet built is listed in `signoff/pending`.
 
 ## Tools
 
@@ -58,7 +59,7 @@ On a fresh machine with the tools above, these two commands run the main job (th
     python3 -m pip install -r requirements.txt && make lock
     make test
 
-`make line`, `make pump`, `make pfd`, `make comb`, `make model`, `make pumpstart`, `make transfer`, `make refloss`, `make noise` and `make mismatch` run one bench at `CORNER` (default tt) and `WIRE_SCALE` (default 1). The mismatch bench takes about 75 CPU-minutes a corner and is not part of CI. `make logic` runs the logic bench, and `make lock-full` runs the transistor lock with the logic inside the deck, which takes about an hour of CPU. `make crossings` runs the block benches at the crossings of the specification's ranges, about four CPU-hours. `make margins RUN="..."` writes the datasheet's wire-load margin table from a sign-off run's `spec/values.csv`. `make plots` redraws the figures in `doc/`. CI runs `.ci/run`, which installs what it uses and then runs `make test`.
+`make line`, `make pump`, `make pfd`, `make comb`, `make model`, `make pumpstart`, `make transfer`, `make refloss`, `make noise`, `make mismatch` and `make biasmismatch` run one bench at `CORNER` (default tt) and `WIRE_SCALE` (default 1). The mismatch bench takes about 75 CPU-minutes a corner and is not part of CI. `make logic` runs the logic bench, and `make lock-full` runs the transistor lock with the logic inside the deck, which takes about an hour of CPU. `make crossings` runs the block benches at the crossings of the specification's ranges, about 4.5 CPU-hours, and the sign-off run keeps its three worst crossings as rows. `make margins RUN="..."` writes the datasheet's wire-load margin table from a sign-off run's `spec/values.csv`. `make plots` redraws the figures in `doc/`. CI runs `.ci/run`, which installs what it uses and then runs `make test`.
 
 ## Layout
 

@@ -16,10 +16,10 @@ The IP is built from the cells below. Every cell is one hand-written subcircuit 
 | delay stage | `vcdl_stage.sp` | two current-starved inverters, three binary switched loads on each node |
 | delay line | `vcdl.sp` | stage 0, twelve line stages and stage 13, with equal loads on taps 0 to 13 |
 | tap sampler | `tapsamp.sp` | thirteen kit flip-flops that sample taps 1 to 13 on the rising edge of tap 0 |
-| bias generator | `bias.sp` | regulated V-to-I, stage and pump bias from one master, control window |
+| bias generator | `bias.sp` | regulated V-to-I, stage diodes and pump bias fed from one master, switched control window |
 | PFD | `pfd.sp` | two kit flip-flops with delayed reset and gated outputs, enable retimed by tap 0 |
 | charge pump | `cp.sp` | current steering, up source matched to the down source by construction and trimmed by a replica servo |
-| loop filter | `lf.sp` | one 1 pF capacitor and the preset switch to `vhi` |
+| loop filter | `lf.sp` | one 0.92 pF capacitor and the preset switch to `vhi` |
 | reference detector | `refdet.sp` | asserts `ref_lost` when no reference edge has come for about 17 ns, and holds `x` |
 | tap buffer | `tapbuf.sp` | `ph` and `phb` with matched delay |
 | phase select | `phsel.sp` | routes for the 6x windows and matching dummy loads |
@@ -52,17 +52,19 @@ The top-level subcircuit `phasemult` has the ports below. Supplies are `vdd` and
 
 ### 4.1 Line and bias
 
-The bias generator forces the control voltage `vctrl` across a degeneration resistor with a PMOS-input error amplifier, so the master current is `vctrl / R` and the stage current is eight times that. The control window `vlo` to `vhi` is a fixed share of the supply, which fixes it in current as a share of `vdd / R`. The window is 0.200 to 0.330 V at typical.
+The bias generator forces the control voltage `vctrl` across a resistor R with a current-mirror amplifier, so the master current is `vctrl / R`. The amplifier's low-threshold input pair compares `vctrl` with the top of R, and its output swings near both rails, so it holds the master from `vlo` with fast devices at 125 C to `vhi` with slow devices at 0.665 V. The output drives only the gates of the master and of two copies. One copy feeds the NMOS stage diode, and the other feeds the PMOS stage diode through an NMOS mirror. Each diode carries twice the master current at a quarter of a stage's starving device, so the stage current is eight times the master current, and the heavily loaded `vbn` and `vbp` lines settle through the diodes rather than through the amplifier. The pump takes 0.4 of the master current from `vbp`.
 
-Each stage is two current-starved inverters. Eight bands switch 26, 52 and 104 fF onto both nodes of every stage, on top of a fixed 45 fF. The line delay from tap 0 to tap 12 spans the ranges in the table below (line bench in the sign-off runs of `.ci/run` on clean clones of commits afdc55a, 17f4b39 and 37932cf, which gave the same figures within 0.01 in the last place, transistors, wire scale 1). Doubling the wire load moves each figure by less than 0.7%. The line bench loads every tap with the sampler's BUFx2 alone, since the buffer keeps the flip-flops behind it off the tap, which cuts a line deck from about 100 to about 40 CPU-seconds at tt. The first deck of a bench finds its DC point from zero by gmin stepping, and every later deck starts from the nearest solution found so far (design failure 40), which brings a point to 18 CPU-seconds in band 0 and 49 in band 7 at tt (transistors, single decks by hand at `vctrl` 0.2 V).
+The control window `vlo` to `vhi` is taken from a resistor string across the supply at 0.25 and 0.471 of `vdd`, which fixes it in current as a share of `vdd / R`. The window is 0.175 to 0.330 V at typical, a current span of 1.89:1. With `bias_en` low, the reference, the window string and every branch of the bias generator are off, `vbp` goes to `vdd` and `vbn` to `vss`.
+
+Each stage is two current-starved inverters. Eight bands switch 26, 52 and 104 fF onto both nodes of every stage, on top of a fixed 45 fF. The line delay from tap 0 to tap 12 spans the ranges in the table below (line bench in the sign-off run of `.ci/run` on a clean clone of commit a257bd8, transistors, wire scale 1). Doubling the wire load moves each figure by less than 0.4%. The line bench loads every tap with the sampler's BUFx2 alone, since the buffer keeps the flip-flops behind it off the tap, which cuts a line deck from about 100 to about 40 CPU-seconds at tt. The first deck of a bench finds its DC point from zero by gmin stepping, and every later deck starts from the nearest solution found so far (design failure 40), which brings a point to 18 CPU-seconds in band 0 and 49 in band 7 at tt (transistors, single decks by hand at `vctrl` 0.2 V).
 
 | corner | band 0 at `vhi` | band 7 at `vlo` | lowest `fref` | highest `fref` | least overlap |
 |---|---|---|---|---|---|
-| tt | 0.890 ns | 4.926 ns | 203.0 MHz | 1123.9 MHz | 16.82% |
-| ss | 1.313 ns | 7.529 ns | 132.8 MHz | 761.7 MHz | 13.25% |
-| ff | 0.607 ns | 3.165 ns | 316.0 MHz | 1647.6 MHz | 20.76% |
+| tt | 0.876 ns | 5.653 ns | 176.9 MHz | 1141.9 MHz | 35.03% |
+| ss | 1.274 ns | 8.264 ns | 121.0 MHz | 785.1 MHz | 27.47% |
+| ff | 0.600 ns | 3.686 ns | 271.3 MHz | 1667.5 MHz | 41.13% |
 
-These delays are those of the first edge through a line that has rested at its DC point. In bands 1 to 7 a band capacitor that is switched in rests at `vdd` but runs near `vdd - Vt` at speed, so the settled periodic line runs about 4% faster (design failure 36). The line bench with `--periodic` gives the settled figures below (by hand, wire scale 1, 1257, 1740 and 1502 CPU-seconds), which meet the same rows.
+These delays are those of the first edge through a line that has rested at its DC point. In bands 1 to 7 a band capacitor that is switched in rests at `vdd` but runs near `vdd - Vt` at speed, so the settled periodic line runs about 4% faster (design failure 36). The line bench with `--periodic` gave the settled figures below on the earlier bias generator, whose window ran from 0.2857 of `vdd` (by hand, wire scale 1, 1257, 1740 and 1502 CPU-seconds). They met the same rows and were not rerun on the wider window.
 
 | corner | lowest `fref` | highest `fref` | least overlap |
 |---|---|---|---|
@@ -72,7 +74,7 @@ These delays are those of the first edge through a line that has rested at its D
 
 ### 4.2 Loop
 
-The PFD compares tap 0 with tap 12 one period later. Its up and dn outputs are blanked while its clear is active, so the overlap for equal inputs is the reset loop alone (58.5 ps at tt, 93.1 ps at ss and wire scale 2). The pump copies `icp` into the down source at 1:1 and into the up source at a nominal 75%, and a replica at `vctrl` trims the up current by 0 to 25% through a servo that settles within 15 to 37 ns of power-up or of a `vctrl` step. The dummy node that takes the steered current is held at `vctrl` by a buffer that sinks and sources. The pump current follows the stage current, so the loop gain per cycle is near 0.16 at typical with the 1 pF filter. The stage currents follow `vctrl` with a lag of 0.64 to 4.2 ns over the corners (bias lag bench by hand, transistors), set by the error amplifier and the 300 fF on `vbp`.
+The PFD compares tap 0 with tap 12 one period later. Its up and dn outputs are blanked while its clear is active, so the overlap for equal inputs is the reset loop alone (58.5 ps at tt, 93.1 ps at ss and wire scale 2). The pump copies `icp` into the down source at 1:1 and into the up source at a nominal 75%, and a replica at `vctrl` trims the up current by 0 to 25% through a servo that settles within 15 to 37 ns of power-up or of a `vctrl` step. The dummy node that takes the steered current is held at `vctrl` by a buffer that sinks and sources. The pump current follows the stage current, so the loop gain per cycle is 0.19 at typical with the 0.92 pF filter. The stage currents follow `vctrl` with a lag of 0.74 ns at tt, 1.53 ns at ss and 0.38 ns at ff at the 667 MHz lock point (lock bench in the sign-off run of commit a257bd8, transistors), set by the amplifier's loop and by the stage diodes with the 300 fF on each bias line, where the old amplifier, which drove `vbp` itself, gave 0.64 to 4.2 ns.
 
 ### 4.3 Start-up
 
@@ -229,39 +231,57 @@ Every figure below names the run that made it. "Sign-off run" is the `signoff ru
 
 ### 6.1 Blocks of the loop
 
-The pump, PFD, transfer and start-up benches give the figures below (transistors, the cells of this release). The table gives the sign-off run on commit 37932cf, and the runs on commits afdc55a and 17f4b39 gave the same figures within 0.02 ps and 0.01 in the gain ratio. The sampler row comes from runs by hand.
+The pump, PFD, transfer and start-up benches give the figures below (transistors, the cells of this release). The table gives the sign-off run of `.ci/run` on a clean clone of commit a257bd8. The sampler row comes from runs by hand on the cells before the V-to-I was redesigned, which the sampler does not use.
 
 | figure | limit | tt, wire scale 1 / 2 | ss, wire scale 1 / 2 | ff, wire scale 1 / 2 |
 |---|---|---|---|---|
-| pump mismatch at `vlo`, mid, `vhi` | within 1.5% | -0.05, -0.08, -0.14% | +0.05, -0.13, -0.23% | -0.03, -0.06, -0.10% |
+| pump mismatch at `vlo`, mid, `vhi` | within 1.5% | -0.03, -0.08, -0.13% | +0.32, -0.12, -0.22% | -0.02, -0.05, -0.10% |
 | PFD overlap | at most 110 ps | 58.5 / 63.8 ps | 84.9 / 93.1 ps | 41.3 / 44.9 ps |
-| pump start-up, worst mismatch | within 1.5% | -0.13% | -0.23% | -0.10% |
-| pump start-up, settling | at most 96 ns | 25.3 / 25.2 ns | 37.2 / 37.1 ns | 15.4 / 15.4 ns |
-| zero of net charge against skew | within 1 ps | 0.15 / 0.12 ps | 0.42 / 0.25 ps | 0.35 / -0.05 ps |
-| gain near zero over gain at 20 ps | at least 0.5 | 1.15 / 1.11 | 1.07 / 1.06 | 1.27 / 1.29 |
+| pump start-up, worst mismatch | within 1.5% | -0.13% | +0.32% | -0.10% |
+| pump start-up, settling | at most 96 ns | 26.6 / 26.6 ns | 38.0 / 37.9 ns | 16.3 / 16.2 ns |
+| zero of net charge against skew | within 1 ps | 0.05 / 0.04 ps | 0.47 / 0.26 ps | 0.29 / -0.27 ps |
+| gain near zero over gain at 20 ps | at least 0.5 | 1.16 / 1.11 | 1.07 / 1.06 | 1.35 / 1.24 |
 | tap sampler instant after tap 0 (rising / falling data) | | -9.2 / +10.8 ps | -12.5 / +17.5 ps | -5.8 / +4.2 ps |
 
 The pump mismatch does not depend on the wire load, so one set of figures stands for both wire scales.
 
-### 6.2 Model
-
-The model takes its parameters from block decks at the corner. The band search simulates only the bands at `vhi` that it needs. It starts at band 2, predicts the band whose line crosses the reference period from the nearly equal step of delay from band to band, and stops at a band that reads short next to one that reads long. The model bench searches at 667 and 400 MHz, and the lock bench at 667 MHz alone. The bands between and beyond those simulated are interpolated in band index and take the selected band's curve shape. The selected band's curve is read at four points from `vlo` to `vhi` and scaled by one periodic run at `vhi` (section 4.1 and design failure 36), and the pump currents, the PFD overlap and `C_lf` follow. For the lock bench the stage bias lag is measured too, as the time constant with which the line delay follows a 5 mV step of `vctrl` on a running line. The bandwidth is taken at 667 MHz with the gain of each end of the selected band, and it leaves the bias lag out.
-
-The table gives the model bench in the sign-off run of `.ci/run` on commit 37932cf (parameters from transistor block decks, bandwidth and cold start from the model, wire scale 1; wire scale 2 within 0.4 MHz and 1 mV, apart from the PFD overlap) and the bias lag from the bias lag bench at the 667 MHz lock point of each corner (by hand, transistors, wire scale 1 and 2 alike).
+The bias generator's own figures are given below (bias mismatch bench, `make biasmismatch`, by hand on the cells of this release, transistors, at the 667 MHz lock `vctrl` of each corner: 0.2935, 0.2525 and 0.2845 V). The power is the DC draw at the lock point with nominal devices, and the power-down current the draw with `bias_en` low. The line-length error is the rms over seeds 1 to 20 of the common stage-current error that the bias generator's own mismatch gives, with the line length taken as proportional to the mean of 1/I of its NMOS- and PMOS-starved transitions, for a 1.5 ns line.
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth at `vlo` / `vhi` | 10 to 40 MHz | 25.3 / 16.1 MHz | 9.3 / 8.6 MHz, missed | 41.5 / 25.5 MHz, missed |
-| band at 667 MHz, lock `vctrl` | | 2, 0.2975 V | 0, 0.2658 V | 4, 0.2854 V |
-| loop gain a cycle at lock | | 0.164 | 0.113 | 0.263 |
-| line gain at lock | | 4.45 ps/mV | 5.08 ps/mV | 4.78 ps/mV |
-| pump current up / down | | 36.9 / 37.0 uA | 26.7 / 26.7 uA | 44.0 / 44.0 uA |
-| PFD overlap, wire scale 1 / 2 | | 59.8 / 65.3 ps | 86.6 / 94.7 ps | 43.3 / 46.3 ps |
-| bias lag | | 1.33 ns | 4.2 ns | 0.64 ns |
-| cold start at 400 / 667 MHz | at most 3 us (stretch) | 1.25 / 0.53 us | 0.90 / 0.40 us | 1.37 / 0.68 us |
-| CPU time, wire scale 1 / 2 | 2 min | 362 / 342 s | 307 / 309 s | 307 / 302 s |
+| bias generator power at lock | | 0.439 mW | 0.300 mW | 0.567 mW |
+| pump power at lock | | 0.103 mW | 0.070 mW | 0.133 mW |
+| bias generator and pump | at most 0.6 mW at tt (plan) | 0.542 mW | 0.369 mW | 0.700 mW |
+| current with `bias_en` low, bias generator / pump | | 0.25 / 0.13 uA | 4.18 / 1.73 uA | 0.04 / 0.03 uA |
+| stage current sigma, PMOS / NMOS | | 4.24 / 3.63% | 3.49 / 3.30% | 5.50 / 4.48% |
+| line-length error, rms (worst seed) | | 43.4 ps (128.5 ps) | 38.3 ps (109.8 ps) | 54.1 ps (161.3 ps) |
 
-The loop gain is not constant across a band or over the corners. The pump current follows R and `C_lf`, which spread 2.5:1 from ss to ff with the supply, and at a fixed reference the gain follows the band's delay span, 1.5:1 from `vlo` to `vhi`. The row allows 3.46:1, and at ss the V-to-I floor sits inside the window (`Gm` 0.49/R at `vlo`). A pump bias with a current sink set by device strength was tried outside the product. It met the row at the three corners (11.2 to 33.2 MHz) but gave 7.3 MHz at ss and -40 C and 53.3 MHz at ff and 125 C, and it added 137 uA, so it was not taken. A third attempt, also outside the product, derived the pump current from an 80 fF capacitor charged to `vctrl` each reference cycle (I_cp = 2.5 C vctrl f_ref, with C of the same kind as `C_lf`) and moved the V-to-I's error pair to low-threshold devices. In the model, with parameters from the copy's transistor block decks by hand, it gave 29.3 / 17.4 MHz at tt, 20.3 / 12.9 MHz at ss, 28.5 / 17.3 MHz at ff, 18.9 / 12.2 MHz at ss, -40 C and 0.665 V, and 22.2 / 17.9 MHz at ff, 125 C and 0.735 V (wire scale 1), for about 40 uA more. Its reference needs up to 70 ns to settle from a cold start and gives no current without a reference clock, so every bench that holds the pump would need a clocked lead-in, and the pump and transfer benches then passed their time limits. It was not taken, and the row stays open (design failure 42). With the bias lag the closed-loop bandwidth at the lock point rises from 19.2 to 23.0 MHz at tt, 12.7 to 17.4 MHz at ss and 32.9 to 38.0 MHz at ff, with no peaking (model by hand).
+The old bias generator gave 133.2 ps rms at tt on the same bench, and the IP drew 248 uA at ff with `bias_en` low, mostly in its unswitched window divider and reference resistor. The whole IP with `bias_en` low was not run on the new cells. The stage diodes run at the stage's current density, so their share of the error falls only as the square root of their current, and the plan's 0.6 mW for the bias generator and pump leaves no room for more.
+
+### 6.2 Model
+
+The model takes its parameters from block decks at the corner. The band search simulates only the bands at `vhi` that it needs. It starts at band 2, predicts the band whose line crosses the reference period from the nearly equal step of delay from band to band, and stops at a band that reads short next to one that reads long. The model bench searches at 667 and 400 MHz, and the lock bench at 667 MHz alone. The bands between and beyond those simulated are interpolated in band index and take the selected band's curve shape. The selected band's curve is read at four points from `vlo` to `vhi` and scaled by one periodic run at `vhi` (section 4.1 and design failure 36), and the pump currents, the PFD overlap and `C_lf` follow. For the lock bench the stage bias lag is measured too, as the time constant with which the line delay follows a 5 mV step of `vctrl` on a running line. The bandwidth is taken at 667 MHz at both ends of the selected band, for a part that locks there. A shift of process, supply, temperature or bias mismatch scales the whole delay curve, so such a part has its line one period long at that end, and its gain is `K_dl(v) T / T_line(v) I_cp(v) / C_lf` rather than the nominal curve's `K_dl(v) I_cp(v) / C_lf`. The bandwidth at the lock point (`bw_lock_mhz`) is printed beside them. The bandwidth leaves the bias lag out, and the lock bench holds the bias pole at least four times above the widest of the three (`bias_pole_ratio`).
+
+The table gives the model bench and the lock bench's bias figures in the sign-off run of `.ci/run` on a clean clone of commit a257bd8 (parameters from transistor block decks, bandwidth and cold start from the model, wire scale 1; wire scale 2 within 0.02 MHz and 1 mV, apart from the PFD overlap).
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| bandwidth at `vlo` / `vhi` | 10 to 40 MHz | 20.31 / 19.61 MHz | 11.80 / 10.74 MHz | 35.15 / 35.39 MHz |
+| bandwidth at the lock point | | 21.95 MHz | 11.36 MHz | 38.30 MHz |
+| band at 667 MHz, lock `vctrl` | | 2, 0.2938 V | 0, 0.2522 V | 4, 0.2852 V |
+| loop gain a cycle at lock | | 0.186 | 0.101 | 0.300 |
+| line gain at lock | | 4.82 ps/mV | 4.44 ps/mV | 5.07 ps/mV |
+| pump current up / down | | 35.5 / 35.6 uA | 25.2 / 25.2 uA | 43.6 / 43.6 uA |
+| PFD overlap, wire scale 1 / 2 | | 59.8 / 65.3 ps | 86.8 / 94.8 ps | 43.3 / 46.3 ps |
+| `C_lf` | | 0.92 pF | 1.104 pF | 0.736 pF |
+| bias lag (lock bench) | | 0.74 ns | 1.53 ns | 0.38 ns |
+| bias pole over the widest bandwidth (lock bench) | at least 4 | 9.80 | 8.81 | 11.01 |
+| cold start at 400 / 667 MHz | at most 3 us (stretch) | 1.25 / 0.54 us | 0.90 / 0.40 us | 1.37 / 0.68 us |
+| CPU time, wire scale 1 / 2 | 6 min | 349 / 347 s | 310 / 297 s | 325 / 326 s |
+
+With the V-to-I's current exactly `vctrl / R`, the gain a cycle is near `alpha (1 - T0 / T) / (R C_lf f_ref)` across the band, where alpha is the pump's share of the stage current and T0 the line's intrinsic delay, so the bandwidth hardly moves from one end of a band to the other. What is left is the spread of R and `C_lf` (1.44:1 against 0.64:1) and of T0 over process, supply and temperature: 10.57 to 39.16 MHz over the corners and crossings, lock points included (section 6.8), against the row's 4:1. The 0.92 pF filter centres that spread (design failure 57). The `pump_mirror_double` fault doubles the pump current, and the row then fails.
+
+The corrected gain changes the old figures too. On the cells before the V-to-I was redesigned (model bench by hand on the cells of commit e246907, wire scale 1), it gave 7.16 / 9.84 MHz at ss with 12.74 MHz at the lock point, and 29.70 / 31.28 MHz at ff, where the uncorrected gain had given 9.3 / 8.6 and 41.5 / 25.5 MHz. The miss at ss came from the old V-to-I, whose floor current sat inside the window and flattened `dI / dvctrl` at `vlo` (design review V1). Three attempts at the row were recorded against the uncorrected figure (design failure 42): an analysis of `C_lf` and the pump ratio, a pump bias with a current sink set by device strength, and a switched-capacitor pump reference clocked by the reference. None was taken, and none is needed with the new V-to-I.
 
 ### 6.3 Closed loop
 
@@ -285,25 +305,28 @@ The detector alone trips 17.1 ns (tt), 25.2 ns (ss) and 10.9 ns (ff) after the l
 
 ### 6.5 Sign-off run
 
-The sign-off run of `.ci/run` on a clean clone of commit 37932cf (8 cores, 53 min 30 s in all, 40 of them for the rows and 13 for the faults) gave the line figures of section 4.1, the model figures of section 6.2 and the lock figures below (lock bench, two runs: the settling rows from the RTL around the model, every other row from the transistor run, and the agreement row from both). At ff and wire scale 1 the transistor run stopped with trap at 3 ps at 11.65 ns and went on with trap at 2 ps, which gave the figures in the table (design failure 43). The sign-off run on commit 2b849f0, which added the noise bench and changed no cell, gave the same line, model and lock rows to the last printed digit.
+The sign-off run of `.ci/run` on a clean clone of commit a257bd8 (8 cores, empty HOME, 64 min 17 s in all, 48 of them for the rows and 16 for the faults, ended SIGNOFF OPEN with every failing item on the pending list) gave the line figures of section 4.1, the model figures of section 6.2 and the lock figures below (lock bench, two runs: the settling rows from the RTL around the model, every other row from the transistor run, and the agreement row from both). At ff and wire scale 1 the transistor run stopped with trap at 3 ps at 2.14 ns on `ref_in` and went on with trap at 2 ps, which gave the figures in the table (design failure 43).
 
 | figure | limit | tt, wire scale 1 / 2 | ss, wire scale 1 / 2 | ff, wire scale 1 / 2 |
 |---|---|---|---|---|
-| lock flag of the settling run | asserted and held | cycle 362, held | cycle 272, held | cycle 459, held |
+| lock flag of the settling run | asserted and held | cycle 363 / 362, held | cycle 272, held | cycle 459, held |
 | band searched by the logic | | 2 | 0 | 4 |
-| lock `vctrl` of the settling run | | 0.2975 / 0.2982 V | 0.2657 / 0.2662 V | 0.2854 / 0.2860 V |
-| error at the PFD release | | -45.0 / -45.0 ps | -44.3 / -44.3 ps | -44.2 / -44.1 ps |
-| error after ten compares | | -6.33 / -6.30 ps | -14.35 / -14.49 ps | -0.53 / -0.16 ps |
-| static phase error, zero of the pump charge | at most 4 ps | 1.02 / 1.50 ps | 1.83 / 1.47 ps | 0.63 / 1.03 ps |
-| pump charge against error | | 39.8 / 39.2 uV/ps | 24.2 / 24.4 uV/ps | 58.7 / 58.8 uV/ps |
+| lock `vctrl` of the settling run | | 0.2938 / 0.2945 V | 0.2522 / 0.2528 V | 0.2852 / 0.2857 V |
+| error at the PFD release | | -43.1 / -42.9 ps | -42.7 / -42.6 ps | -47.1 / -47.0 ps |
+| error after ten compares | | -5.05 / -5.19 ps | -15.10 / -15.24 ps | -0.28 / -0.37 ps |
+| static phase error, zero of the pump charge | at most 4 ps | 1.44 / 1.13 ps | 2.24 / 1.78 ps | 0.45 / 0.47 ps |
+| pump charge against error | | 41.1 / 41.0 uV/ps | 24.4 / 24.7 uV/ps | 63.2 / 62.6 uV/ps |
 | locked (both runs) | 1 | 1 / 1 | 1 / 1 | 1 / 1 |
 | output edges in ten periods | 60 | 60 / 60 | 60 / 60 | 60 / 60 |
-| power in lock | at most 16 mW (tt) | 1.87 / 1.88 mW | 1.32 / 1.33 mW | 2.42 / 2.43 mW |
-| model against transistors | at most 20% | 3.5 / 3.5% | 8.8 / 8.6% | 4.1 / 4.2% |
-| CPU of the block decks and bias lag | | 322 / 300 s | 284 / 308 s | 306 / 317 s |
-| CPU of the transistor run | | 798 / 788 s | 712 / 705 s | 1307 / 764 s |
+| power in lock | at most 16 mW (tt) | 2.06 / 2.08 mW | 1.45 / 1.46 mW | 2.66 / 2.68 mW |
+| model against transistors | at most 20% | 2.6 / 2.3% | 4.6 / 4.3% | 10.1 / 10.4% |
+| supply current at the DC point, `vctrl` at `vhi` | | 880 uA | 757 uA | 1160 uA |
+| CPU of the block decks and bias lag | | 314 / 315 s | 317 / 318 s | 344 / 340 s |
+| CPU of the transistor run | | 779 / 760 s | 746 / 746 s | 1206 / 786 s |
 
-At ss the error is still -14.4 ps after ten compares, because the gain is 0.113 a cycle and the bias lags by 4.2 ns, so the static error there rests on the charge against error over -44 to -14 ps. The run on commit 17f4b39, with six periods of run-in and twelve compares, gave 1.11 / 0.99 ps at tt, 1.69 / 1.17 ps at ss and 0.57 / 0.59 ps at ff, so the shorter run moves the estimate by up to 0.5 ps. On the sign-off records of commit afdc55a, where the same step ran thirty cycles, the zero of the charge over the first twelve compares and the mean of the last four cycles differed by 1.0 ps at ss and 0.6 ps at tt. `doc/lock_tt.png` is drawn from a run of the lock bench by hand at tt (wire scale 1) on commit 142458e, before the reference input carried its pad capacitance, which gave a static error of 1.24 ps and a model error of 3.48%.
+The lock rows were met on the new bias generator at every corner and wire scale. Against the run on commit 37932cf the power rose by 0.19 mW at tt, the bias generator's share of it (section 6.1), and the static error moved by at most 0.6 ps.
+
+At ss the error is still -15.1 ps after ten compares, because the gain is 0.101 a cycle, so the static error there rests on the charge against error over -43 to -15 ps, a straight line taken past the skews that the run reached. The run on commit 17f4b39, with six periods of run-in and twelve compares, gave 1.11 / 0.99 ps at tt, 1.69 / 1.17 ps at ss and 0.57 / 0.59 ps at ff, so the shorter run moves the estimate by up to 0.5 ps. On the sign-off records of commit afdc55a, where the same step ran thirty cycles, the zero of the charge over the first twelve compares and the mean of the last four cycles differed by 1.0 ps at ss and 0.6 ps at tt. `doc/lock_tt.png` is drawn from a run of the lock bench by hand at tt (wire scale 1) on commit 142458e, before the reference input carried its pad capacitance, which gave a static error of 1.24 ps and a model error of 3.48%.
 
 ### 6.6 Mismatch
 
@@ -322,7 +345,7 @@ The table gives the bench by hand on the cells of commit ce87be4 (transistors, w
 | lock point: band, `vctrl` | | 2, 0.29721 V | 0, 0.26618 V | 4, 0.28522 V |
 | CPU | 5 min | 74 min | | |
 
-Without mismatch the spacing pattern from ph1 - ph0 to ph0 - ph11 is -2.84, +0.38, +0.43, +0.49, +0.43, -0.16, -0.12, +0.29, +0.46, +0.50, +0.43 and -0.30 ps at tt (with the 2.5 ps static error), the duty 49.94% and the spur -38.9 dBc. At ff the same pattern runs from -3.12 to +0.61 ps. A stage has about 1.4 ps of delay sigma, above the 1.1 ps of the budget, so the spacing row is met at tt by 0.03 ps and missed at ff (design failure 48). Twice the fins in the starving devices, with a longer gate for the same current, gave 2.389 ps at ff over the same seeds in a copy, and was not taken. The bias generator's offsets move every stage current at once and give each seed an 82 ps rms line-length error at the nominal `vctrl`, which the loop takes up in lock but which costs the second transient in 19 of 20 seeds (design failure 47). The bench stays outside `.ci/run` until it is faster, and its three rows stay open (section 8).
+Without mismatch the spacing pattern from ph1 - ph0 to ph0 - ph11 is -2.84, +0.38, +0.43, +0.49, +0.43, -0.16, -0.12, +0.29, +0.46, +0.50, +0.43 and -0.30 ps at tt (with the 2.5 ps static error), the duty 49.94% and the spur -38.9 dBc. At ff the same pattern runs from -3.12 to +0.61 ps. A stage has about 1.4 ps of delay sigma, above the 1.1 ps of the budget, so the spacing row is met at tt by 0.03 ps and missed at ff (design failure 48). Twice the fins in the starving devices, with a longer gate for the same current, gave 2.389 ps at ff over the same seeds in a copy, and was not taken. The bias generator's offsets move every stage current at once and give each seed an 82 ps rms line-length error at the nominal `vctrl`, which the loop takes up in lock but which costs the second transient in 19 of 20 seeds (design failure 47). The bias generator has been redesigned since, and its own bench gives 43.4 ps rms at tt in place of 133.2 ps for the old block (section 6.1), but the mismatch bench was not rerun on the new cells. The bench stays outside `.ci/run` until it is faster, and its three rows stay open (section 8).
 
 ### 6.7 Random jitter
 
@@ -330,19 +353,20 @@ Random jitter is an estimate from simulated sensitivities and device noise (`ben
 
 The loop is the model's sampled first-order loop with the gain per cycle from the lock point's line gain, the pump current and `C_lf`. Bias noise is common to every stage and is high-passed by the loop, and pump noise is low-passed. The loop tracks only the common part of the line's noise, so the independent noise of each stage reaches the mean output edge at every offset: at low offsets the output takes 1.06 times one stage's power spectral density, where the whole line would give 12. The estimate assumes each node's noise stationary at its held bias over its sensitive window, no correlation between nodes or stages, a noiseless reference, and the bias lag left out of the loop transfer.
 
-The table gives the estimate in the sign-off run of `.ci/run` on commit 2b849f0 (transistors and model), integrated from 1 to 100 MHz at 667 MHz, at wire scale 1 and 2. The run by hand on the cells of commit ce87be4 gave the same figures at wire scale 1.
+The table gives the estimate in the sign-off run of `.ci/run` on a clean clone of commit a257bd8 (transistors and model), integrated from 1 to 100 MHz at 667 MHz, at wire scale 1 and 2.
 
 | source | tt, wire scale 1 / 2 | ss, wire scale 1 / 2 | ff, wire scale 1 / 2 |
 |---|---|---|---|
-| line stages | 0.216 / 0.215 ps | 0.245 / 0.245 ps | 0.190 / 0.191 ps |
-| bias generator | 0.385 / 0.383 ps | 0.465 / 0.490 ps | 0.333 / 0.332 ps |
-| pump | 0.118 / 0.123 ps | 0.149 / 0.161 ps | 0.114 / 0.118 ps |
-| receiver | 0.058 / 0.059 ps | 0.086 / 0.088 ps | 0.038 / 0.039 ps |
-| tap buffers, combiner and output buffer | 0.034 / 0.034 ps | 0.050 / 0.051 ps | 0.018 / 0.018 ps |
-| total (limit 4 ps) | 0.461 / 0.462 ps | 0.555 / 0.580 ps | 0.402 / 0.403 ps |
-| CPU | 559 / 547 s | 612 / 624 s | 657 / 632 s |
+| line stages | 0.321 / 0.322 ps | 0.343 / 0.344 ps | 0.311 / 0.307 ps |
+| bias generator | 0.515 / 0.514 ps | 0.644 / 0.647 ps | 0.452 / 0.546 ps |
+| pump | 0.131 / 0.137 ps | 0.150 / 0.157 ps | 0.129 / 0.147 ps |
+| receiver | 0.058 / 0.058 ps | 0.085 / 0.086 ps | 0.037 / 0.038 ps |
+| tap buffers, combiner and output buffer | 0.033 / 0.034 ps | 0.049 / 0.050 ps | 0.017 / 0.017 ps |
+| total (limit 4 ps) | 0.624 / 0.625 ps | 0.751 / 0.756 ps | 0.565 / 0.645 ps |
+| loop bandwidth of the bench's own lock point | 20.10 / 20.14 MHz | 11.22 / 11.31 MHz | 36.89 / 49.75 MHz |
+| CPU | 534 / 538 s | 551 / 538 s | 847 / 746 s |
 
-The loop bandwidth at the lock point is 18.2 MHz at tt, 12.9 MHz at ss and 30.6 MHz at ff (wire scale 1, by hand). The bias generator's noise dominates, and the estimate sits a factor of seven inside the row.
+The bias generator's noise still dominates, and the estimate sits a factor of five inside the row. On the old bias generator the same bench gave 0.461, 0.555 and 0.402 ps (sign-off run on commit 2b849f0), with 0.385 ps from the bias generator and 0.216 ps from the line stages at tt. The new generator carries more devices between `vctrl` and the stage lines, and the noise of the line stages rose with it by about half, which was not traced further. At ff and wire scale 2 the bench's own lock point gave a line slope of 6.24 ps/mV against 4.94 ps/mV at wire scale 1 and 5.06 ps/mV in the model bench, so its loop bandwidth reads 49.75 MHz where the model gives 38.3 MHz at the lock point. The slope is the secant of the last two periodic runs of the lock point, which lie close together and each carry the extrapolation of the bias lag, so it is listed as open (section 8).
 
 `doc/phase_noise_tt.png` shows the phase noise of the 4.0 GHz output by source at tt, from the run by hand at wire scale 1.
 
@@ -362,73 +386,89 @@ The loop bandwidth at the lock point is 18.2 MHz at tt, 12.9 MHz at ss and 30.6 
 | ff_hot_high | ff | 0.735 V | 125 C | 0.8 |
 | ff_hot_slow_rc | ff | 0.735 V | 125 C | 1.2 |
 
-The table gives the judged figures of the run by hand on the cells of commit ce87be4 (transistors, the model where named). The pump, start-up, PFD, transfer, detector and nominal combiner rows were met at every crossing and are given in one line each. The lock bench is not a block bench and was left out, and so was the whole-IP missing-reference bench, whose detector runs alone here.
+The table gives the judged figures of the crossing run on commit c4c12de, whose cells are those of this release (transistors, and the model where named). Every row was met at every crossing. The lock bench is not a block bench and was left out, and so was the whole-IP missing-reference bench, whose detector runs alone here.
 
-| crossing | fmin, fmax, overlap (line) | bandwidth at `vlo` / `vhi` (model) | cold start (model) | random jitter |
+| crossing | fmin, fmax, overlap (line) | bandwidth at `vlo` / `vhi`, at the lock point (model) | band, lock `vctrl` | random jitter |
 |---|---|---|---|---|
-| ss_cold | 145.7 MHz, 825.9 MHz, 18.53% | 12.94 / 7.84 MHz, missed | 1.008 us | 0.518 ps |
-| ff_hot | 303.1 MHz, 1438 MHz, 9.48%, missed | 18.97 / 25.25 MHz | 1.367 us | 0.517 ps |
-| ss_fast_rc | 194.0 MHz, 1216 MHz, 38.27% | 52.36 / 6.55 MHz, missed | 1.252 us | 0.497 ps |
-| ff_slow_rc | 153.5 MHz, 919.8 MHz, 18.11% | 17.79 / 13.61 MHz | 1.010 us | 0.515 ps |
-| ss_cold_high | 150.2 MHz, 877.7 MHz, 18.59% | 18.45 / 11.24 MHz | 1.010 us | 0.432 ps |
-| ff_hot_high | 336.1 MHz, 1506 MHz, 2.95%, missed | 10.14 / 28.35 MHz | 1.370 us | 0.476 ps |
-| ff_hot_slow_rc | 191.1 MHz, 877.3 MHz, -9.19%, missed | no lock point at 667 MHz | | no lock point |
-| every crossing | pump mismatch within 0.45%, start-up settling 12 to 47 ns, PFD overlap 45 to 93 ps, zero of the pump charge within 0.81 ps, gain ratio at least 1.06, detection 11.2 to 26.0 ns, nominal duty 50.01 to 50.39% | | | |
+| ss_cold | 128.1 MHz, 833.7 MHz, 34.43% | 11.26 / 10.57 MHz, 11.59 MHz | 0, 0.2368 V | 0.704 ps |
+| ff_hot | 255.7 MHz, 1478.5 MHz, 32.18% | 33.69 / 31.87 MHz, 33.49 MHz | 3, 0.2543 V | 0.695 ps |
+| ss_fast_rc | 240.7 MHz, 1229.5 MHz, 14.71% | 23.46 / 13.43 MHz, 20.65 MHz | 2, 0.2237 V | 0.638 ps |
+| ff_slow_rc | 126.9 MHz, 934.7 MHz, 44.28% | 15.56 / 16.94 MHz, 18.67 MHz | 1, 0.3174 V | 0.721 ps |
+| ss_cold_high | 129.9 MHz, 887.3 MHz, 37.26% | 13.69 / 12.80 MHz, 14.45 MHz | 1, 0.3222 V | 0.586 ps |
+| ff_hot_high | 259.3 MHz, 1547.0 MHz, 35.21% | 36.84 / 35.83 MHz, 39.16 MHz | 4, 0.3256 V | 0.544 ps |
+| ff_hot_slow_rc | 123.5 MHz, 899.9 MHz, 41.91% | 17.16 / 19.02 MHz, 19.90 MHz | 1, 0.3360 V | 0.779 ps |
 
-The band overlap fails at the three hot and fast crossings, and at ff, 0.735 V, 125 C with slow passives a gap from 1.374 to 1.512 ns holds 667 MHz, so neither the model nor the noise bench finds a lock point there. The cause is the V-to-I's error amplifier, whose output cannot rise far enough to turn the master down to `vlo / R` with fast devices hot, and at ss, 125 C and fast passives its input pair leaves its common-mode range at `vlo` (design failure 51). Both stay open in section 8. The settled periodic line at ff_hot gives 10.99% where the first edge gives 9.48%. The tap sampler instant lies within 21 ps of tap 0 at every crossing (20.8 ps falling at ss_fast_rc).
+The block rows were met at every crossing with the margins below (same run).
+
+| figure | limit | range over the crossings |
+|---|---|---|
+| pump mismatch at `vlo`, mid, `vhi` | within 1.5% | -0.33 to +0.45% |
+| pump start-up mismatch, settling | within 1.5%, at most 96 ns | -0.33 to +0.46%, 12.9 to 48.9 ns |
+| PFD overlap | at most 110 ps | 44.9 to 93.1 ps |
+| zero of the pump charge | within 1 ps | -0.18 to +0.97 ps |
+| gain near zero over gain at 20 ps | at least 0.5 | 1.06 to 1.26 |
+| detection of a missing reference (detector alone) | 10 to 30 ns | 11.2 to 26.0 ns |
+| nominal duty (combiner bench) | 47 to 53% | 50.01 to 50.39% |
+
+The band overlap is least at ss, 0.665 V, 125 C with passives at 0.8 (14.71%), where the line's intrinsic delay is a large share and the bias copies leave saturation at `vhi`, so the stage current there falls 15 to 18% short of `vctrl / R` (design failure 55). The loop bandwidth spans 10.57 MHz (ss_cold, `vhi`) to 36.84 MHz (ff_hot_high, `vlo`) at the band ends, and the lock point at ff_hot_high reaches 39.16 MHz, inside the row but with 0.8 MHz to spare, because the gain spread over the crossings is 3.7:1 against the row's 4:1. The zero of the pump charge at ff_hot_slow_rc (0.97 ps) has the least margin of the block rows. The three crossings that bound these rows (the line at ss_fast_rc, the model at ss_cold and at ff_hot_high) are kept as rows of the sign-off configuration, run by `crossings.py kept` in every sign-off run. The tap sampler instant lies within 21 ps of tap 0 at every crossing (20.8 ps falling at ss_fast_rc).
+
+The run before the V-to-I was redesigned, on the cells of commit ce87be4, missed the band overlap at ff_hot (9.48%), ff_hot_high (2.95%) and ff_hot_slow_rc (-9.19%, a gap that held 667 MHz), and the loop bandwidth at ss_cold (7.84 MHz) and ss_fast_rc (52.4 MHz, band-end gain not yet corrected) (design failure 51).
 
 ### 6.9 Wire-load margins
 
 The wire loads are doubled (`wire_scale` 2) in place of the layout. The table gives, for every row that runs at both wire scales, the worst figure at each, the margin to the limit and how far it moved.
 
 <!-- margins: begin -->
-Generated by tools/margins.py from spec/values.csv of the sign-off run of .ci/run on a clean clone of commit 2b849f0. Margins are in the row's unit, positive inside the limit, and a row marked * loses more than a third of its margin at wire scale 2.
+Generated by tools/margins.py from spec/values.csv of the sign-off run of .ci/run on a clean clone of commit a257bd8. Margins are in the row's unit, positive inside the limit, and a row marked * loses more than a third of its margin at wire scale 2.
 
 | row | limit | unit | worst, ws 1 | worst, ws 2 | margin, ws 1 | margin, ws 2 | moved | |
 |---|---|---|---|---|---|---|---|---|
-| fref_min | at most 400 | MHz | 316 | 315.2 | 83.99 | 84.8 | +0.81 |  |
-| fref_max | at least 667 | MHz | 761.7 | 760.4 | 94.71 | 93.38 | -1.33 |  |
-| band_overlap | at least 10 | % | 13.25 | 13.18 | 3.25 | 3.18 | -0.07 |  |
-| loop_bandwidth | 10 to 40 | MHz | 41.5 | 41.58 | -1.496 | -1.576 | -0.08 |  |
-| static_phase_error | at most 4 | ps | 1.826 | 1.499 | 2.174 | 2.501 | +0.327 |  |
+| fref_min | at most 400 | MHz | 271.3 | 270.6 | 128.7 | 129.4 | +0.69 |  |
+| fref_max | at least 667 | MHz | 785.1 | 783.7 | 118.1 | 116.7 | -1.38 |  |
+| band_overlap | at least 10 | % | 27.47 | 27.38 | 17.47 | 17.38 | -0.09 |  |
+| loop_bandwidth | 10 to 40 | MHz | 10.74 | 10.74 | 0.744 | 0.739 | -0.005 |  |
+| static_phase_error | at most 4 | ps | 2.244 | 1.78 | 1.756 | 2.22 | +0.464 |  |
 | lock_typical | at least 1 |  | 1 | 1 | 0 | 0 | +0 |  |
 | lock_all_corners | at least 1 |  | 1 | 1 | 0 | 0 | +0 |  |
 | output_count | 60 to 60 |  | 60 | 60 | 0 | 0 | +0 |  |
-| model_agreement | at most 20 | % | 8.83 | 8.644 | 11.17 | 11.36 | +0.186 |  |
-| power | at most 16 | mW | 1.868 | 1.882 | 14.13 | 14.12 | -0.014 |  |
-| random_jitter | at most 4 | ps | 0.555 | 0.58 | 3.445 | 3.42 | -0.025 |  |
-| pump_match_vlo | -1.5 to 1.5 | % | -0.05125 | -0.05125 | 1.449 | 1.449 | +0 |  |
-| pump_match_mid | -1.5 to 1.5 | % | -0.1296 | -0.1296 | 1.37 | 1.37 | +0 |  |
-| pump_match_vhi | -1.5 to 1.5 | % | -0.2345 | -0.2345 | 1.266 | 1.266 | +0 |  |
+| model_agreement | at most 20 | % | 10.1 | 10.35 | 9.9 | 9.65 | -0.25 |  |
+| power | at most 16 | mW | 2.062 | 2.076 | 13.94 | 13.92 | -0.014 |  |
+| random_jitter | at most 4 | ps | 0.751 | 0.756 | 3.249 | 3.244 | -0.005 |  |
+| pump_match_vlo | -1.5 to 1.5 | % | 0.3175 | 0.3175 | 1.183 | 1.183 | +0 |  |
+| pump_match_mid | -1.5 to 1.5 | % | -0.1153 | -0.1153 | 1.385 | 1.385 | +0 |  |
+| pump_match_vhi | -1.5 to 1.5 | % | -0.219 | -0.219 | 1.281 | 1.281 | +0 |  |
 | pfd_overlap | at most 110 | ps | 84.9 | 93.09 | 25.1 | 16.91 | -8.19 |  |
-| pump_start_match | -1.5 to 1.5 | % | -0.2317 | -0.2317 | 1.268 | 1.268 | +0 |  |
-| pump_start_settle | at most 96 | ns | 37.17 | 37.08 | 58.83 | 58.92 | +0.09 |  |
-| pfd_pump_zero | -1 to 1 | ps | 0.417 | 0.251 | 0.583 | 0.749 | +0.166 |  |
-| pfd_dead_zone | at least 0.5 |  | 1.071 | 1.061 | 0.5707 | 0.5608 | -0.0099 |  |
+| pump_start_match | -1.5 to 1.5 | % | 0.3235 | 0.3235 | 1.176 | 1.176 | +0 |  |
+| pump_start_settle | at most 96 | ns | 37.98 | 37.92 | 58.02 | 58.08 | +0.06 |  |
+| pfd_pump_zero | -1 to 1 | ps | 0.468 | -0.273 | 0.532 | 0.727 | +0.195 |  |
+| pfd_dead_zone | at least 0.5 |  | 1.07 | 1.058 | 0.5702 | 0.5581 | -0.0121 |  |
+| bias_pole_ratio | at least 4 |  | 8.81 | 8.826 | 4.81 | 4.826 | +0.016 |  |
 <!-- margins: end -->
 
-No margin shrinks by more than a third. The PFD overlap loses the most, 8.2 of its 25.1 ps at ss, because its reset loop runs through the gates and wires that the doubled loads slow, and the line range and overlap move by under 1.4%. The lock rows are pass or fail and have no margin. The spacing, duty and spur rows are not in the table, because the mismatch bench runs outside CI (section 6.6).
+No margin shrinks by more than a third. The PFD overlap loses the most, 8.2 of its 25.1 ps at ss, because its reset loop runs through the gates and wires that the doubled loads slow, and the line range and overlap move by under 1.4%. The loop bandwidth has the least margin, 0.74 MHz at ss at `vhi`, and the crossing rows stand at wire scale 2 alone (section 6.8). The lock rows are pass or fail and have no margin. The spacing, duty and spur rows are not in the table, because the mismatch bench runs outside CI (section 6.6).
 
 ## 7. Benches
 
-Every bench is a Python script or a plain ngspice deck in `bench/`. The command benches read the corner header and the cell netlist that `signoff` hands them, and run one ngspice thread at a time. The CPU times below are the benches' own figures in the sign-off run of `.ci/run` on commit 37932cf (8 cores under full load), and for the noise bench in the run on commit 2b849f0, for one corner and wire scale, against the budget of the plan, where a bench prints one, and otherwise those of runs by hand. The benches of the run on commit 2b849f0 took about 340 CPU-minutes in all, with the faults (about 265 before the noise bench), against the 200 that keep a 2-core machine inside CI's time limit. The lock and line benches took nearly the same CPU in both runs, apart from the lock at ff and wire scale 1, which took 32 minutes against 27. The whole IP costs about 30 CPU-seconds a nanosecond and the line alone about 9, because every time point evaluates about 700 BSIM-CMG devices at about 12 us each, 3.6 times a point.
+Every bench is a Python script or a plain ngspice deck in `bench/`. The command benches read the corner header and the cell netlist that `signoff` hands them, and run one ngspice thread at a time. The CPU times below are the benches' own figures in the sign-off run of `.ci/run` on a clean clone of commit a257bd8, for one corner and wire scale, against the budget of the plan's table for the slowest machine seen, and otherwise those of runs by hand. That run took 64 min 17 s on 8 cores of this machine (Intel Xeon at 2.00 GHz, the machine of the project's own CI) and 369.2 CPU-minutes of user and system time in its children, as `.ci/run` prints at its end. Its first 6 minutes shared the machine with the end of the crossing run and its last 10 with plot runs by hand, so the wall time is an upper figure. The whole IP costs about 30 CPU-seconds a nanosecond and the line alone about 9, because every time point evaluates about 700 BSIM-CMG devices at about 12 us each, 3.6 times a point.
 
 | bench | what it measures | rows | CPU time | budget |
 |---|---|---|---|---|
-| `lock.py` | block decks and bias lag for the model, settling run of the logic around the model, whole IP in lock on transistors | `lock_typical`, `lock_all_corners`, `static_phase_error`, `output_count`, `power`, `model_agreement` | 17 to 19 min (about 5 for the block decks and the bias lag, 12 to 13 for the 23 ns transistor run), 27 min at ff and wire scale 1 with the retry at 2 ps | 8 min |
-| `model.py` | window, line delays of the bands the search needs, one periodic run, pump currents, PFD overlap, then bandwidth and cold start | `loop_bandwidth`, `cold_start` | 302 to 362 s | 2 min |
-| `line.py` | first-edge line delay at `vlo` and `vhi` of every band (`--periodic` for settled periodic delays) | `fref_min`, `fref_max`, `band_overlap` | 385 to 684 s (21 to 29 min with `--periodic` by hand, before the stored starts) | 2 min |
-| `refloss.py` | whole IP, reference stopped low and high, each run ending 3.5 ns after `ref_lost` | `refloss_detect`, `refloss_out_rail`, `refloss_idd` (tt) | 1258 s for both runs | 2 min |
-| `noise.py` | lock point, impulse sensitivity from charge kicks, `.noise` of the stage, bias, pump and output path, loop transfer from the model | `random_jitter` | 547 to 657 s (about 4 for the lock point, 4 for the kicks, 1 for `.noise`) | 3 min |
-| `mismatch.py` | lock point, 20 seeds of the line and output path, each with a second transient where the line is more than 5 ps off | `phase_spacing`, `duty_cycle`, `spur` (outside CI) | 74 min at tt by hand | 5 min |
+| `lock.py` | block decks and bias lag for the model, settling run of the logic around the model, whole IP in lock on transistors | `lock_typical`, `lock_all_corners`, `static_phase_error`, `output_count`, `power`, `model_agreement`, `bias_pole_ratio` | 18 min at tt and ss (about 5 for the block decks and the bias lag, 12 to 13 for the 23 ns transistor run), 19 min at ff and wire scale 2, 26 min at ff and wire scale 1 with the retry at 2 ps | 18 min |
+| `model.py` | window, line delays of the bands the search needs, one periodic run, pump currents, PFD overlap, then bandwidth and cold start | `loop_bandwidth`, `cold_start` | 297 to 349 s | 6 min |
+| `line.py` | first-edge line delay at `vlo` and `vhi` of every band (`--periodic` for settled periodic delays) | `fref_min`, `fref_max`, `band_overlap` | 428 to 709 s (21 to 29 min with `--periodic` by hand, before the stored starts) | 9 min |
+| `refloss.py` | whole IP, reference stopped low and high, each run ending 3.5 ns after `ref_lost` | `refloss_detect`, `refloss_out_rail`, `refloss_idd` (tt) | 1212 s for both runs | 20 min in all |
+| `noise.py` | lock point, impulse sensitivity from charge kicks, `.noise` of the stage, bias, pump and output path, loop transfer from the model | `random_jitter` | 534 to 847 s (about 4 min for the lock point, 4 for the kicks, 1 for `.noise`) | 8 min |
+| `mismatch.py` | lock point, 20 seeds of the line and output path, each with a second transient where the line is more than 5 ps off | `phase_spacing`, `duty_cycle`, `spur` (outside CI) | 74 min at tt by hand, on the cells before the bias generator was redesigned | 15 min |
 | `lockpoint.py` | band and `vctrl` of the settled periodic line at 667 MHz | none, called by the noise and mismatch benches | 227 to 394 s | |
-| `crossings.py` | the block benches at seven crossings of the ranges | none, run by hand | about 4 CPU-hours | |
+| `crossings.py` | the block benches at seven crossings of the ranges | none, run by hand | about 4.5 CPU-hours | |
+| `crossings.py kept` | the line at ss_fast_rc and the model at ss_cold and ff_hot_high, side by side | `crossing_fref_min`, `crossing_fref_max`, `crossing_band_overlap`, `crossing_loop_bandwidth` (no corners) | 1288 s for the three runs side by side | none in the plan |
+| `biasmismatch.py` | bias generator and pump at the lock point over 20 seeds, power and power-down current | none, run by hand | about 1 min | |
 | `biaslag.py` | lag of the line delay behind a small step of `vctrl` | none, called by the lock bench | 40 to 57 s | |
-| `pump.sp` | up and down currents over the window | `pump_match_vlo`, `pump_match_mid`, `pump_match_vhi` | 9 to 15 s | 1 min |
-| `pfd.sp` | overlap for equal inputs, first pulse after enable | `pfd_overlap` | 31 to 45 s | 1 min |
-| `transfer.py` | net pump charge against input skew | `pfd_pump_zero`, `pfd_dead_zone` | 46 to 61 s | 1 min |
-| `pumpstart.py` | pump after a supply ramp and `vctrl` steps | `pump_start_match`, `pump_start_settle` | 9 to 16 s | 1 min |
-| `logic.py` | Icarus reset test and cocotb cases around the model | `logic_bench`, `logic_reset` | 21 s | 10 min with the flow |
+| `pump.sp` | up and down currents over the window | `pump_match_vlo`, `pump_match_mid`, `pump_match_vhi` | 9 to 15 s (by hand) | 1 min |
+| `pfd.sp` | overlap for equal inputs, first pulse after enable | `pfd_overlap` | 31 to 45 s (by hand) | 1 min |
+| `transfer.py` | net pump charge against input skew | `pfd_pump_zero`, `pfd_dead_zone` | 50 to 58 s | 1 min |
+| `pumpstart.py` | pump after a supply ramp and `vctrl` steps | `pump_start_match`, `pump_start_settle` | 17 to 20 s | 1 min |
+| `logic.py` | Icarus reset test and cocotb cases around the model | `logic_bench`, `logic_reset` | 19 s | 15 min with the flow |
 | `sampler.py` | sampling instant of the tap sampler | none, run by hand | under 1 min a corner | |
 | `comb.sp` | tap buffers, phase select, combiner and output buffer | none, run by hand | | |
 
@@ -436,7 +476,7 @@ Three planted faults come with the benches. Each is a patch that `signoff` appli
 
 ## 8. Open items
 
-Every row that is not met, and every block of the specification that is not built, is listed in `signoff/pending`, which CI prints. The loop bandwidth over the band and the corners, the first-edge timing of the line bench, the CPU time of the benches and the transistor lock with the logic in the deck are open. The mismatch bench is built but takes about 75 CPU-minutes a corner, so the spacing, duty and spur rows are not yet judged in CI, and the spacing row misses at ff (section 6.6). At the hot and fast crossings the band overlap fails, and at two slow crossings the loop bandwidth leaves its row (section 6.8). The production-test monitor, the logic's layout flow and the factors other than 6x are not built.
+Every row that is not met, and every block of the specification that is not built, is listed in `signoff/pending`, which CI prints. The first-edge timing of the line bench, the CPU time of the benches, the transistor lock with the logic in the deck and the noise bench's own loop gain at ff are open. The static phase error at ss is still a straight line taken past the skews that its ten compares reach (section 6.5). The mismatch bench is built but takes about 75 CPU-minutes a corner, so the spacing, duty and spur rows are not yet judged in CI, and the spacing row misses at ff (section 6.6). The production-test monitor, the logic's layout flow and the factors other than 6x are not built.
 
 ### 8.1 Rules for the production-test monitor
 
