@@ -56,6 +56,23 @@ The bias generator forces the control voltage `vctrl` across a resistor R with a
 
 The control window `vlo` to `vhi` is taken from a resistor string across the supply at 0.25 and 0.471 of `vdd`, which fixes it in current as a share of `vdd / R`. The window is 0.175 to 0.330 V at typical, a current span of 1.89:1. With `bias_en` low, the reference, the window string and every branch of the bias generator are off, `vbp` goes to `vdd` and `vbn` to `vss`.
 
+The table below gives the V-to-I's accuracy (DC sweeps of the bias block and pump by hand on the cells of this release, transistors). The master is the current in R against `vctrl / R`. The stage columns are the currents of a mismatch-free 80-fin PMOS on `vbp` and 48-fin NMOS on `vbn` with their drains at `vdd / 2`, divided by eight, against `vctrl / R`. The floor is the stage current at `vctrl` = 0, where the amplifier has left its range.
+
+| corner | `vlo`, `vhi` | master, worst over the window | stage PMOS / NMOS at `vlo` | stage PMOS / NMOS at `vhi` | floor against the current at `vlo` |
+|---|---|---|---|---|---|
+| tt | 0.1750, 0.3300 V | within 0.1% | +1.5 / -0.3% | -1.0 / +1.9% | 2.9 of 50 uA |
+| ss | 0.1660, 0.3130 V | -0.4% | +0.9 / -1.5% | -4.6 / -1.1% | 9.0 of 40 uA |
+| ff | 0.1840, 0.3470 V | within 0.1% | +2.6 / +0.7% | +1.7 / +3.5% | 1.4 of 66 uA |
+| ss_cold | 0.1662, 0.3134 V | within 0.1% | -1.6 / -1.6% | -3.6 / +0.3% | 0.8 of 40 uA |
+| ff_hot | 0.1663, 0.3135 V | -0.4% | +3.0 / -0.3% | -1.6 / +0.7% | 12.9 of 59 uA |
+| ss_fast_rc | 0.1658, 0.3127 V | -0.6% | -6.1 / -5.7% | -18.3 / -14.7% | 10.4 of 59 uA |
+| ff_slow_rc | 0.1839, 0.3468 V | within 0.2% | +5.4 / +2.5% | +5.9 / +6.5% | 1.1 of 44 uA |
+| ss_cold_high | 0.1837, 0.3465 V | within 0.1% | +1.3 / -0.2% | -0.3 / +2.1% | 1.1 of 44 uA |
+| ff_hot_high | 0.1838, 0.3467 V | -0.3% | +5.9 / +1.3% | +1.9 / +3.1% | 15.6 of 66 uA |
+| ff_hot_slow_rc | 0.1838, 0.3466 V | +0.4% | +11.1 / +4.3% | +9.1 / +8.4% | 13.5 of 44 uA |
+
+The master follows `vctrl / R` within 0.6% everywhere, and the floor lies below the current at `vlo` at every corner and crossing. The stage copies are less exact. With slow devices hot at 0.665 V the copies and the NMOS mirror leave saturation near `vhi`, and the stage current falls up to 18% short, which narrows the band there (section 6.8). With fast devices hot the stage current runs up to 11% high, because the diodes and copies work at other drain voltages than the stage's held `vdd / 2`. At `vlo` at ss and 125 C the input pair has 109 mV across it at 71 mV of source-to-gate voltage, in weak inversion, and the master still holds `vctrl` within 0.3 mV.
+
 Each stage is two current-starved inverters. Eight bands switch 26, 52 and 104 fF onto both nodes of every stage, on top of a fixed 45 fF. The line delay from tap 0 to tap 12 spans the ranges in the table below (line bench in the sign-off run of `.ci/run` on a clean clone of commit a257bd8, transistors, wire scale 1). Doubling the wire load moves each figure by less than 0.4%. The line bench loads every tap with the sampler's BUFx2 alone, since the buffer keeps the flip-flops behind it off the tap, which cuts a line deck from about 100 to about 40 CPU-seconds at tt. The first deck of a bench finds its DC point from zero by gmin stepping, and every later deck starts from the nearest solution found so far (design failure 40), which brings a point to 18 CPU-seconds in band 0 and 49 in band 7 at tt (transistors, single decks by hand at `vctrl` 0.2 V).
 
 | corner | band 0 at `vhi` | band 7 at `vlo` | lowest `fref` | highest `fref` | least overlap |
@@ -256,7 +273,7 @@ The bias generator's own figures are given below (bias mismatch bench, `make bia
 | stage current sigma, PMOS / NMOS | | 4.24 / 3.63% | 3.49 / 3.30% | 5.50 / 4.48% |
 | line-length error, rms (worst seed) | | 43.4 ps (128.5 ps) | 38.3 ps (109.8 ps) | 54.1 ps (161.3 ps) |
 
-The old bias generator gave 133.2 ps rms at tt on the same bench, and the IP drew 248 uA at ff with `bias_en` low, mostly in its unswitched window divider and reference resistor. The whole IP with `bias_en` low was not run on the new cells. The stage diodes run at the stage's current density, so their share of the error falls only as the square root of their current, and the plan's 0.6 mW for the bias generator and pump leaves no room for more.
+In lock at tt the whole IP draws 2.06 mW (lock bench, section 6.5), so the line, the output path, the PFD, the tap sampler, the receiver and the detector take the remaining 1.52 mW, which was not split further by block. The old bias generator gave 133.2 ps rms at tt on the same bench, and the IP drew 248 uA at ff with `bias_en` low, mostly in its unswitched window divider and reference resistor. The whole IP with `bias_en` low was not run on the new cells. The stage diodes run at the stage's current density, so their share of the error falls only as the square root of their current, and the plan's 0.6 mW for the bias generator and pump leaves no room for more.
 
 ### 6.2 Model
 
