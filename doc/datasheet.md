@@ -343,7 +343,7 @@ The sign-off run of `.ci/run` on a clean clone of commit a257bd8 (8 cores, empty
 
 The lock rows were met on the new bias generator at every corner and wire scale. Against the run on commit 37932cf the power rose by 0.19 mW at tt, the bias generator's share of it (section 6.1), and the static error moved by at most 0.6 ps.
 
-At ss the error is still -15.1 ps after ten compares, because the gain is 0.101 a cycle, so the static error there rests on the charge against error over -43 to -15 ps, a straight line taken past the skews that the run reached. The run on commit 17f4b39, with six periods of run-in and twelve compares, gave 1.11 / 0.99 ps at tt, 1.69 / 1.17 ps at ss and 0.57 / 0.59 ps at ff, so the shorter run moves the estimate by up to 0.5 ps. On the sign-off records of commit afdc55a, where the same step ran thirty cycles, the zero of the charge over the first twelve compares and the mean of the last four cycles differed by 1.0 ps at ss and 0.6 ps at tt. `doc/lock_tt.png` is drawn from a run of the lock bench by hand at tt (wire scale 1) on commit 142458e, before the reference input carried its pad capacitance, which gave a static error of 1.24 ps and a model error of 3.48%.
+At ss the error is still -15.1 ps after ten compares, because the gain is 0.101 a cycle, so the static error there rests on the charge against error over -43 to -15 ps, a straight line taken past the skews that the run reached. The run on commit 17f4b39, with six periods of run-in and twelve compares, gave 1.11 / 0.99 ps at tt, 1.69 / 1.17 ps at ss and 0.57 / 0.59 ps at ff, so the shorter run moves the estimate by up to 0.5 ps. On the sign-off records of commit afdc55a, where the same step ran thirty cycles, the zero of the charge over the first twelve compares and the mean of the last four cycles differed by 1.0 ps at ss and 0.6 ps at tt. `doc/lock_tt.png` and `doc/tuning_tt.png` are drawn by `make plots` from runs of the lock bench and the line bench (five points a band) by hand at tt and wire scale 1 on the cells of this release, commit ac54890. The lock run gave the same static error (1.437 ps) and model error (2.614%) as the sign-off run.
 
 ### 6.6 Mismatch
 
@@ -385,7 +385,7 @@ The table gives the estimate in the sign-off run of `.ci/run` on a clean clone o
 
 The bias generator's noise still dominates, and the estimate sits a factor of five inside the row. On the old bias generator the same bench gave 0.461, 0.555 and 0.402 ps (sign-off run on commit 2b849f0), with 0.385 ps from the bias generator and 0.216 ps from the line stages at tt. The new generator carries more devices between `vctrl` and the stage lines, and the noise of the line stages rose with it by about half, which was not traced further. At ff and wire scale 2 the bench's own lock point gave a line slope of 6.24 ps/mV against 4.94 ps/mV at wire scale 1 and 5.06 ps/mV in the model bench, so its loop bandwidth reads 49.75 MHz where the model gives 38.3 MHz at the lock point. The slope is the secant of the last two periodic runs of the lock point, which lie close together and each carry the extrapolation of the bias lag, so it is listed as open (section 8).
 
-`doc/phase_noise_tt.png` shows the phase noise of the 4.0 GHz output by source at tt, from the run by hand at wire scale 1.
+`doc/phase_noise_tt.png` shows the phase noise of the 4.0 GHz output by source at tt, from the noise bench by hand at wire scale 1 on commit ac54890 (`make plots`), which gave the sign-off run's 0.624 ps.
 
 ![Phase noise by source at typical](phase_noise_tt.png)
 
