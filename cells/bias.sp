@@ -98,7 +98,7 @@ Cbn    vbn   vss   {300f*cspread}
 * on-resistance at typical (76 ohm), so the taps stay within 0.8 mV of 0.25
 * and 0.4714 of vdd at every corner. vlo sits at a quarter of vdd because with
 * slow devices hot at 0.665 V and fast passives a band spans only 1.31:1 over
-* a 1.65:1 window, and the bands need 1.75:1 for their 10% overlap there.
+* a 1.65:1 window, where 10% overlap needs a window near 1.8:1.
 Ndsw   dtop  enb   vdd   vdd  pmos_lvt  nfin=96         delvtrand={dvt(96)}
 Rtop   dtop  vhi   {11.1k*rspread-76}
 Rmid   vhi   vlo   {4.65k*rspread}
