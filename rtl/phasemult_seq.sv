@@ -163,6 +163,11 @@ module phasemult_seq
         end
       end
 
+      // Held, band and preset too, until reset, a restart or enable low
+      STATE_FAIL: begin
+        timer_next = '0;
+      end
+
       default: begin
         timer_next = '0;
         state_next = STATE_RESET;

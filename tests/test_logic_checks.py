@@ -104,6 +104,68 @@ def test_longest_false_lock_refuses_bad_traces():
         checks.longest_false_lock([1], [float("nan")], 1.0)
 
 
+# ------------------------------------------------------------------------------
+# Held FAIL
+# ------------------------------------------------------------------------------
+
+def held_fail(cycles=5, band=3):
+    """Traces of a FAIL held in one band at vhi = 0.33 V."""
+    return {"cal_fail": [1] * cycles, "status": [6 << 5 | band << 2 | 0b10] * cycles,
+            "bands": [band] * cycles, "presets": [1] * cycles, "pfd_ens": [0] * cycles,
+            "vctrls": [0.33] * cycles}
+
+
+def fail_break(traces):
+    return checks.fail_break(**traces, vhi=0.33)
+
+
+def test_fail_held_in_every_respect_passes():
+    assert fail_break(held_fail()) is None
+    assert fail_break(held_fail(band=0)) is None
+
+
+@pytest.mark.parametrize("name, value, reason", [
+    ("cal_fail", 0, "cal_fail low"),
+    ("status", 6 << 5 | 3 << 2, "without cal_fail"),
+    ("status", 6 << 5 | 3 << 2 | 0b11, "shows lock"),
+    ("status", 0 << 5 | 3 << 2 | 0b10, "in state 0"),
+    ("status", 6 << 5 | 4 << 2 | 0b10, "band moved"),
+    ("bands", 4, "band moved from 3 to 4"),
+    ("presets", 0, "preset 0"),
+    ("pfd_ens", 1, "pfd_en 1"),
+    ("vctrls", 0.30, "off vhi"),
+])
+def test_fail_break_names_the_first_cycle_and_reason(name, value, reason):
+    traces = held_fail()
+    traces[name][3] = value
+    cycle, text = fail_break(traces)
+    assert cycle == 3 and reason in text
+
+
+def test_fail_break_takes_the_band_at_entry():
+    traces = held_fail(band=2)
+    traces["bands"][0] = 5
+    traces["status"][0] = 6 << 5 | 5 << 2 | 0b10
+    assert fail_break(traces) == (1, "band moved from 5 to 2, STATUS 0xca")
+
+
+def test_fail_break_refuses_bad_traces():
+    traces = held_fail()
+    traces["presets"] = traces["presets"][:4]
+    with pytest.raises(ValueError):
+        fail_break(traces)
+    with pytest.raises(ValueError):
+        fail_break(held_fail(cycles=0))
+    traces = held_fail()
+    traces["vctrls"][2] = float("nan")
+    with pytest.raises(ValueError):
+        fail_break(traces)
+
+
+# ------------------------------------------------------------------------------
+# Sampler word
+# ------------------------------------------------------------------------------
+
 def test_word_value_puts_q1_in_bit_0():
     assert checks.word_value([1] + [0] * 12) == 1
     assert checks.word_value([0] * 12 + [1]) == 1 << 12

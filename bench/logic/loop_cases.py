@@ -22,8 +22,10 @@ CONSTANTS = checks.read_constants((ROOT / "rtl" / "phasemult_pkg.sv").read_text(
 GIVE_UP = checks.give_up_cycles(CONSTANTS)
 LATENCY = checks.lock_latency(CONSTANTS)
 HOLD = 400
+FAIL_HOLD = 1000
 
 ADDR_CTRL, ADDR_TEST, ADDR_STATUS, ADDR_LOSS = range(4)
+STATE_RESET = 0
 STATE_SEARCH = 2
 STATE_LOCKING = 4
 CTRL_ENABLE = 0x01
@@ -38,15 +40,21 @@ class Harness:
 
     def __init__(self, dut, period, duty=0.5, params=PARAMS):
         self.dut = dut
-        self.period = period
+        self.duty = duty
         self.loop = Loop(params, 0, period, duty)
-        period_ps = round(period * 1e12)
-        self.high_ps = max(1, round(period_ps * duty))
-        self.low_ps = period_ps - self.high_ps
+        self.retune(period)
         self.at_fall = {}
         self.before_step = None
         self.count = 0
         self.locked, self.cal_fail, self.lines, self.status, self.bands = [], [], [], [], []
+        self.presets, self.pfd_ens, self.vctrls = [], [], []
+
+    def retune(self, period):
+        self.period = period
+        self.loop.period = period
+        period_ps = round(period * 1e12)
+        self.high_ps = max(1, round(period_ps * self.duty))
+        self.low_ps = period_ps - self.high_ps
 
     async def cycle(self, count=1):
         dut = self.dut
@@ -60,7 +68,8 @@ class Harness:
             band = int(dut.band.value)
             if band != self.loop.band:
                 self.loop.band = band
-            out = self.loop.step(int(dut.preset.value), int(dut.pfd_en.value))
+            preset, pfd_en = int(dut.preset.value), int(dut.pfd_en.value)
+            out = self.loop.step(preset, pfd_en)
             dut.q.value = checks.word_value(out["q"])
 
             self.locked.append(int(dut.locked.value))
@@ -68,12 +77,20 @@ class Harness:
             self.bands.append(band)
             self.lines.append(float(out["line_delay"]))
             self.status.append(int(dut.reg_rdata.value))
+            self.presets.append(preset)
+            self.pfd_ens.append(pfd_en)
+            self.vctrls.append(float(out["vctrl"]))
 
             for name, value in self.at_fall.items():
                 getattr(dut, name).value = value
             self.at_fall = {}
             dut.clk.value = 0
             await Timer(self.low_ps, "ps")
+
+    def clear(self):
+        for trace in (self.locked, self.cal_fail, self.lines, self.status, self.bands,
+                      self.presets, self.pfd_ens, self.vctrls):
+            trace.clear()
 
     async def run_until(self, condition, limit):
         for _ in range(limit):
@@ -150,7 +167,16 @@ class Harness:
         assert not any(self.locked), "lock asserted on the way to cal_fail"
         assert cycles >= at_least, f"cal_fail after {cycles} cycles, before the timeouts ({at_least})"
         self.log(f"cal_fail after {cycles} cycles")
+        await self.hold_fail()
         return cycles
+
+    async def hold_fail(self):
+        start = len(self.cal_fail) - 1
+        await self.cycle(FAIL_HOLD)
+        traces = (self.cal_fail, self.status, self.bands, self.presets, self.pfd_ens, self.vctrls)
+        broken = checks.fail_break(*[trace[start:] for trace in traces], self.loop.params.vhi)
+        assert broken is None, f"FAIL let go {broken[0]} cycles after cal_fail: {broken[1]}"
+        self.log(f"FAIL held for {FAIL_HOLD} cycles in band {self.bands[-1]}")
 
 
 # ------------------------------------------------------------------------------
@@ -246,6 +272,8 @@ async def beyond_range(dut, frequency):
         await harness.cycle(HOLD)
         assert all(checks.in_window(line, period) for line in harness.lines[-HOLD:]), \
             "line left the window while locked"
+    else:
+        await harness.hold_fail()
     harness.no_false_lock()
     harness.log(f"{frequency / 1e6:.0f} MHz: {'lock' if harness.locked[-1] else 'cal_fail'}"
                 f", band {harness.bands[-1]}, line {harness.lines[-1] / period:.4f} T")
@@ -297,6 +325,56 @@ async def stuck_pump(dut):
 @cocotb.test()
 async def stuck_vhi(dut):
     await stuck_case(dut, "stuck_vhi")
+
+
+# ------------------------------------------------------------------------------
+# Leaving FAIL
+# ------------------------------------------------------------------------------
+# The reference starts too fast for band 0, so the search ends in FAIL at
+# once. It is then moved into range, and only a register write may bring the
+# sequencer out of FAIL.
+
+async def fail_then_retune(dut):
+    harness = Harness(dut, checks.fastest(PARAMS, 0) / 1.25)
+    await harness.start()
+    await harness.expect_cal_fail()
+    period = 1 / 533e6
+    harness.retune(period)
+    await harness.cycle(20)
+    assert all(harness.cal_fail[-20:]), "FAIL left without a write"
+    return harness, checks.expected_band(PARAMS, period)
+
+
+async def leave_fail(harness, ctrl):
+    """Write CTRL and check that the next STATUS read has left FAIL."""
+    await harness.write(ADDR_CTRL, ctrl)
+    await harness.cycle()
+    status = harness.status[-1]
+    assert not harness.cal_fail[-1] and not status >> 1 & 1, \
+        f"cal_fail still set after the write, STATUS {status:#04x}"
+    assert status >> 5 != checks.STATE_FAIL, f"STATUS {status:#04x} still in FAIL"
+
+
+@cocotb.test()
+async def fail_enable_cycle(dut):
+    harness, band = await fail_then_retune(dut)
+    await leave_fail(harness, 0)
+    await harness.cycle(8)
+    assert all(status >> 5 == STATE_RESET for status in harness.status[-9:]), \
+        "sequencer not parked in RESET with enable low"
+    assert not any(harness.cal_fail[-9:]), "cal_fail with enable low"
+    harness.clear()
+    await harness.write(ADDR_CTRL, CTRL_ENABLE)
+    await harness.expect_lock(band)
+
+
+@cocotb.test()
+async def fail_restart(dut):
+    harness, band = await fail_then_retune(dut)
+    await leave_fail(harness, CTRL_ENABLE | 0b1000 | band << 4)
+    harness.clear()
+    await harness.expect_lock(band)
+    assert all(status >> 5 != STATE_SEARCH for status in harness.status), "band search ran"
 
 
 # ------------------------------------------------------------------------------

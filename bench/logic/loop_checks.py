@@ -7,6 +7,7 @@ import re
 import numpy as np
 
 BANDS = 8
+STATE_FAIL = 6
 
 
 # ------------------------------------------------------------------------------
@@ -72,6 +73,37 @@ def longest_false_lock(locked, lines, period):
         run = run + 1 if flag and not in_window(line, period) else 0
         longest = max(longest, run)
     return longest
+
+
+def fail_break(cal_fail, status, bands, presets, pfd_ens, vctrls, vhi):
+    """First cycle and reason at which a held FAIL lets go, or None.
+
+    Every list holds one sample a cycle from the first cycle with cal_fail
+    high. STATUS must show cal_fail, no lock, the FAIL state and the band
+    that FAIL was entered with, and the model's vctrl must stay at vhi.
+    """
+    traces = (cal_fail, status, bands, presets, pfd_ens, vctrls)
+    if len({len(trace) for trace in traces}) != 1 or not cal_fail:
+        raise ValueError("FAIL traces are empty or differ in length")
+    band = bands[0]
+    for cycle, (flag, word, now, preset, pfd_en, vctrl) in enumerate(zip(*traces)):
+        if not np.isfinite(vctrl):
+            raise ValueError("vctrl is not a number")
+        if not flag:
+            return cycle, "cal_fail low"
+        if not word >> 1 & 1:
+            return cycle, f"STATUS {word:#04x} without cal_fail"
+        if word & 1:
+            return cycle, f"STATUS {word:#04x} shows lock"
+        if word >> 5 != STATE_FAIL:
+            return cycle, f"STATUS {word:#04x} in state {word >> 5}"
+        if now != band or (word >> 2) & 7 != band:
+            return cycle, f"band moved from {band} to {now}, STATUS {word:#04x}"
+        if not preset or pfd_en:
+            return cycle, f"preset {preset} and pfd_en {pfd_en}"
+        if abs(vctrl - vhi) > 1e-9:
+            return cycle, f"vctrl {vctrl:.4f} V off vhi {vhi:.4f} V"
+    return None
 
 
 def word_value(q):
