@@ -436,4 +436,4 @@ def test_committed_typical_parameters_load():
     path = Path(__file__).resolve().parents[1] / "model" / "corners" / "tt.json"
     params = LoopParams.load(path)
     assert params.corner == "tt"
-    assert "bench/model.py" in params.generated_by
+    assert "tools/corner_params.py" in params.generated_by
