@@ -7,7 +7,7 @@ WIRE_SCALE ?= 1
 KIT        := build/kit/asap7sc7p5t_28_R.sp
 BENCHES    := line pump pfd comb model pumpstart transfer refloss mismatch noise biasmismatch
 
-.PHONY: kit $(BENCHES) lock lock-full logic crossings unit signoff test plots margins clean
+.PHONY: kit $(BENCHES) lock lock-full logic corner-params crossings unit signoff test plots margins clean
 .NOTPARALLEL:
 
 # ------------------------------------------------------------------------------
@@ -40,6 +40,11 @@ lock-full: $(KIT)
 
 logic:
 	python3 bench/logic.py
+
+# The logic bench's model parameters, remade from a model bench run at tt
+corner-params: $(KIT)
+	python3 bench/model.py --corner tt --wire-scale 1 --save model/corners/records/tt.json
+	python3 tools/corner_params.py model/corners/records/tt.json model/corners/tt.json
 
 # Each block's shortest bench at the crossings of the specification's ranges
 crossings: $(KIT)

@@ -377,10 +377,10 @@ The table below lists the other four.
 
 The lock at every corner with the logic around the model was read as
 netlists, benches, logic and model, and checked by runs outside CI. Nine
-faults were shown. The three below concern the bias generator and the model's
-bandwidth and are closed here. V2, V3, V4, V6, V7 and V9 concern the lock
-bench, the logic's failure state and the recovery from a lost reference, and
-are carried with that work.
+faults were shown. The five below concern the bias generator, the model's
+bandwidth, the logic's failure state and the logic bench's parameters, and are
+closed here. V3, V4, V6 and V9 concern the lock bench and the recovery from a
+lost reference, and are carried with that work.
 
 .. list-table::
    :header-rows: 1
@@ -411,6 +411,19 @@ are carried with that work.
        crossing run, and the ``crossing_loop_bandwidth`` row at the two
        crossings that bound the gain. The lock bench's ``bias_pole_ratio``
        row holds the bias pole four times above the widest bandwidth.
+   * - V2
+     - A reference that no band reaches took the sequencer to FAIL, which had
+       no branch in the state machine and returned to RESET on the next
+       cycle. ``cal_fail`` was high for one cycle in about 114 to 1200,
+       STATUS almost never showed it and the band kept hopping.
+     - Calibration failure invisible
+     - FAIL holds ``cal_fail``, ``preset`` and the band until reset,
+       ``ref_lost``, a restart or CTRL.enable low. STATUS bit 1 follows
+       ``cal_fail``.
+     - Logic bench (``logic_bench`` row): every case that ends in FAIL holds
+       it for 1000 reference cycles with ``cal_fail``, STATUS, the band,
+       ``preset`` and ``vctrl`` at ``vhi`` checked each cycle, and the
+       ``fail_enable_cycle`` and ``fail_restart`` cases leave it.
    * - V5
      - At ff, 0.735 V, 125 C with passives at 1.2, 667 MHz fell into a gap
        between bands, because the PMOS-input amplifier's output could not
@@ -427,6 +440,15 @@ are carried with that work.
      - The crossing run (``make crossings``) on the new cells, and the
        ``crossing_fref_min``, ``crossing_fref_max`` and
        ``crossing_band_overlap`` rows at the worst crossing of that run.
+   * - V7
+     - The logic bench read a typical parameter file made before the
+       periodic scaling and the window from 0.25 of ``vdd``, with no
+       generator.
+     - Stale generated input
+     - The file is generated from a committed model bench record at tt and
+       wire scale 1, and names its generator.
+     - Unit test that the committed file equals the generator's output from
+       the committed record (``make corner-params`` remakes both).
    * - V8
      - With ``bias_en`` low the IP drew 248 uA at ff, mostly in the window
        divider and ``Rref``, which the enable did not switch.

@@ -121,7 +121,7 @@ The logic is built from the modules below, one to a file.
 | `phasemult_seq` | start-up sequencer, band search, false-lock protection and lock detection |
 | `phasemult_regs` | CTRL, TEST, STATUS and LOSS |
 
-Yosys (`read_slang`, `synth -top phasemult_ctrl`) maps the logic to 436 generic cells, 86 of them flip-flops, with no latch. Mapped to the ASAP7 RVT cells at typical it takes 405 cells and 57.5 um2, of which the 86 flip-flops with asynchronous reset take 32.6 um2.
+Yosys 0.69 (`read_slang`, `synth -top phasemult_ctrl`) maps the logic of commit 65c6417 to 454 generic cells, 86 of them flip-flops, with no latch. Mapped to the ASAP7 RVT cells at typical of the stock flow (`dfflibmap` and `abc`) it takes 405 cells and 56.8 um2, of which the 86 flip-flops with asynchronous reset take 32.6 um2.
 
 ### 5.1 Ports
 
@@ -157,12 +157,12 @@ The four registers are listed in the following table. Writes take effect on the 
 | 0 | CTRL | 6:4 | 000 | override band |
 | 1 | TEST | 0 | 0 | short counts, uses `TEST_BIAS_SETTLE_CYCLES`, `TEST_PRESET_CYCLES` and `TEST_LOCK_CYCLES` |
 | 2 | STATUS | 0 | 0 | `locked` |
-| 2 | STATUS | 1 | 0 | `cal_fail` |
+| 2 | STATUS | 1 | 0 | `cal_fail`, set while the sequencer is in FAIL |
 | 2 | STATUS | 4:2 | 000 | `band` |
 | 2 | STATUS | 7:5 | 000 | sequencer state (section 5.3) |
 | 3 | LOSS | 7:0 | 0 | loss-of-lock count, saturating at 255 |
 
-Clearing CTRL.enable holds the sequencer in its reset state and turns the bias off. A write that changes CTRL bits 6:3 or TEST bit 0 restarts the sequencer from its reset state, so the override and the short counts can be written in any order after reset. A change of `mult` alone never disturbs lock. For a run with the override and short counts, CTRL should be written before TEST, so that the short bias settle starts only once the override is in place.
+STATUS bit 1 is not sticky. It follows `cal_fail` and clears when the sequencer leaves FAIL (section 5.3). Clearing CTRL.enable holds the sequencer in its reset state and turns the bias off. A write that changes CTRL bits 6:3 or TEST bit 0 restarts the sequencer from its reset state, so the override and the short counts can be written in any order after reset. A change of `mult` alone never disturbs lock. For a run with the override and short counts, CTRL should be written before TEST, so that the short bias settle starts only once the override is in place.
 
 ### 5.3 Sequencer
 
@@ -176,11 +176,13 @@ The sequencer states and their codes in STATUS bits 7:5 are given in the followi
 | 3 | PRESET | holds the kept band at `vhi` for `PROBE_SETTLE_CYCLES` | LOCKING |
 | 4 | LOCKING | releases `preset`, raises `pfd_en`, counts cycles in the lock window | LOCKED, or a new attempt |
 | 5 | LOCKED | asserts `locked`, counts cycles outside the window | a new attempt on loss of lock |
-| 6 | FAIL | asserts `cal_fail` and keeps `vctrl` at `vhi` until reset or a restart | |
+| 6 | FAIL | asserts `cal_fail`, holds `preset` and the band | RESET on a restart or with CTRL.enable low |
 
 Each probe of the band search lasts `PROBE_SETTLE_CYCLES` of settling and `PROBE_VOTE_CYCLES` of voting. The band reads short when more than half of the voting cycles show a short word. The search stops at the first band that reads long and keeps the band below it. Band 0 reading long means the reference period is shorter than the fastest band at `vhi`, which ends in FAIL at once. Band 7 reading short is kept, and a reference slower than every band then runs out of time in LOCKING.
 
 LOCKING enters LOCKED after `LOCK_CYCLES` consecutive cycles in the lock window. An attempt fails when `LOCK_TIMEOUT_CYCLES` pass in LOCKING without lock, or when the false-lock rule of section 5.5 fires. A failed attempt starts a new one with `preset` high and a new band search, and the sequencer goes to FAIL after `RELOCK_ATTEMPTS` failed attempts in a row. In LOCKED, `UNLOCK_CYCLES` consecutive cycles outside the window count as a loss of lock. LOSS is incremented and a new attempt starts with the attempt count cleared.
+
+FAIL is held until `rst_n` or `ref_lost` resets the sequencer, a restart is written or CTRL.enable is cleared. While it is held, `cal_fail` stays asserted, `preset` keeps `vctrl` at `vhi`, `pfd_en` stays low and the band does not change, so that STATUS shows the failure and the band in which it happened. Writing CTRL.enable low and then high starts a new sequence with the same settings.
 
 ### 5.4 Timing constants
 
@@ -223,24 +225,26 @@ While LOCKING, a second run or a long line for `UNLOCK_CYCLES` consecutive cycle
 
 ### 5.6 Verification
 
-Two testbenches run under `bench/logic.py`, which has no corner. The Icarus reset test holds `rst_n` low with every input at a known value, releases it, and counts the output bits that are X or Z, `reg_rdata` at all four addresses included. The cocotb testbench closes the loop around the phase-domain model at the typical parameters (`model/corners/tt.json`). Each reference cycle the model is stepped with the logic's `band`, `preset` and `pfd_en`, and its sampler word drives `q`. Every case runs the full counts except `short_override`. In every case, lock held for more than 8 cycles with the model's line outside 12T/13 to 12T/11 is a false lock and fails the case.
+Two testbenches run under `bench/logic.py`, which has no corner. The Icarus reset test holds `rst_n` low with every input at a known value, releases it, and counts the output bits that are X or Z, `reg_rdata` at all four addresses included. The cocotb testbench closes the loop around the phase-domain model at the typical parameters (`model/corners/tt.json`). That file is generated by `tools/corner_params.py` from the record that the model bench saved at tt and wire scale 1 (`model/corners/records/tt.json`, run on the cells of commit 26911cc), and a unit test requires the committed file to equal the generator's output. `make corner-params` reruns the model bench and the generator. Each reference cycle the model is stepped with the logic's `band`, `preset` and `pfd_en`, and its sampler word drives `q`. Every case runs the full counts except `short_override`. In every case, lock held for more than 8 cycles with the model's line outside 12T/13 to 12T/11 is a false lock and fails the case. Every case that ends in FAIL runs 1000 more reference cycles, and in each of them `cal_fail` and STATUS bit 1 must be set, STATUS must show FAIL and the band in which FAIL was entered, `preset` must be high, `pfd_en` low and the model's `vctrl` at `vhi`.
 
-The cases and their results are listed in the following table (Icarus, typical model parameters, 35 CPU-seconds for the whole bench).
+The cases and their results are listed in the following table (`python3 bench/logic.py` on commit 8378b71, Icarus, generated typical parameters).
 
 | case | condition | pass when | result |
 |---|---|---|---|
 | `lock_400`, `lock_533`, `lock_667` | 50% duty | lock in the band the search should keep (5, 3, 2), line in the window for 400 cycles | pass |
 | `duty_30`, `duty_50`, `duty_70` | band 2 at 0.85T and bands 3 to 7 at 1.52T to 1.97T at `vhi` | lock in band 2, never at 2T | pass |
-| `unreachable_slow` | period 1.25 times band 7 at `vlo` | `cal_fail`, no lock | pass |
-| `unreachable_fast` | period 0.8 times band 0 at `vhi` | `cal_fail`, no lock | pass |
-| `beyond_360`, `beyond_733` | 10% beyond the specified range | lock or `cal_fail`, no false lock | pass (lock in bands 5 and 1) |
-| `stuck_pump`, `stuck_vhi` | kept band at 0.88T at `vhi`, 613 MHz | no lock, `cal_fail` after four timeouts | pass |
+| `unreachable_slow` | period 1.25 times band 7 at `vlo` | `cal_fail`, no lock, FAIL held | pass (FAIL in band 7 at cycle 5831) |
+| `unreachable_fast` | period 0.8 times band 0 at `vhi` | `cal_fail`, no lock, FAIL held | pass (FAIL in band 0 at cycle 119) |
+| `beyond_360`, `beyond_733` | 10% beyond the specified range | lock, or `cal_fail` with FAIL held, no false lock | pass (lock in bands 6 and 2) |
+| `stuck_pump`, `stuck_vhi` | kept band at 0.88T at `vhi`, 653 MHz | no lock, `cal_fail` after four timeouts, FAIL held | pass (FAIL in band 2 at cycle 5063) |
+| `fail_enable_cycle` | FAIL as in `unreachable_fast`, then the reference moved to 533 MHz | FAIL held 20 cycles more, left when CTRL.enable is cleared, RESET while it is low, lock in band 3 once it is set | pass |
+| `fail_restart` | as `fail_enable_cycle`, then the override of band 3 written | FAIL left on the write, lock in band 3 with no search | pass |
 | `drift` | line scale ramped over 2000 cycles to 3% past 12T/11 at `vhi` | loss of lock counted in LOSS, lock again in a faster band | pass (bands 3 then 2) |
 | `reset_in_lock` | `rst_n` pulsed while locking and while locked | outputs at reset values before any edge, lock again | pass |
 | `missing_reference` | clock stopped, then `ref_lost` raised | `locked` low before any edge, CTRL kept, lock again | pass |
 | `short_override` | TEST.short and the override band set | lock in the override band, no search | pass |
 
-The reset test reports no unknown output. A planted bug that drops `q13` from the lock window makes `unreachable_slow`, `stuck_pump` and `stuck_vhi` fail, because a line of 0.8T to 0.88T then reads as locked.
+The reset test reports no unknown output. The whole bench took 24 to 39 CPU-seconds in three runs on this machine (AMD EPYC, family 23, 8 cores, shared with other runs), against 26 to 29 CPU-seconds for the bench of commit 26911cc, without the FAIL hold and the two `fail_` cases, run beside it. A planted bug that drops `q13` from the lock window (`lock_ignores_q13`) makes `unreachable_slow`, `stuck_pump` and `stuck_vhi` fail, because a line of 0.8T to 0.88T then reads as locked.
 
 ## 6. Results
 
@@ -310,7 +314,7 @@ The transistor run counts as locked when every compare from the third on moves t
 
 ### 6.4 Logic and missing reference
 
-The logic bench (`bench/logic.py`, Icarus and cocotb, no corner) reports no failing case and no unknown output after reset, in 35 CPU-seconds (section 5.6). The missing-reference bench at tt (wire scale 1, both runs ending 3.5 ns after `ref_lost` rises) gives the figures below, by hand and in the sign-off runs on commits 17f4b39 and 37932cf alike, in 1153 to 1258 CPU-seconds for the two runs.
+The logic bench (`bench/logic.py`, Icarus and cocotb, no corner) reports no failing case and no unknown output after reset (section 5.6). The missing-reference bench at tt (wire scale 1, both runs ending 3.5 ns after `ref_lost` rises) gives the figures below, by hand and in the sign-off runs on commits 17f4b39 and 37932cf alike, in 1153 to 1258 CPU-seconds for the two runs.
 
 | figure | limit | reference stopped low | reference stopped high |
 |---|---|---|---|
