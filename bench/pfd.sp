@@ -7,10 +7,13 @@
 * ------------------------------------------------------------------------------
 * Supplies and pump bias
 * ------------------------------------------------------------------------------
+* The bias block gives the pump its icp, with vctrl held at the middle of the
+* window that the same block makes.
 Vdd       vdd    0     {vdd}
 Vss       vss    0     0
-Iicp      vdd    icp   35u
-Vctrl     vctrl  0     0.35
+Xbias     vctrl vdd vbn vbp icp vlo vhi vdd vss bias
+Emid      mid    0     vol='(v(vlo)+v(vhi))/2'
+Vctrl     vctrl  mid   0
 
 * ------------------------------------------------------------------------------
 * Inputs
@@ -49,7 +52,7 @@ Xcp       up upb dn dnb icp vctrl vdd vss cp
 .options method=trap abstol=1e-10 vntol=1e-5 klu
 
 .control
-save v(up) v(dn) i(Vctrl)
+save v(up) v(dn) i(Vctrl) v(vctrl) v(vlo) v(vhi)
 let half = supply/2
 set half = "$&half"
 tran 1p 5.3n 0 2p
@@ -93,10 +96,27 @@ echo "overlap_ps = $&overlap_ps"
 echo "up_equal_ps = $&up_ps"
 echo "dn_equal_ps = $&dn_ps"
 
-* net pump charge over that cycle, scaled by the 35 uA bias current
+* pump current in the middle of the first dn pulse, which runs from the
+* late fb edge until the next ref edge
+let plateau = first + 1.75*cycle
+meas tran icp_dn find i(Vctrl) at=$&plateau
+let icp = -icp_dn
+let icp_ua = icp*1e6
+let vctrl_v = v(vctrl)[0]
+let vlo_v = v(vlo)[0]
+let vhi_v = v(vhi)[0]
+echo "vctrl_v = $&vctrl_v"
+echo "vlo_v = $&vlo_v"
+echo "vhi_v = $&vhi_v"
+echo "icp_ua = $&icp_ua"
+if icp < 1u
+  echo "error: no pump current on the first dn pulse"
+end
+
+* net pump charge over that cycle, scaled by that current
 meas tran charge integ i(Vctrl) from=$&window to=$&window_end
 let charge_fc = charge*1e15
-let offset_ps = charge/35u*1e12
+let offset_ps = charge/icp*1e12
 echo "net_charge_fc = $&charge_fc"
 echo "offset_ps = $&offset_ps"
 echo spice_done
