@@ -377,9 +377,9 @@ The table below lists the other four.
 
 The lock at every corner with the logic around the model was read as
 netlists, benches, logic and model, and checked by runs outside CI. Nine
-faults were shown. The five below concern the bias generator, the model's
-bandwidth, the logic's failure state and the logic bench's parameters, and are
-closed here. V3, V4, V6 and V9 concern the lock bench and the recovery from a
+faults were shown. The six below concern the bias generator, the model's
+bandwidth, the logic's failure state, the PFD bench and the logic bench's
+parameters, and are closed here. V3, V4 and V9 concern the lock bench and the recovery from a
 lost reference, and are carried with that work.
 
 .. list-table::
@@ -440,6 +440,18 @@ lost reference, and are carried with that work.
      - The crossing run (``make crossings``) on the new cells, and the
        ``crossing_fref_min``, ``crossing_fref_max`` and
        ``crossing_band_overlap`` rows at the worst crossing of that run.
+   * - V6
+     - The PFD bench biased the pump from an ideal 35 uA source and held
+       ``vctrl`` at 0.35 V, above ``vhi`` at every corner.
+     - Ideal source under a row
+     - The bias block drives the pump's ``icp``, and ``vctrl`` is held at
+       the middle of the window that the same block makes. The offset
+       figure is scaled by the pump current measured on the bench.
+     - PFD bench (``pfd_overlap`` row) at every corner and wire scale. By
+       hand on commit b71346d: overlap 59.5 ps at tt, 86.6 and 94.7 ps at
+       ss, 41.9 and 45.4 ps at ff (wire scale 1 and 2), with ``vctrl`` at
+       0.2525, 0.2395 and 0.2655 V and a pump current of 30.3, 24.0 and
+       40.4 uA.
    * - V7
      - The logic bench read a typical parameter file made before the
        periodic scaling and the window from 0.25 of ``vdd``, with no
