@@ -302,6 +302,7 @@ def main(argv=None):
         low, high = window(context)
         levels = list(np.linspace(high, low, max(args.points, 2)))
         levels[0], levels[-1] = high, low
+        spice.progress("line", f"window {low:.4f} to {high:.4f} V, {BANDS} bands at {len(levels)} levels")
         if args.periodic:
             # One first-edge run gives the periodic runs their start.
             first_edge_point(context, 0, levels[0])
@@ -315,6 +316,7 @@ def main(argv=None):
             # The first run finds its operating point alone, and the rest start from it.
             jobs = [(band, level) for band in range(BANDS) for level in levels]
             points = [first_edge_point(context, *jobs[0])]
+            spice.progress("line", "first operating point found, the other runs start from it")
             with ThreadPoolExecutor(max_workers=max(args.jobs, 1)) as pool:
                 points += pool.map(lambda job: first_edge_point(context, *job), jobs[1:])
         result = figures_from(points, low, high)
@@ -336,6 +338,9 @@ def main(argv=None):
     print(f"stage0_ps = {at_fast['stage0_ps']:.2f}")
     print(f"stage12_ps = {at_fast['stage12_ps']:.2f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
+    print(f"The bands at {context.corner} reach {result['fmin_mhz']:.0f} to {result['fmax_mhz']:.0f} MHz "
+          f"with at least {result['overlap_min_pct']:.1f}% overlap between neighbours.",
+          file=sys.stderr)
     data = {"corner": context.corner, "wire_scale": context.values["wire_scale"],
             "vlo": low, "vhi": high, "points": points}
     for path in [context.workdir / "line.json"] + ([args.json] if args.json else []):

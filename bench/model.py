@@ -373,6 +373,7 @@ def measure(context, freq_hz=F_HIGH, known=None, search_only=False, lag=False):
     low, high = line.window(context)
     fast = {band: delay for (band, end), delay in (known or {}).items() if end == "vhi"}
 
+    spice.progress("blocks", f"band search at {freq_hz / 1e6:.0f} MHz, line at vhi")
     band = band_search(context, period, high, fast)
     if not search_only:
         band_search(context, 1 / F_LOW, high, fast)
@@ -381,6 +382,7 @@ def measure(context, freq_hz=F_HIGH, known=None, search_only=False, lag=False):
 
     levels = list(np.linspace(low, high, MIDDLE_POINTS + 2))
     levels[0], levels[-1] = low, high
+    spice.progress("blocks", f"line curve of band {band} and one periodic run")
     curve = [line_delay(context, band, level) for level in levels[:-1]] + [fast[band]]
     share = periodic_share(context, band, high, fast[band])
     curve = [delay * share for delay in curve]
@@ -399,9 +401,11 @@ def measure(context, freq_hz=F_HIGH, known=None, search_only=False, lag=False):
 
     bias_tau = 0.0
     if lag:
+        spice.progress("blocks", f"bias lag at {lock:.4f} V")
         step = biaslag.STEP if lock - biaslag.STEP < low else -biaslag.STEP
         bias_tau = biaslag.bias_lag(context.child("biaslag"), lock, band, period, step)["tau"]
 
+    spice.progress("blocks", "pump currents and PFD overlap")
     pump_levels = [low, lock, high]
     up, dn = pump_currents(context, pump_levels)
     overlap = pfd_overlap(context, lock)
@@ -484,6 +488,10 @@ def main(argv=None):
 
     report(params, result)
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
+    low, high = result["bw_mhz"]
+    print(f"The model locks 667 MHz in band {result['band']} at {result['vlock_v']:.4f} V, with a loop "
+          f"bandwidth of {low:.1f} and {high:.1f} MHz at the band ends and a cold start of "
+          f"{max(result['cold_start_us']):.2f} us at most.", file=sys.stderr)
 
     params.save(context.workdir / "params.json")
     if args.save:

@@ -883,10 +883,13 @@ def main(argv=None):
     try:
         context = spice.Context("noise", args.corner, args.wire_scale)
         spent = [spice.cpu_seconds()]
+        spice.progress("noise", f"lock point of the periodic line at {context.corner}")
         point = operating_point(context, args)
         spent.append(spice.cpu_seconds())
+        spice.progress("noise", f"charge kicks in band {point['band']} at {point['vctrl']:.4f} V")
         isf, linearity, kicks = run_kicks(context, point)
         spent.append(spice.cpu_seconds())
+        spice.progress("noise", ".noise of the stage, bias, pump and output path")
         noise = run_noise(context, point)
         loop_values = loop_figures(context, point)
         spent.append(spice.cpu_seconds())
@@ -916,6 +919,10 @@ def main(argv=None):
     print(f"note: CPU {spent[1] - spent[0]:.0f} s for the lock point, {spent[2] - spent[1]:.0f} s "
           f"for the kicks, {spent[3] - spent[2]:.0f} s for .noise and the pump and PFD decks")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
+    largest = max(("line", "bias", "pump", "receiver", "output"), key=lambda name: jitter[name])
+    print(f"Random jitter at {context.corner} is estimated at {jitter['total'] * 1e12:.2f} ps rms "
+          f"from 1 to 100 MHz, mostly from the {largest}, with a loop bandwidth of "
+          f"{bandwidth / 1e6:.1f} MHz.", file=sys.stderr)
 
     record = {"corner": context.corner, "wire_scale": context.values["wire_scale"],
               "point": {key: value for key, value in point.items() if key != "trace"},

@@ -84,6 +84,7 @@ def main(argv=None):
     context = spice.Context("refloss", args.corner, args.wire_scale)
     period = 1e-6 / args.freq_mhz
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    spice.progress("refloss", f"whole IP in band {args.band}, reference stopped low and high, two runs side by side")
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = list(pool.map(lambda level: run_case(context, args.band, period, level), (0, 1)))
     results = {}
@@ -95,6 +96,11 @@ def main(argv=None):
         print(f"out_level = {result['out_level']}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     print(f"cpu_s = {cpu:.1f}")
+    low, high = results["low"], results["high"]
+    print(f"With the reference stopped, ref_lost rises {low['detect_ns']:.1f} and {high['detect_ns']:.1f} ns "
+          f"after the last edge (stopped low and high), clk_out rests within "
+          f"{max(low['out_rail_v'], high['out_rail_v']) * 1e3:.2f} mV of its rail and the IP draws "
+          f"{max(low['idd_ua'], high['idd_ua']):.0f} uA.", file=sys.stderr)
     data = {"corner": context.corner, "wire_scale": context.values["wire_scale"],
             "band": args.band, "period_ns": period * 1e9, "runs": results}
     for path in [context.workdir / "refloss.json"] + ([args.json] if args.json else []):

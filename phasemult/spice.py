@@ -244,6 +244,11 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def progress(bench, message):
+    """One line on standard error with the CPU spent so far."""
+    print(f"{bench}: {message} ({cpu_seconds():.0f} CPU-s so far)", file=sys.stderr, flush=True)
+
+
 def read_table(path, columns):
     """Read a wrdata file: time and value pairs, one pair per vector."""
     import numpy as np
