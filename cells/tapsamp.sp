@@ -1,135 +1,453 @@
 * ==============================================================================
-* tapsamp.sp : tap sampler, matched clock and data buffers
+* tapsamp.sp : tap sampler, matched buffers and static flip-flops
 * ==============================================================================
 .subckt tapsamp tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 vdd vss
 
 * ------------------------------------------------------------------------------
-* Clock and data buffers
+* Tap buffers
 * ------------------------------------------------------------------------------
-* Every tap, tap 0 included, drives exactly one BUFx2 input. The data buffers
-* carry the same load as the clock buffer, so both paths add the same delay
-* and the flip-flops sample at the tap-0 edge itself.
-Xclock        vss vdd tap0          clock         BUFx2_ASAP7_75t_R
-Xdata1        vss vdd tap1          data1         BUFx2_ASAP7_75t_R
-Xdata2        vss vdd tap2          data2         BUFx2_ASAP7_75t_R
-Xdata3        vss vdd tap3          data3         BUFx2_ASAP7_75t_R
-Xdata4        vss vdd tap4          data4         BUFx2_ASAP7_75t_R
-Xdata5        vss vdd tap5          data5         BUFx2_ASAP7_75t_R
-Xdata6        vss vdd tap6          data6         BUFx2_ASAP7_75t_R
-Xdata7        vss vdd tap7          data7         BUFx2_ASAP7_75t_R
-Xdata8        vss vdd tap8          data8         BUFx2_ASAP7_75t_R
-Xdata9        vss vdd tap9          data9         BUFx2_ASAP7_75t_R
-Xdata10       vss vdd tap10         data10        BUFx2_ASAP7_75t_R
-Xdata11       vss vdd tap11         data11        BUFx2_ASAP7_75t_R
-Xdata12       vss vdd tap12         data12        BUFx2_ASAP7_75t_R
-Xdata13       vss vdd tap13         data13        BUFx2_ASAP7_75t_R
+* Every tap, tap 0 included, drives exactly one BUFx2 input. The line benches
+* load each tap with the same buffer, so the line does not see the flip-flops.
+Xclock   vss vdd tap0   clock_in BUFx2_ASAP7_75t_R
+Xdata1   vss vdd tap1   data1    BUFx2_ASAP7_75t_R
+Xdata2   vss vdd tap2   data2    BUFx2_ASAP7_75t_R
+Xdata3   vss vdd tap3   data3    BUFx2_ASAP7_75t_R
+Xdata4   vss vdd tap4   data4    BUFx2_ASAP7_75t_R
+Xdata5   vss vdd tap5   data5    BUFx2_ASAP7_75t_R
+Xdata6   vss vdd tap6   data6    BUFx2_ASAP7_75t_R
+Xdata7   vss vdd tap7   data7    BUFx2_ASAP7_75t_R
+Xdata8   vss vdd tap8   data8    BUFx2_ASAP7_75t_R
+Xdata9   vss vdd tap9   data9    BUFx2_ASAP7_75t_R
+Xdata10  vss vdd tap10  data10   BUFx2_ASAP7_75t_R
+Xdata11  vss vdd tap11  data11   BUFx2_ASAP7_75t_R
+Xdata12  vss vdd tap12  data12   BUFx2_ASAP7_75t_R
+Xdata13  vss vdd tap13  data13   BUFx2_ASAP7_75t_R
 
 * ------------------------------------------------------------------------------
-* Samplers
+* Clock
 * ------------------------------------------------------------------------------
-* QN is inverted once more, so q[k] is tap k itself at the rising tap-0 edge.
-Xff1          vss vdd clock         data1         qn1           DFFHQNx1_ASAP7_75t_R
-Xff2          vss vdd clock         data2         qn2           DFFHQNx1_ASAP7_75t_R
-Xff3          vss vdd clock         data3         qn3           DFFHQNx1_ASAP7_75t_R
-Xff4          vss vdd clock         data4         qn4           DFFHQNx1_ASAP7_75t_R
-Xff5          vss vdd clock         data5         qn5           DFFHQNx1_ASAP7_75t_R
-Xff6          vss vdd clock         data6         qn6           DFFHQNx1_ASAP7_75t_R
-Xff7          vss vdd clock         data7         qn7           DFFHQNx1_ASAP7_75t_R
-Xff8          vss vdd clock         data8         qn8           DFFHQNx1_ASAP7_75t_R
-Xff9          vss vdd clock         data9         qn9           DFFHQNx1_ASAP7_75t_R
-Xff10         vss vdd clock         data10        qn10          DFFHQNx1_ASAP7_75t_R
-Xff11         vss vdd clock         data11        qn11          DFFHQNx1_ASAP7_75t_R
-Xff12         vss vdd clock         data12        qn12          DFFHQNx1_ASAP7_75t_R
-Xff13         vss vdd clock         data13        qn13          DFFHQNx1_ASAP7_75t_R
-
-Xout1         vss vdd qn1                         q1            INVx1_ASAP7_75t_R
-Xout2         vss vdd qn2                         q2            INVx1_ASAP7_75t_R
-Xout3         vss vdd qn3                         q3            INVx1_ASAP7_75t_R
-Xout4         vss vdd qn4                         q4            INVx1_ASAP7_75t_R
-Xout5         vss vdd qn5                         q5            INVx1_ASAP7_75t_R
-Xout6         vss vdd qn6                         q6            INVx1_ASAP7_75t_R
-Xout7         vss vdd qn7                         q7            INVx1_ASAP7_75t_R
-Xout8         vss vdd qn8                         q8            INVx1_ASAP7_75t_R
-Xout9         vss vdd qn9                         q9            INVx1_ASAP7_75t_R
-Xout10        vss vdd qn10                        q10           INVx1_ASAP7_75t_R
-Xout11        vss vdd qn11                        q11           INVx1_ASAP7_75t_R
-Xout12        vss vdd qn12                        q12           INVx1_ASAP7_75t_R
-Xout13        vss vdd qn13                        q13           INVx1_ASAP7_75t_R
+* Two inverters delay the clock by about the master's own delay from data to
+* m, so the flip-flops sample near the tap-0 edge. Both are gate delays and
+* track over corners. The complement lags clock, which keeps the master and
+* slave from being open together at either edge.
+Nck1_n    clock_n  clock_in vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ clock_in load near that of a data net
+Nck1_p    clock_n  clock_in vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ same, and most of the clock delay
+Nck2_n    clock    clock_n  vss    vss  nmos_rvt nfin=24 l=20n delvtrand={dvt(24)}       $ drives 26 gates of 2 to 4 fins and the complement
+Nck2_p    clock    clock_n  vdd    vdd  pmos_rvt nfin=24 l=20n delvtrand={dvt(24)}       $ same
+Nckb_n    clock_b  clock    vss    vss  nmos_rvt nfin=8  l=20n delvtrand={dvt(8)}        $ drives 26 gates of 2 fins
+Nckb_p    clock_b  clock    vdd    vdd  pmos_rvt nfin=8  l=20n delvtrand={dvt(8)}        $ same
 
 * ------------------------------------------------------------------------------
-* Data net loads
+* Flip-flops
 * ------------------------------------------------------------------------------
-* The clock net carries thirteen clock pins of 2+2 fins. An INVx8 input (24+24
-* fins) stands in for the twelve that a data net lacks beside its D pin.
-Xload1        vss vdd data1                       nc_load1      INVx8_ASAP7_75t_R
-Xload2        vss vdd data2                       nc_load2      INVx8_ASAP7_75t_R
-Xload3        vss vdd data3                       nc_load3      INVx8_ASAP7_75t_R
-Xload4        vss vdd data4                       nc_load4      INVx8_ASAP7_75t_R
-Xload5        vss vdd data5                       nc_load5      INVx8_ASAP7_75t_R
-Xload6        vss vdd data6                       nc_load6      INVx8_ASAP7_75t_R
-Xload7        vss vdd data7                       nc_load7      INVx8_ASAP7_75t_R
-Xload8        vss vdd data8                       nc_load8      INVx8_ASAP7_75t_R
-Xload9        vss vdd data9                       nc_load9      INVx8_ASAP7_75t_R
-Xload10       vss vdd data10                      nc_load10     INVx8_ASAP7_75t_R
-Xload11       vss vdd data11                      nc_load11     INVx8_ASAP7_75t_R
-Xload12       vss vdd data12                      nc_load12     INVx8_ASAP7_75t_R
-Xload13       vss vdd data13                      nc_load13     INVx8_ASAP7_75t_R
+* Master C2MOS latch open while clock is low, with a weak keeper, then a slave
+* C2MOS latch open while clock is high, whose keeper holds q static. The
+* master inverts the data and the slave inverts it back, so q[k] is tap k.
+* Bits 2 to 13 repeat bit 1 device for device.
+
+* Bit 1
+Nmd_p1    mp1      data1    vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}        $ pulls m up as fast as the NMOS side pulls down
+Nmc_p1    m1       clock    mp1    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}        $ same
+Nmc_n1    m1       clock_b  mn1    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ overpowers the keeper within a few ps
+Nmd_n1    mn1      data1    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ same
+Nmf_n1    mi1      m1       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}        $ minimum, drives the keeper and slave
+Nmf_p1    mi1      m1       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}        $ minimum
+Nmk_n1    m1       mi1      vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}        $ weak keeper, long so that the stack wins
+Nmk_p1    m1       mi1      vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)}        $ same
+Nsd_p1    sp1      mi1      vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ wins over the 80 nm keeper at ss
+Nsc_p1    s1       clock_b  sp1    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ same
+Nsc_n1    s1       clock    sn1    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ same as the PMOS side
+Nsd_n1    sn1      mi1      vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ same
+Nsf_n1    q1       s1       vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ drives q into the logic
+Nsf_p1    q1       s1       vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ same
+Nsk_n1    s1       q1       vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}        $ weak keeper, as in the master
+Nsk_p1    s1       q1       vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)}        $ same
+
+* Bit 2
+Nmd_p2    mp2      data2    vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
+Nmc_p2    m2       clock    mp2    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
+Nmc_n2    m2       clock_b  mn2    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmd_n2    mn2      data2    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmf_n2    mi2      m2       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmf_p2    mi2      m2       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmk_n2    m2       mi2      vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nmk_p2    m2       mi2      vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nsd_p2    sp2      mi2      vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsc_p2    s2       clock_b  sp2    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsc_n2    s2       clock    sn2    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsd_n2    sn2      mi2      vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsf_n2    q2       s2       vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsf_p2    q2       s2       vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsk_n2    s2       q2       vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nsk_p2    s2       q2       vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+
+* Bit 3
+Nmd_p3    mp3      data3    vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
+Nmc_p3    m3       clock    mp3    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
+Nmc_n3    m3       clock_b  mn3    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmd_n3    mn3      data3    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmf_n3    mi3      m3       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmf_p3    mi3      m3       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmk_n3    m3       mi3      vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nmk_p3    m3       mi3      vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nsd_p3    sp3      mi3      vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsc_p3    s3       clock_b  sp3    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsc_n3    s3       clock    sn3    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsd_n3    sn3      mi3      vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsf_n3    q3       s3       vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsf_p3    q3       s3       vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsk_n3    s3       q3       vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nsk_p3    s3       q3       vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+
+* Bit 4
+Nmd_p4    mp4      data4    vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
+Nmc_p4    m4       clock    mp4    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
+Nmc_n4    m4       clock_b  mn4    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmd_n4    mn4      data4    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmf_n4    mi4      m4       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmf_p4    mi4      m4       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmk_n4    m4       mi4      vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nmk_p4    m4       mi4      vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nsd_p4    sp4      mi4      vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsc_p4    s4       clock_b  sp4    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsc_n4    s4       clock    sn4    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsd_n4    sn4      mi4      vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsf_n4    q4       s4       vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsf_p4    q4       s4       vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsk_n4    s4       q4       vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nsk_p4    s4       q4       vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+
+* Bit 5
+Nmd_p5    mp5      data5    vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
+Nmc_p5    m5       clock    mp5    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
+Nmc_n5    m5       clock_b  mn5    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmd_n5    mn5      data5    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmf_n5    mi5      m5       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmf_p5    mi5      m5       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmk_n5    m5       mi5      vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nmk_p5    m5       mi5      vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nsd_p5    sp5      mi5      vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsc_p5    s5       clock_b  sp5    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsc_n5    s5       clock    sn5    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsd_n5    sn5      mi5      vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsf_n5    q5       s5       vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsf_p5    q5       s5       vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsk_n5    s5       q5       vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nsk_p5    s5       q5       vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+
+* Bit 6
+Nmd_p6    mp6      data6    vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
+Nmc_p6    m6       clock    mp6    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
+Nmc_n6    m6       clock_b  mn6    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmd_n6    mn6      data6    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmf_n6    mi6      m6       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmf_p6    mi6      m6       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmk_n6    m6       mi6      vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nmk_p6    m6       mi6      vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nsd_p6    sp6      mi6      vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsc_p6    s6       clock_b  sp6    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsc_n6    s6       clock    sn6    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsd_n6    sn6      mi6      vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsf_n6    q6       s6       vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsf_p6    q6       s6       vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsk_n6    s6       q6       vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nsk_p6    s6       q6       vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+
+* Bit 7
+Nmd_p7    mp7      data7    vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
+Nmc_p7    m7       clock    mp7    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
+Nmc_n7    m7       clock_b  mn7    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmd_n7    mn7      data7    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmf_n7    mi7      m7       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmf_p7    mi7      m7       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmk_n7    m7       mi7      vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nmk_p7    m7       mi7      vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nsd_p7    sp7      mi7      vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsc_p7    s7       clock_b  sp7    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsc_n7    s7       clock    sn7    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsd_n7    sn7      mi7      vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsf_n7    q7       s7       vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsf_p7    q7       s7       vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsk_n7    s7       q7       vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nsk_p7    s7       q7       vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+
+* Bit 8
+Nmd_p8    mp8      data8    vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
+Nmc_p8    m8       clock    mp8    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
+Nmc_n8    m8       clock_b  mn8    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmd_n8    mn8      data8    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmf_n8    mi8      m8       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmf_p8    mi8      m8       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmk_n8    m8       mi8      vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nmk_p8    m8       mi8      vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nsd_p8    sp8      mi8      vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsc_p8    s8       clock_b  sp8    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsc_n8    s8       clock    sn8    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsd_n8    sn8      mi8      vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsf_n8    q8       s8       vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsf_p8    q8       s8       vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsk_n8    s8       q8       vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nsk_p8    s8       q8       vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+
+* Bit 9
+Nmd_p9    mp9      data9    vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
+Nmc_p9    m9       clock    mp9    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
+Nmc_n9    m9       clock_b  mn9    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmd_n9    mn9      data9    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmf_n9    mi9      m9       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmf_p9    mi9      m9       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmk_n9    m9       mi9      vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nmk_p9    m9       mi9      vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nsd_p9    sp9      mi9      vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsc_p9    s9       clock_b  sp9    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsc_n9    s9       clock    sn9    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsd_n9    sn9      mi9      vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsf_n9    q9       s9       vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsf_p9    q9       s9       vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsk_n9    s9       q9       vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nsk_p9    s9       q9       vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+
+* Bit 10
+Nmd_p10   mp10     data10   vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
+Nmc_p10   m10      clock    mp10   vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
+Nmc_n10   m10      clock_b  mn10   vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmd_n10   mn10     data10   vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmf_n10   mi10     m10      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmf_p10   mi10     m10      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmk_n10   m10      mi10     vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nmk_p10   m10      mi10     vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nsd_p10   sp10     mi10     vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsc_p10   s10      clock_b  sp10   vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsc_n10   s10      clock    sn10   vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsd_n10   sn10     mi10     vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsf_n10   q10      s10      vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsf_p10   q10      s10      vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsk_n10   s10      q10      vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nsk_p10   s10      q10      vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+
+* Bit 11
+Nmd_p11   mp11     data11   vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
+Nmc_p11   m11      clock    mp11   vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
+Nmc_n11   m11      clock_b  mn11   vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmd_n11   mn11     data11   vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmf_n11   mi11     m11      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmf_p11   mi11     m11      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmk_n11   m11      mi11     vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nmk_p11   m11      mi11     vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nsd_p11   sp11     mi11     vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsc_p11   s11      clock_b  sp11   vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsc_n11   s11      clock    sn11   vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsd_n11   sn11     mi11     vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsf_n11   q11      s11      vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsf_p11   q11      s11      vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsk_n11   s11      q11      vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nsk_p11   s11      q11      vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+
+* Bit 12
+Nmd_p12   mp12     data12   vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
+Nmc_p12   m12      clock    mp12   vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
+Nmc_n12   m12      clock_b  mn12   vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmd_n12   mn12     data12   vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmf_n12   mi12     m12      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmf_p12   mi12     m12      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmk_n12   m12      mi12     vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nmk_p12   m12      mi12     vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nsd_p12   sp12     mi12     vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsc_p12   s12      clock_b  sp12   vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsc_n12   s12      clock    sn12   vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsd_n12   sn12     mi12     vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsf_n12   q12      s12      vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsf_p12   q12      s12      vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsk_n12   s12      q12      vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nsk_p12   s12      q12      vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+
+* Bit 13
+Nmd_p13   mp13     data13   vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
+Nmc_p13   m13      clock    mp13   vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
+Nmc_n13   m13      clock_b  mn13   vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmd_n13   mn13     data13   vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmf_n13   mi13     m13      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmf_p13   mi13     m13      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmk_n13   m13      mi13     vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nmk_p13   m13      mi13     vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nsd_p13   sp13     mi13     vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsc_p13   s13      clock_b  sp13   vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsc_n13   s13      clock    sn13   vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsd_n13   sn13     mi13     vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsf_n13   q13      s13      vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsf_p13   q13      s13      vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nsk_n13   s13      q13      vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+Nsk_p13   s13      q13      vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)}
+
+* ------------------------------------------------------------------------------
+* Node capacitance
+* ------------------------------------------------------------------------------
+* The OSDI model has no Newton limiting, so every latch node carries about
+* 1 fF in all. m takes less, because its own gates and drains bring the rest
+* and its charge time sets the sampling instant.
+Cm1   m1    vss {0.5f*cspread}
+Cmi1   mi1   vss {1f*cspread}
+Cs1   s1    vss {1f*cspread}
+Cm2   m2    vss {0.5f*cspread}
+Cmi2   mi2   vss {1f*cspread}
+Cs2   s2    vss {1f*cspread}
+Cm3   m3    vss {0.5f*cspread}
+Cmi3   mi3   vss {1f*cspread}
+Cs3   s3    vss {1f*cspread}
+Cm4   m4    vss {0.5f*cspread}
+Cmi4   mi4   vss {1f*cspread}
+Cs4   s4    vss {1f*cspread}
+Cm5   m5    vss {0.5f*cspread}
+Cmi5   mi5   vss {1f*cspread}
+Cs5   s5    vss {1f*cspread}
+Cm6   m6    vss {0.5f*cspread}
+Cmi6   mi6   vss {1f*cspread}
+Cs6   s6    vss {1f*cspread}
+Cm7   m7    vss {0.5f*cspread}
+Cmi7   mi7   vss {1f*cspread}
+Cs7   s7    vss {1f*cspread}
+Cm8   m8    vss {0.5f*cspread}
+Cmi8   mi8   vss {1f*cspread}
+Cs8   s8    vss {1f*cspread}
+Cm9   m9    vss {0.5f*cspread}
+Cmi9   mi9   vss {1f*cspread}
+Cs9   s9    vss {1f*cspread}
+Cm10  m10   vss {0.5f*cspread}
+Cmi10  mi10  vss {1f*cspread}
+Cs10  s10   vss {1f*cspread}
+Cm11  m11   vss {0.5f*cspread}
+Cmi11  mi11  vss {1f*cspread}
+Cs11  s11   vss {1f*cspread}
+Cm12  m12   vss {0.5f*cspread}
+Cmi12  mi12  vss {1f*cspread}
+Cs12  s12   vss {1f*cspread}
+Cm13  m13   vss {0.5f*cspread}
+Cmi13  mi13  vss {1f*cspread}
+Cs13  s13   vss {1f*cspread}
 
 * ------------------------------------------------------------------------------
 * Wire load
 * ------------------------------------------------------------------------------
-Cw_clock       clock     vss {cw}
-Cw_data1       data1     vss {cw}
-Cw_data2       data2     vss {cw}
-Cw_data3       data3     vss {cw}
-Cw_data4       data4     vss {cw}
-Cw_data5       data5     vss {cw}
-Cw_data6       data6     vss {cw}
-Cw_data7       data7     vss {cw}
-Cw_data8       data8     vss {cw}
-Cw_data9       data9     vss {cw}
-Cw_data10      data10    vss {cw}
-Cw_data11      data11    vss {cw}
-Cw_data12      data12    vss {cw}
-Cw_data13      data13    vss {cw}
-Cw_qn1         qn1       vss {cw}
-Cw_qn2         qn2       vss {cw}
-Cw_qn3         qn3       vss {cw}
-Cw_qn4         qn4       vss {cw}
-Cw_qn5         qn5       vss {cw}
-Cw_qn6         qn6       vss {cw}
-Cw_qn7         qn7       vss {cw}
-Cw_qn8         qn8       vss {cw}
-Cw_qn9         qn9       vss {cw}
-Cw_qn10        qn10      vss {cw}
-Cw_qn11        qn11      vss {cw}
-Cw_qn12        qn12      vss {cw}
-Cw_qn13        qn13      vss {cw}
-Cw_q1          q1        vss {cw}
-Cw_q2          q2        vss {cw}
-Cw_q3          q3        vss {cw}
-Cw_q4          q4        vss {cw}
-Cw_q5          q5        vss {cw}
-Cw_q6          q6        vss {cw}
-Cw_q7          q7        vss {cw}
-Cw_q8          q8        vss {cw}
-Cw_q9          q9        vss {cw}
-Cw_q10         q10       vss {cw}
-Cw_q11         q11       vss {cw}
-Cw_q12         q12       vss {cw}
-Cw_q13         q13       vss {cw}
-Cw_nc_load1    nc_load1  vss {cw}
-Cw_nc_load2    nc_load2  vss {cw}
-Cw_nc_load3    nc_load3  vss {cw}
-Cw_nc_load4    nc_load4  vss {cw}
-Cw_nc_load5    nc_load5  vss {cw}
-Cw_nc_load6    nc_load6  vss {cw}
-Cw_nc_load7    nc_load7  vss {cw}
-Cw_nc_load8    nc_load8  vss {cw}
-Cw_nc_load9    nc_load9  vss {cw}
-Cw_nc_load10   nc_load10 vss {cw}
-Cw_nc_load11   nc_load11 vss {cw}
-Cw_nc_load12   nc_load12 vss {cw}
-Cw_nc_load13   nc_load13 vss {cw}
+Cw_clock_in  clock_in  vss {cw}
+Cw_clock_n   clock_n   vss {cw}
+Cw_clock     clock     vss {cw}
+Cw_clock_b   clock_b   vss {cw}
+Cw_data1     data1     vss {cw}
+Cw_mp1       mp1       vss {cw}
+Cw_mn1       mn1       vss {cw}
+Cw_m1        m1        vss {cw}
+Cw_mi1       mi1       vss {cw}
+Cw_sp1       sp1       vss {cw}
+Cw_sn1       sn1       vss {cw}
+Cw_s1        s1        vss {cw}
+Cw_q1        q1        vss {cw}
+Cw_data2     data2     vss {cw}
+Cw_mp2       mp2       vss {cw}
+Cw_mn2       mn2       vss {cw}
+Cw_m2        m2        vss {cw}
+Cw_mi2       mi2       vss {cw}
+Cw_sp2       sp2       vss {cw}
+Cw_sn2       sn2       vss {cw}
+Cw_s2        s2        vss {cw}
+Cw_q2        q2        vss {cw}
+Cw_data3     data3     vss {cw}
+Cw_mp3       mp3       vss {cw}
+Cw_mn3       mn3       vss {cw}
+Cw_m3        m3        vss {cw}
+Cw_mi3       mi3       vss {cw}
+Cw_sp3       sp3       vss {cw}
+Cw_sn3       sn3       vss {cw}
+Cw_s3        s3        vss {cw}
+Cw_q3        q3        vss {cw}
+Cw_data4     data4     vss {cw}
+Cw_mp4       mp4       vss {cw}
+Cw_mn4       mn4       vss {cw}
+Cw_m4        m4        vss {cw}
+Cw_mi4       mi4       vss {cw}
+Cw_sp4       sp4       vss {cw}
+Cw_sn4       sn4       vss {cw}
+Cw_s4        s4        vss {cw}
+Cw_q4        q4        vss {cw}
+Cw_data5     data5     vss {cw}
+Cw_mp5       mp5       vss {cw}
+Cw_mn5       mn5       vss {cw}
+Cw_m5        m5        vss {cw}
+Cw_mi5       mi5       vss {cw}
+Cw_sp5       sp5       vss {cw}
+Cw_sn5       sn5       vss {cw}
+Cw_s5        s5        vss {cw}
+Cw_q5        q5        vss {cw}
+Cw_data6     data6     vss {cw}
+Cw_mp6       mp6       vss {cw}
+Cw_mn6       mn6       vss {cw}
+Cw_m6        m6        vss {cw}
+Cw_mi6       mi6       vss {cw}
+Cw_sp6       sp6       vss {cw}
+Cw_sn6       sn6       vss {cw}
+Cw_s6        s6        vss {cw}
+Cw_q6        q6        vss {cw}
+Cw_data7     data7     vss {cw}
+Cw_mp7       mp7       vss {cw}
+Cw_mn7       mn7       vss {cw}
+Cw_m7        m7        vss {cw}
+Cw_mi7       mi7       vss {cw}
+Cw_sp7       sp7       vss {cw}
+Cw_sn7       sn7       vss {cw}
+Cw_s7        s7        vss {cw}
+Cw_q7        q7        vss {cw}
+Cw_data8     data8     vss {cw}
+Cw_mp8       mp8       vss {cw}
+Cw_mn8       mn8       vss {cw}
+Cw_m8        m8        vss {cw}
+Cw_mi8       mi8       vss {cw}
+Cw_sp8       sp8       vss {cw}
+Cw_sn8       sn8       vss {cw}
+Cw_s8        s8        vss {cw}
+Cw_q8        q8        vss {cw}
+Cw_data9     data9     vss {cw}
+Cw_mp9       mp9       vss {cw}
+Cw_mn9       mn9       vss {cw}
+Cw_m9        m9        vss {cw}
+Cw_mi9       mi9       vss {cw}
+Cw_sp9       sp9       vss {cw}
+Cw_sn9       sn9       vss {cw}
+Cw_s9        s9        vss {cw}
+Cw_q9        q9        vss {cw}
+Cw_data10    data10    vss {cw}
+Cw_mp10      mp10      vss {cw}
+Cw_mn10      mn10      vss {cw}
+Cw_m10       m10       vss {cw}
+Cw_mi10      mi10      vss {cw}
+Cw_sp10      sp10      vss {cw}
+Cw_sn10      sn10      vss {cw}
+Cw_s10       s10       vss {cw}
+Cw_q10       q10       vss {cw}
+Cw_data11    data11    vss {cw}
+Cw_mp11      mp11      vss {cw}
+Cw_mn11      mn11      vss {cw}
+Cw_m11       m11       vss {cw}
+Cw_mi11      mi11      vss {cw}
+Cw_sp11      sp11      vss {cw}
+Cw_sn11      sn11      vss {cw}
+Cw_s11       s11       vss {cw}
+Cw_q11       q11       vss {cw}
+Cw_data12    data12    vss {cw}
+Cw_mp12      mp12      vss {cw}
+Cw_mn12      mn12      vss {cw}
+Cw_m12       m12       vss {cw}
+Cw_mi12      mi12      vss {cw}
+Cw_sp12      sp12      vss {cw}
+Cw_sn12      sn12      vss {cw}
+Cw_s12       s12       vss {cw}
+Cw_q12       q12       vss {cw}
+Cw_data13    data13    vss {cw}
+Cw_mp13      mp13      vss {cw}
+Cw_mn13      mn13      vss {cw}
+Cw_m13       m13       vss {cw}
+Cw_mi13      mi13      vss {cw}
+Cw_sp13      sp13      vss {cw}
+Cw_sn13      sn13      vss {cw}
+Cw_s13       s13       vss {cw}
+Cw_q13       q13       vss {cw}
 .ends tapsamp
