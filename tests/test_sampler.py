@@ -2,12 +2,15 @@
 # test_sampler.py : sampling instant of the tap sampler bench
 # ==============================================================================
 import importlib.util
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-BENCH = Path(__file__).resolve().parents[1] / "bench"
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "bench"
+CELL = ROOT / "cells" / "tapsamp.sp"
 spec = importlib.util.spec_from_file_location("sampler", BENCH / "sampler.py")
 sampler = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(sampler)
@@ -89,3 +92,50 @@ def test_deck_places_each_skew_on_its_tap():
 def test_deck_needs_thirteen_skews():
     with pytest.raises(ValueError):
         sampler.skew_deck(np.zeros(12), 0.7, 100e-12, "test")
+
+
+# ------------------------------------------------------------------------------
+# Cell
+# ------------------------------------------------------------------------------
+
+def cell_lines():
+    """Instance lines of the cell with continuations joined and comments dropped."""
+    text = CELL.read_text().replace("\n+", " ")
+    lines = [line.split("$")[0].strip() for line in text.splitlines()]
+    return [line for line in lines if line and not line.startswith("*")]
+
+
+def test_ports_are_unchanged():
+    header = next(line for line in cell_lines() if line.startswith(".subckt"))
+    taps = [f"tap{k}" for k in range(14)]
+    samples = [f"q{k}" for k in range(1, 14)]
+    assert header.split()[1:] == ["tapsamp", *taps, *samples, "vdd", "vss"]
+
+
+def test_every_tap_drives_one_buffer_input_alone():
+    for k in range(14):
+        users = [line.split() for line in cell_lines()
+                 if f"tap{k}" in line.split() and not line.startswith(".subckt")]
+        assert len(users) == 1, f"tap{k}"
+        fields = users[0]
+        assert fields[0].startswith("X") and fields[-1] == "BUFx2_ASAP7_75t_R"
+        assert fields[3] == f"tap{k}"
+
+
+def test_own_finfets_carry_their_mismatch():
+    devices = [line for line in cell_lines() if line.startswith("N")]
+    assert devices
+    for line in devices:
+        nfin = re.search(r"nfin=(\d+)", line).group(1)
+        assert f"delvtrand={{dvt({nfin})}}" in line, line
+
+
+def test_no_multiplier_on_any_instance():
+    assert not any(re.search(r"\bm\s*=", line, re.IGNORECASE) for line in cell_lines())
+
+
+@pytest.mark.parametrize("node", ["m", "mi", "s"])
+def test_latch_nodes_carry_capacitance(node):
+    caps = {line.split()[1] for line in cell_lines()
+            if line.startswith("C") and not line.startswith("Cw_")}
+    assert {f"{node}{k}" for k in range(1, 14)} <= caps
