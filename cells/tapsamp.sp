@@ -33,23 +33,26 @@ Xdata13  vss vdd tap13  data13   BUFx2_ASAP7_75t_R
 * slave from being open together at either edge.
 Nck1_n    clock_n  clock_in vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ clock_in load near that of a data net
 Nck1_p    clock_n  clock_in vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ same, and most of the clock delay
-Nck2_n    clock    clock_n  vss    vss  nmos_rvt nfin=24 l=20n delvtrand={dvt(24)}       $ drives 26 gates of 2 to 4 fins and the complement
+Nck2_n    clock    clock_n  vss    vss  nmos_rvt nfin=24 l=20n delvtrand={dvt(24)}       $ drives 39 gates of 1 to 4 fins and the complement
 Nck2_p    clock    clock_n  vdd    vdd  pmos_rvt nfin=24 l=20n delvtrand={dvt(24)}       $ same
-Nckb_n    clock_b  clock    vss    vss  nmos_rvt nfin=8  l=20n delvtrand={dvt(8)}        $ drives 26 gates of 2 fins
+Nckb_n    clock_b  clock    vss    vss  nmos_rvt nfin=8  l=20n delvtrand={dvt(8)}        $ drives 39 gates of 1 and 2 fins
 Nckb_p    clock_b  clock    vdd    vdd  pmos_rvt nfin=8  l=20n delvtrand={dvt(8)}        $ same
 
 * ------------------------------------------------------------------------------
 * Flip-flops
 * ------------------------------------------------------------------------------
-* Master C2MOS latch open while clock is low, with a weak keeper, then a slave
-* C2MOS latch open while clock is high, whose keeper holds q static. The
-* master inverts the data and the slave inverts it back, so q[k] is tap k.
+* A C2MOS master open while clock is low feeds a C2MOS slave open while clock
+* is high. The master inverts the data and the slave inverts it back, so q[k]
+* is tap k, and the slave's weak keeper holds q static between edges.
+* The master keeper is clocked and opens only with the master closed. At the
+* DC point clock is low, so the master is then a plain inverter. A weak
+* keeper there left the whole IP without a DC point under KLU.
 * Bits 2 to 13 repeat bit 1 device for device.
 
 * Bit 1
-Nmd_p1    mp1      data1    vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}        $ pulls m up as fast as the NMOS side pulls down
+Nmd_p1    mp1      data1    vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}        $ 4 fins against 2 NMOS, so m rises as fast as it falls
 Nmc_p1    m1       clock    mp1    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}        $ same
-Nmc_n1    m1       clock_b  mn1    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ overpowers the keeper within a few ps
+Nmc_n1    m1       clock_b  mn1    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ speed of m sets the sampling instant
 Nmd_n1    mn1      data1    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ same
 Nmf_n1    mi1      m1       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}        $ minimum, drives the keeper and slave
 Nmf_p1    mi1      m1       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}        $ minimum
@@ -57,13 +60,13 @@ Nmkd_p1   kp1      mi1      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)
 Nmkc_p1   m1       clock_b  kp1    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}        $ same
 Nmkc_n1   m1       clock    kn1    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}        $ same
 Nmkd_n1   kn1      mi1      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}        $ same
-Nsd_p1    sp1      mi1      vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ wins over the 80 nm keeper at ss
+Nsd_p1    sp1      mi1      vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ overpowers the 80 nm keeper at ss
 Nsc_p1    s1       clock_b  sp1    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ same
 Nsc_n1    s1       clock    sn1    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ same as the PMOS side
 Nsd_n1    sn1      mi1      vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ same
 Nsf_n1    q1       s1       vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ drives q into the logic
 Nsf_p1    q1       s1       vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ same
-Nsk_n1    s1       q1       vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}        $ weak keeper, as in the master
+Nsk_n1    s1       q1       vss    vss  nmos_rvt nfin=1  l=80n delvtrand={dvt(1)}        $ weak keeper, long so that the stack wins
 Nsk_p1    s1       q1       vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)}        $ same
 
 * Bit 2
