@@ -44,9 +44,10 @@ Nckb_p    clock_b  clock    vdd    vdd  pmos_rvt nfin=8  l=20n delvtrand={dvt(8)
 * A C2MOS master open while clock is low feeds a C2MOS slave open while clock
 * is high. The master inverts the data and the slave inverts it back, so q[k]
 * is tap k, and the slave's weak keeper holds q static between edges.
-* The master keeper is clocked and opens only with the master closed. At the
-* DC point clock is low, so the master is then a plain inverter. A weak
-* keeper there left the whole IP without a DC point under KLU.
+* The master keeper is an inverter behind a transmission gate that conducts
+* only while the master is closed. At the DC point clock is low, so the
+* master is then a plain inverter. A weak keeper there, or a C2MOS keeper with
+* its floating stack node, left the whole IP without a DC point under KLU.
 * Bits 2 to 13 repeat bit 1 device for device.
 
 * Bit 1
@@ -56,10 +57,10 @@ Nmc_n1    m1       clock_b  mn1    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)
 Nmd_n1    mn1      data1    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ same
 Nmf_n1    mi1      m1       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}        $ minimum, drives the keeper and slave
 Nmf_p1    mi1      m1       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}        $ minimum
-Nmkd_p1   kp1      mi1      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}        $ keeper, holds m only
-Nmkc_p1   m1       clock_b  kp1    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}        $ same
-Nmkc_n1   m1       clock    kn1    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}        $ same
-Nmkd_n1   kn1      mi1      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}        $ same
+Nmki_n1   mk1      mi1      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}        $ holds m only, no fight with the stack
+Nmki_p1   mk1      mi1      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}        $ same
+Nmkt_n1   m1       clock    mk1    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}        $ same
+Nmkt_p1   m1       clock_b  mk1    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}        $ same
 Nsd_p1    sp1      mi1      vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ overpowers the 80 nm keeper at ss
 Nsc_p1    s1       clock_b  sp1    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ same
 Nsc_n1    s1       clock    sn1    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ same as the PMOS side
@@ -76,10 +77,10 @@ Nmc_n2    m2       clock_b  mn2    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)
 Nmd_n2    mn2      data2    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nmf_n2    mi2      m2       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmf_p2    mi2      m2       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkd_p2   kp2      mi2      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkc_p2   m2       clock_b  kp2    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkc_n2   m2       clock    kn2    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkd_n2   kn2      mi2      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmki_n2   mk2      mi2      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmki_p2   mk2      mi2      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmkt_n2   m2       clock    mk2    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmkt_p2   m2       clock_b  mk2    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nsd_p2    sp2      mi2      vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nsc_p2    s2       clock_b  sp2    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nsc_n2    s2       clock    sn2    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
@@ -96,10 +97,10 @@ Nmc_n3    m3       clock_b  mn3    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)
 Nmd_n3    mn3      data3    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nmf_n3    mi3      m3       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmf_p3    mi3      m3       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkd_p3   kp3      mi3      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkc_p3   m3       clock_b  kp3    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkc_n3   m3       clock    kn3    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkd_n3   kn3      mi3      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmki_n3   mk3      mi3      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmki_p3   mk3      mi3      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmkt_n3   m3       clock    mk3    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmkt_p3   m3       clock_b  mk3    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nsd_p3    sp3      mi3      vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nsc_p3    s3       clock_b  sp3    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nsc_n3    s3       clock    sn3    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
@@ -116,10 +117,10 @@ Nmc_n4    m4       clock_b  mn4    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)
 Nmd_n4    mn4      data4    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nmf_n4    mi4      m4       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmf_p4    mi4      m4       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkd_p4   kp4      mi4      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkc_p4   m4       clock_b  kp4    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkc_n4   m4       clock    kn4    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkd_n4   kn4      mi4      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmki_n4   mk4      mi4      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmki_p4   mk4      mi4      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmkt_n4   m4       clock    mk4    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmkt_p4   m4       clock_b  mk4    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nsd_p4    sp4      mi4      vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nsc_p4    s4       clock_b  sp4    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nsc_n4    s4       clock    sn4    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
@@ -136,10 +137,10 @@ Nmc_n5    m5       clock_b  mn5    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)
 Nmd_n5    mn5      data5    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nmf_n5    mi5      m5       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmf_p5    mi5      m5       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkd_p5   kp5      mi5      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkc_p5   m5       clock_b  kp5    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkc_n5   m5       clock    kn5    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkd_n5   kn5      mi5      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmki_n5   mk5      mi5      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmki_p5   mk5      mi5      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmkt_n5   m5       clock    mk5    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmkt_p5   m5       clock_b  mk5    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nsd_p5    sp5      mi5      vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nsc_p5    s5       clock_b  sp5    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nsc_n5    s5       clock    sn5    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
@@ -156,10 +157,10 @@ Nmc_n6    m6       clock_b  mn6    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)
 Nmd_n6    mn6      data6    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nmf_n6    mi6      m6       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmf_p6    mi6      m6       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkd_p6   kp6      mi6      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkc_p6   m6       clock_b  kp6    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkc_n6   m6       clock    kn6    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkd_n6   kn6      mi6      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmki_n6   mk6      mi6      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmki_p6   mk6      mi6      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmkt_n6   m6       clock    mk6    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmkt_p6   m6       clock_b  mk6    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nsd_p6    sp6      mi6      vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nsc_p6    s6       clock_b  sp6    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nsc_n6    s6       clock    sn6    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
@@ -176,10 +177,10 @@ Nmc_n7    m7       clock_b  mn7    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)
 Nmd_n7    mn7      data7    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nmf_n7    mi7      m7       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmf_p7    mi7      m7       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkd_p7   kp7      mi7      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkc_p7   m7       clock_b  kp7    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkc_n7   m7       clock    kn7    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkd_n7   kn7      mi7      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmki_n7   mk7      mi7      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmki_p7   mk7      mi7      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmkt_n7   m7       clock    mk7    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmkt_p7   m7       clock_b  mk7    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nsd_p7    sp7      mi7      vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nsc_p7    s7       clock_b  sp7    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nsc_n7    s7       clock    sn7    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
@@ -196,10 +197,10 @@ Nmc_n8    m8       clock_b  mn8    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)
 Nmd_n8    mn8      data8    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nmf_n8    mi8      m8       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmf_p8    mi8      m8       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkd_p8   kp8      mi8      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkc_p8   m8       clock_b  kp8    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkc_n8   m8       clock    kn8    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkd_n8   kn8      mi8      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmki_n8   mk8      mi8      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmki_p8   mk8      mi8      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmkt_n8   m8       clock    mk8    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmkt_p8   m8       clock_b  mk8    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nsd_p8    sp8      mi8      vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nsc_p8    s8       clock_b  sp8    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nsc_n8    s8       clock    sn8    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
@@ -216,10 +217,10 @@ Nmc_n9    m9       clock_b  mn9    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)
 Nmd_n9    mn9      data9    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nmf_n9    mi9      m9       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmf_p9    mi9      m9       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkd_p9   kp9      mi9      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkc_p9   m9       clock_b  kp9    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkc_n9   m9       clock    kn9    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkd_n9   kn9      mi9      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmki_n9   mk9      mi9      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmki_p9   mk9      mi9      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmkt_n9   m9       clock    mk9    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmkt_p9   m9       clock_b  mk9    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nsd_p9    sp9      mi9      vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nsc_p9    s9       clock_b  sp9    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nsc_n9    s9       clock    sn9    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
@@ -236,10 +237,10 @@ Nmc_n10   m10      clock_b  mn10   vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)
 Nmd_n10   mn10     data10   vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nmf_n10   mi10     m10      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmf_p10   mi10     m10      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkd_p10  kp10     mi10     vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkc_p10  m10      clock_b  kp10   vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkc_n10  m10      clock    kn10   vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkd_n10  kn10     mi10     vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmki_n10  mk10     mi10     vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmki_p10  mk10     mi10     vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmkt_n10  m10      clock    mk10   vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmkt_p10  m10      clock_b  mk10   vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nsd_p10   sp10     mi10     vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nsc_p10   s10      clock_b  sp10   vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nsc_n10   s10      clock    sn10   vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
@@ -256,10 +257,10 @@ Nmc_n11   m11      clock_b  mn11   vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)
 Nmd_n11   mn11     data11   vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nmf_n11   mi11     m11      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmf_p11   mi11     m11      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkd_p11  kp11     mi11     vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkc_p11  m11      clock_b  kp11   vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkc_n11  m11      clock    kn11   vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkd_n11  kn11     mi11     vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmki_n11  mk11     mi11     vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmki_p11  mk11     mi11     vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmkt_n11  m11      clock    mk11   vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmkt_p11  m11      clock_b  mk11   vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nsd_p11   sp11     mi11     vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nsc_p11   s11      clock_b  sp11   vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nsc_n11   s11      clock    sn11   vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
@@ -276,10 +277,10 @@ Nmc_n12   m12      clock_b  mn12   vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)
 Nmd_n12   mn12     data12   vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nmf_n12   mi12     m12      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmf_p12   mi12     m12      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkd_p12  kp12     mi12     vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkc_p12  m12      clock_b  kp12   vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkc_n12  m12      clock    kn12   vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkd_n12  kn12     mi12     vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmki_n12  mk12     mi12     vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmki_p12  mk12     mi12     vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmkt_n12  m12      clock    mk12   vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmkt_p12  m12      clock_b  mk12   vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nsd_p12   sp12     mi12     vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nsc_p12   s12      clock_b  sp12   vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nsc_n12   s12      clock    sn12   vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
@@ -296,10 +297,10 @@ Nmc_n13   m13      clock_b  mn13   vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)
 Nmd_n13   mn13     data13   vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nmf_n13   mi13     m13      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmf_p13   mi13     m13      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkd_p13  kp13     mi13     vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkc_p13  m13      clock_b  kp13   vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkc_n13  m13      clock    kn13   vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
-Nmkd_n13  kn13     mi13     vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmki_n13  mk13     mi13     vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmki_p13  mk13     mi13     vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmkt_n13  m13      clock    mk13   vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
+Nmkt_p13  m13      clock_b  mk13   vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nsd_p13   sp13     mi13     vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nsc_p13   s13      clock_b  sp13   vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
 Nsc_n13   s13      clock    sn13   vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
@@ -367,8 +368,7 @@ Cw_mp1       mp1       vss {cw}
 Cw_mn1       mn1       vss {cw}
 Cw_m1        m1        vss {cw}
 Cw_mi1       mi1       vss {cw}
-Cw_kp1       kp1       vss {cw}
-Cw_kn1       kn1       vss {cw}
+Cw_mk1       mk1       vss {cw}
 Cw_sp1       sp1       vss {cw}
 Cw_sn1       sn1       vss {cw}
 Cw_s1        s1        vss {cw}
@@ -378,8 +378,7 @@ Cw_mp2       mp2       vss {cw}
 Cw_mn2       mn2       vss {cw}
 Cw_m2        m2        vss {cw}
 Cw_mi2       mi2       vss {cw}
-Cw_kp2       kp2       vss {cw}
-Cw_kn2       kn2       vss {cw}
+Cw_mk2       mk2       vss {cw}
 Cw_sp2       sp2       vss {cw}
 Cw_sn2       sn2       vss {cw}
 Cw_s2        s2        vss {cw}
@@ -389,8 +388,7 @@ Cw_mp3       mp3       vss {cw}
 Cw_mn3       mn3       vss {cw}
 Cw_m3        m3        vss {cw}
 Cw_mi3       mi3       vss {cw}
-Cw_kp3       kp3       vss {cw}
-Cw_kn3       kn3       vss {cw}
+Cw_mk3       mk3       vss {cw}
 Cw_sp3       sp3       vss {cw}
 Cw_sn3       sn3       vss {cw}
 Cw_s3        s3        vss {cw}
@@ -400,8 +398,7 @@ Cw_mp4       mp4       vss {cw}
 Cw_mn4       mn4       vss {cw}
 Cw_m4        m4        vss {cw}
 Cw_mi4       mi4       vss {cw}
-Cw_kp4       kp4       vss {cw}
-Cw_kn4       kn4       vss {cw}
+Cw_mk4       mk4       vss {cw}
 Cw_sp4       sp4       vss {cw}
 Cw_sn4       sn4       vss {cw}
 Cw_s4        s4        vss {cw}
@@ -411,8 +408,7 @@ Cw_mp5       mp5       vss {cw}
 Cw_mn5       mn5       vss {cw}
 Cw_m5        m5        vss {cw}
 Cw_mi5       mi5       vss {cw}
-Cw_kp5       kp5       vss {cw}
-Cw_kn5       kn5       vss {cw}
+Cw_mk5       mk5       vss {cw}
 Cw_sp5       sp5       vss {cw}
 Cw_sn5       sn5       vss {cw}
 Cw_s5        s5        vss {cw}
@@ -422,8 +418,7 @@ Cw_mp6       mp6       vss {cw}
 Cw_mn6       mn6       vss {cw}
 Cw_m6        m6        vss {cw}
 Cw_mi6       mi6       vss {cw}
-Cw_kp6       kp6       vss {cw}
-Cw_kn6       kn6       vss {cw}
+Cw_mk6       mk6       vss {cw}
 Cw_sp6       sp6       vss {cw}
 Cw_sn6       sn6       vss {cw}
 Cw_s6        s6        vss {cw}
@@ -433,8 +428,7 @@ Cw_mp7       mp7       vss {cw}
 Cw_mn7       mn7       vss {cw}
 Cw_m7        m7        vss {cw}
 Cw_mi7       mi7       vss {cw}
-Cw_kp7       kp7       vss {cw}
-Cw_kn7       kn7       vss {cw}
+Cw_mk7       mk7       vss {cw}
 Cw_sp7       sp7       vss {cw}
 Cw_sn7       sn7       vss {cw}
 Cw_s7        s7        vss {cw}
@@ -444,8 +438,7 @@ Cw_mp8       mp8       vss {cw}
 Cw_mn8       mn8       vss {cw}
 Cw_m8        m8        vss {cw}
 Cw_mi8       mi8       vss {cw}
-Cw_kp8       kp8       vss {cw}
-Cw_kn8       kn8       vss {cw}
+Cw_mk8       mk8       vss {cw}
 Cw_sp8       sp8       vss {cw}
 Cw_sn8       sn8       vss {cw}
 Cw_s8        s8        vss {cw}
@@ -455,8 +448,7 @@ Cw_mp9       mp9       vss {cw}
 Cw_mn9       mn9       vss {cw}
 Cw_m9        m9        vss {cw}
 Cw_mi9       mi9       vss {cw}
-Cw_kp9       kp9       vss {cw}
-Cw_kn9       kn9       vss {cw}
+Cw_mk9       mk9       vss {cw}
 Cw_sp9       sp9       vss {cw}
 Cw_sn9       sn9       vss {cw}
 Cw_s9        s9        vss {cw}
@@ -466,8 +458,7 @@ Cw_mp10      mp10      vss {cw}
 Cw_mn10      mn10      vss {cw}
 Cw_m10       m10       vss {cw}
 Cw_mi10      mi10      vss {cw}
-Cw_kp10      kp10      vss {cw}
-Cw_kn10      kn10      vss {cw}
+Cw_mk10      mk10      vss {cw}
 Cw_sp10      sp10      vss {cw}
 Cw_sn10      sn10      vss {cw}
 Cw_s10       s10       vss {cw}
@@ -477,8 +468,7 @@ Cw_mp11      mp11      vss {cw}
 Cw_mn11      mn11      vss {cw}
 Cw_m11       m11       vss {cw}
 Cw_mi11      mi11      vss {cw}
-Cw_kp11      kp11      vss {cw}
-Cw_kn11      kn11      vss {cw}
+Cw_mk11      mk11      vss {cw}
 Cw_sp11      sp11      vss {cw}
 Cw_sn11      sn11      vss {cw}
 Cw_s11       s11       vss {cw}
@@ -488,8 +478,7 @@ Cw_mp12      mp12      vss {cw}
 Cw_mn12      mn12      vss {cw}
 Cw_m12       m12       vss {cw}
 Cw_mi12      mi12      vss {cw}
-Cw_kp12      kp12      vss {cw}
-Cw_kn12      kn12      vss {cw}
+Cw_mk12      mk12      vss {cw}
 Cw_sp12      sp12      vss {cw}
 Cw_sn12      sn12      vss {cw}
 Cw_s12       s12       vss {cw}
@@ -499,8 +488,7 @@ Cw_mp13      mp13      vss {cw}
 Cw_mn13      mn13      vss {cw}
 Cw_m13       m13       vss {cw}
 Cw_mi13      mi13      vss {cw}
-Cw_kp13      kp13      vss {cw}
-Cw_kn13      kn13      vss {cw}
+Cw_mk13      mk13      vss {cw}
 Cw_sp13      sp13      vss {cw}
 Cw_sn13      sn13      vss {cw}
 Cw_s13       s13       vss {cw}
