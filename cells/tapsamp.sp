@@ -316,45 +316,45 @@ Nsk_p13   s13      q13      vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)
 * The OSDI model has no Newton limiting, so every latch node carries about
 * 1 fF in all. m takes less, because its own gates and drains bring the rest
 * and its charge time sets the sampling instant.
-Cm1   m1    vss {0.5f*cspread}
+Cm1    m1    vss {0.5f*cspread}
 Cmi1   mi1   vss {1f*cspread}
-Cs1   s1    vss {1f*cspread}
-Cm2   m2    vss {0.5f*cspread}
+Cs1    s1    vss {1f*cspread}
+Cm2    m2    vss {0.5f*cspread}
 Cmi2   mi2   vss {1f*cspread}
-Cs2   s2    vss {1f*cspread}
-Cm3   m3    vss {0.5f*cspread}
+Cs2    s2    vss {1f*cspread}
+Cm3    m3    vss {0.5f*cspread}
 Cmi3   mi3   vss {1f*cspread}
-Cs3   s3    vss {1f*cspread}
-Cm4   m4    vss {0.5f*cspread}
+Cs3    s3    vss {1f*cspread}
+Cm4    m4    vss {0.5f*cspread}
 Cmi4   mi4   vss {1f*cspread}
-Cs4   s4    vss {1f*cspread}
-Cm5   m5    vss {0.5f*cspread}
+Cs4    s4    vss {1f*cspread}
+Cm5    m5    vss {0.5f*cspread}
 Cmi5   mi5   vss {1f*cspread}
-Cs5   s5    vss {1f*cspread}
-Cm6   m6    vss {0.5f*cspread}
+Cs5    s5    vss {1f*cspread}
+Cm6    m6    vss {0.5f*cspread}
 Cmi6   mi6   vss {1f*cspread}
-Cs6   s6    vss {1f*cspread}
-Cm7   m7    vss {0.5f*cspread}
+Cs6    s6    vss {1f*cspread}
+Cm7    m7    vss {0.5f*cspread}
 Cmi7   mi7   vss {1f*cspread}
-Cs7   s7    vss {1f*cspread}
-Cm8   m8    vss {0.5f*cspread}
+Cs7    s7    vss {1f*cspread}
+Cm8    m8    vss {0.5f*cspread}
 Cmi8   mi8   vss {1f*cspread}
-Cs8   s8    vss {1f*cspread}
-Cm9   m9    vss {0.5f*cspread}
+Cs8    s8    vss {1f*cspread}
+Cm9    m9    vss {0.5f*cspread}
 Cmi9   mi9   vss {1f*cspread}
-Cs9   s9    vss {1f*cspread}
-Cm10  m10   vss {0.5f*cspread}
+Cs9    s9    vss {1f*cspread}
+Cm10   m10   vss {0.5f*cspread}
 Cmi10  mi10  vss {1f*cspread}
-Cs10  s10   vss {1f*cspread}
-Cm11  m11   vss {0.5f*cspread}
+Cs10   s10   vss {1f*cspread}
+Cm11   m11   vss {0.5f*cspread}
 Cmi11  mi11  vss {1f*cspread}
-Cs11  s11   vss {1f*cspread}
-Cm12  m12   vss {0.5f*cspread}
+Cs11   s11   vss {1f*cspread}
+Cm12   m12   vss {0.5f*cspread}
 Cmi12  mi12  vss {1f*cspread}
-Cs12  s12   vss {1f*cspread}
-Cm13  m13   vss {0.5f*cspread}
+Cs12   s12   vss {1f*cspread}
+Cm13   m13   vss {0.5f*cspread}
 Cmi13  mi13  vss {1f*cspread}
-Cs13  s13   vss {1f*cspread}
+Cs13   s13   vss {1f*cspread}
 
 * ------------------------------------------------------------------------------
 * Wire load
