@@ -35,7 +35,7 @@ Nck1_n    clock_n  clock_in vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)
 Nck1_p    clock_n  clock_in vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ same, and most of the clock delay
 Nck2_n    clock    clock_n  vss    vss  nmos_rvt nfin=24 l=20n delvtrand={dvt(24)}       $ drives 39 gates of 1 to 4 fins and the complement
 Nck2_p    clock    clock_n  vdd    vdd  pmos_rvt nfin=24 l=20n delvtrand={dvt(24)}       $ same
-Nckb_n    clock_b  clock    vss    vss  nmos_rvt nfin=8  l=20n delvtrand={dvt(8)}        $ drives 39 gates of 1 and 2 fins
+Nckb_n    clock_b  clock    vss    vss  nmos_rvt nfin=8  l=20n delvtrand={dvt(8)}        $ drives 39 gates of 1 to 3 fins
 Nckb_p    clock_b  clock    vdd    vdd  pmos_rvt nfin=8  l=20n delvtrand={dvt(8)}        $ same
 
 * ------------------------------------------------------------------------------
@@ -51,10 +51,10 @@ Nckb_p    clock_b  clock    vdd    vdd  pmos_rvt nfin=8  l=20n delvtrand={dvt(8)
 * Bits 2 to 13 repeat bit 1 device for device.
 
 * Bit 1
-Nmd_p1    mp1      data1    vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}        $ 4 fins against 2 NMOS, so m rises as fast as it falls
+Nmd_p1    mp1      data1    vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}        $ 4 fins against 3 NMOS, so m rises about as fast as it falls
 Nmc_p1    m1       clock    mp1    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}        $ same
-Nmc_n1    m1       clock_b  mn1    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ speed of m sets the sampling instant
-Nmd_n1    mn1      data1    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}        $ same
+Nmc_n1    m1       clock_b  mn1    vss  nmos_rvt nfin=3  l=20n delvtrand={dvt(3)}        $ speed of m sets the sampling instant
+Nmd_n1    mn1      data1    vss    vss  nmos_rvt nfin=3  l=20n delvtrand={dvt(3)}        $ same
 Nmf_n1    mi1      m1       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}        $ minimum, drives the keeper and slave
 Nmf_p1    mi1      m1       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}        $ minimum
 Nmki_n1   mk1      mi1      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}        $ holds m only, no fight with the stack
@@ -73,8 +73,8 @@ Nsk_p1    s1       q1       vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)
 * Bit 2
 Nmd_p2    mp2      data2    vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
 Nmc_p2    m2       clock    mp2    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
-Nmc_n2    m2       clock_b  mn2    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
-Nmd_n2    mn2      data2    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmc_n2    m2       clock_b  mn2    vss  nmos_rvt nfin=3  l=20n delvtrand={dvt(3)}
+Nmd_n2    mn2      data2    vss    vss  nmos_rvt nfin=3  l=20n delvtrand={dvt(3)}
 Nmf_n2    mi2      m2       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmf_p2    mi2      m2       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmki_n2   mk2      mi2      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
@@ -93,8 +93,8 @@ Nsk_p2    s2       q2       vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)
 * Bit 3
 Nmd_p3    mp3      data3    vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
 Nmc_p3    m3       clock    mp3    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
-Nmc_n3    m3       clock_b  mn3    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
-Nmd_n3    mn3      data3    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmc_n3    m3       clock_b  mn3    vss  nmos_rvt nfin=3  l=20n delvtrand={dvt(3)}
+Nmd_n3    mn3      data3    vss    vss  nmos_rvt nfin=3  l=20n delvtrand={dvt(3)}
 Nmf_n3    mi3      m3       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmf_p3    mi3      m3       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmki_n3   mk3      mi3      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
@@ -113,8 +113,8 @@ Nsk_p3    s3       q3       vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)
 * Bit 4
 Nmd_p4    mp4      data4    vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
 Nmc_p4    m4       clock    mp4    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
-Nmc_n4    m4       clock_b  mn4    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
-Nmd_n4    mn4      data4    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmc_n4    m4       clock_b  mn4    vss  nmos_rvt nfin=3  l=20n delvtrand={dvt(3)}
+Nmd_n4    mn4      data4    vss    vss  nmos_rvt nfin=3  l=20n delvtrand={dvt(3)}
 Nmf_n4    mi4      m4       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmf_p4    mi4      m4       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmki_n4   mk4      mi4      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
@@ -133,8 +133,8 @@ Nsk_p4    s4       q4       vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)
 * Bit 5
 Nmd_p5    mp5      data5    vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
 Nmc_p5    m5       clock    mp5    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
-Nmc_n5    m5       clock_b  mn5    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
-Nmd_n5    mn5      data5    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmc_n5    m5       clock_b  mn5    vss  nmos_rvt nfin=3  l=20n delvtrand={dvt(3)}
+Nmd_n5    mn5      data5    vss    vss  nmos_rvt nfin=3  l=20n delvtrand={dvt(3)}
 Nmf_n5    mi5      m5       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmf_p5    mi5      m5       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmki_n5   mk5      mi5      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
@@ -153,8 +153,8 @@ Nsk_p5    s5       q5       vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)
 * Bit 6
 Nmd_p6    mp6      data6    vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
 Nmc_p6    m6       clock    mp6    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
-Nmc_n6    m6       clock_b  mn6    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
-Nmd_n6    mn6      data6    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmc_n6    m6       clock_b  mn6    vss  nmos_rvt nfin=3  l=20n delvtrand={dvt(3)}
+Nmd_n6    mn6      data6    vss    vss  nmos_rvt nfin=3  l=20n delvtrand={dvt(3)}
 Nmf_n6    mi6      m6       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmf_p6    mi6      m6       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmki_n6   mk6      mi6      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
@@ -173,8 +173,8 @@ Nsk_p6    s6       q6       vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)
 * Bit 7
 Nmd_p7    mp7      data7    vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
 Nmc_p7    m7       clock    mp7    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
-Nmc_n7    m7       clock_b  mn7    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
-Nmd_n7    mn7      data7    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmc_n7    m7       clock_b  mn7    vss  nmos_rvt nfin=3  l=20n delvtrand={dvt(3)}
+Nmd_n7    mn7      data7    vss    vss  nmos_rvt nfin=3  l=20n delvtrand={dvt(3)}
 Nmf_n7    mi7      m7       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmf_p7    mi7      m7       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmki_n7   mk7      mi7      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
@@ -193,8 +193,8 @@ Nsk_p7    s7       q7       vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)
 * Bit 8
 Nmd_p8    mp8      data8    vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
 Nmc_p8    m8       clock    mp8    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
-Nmc_n8    m8       clock_b  mn8    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
-Nmd_n8    mn8      data8    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmc_n8    m8       clock_b  mn8    vss  nmos_rvt nfin=3  l=20n delvtrand={dvt(3)}
+Nmd_n8    mn8      data8    vss    vss  nmos_rvt nfin=3  l=20n delvtrand={dvt(3)}
 Nmf_n8    mi8      m8       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmf_p8    mi8      m8       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmki_n8   mk8      mi8      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
@@ -213,8 +213,8 @@ Nsk_p8    s8       q8       vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)
 * Bit 9
 Nmd_p9    mp9      data9    vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
 Nmc_p9    m9       clock    mp9    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
-Nmc_n9    m9       clock_b  mn9    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
-Nmd_n9    mn9      data9    vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmc_n9    m9       clock_b  mn9    vss  nmos_rvt nfin=3  l=20n delvtrand={dvt(3)}
+Nmd_n9    mn9      data9    vss    vss  nmos_rvt nfin=3  l=20n delvtrand={dvt(3)}
 Nmf_n9    mi9      m9       vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmf_p9    mi9      m9       vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmki_n9   mk9      mi9      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
@@ -233,8 +233,8 @@ Nsk_p9    s9       q9       vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)
 * Bit 10
 Nmd_p10   mp10     data10   vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
 Nmc_p10   m10      clock    mp10   vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
-Nmc_n10   m10      clock_b  mn10   vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
-Nmd_n10   mn10     data10   vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmc_n10   m10      clock_b  mn10   vss  nmos_rvt nfin=3  l=20n delvtrand={dvt(3)}
+Nmd_n10   mn10     data10   vss    vss  nmos_rvt nfin=3  l=20n delvtrand={dvt(3)}
 Nmf_n10   mi10     m10      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmf_p10   mi10     m10      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmki_n10  mk10     mi10     vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
@@ -253,8 +253,8 @@ Nsk_p10   s10      q10      vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)
 * Bit 11
 Nmd_p11   mp11     data11   vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
 Nmc_p11   m11      clock    mp11   vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
-Nmc_n11   m11      clock_b  mn11   vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
-Nmd_n11   mn11     data11   vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmc_n11   m11      clock_b  mn11   vss  nmos_rvt nfin=3  l=20n delvtrand={dvt(3)}
+Nmd_n11   mn11     data11   vss    vss  nmos_rvt nfin=3  l=20n delvtrand={dvt(3)}
 Nmf_n11   mi11     m11      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmf_p11   mi11     m11      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmki_n11  mk11     mi11     vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
@@ -273,8 +273,8 @@ Nsk_p11   s11      q11      vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)
 * Bit 12
 Nmd_p12   mp12     data12   vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
 Nmc_p12   m12      clock    mp12   vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
-Nmc_n12   m12      clock_b  mn12   vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
-Nmd_n12   mn12     data12   vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmc_n12   m12      clock_b  mn12   vss  nmos_rvt nfin=3  l=20n delvtrand={dvt(3)}
+Nmd_n12   mn12     data12   vss    vss  nmos_rvt nfin=3  l=20n delvtrand={dvt(3)}
 Nmf_n12   mi12     m12      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmf_p12   mi12     m12      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmki_n12  mk12     mi12     vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
@@ -293,8 +293,8 @@ Nsk_p12   s12      q12      vdd    vdd  pmos_rvt nfin=1  l=80n delvtrand={dvt(1)
 * Bit 13
 Nmd_p13   mp13     data13   vdd    vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
 Nmc_p13   m13      clock    mp13   vdd  pmos_rvt nfin=4  l=20n delvtrand={dvt(4)}
-Nmc_n13   m13      clock_b  mn13   vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
-Nmd_n13   mn13     data13   vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}
+Nmc_n13   m13      clock_b  mn13   vss  nmos_rvt nfin=3  l=20n delvtrand={dvt(3)}
+Nmd_n13   mn13     data13   vss    vss  nmos_rvt nfin=3  l=20n delvtrand={dvt(3)}
 Nmf_n13   mi13     m13      vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmf_p13   mi13     m13      vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
 Nmki_n13  mk13     mi13     vss    vss  nmos_rvt nfin=1  l=20n delvtrand={dvt(1)}
