@@ -299,9 +299,7 @@ def top_netlist(band, vdd, reference, preset, pfd_en):
         lines += [f"Vpreset preset  0 {preset}",
                   f"Vpfden  pfd_en  0 {pfd_en}"]
     lines += ["",
-              "* Reference through its source impedance",
-              "* The pad and wire capacitance keeps ref_in from being a stiff node, on",
-              "* which trap rang and stopped the whole IP at ff on a 3 ps step.",
+              "* Reference through its source impedance and the pad capacitance",
               f"Vref    ref_src 0 {reference}",
               "Rref    ref_src ref_in 50",
               "Cref    ref_in  0 200f",
@@ -507,13 +505,18 @@ def step_deck(band, vdd, period, cycles, vctrl0, enable, title, method=("trap", 
     the logic holds them in lock, and pfd_en rises at enable, which the PFD
     retimes to the next tap-0 edge.
 
-    The OSDI model has no Newton limiting, so a net of a fraction of a
-    femtofarad that switches inside one step can be driven volts past the
-    rails and turn to NaN. Trap with a 3 ps step is within 0.2 ps of a 2 ps
-    step, and trap and then gear at 2 ps are the fallbacks. KLU halves the CPU time of the
-    whole IP, but the latches of the kit flip-flops leave some operating
-    points without a solution under it, so the default solver is the
-    fallback. The reference starts at start.
+    The OSDI model has no Newton limiting, and ngspice starts every shorter
+    retry of a step that failed to converge from the failed iterate, which
+    the OSDI devices take as their operating point. One step that fails
+    therefore stops the run with "timestep too small", and the message names
+    ref_in only because it is the first node that no source fixes. At ff
+    the closer of a combiner pull-down stack empties the stack node, left
+    floating near 0.5 V, within a picosecond at each falling even tap. A
+    3 ps step across that edge does not converge and a 2.5 ps step does.
+    Trap at 3 ps agreed with 2 ps within 0.2 ps.
+    KLU halves the CPU time of the whole IP, but the latches of the kit
+    flip-flops leave some operating points without a solution under it, so
+    the default solver is the fallback. The reference starts at start.
     """
     integration, max_step, klu = method
     stop = start + cycles * period
