@@ -53,11 +53,12 @@ STEP_SHARE = 0.03           # phase step of the transistor run, line short, as a
 FIT_SKIP = 3                # first cycles of the step, while the edges in flight take up the change
 END_SHARE = 0.75            # largest share of the start error left at the end of the run
 OUT_PER_PERIOD = 6          # output edges a reference period in 6x mode
+# Trap at 2.5 ps is the first setting, because at ff a 3 ps step does not
+# converge across the emptying of a combiner stack node (decks.step_deck).
 # A run that stops on its time step is tried again at 2 ps, first with trap,
-# which passed the ff stop at 2.6 ns where gear at 3 ps did not, then with
-# gear. The default solver comes last, for an operating point that KLU
-# cannot find.
-STEP_SETTINGS = (("trap", 3e-12, True), ("trap", 2e-12, True), ("gear", 2e-12, True),
+# then with gear. The default solver comes last, for an operating point that
+# KLU cannot find.
+STEP_SETTINGS = (("trap", 2.5e-12, True), ("trap", 2e-12, True), ("gear", 2e-12, True),
                  ("gear", 2e-12, False))
 RTL = ROOT / "rtl"
 HARNESS = ROOT / "bench" / "lock_ctrl.sv"
