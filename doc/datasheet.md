@@ -15,7 +15,7 @@ The IP is built from the cells below. Every cell is one hand-written subcircuit 
 | input receiver | `rx.sp` | two inverters that square the reference into `ref_buf` |
 | delay stage | `vcdl_stage.sp` | two current-starved inverters, three binary switched loads on each node |
 | delay line | `vcdl.sp` | stage 0, twelve line stages and stage 13, with equal loads on taps 0 to 13 |
-| tap sampler | `tapsamp.sp` | thirteen kit flip-flops that sample taps 1 to 13 on the rising edge of tap 0 |
+| tap sampler | `tapsamp.sp` | thirteen static C2MOS master-slave flip-flops of its own that sample taps 1 to 13 on the rising edge of tap 0, clocked through two inverters that match the master's delay |
 | bias generator | `bias.sp` | regulated V-to-I, stage diodes and pump bias fed from one master, switched control window |
 | PFD | `pfd.sp` | two kit flip-flops with delayed reset and gated outputs, enable retimed by tap 0 |
 | charge pump | `cp.sp` | current steering, up source matched to the down source by construction and trimmed by a replica servo |
@@ -252,7 +252,7 @@ Every figure below names the run that made it. "Sign-off run" is the `signoff ru
 
 ### 6.1 Blocks of the loop
 
-The pump, PFD, transfer and start-up benches give the figures below (transistors, the cells of this release). The table gives the sign-off run of `.ci/run` on a clean clone of commit a257bd8. The sampler row comes from runs by hand on the cells before the V-to-I was redesigned, which the sampler does not use.
+The pump, PFD, transfer and start-up benches give the figures below (transistors, the cells of this release). The table gives the sign-off run of `.ci/run` on a clean clone of commit a257bd8. The sampler row comes from the sampler bench by hand on the flip-flops of commit 8bc4f0f (wire scale 1).
 
 | figure | limit | tt, wire scale 1 / 2 | ss, wire scale 1 / 2 | ff, wire scale 1 / 2 |
 |---|---|---|---|---|
@@ -262,7 +262,7 @@ The pump, PFD, transfer and start-up benches give the figures below (transistors
 | pump start-up, settling | at most 96 ns | 26.6 / 26.6 ns | 38.0 / 37.9 ns | 16.3 / 16.2 ns |
 | zero of net charge against skew | within 1 ps | 0.05 / 0.04 ps | 0.47 / 0.26 ps | 0.29 / -0.27 ps |
 | gain near zero over gain at 20 ps | at least 0.5 | 1.16 / 1.11 | 1.07 / 1.06 | 1.35 / 1.24 |
-| tap sampler instant after tap 0 (rising / falling data) | | -9.2 / +10.8 ps | -12.5 / +17.5 ps | -5.8 / +4.2 ps |
+| tap sampler instant after tap 0 (rising / falling data) | | +4.2 / +0.8 ps | +0.8 / -5.8 ps | +7.5 / +0.8 ps |
 
 The pump mismatch does not depend on the wire load, so one set of figures stands for both wire scales.
 
@@ -431,7 +431,7 @@ The block rows were met at every crossing with the margins below (same run).
 | detection of a missing reference (detector alone) | 10 to 30 ns | 11.2 to 26.0 ns |
 | nominal duty (combiner bench) | 47 to 53% | 50.01 to 50.39% |
 
-The band overlap is least at ss, 0.665 V, 125 C with passives at 0.8 (14.71%), where the line's intrinsic delay is a large share and the bias copies leave saturation at `vhi`, so the stage current there falls 15 to 18% short of `vctrl / R` (design failure 55). The loop bandwidth spans 10.57 MHz (ss_cold, `vhi`) to 36.84 MHz (ff_hot_high, `vlo`) at the band ends, and the lock point at ff_hot_high reaches 39.16 MHz, inside the row but with 0.8 MHz to spare, because the gain spread over the crossings is 3.7:1 against the row's 4:1. The zero of the pump charge at ff_hot_slow_rc (0.97 ps) has the least margin of the block rows. The three crossings that bound these rows (the line at ss_fast_rc, the model at ss_cold and at ff_hot_high) are kept as rows of the sign-off configuration, run by `crossings.py kept` in every sign-off run. The tap sampler instant lies within 21 ps of tap 0 at every crossing (20.8 ps falling at ss_fast_rc).
+The band overlap is least at ss, 0.665 V, 125 C with passives at 0.8 (14.71%), where the line's intrinsic delay is a large share and the bias copies leave saturation at `vhi`, so the stage current there falls 15 to 18% short of `vctrl / R` (design failure 55). The loop bandwidth spans 10.57 MHz (ss_cold, `vhi`) to 36.84 MHz (ff_hot_high, `vlo`) at the band ends, and the lock point at ff_hot_high reaches 39.16 MHz, inside the row but with 0.8 MHz to spare, because the gain spread over the crossings is 3.7:1 against the row's 4:1. The zero of the pump charge at ff_hot_slow_rc (0.97 ps) has the least margin of the block rows. The three crossings that bound these rows (the line at ss_fast_rc, the model at ss_cold and at ff_hot_high) are kept as rows of the sign-off configuration, run by `crossings.py kept` in every sign-off run. On the kit flip-flops the tap sampler instant lay within 21 ps of tap 0 at every crossing (20.8 ps falling at ss_fast_rc). The sampler of commit 8bc4f0f lies between -5.8 and +7.5 ps at every crossing (`crossings.py --bench sampler` by hand), and within 12.5 ps at every corner with doubled wire load.
 
 The run before the V-to-I was redesigned, on the cells of commit ce87be4, missed the band overlap at ff_hot (9.48%), ff_hot_high (2.95%) and ff_hot_slow_rc (-9.19%, a gap that held 667 MHz), and the loop bandwidth at ss_cold (7.84 MHz) and ss_fast_rc (52.4 MHz, band-end gain not yet corrected) (design failure 51).
 
