@@ -7,7 +7,7 @@ WIRE_SCALE ?= 1
 KIT        := build/kit/asap7sc7p5t_28_R.sp
 BENCHES    := line pump pfd comb model pumpstart transfer refloss mismatch noise biasmismatch
 
-.PHONY: kit $(BENCHES) lock lock-full logic crossings unit signoff test plots margins clean
+.PHONY: kit $(BENCHES) lock lock-full recovery logic crossings unit signoff test plots margins clean
 .NOTPARALLEL:
 
 # ------------------------------------------------------------------------------
@@ -37,6 +37,11 @@ lock: $(KIT)
 # The logic inside the transistor deck from reset to lock, about an hour of CPU
 lock-full: $(KIT)
 	python3 bench/lock.py --full --corner $(CORNER) --wire-scale $(WIRE_SCALE)
+
+# Lock, a reference stopped for 50 periods and the relock, logic in the deck,
+# about 1.5 CPU-hours
+recovery: $(KIT)
+	python3 bench/recovery.py --corner $(CORNER) --wire-scale $(WIRE_SCALE)
 
 logic:
 	python3 bench/logic.py

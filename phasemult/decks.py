@@ -493,6 +493,35 @@ def lock_deck(vdd, period, cycles, title, program, max_step=2e-12):
     return "\n".join(lines)
 
 
+RECOVERY_PROBES = ("v(xdut.tap0)", "v(xdut.tap12)", "v(clk_out)", "v(xdut.vctrl)", "i(Vdd)",
+                   "v(ref_buf)", "v(ref_lost)", "v(preset)", "v(pfd_en)", "v(locked)",
+                   "v(cal_fail)", "v(band0)", "v(band1)", "v(band2)")
+
+
+def recovery_edges(period, first, gap, second, start=REF_START):
+    """PWL points of a reference that runs first periods, stops low for gap, then runs second."""
+    restart = start + (first + gap) * period
+    points = reference_edges(period, first, start)
+    return points + reference_edges(period, second, restart)[2:]
+
+
+def recovery_deck(vdd, period, first, gap, second, title, program, max_step=2e-12):
+    """The whole IP and its logic through lock, a stopped reference and the relock.
+
+    The deck is lock_deck with a gap in the reference. The run ends with the
+    last period of the second burst, so the last tap-0 edge still has its
+    tap-12 edge inside the run.
+    """
+    stop = REF_START + (first + gap + second) * period
+    reference = pwl(recovery_edges(period, first, gap, second + 1), vdd)
+    lines = [f"* {title}"]
+    lines += top_netlist(0, vdd, reference, None, None)
+    lines += ["", *logic_controls(vdd, program)]
+    lines += ["",
+              *transient(stop, max_step, "method=gear xtrtol=7", "recovery.txt", RECOVERY_PROBES)]
+    return "\n".join(lines)
+
+
 STEP_PROBES = ("v(xdut.tap0)", "v(xdut.tap12)", "v(clk_out)", "v(xdut.vctrl)", "i(Vdd)",
                "v(pfd_en)")
 
