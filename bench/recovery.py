@@ -24,7 +24,12 @@ from phasemult import decks, measure, spice  # noqa: E402
 FIRST_CYCLES = 36           # reference periods to the first lock and beyond
 GAP_CYCLES = 50             # periods with the reference stopped low
 SECOND_CYCLES = 40          # periods after the restart
-MAX_STEPS = (2e-12, 1e-12)  # a run that stops on its time step is tried once more at 1 ps
+# Trap at 3 ps with KLU runs the whole IP in preset as the missing-reference
+# bench does, at about a third of the CPU of gear at 2 ps without KLU, because
+# the run takes the largest step almost everywhere. A run that stops on its
+# time step is tried once more with gear at 2 ps and the default solver.
+SETTINGS = {"trap": (("trap", 3e-12, True), ("gear", 2e-12, False)),
+            "gear": (("gear", 2e-12, False), ("gear", 1e-12, False))}
 RUN_TIMEOUT = 5 * 3600      # wall seconds for the one long run
 HOLD_DELAY = 1e-9           # ref_lost to the start of the stopped-reference window
 END_COMPARES = 4            # last compares that must show a line one period long
@@ -208,14 +213,14 @@ def short_count_estimate(params, band, period):
     return coldstart.lock_cycles(params, band, period, 0.5, constants)
 
 
-def run(context, period, band, first, gap, second):
+def run(context, period, band, first, gap, second, settings):
     lock_bench = spice.load_bench("lock")
     program = lock_bench.compile_logic(context.workdir, band)
     title = f"recovery bench, logic in the loop, band {band}"
     tries = [("recovery" if attempt == 0 else f"recovery_retry{attempt}",
-              decks.recovery_deck(context.vdd, period, first, gap, second, title, program, step),
-              spice.setting_text("gear", step))
-             for attempt, step in enumerate(MAX_STEPS)]
+              decks.recovery_deck(context.vdd, period, first, gap, second, title, program, method),
+              spice.setting_text(*method))
+             for attempt, method in enumerate(settings)]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.run_tries(context, tries, again=spice.stopped_on_step, timeout=RUN_TIMEOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -238,6 +243,7 @@ def main(argv=None):
     parser.add_argument("--second", type=int, default=SECOND_CYCLES)
     parser.add_argument("--band", type=int, default=None,
                         help="skip the model and preset this band (deck trials only)")
+    parser.add_argument("--method", choices=sorted(SETTINGS), default="trap")
     parser.add_argument("--name", default="recovery", help="run folder under build/run")
     parser.add_argument("--analyse", action="store_true",
                         help="analyse the table of an earlier run in the same folder")
@@ -264,7 +270,8 @@ def main(argv=None):
             band = model_band = args.band
         print(f"model_cpu_s = {spice.cpu_seconds():.1f}")
         spice.load_bench("lock").operating_point(context, 0)
-        cpu = run(context, period, band, args.first, args.gap, args.second)
+        cpu = run(context, period, band, args.first, args.gap, args.second,
+                  SETTINGS[args.method])
         setup.write_text(json.dumps({"band": band, "model_band": model_band, "cpu_s": cpu,
                                      "first": args.first, "gap": args.gap,
                                      "second": args.second}))

@@ -502,23 +502,24 @@ def recovery_edges(period, first, gap, second, start=REF_START):
     """PWL points of a reference that runs first periods, stops low for gap, then runs second."""
     restart = start + (first + gap) * period
     points = reference_edges(period, first, start)
-    return points + reference_edges(period, second, restart)[2:]
+    return points + reference_edges(period, second, restart)[1:]
 
 
-def recovery_deck(vdd, period, first, gap, second, title, program, max_step=2e-12):
+def recovery_deck(vdd, period, first, gap, second, title, program, method=("gear", 2e-12, False)):
     """The whole IP and its logic through lock, a stopped reference and the relock.
 
     The deck is lock_deck with a gap in the reference. The run ends with the
     last period of the second burst, so the last tap-0 edge still has its
     tap-12 edge inside the run.
     """
+    integration, max_step, klu = method
     stop = REF_START + (first + gap + second) * period
     reference = pwl(recovery_edges(period, first, gap, second + 1), vdd)
+    options = f"method={integration} xtrtol=7" + (" klu" if klu else "")
     lines = [f"* {title}"]
     lines += top_netlist(0, vdd, reference, None, None)
     lines += ["", *logic_controls(vdd, program)]
-    lines += ["",
-              *transient(stop, max_step, "method=gear xtrtol=7", "recovery.txt", RECOVERY_PROBES)]
+    lines += ["", *transient(stop, max_step, options, "recovery.txt", RECOVERY_PROBES)]
     return "\n".join(lines)
 
 

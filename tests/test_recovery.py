@@ -162,3 +162,6 @@ def test_reference_gap_in_the_deck():
     assert len(rises) == 5
     assert rises[3] - rises[2] == pytest.approx(6 * PERIOD)
     assert all(b > a for (a, _), (b, _) in zip(points, points[1:]))
+    times, levels = zip(*points)
+    gap = np.linspace(START + 3 * PERIOD, START + 8 * PERIOD, 200)
+    assert np.all(np.interp(gap, times, levels) == 0)
