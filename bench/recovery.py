@@ -29,7 +29,8 @@ SECOND_CYCLES = 40          # periods after the restart
 # the run takes the largest step almost everywhere. A run that stops on its
 # time step is tried once more with gear at 2 ps and the default solver.
 SETTINGS = {"trap": (("trap", 3e-12, True), ("gear", 2e-12, False)),
-            "gear": (("gear", 2e-12, False), ("gear", 1e-12, False))}
+            "gear": (("gear", 2e-12, False), ("gear", 1e-12, False)),
+            "gearklu": (("gear", 3e-12, True), ("gear", 2e-12, True))}
 RUN_TIMEOUT = 5 * 3600      # wall seconds for the one long run
 HOLD_DELAY = 1e-9           # ref_lost to the start of the stopped-reference window
 END_COMPARES = 4            # last compares that must show a line one period long
@@ -257,6 +258,7 @@ def main(argv=None):
     if args.analyse:
         saved = json.loads(setup.read_text())
         band, model_band, cpu = saved["band"], saved["model_band"], saved["cpu_s"]
+        args.first, args.gap, args.second = saved["first"], saved["gap"], saved["second"]
     else:
         if args.band is None:
             model_bench = spice.load_bench("model")
@@ -281,9 +283,11 @@ def main(argv=None):
     restart = decks.REF_START + (args.first + args.gap) * period
     result = analyse(time, waves, context.vdd, period, restart, model_band)
     running = args.first + args.second
-    result.update({"band_override": band, "cpu_s": cpu, "cycles_running": running,
-                   "cycles_stopped": args.gap,
-                   "cpu_s_per_running_cycle": cpu / running})
+    result.update({"band_override": band, "cycles_running": running,
+                   "cycles_stopped": args.gap, "run_cpu_s": cpu,
+                   "run_cpu_s_per_ns": cpu / (time[-1] * 1e9)})
+    if not args.analyse:
+        result["bench_cpu_s"] = spice.cpu_seconds()
     report(result)
     plot(context.workdir / "recovery.png", time, waves, context.vdd, result)
     result.update({"corner": context.corner, "wire_scale": context.values["wire_scale"],

@@ -378,8 +378,8 @@ The table below lists the other four.
 The lock at every corner with the logic around the model was read as
 netlists, benches, logic and model, and checked by runs outside CI. Nine
 faults were shown. The three below concern the bias generator and the model's
-bandwidth and are closed here. V2, V3, V4, V6, V7 and V9 concern the lock
-bench, the logic's failure state and the recovery from a lost reference, and
+bandwidth and are closed here, and V9 is covered by the recovery bench. V2,
+V3, V4, V6 and V7 concern the lock bench and the logic's failure state, and
 are carried with that work.
 
 .. list-table::
@@ -436,3 +436,15 @@ are carried with that work.
      - Bias and pump current with ``bias_en`` low from a DC point at every
        corner (bias mismatch bench, ``make biasmismatch``), given in the
        datasheet.
+   * - V9
+     - The whole IP without the logic, reference stopped for 50 periods: the
+       last tap-12 edge leaves ``dn`` set, ``vctrl`` falls from 0.297 V to
+       0 V within 20 ns, and after the restart the line sits at 1.79 T and
+       moves away from lock.
+     - Recovery shown on the model only
+     - None in the circuit. ``ref_lost`` clears the sequencer, which presets
+       ``vctrl`` to ``vhi`` and locks again. At tt the whole IP with the logic
+       in the deck relocks in band 2 in 26 cycles after the restart, with
+       ``vctrl`` at 0.035 V when ``ref_lost`` rose.
+     - ``make recovery`` at tt with the short counts and the model's band as
+       the override (datasheet section 6.10), outside CI.

@@ -59,7 +59,7 @@ On a fresh machine with the tools above, these two commands run the main job (th
     python3 -m pip install -r requirements.txt && make lock
     make test
 
-`make line`, `make pump`, `make pfd`, `make comb`, `make model`, `make pumpstart`, `make transfer`, `make refloss`, `make noise`, `make mismatch` and `make biasmismatch` run one bench at `CORNER` (default tt) and `WIRE_SCALE` (default 1). The mismatch bench takes about 75 CPU-minutes a corner and is not part of CI. `make logic` runs the logic bench, and `make lock-full` runs the transistor lock with the logic inside the deck, which takes about an hour of CPU. `make crossings` runs the block benches at the crossings of the specification's ranges, about 4.5 CPU-hours, and the sign-off run keeps its three worst crossings as rows. `make margins RUN="..."` writes the datasheet's wire-load margin table from a sign-off run's `spec/values.csv`. `make plots` redraws the figures in `doc/`. CI runs `.ci/run`, which installs what it uses and then runs `make test`.
+`make line`, `make pump`, `make pfd`, `make comb`, `make model`, `make pumpstart`, `make transfer`, `make refloss`, `make noise`, `make mismatch` and `make biasmismatch` run one bench at `CORNER` (default tt) and `WIRE_SCALE` (default 1). The mismatch bench takes about 75 CPU-minutes a corner and is not part of CI. `make logic` runs the logic bench, and `make lock-full` runs the transistor lock with the logic inside the deck, which takes about an hour of CPU. `make recovery` runs the whole IP with the logic inside the deck through lock, a reference stopped for 50 periods and the relock, at about 1.5 CPU-hours (datasheet section 6.10). `make crossings` runs the block benches at the crossings of the specification's ranges, about 4.5 CPU-hours, and the sign-off run keeps its three worst crossings as rows. `make margins RUN="..."` writes the datasheet's wire-load margin table from a sign-off run's `spec/values.csv`. `make plots` redraws the figures in `doc/`. CI runs `.ci/run`, which installs what it uses and then runs `make test`.
 
 ## Layout
 
