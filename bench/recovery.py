@@ -29,8 +29,7 @@ SECOND_CYCLES = 40          # periods after the restart
 # the run takes the largest step almost everywhere. A run that stops on its
 # time step is tried once more with gear at 2 ps and the default solver.
 SETTINGS = {"trap": (("trap", 3e-12, True), ("gear", 2e-12, False)),
-            "gear": (("gear", 2e-12, False), ("gear", 1e-12, False)),
-            "gearklu": (("gear", 3e-12, True), ("gear", 2e-12, True))}
+            "gear": (("gear", 2e-12, False), ("gear", 1e-12, False))}
 RUN_TIMEOUT = 5 * 3600      # wall seconds for the one long run
 HOLD_DELAY = 1e-9           # ref_lost to the start of the stopped-reference window
 END_COMPARES = 4            # last compares that must show a line one period long
