@@ -9,14 +9,17 @@ CPU-minutes a corner, so two runs serve in its place. The loop parameters
 are measured first by the model bench's block decks at the same corner. In
 the settling run the RTL, at its full counts, searches the band and locks
 the phase-domain model fitted to them, and its own lock flag must be
-asserted and held. The transistor run then starts the whole IP from its DC
-point at the settling run's band, with vctrl at the settling run's lock
-point moved by a phase step, and runs ten cycles with the PFD on. It
-shows the output count over ten periods, a correction of the right sign,
-the power, and the static phase error as the skew at which the pump's net
-charge per cycle crosses zero. The model runs the same step for
-model_error_pct. With --full the logic instead runs inside the transistor
-deck through d_cosim, from the DC point in reset to lock.
+asserted and held. The whole IP then runs twice on transistors from its
+DC point at the settling run's band. The step run starts with the line 3%
+of a period short and gives the model's agreement. The long run starts
+with the line about 6 ps long, so that the compares of the two runs lie on
+both sides of the rest point, and the static phase error is the skew at
+which the pump's net charge per compare crosses zero between them. The
+long run's last ten periods, all near lock, give the output count and the
+power. A figure that cannot be taken (no compares on one side of the zero,
+or a long run that ends away from lock) stops the bench with a non-zero
+exit. With --full the logic instead runs inside the transistor deck
+through d_cosim, from the DC point in reset to lock.
 """
 import argparse
 import json
@@ -27,6 +30,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -48,11 +52,20 @@ COMPARE_CYCLES = 30         # cycles of a full run compared with the model
 SETTLE_CYCLES = 900         # settling run at full counts, search and lock included
 STEP_START = 0.5e-9         # reference held low after the DC point
 STEP_RUN_IN = 4             # periods before the PFD acts, while the bias settles behind the line
-STEP_CYCLES = 10            # transistor run in lock, cycles with the PFD on
-STEP_SHARE = 0.03           # phase step of the transistor run, line short, as a share of the period
-FIT_SKIP = 3                # first cycles of the step, while the edges in flight take up the change
-END_SHARE = 0.75            # largest share of the start error left at the end of the run
+STEP_CYCLES = 10            # step run, cycles with the PFD on
+STEP_SHARE = 0.03           # phase step of the step run, line short, as a share of the period
+LONG_TARGET = 6e-12         # first sample of the long run, line long
+LONG_CYCLES = 9             # long run, cycles with the PFD on
+FIT_SIDE = 4                # compares of each charge sign in the zero fit
+FIT_SKIP = 3                # first cycles of a run, while the edges in flight take up the change
+END_SHARE = 0.75            # largest share of the start error left at the end of the step run
+DIRECTION_TOLERANCE = 1e-12 # moves are judged only beyond this from the rest point
 OUT_PER_PERIOD = 6          # output edges a reference period in 6x mode
+# Edges and power are taken only on ten periods whose every tap-0 edge lies
+# within 8 ps of lock, twice the static error limit. The long run's ten last
+# periods start from its first sample, placed 6 ps long, so the window leaves
+# 2 ps for the spread of that placement.
+LOCK_WINDOW = 8e-12
 # A run that stops on its time step is tried again at 2 ps, first with trap,
 # which passed the ff stop at 2.6 ns where gear at 3 ps did not, then with
 # gear. The default solver comes last, for an operating point that KLU
@@ -247,93 +260,199 @@ def analyse_settling(record, period):
 
 
 # ------------------------------------------------------------------------------
-# Transistor run in lock
+# Transistor runs in lock
 # ------------------------------------------------------------------------------
 
-def charge_zero(edges, errors, time, vctrl, period):
-    """Skew at which the pump's net charge per cycle crosses zero.
-
-    The charge of the compare at each tap-0 edge is C_lf times the change of
-    vctrl from half a period before that edge to half a period after it,
-    where no pump pulse is running. A line through charge against skew
-    gives the skew at which the loop settles, so a run of a few cycles gives
-    the static error without waiting for the step to die out. Returns the
-    zero and the slope in volts a second of skew.
-    """
-    before = np.interp(edges - period / 2, time, vctrl)
-    after = np.interp(edges + period / 2, time, vctrl)
-    inside = edges + period / 2 <= time[-1]
-    if np.count_nonzero(inside) < 3:
-        raise measure.MeasureError("fewer than three compares to fit the pump charge")
-    slope, offset = np.polyfit(errors[inside], (after - before)[inside], 1)
-    # a higher vctrl shortens the line, so a line that is long must be pumped up
-    if not slope > 0:
-        raise measure.MeasureError("the pump charge does not oppose the phase error")
-    return float(-offset / slope), float(slope)
+class BracketError(measure.MeasureError):
+    pass
 
 
-def analyse_step(time, tap0, tap12, clk_out, supply, vctrl, vdd, period, enable):
-    """Phase step on transistors: sequence, static error, count and power.
-
-    The sequence starts at the last tap-0 edge before the PFD can act. The
-    correction has the right sign when every cycle from FIT_SKIP on moves
-    the error toward zero and the run ends with less than END_SHARE of the
-    start error. The static error is the zero of the pump charge per cycle
-    against the error, from the compares with the PFD on. The PFD takes
-    pfd_en on the first tap-0 edge after enable and compares from the next.
-    """
+def run_sequence(time, tap0, tap12, vdd, period, enable):
+    """Tap-0 edges from the last one before enable, and the skew of tap 12 at each."""
     half = vdd / 2
     all_edges = measure.crossings(time, tap0, half)
     fb_edges = measure.crossings(time, tap12, half)
     before = all_edges[all_edges < enable]
     after = all_edges[all_edges > enable]
-    if before.size == 0 or after.size < COUNT_PERIODS + 1:
+    if before.size == 0 or after.size < loop.PFD_START_CYCLES + 1:
         raise measure.MeasureError("too few reference edges around enable")
     edges = np.concatenate([before[-1:], after])
-    sequence = measure.lag(edges, fb_edges, period)
-    if sequence.size != edges.size:
+    skews = measure.lag(edges, fb_edges, period)
+    if skews.size != edges.size:
         raise measure.MeasureError("a tap-0 edge has no tap-12 edge within half a period")
+    return edges, skews
 
-    picoseconds = sequence * 1e12
-    start = picoseconds[0]
-    moves = np.diff(picoseconds[FIT_SKIP:])
-    right_sign = bool(np.all(np.sign(moves) == -np.sign(start))
-                      and abs(picoseconds[-1]) < END_SHARE * abs(start))
-    compares = slice(loop.PFD_START_CYCLES, None)
-    zero, slope = charge_zero(edges[compares], sequence[compares], time, vctrl, period)
-    result = {"step_ps": picoseconds.tolist(),
-              "start_error_ps": float(start),
-              "end_error_ps": float(picoseconds[-1]),
-              "phase_error_signed_ps": zero * 1e12,
-              "phase_error_ps": abs(zero) * 1e12,
-              "charge_slope_uv_per_ps": slope * 1e-6,
-              "right_sign": int(right_sign)}
-    stop = edges[-1]
-    begin = stop - COUNT_PERIODS * period
-    out_edges = measure.crossings(time, clk_out, half)
-    result["out_cycles"] = measure.count_between(out_edges, begin, stop)
-    result["power_mw"] = measure.average_power(time, supply, vdd, begin, stop) * 1e3
+
+def compare_charges(edges, skews, time, vctrl, period):
+    """Skew and vctrl change of each compare that the record holds whole.
+
+    The PFD takes pfd_en on the first tap-0 edge after enable and compares
+    from the next. The change is taken from half a period before the tap-0
+    edge to half a period after it, where no pump pulse runs, so C_lf times
+    it is the net charge of the compare.
+    """
+    edges = edges[loop.PFD_START_CYCLES:]
+    skews = skews[loop.PFD_START_CYCLES:]
+    inside = edges + period / 2 <= time[-1]
+    before = np.interp(edges - period / 2, time, vctrl)
+    after = np.interp(edges + period / 2, time, vctrl)
+    return skews[inside], (after - before)[inside]
+
+
+def charge_zero(skews, charges, side=FIT_SIDE):
+    """Skew at which the net pump charge per compare crosses zero, between compares of both signs.
+
+    A line is fitted through the side compares of each sign that lie
+    nearest the other sign. The zero counts only when compares of each sign
+    lie around it, a pumped-down compare below and a pumped-up one above,
+    so it is never taken past the skews that the runs reached. A higher
+    vctrl shortens the line, so a long line must pump up.
+    """
+    skews = np.asarray(skews, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if skews.ndim != 1 or skews.shape != charges.shape:
+        raise measure.MeasureError("compare skews and charges must be equal 1-D arrays")
+    if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))):
+        raise measure.MeasureError("a compare holds a non-finite skew or charge")
+    down = charges < 0
+    up = charges > 0
+    if not down.any() or not up.any():
+        raise BracketError(f"the compares do not straddle the rest point: {np.count_nonzero(down)} "
+                           f"pump down and {np.count_nonzero(up)} pump up")
+
+    nearest_down = np.argsort(skews[down])[::-1][:side]
+    nearest_up = np.argsort(skews[up])[:side]
+    fit_skews = np.concatenate([skews[down][nearest_down], skews[up][nearest_up]])
+    fit_charges = np.concatenate([charges[down][nearest_down], charges[up][nearest_up]])
+    slope, offset = np.polyfit(fit_skews, fit_charges, 1)
+    if not slope > 0:
+        raise measure.MeasureError("the pump charge does not oppose the phase error")
+    zero = -offset / slope
+
+    below = np.count_nonzero(skews[down] < zero)
+    above = np.count_nonzero(skews[up] > zero)
+    if not below or not above:
+        raise BracketError(f"the charge zero at {zero * 1e12:.2f} ps lies outside the compares of "
+                           f"each sign ({below} pump down below it, {above} pump up above it)")
+    return {"zero": float(zero), "slope": float(slope), "down": int(np.count_nonzero(down)),
+            "up": int(np.count_nonzero(up)), "nearest_down": float(skews[down].max()),
+            "nearest_up": float(skews[up].min())}
+
+
+def right_direction(skews, rest, tolerance=DIRECTION_TOLERANCE, skip=FIT_SKIP):
+    """Whether every move from skip on heads toward rest.
+
+    A move is judged only from a skew more than tolerance away from rest,
+    because the bias lag can carry the line a fraction of a picosecond past
+    its rest point.
+    """
+    offsets = np.asarray(skews, dtype=float)[skip:] - rest
+    if offsets.size < 2 or not np.all(np.isfinite(offsets)):
+        raise measure.MeasureError("too few finite skews to judge the direction")
+    moves = np.diff(offsets)
+    judged = np.abs(offsets[:-1]) > tolerance
+    return bool(np.all(np.sign(moves[judged]) == -np.sign(offsets[:-1][judged])))
+
+
+def locked_window(edges, skews, window=LOCK_WINDOW, periods=COUNT_PERIODS):
+    """First and last tap-0 edge of the run's last periods, or None if one lies beyond window."""
+    if edges.size < periods + 1:
+        raise measure.MeasureError(f"the run holds fewer than {periods} periods")
+    if np.any(np.abs(skews[-periods - 1:]) > window):
+        return None
+    return float(edges[-periods - 1]), float(edges[-1])
+
+
+def analyse_run(time, tap0, tap12, clk_out, supply, vctrl, vdd, period, enable):
+    """Skews, compares, and the count and power of the last ten periods if they lie near lock."""
+    edges, skews = run_sequence(time, tap0, tap12, vdd, period, enable)
+    compare_skews, charges = compare_charges(edges, skews, time, vctrl, period)
+    result = {"edges": edges, "skews": skews, "compare_skews": compare_skews,
+              "charges": charges}
+    window = locked_window(edges, skews)
+    if window is not None:
+        begin, stop = window
+        out_edges = measure.crossings(time, clk_out, vdd / 2)
+        result["out_cycles"] = measure.count_between(out_edges, begin, stop)
+        result["power_mw"] = measure.average_power(time, supply, vdd, begin, stop) * 1e3
     return result
 
 
-def step_run(context, params, band, vctrl_lock, period, cycles=STEP_CYCLES):
-    """The whole IP started in lock, moved by STEP_SHARE of a period."""
-    gain = params.line_gain(vctrl_lock, band)
-    vctrl0 = min(vctrl_lock + STEP_SHARE * period / gain, params.vhi)
+def analyse_pair(step, long):
+    """Static error from the compares of both runs, direction of each, count and power."""
+    fit = charge_zero(np.concatenate([step["compare_skews"], long["compare_skews"]]),
+                      np.concatenate([step["charges"], long["charges"]]))
+    rest = fit["zero"]
+    start, end = step["skews"][0], step["skews"][-1]
+    step_right = (right_direction(step["skews"], rest)
+                  and abs(end - rest) < END_SHARE * abs(start - rest))
+    long_right = right_direction(long["skews"], rest)
+    if "out_cycles" not in long:
+        worst = np.max(np.abs(long["skews"][-COUNT_PERIODS - 1:]))
+        raise measure.MeasureError(f"the long run reaches {worst * 1e12:.2f} ps in its last "
+                                   f"{COUNT_PERIODS} periods, beyond the {LOCK_WINDOW * 1e12:g} ps "
+                                   "that count as locked")
+    return {"phase_error_signed_ps": rest * 1e12,
+            "phase_error_ps": abs(rest) * 1e12,
+            "charge_slope_uv_per_ps": fit["slope"] * 1e-6,
+            "compares_down": fit["down"],
+            "compares_up": fit["up"],
+            "nearest_down_ps": fit["nearest_down"] * 1e12,
+            "nearest_up_ps": fit["nearest_up"] * 1e12,
+            "start_error_ps": float(start) * 1e12,
+            "end_error_ps": float(end) * 1e12,
+            "long_start_error_ps": float(long["skews"][0]) * 1e12,
+            "long_end_error_ps": float(long["skews"][-1]) * 1e12,
+            "step_right_sign": int(step_right),
+            "long_right_sign": int(long_right),
+            "right_sign": int(step_right and long_right),
+            "out_cycles": long["out_cycles"],
+            "power_mw": long["power_mw"]}
+
+
+def long_start(params, band, vctrl0, start_skew, target=LONG_TARGET):
+    """vctrl that puts the long run's first sample target long.
+
+    The model's curve is anchored on the step run's own first sample,
+    because both runs start from the DC point with the same run-in, so the
+    offset of the model's lock point and the bias still settling after the
+    start cancel.
+    """
+    shift = target - start_skew
+    anchor = params.line_delay(vctrl0, band)
+
+    def miss(vctrl):
+        return params.line_delay(vctrl, band) - anchor - shift
+
+    low, high = params.vlo, params.vhi
+    if np.sign(miss(low)) == np.sign(miss(high)):
+        raise spice.SpiceError(f"no vctrl in the window puts the line {target * 1e12:g} ps long")
+    return float(brentq(miss, low, high, xtol=1e-7))
+
+
+def transistor_run(context, name, band, vctrl0, period, cycles, label):
+    """The whole IP from its DC point at vctrl0, run-in, then cycles compares."""
     enable = STEP_START + STEP_RUN_IN * period
-    tries = [("step" if attempt == 0 else f"step_retry{attempt}",
-              decks.step_deck(band, context.vdd, period, STEP_RUN_IN + cycles + 1, vctrl0, enable,
-                              f"lock bench, transistors in lock, band {band}", setting,
-                              STEP_START),
+    periods = STEP_RUN_IN + cycles + 1
+    stop = STEP_START + periods * period
+    title = f"lock bench, transistors in lock, {label}, band {band}"
+    tries = [(name if attempt == 0 else f"{name}_retry{attempt}",
+              decks.step_deck(band, context.vdd, period, periods, vctrl0, enable, title, setting,
+                              STEP_START, f"{name}.txt"),
               spice.setting_text(*setting))
              for attempt, setting in enumerate(STEP_SETTINGS)]
+    progress(f"{name} run: {label}, vctrl {vctrl0:.4f} V, {periods} periods ({stop * 1e9:.1f} ns)")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run_tries(context, tries, timeout=LOOP_TIMEOUT)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     time, (tap0, tap12, clk_out, vctrl, current, _) = spice.read_table(
-        context.workdir / "step.txt", len(decks.STEP_PROBES))
+        context.workdir / f"{name}.txt", len(decks.STEP_PROBES))
+    progress(f"{name} run: {time[-1] * 1e9:.1f} ns simulated in {cpu:.0f} CPU-s")
+
     # ngspice gives a source's current into its + node, so the supply draw is -i(Vdd)
-    result = analyse_step(time, tap0, tap12, clk_out, -current, vctrl, context.vdd, period, enable)
-    result.update({"vctrl0": vctrl0, "time_ns": (time[::20] * 1e9).tolist(),
-                   "vctrl_v": vctrl[::20].tolist()})
+    result = analyse_run(time, tap0, tap12, clk_out, -current, vctrl, context.vdd, period, enable)
+    result.update({"vctrl0": vctrl0, "cpu_s": cpu, "cycles": periods,
+                   "time_ns": (time[::20] * 1e9).tolist(), "vctrl_v": vctrl[::20].tolist()})
     return result
 
 
@@ -361,7 +480,12 @@ def bias_pole(params, period):
 # Main
 # ------------------------------------------------------------------------------
 
+def progress(text):
+    print(f"lock: {text}", file=sys.stderr, flush=True)
+
+
 def two_runs(context, params, period):
+    progress("settling run, logic at full counts around the model")
     record = settling_run(context.workdir / "settle", params, period)
     settle = analyse_settling(record, period)
     trace = {"vctrl_v": record["vctrl"], "flag": record["locked"],
@@ -373,27 +497,58 @@ def two_runs(context, params, period):
     print(f"settle_cal_fail = {settle['cal_fail']}")
     print(f"settle_vctrl_v = {settle['vctrl']:.5f}")
     print(f"settle_error_ps = {settle['error_ps']:.3f}")
+    progress(f"operating point in band {band}")
     operating_point(context, band)
 
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    step = step_run(context, params, band, settle["vctrl"], period)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    sequence = np.array(step["step_ps"]) * 1e-12
-    predicted = loop.step_response(params, band, period, step["vctrl0"], sequence.size)
-    step["model_error_pct"] = compare.model_error_pct(sequence, predicted)
-    step["model_step_ps"] = (predicted * 1e12).tolist()
-    # Ten locked periods on transistors must give the right count and a right correction
-    count_right = step["out_cycles"] == OUT_PER_PERIOD * COUNT_PERIODS
-    step["locked"] = int(settle["settled"] and step["right_sign"] and count_right)
-    print(f"step_cpu_s = {cpu:.1f}")
-    print(f"step_cpu_s_per_cycle = {cpu / (STEP_RUN_IN + STEP_CYCLES + 1):.2f}")
-    for key in ("start_error_ps", "end_error_ps", "phase_error_signed_ps", "phase_error_ps",
-                "charge_slope_uv_per_ps", "right_sign", "out_cycles", "power_mw",
-                "model_error_pct"):
-        print(f"{key} = {step[key]:.4g}")
-    print(f"locked = {step['locked']}")
-    step.update({"settle": settle, "settle_trace": trace, "band": band})
-    return step
+    # Step run, line short
+    gain = params.line_gain(settle["vctrl"], band)
+    vctrl0 = min(settle["vctrl"] + STEP_SHARE * period / gain, params.vhi)
+    step = transistor_run(context, "step", band, vctrl0, period, STEP_CYCLES, "line short")
+    predicted = loop.step_response(params, band, period, vctrl0, step["skews"].size)
+    model_error = compare.model_error_pct(step["skews"], predicted)
+    print(f"step_cpu_s = {step['cpu_s']:.1f}")
+    print(f"step_cycles = {step['cycles']}")
+    print(f"step_cpu_s_per_cycle = {step['cpu_s'] / step['cycles']:.2f}")
+    print(f"model_error_pct = {model_error:.4g}")
+
+    # Long run, placed from the step run's first sample
+    long_vctrl = long_start(params, band, vctrl0, step["skews"][0])
+    long = transistor_run(context, "long", band, long_vctrl, period, LONG_CYCLES, "line long")
+    print(f"long_vctrl0_v = {long_vctrl:.5f}")
+    print(f"long_cpu_s = {long['cpu_s']:.1f}")
+    print(f"long_cycles = {long['cycles']}")
+    print(f"long_cpu_s_per_cycle = {long['cpu_s'] / long['cycles']:.2f}")
+
+    result = analyse_pair(step, long)
+    count_right = result["out_cycles"] == OUT_PER_PERIOD * COUNT_PERIODS
+    result["locked"] = int(settle["settled"] and result["right_sign"] and count_right)
+    for key in ("start_error_ps", "end_error_ps", "long_start_error_ps", "long_end_error_ps",
+                "compares_down", "compares_up", "nearest_down_ps", "nearest_up_ps",
+                "phase_error_signed_ps", "phase_error_ps", "charge_slope_uv_per_ps",
+                "step_right_sign", "long_right_sign", "right_sign", "out_cycles", "power_mw"):
+        print(f"{key} = {result[key]:.4g}")
+    print(f"locked = {result['locked']}")
+
+    reasons = [text for text, failed in (
+        ("the settling run did not hold its lock flag", not settle["settled"]),
+        ("a run moved away from its rest point", not result["right_sign"]),
+        (f"{result['out_cycles']} output edges", not count_right)) if failed]
+    result["summary"] = (
+        f"{context.corner}: {'locked' if result['locked'] else 'NOT locked'}, "
+        f"static phase offset {result['phase_error_signed_ps']:+.2f} ps between "
+        f"{result['compares_down']} compares pumping down and {result['compares_up']} pumping up, "
+        f"{result['out_cycles']} output edges in ten periods, {result['power_mw']:.2f} mW"
+        + (f" ({', '.join(reasons)})" if reasons else "") + ".")
+    result.update({"step_ps": (step["skews"] * 1e12).tolist(),
+                   "long_ps": (long["skews"] * 1e12).tolist(),
+                   "model_step_ps": (predicted * 1e12).tolist(),
+                   "model_error_pct": model_error,
+                   "vctrl0": vctrl0, "long_vctrl0": long_vctrl,
+                   "step_cpu_s": step["cpu_s"], "long_cpu_s": long["cpu_s"],
+                   "time_ns": step["time_ns"], "vctrl_v": step["vctrl_v"],
+                   "long_time_ns": long["time_ns"], "long_vctrl_v": long["vctrl_v"],
+                   "settle": settle, "settle_trace": trace, "band": band})
+    return result
 
 
 def full_run(context, params, period, cycles, band):
@@ -426,6 +581,11 @@ def full_run(context, params, period, cycles, band):
             print(f"{key} = {result[key]:.4g}")
     print(f"flag_held = {result['flag_held']}")
     print(f"locked = {result['locked']}")
+    verdict = "locked" if result["locked"] else "NOT locked"
+    offset = (f"static phase offset {result['phase_error_signed_ps']:+.2f} ps"
+              if "phase_error_signed_ps" in result else "never settled")
+    edges = f"{result['out_cycles']} output edges" if "out_cycles" in result else "no edge count"
+    result["summary"] = f"{context.corner}, logic in the deck: {verdict}, {offset}, {edges}."
     step = max(1, time.size // 4000)
     result.update({"band": band, "time_ns": (time[::step] * 1e9).tolist(),
                    "vctrl_v": vctrl[::step].tolist(), "flag_v": flag[::step].tolist()})
@@ -449,8 +609,11 @@ def main(argv=None):
 
     context = spice.Context("lock_full" if args.full else "lock", args.corner, args.wire_scale)
     period = 1e-6 / args.freq_mhz
+    progress(f"block decks and bias lag at {context.corner}")
     params = model_bench.measure(context.child("model"), 1 / period, search_only=True, lag=True)
-    print(f"blocks_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    blocks_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"blocks_cpu_s = {blocks_cpu:.1f}")
+    progress(f"block decks done in {blocks_cpu:.0f} CPU-s")
     pole = bias_pole(params, period)
     for key, value in pole.items():
         print(f"{key} = {value:.4g}")
@@ -465,7 +628,15 @@ def main(argv=None):
     for path in [context.workdir / "lock.json"] + ([args.json] if args.json else []):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(result))
+    sys.stdout.flush()
+    if "summary" in result:
+        progress(result["summary"])
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (spice.SpiceError, measure.MeasureError, loop.LoopError, compare.CompareError) as failure:
+        sys.stdout.flush()
+        print(f"lock bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -498,7 +498,7 @@ STEP_PROBES = ("v(xdut.tap0)", "v(xdut.tap12)", "v(clk_out)", "v(xdut.vctrl)", "
 
 
 def step_deck(band, vdd, period, cycles, vctrl0, enable, title, method=("trap", 3e-12, True),
-              start=REF_START):
+              start=REF_START, table="step.txt"):
     """The whole IP on transistors alone, started in lock with a phase step.
 
     The loop capacitor starts at vctrl0, the lock point of the settling run
@@ -513,7 +513,7 @@ def step_deck(band, vdd, period, cycles, vctrl0, enable, title, method=("trap", 
     step, and trap and then gear at 2 ps are the fallbacks. KLU halves the CPU time of the
     whole IP, but the latches of the kit flip-flops leave some operating
     points without a solution under it, so the default solver is the
-    fallback. The reference starts at start.
+    fallback. The reference starts at start, and the probes go to table.
     """
     integration, max_step, klu = method
     stop = start + cycles * period
@@ -524,7 +524,7 @@ def step_deck(band, vdd, period, cycles, vctrl0, enable, title, method=("trap", 
     lines += ["",
               f".ic v(xdut.vctrl)={vctrl0:.6f}",
               *transient(stop, max_step, f"method={integration}" + (" klu" if klu else ""),
-                         "step.txt", STEP_PROBES)]
+                         table, STEP_PROBES)]
     return "\n".join(lines)
 
 
