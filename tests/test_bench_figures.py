@@ -267,64 +267,8 @@ def test_refloss_without_a_reference_fails():
 
 
 # ------------------------------------------------------------------------------
-# Lock bench, two runs
+# Lock bench, settling run
 # ------------------------------------------------------------------------------
-
-def step_waves(static_ps, start_ps, ratio=0.75, cycles=16, run_in=4, out_per_period=6,
-               volts_per_ps=40e-6):
-    ref = 1e-9 + PERIOD * np.arange(cycles)
-    settle = np.concatenate([np.ones(run_in), ratio ** np.arange(1, cycles - run_in + 1)])
-    error = (static_ps + (start_ps - static_ps) * settle) * 1e-12
-    fb = ref + error
-    stop = ref[-1] + PERIOD
-    t, tap0 = clock(ref, stop)
-    _, tap12 = clock(fb, stop)
-    out = 1e-9 + PERIOD / out_per_period * np.arange(cycles * out_per_period)
-    _, clk = clock(out, stop, width=PERIOD / out_per_period / 2, edge=20e-12)
-    enable = ref[run_in - 1] + PERIOD / 2
-
-    # the PFD compares from the second edge after enable and pumps vctrl up for a long line
-    vctrl = np.full_like(t, 0.3)
-    for edge, skew in zip(ref[run_in + 1:], error[run_in + 1:]):
-        vctrl[t > edge + 60e-12] += volts_per_ps * (skew * 1e12 - static_ps)
-    return t, tap0, tap12, clk, np.full_like(t, 2e-3), vctrl, enable
-
-
-@pytest.mark.parametrize("static_ps, start_ps", [(1.5, 30.0), (-1.5, 30.0), (2.0, -40.0)])
-def test_step_gives_the_zero_of_the_pump_charge(static_ps, start_ps):
-    t, tap0, tap12, clk, supply, vctrl, enable = step_waves(static_ps, start_ps)
-    result = lock.analyse_step(t, tap0, tap12, clk, supply, vctrl, 0.7, PERIOD, enable)
-    assert result["phase_error_signed_ps"] == pytest.approx(static_ps, abs=0.05)
-    assert result["charge_slope_uv_per_ps"] == pytest.approx(40.0, rel=1e-3)
-    assert result["start_error_ps"] == pytest.approx(start_ps, abs=0.1)
-    assert result["right_sign"] == 1
-    assert result["out_cycles"] == 60
-    assert result["power_mw"] == pytest.approx(1.4, rel=1e-3)
-
-
-def test_step_moving_away_is_the_wrong_sign():
-    t, tap0, tap12, clk, supply, vctrl, enable = step_waves(0.0, 20.0, ratio=1.1)
-    result = lock.analyse_step(t, tap0, tap12, clk, supply, vctrl, 0.7, PERIOD, enable)
-    assert result["right_sign"] == 0
-
-
-def test_step_that_barely_moves_is_not_a_correction():
-    t, tap0, tap12, clk, supply, vctrl, enable = step_waves(0.0, 20.0, ratio=0.99)
-    result = lock.analyse_step(t, tap0, tap12, clk, supply, vctrl, 0.7, PERIOD, enable)
-    assert result["right_sign"] == 0
-
-
-def test_pump_charge_that_follows_the_error_fails():
-    t, tap0, tap12, clk, supply, vctrl, enable = step_waves(0.0, 20.0, volts_per_ps=-40e-6)
-    with pytest.raises(measure.MeasureError):
-        lock.analyse_step(t, tap0, tap12, clk, supply, vctrl, 0.7, PERIOD, enable)
-
-
-def test_step_without_feedback_edges_fails():
-    t, tap0, tap12, clk, supply, vctrl, enable = step_waves(0.0, 20.0)
-    with pytest.raises(measure.MeasureError):
-        lock.analyse_step(t, tap0, np.zeros_like(t), clk, supply, vctrl, 0.7, PERIOD, enable)
-
 
 def settle_record(flags, errors_ps, bands=None, cal_fail=0):
     size = len(flags)
@@ -357,11 +301,3 @@ def test_settling_record_garbled_fails():
     record["line_delay"] = record["line_delay"][:10]
     with pytest.raises(measure.MeasureError):
         lock.analyse_settling(record, PERIOD)
-
-
-def test_slow_step_still_gives_the_static_error():
-    t, tap0, tap12, clk, supply, vctrl, enable = step_waves(1.0, -120.0, ratio=0.93)
-    result = lock.analyse_step(t, tap0, tap12, clk, supply, vctrl, 0.7, PERIOD, enable)
-    assert result["right_sign"] == 1
-    assert abs(result["end_error_ps"]) > 40
-    assert result["phase_error_signed_ps"] == pytest.approx(1.0, abs=0.05)

@@ -191,3 +191,10 @@ def test_line_deck_starts_from_the_nets_its_sources_leave_free():
     nodesets = [line for line in deck.splitlines() if line.startswith(".nodeset")]
     assert nodesets == [".nodeset v(tap3)=2e-06", ".nodeset v(xbias.src)=0.2"]
     assert ".nodeset" not in decks.line_deck([(0, 0.33)], 0.7, "t", 3, 5e-9)
+
+
+def test_step_deck_writes_its_own_table():
+    deck = decks.step_deck(2, 0.7, 1.5e-9, 14, 0.29, 6.5e-9, "step deck, line long",
+                           table="long.txt")
+    assert "wrdata long.txt " in deck and "step.txt" not in deck
+    assert ".ic v(xdut.vctrl)=0.290000" in deck
