@@ -410,16 +410,34 @@ def analyse_pair(step, long):
             "power_mw": long["power_mw"]}
 
 
-def long_start(params, band, vctrl0, start_skew, target=LONG_TARGET):
-    """vctrl that puts the long run's first sample target long.
+def lagged(time, wave, tau):
+    """wave through a first-order lag of time constant tau, settled at the start."""
+    wave = np.asarray(wave, dtype=float)
+    if not tau > 0:
+        return wave.copy()
+    share = 1 - np.exp(-np.diff(time) / tau)
+    out = np.empty_like(wave)
+    out[0] = wave[0]
+    for index in range(1, wave.size):
+        out[index] = out[index - 1] + share[index - 1] * (wave[index] - out[index - 1])
+    return out
 
-    The model's curve is anchored on the step run's own first sample,
-    because both runs start from the DC point with the same run-in, so the
-    offset of the model's lock point and the bias still settling after the
-    start cancel.
+
+def end_anchor(run, period, tau):
+    """Skew of a run's last sample, and the vctrl that its line saw.
+
+    The last sample times the pass that began a period earlier, and the
+    stage bias follows vctrl with the lag tau, so vctrl is taken through
+    that lag half a period before the last tap-0 edge.
     """
-    shift = target - start_skew
-    anchor = params.line_delay(vctrl0, band)
+    bias = lagged(run["time"], run["vctrl"], tau)
+    return float(np.interp(run["edges"][-1] - period / 2, run["time"], bias)), float(run["skews"][-1])
+
+
+def long_start(params, band, anchor_vctrl, anchor_skew, target=LONG_TARGET):
+    """vctrl that puts the long run's first sample target long, on the model's curve from an anchor."""
+    shift = target - anchor_skew
+    anchor = params.line_delay(anchor_vctrl, band)
 
     def miss(vctrl):
         return params.line_delay(vctrl, band) - anchor - shift
@@ -451,8 +469,9 @@ def transistor_run(context, name, band, vctrl0, period, cycles, label):
 
     # ngspice gives a source's current into its + node, so the supply draw is -i(Vdd)
     result = analyse_run(time, tap0, tap12, clk_out, -current, vctrl, context.vdd, period, enable)
-    result.update({"vctrl0": vctrl0, "cpu_s": cpu, "cycles": periods,
-                   "time_ns": (time[::20] * 1e9).tolist(), "vctrl_v": vctrl[::20].tolist()})
+    result.update({"vctrl0": vctrl0, "cpu_s": cpu, "cycles": periods, "time": time,
+                   "vctrl": vctrl, "time_ns": (time[::20] * 1e9).tolist(),
+                   "vctrl_v": vctrl[::20].tolist()})
     return result
 
 
@@ -511,8 +530,11 @@ def two_runs(context, params, period):
     print(f"step_cpu_s_per_cycle = {step['cpu_s'] / step['cycles']:.2f}")
     print(f"model_error_pct = {model_error:.4g}")
 
-    # Long run, placed from the step run's first sample
-    long_vctrl = long_start(params, band, vctrl0, step["skews"][0])
+    # Long run, placed from the step run's end
+    # The model's gain across the whole step is about 6% above the
+    # transistors' at tt, so the long run is placed from the step run's last
+    # sample, which lies much nearer lock.
+    long_vctrl = long_start(params, band, *end_anchor(step, period, params.bias_tau))
     long = transistor_run(context, "long", band, long_vctrl, period, LONG_CYCLES, "line long")
     print(f"long_vctrl0_v = {long_vctrl:.5f}")
     print(f"long_cpu_s = {long['cpu_s']:.1f}")

@@ -59,11 +59,13 @@ def lock(data, out):
                  label="transistors")
     axes[3].plot(steps, data["model_step_ps"], marker="x", markersize=3, linewidth=0.8,
                  label="model")
+    axes[3].plot(range(len(data["long_ps"])), data["long_ps"], marker="s", markersize=3,
+                 linewidth=0.8, label="transistors, long run")
     axes[3].axhline(data["phase_error_signed_ps"], color="grey", linewidth=0.8, linestyle="--",
                     label="zero of the pump charge")
     axes[3].set_ylabel("tap 12 - tap 0 (ps)")
     axes[3].set_xlabel("reference cycle from the PFD release")
-    axes[3].set_title(f"Phase step in lock, band {data['band']}, transistors (lock bench)",
+    axes[3].set_title(f"Step and long runs in lock, band {data['band']}, transistors (lock bench)",
                       fontsize=8)
     axes[3].legend(fontsize=7)
     for axis in axes:

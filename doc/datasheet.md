@@ -304,9 +304,25 @@ The corrected gain changes the old figures too. On the cells before the V-to-I w
 
 A whole transistor lock with the logic inside the deck (`make lock-full`) was timed at tt: 16 reference cycles from the DC point took 1680 s on one thread, with the logic releasing `preset` and raising `pfd_en` in cycle 14 and `vctrl` moving from 0.330 to 0.309 V by the end. A run to lock would take well over 30 CPU-minutes a corner, so the lock bench uses two runs in its place.
 
-The settling run closes the RTL, at its full counts, around the model fitted to the corner's block benches: the logic searches the band and locks, and its own lock flag must be asserted and held. The transistor run starts the whole IP from its DC point with the loop capacitor at the settling run's lock point moved by a step of 3% of the period (line short). The reference starts 0.5 ns after the DC point, the line runs four periods while the bias settles behind it, and the PFD then runs ten compares. The PFD takes `pfd_en` on the first tap-0 edge after it rises and compares from the next one, so the first two samples of the step carry no pump charge.
+The settling run closes the RTL, at its full counts, around the model fitted to the corner's block benches: the logic searches the band and locks, and its own lock flag must be asserted and held. The whole IP then runs twice on transistors, each time from its DC point in the settling run's band with the loop capacitor preset. The reference starts 0.5 ns after the DC point, the line runs four periods while the bias settles behind it, and the PFD then compares. The PFD takes `pfd_en` on the first tap-0 edge after it rises and compares from the next one, so the first two samples of each run carry no pump charge.
 
-The transistor run counts as locked when every compare from the third on moves the error toward zero, the last error is under 0.75 of the first, the output gives 60 edges in the last ten periods and the settling run holds its flag. Its static phase error is the skew at which the pump's net charge per cycle crosses zero, from a straight line through charge against error over the compares. The charge of a compare is `C_lf` times the change of `vctrl` from half a period before its tap-0 edge to half a period after, where no pulse runs. This gives the error at which the loop settles without running the thirty or more cycles that the step needs to die out at ss. The model runs the same step from the same `vctrl` with the same two idle samples and its measured bias lag, for `model_error_pct`.
+The step run starts at the settling run's lock point moved by 3% of the period (line short) and runs ten compares. The model runs the same step from the same `vctrl`, with the same two idle samples and its measured bias lag, for `model_error_pct`. The long run starts with the line about 6 ps long, beyond the static error limit on the other side of lock, and runs nine compares. Its `vctrl` is placed on the model's delay curve from the step run's first sample. Both runs share the same run-in from the DC point, so the offset of the model's lock point and the bias still settling at that sample cancel.
+
+The static phase error is the skew at which the pump's net charge per compare crosses zero. The charge of a compare is `C_lf` times the change of `vctrl` from half a period before its tap-0 edge to half a period after, where no pulse runs. A first-order loop approaches its rest point from one side, so no number of compares from one start shows where it rests. The compares of both runs are split by the sign of their charge, and a straight line is fitted through the four of each sign that lie nearest the other sign. Its zero counts only when a compare that pumps down lies below it and one that pumps up lies above it. Otherwise the bench prints no static error and exits non-zero, which sign-off judges as a failed run of every lock row at that corner. The same holds when the long run's last ten periods do not all lie near lock.
+
+The output edges and the power are taken over the long run's last ten periods, which start at its first sample. The loop counts as locked when the settling run holds its flag, the output gives 60 edges in those ten periods, every move of each run from its fourth sample on heads toward the rest point, and the step run ends with less than 0.75 of its start error. A move is judged only from a skew more than 1 ps away from the rest point, because the bias lag can carry the line a fraction of a picosecond past it. The rules of the two transistor runs are listed in the following table.
+
+| rule | value |
+|---|---|
+| run-in before `pfd_en` | 4 periods |
+| start of the step run | 3% of the period, line short |
+| compares of the step run | 10 |
+| start of the long run | 6 ps, line long |
+| compares of the long run | 9 |
+| compares of each sign in the zero fit | 4 nearest the other sign |
+| skew of every tap-0 edge in the counted periods | within 8 ps of one period |
+| skew from the rest point below which a move is not judged | 1 ps |
+| end of the step run | under 0.75 of its start error from the rest point |
 
 ### 6.4 Logic and missing reference
 
