@@ -238,7 +238,7 @@ class Line:
 
 
 @pytest.mark.parametrize("start", [-45e-12, -30e-12, 10e-12])
-def test_long_start_is_placed_from_the_step_start(start):
+def test_long_start_is_placed_from_its_anchor(start):
     vctrl = lock.long_start(Line(), 2, 0.309, start)
     assert vctrl == pytest.approx(0.309 - (6e-12 - start) / 5e-9, abs=1e-6)
 
@@ -246,3 +246,37 @@ def test_long_start_is_placed_from_the_step_start(start):
 def test_long_start_outside_the_window_fails():
     with pytest.raises(spice.SpiceError):
         lock.long_start(Line(), 2, 0.21, -600e-12)
+
+
+# ------------------------------------------------------------------------------
+# Anchor of the long run
+# ------------------------------------------------------------------------------
+
+def test_lag_of_a_step_follows_its_time_constant():
+    time = np.arange(0, 10e-9, 1e-12)
+    step = np.where(time > 1e-9, 0.31, 0.30)
+    out = lock.lagged(time, step, 2e-9)
+    assert out[0] == 0.30
+    assert np.interp(3e-9, time, out) == pytest.approx(0.30 + 0.01 * (1 - np.exp(-1)), abs=2e-5)
+    assert np.interp(1e-9, time, out) == pytest.approx(0.30, abs=1e-6)
+
+
+def test_no_lag_leaves_the_wave():
+    time = np.linspace(0, 1e-9, 11)
+    wave = np.linspace(0.3, 0.31, 11)
+    assert np.array_equal(lock.lagged(time, wave, 0.0), wave)
+
+
+def test_end_anchor_reads_the_bias_of_the_last_pass():
+    # vctrl ramps up 1 mV a period, so with a lag tau the bias runs tau
+    # behind it, read half a period before the last edge
+    time = np.arange(0, 20e-9, 1e-12)
+    vctrl = 0.3 + (1e-3 / PERIOD) * time
+    edges = 1e-9 + PERIOD * np.arange(12)
+    run = {"time": time, "vctrl": vctrl, "edges": edges, "skews": np.linspace(-20e-12, -4e-12, 12)}
+    tau = 0.75e-9
+    vctrl_seen, skew = lock.end_anchor(run, PERIOD, tau)
+    assert skew == pytest.approx(-4e-12)
+    expected = 0.3 + (1e-3 / PERIOD) * (edges[-1] - PERIOD / 2 - tau)
+    assert vctrl_seen == pytest.approx(expected, abs=2e-6)
+    assert lock.end_anchor(run, PERIOD, 0.0)[0] == pytest.approx(expected + 0.5e-3, abs=2e-6)

@@ -306,7 +306,7 @@ A whole transistor lock with the logic inside the deck (`make lock-full`) was ti
 
 The settling run closes the RTL, at its full counts, around the model fitted to the corner's block benches: the logic searches the band and locks, and its own lock flag must be asserted and held. The whole IP then runs twice on transistors, each time from its DC point in the settling run's band with the loop capacitor preset. The reference starts 0.5 ns after the DC point, the line runs four periods while the bias settles behind it, and the PFD then compares. The PFD takes `pfd_en` on the first tap-0 edge after it rises and compares from the next one, so the first two samples of each run carry no pump charge.
 
-The step run starts at the settling run's lock point moved by 3% of the period (line short) and runs ten compares. The model runs the same step from the same `vctrl`, with the same two idle samples and its measured bias lag, for `model_error_pct`. The long run starts with the line about 6 ps long, beyond the static error limit on the other side of lock, and runs nine compares. Its `vctrl` is placed on the model's delay curve from the step run's first sample. Both runs share the same run-in from the DC point, so the offset of the model's lock point and the bias still settling at that sample cancel.
+The step run starts at the settling run's lock point moved by 3% of the period (line short) and runs ten compares. The model runs the same step from the same `vctrl`, with the same two idle samples and its measured bias lag, for `model_error_pct`. The long run starts with the line about 6 ps long, beyond the static error limit on the other side of lock, and runs nine compares. Its `vctrl` is placed on the model's delay curve from the step run's last sample, which lies near lock. That sample times the pass that began a period earlier, so the `vctrl` of the anchor is taken through the measured bias lag half a period before the last tap-0 edge. A placement from the step run's first sample, across the whole step, landed 2.8 ps long at tt, because the model's gain there is about 6% above the transistors'.
 
 The static phase error is the skew at which the pump's net charge per compare crosses zero. The charge of a compare is `C_lf` times the change of `vctrl` from half a period before its tap-0 edge to half a period after, where no pulse runs. A first-order loop approaches its rest point from one side, so no number of compares from one start shows where it rests. The compares of both runs are split by the sign of their charge, and a straight line is fitted through the four of each sign that lie nearest the other sign. Its zero counts only when a compare that pumps down lies below it and one that pumps up lies above it. Otherwise the bench prints no static error and exits non-zero, which sign-off judges as a failed run of every lock row at that corner. The same holds when the long run's last ten periods do not all lie near lock.
 
