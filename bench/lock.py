@@ -431,11 +431,12 @@ def end_anchor(run, period, tau):
     that lag half a period before the last tap-0 edge.
     """
     bias = lagged(run["time"], run["vctrl"], tau)
-    return float(np.interp(run["edges"][-1] - period / 2, run["time"], bias)), float(run["skews"][-1])
+    seen = np.interp(run["edges"][-1] - period / 2, run["time"], bias)
+    return float(seen), float(run["skews"][-1])
 
 
 def long_start(params, band, anchor_vctrl, anchor_skew, target=LONG_TARGET):
-    """vctrl that puts the long run's first sample target long, on the model's curve from an anchor."""
+    """vctrl at which the long run's first sample reads target, from an anchor on the model."""
     shift = target - anchor_skew
     anchor = params.line_delay(anchor_vctrl, band)
 
@@ -658,7 +659,8 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SpiceError, measure.MeasureError, loop.LoopError, compare.CompareError) as failure:
+    except (spice.SpiceError, measure.MeasureError, loop.LoopError,
+            compare.CompareError) as failure:
         sys.stdout.flush()
         print(f"lock bench failed: {failure}", file=sys.stderr)
         sys.exit(1)
