@@ -324,6 +324,29 @@ The output edges and the power are taken over the long run's last ten periods, w
 | skew from the rest point below which a move is not judged | 1 ps |
 | end of the step run | under 0.75 of its start error from the rest point |
 
+Runs of the lock bench by hand on commit 81cf268 at wire scale 1 gave the figures in the following table. They ran on an AMD EPYC (family 23, 8 cores) shared with other runs, so the CPU times are upper figures.
+
+| figure | limit | tt | ss |
+|---|---|---|---|
+| skew at the PFD release, step run | | -43.05 ps | -42.65 ps |
+| skew after ten compares, step run | | -5.05 ps | -15.10 ps |
+| skew at the PFD release, long run | | 5.40 ps | 6.59 ps |
+| skew after nine compares, long run | | 0.48 ps | 1.92 ps |
+| compares pumping down / up | | 10 / 9 | 10 / 9 |
+| nearest compare pumping down / up | | -5.05 / 0.48 ps | -15.10 / 1.92 ps |
+| static phase error, zero of the pump charge | at most 4 ps | 0.00 ps | 0.16 ps |
+| pump charge against skew in the zero fit | | 48.1 uV/ps | 27.0 uV/ps |
+| locked | 1 | 1 | 1 |
+| output edges in the long run's last ten periods | 60 | 60 | 60 |
+| power over the same periods | at most 16 mW (tt) | 2.06 mW | 1.44 mW |
+| model against transistors, step run | at most 20% | 2.6% | 4.6% |
+| CPU of the block decks and bias lag | | 240 s | 249 s |
+| CPU of the step run, 15 periods | | 689 s | 614 s |
+| CPU of the long run, 14 periods | | 563 s | 567 s |
+| CPU of the whole bench | | 1566 s | 1507 s |
+
+With the long run placed from the step run's first sample instead (commit b214fcf), it started 2.80 ps long at tt and 5.70 ps at ss, and the zero came out at 0.21 ps and 0.20 ps. The figure therefore moves by about 0.2 ps with the compares that the fit takes. The charge per compare is not a straight line of skew. Within a picosecond of the zero at tt it rises by 65 to 85 uV a picosecond, against about 43 over the step, so a line through the step run alone puts the zero late.
+
 ### 6.4 Logic and missing reference
 
 The logic bench (`bench/logic.py`, Icarus and cocotb, no corner) reports no failing case and no unknown output after reset, in 35 CPU-seconds (section 5.6). The missing-reference bench at tt (wire scale 1, both runs ending 3.5 ns after `ref_lost` rises) gives the figures below, by hand and in the sign-off runs on commits 17f4b39 and 37932cf alike, in 1153 to 1258 CPU-seconds for the two runs.
@@ -359,7 +382,7 @@ The sign-off run of `.ci/run` on a clean clone of commit a257bd8 (8 cores, empty
 
 The lock rows were met on the new bias generator at every corner and wire scale. Against the run on commit 37932cf the power rose by 0.19 mW at tt, the bias generator's share of it (section 6.1), and the static error moved by at most 0.6 ps.
 
-At ss the error is still -15.1 ps after ten compares, because the gain is 0.101 a cycle, so the static error there rests on the charge against error over -43 to -15 ps, a straight line taken past the skews that the run reached. The run on commit 17f4b39, with six periods of run-in and twelve compares, gave 1.11 / 0.99 ps at tt, 1.69 / 1.17 ps at ss and 0.57 / 0.59 ps at ff, so the shorter run moves the estimate by up to 0.5 ps. On the sign-off records of commit afdc55a, where the same step ran thirty cycles, the zero of the charge over the first twelve compares and the mean of the last four cycles differed by 1.0 ps at ss and 0.6 ps at tt. `doc/lock_tt.png` and `doc/tuning_tt.png` are drawn by `make plots` from runs of the lock bench and the line bench (five points a band) by hand at tt and wire scale 1 on the cells of this release, commit ac54890. The lock run gave the same static error (1.437 ps) and model error (2.614%) as the sign-off run.
+The static errors of this table come from the step run alone, a straight line taken past the skews that it reached (-15.1 ps at ss), and they lie 1.4 ps (tt) and 2.1 ps (ss) later than the zero between both runs of section 6.3. `doc/lock_tt.png` and `doc/tuning_tt.png` are drawn by `make plots` from runs of the lock bench and the line bench (five points a band) by hand at tt and wire scale 1 on the cells of this release, commit ac54890. The lock run gave the same static error (1.437 ps) and model error (2.614%) as the sign-off run.
 
 ### 6.6 Mismatch
 
@@ -486,7 +509,7 @@ Every bench is a Python script or a plain ngspice deck in `bench/`. The command 
 
 | bench | what it measures | rows | CPU time | budget |
 |---|---|---|---|---|
-| `lock.py` | block decks and bias lag for the model, settling run of the logic around the model, whole IP in lock on transistors | `lock_typical`, `lock_all_corners`, `static_phase_error`, `output_count`, `power`, `model_agreement`, `bias_pole_ratio` | 18 min at tt and ss (about 5 for the block decks and the bias lag, 12 to 13 for the 23 ns transistor run), 19 min at ff and wire scale 2, 26 min at ff and wire scale 1 with the retry at 2 ps | 18 min |
+| `lock.py` | block decks and bias lag for the model, settling run of the logic around the model, whole IP in lock on transistors, line short and line long | `lock_typical`, `lock_all_corners`, `static_phase_error`, `output_count`, `power`, `model_agreement`, `bias_pole_ratio` | 25 to 26 min at tt and ss by hand on commit 81cf268 with both transistor runs, on an AMD EPYC shared with other runs (4 for the block decks, 10 to 11.5 for the step run, 9.5 for the long run); 18 min at tt and ss, 19 min at ff and wire scale 2, 26 min at ff and wire scale 1 with the retry at 2 ps, in the sign-off run of commit a257bd8 with the step run alone | 18 min |
 | `model.py` | window, line delays of the bands the search needs, one periodic run, pump currents, PFD overlap, then bandwidth and cold start | `loop_bandwidth`, `cold_start` | 297 to 349 s | 6 min |
 | `line.py` | first-edge line delay at `vlo` and `vhi` of every band (`--periodic` for settled periodic delays) | `fref_min`, `fref_max`, `band_overlap` | 428 to 709 s (21 to 29 min with `--periodic` by hand, before the stored starts) | 9 min |
 | `refloss.py` | whole IP, reference stopped low and high, each run ending 3.5 ns after `ref_lost` | `refloss_detect`, `refloss_out_rail`, `refloss_idd` (tt) | 1212 s for both runs | 20 min in all |
@@ -509,7 +532,7 @@ Three planted faults come with the benches. Each is a patch that `signoff` appli
 
 ## 8. Open items
 
-Every row that is not met, and every block of the specification that is not built, is listed in `signoff/pending`, which CI prints. The first-edge timing of the line bench, the CPU time of the benches, the transistor lock with the logic in the deck and the noise bench's own loop gain at ff are open. The static phase error at ss is still a straight line taken past the skews that its ten compares reach (section 6.5). The mismatch bench is built but takes about 75 CPU-minutes a corner, so the spacing, duty and spur rows are not yet judged in CI, and the spacing row misses at ff (section 6.6). The production-test monitor, the logic's layout flow and the factors other than 6x are not built.
+Every row that is not met, and every block of the specification that is not built, is listed in `signoff/pending`, which CI prints. The first-edge timing of the line bench, the CPU time of the benches, the transistor lock with the logic in the deck and the noise bench's own loop gain at ff are open. The second transistor run of the lock bench takes it past its CPU budget until the tap sampler is lighter (section 7). The mismatch bench is built but takes about 75 CPU-minutes a corner, so the spacing, duty and spur rows are not yet judged in CI, and the spacing row misses at ff (section 6.6). The production-test monitor, the logic's layout flow and the factors other than 6x are not built.
 
 ### 8.1 Rules for the production-test monitor
 
