@@ -377,10 +377,11 @@ The table below lists the other four.
 
 The lock at every corner with the logic around the model was read as
 netlists, benches, logic and model, and checked by runs outside CI. Nine
-faults were shown. The three below concern the bias generator and the model's
-bandwidth and are closed here. V2, V3, V4, V6, V7 and V9 concern the lock
-bench, the logic's failure state and the recovery from a lost reference, and
-are carried with that work.
+faults were shown. V1, V5 and V8 concern the bias generator and the model's
+bandwidth, and V3 and V4 the lock bench's transistor run. They are closed
+here. V2, V6, V7 and V9 concern the logic's failure state, the PFD bench, the
+logic bench's input and the recovery from a lost reference, and are carried
+with that work.
 
 .. list-table::
    :header-rows: 1
@@ -436,3 +437,66 @@ are carried with that work.
      - Bias and pump current with ``bias_en`` low from a DC point at every
        corner (bias mismatch bench, ``make biasmismatch``), given in the
        datasheet.
+   * - V3
+     - At ss the transistor run started 44 ps short and ended 14.4 ps short
+       after ten compares, so the static phase error was the zero of a
+       straight line through compares from -55 to -11 ps, never bracketed,
+       and the 60 output edges were counted on a line still short.
+     - Static phase error is an extrapolation
+     - A second transistor run starts with the line about 6 ps long, placed
+       from the first run's last sample. The static error is the zero of the
+       pump charge per compare fitted between the compares of both runs,
+       and counts only with a compare of each sign around it. Edges and
+       power are taken over ten periods of the second run whose every
+       tap-0 edge lies within 8 ps of lock.
+     - Lock bench at every corner (``static_phase_error``, ``output_count``
+       and ``power`` rows). Unit tests with runs on both sides, runs on one
+       side, a zero outside the compares, and a count window broken at
+       either end.
+   * - V4
+     - At ff a lock settling 0.3 ps late was reported lost, because the
+       direction test counted the last moves after the error crossed zero
+       (-0.01 and -0.08 ps) as wrong-signed.
+     - Lock reported lost on a good lock
+     - A move is judged only from a skew more than 1 ps from the rest
+       point, the zero between the two runs.
+     - Lock bench at every corner (``lock_all_corners`` row). Unit tests
+       with a small wrong-signed move inside the tolerance and one outside
+       it.
+
+6. Review of the next work items
+================================
+
+The plan and the next work items were read again by one reviewer who had no
+part in them. Five faults were shown, and the plan and the items were fixed
+before the work began. The two below concern the lock bench. Q3 to Q5 concern
+the CPU budgets, the mismatch bench and the bias power, and are carried with
+that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 11 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - Q1
+     - A first-order loop approaches its static error from one side. At ss
+       (gain 0.113 a compare) a part resting at 5 ps and started at the
+       model's 1 ps point reads 3.05 to 3.79 ps over compares 6 to 10, so a
+       spread test calls it settled at 3.44 ps and the 4 ps row passes.
+     - Static error still unproven
+     - The static error comes from compares on both sides of its zero,
+       from a second short run started about 6 ps long, never from a
+       one-sided run.
+     - As V3.
+   * - Q2
+     - A reference phase step is one compare of error in a DLL, the same in
+       model and transistors. A model with twice the gain differs by 11% of
+       the step at ss and passes the 20% row.
+     - Model test blind
+     - The model's agreement stays on the line-length step of the first
+       transistor run.
+     - ``model_agreement`` row on the step run.
