@@ -310,7 +310,7 @@ The step run starts at the settling run's lock point moved by 3% of the period (
 
 The static phase error is the skew at which the pump's net charge per compare crosses zero. The charge of a compare is `C_lf` times the change of `vctrl` from half a period before its tap-0 edge to half a period after, where no pulse runs. A first-order loop approaches its rest point from one side, so no number of compares from one start shows where it rests. The compares of both runs are split by the sign of their charge, and a straight line is fitted through the four of each sign that lie nearest the other sign. Its zero counts only when a compare that pumps down lies below it and one that pumps up lies above it. Otherwise the bench prints no static error and exits non-zero, which sign-off judges as a failed run of every lock row at that corner. The same holds when the long run's last ten periods do not all lie near lock.
 
-The output edges and the power are taken over the long run's last ten periods, which start at its first sample. The loop counts as locked when the settling run holds its flag, the output gives 60 edges in those ten periods, every move of each run from its fourth sample on heads toward the rest point, and the step run ends with less than 0.75 of its start error. A move is judged only from a skew more than 1 ps away from the rest point, because the bias lag can carry the line a fraction of a picosecond past it. The rules of the two transistor runs are listed in the following table.
+The output edges and the power are taken over the long run's last ten periods, which start at its first sample. The loop counts as locked when the settling run holds its flag, the output gives 60 edges in those ten periods, every move of each run from its fourth sample on heads toward the rest point, and the step run ends well inside its start error. Moves close to the rest point are not judged, because the bias lag can carry the line a fraction of a picosecond past it. The rules of the two transistor runs are listed in the following table.
 
 | rule | value |
 |---|---|
