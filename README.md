@@ -29,7 +29,7 @@ The table gives the main figures of this release. No layout exists on this kit, 
 | zero of the PFD and pump transfer | within 1 ps | 0.05 ps at tt, 0.47 ps at ss | transfer bench, sign-off run on commit a257bd8, transistors |
 | pump mismatch after power-up | within 1.5%, settled in 96 ns | at most 0.32%, settled in 16 to 38 ns | pump start-up bench, sign-off run on commit a257bd8, transistors |
 | lock flag of the logic | asserted and held | cycle 363 at tt, 272 at ss, 459 at ff, held | lock bench settling run, sign-off run on commit a257bd8, RTL around the model |
-| static phase error | at most 4 ps | 0.00 ps at tt, 0.16 ps at ss | lock bench by hand on commit 81cf268, wire scale 1, zero of the pump charge between the step and long transistor runs |
+| static phase error | at most 4 ps | 0.00 ps at tt, 0.16 ps at ss, 0.37 ps at ff, 0.14 ps at tt and wire scale 2 | lock bench by hand on commits 81cf268 and 2692c52, zero of the pump charge between the step and long transistor runs |
 | output edges in ten periods | 60 | 60 at every corner | lock bench transistor run, sign-off run on commit a257bd8 |
 | power in lock | at most 16 mW | 2.06 mW at tt | lock bench transistor run, sign-off run on commit a257bd8 |
 | loop bandwidth at both ends of the band | 10 to 40 MHz | 19.6 to 20.3 at tt, 10.7 to 11.8 at ss, 35.2 to 35.4 at ff, 10.6 to 36.8 at the crossings | model bench, sign-off run on commit a257bd8, model with transistor block decks |
@@ -44,7 +44,7 @@ The table gives the main figures of this release. No layout exists on this kit, 
 
 The sign-off run of `.ci/run` on a clean clone of commit a257bd8 (8 cores, empty HOME) took 64 min 17 s and 369.2 CPU-minutes, and ended SIGNOFF OPEN: every row that failed is on the pending list, and all three planted faults were caught. A 2-core machine would take about three hours. The mismatch bench, at about 75 CPU-minutes a corner, runs outside CI.
 
-The bias generator is a regulated V-to-I whose master current is `vctrl / R` from the bottom to the top of the control window at every corner and at seven crossings of the ranges. Its amplifier drives only a master and two copies, and the stage lines settle through diodes, so the stage bias follows `vctrl` with a lag of 0.38 to 1.53 ns, a pole at least 8.8 times the loop bandwidth. With the loop gain taken for a part that locks at each end of its band, the bandwidth is 10.6 to 39.2 MHz over the corners and crossings. The static phase error is the zero of the pump charge per compare between two transistor runs, one started 3% of a period short and one about 6 ps long, so compares of both signs lie around it. By hand it is 0.00 ps at tt and 0.16 ps at ss, where the sign-off run of commit a257bd8, from the short run alone, gave up to 2.24 ps. The model follows the transistors' phase step within 10.4%, and the random jitter estimate is 0.57 to 0.76 ps against 4 ps. The phase spacing at ff, the CPU time of four benches, and the blocks not yet built are open. Every unmet row and every part not yet built is listed in `signoff/pending`.
+The bias generator is a regulated V-to-I whose master current is `vctrl / R` from the bottom to the top of the control window at every corner and at seven crossings of the ranges. Its amplifier drives only a master and two copies, and the stage lines settle through diodes, so the stage bias follows `vctrl` with a lag of 0.38 to 1.53 ns, a pole at least 8.8 times the loop bandwidth. With the loop gain taken for a part that locks at each end of its band, the bandwidth is 10.6 to 39.2 MHz over the corners and crossings. The static phase error is the zero of the pump charge per compare between two transistor runs, one started 3% of a period short and one about 6 ps long, so compares of both signs lie around it. By hand it is 0.00 ps at tt, 0.16 ps at ss and 0.37 ps at ff, where the sign-off run of commit a257bd8, from the short run alone, gave up to 2.24 ps. The model follows the transistors' phase step within 10.4%, and the random jitter estimate is 0.57 to 0.76 ps against 4 ps. The phase spacing at ff, the CPU time of four benches, and the blocks not yet built are open. Every unmet row and every part not yet built is listed in `signoff/pending`.
 
 ## Tools
 

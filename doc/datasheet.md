@@ -264,7 +264,7 @@ The pump mismatch does not depend on the wire load, so one set of figures stands
 
 The bias generator's own figures are given below (bias mismatch bench, `make biasmismatch`, by hand on the cells of this release, transistors, at the 667 MHz lock `vctrl` of each corner: 0.2935, 0.2525 and 0.2845 V). The power is the DC draw at the lock point with nominal devices, and the power-down current the draw with `bias_en` low. The line-length error is the rms over seeds 1 to 20 of the common stage-current error that the bias generator's own mismatch gives, with the line length taken as proportional to the mean of 1/I of its NMOS- and PMOS-starved transitions, for a 1.5 ns line.
 
-| figure | limit | tt | ss | ff |
+| figure | limit | tt | ss | ff | tt, wire scale 2 | ff |
 |---|---|---|---|---|
 | bias generator power at lock | | 0.439 mW | 0.300 mW | 0.567 mW |
 | pump power at lock | | 0.103 mW | 0.070 mW | 0.133 mW |
@@ -281,7 +281,7 @@ The model takes its parameters from block decks at the corner. The band search s
 
 The table gives the model bench and the lock bench's bias figures in the sign-off run of `.ci/run` on a clean clone of commit a257bd8 (parameters from transistor block decks, bandwidth and cold start from the model, wire scale 1; wire scale 2 within 0.02 MHz and 1 mV, apart from the PFD overlap).
 
-| figure | limit | tt | ss | ff |
+| figure | limit | tt | ss | ff | tt, wire scale 2 | ff |
 |---|---|---|---|---|
 | bandwidth at `vlo` / `vhi` | 10 to 40 MHz | 20.31 / 19.61 MHz | 11.80 / 10.74 MHz | 35.15 / 35.39 MHz |
 | bandwidth at the lock point | | 21.95 MHz | 11.36 MHz | 38.30 MHz |
@@ -324,28 +324,28 @@ The output edges and the power are taken over the long run's last ten periods, w
 | skew from the rest point below which a move is not judged | 1 ps |
 | end of the step run | under 0.75 of its start error from the rest point |
 
-Runs of the lock bench by hand on commit 81cf268 at wire scale 1 gave the figures in the following table. They ran on an AMD EPYC (family 23, 8 cores) shared with other runs, so the CPU times are upper figures.
+Runs of the lock bench by hand gave the figures in the following table, at tt and ss on commit 81cf268 and at ff and at tt with wire scale 2 on commit 2692c52, which holds the same bench. They ran on an AMD EPYC (family 23, 8 cores) shared with other runs, so the CPU times are upper figures. At ff both transistor runs stopped with trap at 3 ps on `ref_in` (at 2.14 and 1.68 ns) and went on at 2 ps (design failure 43), and their CPU includes the failed tries.
 
-| figure | limit | tt | ss |
-|---|---|---|---|
-| skew at the PFD release, step run | | -43.05 ps | -42.65 ps |
-| skew after ten compares, step run | | -5.05 ps | -15.10 ps |
-| skew at the PFD release, long run | | 5.40 ps | 6.59 ps |
-| skew after nine compares, long run | | 0.48 ps | 1.92 ps |
-| compares pumping down / up | | 10 / 9 | 10 / 9 |
-| nearest compare pumping down / up | | -5.05 / 0.48 ps | -15.10 / 1.92 ps |
-| static phase error, zero of the pump charge | at most 4 ps | 0.00 ps | 0.16 ps |
-| pump charge against skew in the zero fit | | 48.1 uV/ps | 27.0 uV/ps |
-| locked | 1 | 1 | 1 |
-| output edges in the long run's last ten periods | 60 | 60 | 60 |
-| power over the same periods | at most 16 mW (tt) | 2.06 mW | 1.44 mW |
-| model against transistors, step run | at most 20% | 2.6% | 4.6% |
-| CPU of the block decks and bias lag | | 240 s | 249 s |
-| CPU of the step run, 15 periods | | 689 s | 614 s |
-| CPU of the long run, 14 periods | | 563 s | 567 s |
-| CPU of the whole bench | | 1566 s | 1507 s |
+| figure | limit | tt | ss | ff | tt, wire scale 2 |
+|---|---|---|---|---|---|
+| skew at the PFD release, step run | | -43.05 ps | -42.65 ps | -47.12 ps | -42.93 ps |
+| skew after ten compares, step run | | -5.05 ps | -15.10 ps | -0.28 ps | -5.19 ps |
+| skew at the PFD release, long run | | 5.40 ps | 6.59 ps | 5.84 ps | 5.38 ps |
+| skew after nine compares, long run | | 0.48 ps | 1.92 ps | 0.42 ps | 0.63 ps |
+| compares pumping down / up | | 10 / 9 | 10 / 9 | 15 / 4 | 10 / 9 |
+| nearest compare pumping down / up | | -5.05 / 0.48 ps | -15.10 / 1.92 ps | 0.52 / 1.45 ps | -5.19 / 0.63 ps |
+| static phase error, zero of the pump charge | at most 4 ps | 0.00 ps | 0.16 ps | 0.37 ps | 0.14 ps |
+| pump charge against skew in the zero fit | | 48.1 uV/ps | 27.0 uV/ps | 79.5 uV/ps | 45.5 uV/ps |
+| locked | 1 | 1 | 1 | 1 | 1 |
+| output edges in the long run's last ten periods | 60 | 60 | 60 | 60 | 60 |
+| power over the same periods | at most 16 mW (tt) | 2.06 mW | 1.44 mW | 2.66 mW | 2.07 mW |
+| model against transistors, step run | at most 20% | 2.6% | 4.6% | 10.1% | 2.3% |
+| CPU of the block decks and bias lag | | 240 s | 249 s | 261 s | 236 s |
+| CPU of the step run, 15 periods | | 689 s | 614 s | 946 s | 632 s |
+| CPU of the long run, 14 periods | | 563 s | 567 s | 1088 s | 518 s |
+| CPU of the whole bench | | 1566 s | 1507 s | 2380 s | 1472 s |
 
-With the long run placed from the step run's first sample instead (commit b214fcf), it started 2.80 ps long at tt and 5.70 ps at ss, and the zero came out at 0.21 ps and 0.20 ps. The figure therefore moves by about 0.2 ps with the compares that the fit takes. The charge per compare is not a straight line of skew. Within a picosecond of the zero at tt it rises by 65 to 85 uV a picosecond, against about 43 over the step, so a line through the step run alone puts the zero late.
+At ff the step run itself reaches the rest point, and the long run passes it by about 0.2 ps with the bias lag, so both runs hold compares on each side. With the long run placed from the step run's first sample instead (commit b214fcf), it started 2.80 ps long at tt and 5.70 ps at ss, and the zero came out at 0.21 ps and 0.20 ps. The figure therefore moves by about 0.2 ps with the compares that the fit takes. The charge per compare is not a straight line of skew. Within a picosecond of the zero at tt it rises by 65 to 85 uV a picosecond, against about 43 over the step, so a line through the step run alone puts the zero late.
 
 ### 6.4 Logic and missing reference
 
@@ -509,7 +509,7 @@ Every bench is a Python script or a plain ngspice deck in `bench/`. The command 
 
 | bench | what it measures | rows | CPU time | budget |
 |---|---|---|---|---|
-| `lock.py` | block decks and bias lag for the model, settling run of the logic around the model, whole IP in lock on transistors, line short and line long | `lock_typical`, `lock_all_corners`, `static_phase_error`, `output_count`, `power`, `model_agreement`, `bias_pole_ratio` | 25 to 26 min at tt and ss by hand on commit 81cf268 with both transistor runs, on an AMD EPYC shared with other runs (4 for the block decks, 10 to 11.5 for the step run, 9.5 for the long run); 18 min at tt and ss, 19 min at ff and wire scale 2, 26 min at ff and wire scale 1 with the retry at 2 ps, in the sign-off run of commit a257bd8 with the step run alone | 18 min |
+| `lock.py` | block decks and bias lag for the model, settling run of the logic around the model, whole IP in lock on transistors, line short and line long | `lock_typical`, `lock_all_corners`, `static_phase_error`, `output_count`, `power`, `model_agreement`, `bias_pole_ratio` | 25 to 26 min at tt and ss and 40 min at ff with the retries at 2 ps, by hand with both transistor runs on an AMD EPYC shared with other runs (about 4 for the block decks, 10 to 16 for the step run, 9 to 18 for the long run); 18 min at tt and ss, 19 min at ff and wire scale 2, 26 min at ff and wire scale 1 with the retry at 2 ps, in the sign-off run of commit a257bd8 with the step run alone | 18 min |
 | `model.py` | window, line delays of the bands the search needs, one periodic run, pump currents, PFD overlap, then bandwidth and cold start | `loop_bandwidth`, `cold_start` | 297 to 349 s | 6 min |
 | `line.py` | first-edge line delay at `vlo` and `vhi` of every band (`--periodic` for settled periodic delays) | `fref_min`, `fref_max`, `band_overlap` | 428 to 709 s (21 to 29 min with `--periodic` by hand, before the stored starts) | 9 min |
 | `refloss.py` | whole IP, reference stopped low and high, each run ending 3.5 ns after `ref_lost` | `refloss_detect`, `refloss_out_rail`, `refloss_idd` (tt) | 1212 s for both runs | 20 min in all |
