@@ -345,7 +345,7 @@ Runs of the lock bench by hand gave the figures in the following table, at tt an
 | CPU of the long run, 14 periods | | 563 s | 567 s | 1088 s | 518 s |
 | CPU of the whole bench | | 1566 s | 1507 s | 2380 s | 1472 s |
 
-At ff the step run itself reaches the rest point, and the long run passes it by about 0.2 ps with the bias lag, so both runs hold compares on each side. With the long run placed from the step run's first sample instead (commit b214fcf), it started 2.80 ps long at tt and 5.70 ps at ss, and the zero came out at 0.21 ps and 0.20 ps. The figure therefore moves by about 0.2 ps with the compares that the fit takes. The charge per compare is not a straight line of skew. Within a picosecond of the zero at tt it rises by 65 to 85 uV a picosecond, against about 43 over the step, so a line through the step run alone puts the zero late.
+`signoff sim` of the lock bench at ss on commit a8eb39e met every lock row at wire scales 1 and 2, with a static error of 0.16 and 0.01 ps and long runs of 570 and 535 CPU-seconds. At ff the step run itself reaches the rest point, and the long run passes it by about 0.2 ps with the bias lag, so both runs hold compares on each side. With the long run placed from the step run's first sample instead (commit b214fcf), it started 2.80 ps long at tt and 5.70 ps at ss, and the zero came out at 0.21 ps and 0.20 ps. The figure therefore moves by about 0.2 ps with the compares that the fit takes. The charge per compare is not a straight line of skew. Within a picosecond of the zero at tt it rises by 65 to 85 uV a picosecond, against about 43 over the step, so a line through the step run alone puts the zero late.
 
 ### 6.4 Logic and missing reference
 
