@@ -526,7 +526,7 @@ STEP_PROBES = ("v(xdut.tap0)", "v(xdut.tap12)", "v(clk_out)", "v(xdut.vctrl)", "
 
 
 def step_deck(band, vdd, period, cycles, vctrl0, enable, title, method=("trap", 3e-12, True),
-              start=REF_START):
+              start=REF_START, table="step.txt"):
     """The whole IP on transistors alone, started in lock with a phase step.
 
     The loop capacitor starts at vctrl0, the lock point of the settling run
@@ -542,11 +542,13 @@ def step_deck(band, vdd, period, cycles, vctrl0, enable, title, method=("trap", 
     ref_in only because it is the first node that no source fixes. At ff
     the closer of a combiner pull-down stack empties the stack node, left
     floating near 0.5 V, within a picosecond at each falling even tap. A
-    3 ps step across that edge does not converge and a 2.5 ps step does.
-    Trap at 3 ps agreed with 2 ps within 0.2 ps.
+    3 ps step across that edge does not converge and a 2.5 ps step does,
+    so the runs at ff start at 2.5 ps. Trap at 3 ps agreed with 2 ps within
+    0.2 ps.
     KLU halves the CPU time of the whole IP, but the latches of the kit
     flip-flops leave some operating points without a solution under it, so
-    the default solver is the fallback. The reference starts at start.
+    the default solver is the fallback. The reference starts at start, and
+    the probes go to table.
     """
     integration, max_step, klu = method
     stop = start + cycles * period
@@ -557,7 +559,7 @@ def step_deck(band, vdd, period, cycles, vctrl0, enable, title, method=("trap", 
     lines += ["",
               f".ic v(xdut.vctrl)={vctrl0:.6f}",
               *transient(stop, max_step, f"method={integration}" + (" klu" if klu else ""),
-                         "step.txt", STEP_PROBES)]
+                         table, STEP_PROBES)]
     return "\n".join(lines)
 
 

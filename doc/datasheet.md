@@ -268,7 +268,7 @@ The pump mismatch does not depend on the wire load, so one set of figures stands
 
 The bias generator's own figures are given below (bias mismatch bench, `make biasmismatch`, by hand on the cells of this release, transistors, at the 667 MHz lock `vctrl` of each corner: 0.2935, 0.2525 and 0.2845 V). The power is the DC draw at the lock point with nominal devices, and the power-down current the draw with `bias_en` low. The line-length error is the rms over seeds 1 to 20 of the common stage-current error that the bias generator's own mismatch gives, with the line length taken as proportional to the mean of 1/I of its NMOS- and PMOS-starved transitions, for a 1.5 ns line.
 
-| figure | limit | tt | ss | ff |
+| figure | limit | tt | ss | ff | tt, wire scale 2 | ff |
 |---|---|---|---|---|
 | bias generator power at lock | | 0.439 mW | 0.300 mW | 0.567 mW |
 | pump power at lock | | 0.103 mW | 0.070 mW | 0.133 mW |
@@ -285,7 +285,7 @@ The model takes its parameters from block decks at the corner. The band search s
 
 The table gives the model bench and the lock bench's bias figures in the sign-off run of `.ci/run` on a clean clone of commit a257bd8 (parameters from transistor block decks, bandwidth and cold start from the model, wire scale 1; wire scale 2 within 0.02 MHz and 1 mV, apart from the PFD overlap).
 
-| figure | limit | tt | ss | ff |
+| figure | limit | tt | ss | ff | tt, wire scale 2 | ff |
 |---|---|---|---|---|
 | bandwidth at `vlo` / `vhi` | 10 to 40 MHz | 20.31 / 19.61 MHz | 11.80 / 10.74 MHz | 35.15 / 35.39 MHz |
 | bandwidth at the lock point | | 21.95 MHz | 11.36 MHz | 38.30 MHz |
@@ -308,9 +308,48 @@ The corrected gain changes the old figures too. On the cells before the V-to-I w
 
 A whole transistor lock with the logic inside the deck (`make lock-full`) was timed at tt: 16 reference cycles from the DC point took 1680 s on one thread, with the logic releasing `preset` and raising `pfd_en` in cycle 14 and `vctrl` moving from 0.330 to 0.309 V by the end. A run to lock would take well over 30 CPU-minutes a corner, so the lock bench uses two runs in its place.
 
-The settling run closes the RTL, at its full counts, around the model fitted to the corner's block benches: the logic searches the band and locks, and its own lock flag must be asserted and held. The transistor run starts the whole IP from its DC point with the loop capacitor at the settling run's lock point moved by a step of 3% of the period (line short). The reference starts 0.5 ns after the DC point, the line runs four periods while the bias settles behind it, and the PFD then runs ten compares. The PFD takes `pfd_en` on the first tap-0 edge after it rises and compares from the next one, so the first two samples of the step carry no pump charge.
+The settling run closes the RTL, at its full counts, around the model fitted to the corner's block benches: the logic searches the band and locks, and its own lock flag must be asserted and held. The whole IP then runs twice on transistors, each time from its DC point in the settling run's band with the loop capacitor preset. The reference starts 0.5 ns after the DC point, the line runs four periods while the bias settles behind it, and the PFD then compares. The PFD takes `pfd_en` on the first tap-0 edge after it rises and compares from the next one, so the first two samples of each run carry no pump charge.
 
-The transistor run counts as locked when every compare from the third on moves the error toward zero, the last error is under 0.75 of the first, the output gives 60 edges in the last ten periods and the settling run holds its flag. Its static phase error is the skew at which the pump's net charge per cycle crosses zero, from a straight line through charge against error over the compares. The charge of a compare is `C_lf` times the change of `vctrl` from half a period before its tap-0 edge to half a period after, where no pulse runs. This gives the error at which the loop settles without running the thirty or more cycles that the step needs to die out at ss. The model runs the same step from the same `vctrl` with the same two idle samples and its measured bias lag, for `model_error_pct`.
+The step run starts at the settling run's lock point moved by 3% of the period (line short) and runs ten compares. The model runs the same step from the same `vctrl`, with the same two idle samples and its measured bias lag, for `model_error_pct`. The long run starts with the line about 6 ps long, beyond the static error limit on the other side of lock, and runs nine compares. Its `vctrl` is placed on the model's delay curve from the step run's last sample, which lies near lock. That sample times the pass that began a period earlier, so the `vctrl` of the anchor is taken through the measured bias lag half a period before the last tap-0 edge. A placement from the step run's first sample, across the whole step, landed 2.8 ps long at tt, because the model's gain there is about 6% above the transistors'.
+
+The static phase error is the skew at which the pump's net charge per compare crosses zero. The charge of a compare is `C_lf` times the change of `vctrl` from half a period before its tap-0 edge to half a period after, where no pulse runs. A first-order loop approaches its rest point from one side, so no number of compares from one start shows where it rests. The compares of both runs are split by the sign of their charge, and a straight line is fitted through the four of each sign that lie nearest the other sign. Its zero counts only when a compare that pumps down lies below it and one that pumps up lies above it. Otherwise the bench prints no static error and exits non-zero, which sign-off judges as a failed run of every lock row at that corner. The same holds when the long run's last ten periods do not all lie near lock.
+
+The output edges and the power are taken over the long run's last ten periods, which start at its first sample. The loop counts as locked when the settling run holds its flag, the output gives 60 edges in those ten periods, every move of each run from its fourth sample on heads toward the rest point, and the step run ends well inside its start error. Moves close to the rest point are not judged, because the bias lag can carry the line a fraction of a picosecond past it. The rules of the two transistor runs are listed in the following table.
+
+| rule | value |
+|---|---|
+| run-in before `pfd_en` | 4 periods |
+| start of the step run | 3% of the period, line short |
+| compares of the step run | 10 |
+| start of the long run | 6 ps, line long |
+| compares of the long run | 9 |
+| compares of each sign in the zero fit | 4 nearest the other sign |
+| skew of every tap-0 edge in the counted periods | within 8 ps of one period |
+| skew from the rest point below which a move is not judged | 1 ps |
+| end of the step run | under 0.75 of its start error from the rest point |
+
+Runs of the lock bench by hand gave the figures in the following table, at tt and ss on commit 81cf268 and at ff and at tt with wire scale 2 on commit 2692c52, which holds the same bench. They ran on an AMD EPYC (family 23, 8 cores) shared with other runs, so the CPU times are upper figures. At ff both transistor runs stopped with trap at 3 ps on `ref_in` (at 2.14 and 1.68 ns) and went on at 2 ps (design failure 43), and their CPU includes the failed tries.
+
+| figure | limit | tt | ss | ff | tt, wire scale 2 |
+|---|---|---|---|---|---|
+| skew at the PFD release, step run | | -43.05 ps | -42.65 ps | -47.12 ps | -42.93 ps |
+| skew after ten compares, step run | | -5.05 ps | -15.10 ps | -0.28 ps | -5.19 ps |
+| skew at the PFD release, long run | | 5.40 ps | 6.59 ps | 5.84 ps | 5.38 ps |
+| skew after nine compares, long run | | 0.48 ps | 1.92 ps | 0.42 ps | 0.63 ps |
+| compares pumping down / up | | 10 / 9 | 10 / 9 | 15 / 4 | 10 / 9 |
+| nearest compare pumping down / up | | -5.05 / 0.48 ps | -15.10 / 1.92 ps | 0.52 / 1.45 ps | -5.19 / 0.63 ps |
+| static phase error, zero of the pump charge | at most 4 ps | 0.00 ps | 0.16 ps | 0.37 ps | 0.14 ps |
+| pump charge against skew in the zero fit | | 48.1 uV/ps | 27.0 uV/ps | 79.5 uV/ps | 45.5 uV/ps |
+| locked | 1 | 1 | 1 | 1 | 1 |
+| output edges in the long run's last ten periods | 60 | 60 | 60 | 60 | 60 |
+| power over the same periods | at most 16 mW (tt) | 2.06 mW | 1.44 mW | 2.66 mW | 2.07 mW |
+| model against transistors, step run | at most 20% | 2.6% | 4.6% | 10.1% | 2.3% |
+| CPU of the block decks and bias lag | | 240 s | 249 s | 261 s | 236 s |
+| CPU of the step run, 15 periods | | 689 s | 614 s | 946 s | 632 s |
+| CPU of the long run, 14 periods | | 563 s | 567 s | 1088 s | 518 s |
+| CPU of the whole bench | | 1566 s | 1507 s | 2380 s | 1472 s |
+
+`signoff sim` of the lock bench at ss on commit a8eb39e met every lock row at wire scales 1 and 2, with a static error of 0.16 and 0.01 ps and long runs of 570 and 535 CPU-seconds. At ff the step run itself reaches the rest point, and the long run passes it by about 0.2 ps with the bias lag, so both runs hold compares on each side. With the long run placed from the step run's first sample instead (commit b214fcf), it started 2.80 ps long at tt and 5.70 ps at ss, and the zero came out at 0.21 ps and 0.20 ps. The figure therefore moves by about 0.2 ps with the compares that the fit takes. The charge per compare is not a straight line of skew. Within a picosecond of the zero at tt it rises by 65 to 85 uV a picosecond, against about 43 over the step, so a line through the step run alone puts the zero late.
 
 ### 6.4 Logic and missing reference
 
@@ -347,7 +386,7 @@ The sign-off run of `.ci/run` on a clean clone of commit a257bd8 (8 cores, empty
 
 The lock rows were met on the new bias generator at every corner and wire scale. Against the run on commit 37932cf the power rose by 0.19 mW at tt, the bias generator's share of it (section 6.1), and the static error moved by at most 0.6 ps.
 
-At ss the error is still -15.1 ps after ten compares, because the gain is 0.101 a cycle, so the static error there rests on the charge against error over -43 to -15 ps, a straight line taken past the skews that the run reached. The run on commit 17f4b39, with six periods of run-in and twelve compares, gave 1.11 / 0.99 ps at tt, 1.69 / 1.17 ps at ss and 0.57 / 0.59 ps at ff, so the shorter run moves the estimate by up to 0.5 ps. On the sign-off records of commit afdc55a, where the same step ran thirty cycles, the zero of the charge over the first twelve compares and the mean of the last four cycles differed by 1.0 ps at ss and 0.6 ps at tt. `doc/lock_tt.png` and `doc/tuning_tt.png` are drawn by `make plots` from runs of the lock bench and the line bench (five points a band) by hand at tt and wire scale 1 on the cells of this release, commit ac54890. The lock run gave the same static error (1.437 ps) and model error (2.614%) as the sign-off run.
+The static errors of this table come from the step run alone, a straight line taken past the skews that it reached (-15.1 ps at ss), and they lie 1.4 ps (tt) and 2.1 ps (ss) later than the zero between both runs of section 6.3. `doc/lock_tt.png` and `doc/tuning_tt.png` are drawn by `make plots` from runs of the lock bench and the line bench (five points a band) by hand at tt and wire scale 1 on the cells of this release, commit ac54890. The lock run gave the same static error (1.437 ps) and model error (2.614%) as the sign-off run.
 
 ### 6.6 Mismatch
 
@@ -507,7 +546,7 @@ Every bench is a Python script or a plain ngspice deck in `bench/`. The command 
 
 | bench | what it measures | rows | CPU time | budget |
 |---|---|---|---|---|
-| `lock.py` | block decks and bias lag for the model, settling run of the logic around the model, whole IP in lock on transistors | `lock_typical`, `lock_all_corners`, `static_phase_error`, `output_count`, `power`, `model_agreement`, `bias_pole_ratio` | 18 min at tt and ss (about 5 for the block decks and the bias lag, 12 to 13 for the 23 ns transistor run), 19 min at ff and wire scale 2, 26 min at ff and wire scale 1 with the retry at 2 ps | 18 min |
+| `lock.py` | block decks and bias lag for the model, settling run of the logic around the model, whole IP in lock on transistors, line short and line long | `lock_typical`, `lock_all_corners`, `static_phase_error`, `output_count`, `power`, `model_agreement`, `bias_pole_ratio` | 25 to 26 min at tt and ss and 40 min at ff with the retries at 2 ps, by hand with both transistor runs on an AMD EPYC shared with other runs (about 4 for the block decks, 10 to 16 for the step run, 9 to 18 for the long run); 18 min at tt and ss, 19 min at ff and wire scale 2, 26 min at ff and wire scale 1 with the retry at 2 ps, in the sign-off run of commit a257bd8 with the step run alone | 18 min |
 | `model.py` | window, line delays of the bands the search needs, one periodic run, pump currents, PFD overlap, then bandwidth and cold start | `loop_bandwidth`, `cold_start` | 297 to 349 s | 6 min |
 | `line.py` | first-edge line delay at `vlo` and `vhi` of every band (`--periodic` for settled periodic delays) | `fref_min`, `fref_max`, `band_overlap` | 428 to 709 s (21 to 29 min with `--periodic` by hand, before the stored starts) | 9 min |
 | `recovery.py` | whole IP with the logic in the deck, lock, reference stopped for 50 periods, relock (section 6.10) | none, run by hand | 4195 s for the transient and 220 s for the model's band search | |
@@ -531,7 +570,7 @@ Three planted faults come with the benches. Each is a patch that `signoff` appli
 
 ## 8. Open items
 
-Every row that is not met, and every block of the specification that is not built, is listed in `signoff/pending`, which CI prints. The first-edge timing of the line bench, the CPU time of the benches, the transistor lock with the logic in the deck and the noise bench's own loop gain at ff are open. The recovery from a lost reference has been run at tt only, with the band override and the short counts (section 6.10). The static phase error at ss is still a straight line taken past the skews that its ten compares reach (section 6.5). The mismatch bench is built but takes about 75 CPU-minutes a corner, so the spacing, duty and spur rows are not yet judged in CI, and the spacing row misses at ff (section 6.6). The production-test monitor, the logic's layout flow and the factors other than 6x are not built.
+Every row that is not met, and every block of the specification that is not built, is listed in `signoff/pending`, which CI prints. The first-edge timing of the line bench, the CPU time of the benches, the transistor lock with the logic in the deck and the noise bench's own loop gain at ff are open. The lock bench's second transistor run takes it past its CPU budget (section 7). The recovery from a lost reference has been run at tt only, with the band override and the short counts (section 6.10). The mismatch bench is built but takes about 75 CPU-minutes a corner, so the spacing, duty and spur rows are not yet judged in CI, and the spacing row misses at ff (section 6.6). The production-test monitor, the logic's layout flow and the factors other than 6x are not built.
 
 ### 8.1 Rules for the production-test monitor
 
