@@ -659,6 +659,7 @@ def main(argv=None):
     result.update(pole)
     result.update({"corner": context.corner, "period_ns": period * 1e9,
                    "wire_scale": context.values["wire_scale"], "full": args.full})
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     for path in [context.workdir / "lock.json"] + ([args.json] if args.json else []):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(result))
