@@ -328,28 +328,31 @@ The output edges and the power are taken over the long run's last ten periods, w
 | skew from the rest point below which a move is not judged | 1 ps |
 | end of the step run | under 0.75 of its start error from the rest point |
 
-Runs of the lock bench by hand gave the figures in the following table, at tt and ss on commit 81cf268 and at ff and at tt with wire scale 2 on commit 2692c52, which holds the same bench. They ran on an AMD EPYC (family 23, 8 cores) shared with other runs, so the CPU times are upper figures. At ff both transistor runs stopped with trap at 3 ps on `ref_in` (at 2.14 and 1.68 ns) and went on at 2 ps (design failure 43), and their CPU includes the failed tries.
+The lock bench was run by hand at both ends of the reference range at ss and ff, and at 667 MHz at tt, on commit b5c6712 (wire scale 1, the tap sampler's own flip-flops, trap at 2.5 ps at ff and 3 ps elsewhere). Every transistor run finished on its first setting. The five runs and one recovery run shared an AMD EPYC (family 23, 8 cores), so the CPU times are upper figures. The results are given in the following table.
 
-| figure | limit | tt | ss | ff | tt, wire scale 2 |
-|---|---|---|---|---|---|
-| skew at the PFD release, step run | | -43.05 ps | -42.65 ps | -47.12 ps | -42.93 ps |
-| skew after ten compares, step run | | -5.05 ps | -15.10 ps | -0.28 ps | -5.19 ps |
-| skew at the PFD release, long run | | 5.40 ps | 6.59 ps | 5.84 ps | 5.38 ps |
-| skew after nine compares, long run | | 0.48 ps | 1.92 ps | 0.42 ps | 0.63 ps |
-| compares pumping down / up | | 10 / 9 | 10 / 9 | 15 / 4 | 10 / 9 |
-| nearest compare pumping down / up | | -5.05 / 0.48 ps | -15.10 / 1.92 ps | 0.52 / 1.45 ps | -5.19 / 0.63 ps |
-| static phase error, zero of the pump charge | at most 4 ps | 0.00 ps | 0.16 ps | 0.37 ps | 0.14 ps |
-| pump charge against skew in the zero fit | | 48.1 uV/ps | 27.0 uV/ps | 79.5 uV/ps | 45.5 uV/ps |
-| locked | 1 | 1 | 1 | 1 | 1 |
-| output edges in the long run's last ten periods | 60 | 60 | 60 | 60 | 60 |
-| power over the same periods | at most 16 mW (tt) | 2.06 mW | 1.44 mW | 2.66 mW | 2.07 mW |
-| model against transistors, step run | at most 20% | 2.6% | 4.6% | 10.1% | 2.3% |
-| CPU of the block decks and bias lag | | 240 s | 249 s | 261 s | 236 s |
-| CPU of the step run, 15 periods | | 689 s | 614 s | 946 s | 632 s |
-| CPU of the long run, 14 periods | | 563 s | 567 s | 1088 s | 518 s |
-| CPU of the whole bench | | 1566 s | 1507 s | 2380 s | 1472 s |
+| figure | limit | tt, 667 MHz | ss, 667 MHz | ss, 400 MHz | ff, 667 MHz | ff, 400 MHz |
+|---|---|---|---|---|---|---|
+| band searched by the logic | | 2 | 0 | 2 | 4 | 7 |
+| skew at the PFD release, step run | | -43.08 ps | -42.69 ps | -74.29 ps | -47.10 ps | -72.10 ps |
+| skew after ten compares, step run | | -5.05 ps | -15.11 ps | -7.44 ps | -0.04 ps | -0.09 ps |
+| skew at the PFD release, long run | | 5.40 ps | 6.59 ps | 7.37 ps | 5.75 ps | 5.95 ps |
+| skew after nine compares, long run | | 0.48 ps | 1.92 ps | 0.66 ps | -0.56 ps | -0.08 ps |
+| compares pumping down / up | | 10 / 9 | 10 / 9 | 10 / 9 | 9 / 10 | 7 / 12 |
+| nearest compare pumping down / up | | -5.05 / 0.48 ps | -15.11 / 1.92 ps | -7.44 / 0.66 ps | -0.56 / -0.35 ps | -0.33 / -0.13 ps |
+| static phase error, zero of the pump charge | at most 4 ps | 0.00 ps | 0.16 ps | 0.41 ps | 0.44 ps | 0.04 ps |
+| pump charge against skew in the zero fit | | 48.1 uV/ps | 27.0 uV/ps | 26.7 uV/ps | 92.8 uV/ps | 68.4 uV/ps |
+| locked | 1 | 1 | 1 | 1 | 1 | 1 |
+| output edges in the long run's last ten periods | 60 | 60 | 60 | 60 | 60 | 60 |
+| power over the same periods | at most 16 mW (tt, 667 MHz) | 2.03 mW | 1.41 mW | 1.41 mW | 2.62 mW | 2.24 mW |
+| model against transistors, step run | at most 20% | 2.6% | 4.6% | 6.1% | 10.0% | 5.5% |
+| bias pole over the widest loop bandwidth | at least 4 | 9.80 | 8.81 | 8.12 | 11.01 | 11.05 |
+| CPU of the block decks and bias lag | | 218 s | 225 s | 278 s | 238 s | 278 s |
+| CPU of the step run, 15 periods | | 356 s | 339 s | 518 s | 443 s | 654 s |
+| CPU of the long run, 14 periods | | 329 s | 324 s | 494 s | 390 s | 706 s |
 
-`signoff sim` of the lock bench at ss on commit a8eb39e met every lock row at wire scales 1 and 2, with a static error of 0.16 and 0.01 ps and long runs of 570 and 535 CPU-seconds. At ff the step run itself reaches the rest point, and the long run passes it by about 0.2 ps with the bias lag, so both runs hold compares on each side. With the long run placed from the step run's first sample instead (commit b214fcf), it started 2.80 ps long at tt and 5.70 ps at ss, and the zero came out at 0.21 ps and 0.20 ps. The figure therefore moves by about 0.2 ps with the compares that the fit takes. The charge per compare is not a straight line of skew. Within a picosecond of the zero at tt it rises by 65 to 85 uV a picosecond, against about 43 over the step, so a line through the step run alone puts the zero late.
+At ff the step run itself reaches the rest point, and the long run passes it by a fraction of a picosecond with the bias lag, so both runs hold compares on each side and the nearest compares of each sign both lie short of one period. At 400 MHz the step of 3% of the period is 72 to 74 ps. The same bench on commit 81cf268, with the kit flip-flops in the tap sampler, gave 0.00 ps at tt and 0.16 ps at ss, and took 614 to 689 CPU-seconds for the step run there. `doc/lock_tt.png` is drawn by the lock figure of `doc/plots.py` from the tt run of this table.
+
+`signoff sim` of the lock bench at ss on commit a8eb39e met every lock row at wire scales 1 and 2, with a static error of 0.16 and 0.01 ps and long runs of 570 and 535 CPU-seconds. With the long run placed from the step run's first sample instead (commit b214fcf), it started 2.80 ps long at tt and 5.70 ps at ss, and the zero came out at 0.21 ps and 0.20 ps. The figure therefore moves by about 0.2 ps with the compares that the fit takes, and near zero at ff the charge of single compares does not follow the skew monotonically, so the figure there carries about 0.3 ps of spread. The charge per compare is not a straight line of skew. Within a picosecond of the zero at tt it rises by 65 to 85 uV a picosecond, against about 43 over the step, so a line through the step run alone puts the zero late.
 
 ### 6.4 Logic and missing reference
 
@@ -540,16 +543,18 @@ The last tap-12 edge before the stop leaves `dn` set, as in the run without the 
 
 The transient took 4195 CPU-seconds for 191 ns (64619 time points, 22 CPU-seconds a nanosecond), and the model's band search 220 CPU-seconds, on one thread of this machine (AMD EPYC, 8 cores shared with other runs). The step sits at its 3 ps limit almost everywhere, so the stopped reference saves little. Gear at 2 ps without KLU, the setting of the full lock run, took 2175 CPU-seconds for 38 ns in a shorter trial of the deck (one whose reference still ramped through the gap). A trial with trap at 3 ps and KLU stopped on its time step at the restart edge, 5 ns after `ref_lost`, while `preset` was still charging `vctrl` (trouble at a node inside the PFD's up flip-flop). The full run, which restarts with `vctrl` settled at `vhi`, did not stop, and the bench falls back to gear at 2 ps if it does.
 
+The bench was run again on commit c2b7cde, with the tap sampler's own flip-flops, on the same machine beside five lock runs. It recovered with the same cycles, bands, detection time and end errors as the table, a supply current of 811 uA mean and 951 uA peak after `ref_lost`, and took 2449 CPU-seconds for its transient (12.8 CPU-seconds a nanosecond) and 2626 for the whole bench.
+
 ## 7. Benches
 
 Every bench is a Python script or a plain ngspice deck in `bench/`. The command benches read the corner header and the cell netlist that `signoff` hands them, and run one ngspice thread at a time. The CPU times below are the benches' own figures in the sign-off run of `.ci/run` on a clean clone of commit a257bd8, for one corner and wire scale, against the budget of the plan's table for the slowest machine seen, and otherwise those of runs by hand. That run took 64 min 17 s on 8 cores of this machine (Intel Xeon at 2.00 GHz, the machine of the project's own CI) and 369.2 CPU-minutes of user and system time in its children, as `.ci/run` prints at its end. Its first 6 minutes shared the machine with the end of the crossing run and its last 10 with plot runs by hand, so the wall time is an upper figure. The whole IP costs about 30 CPU-seconds a nanosecond and the line alone about 9, because every time point evaluates about 700 BSIM-CMG devices at about 12 us each, 3.6 times a point.
 
 | bench | what it measures | rows | CPU time | budget |
 |---|---|---|---|---|
-| `lock.py` | block decks and bias lag for the model, settling run of the logic around the model, whole IP in lock on transistors, line short and line long | `lock_typical`, `lock_all_corners`, `static_phase_error`, `output_count`, `power`, `model_agreement`, `bias_pole_ratio` | 25 to 26 min at tt and ss and 40 min at ff with the retries at 2 ps, by hand with both transistor runs on an AMD EPYC shared with other runs (about 4 for the block decks, 10 to 16 for the step run, 9 to 18 for the long run); 18 min at tt and ss, 19 min at ff and wire scale 2, 26 min at ff and wire scale 1 with the retry at 2 ps, in the sign-off run of commit a257bd8 with the step run alone | 18 min |
+| `lock.py` | block decks and bias lag for the model, settling run of the logic around the model, whole IP in lock on transistors, line short and line long | `lock_typical`, `lock_all_corners`, `static_phase_error`, `output_count`, `power`, `model_agreement`, `bias_pole_ratio` | about 15.5 min at tt and ss and 18.5 min at ff at 667 MHz, by hand on commit b5c6712 on an AMD EPYC shared with other runs (about 4 for the block decks, 5.5 to 7.5 for each transistor run, section 6.3); 18 min at tt and ss in the sign-off run of commit a257bd8 on the Intel Xeon, with the step run alone and the kit flip-flops | 18 min |
 | `model.py` | window, line delays of the bands the search needs, one periodic run, pump currents, PFD overlap, then bandwidth and cold start | `loop_bandwidth`, `cold_start` | 297 to 349 s | 6 min |
 | `line.py` | first-edge line delay at `vlo` and `vhi` of every band (`--periodic` for settled periodic delays) | `fref_min`, `fref_max`, `band_overlap` | 428 to 709 s (21 to 29 min with `--periodic` by hand, before the stored starts) | 9 min |
-| `recovery.py` | whole IP with the logic in the deck, lock, reference stopped for 50 periods, relock (section 6.10) | none, run by hand | 4195 s for the transient and 220 s for the model's band search | |
+| `recovery.py` | whole IP with the logic in the deck, lock, reference stopped for 50 periods, relock (section 6.10) | none, run by hand | 2449 s for the transient and 2626 s in all on commit c2b7cde, 4195 s for the transient with the kit flip-flops | |
 | `refloss.py` | whole IP, reference stopped low and high, each run ending 3.5 ns after `ref_lost` | `refloss_detect`, `refloss_out_rail`, `refloss_idd` (tt) | 1212 s for both runs | 20 min in all |
 | `noise.py` | lock point, impulse sensitivity from charge kicks, `.noise` of the stage, bias, pump and output path, loop transfer from the model | `random_jitter` | 534 to 847 s (about 4 min for the lock point, 4 for the kicks, 1 for `.noise`) | 8 min |
 | `mismatch.py` | lock point, 20 seeds of the line and output path, each with a second transient where the line is more than 5 ps off | `phase_spacing`, `duty_cycle`, `spur` (outside CI) | 74 min at tt by hand, on the cells before the bias generator was redesigned | 15 min |
