@@ -25,26 +25,27 @@ The table gives the main figures of this release. No layout exists on this kit, 
 |---|---|---|---|
 | reference range covered | 400 to 667 MHz | 121 to 785 MHz at ss, 271 to 1668 MHz at ff (first edge) | line bench, sign-off run on commit a257bd8, wire scale 1, transistors |
 | band overlap | at least 10% | 27.4% at ss, 14.7% at the worst crossing (ss, 0.665 V, 125 C, passives 0.8) | line bench, sign-off run on commit a257bd8, wire scale 2, transistors |
-| PFD overlap | at most 110 ps | 58.5 ps at tt, 93.1 ps at ss | PFD bench, sign-off run on commit a257bd8, transistors |
+| PFD overlap | at most 110 ps | 59.5 ps at tt, 94.7 ps at ss, pump on the bias block | PFD bench, sign-off run on commit ec14b57, transistors |
 | zero of the PFD and pump transfer | within 1 ps | 0.05 ps at tt, 0.47 ps at ss | transfer bench, sign-off run on commit a257bd8, transistors |
 | pump mismatch after power-up | within 1.5%, settled in 96 ns | at most 0.32%, settled in 16 to 38 ns | pump start-up bench, sign-off run on commit a257bd8, transistors |
-| lock flag of the logic | asserted and held | cycle 363 at tt, 272 at ss, 459 at ff, held | lock bench settling run, sign-off run on commit a257bd8, RTL around the model |
-| static phase error | at most 4 ps | 0.00 ps at tt, 0.16 ps at ss, 0.37 ps at ff, 0.14 ps at tt and wire scale 2 | lock bench by hand on commits 81cf268 and 2692c52, zero of the pump charge between the step and long transistor runs |
-| output edges in ten periods | 60 | 60 at every corner | lock bench transistor run, sign-off run on commit a257bd8 |
-| power in lock | at most 16 mW | 2.06 mW at tt | lock bench transistor run, sign-off run on commit a257bd8 |
+| lock flag of the logic | asserted and held | cycle 363 at tt, 272 at ss, 459 at ff, held | lock bench settling run, sign-off run on commit ec14b57, RTL around the model |
+| static phase error | at most 4 ps | 0.00 to 0.14 ps at tt, 0.01 to 0.16 ps at ss, 0.40 to 0.44 ps at ff; 0.41 ps at ss and 0.04 ps at ff at 400 MHz | lock bench, sign-off run on commit ec14b57, zero of the pump charge between compares of both signs of two transistor runs; 400 MHz by hand on commit b5c6712 |
+| output edges in ten periods | 60 | 60 at every corner, on periods within 8 ps of lock | lock bench long transistor run, sign-off run on commit ec14b57 |
+| power in lock | at most 16 mW | 2.03 mW at tt | lock bench long transistor run, sign-off run on commit ec14b57 |
 | loop bandwidth at both ends of the band | 10 to 40 MHz | 19.6 to 20.3 at tt, 10.7 to 11.8 at ss, 35.2 to 35.4 at ff, 10.6 to 36.8 at the crossings | model bench, sign-off run on commit a257bd8, model with transistor block decks |
-| model against transistors | within 20% | 2.3 to 2.6% at tt, 4.3 to 4.6% at ss, 10.1 to 10.4% at ff | lock bench, sign-off run on commit a257bd8 |
-| missing reference: detection, supply | 10 to 30 ns, at most 1000 uA | 17.1 and 17.2 ns, 889 uA at tt | missing-reference bench, sign-off run on commit a257bd8, transistors |
+| model against transistors | within 20% | 2.3 to 2.6% at tt, 4.3 to 4.6% at ss, 10.0 to 10.3% at ff | lock bench step run, sign-off run on commit ec14b57 |
+| missing reference: detection, supply | 10 to 30 ns, at most 1000 uA | 17.1 and 17.2 ns, 886 uA at tt | missing-reference bench, sign-off run on commit ec14b57, transistors |
 | random jitter, 1 to 100 MHz | at most 4 ps | 0.62 ps at tt, 0.76 ps at ss, 0.65 ps at ff | noise bench, sign-off run on commit a257bd8, estimate from simulated sensitivities and `.noise` |
 | phase spacing error over 20 seeds | at most 2 ps rms | 1.968 ps at tt, 2.49 ps at ff (6 seeds), missed | mismatch bench by hand on the cells of commit ce87be4, transistors |
 | duty cycle, every seed | 47 to 53% | 49.04 to 50.43% at tt, ss and ff | mismatch bench by hand, as above |
 | spur at 667 MHz offset, worst seed | at most -23 dBc | -24.3 dBc at tt | mismatch bench by hand, as above |
-| logic bench, reset test | no failure, no unknown output | 0, 0 | logic bench, Icarus and cocotb |
-| time of `.ci/run` | 90 min on 8 cores, each bench inside its CPU budget | 64 min 17 s and 369.2 CPU-minutes; line, noise, lock and missing-reference benches over their budgets at one corner each, missed | `.ci/run` on a clean clone of commit a257bd8, Intel Xeon at 2.00 GHz, datasheet section 7 |
+| logic bench, reset test | no failure, no unknown output, FAIL held | 0, 0, `cal_fail` held 1000 cycles in every failing case | logic bench, Icarus and cocotb, sign-off run on commit ec14b57 |
+| recovery from a lost reference | relock in the right band | relocked in band 2, 26 cycles after the restart, `clk_out` 1 uV from its rail and 811 uA while stopped | `make recovery` by hand on commit c2b7cde, tt, whole IP with the logic in the deck, band override and short counts |
+| time of `.ci/run` | 90 min on 8 cores, each bench inside its CPU budget | 43 min 07 s and 278.9 CPU-minutes; lock bench over its budget at every corner, line and noise at one corner each, missed | `.ci/run` on a clean clone of commit ec14b57, AMD EPYC, 8 cores, datasheet section 7 |
 
-The sign-off run of `.ci/run` on a clean clone of commit a257bd8 (8 cores, empty HOME) took 64 min 17 s and 369.2 CPU-minutes, and ended SIGNOFF OPEN: every row that failed is on the pending list, and all three planted faults were caught. A 2-core machine would take about three hours. The mismatch bench, at about 75 CPU-minutes a corner, runs outside CI.
+The sign-off run of `.ci/run` on a clean clone of commit ec14b57 (8 cores, empty HOME) took 43 min 07 s and 278.9 CPU-minutes, and ended SIGNOFF OPEN: every row that failed is on the pending list, and all three planted faults were caught. The mismatch bench, at about 75 CPU-minutes a corner, runs outside CI.
 
-The bias generator is a regulated V-to-I whose master current is `vctrl / R` from the bottom to the top of the control window at every corner and at seven crossings of the ranges. Its amplifier drives only a master and two copies, and the stage lines settle through diodes, so the stage bias follows `vctrl` with a lag of 0.38 to 1.53 ns, a pole at least 8.8 times the loop bandwidth. With the loop gain taken for a part that locks at each end of its band, the bandwidth is 10.6 to 39.2 MHz over the corners and crossings. The static phase error is the zero of the pump charge per compare between two transistor runs, one started 3% of a period short and one about 6 ps long, so compares of both signs lie around it. By hand it is 0.00 ps at tt, 0.16 ps at ss and 0.37 ps at ff, where the sign-off run of commit a257bd8, from the short run alone, gave up to 2.24 ps. The model follows the transistors' phase step within 10.4%, and the random jitter estimate is 0.57 to 0.76 ps against 4 ps. The phase spacing at ff, the CPU time of four benches, and the blocks not yet built are open. Every unmet row and every part not yet built is listed in `signoff/pending`.
+The bias generator is a regulated V-to-I whose master current is `vctrl / R` from the bottom to the top of the control window at every corner and at seven crossings of the ranges, and the stage bias follows `vctrl` with a pole at least 8.1 times the loop bandwidth. With the loop gain taken for a part that locks at each end of its band, the bandwidth is 10.6 to 39.2 MHz over the corners and crossings. The lock bench runs the whole IP twice on transistors, once started 3% of a period short and once about 6 ps long, so the static phase error is the zero of the pump charge per compare between compares of both signs. It is at most 0.44 ps at every corner, wire scale and both ends of the reference range, where the short run alone had given up to 2.24 ps by a line taken past the skews it reached. The edges and power are taken on periods within 8 ps of lock. The model follows the transistors' phase step within 10.3%, and the random jitter estimate is 0.57 to 0.76 ps against 4 ps. A calibration failure now holds `cal_fail` until it is cleared, and the whole IP with the logic in the deck relocks after the reference stops for 50 periods. The phase spacing at ff, the CPU time of three benches, and the blocks not yet built are open. Every unmet row and every part not yet built is listed in `signoff/pending`.
 
 ## Tools
 

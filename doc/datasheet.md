@@ -277,7 +277,7 @@ The bias generator's own figures are given below (bias mismatch bench, `make bia
 | stage current sigma, PMOS / NMOS | | 4.24 / 3.63% | 3.49 / 3.30% | 5.50 / 4.48% |
 | line-length error, rms (worst seed) | | 43.4 ps (128.5 ps) | 38.3 ps (109.8 ps) | 54.1 ps (161.3 ps) |
 
-In lock at tt the whole IP draws 2.06 mW (lock bench, section 6.5), so the line, the output path, the PFD, the tap sampler, the receiver and the detector take the remaining 1.52 mW, which was not split further by block. The old bias generator gave 133.2 ps rms at tt on the same bench, and the IP drew 248 uA at ff with `bias_en` low, mostly in its unswitched window divider and reference resistor. The whole IP with `bias_en` low was not run on the new cells. The stage diodes run at the stage's current density, so their share of the error falls only as the square root of their current, and the plan's 0.6 mW for the bias generator and pump leaves no room for more.
+In lock at tt the whole IP draws 2.03 mW (lock bench, section 6.5), so the line, the output path, the PFD, the tap sampler, the receiver and the detector take the remaining 1.49 mW, which was not split further by block. The old bias generator gave 133.2 ps rms at tt on the same bench, and the IP drew 248 uA at ff with `bias_en` low, mostly in its unswitched window divider and reference resistor. The whole IP with `bias_en` low was not run on the new cells. The stage diodes run at the stage's current density, so their share of the error falls only as the square root of their current, and the plan's 0.6 mW for the bias generator and pump leaves no room for more.
 
 ### 6.2 Model
 
@@ -368,28 +368,31 @@ The detector alone trips 17.1 ns (tt), 25.2 ns (ss) and 10.9 ns (ff) after the l
 
 ### 6.5 Sign-off run
 
-The sign-off run of `.ci/run` on a clean clone of commit a257bd8 (8 cores, empty HOME, 64 min 17 s in all, 48 of them for the rows and 16 for the faults, ended SIGNOFF OPEN with every failing item on the pending list) gave the line figures of section 4.1, the model figures of section 6.2 and the lock figures below (lock bench, two runs: the settling rows from the RTL around the model, every other row from the transistor run, and the agreement row from both). At ff and wire scale 1 the transistor run stopped with trap at 3 ps at 2.14 ns on `ref_in` and went on with trap at 2 ps, which gave the figures in the table (design failure 43).
+The sign-off run of `.ci/run` on a clean clone of commit ec14b57 (AMD EPYC, 8 cores, empty HOME) gave the line figures of section 4.1, the model figures of section 6.2 and the lock figures below (lock bench: the settling rows from the RTL around the model, the static error from the compares of both transistor runs, the agreement from the step run, and the count and power from the long run). Every transistor run finished on its first setting.
 
 | figure | limit | tt, wire scale 1 / 2 | ss, wire scale 1 / 2 | ff, wire scale 1 / 2 |
 |---|---|---|---|---|
 | lock flag of the settling run | asserted and held | cycle 363 / 362, held | cycle 272, held | cycle 459, held |
 | band searched by the logic | | 2 | 0 | 4 |
 | lock `vctrl` of the settling run | | 0.2938 / 0.2945 V | 0.2522 / 0.2528 V | 0.2852 / 0.2857 V |
-| error at the PFD release | | -43.1 / -42.9 ps | -42.7 / -42.6 ps | -47.1 / -47.0 ps |
-| error after ten compares | | -5.05 / -5.19 ps | -15.10 / -15.24 ps | -0.28 / -0.37 ps |
-| static phase error, zero of the pump charge | at most 4 ps | 1.44 / 1.13 ps | 2.24 / 1.78 ps | 0.45 / 0.47 ps |
-| pump charge against error | | 41.1 / 41.0 uV/ps | 24.4 / 24.7 uV/ps | 63.2 / 62.6 uV/ps |
-| locked (both runs) | 1 | 1 / 1 | 1 / 1 | 1 / 1 |
-| output edges in ten periods | 60 | 60 / 60 | 60 / 60 | 60 / 60 |
-| power in lock | at most 16 mW (tt) | 2.06 / 2.08 mW | 1.45 / 1.46 mW | 2.66 / 2.68 mW |
-| model against transistors | at most 20% | 2.6 / 2.3% | 4.6 / 4.3% | 10.1 / 10.4% |
-| supply current at the DC point, `vctrl` at `vhi` | | 880 uA | 757 uA | 1160 uA |
-| CPU of the block decks and bias lag | | 314 / 315 s | 317 / 318 s | 344 / 340 s |
-| CPU of the transistor run | | 779 / 760 s | 746 / 746 s | 1206 / 786 s |
+| skew at the PFD release, step run | | -43.1 / -43.0 ps | -42.7 / -42.6 ps | -47.1 / -47.1 ps |
+| skew after ten compares, step run | | -5.05 / -5.20 ps | -15.11 / -15.26 ps | -0.04 / -0.21 ps |
+| skew at the PFD release, long run | | 5.40 / 5.38 ps | 6.59 / 6.58 ps | 5.75 / 5.82 ps |
+| skew after nine compares, long run | | 0.48 / 0.63 ps | 1.92 / 1.86 ps | -0.56 / 0.45 ps |
+| compares pumping down / up | | 10 / 9, 10 / 9 | 10 / 9, 10 / 9 | 9 / 10, 14 / 5 |
+| static phase error, zero of the pump charge | at most 4 ps | 0.00 / 0.14 ps | 0.16 / 0.01 ps | 0.44 / 0.40 ps |
+| pump charge against skew in the zero fit | | 48.1 / 45.5 uV/ps | 27.0 / 26.9 uV/ps | 92.8 / 78.5 uV/ps |
+| locked | 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| output edges in the long run's last ten periods | 60 | 60 / 60 | 60 / 60 | 60 / 60 |
+| power over the same periods | at most 16 mW (tt) | 2.03 / 2.04 mW | 1.41 / 1.43 mW | 2.62 / 2.64 mW |
+| model against transistors, step run | at most 20% | 2.6 / 2.3% | 4.6 / 4.3% | 10.0 / 10.3% |
+| supply current at the DC point, `vctrl` at `vhi` | | 878 uA | 755 uA | 1157 uA |
+| CPU of the block decks and bias lag | | 261 / 234 s | 233 / 249 s | 259 / 284 s |
+| CPU of the step run, 15 periods | | 442 / 368 s | 386 / 369 s | 487 / 470 s |
+| CPU of the long run, 14 periods | | 428 / 419 s | 360 / 379 s | 480 / 442 s |
+| CPU of the whole bench | at most 18 min (slowest machine) | 19.9 / 18.0 min | 17.2 / 17.5 min | 21.5 / 20.9 min |
 
-The lock rows were met on the new bias generator at every corner and wire scale. Against the run on commit 37932cf the power rose by 0.19 mW at tt, the bias generator's share of it (section 6.1), and the static error moved by at most 0.6 ps.
-
-The static errors of this table come from the step run alone, a straight line taken past the skews that it reached (-15.1 ps at ss), and they lie 1.4 ps (tt) and 2.1 ps (ss) later than the zero between both runs of section 6.3. `doc/lock_tt.png` and `doc/tuning_tt.png` are drawn by `make plots` from runs of the lock bench and the line bench (five points a band) by hand at tt and wire scale 1 on the cells of this release, commit ac54890. The lock run gave the same static error (1.437 ps) and model error (2.614%) as the sign-off run.
+The sign-off run of commit a257bd8, from the step run alone, gave 1.44 / 1.13 ps at tt and 2.24 / 1.78 ps at ss, a straight line taken past the skews that the run reached (-15.1 ps at ss), which lies 1.4 to 2.1 ps later than the zero between both runs.
 
 ### 6.6 Mismatch
 
@@ -547,16 +550,16 @@ The bench was run again on commit c2b7cde, with the tap sampler's own flip-flops
 
 ## 7. Benches
 
-Every bench is a Python script or a plain ngspice deck in `bench/`. The command benches read the corner header and the cell netlist that `signoff` hands them, and run one ngspice thread at a time. The CPU times below are the benches' own figures in the sign-off run of `.ci/run` on a clean clone of commit a257bd8, for one corner and wire scale, against the budget of the plan's table for the slowest machine seen, and otherwise those of runs by hand. That run took 64 min 17 s on 8 cores of this machine (Intel Xeon at 2.00 GHz, the machine of the project's own CI) and 369.2 CPU-minutes of user and system time in its children, as `.ci/run` prints at its end. Its first 6 minutes shared the machine with the end of the crossing run and its last 10 with plot runs by hand, so the wall time is an upper figure. The whole IP costs about 30 CPU-seconds a nanosecond and the line alone about 9, because every time point evaluates about 700 BSIM-CMG devices at about 12 us each, 3.6 times a point.
+Every bench is a Python script or a plain ngspice deck in `bench/`. The command benches read the corner header and the cell netlist that `signoff` hands them, and run one ngspice thread at a time. The CPU times below are the benches' own figures in the sign-off run of `.ci/run` on a clean clone of commit 9c0a404, which holds the benches and cells of ec14b57 but lacked the bias cell in the PFD bench's cell list, for one corner and wire scale, against the budget of the plan's table for the slowest machine seen, and otherwise those of runs by hand. That run took 47 min 12 s on 8 cores of an AMD EPYC (family 23, 2.0 GHz class) and 297.3 CPU-minutes of user and system time in its children, as `.ci/run` prints at its end, and the run of ec14b57 took 43 min 07 s and 278.9 CPU-minutes. The sign-off run of commit a257bd8 took 64 min 17 s and 369.2 CPU-minutes on an Intel Xeon at 2.00 GHz, the slowest machine seen, where the lock bench at tt ran about 1.37 times slower than on the EPYC. The whole IP costs about 13 to 20 CPU-seconds a nanosecond with the sampler's own flip-flops (30 with the kit flip-flops on the Xeon) and the line alone about 9, because every time point evaluates about 1080 BSIM-CMG devices.
 
 | bench | what it measures | rows | CPU time | budget |
 |---|---|---|---|---|
 | `lock.py` | block decks and bias lag for the model, settling run of the logic around the model, whole IP in lock on transistors, line short and line long | `lock_typical`, `lock_all_corners`, `static_phase_error`, `output_count`, `power`, `model_agreement`, `bias_pole_ratio` | about 15.5 min at tt and ss and 18.5 min at ff at 667 MHz, by hand on commit b5c6712 on an AMD EPYC shared with other runs (about 4 for the block decks, 5.5 to 7.5 for each transistor run, section 6.3); 18 min at tt and ss in the sign-off run of commit a257bd8 on the Intel Xeon, with the step run alone and the kit flip-flops | 18 min |
-| `model.py` | window, line delays of the bands the search needs, one periodic run, pump currents, PFD overlap, then bandwidth and cold start | `loop_bandwidth`, `cold_start` | 297 to 349 s | 6 min |
-| `line.py` | first-edge line delay at `vlo` and `vhi` of every band (`--periodic` for settled periodic delays) | `fref_min`, `fref_max`, `band_overlap` | 428 to 709 s (21 to 29 min with `--periodic` by hand, before the stored starts) | 9 min |
+| `model.py` | window, line delays of the bands the search needs, one periodic run, pump currents, PFD overlap, then bandwidth and cold start | `loop_bandwidth`, `cold_start` | 248 to 276 s | 6 min |
+| `line.py` | first-edge line delay at `vlo` and `vhi` of every band (`--periodic` for settled periodic delays) | `fref_min`, `fref_max`, `band_overlap` | 326 to 595 s (21 to 29 min with `--periodic` by hand, before the stored starts) | 9 min |
 | `recovery.py` | whole IP with the logic in the deck, lock, reference stopped for 50 periods, relock (section 6.10) | none, run by hand | 2449 s for the transient and 2626 s in all on commit c2b7cde, 4195 s for the transient with the kit flip-flops | |
-| `refloss.py` | whole IP, reference stopped low and high, each run ending 3.5 ns after `ref_lost` | `refloss_detect`, `refloss_out_rail`, `refloss_idd` (tt) | 1212 s for both runs | 20 min in all |
-| `noise.py` | lock point, impulse sensitivity from charge kicks, `.noise` of the stage, bias, pump and output path, loop transfer from the model | `random_jitter` | 534 to 847 s (about 4 min for the lock point, 4 for the kicks, 1 for `.noise`) | 8 min |
+| `refloss.py` | whole IP, reference stopped low and high, each run ending 3.5 ns after `ref_lost` | `refloss_detect`, `refloss_out_rail`, `refloss_idd` (tt) | 636 s for both runs side by side | 20 min in all |
+| `noise.py` | lock point, impulse sensitivity from charge kicks, `.noise` of the stage, bias, pump and output path, loop transfer from the model | `random_jitter` | 420 to 644 s (about 4 min for the lock point, 4 for the kicks, 1 for `.noise`) | 8 min |
 | `mismatch.py` | lock point, 20 seeds of the line and output path, each with a second transient where the line is more than 5 ps off | `phase_spacing`, `duty_cycle`, `spur` (outside CI) | 74 min at tt by hand, on the cells before the bias generator was redesigned | 15 min |
 | `lockpoint.py` | band and `vctrl` of the settled periodic line at 667 MHz | none, called by the noise and mismatch benches | 227 to 394 s | |
 | `crossings.py` | the block benches at seven crossings of the ranges | none, run by hand | about 4.5 CPU-hours | |
@@ -564,7 +567,7 @@ Every bench is a Python script or a plain ngspice deck in `bench/`. The command 
 | `biasmismatch.py` | bias generator and pump at the lock point over 20 seeds, power and power-down current | none, run by hand | about 1 min | |
 | `biaslag.py` | lag of the line delay behind a small step of `vctrl` | none, called by the lock bench | 40 to 57 s | |
 | `pump.sp` | up and down currents over the window | `pump_match_vlo`, `pump_match_mid`, `pump_match_vhi` | 9 to 15 s (by hand) | 1 min |
-| `pfd.sp` | overlap for equal inputs, first pulse after enable | `pfd_overlap` | 31 to 45 s (by hand) | 1 min |
+| `pfd.sp` | overlap for equal inputs, first pulse after enable | `pfd_overlap` | about 23 s at tt with the bias block (by hand) | 1 min |
 | `transfer.py` | net pump charge against input skew | `pfd_pump_zero`, `pfd_dead_zone` | 50 to 58 s | 1 min |
 | `pumpstart.py` | pump after a supply ramp and `vctrl` steps | `pump_start_match`, `pump_start_settle` | 17 to 20 s | 1 min |
 | `logic.py` | Icarus reset test and cocotb cases around the model | `logic_bench`, `logic_reset` | 19 s | 15 min with the flow |
