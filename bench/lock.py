@@ -512,7 +512,7 @@ def bias_pole(params, period):
 # ------------------------------------------------------------------------------
 
 def progress(text):
-    print(f"lock: {text}", file=sys.stderr, flush=True)
+    spice.progress("lock", text)
 
 
 def two_runs(context, params, period):

@@ -545,8 +545,8 @@ def step_deck(band, vdd, period, cycles, vctrl0, enable, title, method=("trap", 
     3 ps step across that edge does not converge and a 2.5 ps step does,
     so the runs at ff start at 2.5 ps. Trap at 3 ps agreed with 2 ps within
     0.2 ps.
-    KLU halves the CPU time of the whole IP, but the latches of the kit
-    flip-flops leave some operating points without a solution under it, so
+    KLU halves the CPU time of the whole IP, but the latches of the PFD's kit
+    flip-flops can leave an operating point without a solution under it, so
     the default solver is the fallback. The reference starts at start, and
     the probes go to table.
     """
