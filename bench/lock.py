@@ -24,7 +24,6 @@ through d_cosim, from the DC point in reset to lock.
 import argparse
 import json
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -453,10 +452,7 @@ def long_start(params, band, anchor_vctrl, anchor_skew, target=LONG_TARGET):
 
 def step_settings(context):
     """Integration settings of a transistor run, first try and retries, for the corner's models."""
-    match = re.search(r"7nm_(\w+)\.pm", context.header.read_text())
-    if not match:
-        raise spice.SpiceError("the corner header names no ASAP7 model card")
-    first = FIRST_STEP.get(match.group(1).lower(), 3e-12)
+    first = FIRST_STEP.get(spice.model_card(context), 3e-12)
     return (("trap", first, True),) + RETRY_SETTINGS
 
 

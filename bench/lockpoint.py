@@ -33,6 +33,9 @@ FIRST_STEP = 0.03           # volts below vhi for the second first-edge point
 # 0.02 ps of pass 6 at typical, where pass 3 alone is 0.35 ps short of it.
 PASSES = (1, 2, 3)
 PERIODIC_METHODS = (("trap", 5e-12, True), ("trap", 3e-12, True), ("gear", 2e-12, False))
+# On the fast models trap at 5 ps stops on its time step at ref_in in every
+# run, so those start at 3 ps.
+FIRST_METHOD = {"ff": 1}
 
 # Nets of the first-edge deck that the periodic deck names differently or lacks
 FOREIGN = re.compile(r"^(phb?1[23]|hold|seg)$")
@@ -126,7 +129,8 @@ def periodic_line(context, band, vctrl, period):
                                   ("v(tap0)", "v(tap12)"), start=start,
                                   method=(integration, step, klu and start is not None)),
               spice.setting_text(integration, step, klu and start is not None))
-             for attempt, (integration, step, klu) in enumerate(PERIODIC_METHODS)]
+             for attempt, (integration, step, klu)
+             in enumerate(PERIODIC_METHODS[FIRST_METHOD.get(spice.model_card(context), 0):])]
     spice.run_tries(sub, tries)
     time, (tap0, tap12) = spice.read_table(sub.workdir / "periodic.txt", 2)
     half = context.vdd / 2

@@ -4,10 +4,13 @@
 # ==============================================================================
 """Phase spacing, output duty and spur of the loaded line and output path over mismatch seeds.
 
-Every seed runs one transient at the corner's lock point, with vctrl held.
-Its line-length error is scaled out of the edges, and a seed whose line is
-more than RERUN_LIMIT off runs once more at a vctrl corrected by the lock
-point's slope.
+A nominal run from the DC point settles the line at the corner's lock
+point and keeps every node at a moment just before a reference edge. Each
+seed starts its one transient from that state, moved by the shift of its
+own DC point, at a vctrl that puts its bias where the nominal's is, and
+measures one pass. A seed whose line is still more than RERUN_LIMIT off
+runs once more at a vctrl corrected by the lock point's slope, and what
+is left is scaled out of the edges.
 """
 import argparse
 import json
@@ -30,25 +33,33 @@ RERUN_LIMIT = 5e-12
 
 # The loop settles with tap 12 late by the static phase error, which shows in
 # the spacing from ph0 to ph1 alone. This bench cannot measure it, so it
-# takes the design target of the static-error budget. The lock runs of the
-# lock bench all settle with tap 12 late (positive skew), hence the sign.
+# takes the design target of the static-error budget, with tap 12 late as in
+# the lock bench's runs.
 STATIC_ERROR = 2.5e-12
 
-# From the DC point the stage bias settles behind the running line with the
-# bias lag (1.3 ns at typical, 4.2 ns at slow), so each pass moves less than
-# the one before by a nearly constant ratio. Every run measures passes 1 to
-# MEASURED, and the edges of the last two are extrapolated to the settled
-# line with the ratio that the line length shows over the last three. The
-# nominal run goes on one pass further, and its settled spacing must stay
-# within PERIODIC_LIMIT. Near 0.02 ps is typical, but at slow the edges of
-# successive passes scatter by about 0.03 ps on the 3 ps step, which the
-# extrapolation raises to about 0.1 ps, so the limit sits well above that
-# and well below the 2 ps of the spacing row.
-MEASURED = 3
+# Nominal run. Its last two passes must agree within PERIODIC_LIMIT in every
+# spacing, and the state is kept LEAD before the reference edge that opens
+# the last, while the reference is low.
+NOMINAL_PASSES = 4
 PERIODIC_LIMIT = 0.25e-12
-SETTLED_LENGTH = 0.05e-12   # passes closer than this are taken as settled
-RATIO_LIMIT = 0.9
+LEAD = 100e-12
+
+# A seed's run starts LEAD before its reference edge and stops once ph0 of
+# the next period has switched clk_out.
+TAIL = 0.25
+
+# Started from its own kept state at the same vctrl, the nominal line must
+# repeat its last pass within these.
+REPLAY_SPACING = 0.02e-12
+REPLAY_LENGTH = 0.05e-12
+
+# vctrl step for the bias slopes, and the bias nets that set the stage currents
+SLOPE_STEP = 5e-3
+BIAS = ("vbn", "vbp")
+
+# Trap at 3 ps stops on its time step at ref_in on the fast models
 METHODS = (("trap", 3e-12, True), ("trap", 2e-12, True), ("gear", 2e-12, False))
+FIRST_METHOD = {"ff": ("trap", 2.5e-12, True)}
 RUN_TIMEOUT = 1200          # seconds; a stalled operating point moves on to the next try
 
 # A mismatch run must move the edges against the nominal run and against
@@ -205,54 +216,54 @@ def relative(edges, static_error=STATIC_ERROR):
             "length_error": length_error(edges, static_error)}
 
 
-def settle_ratio(lengths, settled=SETTLED_LENGTH, limit=RATIO_LIMIT):
-    """Ratio by which each pass moves less than the one before, from three line lengths.
-
-    Passes that already agree within settled give zero.
-    """
-    lengths = checked(lengths, 3, "line lengths")
-    first, second = np.diff(lengths)
-    if abs(first) < settled and abs(second) < settled:
-        return 0.0
-    if abs(first) < settled or not 0 <= second / first < limit:
-        raise measure.MeasureError("the line does not settle geometrically: passes of "
-                                   + ", ".join(f"{value * 1e12:.3f}" for value in lengths)
-                                   + " ps")
-    return float(second / first)
-
-
-def settled(passes, static_error=STATIC_ERROR):
-    """Relative edges of the settled line, from the last three passes of a run.
-
-    Each edge of the last pass moves on by its last step times r / (1 - r),
-    the sum of the steps still to come.
-    """
-    if len(passes) < 3:
-        raise measure.MeasureError(f"{len(passes)} passes, three needed")
-    ratio = settle_ratio([edges["taps"][12] - edges["taps"][0] for edges in passes[-3:]])
-    before, last = relative(passes[-2], static_error), relative(passes[-1], static_error)
-    gain = ratio / (1 - ratio)
-    out = {key: last[key] + (last[key] - before[key]) * gain for key in last}
-    out["ratio"] = ratio
-    return out
-
-
-def settled_length_error(passes, static_error=STATIC_ERROR):
-    """Line-length error of the settled line, from the taps of the last three passes."""
-    if len(passes) < 3:
-        raise measure.MeasureError(f"{len(passes)} passes, three needed")
-    ratio = settle_ratio([edges["taps"][12] - edges["taps"][0] for edges in passes[-3:]])
-    before, last = (length_error(edges, static_error) for edges in passes[-2:])
-    return float(last + (last - before) * ratio / (1 - ratio))
-
-
-def figures(passes, period, static_error=STATIC_ERROR):
-    edges = settled(passes, static_error)
+def figures(edges, period, static_error=STATIC_ERROR):
+    """Spacing errors, duty and spur of one pass, with its line scaled to the lock."""
+    edges = relative(edges, static_error)
     return {"spacing_s": spacing_errors(edges["phases"], period),
             "duty": duty(edges["outputs"], period),
             "spur_dbc": spur_dbc(edges["outputs"], period),
-            "settled_length_error_s": float(edges["length_error"]),
-            "settle_ratio": edges["ratio"]}
+            "length_error_s": float(edges["length_error"])}
+
+
+def kept_state(names, values, moment, nodes):
+    """Voltage of each node at moment, interpolated in a raw file's values."""
+    time = values[:, 0]
+    if not time[0] <= moment <= time[-1]:
+        raise measure.MeasureError(f"the state at {moment * 1e9:.4f} ns lies outside the run")
+    column = {name: index for index, name in enumerate(names)}
+    state = {}
+    for node in nodes:
+        index = column.get(f"v({node})")
+        if index is None:
+            raise measure.MeasureError(f"the run did not keep v({node})")
+        state[node] = float(np.interp(moment, time, values[:, index]))
+    return state
+
+
+def shifted_state(state, own, nominal):
+    """The kept state moved, node by node, by a seed's DC point against the nominal's.
+
+    A switched band capacitor, for one, runs near the level that its
+    switch's threshold sets, and the bias nets near their DC values.
+    """
+    missing = [node for node in state if node not in own or node not in nominal]
+    if missing:
+        raise measure.MeasureError(f"no DC value for {', '.join(missing[:3])}")
+    return {node: volts + own[node] - nominal[node] for node, volts in state.items()}
+
+
+def bias_vctrl(vctrl, nominal, own, slopes):
+    """vctrl at which a seed's bias drives the stages as the nominal's does at vctrl.
+
+    A rising tap edge passes one NMOS-starved and one PMOS-starved
+    transition, so vbn - vbp is held, with each net moved along the
+    nominal's slope against vctrl.
+    """
+    gain = slopes["vbn"] - slopes["vbp"]
+    if not gain > 0:
+        raise measure.MeasureError(f"vbn - vbp does not rise with vctrl ({gain:.3f} V/V)")
+    miss = (own["vbn"] - nominal["vbn"]) - (own["vbp"] - nominal["vbp"])
+    return float(vctrl - miss / gain)
 
 
 def tap_offsets(edges):
@@ -295,19 +306,27 @@ def seed_context(context, seed):
 # Runs
 # ------------------------------------------------------------------------------
 
-def run_edges(context, name, point, vctrl, start, mismatch, passes=MEASURED):
-    """Tap, phase and clk_out edges of one transient at vctrl that runs passes 1 to passes."""
+SHIFT_LIMIT = 0.1           # volts; a larger DC shift is a latch that settled the other way
+
+
+def methods(context):
+    first = FIRST_METHOD.get(spice.model_card(context))
+    return (first, *METHODS[1:]) if first else METHODS
+
+
+def transient(context, name, point, vctrl, stop, mismatch, first_edge=decks.PERIODIC_START,
+              start=None, initial=None, snapshot=()):
+    """Tap, phase and clk_out edges of one transient of the mismatch deck at vctrl."""
     period = point["period"]
-    first_edge = decks.PERIODIC_START
-    stop = first_edge + (passes + 1) * period + period / 3
     title = (f"mismatch bench, {'mismatch' if mismatch else 'nominal'}, band {point['band']}, "
              f"vctrl {vctrl:.5f} V")
     tries = [(name if attempt == 0 else f"{name}_retry{attempt}",
               decks.periodic_deck(point["band"], vctrl, context.vdd, period, stop, title, PROBES,
                                   outputs=True, mismatch=mismatch, start=start,
-                                  method=(integration, step, klu and start is not None)),
-              spice.setting_text(integration, step, klu and start is not None))
-             for attempt, (integration, step, klu) in enumerate(METHODS)]
+                                  method=(integration, step, klu), first_edge=first_edge,
+                                  initial=initial, snapshot=snapshot),
+              spice.setting_text(integration, step, klu))
+             for attempt, (integration, step, klu) in enumerate(methods(context))]
     used = spice.run_tries(context, tries, timeout=RUN_TIMEOUT)
     log = (context.workdir / f"{used}.log").read_text()
     if "multiple 'option seed" in log.lower():
@@ -318,94 +337,147 @@ def run_edges(context, name, point, vctrl, start, mismatch, passes=MEASURED):
     taps = [measure.crossings(time, wave, half) for wave in waves[:13]]
     phases = [measure.crossings(time, wave, half) for wave in waves[13:25]]
     clk_out, ref_lost = waves[25], waves[26]
-    rising = measure.crossings(time, clk_out, half)
-    falling = measure.crossings(time, clk_out, half, "fall")
-    measured = time > first_edge + period
-    if np.any(ref_lost[measured] > half):
-        raise spice.SpiceError(f"{name}: ref_lost is high while the pass is measured")
-    return {"name": name, "taps": taps, "phases": phases, "rising": rising, "falling": falling,
-            "period": period, "passes": passes}
+    # From the DC point ref_lost is high until the reference has run a period
+    watched = time > first_edge + (0 if initial else period)
+    if np.any(ref_lost[watched] > half):
+        raise spice.SpiceError(f"{name}: ref_lost is high while the line runs")
+    return {"name": name, "taps": taps, "phases": phases, "period": period,
+            "rising": measure.crossings(time, clk_out, half),
+            "falling": measure.crossings(time, clk_out, half, "fall")}
 
 
-def passes_of(run, outputs=True):
-    """Edges of passes 1 to the run's last, the outputs only where asked and sound.
+def edges_of(run, starts, from_rest=False):
+    """Edges of the pass that each of starts opens.
 
-    Pass 1 gives its line length alone. Its ph0 is tap 12 of the first edge
-    from rest, about 60 ps late at typical, and a line that is tens of
-    picoseconds long brings every ph0 that close to ph1. Either window can
-    then be too short to switch the output.
+    From rest the first pass gives its line length alone. Its ph0 is tap 12
+    of the first edge through the rested line, and either output window
+    next to it can be too short to switch clk_out.
     """
-    period = run["period"]
     try:
-        return [pass_edges(run["taps"], run["phases"], run["rising"], run["falling"], period,
-                           decks.PERIODIC_START + index * period, outputs=outputs and index > 1)
-                for index in range(1, run["passes"] + 1)]
+        return [pass_edges(run["taps"], run["phases"], run["rising"], run["falling"],
+                           run["period"], start, outputs=not (from_rest and index == 0))
+                for index, start in enumerate(starts)]
     except measure.MeasureError as error:
         raise spice.SpiceError(f"{run['name']}: {error}") from error
 
 
-def operating_point(context, point):
-    """Every node of the mismatch deck at its DC point, nominal.
+def operating_point(context, name, point, vctrl, mismatch=False, start=None):
+    """Every node of the mismatch deck at its DC point.
 
-    KLU finds no operating point of this deck from zero, nor in 300 s from
-    the first-edge solutions of the lock point, which lack the output path,
-    and the default solver took over 7 minutes from those at slow but 23 s
-    from zero at typical. This run therefore starts from zero under the
-    default solver, and every later run starts from its solution under KLU.
+    KLU finds no operating point of this deck from zero, so the nominal one
+    at the lock point starts from zero under the default solver, and every
+    later one starts from its solution under KLU.
     """
-    title = f"mismatch bench, operating point, band {point['band']}"
-    body = decks.periodic_deck(point["band"], point["vctrl"], context.vdd, point["period"],
+    title = f"mismatch bench, operating point, band {point['band']}, vctrl {vctrl:.5f} V"
+    klu = start is not None
+    body = decks.periodic_deck(point["band"], vctrl, context.vdd, point["period"],
                                decks.PERIODIC_START / 10, title, ("v(tap0)",), outputs=True,
-                               method=("trap", METHODS[0][1], False))
-    spice.run(context, "operating", body, timeout=RUN_TIMEOUT)
+                               mismatch=mismatch, start=start,
+                               method=("trap", METHODS[0][1], klu))
+    text, _ = spice.run(context, name, body, timeout=RUN_TIMEOUT)
+    if "multiple 'option seed" in text.lower():
+        raise spice.SpiceError(f"{name}: the deck sets the seed twice, so the seed is unsure")
     try:
-        text = (context.workdir / "operating.log").read_text()
-        return decks.start_nodes(decks.initial_solution(text))
+        return decks.initial_solution(text)
     except ValueError as error:
-        raise spice.SpiceError(f"operating point: {error}") from error
+        raise spice.SpiceError(f"{name}: {error}") from error
 
 
-def run_seed(context, point, seed, start):
-    """One seed at the lock point, and once more at a corrected vctrl if its line is far off."""
+def nominal_run(context, point, solution):
+    """Settled nominal pass and the state of every named node LEAD before its edge."""
+    period = point["period"]
+    start = decks.start_nodes(solution)
+    nodes = [node for node in start if node not in decks.PERIODIC_SOURCES]
+    stop = decks.PERIODIC_START + (NOMINAL_PASSES + 1) * period + period / 3
+    run = transient(context, "nominal", point, point["vctrl"], stop, False, start=start,
+                    snapshot=nodes)
+    passes = edges_of(run, [decks.PERIODIC_START + index * period
+                            for index in range(1, NOMINAL_PASSES + 1)], from_rest=True)
+    before, last = (figures(edges, period) for edges in passes[-2:])
+    drift = float(np.max(np.abs(last["spacing_s"] - before["spacing_s"])))
+    if drift > PERIODIC_LIMIT:
+        raise spice.SpiceError(f"nominal spacing moves {drift * 1e12:.3f} ps from pass "
+                               f"{NOMINAL_PASSES - 1} to {NOMINAL_PASSES}, over "
+                               f"{PERIODIC_LIMIT * 1e12:.2f} ps")
+    moment = decks.PERIODIC_START + NOMINAL_PASSES * period - LEAD
+    try:
+        names, values = spice.read_raw(context.workdir / "snapshot.raw")
+        state = kept_state(names, values, moment, nodes)
+    except measure.MeasureError as error:
+        raise spice.SpiceError(f"nominal: {error}") from error
+    return state, last, drift
+
+
+def replay(context, name, point, vctrl, state, mismatch):
+    """One pass from a kept state, the reference edge LEAD after the start."""
+    stop = LEAD + (1 + TAIL) * point["period"]
+    run = transient(context, name, point, vctrl, stop, mismatch, first_edge=LEAD, initial=state)
+    return edges_of(run, [0.0])[0]
+
+
+def seed_state(kept, own, nominal):
+    """kept moved by a seed's DC shift, except where a latch settled the other way."""
+    shift = {node: own[node] - nominal[node] for node in kept if node in own and node in nominal}
+    held = [node for node, volts in shift.items() if abs(volts) > SHIFT_LIMIT]
+    return shifted_state(kept, {**own, **{node: nominal[node] for node in held}}, nominal), held
+
+
+def run_seed(context, point, seed, nominal):
+    """One seed at the vctrl that its bias asks for, and once more if its line is far off."""
     sub = seed_context(context, seed)
-    run = run_edges(sub, "seed", point, point["vctrl"], start, True)
-    error = settled_length_error(passes_of(run, outputs=False))
-    vctrl = point["vctrl"]
+    own = operating_point(sub, "bias", point, point["vctrl"], True, nominal["start"])
+    vctrl = bias_vctrl(point["vctrl"], nominal["dc"], own, nominal["slopes"])
+    own = operating_point(sub, "operating", point, vctrl, True, nominal["start"])
+    state, held = seed_state(nominal["state"], own, nominal["dc"])
+    edges = replay(sub, "seed", point, vctrl, state, True)
+    error = length_error(edges)
+    first = {"vctrl": vctrl, "length_error_s": error}
     rerun = abs(error) > RERUN_LIMIT
     if rerun:
         vctrl = float(vctrl - error / point["slope_s_per_v"])
-        run = run_edges(sub, "seed_rerun", point, vctrl, start, True)
-    passes = passes_of(run)
-    result = figures(passes, point["period"])
-    print(f"note: seed {seed} done, line {error * 1e12:+.2f} ps, rerun {int(rerun)}, spacing rms "
-          f"{np.sqrt(np.mean(result['spacing_s'] ** 2)) * 1e12:.3f} ps, duty "
-          f"{100 * result['duty']:.3f} %, spur {result['spur_dbc']:.2f} dBc",
-          file=sys.stderr, flush=True)
-    return {"seed": seed, "length_error_s": error, "rerun": rerun, "vctrl": vctrl,
-            "offsets_s": tap_offsets(passes[-1]), **result}
+        own = operating_point(sub, "operating_rerun", point, vctrl, True, nominal["start"])
+        state, held = seed_state(nominal["state"], own, nominal["dc"])
+        edges = replay(sub, "seed_rerun", point, vctrl, state, True)
+    result = figures(edges, point["period"])
+    spice.progress("mismatch", f"seed {seed}, line {error * 1e12:+.2f} ps at "
+                   f"{first['vctrl']:.5f} V, rerun {int(rerun)}, spacing rms "
+                   f"{np.sqrt(np.mean(result['spacing_s'] ** 2)) * 1e12:.3f} ps, duty "
+                   f"{100 * result['duty']:.3f} %, spur {result['spur_dbc']:.2f} dBc")
+    return {"seed": seed, "first": first, "rerun": rerun, "vctrl": vctrl, "held": held,
+            "offsets_s": tap_offsets(edges), **result}
 
 
 def run_seeds(context, point, seeds=SEEDS, jobs=1):
     period = point["period"]
+    vlock = point["vctrl"]
 
-    # Nominal, one pass more, to show that the settled edges do not move
+    # Nominal from its DC point, its bias slopes, and its kept state played again
     before = spice.cpu_seconds()
-    start = operating_point(context.child("operating"), point)
-    nominal = passes_of(run_edges(context.child("nominal"), "nominal", point, point["vctrl"],
-                                  start, False, passes=MEASURED + 1))
-    first = figures(nominal[:-1], period)
-    later = figures(nominal, period)
-    drift = float(np.max(np.abs(later["spacing_s"] - first["spacing_s"])))
-    if drift > PERIODIC_LIMIT:
-        raise spice.SpiceError(f"nominal settled spacing moves {drift * 1e12:.3f} ps with one "
-                               f"pass more, over {PERIODIC_LIMIT * 1e12:.2f} ps")
-    result = {"nominal": {"length_error_s": first["settled_length_error_s"],
-                          "pass_drift_s": drift, "offsets_s": tap_offsets(nominal[-2]), **first},
+    dc = operating_point(context.child("operating"), "operating", point, vlock)
+    start = decks.start_nodes(dc)
+    state, settled, drift = nominal_run(context.child("nominal"), point, dc)
+    sides = [operating_point(context.child("slope"), name, point, vlock + sign * SLOPE_STEP,
+                             start=start) for name, sign in (("below", -1), ("above", 1))]
+    slopes = {net: (sides[1][net] - sides[0][net]) / (2 * SLOPE_STEP) for net in BIAS}
+    played_edges = replay(context.child("replay"), "replay", point, vlock, state, False)
+    played = figures(played_edges, period)
+    spacing_gap = float(np.max(np.abs(played["spacing_s"] - settled["spacing_s"])))
+    length_gap = abs(played["length_error_s"] - settled["length_error_s"])
+    if spacing_gap > REPLAY_SPACING or length_gap > REPLAY_LENGTH:
+        raise spice.SpiceError(f"the nominal line played from its kept state moves a spacing "
+                               f"{spacing_gap * 1e12:.3f} ps and its length "
+                               f"{length_gap * 1e12:.3f} ps from the run it was kept from")
+    nominal = {"dc": dc, "start": start, "state": state, "slopes": slopes}
+    result = {"nominal": {"pass_drift_s": drift, "replay_spacing_s": spacing_gap,
+                          "replay_length_s": length_gap, "slopes": slopes,
+                          "offsets_s": tap_offsets(played_edges), **played},
               "nominal_cpu_s": spice.cpu_seconds() - before}
-    before = spice.cpu_seconds()
+    spice.progress("mismatch", f"nominal settled, drift {drift * 1e12:.3f} ps, played again "
+                   f"within {spacing_gap * 1e12:.3f} ps")
 
+    before = spice.cpu_seconds()
     with ThreadPoolExecutor(max_workers=max(jobs, 1)) as pool:
-        entries = list(pool.map(lambda seed: run_seed(context, point, seed, start), seeds))
+        entries = list(pool.map(lambda seed: run_seed(context, point, seed, nominal), seeds))
     for index, entry in enumerate(entries):
         if not distinct(entry["offsets_s"], result["nominal"]["offsets_s"]):
             raise spice.SpiceError(f"seed {entry['seed']}: the taps are those of the nominal run")
@@ -433,14 +505,22 @@ def report(point, result, lock_cpu, cpu):
              "note: nominal spacing errors (ph1-ph0 .. ph0-ph11) "
              + " ".join(f"{value * 1e12:+.2f}" for value in nominal["spacing_s"]) + " ps",
              f"note: nominal duty {100 * nominal['duty']:.3f} %, spur {nominal['spur_dbc']:.2f} dBc, "
-             f"settle ratio {nominal['settle_ratio']:.3f} a pass, settled spacing moves "
-             f"{nominal['pass_drift_s'] * 1e12:.3f} ps with one pass more"]
+             f"spacing moves {nominal['pass_drift_s'] * 1e12:.3f} ps from pass "
+             f"{NOMINAL_PASSES - 1} to {NOMINAL_PASSES}, and the pass played from the kept state "
+             f"repeats it within {nominal['replay_spacing_s'] * 1e12:.3f} ps a spacing and "
+             f"{nominal['replay_length_s'] * 1e12:.3f} ps of line",
+             f"note: bias slopes vbn {nominal['slopes']['vbn']:+.3f} V/V, vbp "
+             f"{nominal['slopes']['vbp']:+.3f} V/V"]
     for entry in result["seeds"]:
-        lines.append(f"seed {entry['seed']}: line-length error "
-                     f"{entry['length_error_s'] * 1e12:+.2f} ps before scaling, "
+        first = entry["first"]
+        lines.append(f"seed {entry['seed']}: vctrl {first['vctrl']:.5f} V from its bias, "
+                     f"line-length error {first['length_error_s'] * 1e12:+.2f} ps, "
                      + (f"rerun at {entry['vctrl']:.5f} V, then "
-                        f"{entry['settled_length_error_s'] * 1e12:+.2f} ps"
-                        if entry["rerun"] else "not rerun"))
+                        f"{entry['length_error_s'] * 1e12:+.2f} ps" if entry["rerun"]
+                        else "not rerun")
+                     + " and scaled out"
+                     + (f", {len(entry['held'])} latch nodes kept at the nominal state"
+                        if entry["held"] else ""))
     for entry in result["seeds"]:
         lines.append(f"duty_pct = {100 * entry['duty']:.3f}")
     for entry in result["seeds"]:
@@ -448,7 +528,7 @@ def report(point, result, lock_cpu, cpu):
     lines.append(f"spacing_rms_ps = {result['spacing_rms_s'] * 1e12:.3f}")
     runs = len(result["seeds"]) + sum(entry["rerun"] for entry in result["seeds"])
     lines.append(f"note: CPU {lock_cpu:.0f} s for the lock point, {result['nominal_cpu_s']:.0f} s "
-                 f"for the nominal run, {result['seeds_cpu_s']:.0f} s for {runs} seed runs")
+                 f"for the nominal runs, {result['seeds_cpu_s']:.0f} s for {runs} seed runs")
     lines.append(f"cpu_s = {cpu:.1f}")
     return lines
 
@@ -465,6 +545,8 @@ def main(argv=None):
         context = spice.Context("mismatch", args.corner, args.wire_scale)
         point = lockpoint.lock_point(context, FREQ)
         lock_cpu = spice.cpu_seconds()
+        spice.progress("mismatch", f"lock point band {point['band']}, vctrl "
+                       f"{point['vctrl']:.5f} V")
         result = run_seeds(context, point, jobs=args.jobs)
     except (spice.SpiceError, measure.MeasureError, ValueError, OSError) as error:
         print(f"mismatch bench failed: {error}", file=sys.stderr)

@@ -618,12 +618,15 @@ def output_path():
 
 
 def periodic_deck(band, vctrl, vdd, period, stop, title, probes, outputs=False, mismatch=False,
-                  start=None, method=("trap", PERIODIC_STEP, True)):
-    """The line at a fixed vctrl, driven by a reference of period from PERIODIC_START.
+                  start=None, method=("trap", PERIODIC_STEP, True), first_edge=PERIODIC_START,
+                  initial=None, snapshot=()):
+    """The line at a fixed vctrl, driven by a reference of period from first_edge.
 
     With outputs the phase select, combiner and output buffer are added,
     and with mismatch every own FinFET takes its threshold offset from the
-    seed of the header. start is used as in first_edge_deck.
+    seed of the header. start is used as in first_edge_deck. initial holds
+    node voltages that the transient starts from (.ic), and the nodes of
+    snapshot are saved with the probes to the binary file snapshot.raw.
     """
     integration, max_step, klu = method
     bits = [(band >> k) & 1 for k in range(3)]
@@ -640,7 +643,7 @@ def periodic_deck(band, vctrl, vdd, period, stop, title, probes, outputs=False, 
         lines += ["", ".param mismatch = 1"]
     lines += ["",
               "* Reference through its source impedance, with the pad capacitance",
-              f"Vref  ref_src 0 pulse(0 {{vdd}} {PERIODIC_START:.4e} {EDGE:.3e} {EDGE:.3e} "
+              f"Vref  ref_src 0 pulse(0 {{vdd}} {first_edge:.4e} {EDGE:.3e} {EDGE:.3e} "
               f"{high:.5e} {period:.5e})",
               "Rref  ref_src ref_in 50",
               "Cref  ref_in  0 200f",
@@ -651,5 +654,15 @@ def periodic_deck(band, vctrl, vdd, period, stop, title, probes, outputs=False, 
         lines += ["", *output_path()]
     if start:
         lines += nodesets(start, PERIODIC_SOURCES)
+    if initial:
+        lines += ["", "* Transient start"]
+        lines += [f".ic v({node})={volts:.7g}" for node, volts in initial.items()
+                  if node not in PERIODIC_SOURCES]
     options = f"method={integration}" + (" klu" if klu else "")
-    return "\n".join(lines + ["", *transient(stop, max_step, options, "periodic.txt", probes)])
+    closing = transient(stop, max_step, options, "periodic.txt", probes)
+    if snapshot:
+        saved = [*probes, *(f"v({node})" for node in snapshot if f"v({node})" not in probes)]
+        closing = [".save " + " ".join(saved) if line.startswith(".save ") else line
+                   for line in closing]
+        closing.insert(closing.index("echo spice_done"), "write snapshot.raw")
+    return "\n".join(lines + ["", *closing])

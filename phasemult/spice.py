@@ -225,6 +225,13 @@ def stopped_on_step(error):
     return "timestep too small" in str(error).lower()
 
 
+def model_card(context):
+    """The corner of the ASAP7 model card that the context's header includes (tt, ss or ff)."""
+    match = re.search(r"7nm_(\w+)\.pm", context.header.read_text())
+    if not match:
+        raise SpiceError("the corner header names no ASAP7 model card")
+    return match.group(1).lower()
+
 def setting_text(integration, max_step, klu=False):
     return f"{integration} at {max_step * 1e12:g} ps" + (" and KLU" if klu else "")
 
@@ -257,6 +264,41 @@ def read_table(path, columns):
         raise SpiceError(f"{path}: expected {2 * columns} columns")
     return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
 
+
+
+def read_raw(path):
+    """Names and values of a binary ngspice raw file of one real plot.
+
+    The values come as an array of one row a time point, time first.
+    """
+    import numpy as np
+    data = Path(path).read_bytes()
+    head, marker, body = data.partition(b"Binary:\n")
+    if not marker:
+        raise SpiceError(f"{path}: not a binary raw file")
+    text = head.decode(errors="replace")
+    variables = re.search(r"^No\. Variables:\s*(\d+)\s*$", text, re.MULTILINE)
+    points = re.search(r"^No\. Points:\s*(\d+)\s*$", text, re.MULTILINE)
+    flags = re.search(r"^Flags:\s*(.*)$", text, re.MULTILINE)
+    if not (variables and points and flags and "\nVariables:\n" in text):
+        raise SpiceError(f"{path}: the raw header lacks its counts or variables")
+    if flags.group(1).split() != ["real"]:
+        raise SpiceError(f"{path}: flags {flags.group(1)!r}, only real plots are read")
+    count, length = int(variables.group(1)), int(points.group(1))
+    names = []
+    for line in text.split("\nVariables:\n", 1)[1].splitlines()[:count]:
+        fields = line.split()
+        if len(fields) < 3 or fields[0] != str(len(names)):
+            raise SpiceError(f"{path}: unreadable variable line {line.strip()!r}")
+        names.append(fields[1].lower())
+    if len(names) != count or names[0] != "time":
+        raise SpiceError(f"{path}: {len(names)} variables read of {count}, time first")
+    if len(body) != 8 * count * length:
+        raise SpiceError(f"{path}: {len(body)} bytes of values, {8 * count * length} expected")
+    values = np.frombuffer(body, dtype="<f8").reshape(length, count)
+    if not np.all(np.isfinite(values)):
+        raise SpiceError(f"{path}: a value is not finite")
+    return names, values
 
 def main(argv):
     """python3 -m phasemult.spice DECK [corner] [wire_scale]: run a plain bench deck."""
