@@ -53,9 +53,11 @@ TAIL = 0.25
 REPLAY_SPACING = 0.02e-12
 REPLAY_LENGTH = 0.05e-12
 
-# vctrl step for the bias slopes, and the bias nets that set the stage currents
+# vctrl step for the bias slopes, the bias nets that set the stage currents
+# and their step for the line's sensitivity to each
 SLOPE_STEP = 5e-3
 BIAS = ("vbn", "vbp")
+SHIFT_STEP = 2e-3
 
 # Trap at 3 ps stops on its time step at ref_in on the fast models
 METHODS = (("trap", 3e-12, True), ("trap", 2e-12, True), ("gear", 2e-12, False))
@@ -252,17 +254,17 @@ def shifted_state(state, own, nominal):
     return {node: volts + own[node] - nominal[node] for node, volts in state.items()}
 
 
-def bias_vctrl(vctrl, nominal, own, slopes):
-    """vctrl at which a seed's bias drives the stages as the nominal's does at vctrl.
+def bias_vctrl(vctrl, nominal, own, slopes, sensitivity):
+    """vctrl at which a seed's bias gives the nominal line length at vctrl.
 
-    A rising tap edge passes one NMOS-starved and one PMOS-starved
-    transition, so vbn - vbp is held, with each net moved along the
-    nominal's slope against vctrl.
+    sensitivity holds the line's change with vbn and with vbp alone, in
+    seconds a volt, and slopes each net's change with vctrl.
     """
-    gain = slopes["vbn"] - slopes["vbp"]
-    if not gain > 0:
-        raise measure.MeasureError(f"vbn - vbp does not rise with vctrl ({gain:.3f} V/V)")
-    miss = (own["vbn"] - nominal["vbn"]) - (own["vbp"] - nominal["vbp"])
+    gain = sum(sensitivity[net] * slopes[net] for net in BIAS)
+    if not gain < 0:
+        raise measure.MeasureError(f"the line does not shorten as vctrl rises "
+                                   f"({gain * 1e9:+.3f} ps/mV from the bias)")
+    miss = sum(sensitivity[net] * (own[net] - nominal[net]) for net in BIAS)
     return float(vctrl - miss / gain)
 
 
@@ -315,7 +317,7 @@ def methods(context):
 
 
 def transient(context, name, point, vctrl, stop, mismatch, first_edge=decks.PERIODIC_START,
-              start=None, initial=None, snapshot=()):
+              start=None, initial=None, snapshot=(), shift=(0.0, 0.0)):
     """Tap, phase and clk_out edges of one transient of the mismatch deck at vctrl."""
     period = point["period"]
     title = (f"mismatch bench, {'mismatch' if mismatch else 'nominal'}, band {point['band']}, "
@@ -324,7 +326,7 @@ def transient(context, name, point, vctrl, stop, mismatch, first_edge=decks.PERI
               decks.periodic_deck(point["band"], vctrl, context.vdd, period, stop, title, PROBES,
                                   outputs=True, mismatch=mismatch, start=start,
                                   method=(integration, step, klu), first_edge=first_edge,
-                                  initial=initial, snapshot=snapshot),
+                                  initial=initial, snapshot=snapshot, bias_shift=shift),
               spice.setting_text(integration, step, klu))
              for attempt, (integration, step, klu) in enumerate(methods(context))]
     used = spice.run_tries(context, tries, timeout=RUN_TIMEOUT)
@@ -373,7 +375,7 @@ def operating_point(context, name, point, vctrl, mismatch=False, start=None):
     body = decks.periodic_deck(point["band"], vctrl, context.vdd, point["period"],
                                decks.PERIODIC_START / 10, title, ("v(tap0)",), outputs=True,
                                mismatch=mismatch, start=start,
-                               method=("trap", METHODS[0][1], klu))
+                               method=("trap", METHODS[0][1], klu), bias_shift=(0.0, 0.0))
     text, _ = spice.run(context, name, body, timeout=RUN_TIMEOUT)
     if "multiple 'option seed" in text.lower():
         raise spice.SpiceError(f"{name}: the deck sets the seed twice, so the seed is unsure")
@@ -408,10 +410,11 @@ def nominal_run(context, point, solution):
     return state, last, drift
 
 
-def replay(context, name, point, vctrl, state, mismatch):
+def replay(context, name, point, vctrl, state, mismatch, shift=(0.0, 0.0)):
     """One pass from a kept state, the reference edge LEAD after the start."""
     stop = LEAD + (1 + TAIL) * point["period"]
-    run = transient(context, name, point, vctrl, stop, mismatch, first_edge=LEAD, initial=state)
+    run = transient(context, name, point, vctrl, stop, mismatch, first_edge=LEAD, initial=state,
+                    shift=shift)
     return edges_of(run, [0.0])[0]
 
 
@@ -426,7 +429,8 @@ def run_seed(context, point, seed, nominal):
     """One seed at the vctrl that its bias asks for, and once more if its line is far off."""
     sub = seed_context(context, seed)
     own = operating_point(sub, "bias", point, point["vctrl"], True, nominal["start"])
-    vctrl = bias_vctrl(point["vctrl"], nominal["dc"], own, nominal["slopes"])
+    vctrl = bias_vctrl(point["vctrl"], nominal["dc"], own, nominal["slopes"],
+                       nominal["sensitivity"])
     own = operating_point(sub, "operating", point, vctrl, True, nominal["start"])
     state, held = seed_state(nominal["state"], own, nominal["dc"])
     edges = replay(sub, "seed", point, vctrl, state, True)
@@ -467,9 +471,21 @@ def run_seeds(context, point, seeds=SEEDS, jobs=1):
         raise spice.SpiceError(f"the nominal line played from its kept state moves a spacing "
                                f"{spacing_gap * 1e12:.3f} ps and its length "
                                f"{length_gap * 1e12:.3f} ps from the run it was kept from")
-    nominal = {"dc": dc, "start": start, "state": state, "slopes": slopes}
+
+    # Line length against each bias net alone, the other held by its source
+    sensitivity = {}
+    for index, net in enumerate(BIAS):
+        shift = tuple(SHIFT_STEP if other == index else 0.0 for other in range(len(BIAS)))
+        moved = {**state, net: state[net] + SHIFT_STEP}
+        edges = replay(context.child("sensitivity"), f"shift_{net}", point, vlock, moved, False,
+                       shift)
+        sensitivity[net] = (length_error(edges) - played["length_error_s"]) / SHIFT_STEP
+
+    nominal = {"dc": dc, "start": start, "state": state, "slopes": slopes,
+               "sensitivity": sensitivity}
     result = {"nominal": {"pass_drift_s": drift, "replay_spacing_s": spacing_gap,
                           "replay_length_s": length_gap, "slopes": slopes,
+                          "sensitivity": sensitivity,
                           "offsets_s": tap_offsets(played_edges), **played},
               "nominal_cpu_s": spice.cpu_seconds() - before}
     spice.progress("mismatch", f"nominal settled, drift {drift * 1e12:.3f} ps, played again "
@@ -510,7 +526,11 @@ def report(point, result, lock_cpu, cpu):
              f"repeats it within {nominal['replay_spacing_s'] * 1e12:.3f} ps a spacing and "
              f"{nominal['replay_length_s'] * 1e12:.3f} ps of line",
              f"note: bias slopes vbn {nominal['slopes']['vbn']:+.3f} V/V, vbp "
-             f"{nominal['slopes']['vbp']:+.3f} V/V"]
+             f"{nominal['slopes']['vbp']:+.3f} V/V, line against vbn "
+             f"{nominal['sensitivity']['vbn'] * 1e9:+.3f} ps/mV and vbp "
+             f"{nominal['sensitivity']['vbp'] * 1e9:+.3f} ps/mV, so "
+             f"{sum(nominal['sensitivity'][net] * nominal['slopes'][net] for net in BIAS) * 1e9:+.3f}"
+             " ps/mV against vctrl"]
     for entry in result["seeds"]:
         first = entry["first"]
         lines.append(f"seed {entry['seed']}: vctrl {first['vctrl']:.5f} V from its bias, "
@@ -539,7 +559,11 @@ def main(argv=None):
     parser.add_argument("--wire-scale", type=float, default=None)
     parser.add_argument("--jobs", type=int, default=1,
                         help="seeds run at once, one ngspice each (sign-off runs one)")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS),
+                        help="run the first this many seeds only, by hand (sign-off runs all)")
     args = parser.parse_args(argv)
+    if not 1 <= args.seeds <= len(SEEDS):
+        parser.error(f"--seeds must lie between 1 and {len(SEEDS)}")
 
     try:
         context = spice.Context("mismatch", args.corner, args.wire_scale)
@@ -547,7 +571,7 @@ def main(argv=None):
         lock_cpu = spice.cpu_seconds()
         spice.progress("mismatch", f"lock point band {point['band']}, vctrl "
                        f"{point['vctrl']:.5f} V")
-        result = run_seeds(context, point, jobs=args.jobs)
+        result = run_seeds(context, point, SEEDS[:args.seeds], jobs=args.jobs)
     except (spice.SpiceError, measure.MeasureError, ValueError, OSError) as error:
         print(f"mismatch bench failed: {error}", file=sys.stderr)
         return 1
@@ -558,7 +582,7 @@ def main(argv=None):
     def plain(value):
         return value.tolist() if isinstance(value, np.ndarray) else value
     data = {"corner": context.corner, "wire_scale": context.values["wire_scale"],
-            "seeds": list(SEEDS), "static_error_s": STATIC_ERROR, "lock_point": point,
+            "seeds": list(SEEDS[:args.seeds]), "static_error_s": STATIC_ERROR, "lock_point": point,
             "nominal": {key: plain(value) for key, value in result["nominal"].items()},
             "per_seed": [{key: plain(value) for key, value in entry.items()}
                          for entry in result["seeds"]],

@@ -619,7 +619,7 @@ def output_path():
 
 def periodic_deck(band, vctrl, vdd, period, stop, title, probes, outputs=False, mismatch=False,
                   start=None, method=("trap", PERIODIC_STEP, True), first_edge=PERIODIC_START,
-                  initial=None, snapshot=()):
+                  initial=None, snapshot=(), bias_shift=None):
     """The line at a fixed vctrl, driven by a reference of period from first_edge.
 
     With outputs the phase select, combiner and output buffer are added,
@@ -627,6 +627,9 @@ def periodic_deck(band, vctrl, vdd, period, stop, title, probes, outputs=False, 
     seed of the header. start is used as in first_edge_deck. initial holds
     node voltages that the transient starts from (.ic), and the nodes of
     snapshot are saved with the probes to the binary file snapshot.raw.
+    With bias_shift, a pair of volts, vbn and vbp reach the line and its
+    loads through sources of those values from the bias block's own
+    outputs (vbn_bias, vbp_bias).
     """
     integration, max_step, klu = method
     bits = [(band >> k) & 1 for k in range(3)]
@@ -650,6 +653,12 @@ def periodic_deck(band, vctrl, vdd, period, stop, title, probes, outputs=False, 
               "xrx   ref_in ref_buf vdd 0 rx",
               "",
               *top_line()]
+    if bias_shift is not None:
+        bias = "xbias vctrl en vbn vbp "
+        lines = [line.replace(bias, "xbias vctrl en vbn_bias vbp_bias ") for line in lines]
+        lines += ["", "* Bias outputs moved",
+                  f"Vshift_n vbn vbn_bias {bias_shift[0]:.6f}",
+                  f"Vshift_p vbp vbp_bias {bias_shift[1]:.6f}"]
     if outputs:
         lines += ["", *output_path()]
     if start:
