@@ -165,11 +165,16 @@ def test_harmonic_needs_alternating_signs():
 # Edges of one pass and their scaling
 # ------------------------------------------------------------------------------
 
-def synthetic_pass(length, start=1e-9, buffer=20e-12, output=45e-12):
+def synthetic_pass(length, start=1e-9, buffer=20e-12, output=45e-12, phase_shift=None,
+                   output_shift=None):
     """Rising edges of taps, phases and outputs of a line of the given length.
 
     Two passes, so that every selection has a neighbour to pick by mistake.
+    phase_shift and output_shift move the edges driven by taps 1 to 12 of
+    the pass that starts at start, and no other.
     """
+    phase_shift = np.zeros(12) if phase_shift is None else phase_shift
+    output_shift = np.zeros(12) if output_shift is None else output_shift
     taps, phases = [], [[] for _ in range(12)]
     rising, falling = [], []
     for index in range(-1, 2):
@@ -180,8 +185,9 @@ def synthetic_pass(length, start=1e-9, buffer=20e-12, output=45e-12):
                 taps.append([])
             taps[k].append(time)
             if k >= 1:
-                phases[k % 12].append(time + buffer)
-                (rising if k % 2 else falling).append(time + buffer + output)
+                moved = (phase_shift[k - 1], output_shift[k - 1]) if index == 0 else (0.0, 0.0)
+                phases[k % 12].append(time + buffer + moved[0])
+                (rising if k % 2 else falling).append(time + buffer + output + moved[1])
     return ([np.array(edges) for edges in taps], [np.sort(edges) for edges in phases],
             np.sort(rising), np.sort(falling))
 
@@ -201,7 +207,7 @@ def test_pass_edges_pick_the_pass_after_start():
 def test_scaling_removes_the_line_error():
     taps, phases, rising, falling = synthetic_pass(PERIOD + 12e-12)
     edges = mismatch.pass_edges(taps, phases, rising, falling, PERIOD, 0.9e-9)
-    result = mismatch.figures([edges] * 3, PERIOD, static_error=0.0)
+    result = mismatch.figures(edges, PERIOD, static_error=0.0)
     assert np.max(np.abs(result["spacing_s"])) < 1e-18
     assert result["duty"] == pytest.approx(0.5, abs=1e-9)
 
@@ -209,51 +215,40 @@ def test_scaling_removes_the_line_error():
 def test_static_error_shows_in_the_first_spacing():
     taps, phases, rising, falling = synthetic_pass(PERIOD - 7e-12)
     edges = mismatch.pass_edges(taps, phases, rising, falling, PERIOD, 0.9e-9)
-    errors = mismatch.figures([edges] * 3, PERIOD, static_error=2.4e-12)["spacing_s"]
+    errors = mismatch.figures(edges, PERIOD, static_error=2.4e-12)["spacing_s"]
     # tap 12 late by 2.4 ps: every stage 0.2 ps long and ph0 to ph1 2.4 ps short
     assert errors[0] == pytest.approx(-2.4e-12 + 0.2e-12, abs=1e-17)
     assert errors[1:] == pytest.approx(np.full(11, 0.2e-12), abs=1e-17)
 
 
-@pytest.mark.parametrize("gap", [6e-12, -6e-12])
-def test_settle_ratio_of_geometric_passes(gap):
-    lengths = [PERIOD - gap * 0.3 ** n for n in (1, 2, 3)]
-    assert mismatch.settle_ratio(lengths) == pytest.approx(0.3, rel=1e-9)
-
-
-def test_settled_passes_have_no_ratio():
-    assert mismatch.settle_ratio([PERIOD, PERIOD + 0.01e-12, PERIOD]) == 0.0
-
-
-@pytest.mark.parametrize("lengths", [[PERIOD, PERIOD + 1e-12, PERIOD + 3e-12],
-                                     [PERIOD, PERIOD + 1e-12, PERIOD],
-                                     [PERIOD, PERIOD + 1e-12]])
-def test_unsettling_passes_fail(lengths):
-    with pytest.raises(measure.MeasureError):
-        mismatch.settle_ratio(lengths)
-
-
-def test_settled_edges_are_extrapolated():
-    # the line and the step of ph3 each close in by a ratio of 0.25 a pass
-    passes = []
-    for n in (1, 2, 3):
-        taps, phases, rising, falling = synthetic_pass(PERIOD - 6e-12 * 0.25 ** n)
-        phases[3] = phases[3] + 2e-12 * 0.25 ** n
-        passes.append(mismatch.pass_edges(taps, phases, rising, falling, PERIOD, 0.9e-9))
-    result = mismatch.figures(passes, PERIOD, static_error=0.0)
-    assert mismatch.settled_length_error(passes, 0.0) == pytest.approx(0.0, abs=1e-16)
-    assert mismatch.settled_length_error(passes, 1e-12) == pytest.approx(-1e-12, abs=1e-16)
-    assert result["settle_ratio"] == pytest.approx(0.25, rel=1e-6)
-    assert result["settled_length_error_s"] == pytest.approx(0.0, abs=1e-16)
-    # scaled to the period, the settled ph3 sits on its ideal place
-    assert np.max(np.abs(result["spacing_s"])) < 2e-16
-
-
-def test_two_passes_are_too_few():
-    taps, phases, rising, falling = synthetic_pass(PERIOD)
+def test_figures_of_one_pass():
+    # ph3 late by 3 ps and ph0 (next) early by 1 ps, outputs moved by a pattern
+    phase_shift = np.zeros(12)
+    phase_shift[2], phase_shift[11] = 3e-12, -1e-12
+    taps, phases, rising, falling = synthetic_pass(PERIOD, phase_shift=phase_shift,
+                                                   output_shift=UPPER_WORST)
     edges = mismatch.pass_edges(taps, phases, rising, falling, PERIOD, 0.9e-9)
-    with pytest.raises(measure.MeasureError):
-        mismatch.figures([edges] * 2, PERIOD)
+    relative = mismatch.relative(edges, 0.0)
+    assert relative["phases"] == pytest.approx(IDEAL + 20e-12 + phase_shift, abs=1e-17)
+    assert relative["outputs"] == pytest.approx(IDEAL + 65e-12 + UPPER_WORST, abs=1e-17)
+
+    result = mismatch.figures(edges, PERIOD, static_error=0.0)
+    expected = np.zeros(12)
+    expected[[0, 2, 3, 11]] = 1e-12, 3e-12, -3e-12, -1e-12
+    assert result["spacing_s"] == pytest.approx(expected, abs=1e-17)
+    # high times lose 108.7 ps over the period: falling minus rising shifts
+    assert result["duty"] == pytest.approx(0.5 - 108.7e-12 / PERIOD, abs=1e-9)
+    reference, _ = sideband_db(IDEAL + 65e-12 + UPPER_WORST, PERIOD)
+    assert result["spur_dbc"] == pytest.approx(reference, abs=0.05)
+    assert result["length_error_s"] == pytest.approx(0.0, abs=1e-17)
+
+
+@pytest.mark.parametrize("extra, expected", [(7.5e-12, 5e-12), (-2.5e-12, -5e-12)])
+def test_figures_give_the_line_error_less_the_static_error(extra, expected):
+    taps, phases, rising, falling = synthetic_pass(PERIOD + extra)
+    edges = mismatch.pass_edges(taps, phases, rising, falling, PERIOD, 0.9e-9)
+    result = mismatch.figures(edges, PERIOD, static_error=2.5e-12)
+    assert result["length_error_s"] == pytest.approx(expected, abs=1e-17)
 
 
 @pytest.mark.parametrize("drop", ["tap", "phase", "output"])
@@ -273,6 +268,124 @@ def test_wrong_probe_count_fails():
     taps, phases, rising, falling = synthetic_pass(PERIOD)
     with pytest.raises(measure.MeasureError):
         mismatch.pass_edges(taps[:12], phases, rising, falling, PERIOD, 0.9e-9)
+
+
+def synthetic_run(taps, phases, rising, falling):
+    return {"name": "seed", "taps": taps, "phases": phases, "rising": rising,
+            "falling": falling, "period": PERIOD}
+
+
+def test_edges_of_each_start():
+    run = synthetic_run(*synthetic_pass(PERIOD))
+    first, second = mismatch.edges_of(run, [0.9e-9 - PERIOD, 0.9e-9])
+    assert first["taps"][0] == pytest.approx(1e-9 - PERIOD, abs=1e-18)
+    assert second["taps"][0] == pytest.approx(1e-9, abs=1e-18)
+    assert first["next_tap0"] == pytest.approx(1e-9, abs=1e-18)
+    assert np.all(np.isfinite(first["outputs"][1:]))
+    assert np.all(np.isfinite(second["outputs"][1:]))
+
+
+def test_edges_of_the_rested_pass_are_taps_alone():
+    # the first pass switches clk_out up on none of its windows
+    taps, phases, rising, falling = synthetic_pass(PERIOD)
+    run = synthetic_run(taps, phases, rising[rising > 1e-9], falling)
+    with pytest.raises(spice.SpiceError):
+        mismatch.edges_of(run, [0.9e-9 - PERIOD, 0.9e-9])
+    first, second = mismatch.edges_of(run, [0.9e-9 - PERIOD, 0.9e-9], from_rest=True)
+    assert np.all(np.isfinite(first["taps"]))
+    assert np.all(np.isnan(first["phases"])) and np.all(np.isnan(first["outputs"]))
+    assert np.all(np.isfinite(second["phases"][1:])) and np.all(np.isfinite(second["outputs"][1:]))
+    assert second["outputs"][1] == pytest.approx(1e-9 + STAGE + 65e-12, abs=1e-18)
+
+
+def test_edges_of_a_missing_pass_names_the_run():
+    run = synthetic_run(*synthetic_pass(PERIOD))
+    with pytest.raises(spice.SpiceError, match=r"^seed: no next tap 0 edge"):
+        mismatch.edges_of(run, [0.9e-9 + PERIOD])
+
+
+# ------------------------------------------------------------------------------
+# Kept state, its shift and the seed's vctrl
+# ------------------------------------------------------------------------------
+
+RAW_NAMES = ["time", "v(tap3)", "v(xline.xstage0.mid)"]
+RAW_VALUES = np.array([[0.0, 0.0, 0.6],
+                       [1e-9, 0.7, 0.2],
+                       [3e-9, 0.1, 0.5]])
+
+
+@pytest.mark.parametrize("moment, tap3, mid", [(0.25e-9, 0.175, 0.5), (2e-9, 0.4, 0.35),
+                                              (3e-9, 0.1, 0.5)])
+def test_kept_state_interpolates(moment, tap3, mid):
+    state = mismatch.kept_state(RAW_NAMES, RAW_VALUES, moment, ["xline.xstage0.mid", "tap3"])
+    assert state == pytest.approx({"xline.xstage0.mid": mid, "tap3": tap3}, abs=1e-12)
+
+
+@pytest.mark.parametrize("moment", [-1e-12, 3.001e-9])
+def test_kept_state_outside_the_run_fails(moment):
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        mismatch.kept_state(RAW_NAMES, RAW_VALUES, moment, ["tap3"])
+
+
+def test_kept_state_of_a_node_not_kept_fails():
+    with pytest.raises(measure.MeasureError, match=r"v\(tap4\)"):
+        mismatch.kept_state(RAW_NAMES, RAW_VALUES, 1e-9, ["tap3", "tap4"])
+
+
+KEPT = {"tap3": 0.30, "vbn": 0.45}
+NOMINAL_DC = {"tap3": 0.31, "vbn": 0.45, "vbp": 0.25}
+
+
+def test_shifted_state_moves_each_node_by_its_own_shift():
+    own = {"tap3": 0.35, "vbn": 0.44, "vbp": 0.26}
+    state = mismatch.shifted_state(KEPT, own, NOMINAL_DC)
+    assert state == pytest.approx({"tap3": 0.34, "vbn": 0.44}, abs=1e-12)
+
+
+@pytest.mark.parametrize("own, nominal", [({"tap3": 0.35}, NOMINAL_DC),
+                                          ({"tap3": 0.35, "vbn": 0.44}, {"tap3": 0.31})])
+def test_shifted_state_without_a_dc_value_fails(own, nominal):
+    with pytest.raises(measure.MeasureError, match="vbn"):
+        mismatch.shifted_state(KEPT, own, nominal)
+
+
+def test_seed_state_holds_the_latches_that_flipped():
+    limit = mismatch.SHIFT_LIMIT
+    kept = {"tap3": 0.30, "latch": 0.05, "latchb": 0.65, "near": 0.2, "nearb": 0.4}
+    nominal = {"tap3": 0.31, "latch": 0.0, "latchb": 0.7, "near": 0.2, "nearb": 0.4}
+    own = {"tap3": 0.35, "latch": 1.1 * limit, "latchb": 0.7 - 1.1 * limit,
+           "near": 0.2 + 0.9 * limit, "nearb": 0.4 - 0.9 * limit}
+    state, held = mismatch.seed_state(kept, own, nominal)
+    assert sorted(held) == ["latch", "latchb"]
+    assert state == pytest.approx({"tap3": 0.34, "latch": 0.05, "latchb": 0.65,
+                                   "near": 0.2 + 0.9 * limit, "nearb": 0.4 - 0.9 * limit},
+                                  abs=1e-12)
+
+
+def test_seed_state_without_a_dc_value_fails():
+    with pytest.raises(measure.MeasureError, match="vbn"):
+        mismatch.seed_state(KEPT, {"tap3": 0.35}, NOMINAL_DC)
+
+
+SLOPES = {"vbn": 0.8, "vbp": -0.4}
+
+
+@pytest.mark.parametrize("vbn, vbp, step", [(0.0, 0.0, 0.0),
+                                            (-0.004, 0.002, 0.005),
+                                            (0.0, -0.003, -0.0025),
+                                            (0.006, 0.0, -0.005)])
+def test_bias_vctrl_holds_vbn_less_vbp(vbn, vbp, step):
+    # vctrl moves by (shift of vbp - shift of vbn) / (s_n - s_p), here 1.2 V/V
+    own = {"vbn": NOMINAL_DC["vbn"] + vbn, "vbp": NOMINAL_DC["vbp"] + vbp}
+    vctrl = mismatch.bias_vctrl(0.3, NOMINAL_DC, own, SLOPES)
+    assert vctrl == pytest.approx(0.3 + step, abs=1e-12)
+
+
+@pytest.mark.parametrize("slopes", [{"vbn": 0.3, "vbp": 0.3}, {"vbn": 0.2, "vbp": 0.5}])
+def test_bias_vctrl_without_gain_fails(slopes):
+    own = {"vbn": 0.44, "vbp": 0.26}
+    with pytest.raises(measure.MeasureError):
+        mismatch.bias_vctrl(0.3, NOMINAL_DC, own, slopes)
 
 
 # ------------------------------------------------------------------------------
@@ -394,3 +507,32 @@ def test_nominal_deck_has_no_mismatch():
     body = decks.periodic_deck(2, 0.297, 0.7, PERIOD, 5e-9, "deck test", ("v(tap0)",))
     assert "mismatch" not in body
     assert "xcomb0" not in body
+
+
+def test_deck_starts_from_the_kept_state_and_writes_the_snapshot():
+    from phasemult import decks
+    initial = {"tap3": 0.35, "vdd": 0.7, "vctrl": 0.3, "ref_src": 0.0, "band1": 0.7,
+               "ref_in": 0.01, "xline.xstage0.mid": 0.2}
+    probes = ("v(tap0)", "v(clk_out)")
+    body = decks.periodic_deck(2, 0.297, 0.7, PERIOD, 2e-9, "deck test", probes, outputs=True,
+                               first_edge=1e-10, initial=initial,
+                               snapshot=["tap0", "tap3", "xline.xstage0.mid"])
+    lines = body.splitlines()
+    assert [line for line in lines if line.startswith(".ic")] == [
+        ".ic v(tap3)=0.35", ".ic v(ref_in)=0.01", ".ic v(xline.xstage0.mid)=0.2"]
+    assert [line for line in lines if line.startswith(".save")] == [
+        ".save v(tap0) v(clk_out) v(tap3) v(xline.xstage0.mid)"]
+    save = next(line for line in lines if line.startswith(".save"))
+    order = [lines.index(line) for line in
+             (save, ".control", "run", "write snapshot.raw", "echo spice_done", ".endc")]
+    assert order == sorted(order)
+    assert any(line.startswith("Vref  ref_src 0 pulse(0 {vdd} 1.0000e-10 ") for line in lines)
+
+
+def test_deck_from_the_dc_point_keeps_no_snapshot():
+    from phasemult import decks
+    body = decks.periodic_deck(2, 0.297, 0.7, PERIOD, 2e-9, "deck test", ("v(tap0)",))
+    assert ".ic " not in body
+    assert "write snapshot.raw" not in body
+    assert ".save v(tap0)" in body.splitlines()
+    assert "pulse(0 {vdd} 2.0000e-10 " in body

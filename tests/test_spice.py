@@ -3,7 +3,9 @@
 # ==============================================================================
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -54,6 +56,28 @@ def test_header_lacking_value(fake_pdk, name):
     assert len(kept) == len(lines) - 1
     with pytest.raises(spice.SpiceError):
         spice.header_values("\n".join(kept))
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_model_card_of_a_written_header(fake_pdk, tmp_path, corner):
+    header = tmp_path / "header.spice"
+    header.write_text(spice.header_text(corner))
+    assert spice.model_card(SimpleNamespace(header=header)) == corner
+
+
+def test_model_card_of_a_signoff_style_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ff wire_scale=1\n.include /pdk/asap7/models/ngspice/7nm_FF.pm\n"
+                      ".option seed=1\n.temp -40\n")
+    assert spice.model_card(SimpleNamespace(header=header)) == "ff"
+
+
+def test_header_without_a_model_card_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt wire_scale=1\n.include /pdk/nokit/models/nokit_tt.lib\n"
+                      ".option seed=1\n.temp 25\n")
+    with pytest.raises(spice.SpiceError):
+        spice.model_card(SimpleNamespace(header=header))
 
 
 # ------------------------------------------------------------------------------
@@ -160,3 +184,54 @@ def test_run_tries_raises_a_failure_that_no_retry_can_mend(monkeypatch, tmp_path
     with pytest.raises(spice.SpiceError, match="stop condition"):
         spice.run_tries(Folder(), TRIES, again=spice.stopped_on_step)
     assert len(calls) == 1
+
+
+# ------------------------------------------------------------------------------
+# Binary raw files
+# ------------------------------------------------------------------------------
+
+RAW_NAMES = ("time", "v(a)", "v(xline.xstage0.mid)")
+RAW_VALUES = np.array([[0.0, 0.1, 0.7],
+                       [1e-12, 0.2, 0.6],
+                       [3e-12, 0.3, 0.5],
+                       [4e-12, 0.4, 0.45]])
+
+
+def raw_file(path, values=RAW_VALUES, flags="real", marker="Binary:\n", trim=0):
+    """A raw file as ngspice writes one with 'write', values point by point."""
+    kinds = ["time"] + ["voltage"] * (len(RAW_NAMES) - 1)
+    lines = ["Title: * raw test",
+             "Date: Tue Dec 22 13:29:33  2026",
+             "Plotname: Transient Analysis",
+             f"Flags: {flags}",
+             f"No. Variables: {len(RAW_NAMES)}",
+             f"No. Points: {len(values)}",
+             "Variables:",
+             *(f"\t{index}\t{name}\t{kind}"
+               for index, (name, kind) in enumerate(zip(RAW_NAMES, kinds)))]
+    body = np.asarray(values, dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(lines) + "\n" + marker).encode() + body[:len(body) - trim])
+    return path
+
+
+def test_read_raw_gives_one_row_a_time_point(tmp_path):
+    names, values = spice.read_raw(raw_file(tmp_path / "snapshot.raw"))
+    assert names == list(RAW_NAMES)
+    assert values.shape == (4, 3)
+    assert values[2].tolist() == [3e-12, 0.3, 0.5]
+    assert values[:, 1].tolist() == [0.1, 0.2, 0.3, 0.4]
+
+
+@pytest.mark.parametrize("change", [{"trim": 8}, {"trim": 1}, {"flags": "complex"},
+                                    {"marker": "Values:\n"}])
+def test_garbled_raw_file_fails(tmp_path, change):
+    with pytest.raises(spice.SpiceError):
+        spice.read_raw(raw_file(tmp_path / "snapshot.raw", **change))
+
+
+@pytest.mark.parametrize("bad", [np.nan, np.inf])
+def test_raw_file_with_a_non_finite_value_fails(tmp_path, bad):
+    values = RAW_VALUES.copy()
+    values[1, 2] = bad
+    with pytest.raises(spice.SpiceError, match="not finite"):
+        spice.read_raw(raw_file(tmp_path / "snapshot.raw", values))
