@@ -232,6 +232,7 @@ def model_card(context):
         raise SpiceError("the corner header names no ASAP7 model card")
     return match.group(1).lower()
 
+
 def setting_text(integration, max_step, klu=False):
     return f"{integration} at {max_step * 1e12:g} ps" + (" and KLU" if klu else "")
 
@@ -263,7 +264,6 @@ def read_table(path, columns):
     if data.ndim != 2 or data.shape[1] != 2 * columns:
         raise SpiceError(f"{path}: expected {2 * columns} columns")
     return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
-
 
 
 def read_raw(path):
@@ -299,6 +299,7 @@ def read_raw(path):
     if not np.all(np.isfinite(values)):
         raise SpiceError(f"{path}: a value is not finite")
     return names, values
+
 
 def main(argv):
     """python3 -m phasemult.spice DECK [corner] [wire_scale]: run a plain bench deck."""

@@ -368,24 +368,29 @@ def test_seed_state_without_a_dc_value_fails():
 
 
 SLOPES = {"vbn": 0.8, "vbp": -0.4}
+SENSITIVITY = {"vbn": -3e-9, "vbp": 5e-9}     # line against each net, s/V: -4.4 ps/mV on vctrl
 
 
 @pytest.mark.parametrize("vbn, vbp, step", [(0.0, 0.0, 0.0),
                                             (-0.004, 0.002, 0.005),
-                                            (0.0, -0.003, -0.0025),
-                                            (0.006, 0.0, -0.005)])
-def test_bias_vctrl_holds_vbn_less_vbp(vbn, vbp, step):
-    # vctrl moves by (shift of vbp - shift of vbn) / (s_n - s_p), here 1.2 V/V
+                                            (0.0, -0.0044, -0.005),
+                                            (0.0044, 0.0, -0.003)])
+def test_bias_vctrl_restores_the_line(vbn, vbp, step):
     own = {"vbn": NOMINAL_DC["vbn"] + vbn, "vbp": NOMINAL_DC["vbp"] + vbp}
-    vctrl = mismatch.bias_vctrl(0.3, NOMINAL_DC, own, SLOPES)
+    vctrl = mismatch.bias_vctrl(0.3, NOMINAL_DC, own, SLOPES, SENSITIVITY)
     assert vctrl == pytest.approx(0.3 + step, abs=1e-12)
 
+    # the line at the new vctrl, to first order, is the nominal's
+    line = sum(SENSITIVITY[net] * (own[net] - NOMINAL_DC[net] + SLOPES[net] * (vctrl - 0.3))
+               for net in mismatch.BIAS)
+    assert line == pytest.approx(0.0, abs=1e-18)
 
-@pytest.mark.parametrize("slopes", [{"vbn": 0.3, "vbp": 0.3}, {"vbn": 0.2, "vbp": 0.5}])
+
+@pytest.mark.parametrize("slopes", [{"vbn": 0.3, "vbp": 0.3}, {"vbn": 0.5, "vbp": 0.3}])
 def test_bias_vctrl_without_gain_fails(slopes):
     own = {"vbn": 0.44, "vbp": 0.26}
     with pytest.raises(measure.MeasureError):
-        mismatch.bias_vctrl(0.3, NOMINAL_DC, own, slopes)
+        mismatch.bias_vctrl(0.3, NOMINAL_DC, own, slopes, SENSITIVITY)
 
 
 # ------------------------------------------------------------------------------
