@@ -254,17 +254,18 @@ def shifted_state(state, own, nominal):
     return {node: volts + own[node] - nominal[node] for node, volts in state.items()}
 
 
-def bias_vctrl(vctrl, nominal, own, slopes, sensitivity):
-    """vctrl at which a seed's bias gives the nominal line length at vctrl.
+def bias_vctrl(vctrl, nominal, own, slopes, sensitivity, line_error=0.0):
+    """vctrl at which a seed's bias puts the line where the loop locks it.
 
     sensitivity holds the line's change with vbn and with vbp alone, in
-    seconds a volt, and slopes each net's change with vctrl.
+    seconds a volt, slopes each net's change with vctrl, and line_error the
+    nominal line's length error at vctrl.
     """
     gain = sum(sensitivity[net] * slopes[net] for net in BIAS)
     if not gain < 0:
         raise measure.MeasureError(f"the line does not shorten as vctrl rises "
                                    f"({gain * 1e9:+.3f} ps/mV from the bias)")
-    miss = sum(sensitivity[net] * (own[net] - nominal[net]) for net in BIAS)
+    miss = line_error + sum(sensitivity[net] * (own[net] - nominal[net]) for net in BIAS)
     return float(vctrl - miss / gain)
 
 
@@ -430,7 +431,7 @@ def run_seed(context, point, seed, nominal):
     sub = seed_context(context, seed)
     own = operating_point(sub, "bias", point, point["vctrl"], True, nominal["start"])
     vctrl = bias_vctrl(point["vctrl"], nominal["dc"], own, nominal["slopes"],
-                       nominal["sensitivity"])
+                       nominal["sensitivity"], nominal["line_error_s"])
     own = operating_point(sub, "operating", point, vctrl, True, nominal["start"])
     state, held = seed_state(nominal["state"], own, nominal["dc"])
     edges = replay(sub, "seed", point, vctrl, state, True)
@@ -482,7 +483,7 @@ def run_seeds(context, point, seeds=SEEDS, jobs=1):
         sensitivity[net] = (length_error(edges) - played["length_error_s"]) / SHIFT_STEP
 
     nominal = {"dc": dc, "start": start, "state": state, "slopes": slopes,
-               "sensitivity": sensitivity}
+               "sensitivity": sensitivity, "line_error_s": played["length_error_s"]}
     result = {"nominal": {"pass_drift_s": drift, "replay_spacing_s": spacing_gap,
                           "replay_length_s": length_gap, "slopes": slopes,
                           "sensitivity": sensitivity,

@@ -386,6 +386,14 @@ def test_bias_vctrl_restores_the_line(vbn, vbp, step):
     assert line == pytest.approx(0.0, abs=1e-18)
 
 
+def test_bias_vctrl_takes_up_the_nominal_line_error():
+    # the nominal line 2.2 ps long at 0.3 V, so every seed starts 0.5 mV higher
+    vctrl = mismatch.bias_vctrl(0.3, NOMINAL_DC, dict(NOMINAL_DC), SLOPES, SENSITIVITY, 2.2e-12)
+    assert vctrl == pytest.approx(0.3005, abs=1e-12)
+    vctrl = mismatch.bias_vctrl(0.3, NOMINAL_DC, dict(NOMINAL_DC), SLOPES, SENSITIVITY, -2.2e-12)
+    assert vctrl == pytest.approx(0.2995, abs=1e-12)
+
+
 @pytest.mark.parametrize("slopes", [{"vbn": 0.3, "vbp": 0.3}, {"vbn": 0.5, "vbp": 0.3}])
 def test_bias_vctrl_without_gain_fails(slopes):
     own = {"vbn": 0.44, "vbp": 0.26}
