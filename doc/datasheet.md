@@ -396,22 +396,13 @@ The sign-off run of commit a257bd8, from the step run alone, gave 1.44 / 1.13 ps
 
 ### 6.6 Mismatch
 
-The mismatch bench (`bench/mismatch.py`, `make mismatch`) runs the loaded line and the output path as the top level wires them (phase select, six combiner cells on `x`, the reference detector's hold device, the output buffer into 50 fF, 4 fF on every phase) with the reference at 667 MHz through 50 ohm and 200 fF. Every FinFET of the project's cells carries `delvtrand` with a sigma of 15 mV for two fins, scaled by the inverse square root of the fin count, and the kit cells carry none. The seeds are 1 to 20. Each seed writes its own copy of the corner header with its seed in place of the header's, because ngspice keeps the first seed of a deck (design failure 45), and the bench fails if two seeds, or a seed and the nominal run, give the same tap edges.
+The mismatch bench (`bench/mismatch.py`, `make mismatch`) runs the loaded line and the output path as the top level wires them (phase select, six combiner cells on `x`, the reference detector's hold device, the output buffer into 50 fF, 4 fF on every phase) with the reference at 667 MHz through 50 ohm and 200 fF. Every FinFET of the project's cells carries `delvtrand` with a sigma of 15 mV for two fins, scaled by the inverse square root of the fin count, and the kit cells carry none. The seeds are 1 to 20. Each seed writes its own copy of the corner header with its seed in place of the header's, because ngspice keeps the first seed of a deck (design failure 45), and the bench fails if two seeds, or a seed and the nominal line, give the same tap edges.
 
-The corner's lock point comes from `bench/lockpoint.py`: the band that the logic's band search keeps, and the `vctrl` at which the settled periodic line is one period within 1 ps, by a secant through periodic runs. Each seed runs one transient at that `vctrl` over three passes of the line, and the edges are extrapolated to the settled line (design failure 46). A seed whose line is more than 5 ps off runs a second transient at a `vctrl` corrected by the lock point's slope, and the remaining length error is scaled out of the tap edges, with each output edge moved by the shift of the tap that drives it. The loop locks tap 12 to the next tap 0 with the static phase error, which the bench cannot measure, so ph0 to ph1 carries 2.5 ps, the design target of the static-error budget, which bounds every lock run so far (1.83 ps at worst), with tap 12 late as in those runs. The spacing figure is the rms of all twelve spacings of all twenty seeds against T/12. Duty is the high time of `clk_out` over one reference period, and the spur is the larger of the 5th and 7th harmonics of the reference against the 6th, from the output edges of one period.
+The corner's lock point comes from `bench/lockpoint.py`: the band that the logic's band search keeps, and the `vctrl` at which the settled periodic line is one period within 1 ps. The nominal line runs four passes from its DC point at that `vctrl`, its last two passes must agree within 0.25 ps in every spacing, and the voltage of every named node is kept 100 ps before the reference edge that opens the last pass. Played from that state, the nominal line must repeat its last pass within 0.02 ps a spacing and 0.05 ps of line. Each seed finds its own DC point, and the kept state is moved node by node by the seed's shift from the nominal DC point, except where a latch settled the other way (over 0.1 V). The seed's `vctrl` puts the line where the loop locks it, from its `vbn` and `vbp` against the nominal's, weighted by the line's sensitivity to each net, which the bench measures on the nominal line with each net moved 2 mV by a source. Each seed then plays one pass. A seed whose line is still more than 5 ps off plays again at a `vctrl` corrected by the lock point's slope, and the length error that is left is scaled out of the tap edges, with each output edge moved by the shift of the tap that drives it (design failure 66). Played this way, seed 1 at tt agreed with a three-pass run from its DC point within 0.05 ps a spacing, 0.007 points of duty and 0.03 dB of spur (by hand).
 
-The table gives the bench by hand on the cells of commit ce87be4 (transistors, wire scale 1). tt ran all 20 seeds; ss and ff ran the first 5 and 6 seeds, and tt at wire scale 2 the first seed alone, because a corner takes about 75 CPU-minutes.
+The loop locks tap 12 to the next tap 0 with the static phase error, which this bench cannot measure, so ph0 to ph1 carries 2.5 ps, the design target of the static-error budget, with tap 12 late as in the lock bench's runs. The static error includes the pump's and the PFD's mismatch, which the lock bench's nominal runs do not hold, so the bench does not take the lock bench's figure. The spacing figure is the rms of all twelve spacings of all twenty seeds against T/12. Duty is the high time of `clk_out` over one reference period, and the spur is the larger of the 5th and 7th harmonics of the reference against the 6th, from the output edges of one period. Both are printed for every seed, so every seed is held to its row.
 
-| figure | limit | tt, 20 seeds | ss, seeds 1 to 5 | ff, seeds 1 to 6 |
-|---|---|---|---|---|
-| spacing error, rms | at most 2 ps | 1.968 ps | 1.89 ps | 2.49 ps, missed |
-| duty, worst seed (spread) | 47 to 53% | 49.04% (49.04 to 50.40%) | 49.44% (49.44 to 50.43%) | 49.32% (49.32 to 50.37%) |
-| spur at 667 MHz offset, worst seed | at most -23 dBc (-28 stretch) | -24.34 dBc | -26.81 dBc | -25.24 dBc |
-| seeds rerun at a corrected `vctrl` | | 19 of 20 | 5 of 5 | 6 of 6 |
-| lock point: band, `vctrl` | | 2, 0.29721 V | 0, 0.26618 V | 4, 0.28522 V |
-| CPU | 5 min | 74 min | | |
-
-Without mismatch the spacing pattern from ph1 - ph0 to ph0 - ph11 is -2.84, +0.38, +0.43, +0.49, +0.43, -0.16, -0.12, +0.29, +0.46, +0.50, +0.43 and -0.30 ps at tt (with the 2.5 ps static error), the duty 49.94% and the spur -38.9 dBc. At ff the same pattern runs from -3.12 to +0.61 ps. A stage has about 1.4 ps of delay sigma, above the 1.1 ps of the budget, so the spacing row is met at tt by 0.03 ps and missed at ff (design failure 48). Twice the fins in the starving devices, with a longer gate for the same current, gave 2.389 ps at ff over the same seeds in a copy, and was not taken. The bias generator's offsets move every stage current at once and give each seed an 82 ps rms line-length error at the nominal `vctrl`, which the loop takes up in lock but which costs the second transient in 19 of 20 seeds (design failure 47). The bias generator has been redesigned since, and its own bench gives 43.4 ps rms at tt in place of 133.2 ps for the old block (section 6.1), but the mismatch bench was not rerun on the new cells. The bench stays outside `.ci/run` until it is faster, and its three rows stay open (section 8).
+MISMATCH_RESULTS
 
 ### 6.7 Random jitter
 
