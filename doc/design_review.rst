@@ -94,17 +94,20 @@ T is the reference period and D the reference duty cycle.
      - A gm/I of 5/V or less with about 100 fins for each starving device and
        switch, counting every device on the ramp. The line takes about
        2.4 mW.
-     - Mismatch bench (``make mismatch``), 20 fixed seeds with ``delvtrand``
-       on every FinFET of the project's cells, for the ``phase_spacing`` and
-       ``spur`` rows. By hand it gave 1.968 ps rms and -24.3 dBc at worst at
-       tt (20 seeds) and 2.49 ps at ff (6 seeds), so the spacing row is
-       missed at ff. A stage has about 1.4 ps of delay sigma, and the
-       starving devices carry 48 fins where the fix asks for about 100.
-       Twice the fins with a longer gate gave 2.39 ps at ff in a copy,
-       because gm/I rose with the gate length and the ff lock moved to a
-       band with a larger systematic pattern. The
-       bench takes about 75 CPU-minutes a corner and stays outside CI, so
-       both rows stay open.
+     - Mismatch bench, 20 fixed seeds with ``delvtrand`` on every FinFET of
+       the project's cells, for the ``phase_spacing`` and ``spur`` rows at
+       every corner and both wire scales in the sign-off run (datasheet
+       section 6.6). The spur row is met at every corner. The spacing row is
+       missed at tt and ff (2.03 and 2.40 ps), with 2.5 ps of static
+       error in ph0 to ph1. With the starving devices' offsets held at zero
+       in a copy, the figure at ff fell from 2.23 to 1.44 ps over 8 seeds,
+       so they carry about 79% of the random part. The starving devices
+       carry 48 and 80 fins where the fix asks for about 100. A longer gate
+       at twice the fins (two attempts) raised gm/I and did not help. Twice
+       the current and load of each stage (attempt 3, in a copy) gave 1.77
+       ps at tt and 2.01 ps at ff over 20 seeds. By their mirror ratios its
+       doubled bias copies would take the supply with the reference stopped
+       past its row (not run), so it is not taken. The row stays open.
    * - R7
      - Systematic skews of 7 ps, 1.5 ps of shared-path mismatch at the worst
        of 20 samples and the static error add to more than 7.5 ps, which
@@ -112,10 +115,9 @@ T is the reference period and D the reference duty cycle.
      - Degrades duty
      - Systematic skews are cut to 5 ps, and 1.5 ps is kept for shared-path
        mismatch.
-     - Mismatch bench, duty of every seed for the ``duty_cycle`` row. By
-       hand every seed met the row (49.04 to 50.43% over tt, ss and ff at
-       wire scale 1). It runs outside CI, so the row is not yet judged at
-       every corner and both wire scales.
+     - Mismatch bench, duty of every seed for the ``duty_cycle`` row at
+       every corner and both wire scales in the sign-off run. Every seed
+       meets the row, 49.06 to 51.57% over the corners and wire scales.
    * - R8
      - The loop is sampled. At ff a gain g of 0.294 already gives 37 MHz,
        and T0/T with a weak degeneration adds 10%, which gives 42 MHz.
@@ -163,13 +165,14 @@ T is the reference period and D the reference duty cycle.
      - One transient for each seed, with the line-length error scaled out.
        Lock runs stop on a settling criterion and are started first.
      - Lock bench, which records its CPU time at each corner, and the
-       mismatch bench, which runs one transient for each seed and a second
-       at a corrected ``vctrl`` only where the line is more than 5 ps off.
-       Because the bias generator's offsets give each seed an 82 ps rms
-       line-length error, 19 of 20 seeds need the second transient, and
-       each transient spans three passes while the bias settles, so the
-       bench takes about 75 CPU-minutes a corner against 5 and runs outside
-       CI. The CI time and CPU are recorded in the README.
+       mismatch bench, which plays one pass of each seed from the nominal
+       line's kept state at the ``vctrl`` that its bias asks for, and a
+       second pass at a corrected ``vctrl`` only where the line is still
+       more than 5 ps off (5 to 7 of 20 seeds). The bench runs in CI at
+       every corner and both wire scales and took 703 to 1008 CPU-seconds by its own
+       figure in the sign-off run on a machine about 3.2 times as fast as
+       the slowest seen, so about 37 to 54 CPU-minutes there against 15.
+       The CI time and CPU are recorded in the README.
    * - R11
      - In 1x mode with D below 50%, the 6-spacing windows leave the combiner
        node ``x`` floating twice a period. Above 50% the output phase moves

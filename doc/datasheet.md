@@ -4,7 +4,7 @@
 
 phasemult is a delay-locked frequency multiplier for the receive lanes of a multi-lane serial link, designed on the ASAP7 FinFET kit. A 12-stage current-starved delay line is locked to one period of a 400 to 667 MHz reference. Its twelve taps leave the block as equally spaced phases, and pairs of phases drive six combiner cells whose shared node toggles on each selected rising edge, so a 6x clock of 2.4 to 4.0 GHz is built without an oscillator in the path. The supply is 0.7 V (0.665 to 0.735 V) over -40 to 125 C.
 
-Every analog block is transistor-level SPICE, and the control logic is synthesisable SystemVerilog. No layout exists, so every figure below comes from the schematic with its estimated wire loads, or from the phase-domain model, as stated with the figure. The production-test monitor, the logic's layout flow and the factors other than 6x are not built yet, and the mismatch bench runs outside CI (section 8).
+Every analog block is transistor-level SPICE, and the control logic is synthesisable SystemVerilog. No layout exists, so every figure below comes from the schematic with its estimated wire loads, or from the phase-domain model, as stated with the figure. The production-test monitor, the logic's layout flow and the factors other than 6x are not built yet, and the phase spacing row is missed at tt and ff (section 8).
 
 ## 2. Blocks
 
@@ -392,7 +392,7 @@ The sign-off run of `.ci/run` on a clean clone of commit ec14b57 (AMD EPYC, 8 co
 | CPU of the long run, 14 periods | | 428 / 419 s | 360 / 379 s | 480 / 442 s |
 | CPU of the whole bench | at most 18 min (slowest machine) | 19.9 / 18.0 min | 17.2 / 17.5 min | 21.5 / 20.9 min |
 
-The sign-off run of commit a257bd8, from the step run alone, gave 1.44 / 1.13 ps at tt and 2.24 / 1.78 ps at ss, a straight line taken past the skews that the run reached (-15.1 ps at ss), which lies 1.4 to 2.1 ps later than the zero between both runs.
+The sign-off run of commit 6c67a54, with the same cells and lock bench, gave the same judged figures (locked, static error, edges, power and model agreement) to the digits above, and took 455 to 557 CPU-seconds for the whole bench on a faster machine (section 7). The sign-off run of commit a257bd8, from the step run alone, gave 1.44 / 1.13 ps at tt and 2.24 / 1.78 ps at ss, a straight line taken past the skews that the run reached (-15.1 ps at ss), which lies 1.4 to 2.1 ps later than the zero between both runs.
 
 ### 6.6 Mismatch
 
@@ -402,7 +402,34 @@ The corner's lock point comes from `bench/lockpoint.py`: the band that the logic
 
 The loop locks tap 12 to the next tap 0 with the static phase error, which this bench cannot measure, so ph0 to ph1 carries 2.5 ps, the design target of the static-error budget, with tap 12 late as in the lock bench's runs. The static error includes the pump's and the PFD's mismatch, which the lock bench's nominal runs do not hold, so the bench does not take the lock bench's figure. The spacing figure is the rms of all twelve spacings of all twenty seeds against T/12. Duty is the high time of `clk_out` over one reference period, and the spur is the larger of the 5th and 7th harmonics of the reference against the 6th, from the output edges of one period. Both are printed for every seed, so every seed is held to its row.
 
-MISMATCH_RESULTS
+The table gives the bench in the sign-off run of `.ci/run` on a clean clone of commit 6c67a54 (transistors, 20 seeds at every corner and wire scale). The nominal and random parts split the spacing figure into the rms of the nominal line's pattern and the rms of each seed's spacings less that pattern.
+
+| figure | limit | tt, ws 1 / 2 | ss, ws 1 / 2 | ff, ws 1 / 2 |
+|---|---|---|---|---|
+| spacing error, rms | at most 2 ps | 2.025 / 2.027 ps, missed | 1.850 / 1.858 ps | 2.396 / 2.398 ps, missed |
+| nominal and random parts | | 0.88 and 1.80 ps | 0.81 and 1.62 ps | 0.99 and 2.17 ps |
+| duty, every seed | 47 to 53% | 49.10 to 50.59 / 49.25 to 50.85% | 49.06 to 50.99 / 49.43 to 51.57% | 49.13 to 50.45 / 49.18 to 50.58% |
+| spur at 667 MHz offset, worst seed | at most -23 dBc (-28 stretch) | -26.86 / -26.84 dBc | -27.91 / -27.87 dBc | -25.98 / -26.00 dBc |
+| seeds played twice | | 5 / 5 | 4 / 4 | 7 / 7 |
+| largest line error before the second pass | | 15.4 ps | 10.4 ps | 26.4 ps |
+| lock point: band, `vctrl` | | 2, 0.29345 / 0.29414 V | 0, 0.25245 / 0.25302 V | 4, 0.28425 / 0.28478 V |
+| line against `vbn` and `vbp` | | -3.37 and +5.45 ps/mV | -3.19 and +3.71 ps/mV | -4.28 and +7.60 ps/mV |
+| CPU, lock point, nominal runs, seeds | 15 min | 85, 107, 556 s / 85, 108, 514 s | 112, 108, 486 s / 113, 104, 486 s | 148, 138, 688 s / 147, 141, 720 s |
+
+Without mismatch the spacing pattern from ph1 - ph0 to ph0 - ph11 is -2.78, +0.46, +0.47, +0.44, +0.34, -0.19, -0.04, +0.41, +0.47, +0.44, +0.34 and -0.35 ps at tt (with the 2.5 ps static error), the duty 49.94% and the spur -38.9 dBc. The duty and spur rows are met by every seed at every corner and wire scale, and 16 of the 120 seed runs miss the -28 dBc stretch. The spacing row is met at ss and missed at tt and ff. The 2.5 ps in ph0 to ph1 alone gives 0.80 ps of the nominal part, and the random part is above 2 ps at ff on its own.
+
+A study in scratch copies held one group of devices at zero offset at a time (seeds 1 to 8, wire scale 1, with the bench of commit 260eeff). The following table gives the result.
+
+| offsets held at zero | ff | tt |
+|---|---|---|
+| none | 2.231 ps | 1.880 ps |
+| stage starving devices | 1.435 ps | 1.367 ps |
+| stage switches | 2.184 ps | |
+| band switches | 2.179 ps | |
+| tap buffers | 1.970 ps | |
+| bias block | 2.210 ps | |
+
+The starving devices carry about 79% of the random variance at ff and the tap buffers most of the rest. Three attempts on the starving devices are recorded. Twice the fins with a longer gate at the same current (attempt 1, 2.389 ps at ff on older cells) and twice the fins at twice the length, trimmed to keep the bands (attempt 2, 2.310 ps at ff and 1.944 ps at tt over 8 seeds), did not help, because the longer gate raised gm/I as much as the larger area cut the offset. Attempt 3 doubles the current and the load of every stage at the present 40 nm gate, so the starving devices keep their current density and their offsets fall by 1/sqrt(2), with the stage bias diodes and their copies doubled so that the mirror ratio and the bias pole stay put. In a copy it gave 1.773 ps at tt and 2.012 ps at ff over the 20 seeds, and 1.547 ps at ss over 8, so ff still misses by 0.012 ps. It is not taken into the cells, because the doubled bias copies draw about 340 uA more at the lock point by their mirror ratios, which would take the supply with the reference stopped (886 uA, at most 1000) past its row (estimated, not run), and a mirror ratio of 8 in place of doubled copies would halve the bias pole ratio (8.8 against 4). Both need a whole sign-off run.
 
 ### 6.7 Random jitter
 
@@ -476,7 +503,7 @@ The run before the V-to-I was redesigned, on the cells of commit ce87be4, missed
 The wire loads are doubled (`wire_scale` 2) in place of the layout. The table gives, for every row that runs at both wire scales, the worst figure at each, the margin to the limit and how far it moved.
 
 <!-- margins: begin -->
-Generated by tools/margins.py from spec/values.csv of the sign-off run of .ci/run on a clean clone of commit a257bd8. Margins are in the row's unit, positive inside the limit, and a row marked * loses more than a third of its margin at wire scale 2.
+Generated by tools/margins.py from spec/values.csv of the sign-off run of commit 6c67a54. Margins are in the row's unit, positive inside the limit, and a row marked * loses more than a third of its margin at wire scale 2.
 
 | row | limit | unit | worst, ws 1 | worst, ws 2 | margin, ws 1 | margin, ws 2 | moved | |
 |---|---|---|---|---|---|---|---|---|
@@ -484,17 +511,20 @@ Generated by tools/margins.py from spec/values.csv of the sign-off run of .ci/ru
 | fref_max | at least 667 | MHz | 785.1 | 783.7 | 118.1 | 116.7 | -1.38 |  |
 | band_overlap | at least 10 | % | 27.47 | 27.38 | 17.47 | 17.38 | -0.09 |  |
 | loop_bandwidth | 10 to 40 | MHz | 10.74 | 10.74 | 0.744 | 0.739 | -0.005 |  |
-| static_phase_error | at most 4 | ps | 2.244 | 1.78 | 1.756 | 2.22 | +0.464 |  |
+| static_phase_error | at most 4 | ps | 0.4404 | 0.4006 | 3.56 | 3.599 | +0.0398 |  |
 | lock_typical | at least 1 |  | 1 | 1 | 0 | 0 | +0 |  |
 | lock_all_corners | at least 1 |  | 1 | 1 | 0 | 0 | +0 |  |
 | output_count | 60 to 60 |  | 60 | 60 | 0 | 0 | +0 |  |
-| model_agreement | at most 20 | % | 10.1 | 10.35 | 9.9 | 9.65 | -0.25 |  |
-| power | at most 16 | mW | 2.062 | 2.076 | 13.94 | 13.92 | -0.014 |  |
+| model_agreement | at most 20 | % | 9.985 | 10.26 | 10.02 | 9.74 | -0.275 |  |
+| power | at most 16 | mW | 2.026 | 2.043 | 13.97 | 13.96 | -0.017 |  |
+| phase_spacing | at most 2 | ps | 2.396 | 2.398 | -0.396 | -0.398 | -0.002 |  |
+| duty_cycle | 47 to 53 | % | 50.99 | 51.57 | 2.007 | 1.433 | -0.574 |  |
+| spur | at most -23 | dBc | -25.98 | -26 | 2.98 | 3 | +0.02 |  |
 | random_jitter | at most 4 | ps | 0.751 | 0.756 | 3.249 | 3.244 | -0.005 |  |
 | pump_match_vlo | -1.5 to 1.5 | % | 0.3175 | 0.3175 | 1.183 | 1.183 | +0 |  |
 | pump_match_mid | -1.5 to 1.5 | % | -0.1153 | -0.1153 | 1.385 | 1.385 | +0 |  |
 | pump_match_vhi | -1.5 to 1.5 | % | -0.219 | -0.219 | 1.281 | 1.281 | +0 |  |
-| pfd_overlap | at most 110 | ps | 84.9 | 93.09 | 25.1 | 16.91 | -8.19 |  |
+| pfd_overlap | at most 110 | ps | 86.6 | 94.73 | 23.4 | 15.27 | -8.13 | * |
 | pump_start_match | -1.5 to 1.5 | % | 0.3235 | 0.3235 | 1.176 | 1.176 | +0 |  |
 | pump_start_settle | at most 96 | ns | 37.98 | 37.92 | 58.02 | 58.08 | +0.06 |  |
 | pfd_pump_zero | -1 to 1 | ps | 0.468 | -0.273 | 0.532 | 0.727 | +0.195 |  |
@@ -502,7 +532,7 @@ Generated by tools/margins.py from spec/values.csv of the sign-off run of .ci/ru
 | bias_pole_ratio | at least 4 |  | 8.81 | 8.826 | 4.81 | 4.826 | +0.016 |  |
 <!-- margins: end -->
 
-No margin shrinks by more than a third. The PFD overlap loses the most, 8.2 of its 25.1 ps at ss, because its reset loop runs through the gates and wires that the doubled loads slow, and the line range and overlap move by under 1.4%. The loop bandwidth has the least margin, 0.74 MHz at ss at `vhi`, and the crossing rows stand at wire scale 2 alone (section 6.8). The lock rows are pass or fail and have no margin. The spacing, duty and spur rows are not in the table, because the mismatch bench runs outside CI (section 6.6).
+The PFD overlap loses 8.1 of its 23.4 ps at ss, more than a third, because its reset loop runs through the gates and wires that the doubled loads slow, and since its pump is biased by the bias block (commit ec14b57) the margin at wire scale 1 is 1.7 ps smaller than before, so the same slowing is a larger share of it. The duty row loses 0.57 of its 2.0 points at ss, where the nominal duty moves from 50.03 to 50.47% with the doubled loads. Which edge of the output path the loads slow more was not looked at. The spacing row is missed at both wire scales and moves by 0.002 ps. The line range and overlap move by under 1.4%. The loop bandwidth has the least margin, 0.74 MHz at ss at `vhi`, and the crossing rows stand at wire scale 2 alone (section 6.8). The lock rows are pass or fail and have no margin.
 
 ### 6.10 Recovery from a lost reference
 
@@ -541,27 +571,27 @@ The bench was run again on commit c2b7cde, with the tap sampler's own flip-flops
 
 ## 7. Benches
 
-Every bench is a Python script or a plain ngspice deck in `bench/`. The command benches read the corner header and the cell netlist that `signoff` hands them, and run one ngspice thread at a time. The CPU times below are the benches' own figures in the sign-off run of `.ci/run` on a clean clone of commit 9c0a404, which holds the benches and cells of ec14b57 but lacked the bias cell in the PFD bench's cell list, for one corner and wire scale, against the budget of the plan's table for the slowest machine seen, and otherwise those of runs by hand. That run took 47 min 12 s on 8 cores of an AMD EPYC (family 23, 2.0 GHz class) and 297.3 CPU-minutes of user and system time in its children, as `.ci/run` prints at its end, and the run of ec14b57 took 43 min 07 s and 278.9 CPU-minutes. The sign-off run of commit a257bd8 took 64 min 17 s and 369.2 CPU-minutes on an Intel Xeon at 2.00 GHz, the slowest machine seen, where the lock bench at tt ran about 1.37 times slower than on the EPYC. The whole IP costs about 13 to 20 CPU-seconds a nanosecond with the sampler's own flip-flops (30 with the kit flip-flops on the Xeon) and the line alone about 9, because every time point evaluates about 1080 BSIM-CMG devices.
+Every bench is a Python script or a plain ngspice deck in `bench/`. The command benches read the corner header and the cell netlist that `signoff` hands them, and run one ngspice thread at a time. The CPU times below are the benches' own figures for one corner and wire scale in the sign-off run of `.ci/run` on a clean clone of commit 6c67a54, and otherwise those of runs by hand, against the budget of the plan's table for the slowest machine seen. That run took 37 min 06 s on 8 cores of an AMD EPYC (family 25, 2.45 GHz) and 215.8 CPU-minutes of user and system time in its children, as `.ci/run` prints at its end. For about its last 35 minutes four more ngspice runs of a study shared the machine, so its CPU figures are high by an unknown share. This machine runs the benches about 2.3 times as fast as the AMD EPYC (family 23) of the sign-off run of commit ec14b57 (43 min 07 s and 278.9 CPU-minutes without the mismatch bench), whose lock bench took 17.2 to 21.5 CPU-minutes against 7.6 to 9.3 here, and that machine ran the lock bench about 1.37 times as fast as the Intel Xeon of the sign-off run of commit a257bd8 (64 min 17 s and 369.2 CPU-minutes), the slowest machine seen. A figure here is therefore about 3.2 times as long on the slowest machine. The mismatch bench's line and output path cost about 6 CPU-seconds a nanosecond here (a pass of 1.97 ns in about 12 s, by hand).
 
 | bench | what it measures | rows | CPU time | budget |
 |---|---|---|---|---|
-| `lock.py` | block decks and bias lag for the model, settling run of the logic around the model, whole IP in lock on transistors, line short and line long | `lock_typical`, `lock_all_corners`, `static_phase_error`, `output_count`, `power`, `model_agreement`, `bias_pole_ratio` | about 15.5 min at tt and ss and 18.5 min at ff at 667 MHz, by hand on commit b5c6712 on an AMD EPYC shared with other runs (about 4 for the block decks, 5.5 to 7.5 for each transistor run, section 6.3); 18 min at tt and ss in the sign-off run of commit a257bd8 on the Intel Xeon, with the step run alone and the kit flip-flops | 18 min |
-| `model.py` | window, line delays of the bands the search needs, one periodic run, pump currents, PFD overlap, then bandwidth and cold start | `loop_bandwidth`, `cold_start` | 248 to 276 s | 6 min |
-| `line.py` | first-edge line delay at `vlo` and `vhi` of every band (`--periodic` for settled periodic delays) | `fref_min`, `fref_max`, `band_overlap` | 326 to 595 s (21 to 29 min with `--periodic` by hand, before the stored starts) | 9 min |
+| `lock.py` | block decks and bias lag for the model, settling run of the logic around the model, whole IP in lock on transistors, line short and line long | `lock_typical`, `lock_all_corners`, `static_phase_error`, `output_count`, `power`, `model_agreement`, `bias_pole_ratio` | 483 to 492 s at tt, 455 to 461 s at ss and 530 to 557 s at ff (17.2 to 21.5 min on the EPYC family 23 in the sign-off run of commit ec14b57, section 6.5) | 18 min |
+| `model.py` | window, line delays of the bands the search needs, one periodic run, pump currents, PFD overlap, then bandwidth and cold start | `loop_bandwidth`, `cold_start` | 110 to 115 s | 6 min |
+| `line.py` | first-edge line delay at `vlo` and `vhi` of every band (`--periodic` for settled periodic delays) | `fref_min`, `fref_max`, `band_overlap` | 145 to 150 s at ff, 183 to 188 s at tt, 241 to 246 s at ss | 9 min |
 | `recovery.py` | whole IP with the logic in the deck, lock, reference stopped for 50 periods, relock (section 6.10) | none, run by hand | 2449 s for the transient and 2626 s in all on commit c2b7cde, 4195 s for the transient with the kit flip-flops | |
-| `refloss.py` | whole IP, reference stopped low and high, each run ending 3.5 ns after `ref_lost` | `refloss_detect`, `refloss_out_rail`, `refloss_idd` (tt) | 636 s for both runs side by side | 20 min in all |
-| `noise.py` | lock point, impulse sensitivity from charge kicks, `.noise` of the stage, bias, pump and output path, loop transfer from the model | `random_jitter` | 420 to 644 s (about 4 min for the lock point, 4 for the kicks, 1 for `.noise`) | 8 min |
-| `mismatch.py` | lock point, 20 seeds of the line and output path, each with a second transient where the line is more than 5 ps off | `phase_spacing`, `duty_cycle`, `spur` (outside CI) | 74 min at tt by hand, on the cells before the bias generator was redesigned | 15 min |
-| `lockpoint.py` | band and `vctrl` of the settled periodic line at 667 MHz | none, called by the noise and mismatch benches | 227 to 394 s | |
+| `refloss.py` | whole IP, reference stopped low and high, each run ending 3.5 ns after `ref_lost` | `refloss_detect`, `refloss_out_rail`, `refloss_idd` (tt) | 338 s for both runs side by side | 20 min in all |
+| `noise.py` | lock point, impulse sensitivity from charge kicks, `.noise` of the stage, bias, pump and output path, loop transfer from the model | `random_jitter` | 175 to 178 s at tt, 200 to 212 s at ss, 274 to 278 s at ff | 8 min |
+| `mismatch.py` | lock point, nominal line kept before a reference edge, one pass of each of 20 seeds from it, a second pass where the line is still more than 5 ps off | `phase_spacing`, `duty_cycle`, `spur` | 706 to 748 s at tt, 703 to 707 s at ss, 974 to 1008 s at ff (section 6.6), about 37 to 54 min on the slowest machine, missed | 15 min |
+| `lockpoint.py` | band and `vctrl` of the settled periodic line at 667 MHz | none, called by the noise and mismatch benches | 85 s at tt, 112 s at ss, 148 s at ff | |
 | `crossings.py` | the block benches at seven crossings of the ranges | none, run by hand | about 4.5 CPU-hours | |
-| `crossings.py kept` | the line at ss_fast_rc and the model at ss_cold and ff_hot_high, side by side | `crossing_fref_min`, `crossing_fref_max`, `crossing_band_overlap`, `crossing_loop_bandwidth` (no corners) | 1288 s for the three runs side by side | none in the plan |
+| `crossings.py kept` | the line at ss_fast_rc and the model at ss_cold and ff_hot_high, side by side | `crossing_fref_min`, `crossing_fref_max`, `crossing_band_overlap`, `crossing_loop_bandwidth` (no corners) | 488 s for the three runs side by side | none in the plan |
 | `biasmismatch.py` | bias generator and pump at the lock point over 20 seeds, power and power-down current | none, run by hand | about 1 min | |
 | `biaslag.py` | lag of the line delay behind a small step of `vctrl` | none, called by the lock bench | 40 to 57 s | |
 | `pump.sp` | up and down currents over the window | `pump_match_vlo`, `pump_match_mid`, `pump_match_vhi` | 9 to 15 s (by hand) | 1 min |
 | `pfd.sp` | overlap for equal inputs, first pulse after enable | `pfd_overlap` | about 23 s at tt with the bias block (by hand) | 1 min |
-| `transfer.py` | net pump charge against input skew | `pfd_pump_zero`, `pfd_dead_zone` | 50 to 58 s | 1 min |
-| `pumpstart.py` | pump after a supply ramp and `vctrl` steps | `pump_start_match`, `pump_start_settle` | 17 to 20 s | 1 min |
-| `logic.py` | Icarus reset test and cocotb cases around the model | `logic_bench`, `logic_reset` | 19 s | 15 min with the flow |
+| `transfer.py` | net pump charge against input skew | `pfd_pump_zero`, `pfd_dead_zone` | 19 to 20 s | 1 min |
+| `pumpstart.py` | pump after a supply ramp and `vctrl` steps | `pump_start_match`, `pump_start_settle` | 7 to 8 s | 1 min |
+| `logic.py` | Icarus reset test and cocotb cases around the model | `logic_bench`, `logic_reset` | 8 s | 15 min with the flow |
 | `sampler.py` | sampling instant of the tap sampler | none, run by hand | under 1 min a corner | |
 | `comb.sp` | tap buffers, phase select, combiner and output buffer | none, run by hand | | |
 
@@ -569,7 +599,7 @@ Three planted faults come with the benches. Each is a patch that `signoff` appli
 
 ## 8. Open items
 
-Every row that is not met, and every block of the specification that is not built, is listed in `signoff/pending`, which CI prints. The first-edge timing of the line bench, the CPU time of the benches, the transistor lock with the logic in the deck and the noise bench's own loop gain at ff are open. The lock bench's second transistor run takes it past its CPU budget (section 7). The recovery from a lost reference has been run at tt only, with the band override and the short counts (section 6.10). The mismatch bench is built but takes about 75 CPU-minutes a corner, so the spacing, duty and spur rows are not yet judged in CI, and the spacing row misses at ff (section 6.6). The production-test monitor, the logic's layout flow and the factors other than 6x are not built.
+Every row that is not met, and every block of the specification that is not built, is listed in `signoff/pending`, which CI prints. The first-edge timing of the line bench, the CPU time of the benches, the transistor lock with the logic in the deck and the noise bench's own loop gain at ff are open. The lock bench's second transistor run takes it past its CPU budget (section 7). The recovery from a lost reference has been run at tt only, with the band override and the short counts (section 6.10). The mismatch bench runs in CI, where the duty and spur rows are met and the spacing row misses at tt and ff (section 6.6). The bench takes about 2.5 to 3.5 times its CPU budget on the slowest machine, and with it `.ci/run` would take about 2 hours there by the ratio of section 7, against its 90 minutes (not run there). The production-test monitor, the logic's layout flow and the factors other than 6x are not built.
 
 ### 8.1 Rules for the production-test monitor
 
