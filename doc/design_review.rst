@@ -168,7 +168,7 @@ T is the reference period and D the reference duty cycle.
        mismatch bench, which plays one pass of each seed from the nominal
        line's kept state at the ``vctrl`` that its bias asks for, and a
        second pass at a corrected ``vctrl`` only where the line is still
-       more than 5 ps off (5 to 7 of 20 seeds). The bench runs in CI at
+       more than 5 ps off (4 to 7 of 20 seeds). The bench runs in CI at
        every corner and both wire scales and took 703 to 1008 CPU-seconds by its own
        figure in the sign-off run on a machine about 3.2 times as fast as
        the slowest seen, so about 37 to 54 CPU-minutes there against 15.
