@@ -53,6 +53,9 @@ TAIL = 0.25
 REPLAY_SPACING = 0.02e-12
 REPLAY_LENGTH = 0.05e-12
 
+# A kept node moved further than this past a rail marks a flipped latch
+RAIL_MARGIN = 0.05
+
 # vctrl step for the bias slopes, the bias nets that set the stage currents
 # and their step for the line's sensitivity to each
 SLOPE_STEP = 5e-3
@@ -60,8 +63,8 @@ BIAS = ("vbn", "vbp")
 SHIFT_STEP = 2e-3
 
 # Trap at 3 ps stops on its time step at ref_in on the fast models
+FIRST_STEP = {"ff": 2.5e-12}
 METHODS = (("trap", 3e-12, True), ("trap", 2e-12, True), ("gear", 2e-12, False))
-FIRST_METHOD = {"ff": ("trap", 2.5e-12, True)}
 RUN_TIMEOUT = 1200          # seconds; a stalled operating point moves on to the next try
 
 # A mismatch run must move the edges against the nominal run and against
@@ -242,16 +245,25 @@ def kept_state(names, values, moment, nodes):
     return state
 
 
-def shifted_state(state, own, nominal):
+def shifted_state(state, own, nominal, vdd):
     """The kept state moved, node by node, by a seed's DC point against the nominal's.
 
     A switched band capacitor, for one, runs near the level that its
-    switch's threshold sets, and the bias nets near their DC values.
+    switch's threshold sets, and a static block such as the pump with its
+    switches off sits at its own DC point. A node moved past a rail by more
+    than RAIL_MARGIN is a latch that settled the other way at DC, whose
+    shift says nothing of its running state, so it fails.
     """
     missing = [node for node in state if node not in own or node not in nominal]
     if missing:
         raise measure.MeasureError(f"no DC value for {', '.join(missing[:3])}")
-    return {node: volts + own[node] - nominal[node] for node, volts in state.items()}
+    moved = {node: volts + own[node] - nominal[node] for node, volts in state.items()}
+    outside = [node for node, volts in moved.items()
+               if not -RAIL_MARGIN <= volts <= vdd + RAIL_MARGIN]
+    if outside:
+        raise measure.MeasureError(f"the seed's DC shift moves {', '.join(outside[:3])} past a "
+                                   "rail: a latch settled the other way")
+    return moved
 
 
 def bias_vctrl(vctrl, nominal, own, slopes, sensitivity, line_error=0.0):
@@ -309,12 +321,9 @@ def seed_context(context, seed):
 # Runs
 # ------------------------------------------------------------------------------
 
-SHIFT_LIMIT = 0.1           # volts; a larger DC shift is a latch that settled the other way
-
-
 def methods(context):
-    first = FIRST_METHOD.get(spice.model_card(context))
-    return (first, *METHODS[1:]) if first else METHODS
+    first = FIRST_STEP.get(spice.model_card(context), METHODS[0][1])
+    return (("trap", first, True), *METHODS[1:])
 
 
 def transient(context, name, point, vctrl, stop, mismatch, first_edge=decks.PERIODIC_START,
@@ -419,11 +428,11 @@ def replay(context, name, point, vctrl, state, mismatch, shift=(0.0, 0.0)):
     return edges_of(run, [0.0])[0]
 
 
-def seed_state(kept, own, nominal):
-    """kept moved by a seed's DC shift, except where a latch settled the other way."""
-    shift = {node: own[node] - nominal[node] for node in kept if node in own and node in nominal}
-    held = [node for node, volts in shift.items() if abs(volts) > SHIFT_LIMIT]
-    return shifted_state(kept, {**own, **{node: nominal[node] for node in held}}, nominal), held
+def seed_pass(context, name, point, vctrl, nominal):
+    """One pass of a seed at vctrl from the kept state moved by its own DC point."""
+    own = operating_point(context, f"operating_{name}", point, vctrl, True, nominal["start"])
+    state = shifted_state(nominal["state"], own, nominal["dc"], context.vdd)
+    return replay(context, name, point, vctrl, state, True)
 
 
 def run_seed(context, point, seed, nominal):
@@ -432,23 +441,22 @@ def run_seed(context, point, seed, nominal):
     own = operating_point(sub, "bias", point, point["vctrl"], True, nominal["start"])
     vctrl = bias_vctrl(point["vctrl"], nominal["dc"], own, nominal["slopes"],
                        nominal["sensitivity"], nominal["line_error_s"])
-    own = operating_point(sub, "operating", point, vctrl, True, nominal["start"])
-    state, held = seed_state(nominal["state"], own, nominal["dc"])
-    edges = replay(sub, "seed", point, vctrl, state, True)
+    edges = seed_pass(sub, "seed", point, vctrl, nominal)
     error = length_error(edges)
     first = {"vctrl": vctrl, "length_error_s": error}
     rerun = abs(error) > RERUN_LIMIT
     if rerun:
         vctrl = float(vctrl - error / point["slope_s_per_v"])
-        own = operating_point(sub, "operating_rerun", point, vctrl, True, nominal["start"])
-        state, held = seed_state(nominal["state"], own, nominal["dc"])
-        edges = replay(sub, "seed_rerun", point, vctrl, state, True)
+        edges = seed_pass(sub, "seed_rerun", point, vctrl, nominal)
+        if abs(length_error(edges)) > RERUN_LIMIT:
+            raise spice.SpiceError(f"seed {seed}: the line is still "
+                                   f"{length_error(edges) * 1e12:+.2f} ps off at {vctrl:.5f} V")
     result = figures(edges, point["period"])
     spice.progress("mismatch", f"seed {seed}, line {error * 1e12:+.2f} ps at "
                    f"{first['vctrl']:.5f} V, rerun {int(rerun)}, spacing rms "
                    f"{np.sqrt(np.mean(result['spacing_s'] ** 2)) * 1e12:.3f} ps, duty "
                    f"{100 * result['duty']:.3f} %, spur {result['spur_dbc']:.2f} dBc")
-    return {"seed": seed, "first": first, "rerun": rerun, "vctrl": vctrl, "held": held,
+    return {"seed": seed, "first": first, "rerun": rerun, "vctrl": vctrl,
             "offsets_s": tap_offsets(edges), **result}
 
 
@@ -539,9 +547,7 @@ def report(point, result, lock_cpu, cpu):
                      + (f"rerun at {entry['vctrl']:.5f} V, then "
                         f"{entry['length_error_s'] * 1e12:+.2f} ps" if entry["rerun"]
                         else "not rerun")
-                     + " and scaled out"
-                     + (f", {len(entry['held'])} latch nodes kept at the nominal state"
-                        if entry["held"] else ""))
+                     + " and scaled out")
     for entry in result["seeds"]:
         lines.append(f"duty_pct = {100 * entry['duty']:.3f}")
     for entry in result["seeds"]:

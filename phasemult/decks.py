@@ -655,6 +655,8 @@ def periodic_deck(band, vctrl, vdd, period, stop, title, probes, outputs=False, 
               *top_line()]
     if bias_shift is not None:
         bias = "xbias vctrl en vbn vbp "
+        if sum(line.startswith(bias) for line in lines) != 1:
+            raise ValueError("the periodic deck holds no single bias instance to move")
         lines = [line.replace(bias, "xbias vctrl en vbn_bias vbp_bias ") for line in lines]
         lines += ["", "* Bias outputs moved",
                   f"Vshift_n vbn vbn_bias {bias_shift[0]:.6f}",

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
-from phasemult import measure, spice  # noqa: E402
+from phasemult import decks, measure, spice  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("mismatch_bench", ROOT / "bench" / "mismatch.py")
 mismatch = importlib.util.module_from_spec(spec)
@@ -338,7 +338,7 @@ NOMINAL_DC = {"tap3": 0.31, "vbn": 0.45, "vbp": 0.25}
 
 def test_shifted_state_moves_each_node_by_its_own_shift():
     own = {"tap3": 0.35, "vbn": 0.44, "vbp": 0.26}
-    state = mismatch.shifted_state(KEPT, own, NOMINAL_DC)
+    state = mismatch.shifted_state(KEPT, own, NOMINAL_DC, 0.7)
     assert state == pytest.approx({"tap3": 0.34, "vbn": 0.44}, abs=1e-12)
 
 
@@ -346,25 +346,29 @@ def test_shifted_state_moves_each_node_by_its_own_shift():
                                           ({"tap3": 0.35, "vbn": 0.44}, {"tap3": 0.31})])
 def test_shifted_state_without_a_dc_value_fails(own, nominal):
     with pytest.raises(measure.MeasureError, match="vbn"):
-        mismatch.shifted_state(KEPT, own, nominal)
+        mismatch.shifted_state(KEPT, own, nominal, 0.7)
 
 
-def test_seed_state_holds_the_latches_that_flipped():
-    limit = mismatch.SHIFT_LIMIT
-    kept = {"tap3": 0.30, "latch": 0.05, "latchb": 0.65, "near": 0.2, "nearb": 0.4}
-    nominal = {"tap3": 0.31, "latch": 0.0, "latchb": 0.7, "near": 0.2, "nearb": 0.4}
-    own = {"tap3": 0.35, "latch": 1.1 * limit, "latchb": 0.7 - 1.1 * limit,
-           "near": 0.2 + 0.9 * limit, "nearb": 0.4 - 0.9 * limit}
-    state, held = mismatch.seed_state(kept, own, nominal)
-    assert sorted(held) == ["latch", "latchb"]
-    assert state == pytest.approx({"tap3": 0.34, "latch": 0.05, "latchb": 0.65,
-                                   "near": 0.2 + 0.9 * limit, "nearb": 0.4 - 0.9 * limit},
-                                  abs=1e-12)
+def test_shifted_state_moves_a_static_node_to_its_own_dc_point():
+    # a servo node kept at its nominal DC value lands on the seed's own
+    kept = {"servo": 0.52, "tap3": 0.30}
+    nominal = {"servo": 0.52, "tap3": 0.31}
+    own = {"servo": 0.21, "tap3": 0.35}
+    state = mismatch.shifted_state(kept, own, nominal, 0.7)
+    assert state == pytest.approx({"servo": 0.21, "tap3": 0.34}, abs=1e-12)
 
 
-def test_seed_state_without_a_dc_value_fails():
-    with pytest.raises(measure.MeasureError, match="vbn"):
-        mismatch.seed_state(KEPT, {"tap3": 0.35}, NOMINAL_DC)
+@pytest.mark.parametrize("kept, nominal, own", [(0.65, 0.0, 0.7), (0.05, 0.7, 0.0)])
+def test_flipped_latch_fails(kept, nominal, own):
+    # the latch runs high but settled low at DC, or the other way
+    with pytest.raises(measure.MeasureError, match="latch"):
+        mismatch.shifted_state({"latch": kept}, {"latch": own}, {"latch": nominal}, 0.7)
+
+
+@pytest.mark.parametrize("volts", [-0.049, 0.749])
+def test_shift_just_inside_the_rail_margin_passes(volts):
+    state = mismatch.shifted_state({"node": 0.35}, {"node": volts}, {"node": 0.35}, 0.7)
+    assert state["node"] == pytest.approx(volts, abs=1e-12)
 
 
 SLOPES = {"vbn": 0.8, "vbp": -0.4}
@@ -501,7 +505,6 @@ def test_a_later_seed_option_is_ignored(seed_run):
 # ------------------------------------------------------------------------------
 
 def test_deck_wires_the_output_path_as_the_top_level():
-    from phasemult import decks
     body = decks.periodic_deck(2, 0.297, 0.7, PERIOD, 5e-9, "deck test", mismatch.PROBES,
                                outputs=True, mismatch=True)
     lines = [" ".join(line.split()) for line in body.splitlines()]
@@ -516,14 +519,12 @@ def test_deck_wires_the_output_path_as_the_top_level():
 
 
 def test_nominal_deck_has_no_mismatch():
-    from phasemult import decks
     body = decks.periodic_deck(2, 0.297, 0.7, PERIOD, 5e-9, "deck test", ("v(tap0)",))
     assert "mismatch" not in body
     assert "xcomb0" not in body
 
 
 def test_deck_starts_from_the_kept_state_and_writes_the_snapshot():
-    from phasemult import decks
     initial = {"tap3": 0.35, "vdd": 0.7, "vctrl": 0.3, "ref_src": 0.0, "band1": 0.7,
                "ref_in": 0.01, "xline.xstage0.mid": 0.2}
     probes = ("v(tap0)", "v(clk_out)")
@@ -543,9 +544,17 @@ def test_deck_starts_from_the_kept_state_and_writes_the_snapshot():
 
 
 def test_deck_from_the_dc_point_keeps_no_snapshot():
-    from phasemult import decks
     body = decks.periodic_deck(2, 0.297, 0.7, PERIOD, 2e-9, "deck test", ("v(tap0)",))
     assert ".ic " not in body
     assert "write snapshot.raw" not in body
     assert ".save v(tap0)" in body.splitlines()
     assert "pulse(0 {vdd} 2.0000e-10 " in body
+
+
+def test_deck_without_its_bias_instance_cannot_move_the_bias(monkeypatch):
+    monkeypatch.setattr(decks, "top_line", lambda: ["xline ref_buf tap0 vbn vbp vcdl"])
+    with pytest.raises(ValueError, match="bias instance"):
+        decks.periodic_deck(2, 0.297, 0.7, PERIOD, 5e-9, "deck test", ("v(tap0)",),
+                            bias_shift=(0.0, 0.0))
+    body = decks.periodic_deck(2, 0.297, 0.7, PERIOD, 5e-9, "deck test", ("v(tap0)",))
+    assert "Vshift_n" not in body
