@@ -398,7 +398,7 @@ The sign-off run of commit 6c67a54, with the same cells and lock bench, gave the
 
 The mismatch bench (`bench/mismatch.py`, `make mismatch`) runs the loaded line and the output path as the top level wires them (phase select, six combiner cells on `x`, the reference detector's hold device, the output buffer into 50 fF, 4 fF on every phase) with the reference at 667 MHz through 50 ohm and 200 fF. Every FinFET of the project's cells carries `delvtrand` with a sigma of 15 mV for two fins, scaled by the inverse square root of the fin count, and the kit cells carry none. The seeds are 1 to 20. Each seed writes its own copy of the corner header with its seed in place of the header's, because ngspice keeps the first seed of a deck (design failure 45), and the bench fails if two seeds, or a seed and the nominal line, give the same tap edges.
 
-The corner's lock point comes from `bench/lockpoint.py`: the band that the logic's band search keeps, and the `vctrl` at which the settled periodic line is one period within 1 ps. The nominal line runs four passes from its DC point at that `vctrl`, its last two passes must agree within 0.25 ps in every spacing, and the voltage of every named node is kept 100 ps before the reference edge that opens the last pass. Played from that state, the nominal line must repeat its last pass within 0.02 ps a spacing and 0.05 ps of line. Each seed finds its own DC point, and the kept state is moved node by node by the seed's shift from the nominal DC point, except where a latch settled the other way (over 0.1 V). The seed's `vctrl` puts the line where the loop locks it, from its `vbn` and `vbp` against the nominal's, weighted by the line's sensitivity to each net, which the bench measures on the nominal line with each net moved 2 mV by a source. Each seed then plays one pass. A seed whose line is still more than 5 ps off plays again at a `vctrl` corrected by the lock point's slope, and the length error that is left is scaled out of the tap edges, with each output edge moved by the shift of the tap that drives it (design failure 66). Played this way, seed 1 at tt agreed with a three-pass run from its DC point within 0.05 ps a spacing, 0.007 points of duty and 0.03 dB of spur (by hand).
+The corner's lock point comes from `bench/lockpoint.py`: the band that the logic's band search keeps, and the `vctrl` at which the settled periodic line is one period within 1 ps. The nominal line runs four passes from its DC point at that `vctrl`, its last two passes must agree within 0.25 ps in every spacing, and the voltage of every named node is kept 100 ps before the reference edge that opens the last pass. Played from that state, the nominal line must repeat its last pass within 0.02 ps a spacing and 0.05 ps of line. Each seed finds its own DC point, and the kept state is moved node by node by the seed's shift from the nominal DC point, so a static block such as the pump, whose servo and replica nodes move by more than 0.1 V in 12 of the 20 seeds at tt, starts at its own DC point (the sign-off run of commit 6c67a54 held those nodes at the nominal state instead). A node moved more than 50 mV past a rail would mark a latch that settled the other way at DC, and the bench then fails. The seed's `vctrl` puts the line where the loop locks it, from its `vbn` and `vbp` against the nominal's, weighted by the line's sensitivity to each net, which the bench measures on the nominal line with each net moved 2 mV by a source. Each seed then plays one pass. A seed whose line is still more than 5 ps off plays again at a `vctrl` corrected by the lock point's slope, where it must land within 5 ps, and the length error that is left is scaled out of the tap edges, with each output edge moved by the shift of the tap that drives it (design failure 66). Played this way, seed 1 at tt agreed with a three-pass run from its DC point within 0.05 ps a spacing, 0.007 points of duty and 0.03 dB of spur (by hand).
 
 The loop locks tap 12 to the next tap 0 with the static phase error, which this bench cannot measure, so ph0 to ph1 carries 2.5 ps, the design target of the static-error budget, with tap 12 late as in the lock bench's runs. The static error includes the pump's and the PFD's mismatch, which the lock bench's nominal runs do not hold, so the bench does not take the lock bench's figure. The spacing figure is the rms of all twelve spacings of all twenty seeds against T/12. Duty is the high time of `clk_out` over one reference period, and the spur is the larger of the 5th and 7th harmonics of the reference against the 6th, from the output edges of one period. Both are printed for every seed, so every seed is held to its row.
 
