@@ -169,9 +169,10 @@ T is the reference period and D the reference duty cycle.
        line's kept state at the ``vctrl`` that its bias asks for, and a
        second pass at a corrected ``vctrl`` only where the line is still
        more than 5 ps off (4 to 7 of 20 seeds). The bench runs in CI at
-       every corner and both wire scales and took 703 to 1008 CPU-seconds by its own
-       figure in the sign-off run on a machine about 3.2 times as fast as
-       the slowest seen, so about 37 to 54 CPU-minutes there against 15.
+       every corner and both wire scales and took 774 to 1112 CPU-seconds by
+       its own figure in the sign-off run of commit f41c547, on a machine
+       2.4 to 3.3 times as fast as the slowest seen, so about 31 to 61
+       CPU-minutes there against 15.
        The CI time and CPU are recorded in the README.
    * - R11
      - In 1x mode with D below 50%, the 6-spacing windows leave the combiner

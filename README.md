@@ -36,14 +36,14 @@ The table gives the main figures of this release. No layout exists on this kit, 
 | model against transistors | within 20% | 2.3 to 2.6% at tt, 4.3 to 4.6% at ss, 10.0 to 10.3% at ff | lock bench step run, sign-off run on commit ec14b57 |
 | missing reference: detection, supply | 10 to 30 ns, at most 1000 uA | 17.1 and 17.2 ns, 886 uA at tt | missing-reference bench, sign-off run on commit ec14b57, transistors |
 | random jitter, 1 to 100 MHz | at most 4 ps | 0.62 ps at tt, 0.76 ps at ss, 0.65 ps at ff | noise bench, sign-off run on commit a257bd8, estimate from simulated sensitivities and `.noise` |
-| phase spacing error over 20 seeds | at most 2 ps rms | 2.03 ps at tt, 1.86 ps at ss, 2.40 ps at ff, missed at tt and ff | mismatch bench, sign-off run on commit 6c67a54, transistors, 2.5 ps of static error in ph0 to ph1 |
+| phase spacing error over 20 seeds | at most 2 ps rms | 2.03 ps at tt, 1.86 ps at ss, 2.40 ps at ff, missed at tt and ff | mismatch bench, sign-off runs on commits 6c67a54 and f41c547, transistors, 2.5 ps of static error in ph0 to ph1 |
 | duty cycle, every seed | 47 to 53% | 49.06 to 51.57% at every corner and wire scale | mismatch bench, as above |
 | spur at 667 MHz offset, worst seed | at most -23 dBc | -25.98 dBc at ff | mismatch bench, as above |
 | logic bench, reset test | no failure, no unknown output, FAIL held | 0, 0, `cal_fail` held 1000 cycles in every failing case | logic bench, Icarus and cocotb, sign-off run on commit ec14b57 |
 | recovery from a lost reference | relock in the right band | relocked in band 2, 26 cycles after the restart, `clk_out` 1 uV from its rail and 811 uA while stopped | `make recovery` by hand on commit c2b7cde, tt, whole IP with the logic in the deck, band override and short counts |
-| time of `.ci/run` | 90 min on 8 cores, each bench inside its CPU budget | 37 min 06 s and 215.8 CPU-minutes on a machine about 3.2 times as fast as the slowest seen, so about 2 hours there by that ratio (not run there), with the lock, mismatch, line and noise benches over their budgets, missed | `.ci/run` on a clean clone of commit 6c67a54, AMD EPYC family 25, 8 cores, datasheet section 7 |
+| time of `.ci/run` | 90 min on 8 cores, each bench inside its CPU budget | 40 min 25 s and 253.3 CPU-minutes on a machine 2.4 to 3.3 times as fast as the slowest seen, so about 100 to 120 minutes there by that ratio (not run there), with the lock, mismatch, line and noise benches over their budgets, missed | `.ci/run` on a clean clone of commit f41c547, AMD EPYC family 25, 8 cores, datasheet section 7 |
 
-The sign-off run of `.ci/run` on a clean clone of commit 6c67a54 (8 cores, empty HOME) took 37 min 06 s and 215.8 CPU-minutes on an AMD EPYC (family 25), and ended SIGNOFF OPEN: every row that failed is on the pending list, and all three planted faults were caught. It is the first to hold the mismatch bench, whose 20 seeds at every corner and wire scale took 703 to 1008 CPU-seconds a run there.
+The sign-off run of `.ci/run` on a clean clone of commit f41c547 (8 cores, empty HOME) took 40 min 25 s and 253.3 CPU-minutes on an AMD EPYC (family 25), and ended SIGNOFF OPEN: every row that failed is on the pending list, and all three planted faults were caught. It and the run of commit 6c67a54 are the first to hold the mismatch bench, whose 20 seeds at every corner and wire scale took 774 to 1112 CPU-seconds a run there.
 
 The bias generator is a regulated V-to-I whose master current is `vctrl / R` from the bottom to the top of the control window at every corner and at seven crossings of the ranges, and the stage bias follows `vctrl` with a pole at least 8.1 times the loop bandwidth. With the loop gain taken for a part that locks at each end of its band, the bandwidth is 10.6 to 39.2 MHz over the corners and crossings. The lock bench runs the whole IP twice on transistors, once started 3% of a period short and once about 6 ps long, so the static phase error is the zero of the pump charge per compare between compares of both signs. It is at most 0.44 ps at every corner, wire scale and both ends of the reference range, where the short run alone had given up to 2.24 ps by a line taken past the skews it reached. The edges and power are taken on periods within 8 ps of lock. The model follows the transistors' phase step within 10.3%, and the random jitter estimate is 0.57 to 0.76 ps against 4 ps. A calibration failure now holds `cal_fail` until it is cleared, and the whole IP with the logic in the deck relocks after the reference stops for 50 periods. The mismatch bench plays one pass of each seed from the nominal line's kept state, and every seed meets the duty and spur rows. The phase spacing at tt and ff, the CPU time of the lock and mismatch benches, and the blocks not yet built are open. Every unmet row and every part not yet built is listed in `signoff/pending`.
 

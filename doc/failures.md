@@ -264,4 +264,4 @@ Placed on the model's curve from the step run's first sample, the long run start
 
 ## 66. Mismatch seeds run from the DC point
 
-Each seed of the mismatch bench started from the DC point with the reference held, ran three passes of the line and extrapolated them to the settled line, and 19 of 20 seeds ran a second transient because the bias generator's offsets put the line tens of picoseconds off. A corner took about 75 CPU-minutes. With the redesigned bias generator the line settles within one pass at tt, so the bench now keeps the nominal line's state of every named node 100 ps before a reference edge and plays one pass of each seed from it. The first attempt held the bias nets at their nominal values, and the seed's bias then drifted back within the pass, so seed 1 at tt read a 41.6 ps long line where a three-pass run gave 61.8 ps. Leaving the bias nets to the DC point moved the nominal's ph1 - ph0 by 0.12 ps, because the kept ripple on `vbn` and `vbp` was lost. The kept state is now moved node by node by the seed's own DC shift, which agrees with a three-pass run from the DC point within 0.05 ps a spacing, 0.007 points of duty and 0.03 dB of spur at tt (seed 1, by hand). A first `vctrl` that held `vbn - vbp` left the line up to 69 ps off at ff, because the line is about 1.6 times as sensitive to `vbp` as to `vbn` at tt (5.45 against -3.37 ps/mV), so the two sensitivities are now measured on the nominal line and weight each seed's bias shift.
+Each seed of the mismatch bench started from the DC point with the reference held, ran three passes of the line and extrapolated them to the settled line, and 19 of 20 seeds ran a second transient because the bias generator's offsets put the line tens of picoseconds off. A corner took about 75 CPU-minutes. With the redesigned bias generator the line settles within one pass at tt, so the bench now keeps the nominal line's state of every named node 100 ps before a reference edge and plays one pass of each seed from it. The first attempt held the bias nets at their nominal values, and the seed's bias then drifted back within the pass, so seed 1 at tt read a 41.6 ps long line where a three-pass run gave 61.8 ps. Leaving the bias nets to the DC point moved the nominal's ph1 - ph0 by 0.12 ps, because the kept ripple on `vbn` and `vbp` was lost. The kept state is now moved node by node by the seed's own DC shift, which agrees with a three-pass run from the DC point within 0.05 ps a spacing, 0.007 points of duty and 0.03 dB of spur at tt (seed 1, by hand). A first `vctrl` that held `vbn - vbp` left the line up to 69 ps off at ff, because the line is about 1.6 times as sensitive to `vbp` as to `vbn` at tt (5.45 against -3.37 ps/mV), so the two sensitivities are now measured on the nominal line and weight each seed's bias shift. The first version also held every node whose DC shift exceeded 0.1 V at its nominal value, taking it for a latch that had settled the other way. In the sign-off run of commit 6c67a54 those nodes were the pump's servo and replica nodes, which are static in this deck, so every node now moves by its own shift, and a node pushed more than 50 mV past a rail fails the bench. The spacing figures did not move (2.025 ps at tt, 2.396 ps at ff, by hand).
