@@ -21,7 +21,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
-from mismatch import seed_context  # noqa: E402
+from phasemult.spice import seed_context  # noqa: E402
 from phasemult import spice  # noqa: E402
 
 SEEDS = tuple(range(1, 21))

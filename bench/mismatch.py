@@ -14,7 +14,6 @@ is left is scaled out of the edges.
 """
 import argparse
 import json
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -26,6 +25,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 import lockpoint  # noqa: E402
 from phasemult import decks, measure, spice  # noqa: E402
+from phasemult.spice import seed_context, seeded_header  # noqa: E402,F401
 
 SEEDS = tuple(range(1, 21))
 FREQ = 667e6
@@ -73,7 +73,6 @@ DISTINCT = 0.01e-12
 
 TAP_PROBES = tuple(f"v(tap{k})" for k in range(13))
 PROBES = (*TAP_PROBES, *decks.PHASE_PROBES, "v(clk_out)", "v(ref_lost)")
-SEED_OPTION = re.compile(r"^(\.options?\b.*?\bseed\s*=\s*)(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 # ------------------------------------------------------------------------------
@@ -288,33 +287,6 @@ def tap_offsets(edges):
 
 def distinct(first, second, limit=DISTINCT):
     return bool(np.max(np.abs(np.asarray(first) - np.asarray(second))) > limit)
-
-
-# ------------------------------------------------------------------------------
-# Seeds
-# ------------------------------------------------------------------------------
-
-def seeded_header(text, seed):
-    """The corner header with its seed option set to seed.
-
-    ngspice keeps the first seed option of a deck and ignores any later one,
-    so the header's own line is the one that must change.
-    """
-    found = SEED_OPTION.findall(text)
-    if len(found) > 1:
-        raise spice.SpiceError("the corner header sets the seed more than once")
-    if found:
-        return SEED_OPTION.sub(lambda match: f"{match.group(1)}{seed}", text)
-    lines = text.splitlines()
-    return "\n".join(lines[:1] + [f".option seed={seed}"] + lines[1:]) + "\n"
-
-
-def seed_context(context, seed):
-    sub = context.child(f"seed{seed:02d}")
-    sub.workdir.mkdir(parents=True, exist_ok=True)
-    sub.header = sub.workdir / "header.spice"
-    sub.header.write_text(seeded_header(context.header.read_text(), seed))
-    return sub
 
 
 # ------------------------------------------------------------------------------

@@ -31,6 +31,7 @@ MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 FAILURE = re.compile(r"(^|\s)(error\b|aborted|timestep too small|singular matrix|"
                      r"simulation interrupted|no simulations run)", re.IGNORECASE)
+SEED_OPTION = re.compile(r"^(\.options?\b.*?\bseed\s*=\s*)(\S+)", re.IGNORECASE | re.MULTILINE)
 
 
 class SpiceError(RuntimeError):
@@ -138,6 +139,34 @@ class Context:
         lines += [f".include {CELLS / (name + '.sp')}" for name in PARENTS
                   if (CELLS / (name + ".sp")).is_file()]
         return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Mismatch seeds
+# ------------------------------------------------------------------------------
+
+def seeded_header(text, seed):
+    """The corner header with its seed option set to seed.
+
+    ngspice keeps the first seed option of a deck and ignores any later one,
+    so the header's own line is the one that must change.
+    """
+    found = SEED_OPTION.findall(text)
+    if len(found) > 1:
+        raise SpiceError("the corner header sets the seed more than once")
+    if found:
+        return SEED_OPTION.sub(lambda match: f"{match.group(1)}{seed}", text)
+    lines = text.splitlines()
+    return "\n".join(lines[:1] + [f".option seed={seed}"] + lines[1:]) + "\n"
+
+
+def seed_context(context, seed):
+    """The context in a folder of its own whose header carries the seed."""
+    sub = context.child(f"seed{seed:02d}")
+    sub.workdir.mkdir(parents=True, exist_ok=True)
+    sub.header = sub.workdir / "header.spice"
+    sub.header.write_text(seeded_header(context.header.read_text(), seed))
+    return sub
 
 
 # ------------------------------------------------------------------------------
