@@ -6,14 +6,16 @@
 
 A nominal run from the DC point settles the line at the corner's lock
 point and keeps every node at a moment just before a reference edge. Each
-seed starts its one transient from that state, moved by the shift of its
-own DC point, at a vctrl that puts its bias where the nominal's is, and
-measures one pass. A seed whose line is still more than RERUN_LIMIT off
-runs once more at a vctrl corrected by the lock point's slope, and what
-is left is scaled out of the edges.
+seed first finds its own static phase error on the transfer bench's deck
+and its pump currents at DC. It then starts its one transient from the
+kept state, moved by the shift of its own DC point, at a vctrl that puts
+its line where the loop locks it, and measures one pass. A seed whose line
+is still more than RERUN_LIMIT off runs once more at a vctrl corrected by
+the lock point's slope, and what is left is scaled out of the edges.
 """
 import argparse
 import json
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -24,18 +26,37 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 import lockpoint  # noqa: E402
-from phasemult import decks, measure, spice  # noqa: E402
+import transfer  # noqa: E402
+from phasemult import decks, measure, pumpseeds, spice  # noqa: E402
 from phasemult.spice import seed_context, seeded_header  # noqa: E402,F401
 
 SEEDS = tuple(range(1, 21))
 FREQ = 667e6
 RERUN_LIMIT = 5e-12
 
-# The loop settles with tap 12 late by the static phase error, which shows in
-# the spacing from ph0 to ph1 alone. This bench cannot measure it, so it
-# takes the design target of the static-error budget, with tap 12 late as in
-# the lock bench's runs.
-STATIC_ERROR = 2.5e-12
+# Static error
+# The loop settles with tap 12 late by the static phase error, the skew from
+# tap 0 to tap 12 at which the net pump charge per compare is zero. It comes
+# from compares at NEAR_SKEWS in one transient of the transfer deck. A zero
+# outside them gets a second transient on its side, whose compares stay
+# within REACH, so a zero further out is never bracketed and fails the bench.
+# They are placed around a guess from the pump's own DC current on that side,
+# because the charge rises with the dn current below zero and with the up
+# current above it, which differ by tens of percent in some seeds, so the
+# slope across zero misplaces them.
+NEAR_SKEWS = (-3.0, 3.0)          # ps
+REACH = 100.0                     # ps
+WIDE_MARGIN = 4.0                 # ps, or WIDE_SHARE of the guess if more
+WIDE_SHARE = 0.35
+
+# Blocks whose offsets every deck of a seed must draw alike
+LOOP_BLOCKS = ("xbias", "xpfd", "xcp")
+OFFSET = re.compile(r"^\s*\d+\s*:\s*(n\.(x[^.\s]+)\.\S+)\s.*?\bdelvtrand\s*=\s*(\S+)",
+                    re.IGNORECASE | re.MULTILINE)
+
+# The pump deck holds an idle PFD between the bias and the pump, as the line
+# and transfer decks do, so that its pump draws the same offsets.
+IDLE_PFD = "xpfd  0 0 0 idle_up idle_upb idle_dn idle_dnb vdd 0 pfd"
 
 # Nominal run. Its last two passes must agree within PERIODIC_LIMIT in every
 # spacing, and the state is kept LEAD before the reference edge that opens
@@ -117,12 +138,12 @@ def pass_edges(taps, phases, rising, falling, period, start, outputs=True):
     return {"taps": tap, "next_tap0": following, "phases": phase, "outputs": output}
 
 
-def length_error(edges, static_error=STATIC_ERROR):
+def length_error(edges, static_error):
     """Tap 12 against the next tap-0 edge, less the skew the loop locks to."""
     return float(edges["taps"][12] - edges["next_tap0"] - static_error)
 
 
-def scaled(edges, static_error=STATIC_ERROR):
+def scaled(edges, static_error):
     """Phase and output edges with the line scaled to the length the loop locks to.
 
     Each tap's time from tap 0 is scaled so that tap 12 falls static_error
@@ -213,14 +234,14 @@ def spacing_rms(errors):
     return float(np.sqrt(np.mean(values ** 2)))
 
 
-def relative(edges, static_error=STATIC_ERROR):
+def relative(edges, static_error):
     """Scaled phase and output edges of ph1 to ph0 (next), from the pass's tap-0 edge."""
     phases, outputs = scaled(edges, static_error)
     return {"phases": phases[1:] - edges["taps"][0], "outputs": outputs[1:] - edges["taps"][0],
             "length_error": length_error(edges, static_error)}
 
 
-def figures(edges, period, static_error=STATIC_ERROR):
+def figures(edges, period, static_error):
     """Spacing errors, duty and spur of one pass, with its line scaled to the lock."""
     edges = relative(edges, static_error)
     return {"spacing_s": spacing_errors(edges["phases"], period),
@@ -289,6 +310,125 @@ def distinct(first, second, limit=DISTINCT):
     return bool(np.max(np.abs(np.asarray(first) - np.asarray(second))) > limit)
 
 
+def spacing_parts(nominal_edges, nominal_error, entries, period):
+    """rms of the nominal pattern, of the static errors' share and of the rest.
+
+    Each seed's spacings are split, spacing by spacing, into the nominal
+    pass at the nominal static error, the change that the seed's own static
+    error makes to that pass, and the rest, which the line's mismatch gives.
+    """
+    base = figures(nominal_edges, period, nominal_error)["spacing_s"]
+    static, rest = [], []
+    for entry in entries:
+        own = figures(nominal_edges, period, entry["static_error_s"])["spacing_s"]
+        static.append(own - base)
+        rest.append(checked(entry["spacing_s"], 12, "seed spacing errors") - own)
+    return {"nominal_s": spacing_rms([base]), "static_s": spacing_rms(static),
+            "random_s": spacing_rms(rest)}
+
+
+def error_per_mismatch(errors, mismatches):
+    """Least-squares slope of static error against pump mismatch over the seeds."""
+    errors = checked(errors, len(errors), "static errors")
+    mismatches = checked(mismatches, len(errors), "pump mismatches")
+    if errors.size < 2 or np.ptp(mismatches) == 0:
+        raise measure.MeasureError("two seeds of different pump mismatch needed for a slope")
+    return float(np.polyfit(mismatches, errors, 1)[0])
+
+
+# ------------------------------------------------------------------------------
+# Static error
+# ------------------------------------------------------------------------------
+
+def wide_skews(skews, charges, reach=REACH, rise=None):
+    """Compares for a second transient around the zero that the first one points to.
+
+    They lie beyond the first compares on the zero's side, and within
+    reach, so a zero further out stays unbracketed. rise holds the slope of
+    the charge in fC/ps below zero (-1) and above it (+1). Without it the
+    slope across the first compares is taken.
+    """
+    skews = checked(skews, len(skews), "skews")
+    charges = checked(charges, len(skews), "charges")
+    order = np.argsort(skews)
+    skews, charges = skews[order], charges[order]
+    if skews.size < 2 or np.any(np.diff(skews) <= 0):
+        raise measure.MeasureError("two or more distinct skews needed")
+    if np.any(charges <= 0) and np.any(charges >= 0):
+        raise measure.MeasureError("the compares already bracket the zero")
+    across = (charges[-1] - charges[0]) / (skews[-1] - skews[0])
+    if not across > 0:
+        raise measure.MeasureError("the net charge does not rise with skew")
+
+    side = -1.0 if charges[0] > 0 else 1.0
+    slope = across if rise is None else rise[int(side)]
+    if not slope > 0:
+        raise measure.MeasureError(f"slope {slope} fC/ps cannot place the compares")
+    edge, charge = (skews[0], charges[0]) if side < 0 else (skews[-1], charges[-1])
+    guess = edge - charge / slope
+    margin = max(WIDE_MARGIN, WIDE_SHARE * abs(guess))
+    placed = []
+    for skew in (guess - side * margin, guess, guess + side * margin):
+        distance = min(max(side * skew, side * edge + 1.0), reach)
+        skew = round(float(side * distance), 1)
+        if skew not in placed:
+            placed.append(skew)
+    return tuple(placed)
+
+
+def static_zero(charges_at, near=NEAR_SKEWS, reach=REACH, rise=None):
+    """Skew in ps where the net charge per compare crosses zero, with the compares run.
+
+    charges_at(name, skews) runs one transient and gives the net charge of
+    each compare. The zero lies between two neighbouring compares of
+    opposite sign, and is never taken past the compares run. rise is as
+    for wide_skews.
+    """
+    charges = list(checked(charges_at("static_near", near), len(near), "near charges"))
+    skews = list(near)
+    if not (min(charges) <= 0 <= max(charges)):
+        wide = wide_skews(near, charges, reach, rise)
+        charges += list(checked(charges_at("static_wide", wide), len(wide), "wide charges"))
+        skews += list(wide)
+    try:
+        zero = transfer.zero_crossing(skews, charges)
+    except transfer.TransferError as error:
+        raise measure.MeasureError(f"static error: {error} (compares at "
+                                   + ", ".join(f"{skew:+.1f}" for skew in skews) + " ps)") \
+            from error
+    return zero, skews, charges
+
+
+def loop_offsets(log, blocks=LOOP_BLOCKS):
+    """Threshold offset of every FinFET of the loop blocks, from a log's expanded listing."""
+    offsets = {}
+    for name, block, value in OFFSET.findall(log):
+        if block.lower() not in blocks:
+            continue
+        name = name.lower()
+        if name in offsets:
+            raise measure.MeasureError(f"{name} is listed twice")
+        try:
+            offsets[name] = float(value)
+        except ValueError:
+            raise measure.MeasureError(f"{name}: offset {value!r} is not a number") from None
+    if not offsets:
+        raise measure.MeasureError("the log lists no offset of the bias, PFD or pump")
+    if not any(offsets.values()):
+        raise measure.MeasureError("every offset of the bias, PFD and pump is zero")
+    return offsets
+
+
+def same_offsets(first, second, what):
+    """Both decks must have drawn the same offset for every FinFET of the loop blocks."""
+    if first.keys() != second.keys():
+        missing = sorted(first.keys() ^ second.keys())
+        raise measure.MeasureError(f"{what}: {missing[0]} is not in both decks")
+    moved = [name for name in first if first[name] != second[name]]
+    if moved:
+        raise measure.MeasureError(f"{what}: {len(moved)} offsets differ, {moved[0]} first")
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -345,12 +485,13 @@ def edges_of(run, starts, from_rest=False):
         raise spice.SpiceError(f"{run['name']}: {error}") from error
 
 
-def operating_point(context, name, point, vctrl, mismatch=False, start=None):
-    """Every node of the mismatch deck at its DC point.
+def operating_point(context, name, point, vctrl, mismatch=False, start=None, listing=False):
+    """Every node of the mismatch deck at its DC point, and the run's log.
 
     KLU finds no operating point of this deck from zero, so the nominal one
     at the lock point starts from zero under the default solver, and every
-    later one starts from its solution under KLU.
+    later one starts from a solution near it under KLU. With listing the log
+    holds the expanded netlist.
     """
     title = f"mismatch bench, operating point, band {point['band']}, vctrl {vctrl:.5f} V"
     klu = start is not None
@@ -358,16 +499,18 @@ def operating_point(context, name, point, vctrl, mismatch=False, start=None):
                                decks.PERIODIC_START / 10, title, ("v(tap0)",), outputs=True,
                                mismatch=mismatch, start=start,
                                method=("trap", METHODS[0][1], klu), bias_shift=(0.0, 0.0))
+    if listing:
+        body = body.replace("\n.control\n", "\n.control\nlisting e\n", 1)
     text, _ = spice.run(context, name, body, timeout=RUN_TIMEOUT)
     if "multiple 'option seed" in text.lower():
         raise spice.SpiceError(f"{name}: the deck sets the seed twice, so the seed is unsure")
     try:
-        return decks.initial_solution(text)
+        return decks.initial_solution(text), text
     except ValueError as error:
         raise spice.SpiceError(f"{name}: {error}") from error
 
 
-def nominal_run(context, point, solution):
+def nominal_run(context, point, solution, static_error):
     """Settled nominal pass and the state of every named node LEAD before its edge."""
     period = point["period"]
     start = decks.start_nodes(solution)
@@ -377,7 +520,7 @@ def nominal_run(context, point, solution):
                     snapshot=nodes)
     passes = edges_of(run, [decks.PERIODIC_START + index * period
                             for index in range(1, NOMINAL_PASSES + 1)], from_rest=True)
-    before, last = (figures(edges, period) for edges in passes[-2:])
+    before, last = (figures(edges, period, static_error) for edges in passes[-2:])
     drift = float(np.max(np.abs(last["spacing_s"] - before["spacing_s"])))
     if drift > PERIODIC_LIMIT:
         raise spice.SpiceError(f"nominal spacing moves {drift * 1e12:.3f} ps from pass "
@@ -400,52 +543,127 @@ def replay(context, name, point, vctrl, state, mismatch, shift=(0.0, 0.0)):
     return edges_of(run, [0.0])[0]
 
 
-def seed_pass(context, name, point, vctrl, nominal):
-    """One pass of a seed at vctrl from the kept state moved by its own DC point."""
-    own = operating_point(context, f"operating_{name}", point, vctrl, True, nominal["start"])
+def seed_pass(context, name, point, vctrl, nominal, start):
+    """One pass of a seed at vctrl from the kept state moved by its own DC point.
+
+    start holds the nodesets of the seed's DC point, taken from a solution
+    of the same seed, which a mismatch DC point finds far sooner than from
+    the nominal one. The seed's DC point at vctrl is returned with the edges.
+    """
+    own, _ = operating_point(context, f"operating_{name}", point, vctrl, True, start)
     state = shifted_state(nominal["state"], own, nominal["dc"], context.vdd)
-    return replay(context, name, point, vctrl, state, True)
+    return replay(context, name, point, vctrl, state, True), own
 
 
-def run_seed(context, point, seed, nominal):
-    """One seed at the vctrl that its bias asks for, and once more if its line is far off."""
+def static_error(context, vctrl, mismatch, current):
+    """Static error in seconds at vctrl, its compares, and the offsets the deck drew.
+
+    current is the pump's PumpPoint at vctrl, whose up and dn currents
+    place the compares of a second transient.
+    """
+    logs = []
+
+    def charges_at(name, skews):
+        charges, log = transfer.net_charges(context, name, vctrl, skews, mismatch)
+        logs.append(log)
+        return charges
+
+    # 1 uA is 1e-3 fC/ps
+    rise = {-1: current.down * 1e3, 1: current.up * 1e3}
+    zero, skews, charges = static_zero(charges_at, rise=rise)
+    offsets = loop_offsets(logs[0]) if mismatch else {}
+    return {"static_error_s": zero * 1e-12, "skews_ps": skews, "charges_fc": charges,
+            "offsets": offsets}
+
+
+def pump_point(context, vctrl, mismatch):
+    """Up and down current of the pump at vctrl, one switch at a time, and its offsets."""
+    title = (f"mismatch bench, pump currents, {'mismatch' if mismatch else 'nominal'}, "
+             f"vctrl {vctrl:.5f} V")
+    lines = pumpseeds.deck([vctrl], context.vdd, mismatch, title).split("\n")
+    bias = [index for index, line in enumerate(lines) if line.startswith("xbias ")]
+    if len(bias) != 1 or ".control" not in lines:
+        raise spice.SpiceError("the pump deck holds no single bias instance and control block")
+    lines.insert(bias[0] + 1, IDLE_PFD)
+    if mismatch:
+        lines.insert(lines.index(".control") + 1, "listing e")
+    text, _ = spice.run(context, "pump", "\n".join(lines))
+    if "multiple 'option seed" in text.lower():
+        raise spice.SpiceError("pump: the deck sets the seed twice, so the seed is unsure")
+    (current,) = pumpseeds.parse(text, [vctrl])
+    return current, (loop_offsets(text) if mismatch else {})
+
+
+def seed_loop(context, seed, vctrl):
+    """Static error and pump currents of one seed at the lock vctrl."""
     sub = seed_context(context, seed)
-    own = operating_point(sub, "bias", point, point["vctrl"], True, nominal["start"])
+    current, offsets = pump_point(sub, vctrl, True)
+    static = static_error(sub, vctrl, True, current)
+    try:
+        same_offsets(static["offsets"], offsets, f"seed {seed}, transfer and pump decks")
+    except measure.MeasureError as error:
+        raise spice.SpiceError(str(error)) from error
+    spice.progress("mismatch", f"seed {seed}, static error "
+                   f"{static['static_error_s'] * 1e12:+.2f} ps from "
+                   f"{len(static['skews_ps'])} compares, pump {current.mismatch_pct:+.2f} % at "
+                   f"{current.mean * 1e6:.2f} uA")
+    return {**static, "pump_mismatch_pct": current.mismatch_pct, "pump_current_a": current.mean}
+
+
+def run_seed(context, point, seed, nominal, loop):
+    """One seed at the vctrl that its bias and static error ask for, twice if far off."""
+    sub = seed_context(context, seed)
+    error_target = loop["static_error_s"]
+    own, log = operating_point(sub, "bias", point, point["vctrl"], True, nominal["start"],
+                               listing=True)
+    try:
+        same_offsets(loop["offsets"], loop_offsets(log), f"seed {seed}, transfer and line decks")
+    except measure.MeasureError as error:
+        raise spice.SpiceError(str(error)) from error
     vctrl = bias_vctrl(point["vctrl"], nominal["dc"], own, nominal["slopes"],
-                       nominal["sensitivity"], nominal["line_error_s"])
-    edges = seed_pass(sub, "seed", point, vctrl, nominal)
-    error = length_error(edges)
+                       nominal["sensitivity"], nominal["line_s"] - error_target)
+    edges, own = seed_pass(sub, "seed", point, vctrl, nominal, decks.start_nodes(own))
+    error = length_error(edges, error_target)
     first = {"vctrl": vctrl, "length_error_s": error}
     rerun = abs(error) > RERUN_LIMIT
     if rerun:
         vctrl = float(vctrl - error / point["slope_s_per_v"])
-        edges = seed_pass(sub, "seed_rerun", point, vctrl, nominal)
-        if abs(length_error(edges)) > RERUN_LIMIT:
+        edges, _ = seed_pass(sub, "seed_rerun", point, vctrl, nominal, decks.start_nodes(own))
+        if abs(length_error(edges, error_target)) > RERUN_LIMIT:
             raise spice.SpiceError(f"seed {seed}: the line is still "
-                                   f"{length_error(edges) * 1e12:+.2f} ps off at {vctrl:.5f} V")
-    result = figures(edges, point["period"])
+                                   f"{length_error(edges, error_target) * 1e12:+.2f} ps off at "
+                                   f"{vctrl:.5f} V")
+    result = figures(edges, point["period"], error_target)
     spice.progress("mismatch", f"seed {seed}, line {error * 1e12:+.2f} ps at "
                    f"{first['vctrl']:.5f} V, rerun {int(rerun)}, spacing rms "
                    f"{np.sqrt(np.mean(result['spacing_s'] ** 2)) * 1e12:.3f} ps, duty "
                    f"{100 * result['duty']:.3f} %, spur {result['spur_dbc']:.2f} dBc")
     return {"seed": seed, "first": first, "rerun": rerun, "vctrl": vctrl,
-            "offsets_s": tap_offsets(edges), **result}
+            "offsets_s": tap_offsets(edges), **{key: value for key, value in loop.items()
+                                                if key != "offsets"}, **result}
 
 
 def run_seeds(context, point, seeds=SEEDS, jobs=1):
     period = point["period"]
     vlock = point["vctrl"]
 
+    # Nominal static error and pump currents
+    before = spice.cpu_seconds()
+    current, _ = pump_point(context.child("pump"), vlock, False)
+    static = static_error(context.child("static"), vlock, False, current)
+    nominal_error = static["static_error_s"]
+    loop_cpu = spice.cpu_seconds() - before
+
     # Nominal from its DC point, its bias slopes, and its kept state played again
     before = spice.cpu_seconds()
-    dc = operating_point(context.child("operating"), "operating", point, vlock)
+    dc, _ = operating_point(context.child("operating"), "operating", point, vlock)
     start = decks.start_nodes(dc)
-    state, settled, drift = nominal_run(context.child("nominal"), point, dc)
+    state, settled, drift = nominal_run(context.child("nominal"), point, dc, nominal_error)
     sides = [operating_point(context.child("slope"), name, point, vlock + sign * SLOPE_STEP,
-                             start=start) for name, sign in (("below", -1), ("above", 1))]
+                             start=start)[0] for name, sign in (("below", -1), ("above", 1))]
     slopes = {net: (sides[1][net] - sides[0][net]) / (2 * SLOPE_STEP) for net in BIAS}
     played_edges = replay(context.child("replay"), "replay", point, vlock, state, False)
-    played = figures(played_edges, period)
+    played = figures(played_edges, period, nominal_error)
     spacing_gap = float(np.max(np.abs(played["spacing_s"] - settled["spacing_s"])))
     length_gap = abs(played["length_error_s"] - settled["length_error_s"])
     if spacing_gap > REPLAY_SPACING or length_gap > REPLAY_LENGTH:
@@ -460,21 +678,39 @@ def run_seeds(context, point, seeds=SEEDS, jobs=1):
         moved = {**state, net: state[net] + SHIFT_STEP}
         edges = replay(context.child("sensitivity"), f"shift_{net}", point, vlock, moved, False,
                        shift)
-        sensitivity[net] = (length_error(edges) - played["length_error_s"]) / SHIFT_STEP
+        sensitivity[net] = ((length_error(edges, nominal_error) - played["length_error_s"])
+                            / SHIFT_STEP)
 
     nominal = {"dc": dc, "start": start, "state": state, "slopes": slopes,
-               "sensitivity": sensitivity, "line_error_s": played["length_error_s"]}
+               "sensitivity": sensitivity, "line_s": length_error(played_edges, 0.0)}
     result = {"nominal": {"pass_drift_s": drift, "replay_spacing_s": spacing_gap,
                           "replay_length_s": length_gap, "slopes": slopes,
-                          "sensitivity": sensitivity,
+                          "sensitivity": sensitivity, "static_error_s": nominal_error,
+                          "static_skews_ps": static["skews_ps"],
+                          "pump_mismatch_pct": current.mismatch_pct,
+                          "pump_current_a": current.mean,
                           "offsets_s": tap_offsets(played_edges), **played},
+              "nominal_loop_cpu_s": loop_cpu,
               "nominal_cpu_s": spice.cpu_seconds() - before}
     spice.progress("mismatch", f"nominal settled, drift {drift * 1e12:.3f} ps, played again "
-                   f"within {spacing_gap * 1e12:.3f} ps")
+                   f"within {spacing_gap * 1e12:.3f} ps, static error "
+                   f"{nominal_error * 1e12:+.3f} ps")
+
+    # Each seed's static error and pump, then its line
+    before = spice.cpu_seconds()
+    with ThreadPoolExecutor(max_workers=max(jobs, 1)) as pool:
+        loops = list(pool.map(lambda seed: seed_loop(context, seed, vlock), seeds))
+    for index, loop in enumerate(loops):
+        for earlier, other in zip(seeds[:index], loops[:index]):
+            if loop["offsets"] == other["offsets"]:
+                raise spice.SpiceError(f"seeds {earlier} and {seeds[index]} drew the same "
+                                       "offsets in the bias, PFD and pump")
+    result["loop_cpu_s"] = spice.cpu_seconds() - before
 
     before = spice.cpu_seconds()
     with ThreadPoolExecutor(max_workers=max(jobs, 1)) as pool:
-        entries = list(pool.map(lambda seed: run_seed(context, point, seed, nominal), seeds))
+        entries = list(pool.map(lambda pair: run_seed(context, point, pair[0], nominal, pair[1]),
+                                zip(seeds, loops)))
     for index, entry in enumerate(entries):
         if not distinct(entry["offsets_s"], result["nominal"]["offsets_s"]):
             raise spice.SpiceError(f"seed {entry['seed']}: the taps are those of the nominal run")
@@ -485,6 +721,7 @@ def run_seeds(context, point, seeds=SEEDS, jobs=1):
     result["seeds"] = entries
     result["seeds_cpu_s"] = spice.cpu_seconds() - before
     result["spacing_rms_s"] = spacing_rms([entry["spacing_s"] for entry in entries])
+    result["parts"] = spacing_parts(played_edges, nominal_error, entries, period)
     return result
 
 
@@ -494,9 +731,13 @@ def run_seeds(context, point, seeds=SEEDS, jobs=1):
 
 def report(point, result, lock_cpu, cpu):
     nominal = result["nominal"]
-    lines = [f"note: the static phase error is not measured here; {STATIC_ERROR * 1e12:+.1f} ps "
-             "(tap 12 late, the design target of its budget) is added to the spacing from "
-             "ph0 to ph1",
+    seeds = result["seeds"]
+    lines = [f"note: static phase error, tap 12 late, from the zero of the net pump charge per "
+             f"compare on the transfer deck at the lock vctrl with each seed's offsets in the "
+             f"bias, PFD and pump; nominal {nominal['static_error_s'] * 1e12:+.3f} ps from "
+             "compares at " + ", ".join(f"{skew:+.1f}" for skew in nominal["static_skews_ps"])
+             + f" ps, nominal pump {nominal['pump_mismatch_pct']:+.3f} % at "
+             f"{nominal['pump_current_a'] * 1e6:.2f} uA",
              f"note: lock point band {point['band']}, vctrl {point['vctrl']:.5f} V, line "
              f"{point['line_s'] * 1e12:.2f} ps, slope {point['slope_s_per_v'] * 1e9:.3f} ps/mV",
              "note: nominal spacing errors (ph1-ph0 .. ph0-ph11) "
@@ -512,22 +753,48 @@ def report(point, result, lock_cpu, cpu):
              f"{nominal['sensitivity']['vbp'] * 1e9:+.3f} ps/mV, so "
              f"{sum(nominal['sensitivity'][net] * nominal['slopes'][net] for net in BIAS) * 1e9:+.3f}"
              " ps/mV against vctrl"]
-    for entry in result["seeds"]:
+    for entry in seeds:
         first = entry["first"]
-        lines.append(f"seed {entry['seed']}: vctrl {first['vctrl']:.5f} V from its bias, "
+        lines.append(f"seed {entry['seed']}: static error from compares at "
+                     + ", ".join(f"{skew:+.1f}" for skew in entry["skews_ps"])
+                     + f" ps, vctrl {first['vctrl']:.5f} V from its bias and static error, "
                      f"line-length error {first['length_error_s'] * 1e12:+.2f} ps, "
                      + (f"rerun at {entry['vctrl']:.5f} V, then "
                         f"{entry['length_error_s'] * 1e12:+.2f} ps" if entry["rerun"]
                         else "not rerun")
                      + " and scaled out")
-    for entry in result["seeds"]:
+    for entry in seeds:
+        lines.append(f"static_error_ps = {entry['static_error_s'] * 1e12:.3f}")
+    for entry in seeds:
+        lines.append(f"pump_mismatch_pct = {entry['pump_mismatch_pct']:.3f}")
+    for entry in seeds:
+        lines.append(f"pump_current_ua = {entry['pump_current_a'] * 1e6:.3f}")
+    if len(seeds) > 1:
+        try:
+            slope = error_per_mismatch([entry["static_error_s"] * 1e12 for entry in seeds],
+                                       [entry["pump_mismatch_pct"] for entry in seeds])
+            lines.append(f"note: static error against pump mismatch {slope:+.3f} ps/% over the "
+                         "seeds; a larger up current rests with tap 12 early, below zero")
+        except measure.MeasureError as error:
+            lines.append(f"note: no slope of static error against pump mismatch: {error}")
+    for entry in seeds:
         lines.append(f"duty_pct = {100 * entry['duty']:.3f}")
-    for entry in result["seeds"]:
+    for entry in seeds:
         lines.append(f"spur_dbc = {entry['spur_dbc']:.2f}")
     lines.append(f"spacing_rms_ps = {result['spacing_rms_s'] * 1e12:.3f}")
-    runs = len(result["seeds"]) + sum(entry["rerun"] for entry in result["seeds"])
-    lines.append(f"note: CPU {lock_cpu:.0f} s for the lock point, {result['nominal_cpu_s']:.0f} s "
-                 f"for the nominal runs, {result['seeds_cpu_s']:.0f} s for {runs} seed runs")
+    parts = result["parts"]
+    lines += ["note: each seed's spacings split into the nominal pass at the nominal static "
+              "error, the change its own static error makes to that pass, and the rest; each "
+              "part is added spacing by spacing, so their rms do not add in quadrature",
+              f"spacing_nominal_ps = {parts['nominal_s'] * 1e12:.3f}",
+              f"spacing_static_ps = {parts['static_s'] * 1e12:.3f}",
+              f"spacing_random_ps = {parts['random_s'] * 1e12:.3f}"]
+    runs = len(seeds) + sum(entry["rerun"] for entry in seeds)
+    lines.append(f"note: CPU {lock_cpu:.0f} s for the lock point, "
+                 f"{result['nominal_loop_cpu_s']:.0f} s for the nominal static error and pump, "
+                 f"{result['nominal_cpu_s']:.0f} s for the nominal line runs, "
+                 f"{result['loop_cpu_s']:.0f} s for the seeds' static errors and pumps, "
+                 f"{result['seeds_cpu_s']:.0f} s for {runs} seed line runs")
     lines.append(f"cpu_s = {cpu:.1f}")
     return lines
 
@@ -551,21 +818,26 @@ def main(argv=None):
         spice.progress("mismatch", f"lock point band {point['band']}, vctrl "
                        f"{point['vctrl']:.5f} V")
         result = run_seeds(context, point, SEEDS[:args.seeds], jobs=args.jobs)
+        lines = report(point, result, lock_cpu, spice.cpu_seconds())
     except (spice.SpiceError, measure.MeasureError, ValueError, OSError) as error:
         print(f"mismatch bench failed: {error}", file=sys.stderr)
         return 1
 
-    for line in report(point, result, lock_cpu, spice.cpu_seconds()):
+    for line in lines:
         print(line)
 
     def plain(value):
-        return value.tolist() if isinstance(value, np.ndarray) else value
+        if isinstance(value, np.ndarray):
+            return value.tolist()
+        if isinstance(value, dict):
+            return {key: plain(item) for key, item in value.items()}
+        return value
     data = {"corner": context.corner, "wire_scale": context.values["wire_scale"],
-            "seeds": list(SEEDS[:args.seeds]), "static_error_s": STATIC_ERROR, "lock_point": point,
+            "seeds": list(SEEDS[:args.seeds]), "lock_point": point,
             "nominal": {key: plain(value) for key, value in result["nominal"].items()},
             "per_seed": [{key: plain(value) for key, value in entry.items()}
                          for entry in result["seeds"]],
-            "spacing_rms_s": result["spacing_rms_s"]}
+            "spacing_rms_s": result["spacing_rms_s"], "spacing_parts": result["parts"]}
     (context.workdir / "mismatch.json").write_text(json.dumps(data, indent=1))
     return 0
 

@@ -62,13 +62,22 @@ def pulses(edges, vdd, period=PERIOD, edge=EDGE):
     return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
 
 
-def deck(vdd, vctrl, skews_ps):
+def deck(vdd, vctrl, skews_ps, mismatch=False, output="transfer.txt"):
+    """Deck text, measured edges and stop time.
+
+    With mismatch every own FinFET takes its offset from the header's seed,
+    and the log lists the expanded netlist with each offset drawn. Offsets
+    are drawn in netlist order, so the bias, PFD and pump come first and in
+    the order of the mismatch bench's decks, which then draw the same
+    offsets for them.
+    """
     ref, fb, measured, stop = edge_times(skews_ps)
-    lines = ["* transfer bench, net pump charge against skew",
+    lines = ["* transfer bench, net pump charge against skew" + (", mismatch" if mismatch else ""),
              f"Vdd      vdd      0 {vdd:.4f}",
              "Vss      vss      0 0",
              "Vpreset  preset   0 0",
              "Ven      en       0 {vdd}",
+             *(["", ".param mismatch = 1"] if mismatch else []),
              "",
              "* Tap-like inputs",
              f"Vref_src ref_src  0 {pulses(ref, vdd)}",
@@ -89,12 +98,26 @@ def deck(vdd, vctrl, skews_ps):
              f".tran 1p {stop:.5e} 0 {MAX_STEP:.1e}",
              ".options method=trap abstol=1e-10 vntol=1e-5 klu",
              ".control",
+             *(["listing e"] if mismatch else []),
              "run",
-             "wrdata transfer.txt v(charge)",
+             f"wrdata {output} v(charge)",
              "echo spice_done",
              ".endc",
              ".end", ""]
     return "\n".join(lines), measured, stop
+
+
+def net_charges(context, name, vctrl, skews_ps, mismatch=False):
+    """Net charge into vctrl in fC over one compare at each skew, and the run's log."""
+    text, measured, stop = deck(context.vdd, vctrl, skews_ps, mismatch, f"{name}.txt")
+    log, _ = spice.run(context, name, text)
+    if "multiple 'option seed" in log.lower():
+        raise spice.SpiceError(f"{name}: the deck sets the seed twice, so the seed is unsure")
+    time, (charge,) = spice.read_table(context.workdir / f"{name}.txt", 1)
+    if time[-1] < stop * 0.999:
+        raise spice.SpiceError(f"{name}: transient ended at {time[-1]:.3e} s, "
+                               f"before {stop:.3e} s")
+    return cycle_charges(time, charge * CHARGE_SCALE, measured) * 1e15, log
 
 
 # ------------------------------------------------------------------------------
@@ -184,13 +207,7 @@ def main(argv=None):
 
     context = spice.Context("transfer", args.corner, args.wire_scale)
     low, high = window(context)
-    text, measured, stop = deck(context.vdd, (low + high) / 2, SKEWS_PS)
-    spice.run(context, "transfer", text)
-    time, (charge,) = spice.read_table(context.workdir / "transfer.txt", 1)
-    if time[-1] < stop * 0.999:
-        raise spice.SpiceError(f"transient ended at {time[-1]:.3e} s, before {stop:.3e} s")
-
-    charges = cycle_charges(time, charge * CHARGE_SCALE, measured) * 1e15
+    charges, _ = net_charges(context, "transfer", (low + high) / 2, SKEWS_PS)
     for skew, charge in zip(SKEWS_PS, charges):
         name = f"m{-skew}" if skew < 0 else f"p{skew}"
         print(f"charge_{name}_fc = {charge:.5f}")

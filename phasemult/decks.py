@@ -642,17 +642,18 @@ def periodic_deck(band, vctrl, vdd, period, stop, title, probes, outputs=False, 
              "Vmult1 mult1 0 0",
              f"Vctrl  vctrl 0 {vctrl:.6f}"]
     lines += [f"Vband{k} band{k} 0 {bit * vdd:.4f}" for k, bit in enumerate(bits)]
+    reference = ["* Reference through its source impedance, with the pad capacitance",
+                 f"Vref  ref_src 0 pulse(0 {{vdd}} {first_edge:.4e} {EDGE:.3e} {EDGE:.3e} "
+                 f"{high:.5e} {period:.5e})",
+                 "Rref  ref_src ref_in 50",
+                 "Cref  ref_in  0 200f",
+                 "xrx   ref_in ref_buf vdd 0 rx"]
     if mismatch:
-        lines += ["", ".param mismatch = 1"]
-    lines += ["",
-              "* Reference through its source impedance, with the pad capacitance",
-              f"Vref  ref_src 0 pulse(0 {{vdd}} {first_edge:.4e} {EDGE:.3e} {EDGE:.3e} "
-              f"{high:.5e} {period:.5e})",
-              "Rref  ref_src ref_in 50",
-              "Cref  ref_in  0 200f",
-              "xrx   ref_in ref_buf vdd 0 rx",
-              "",
-              *top_line()]
+        # Offsets are drawn in netlist order. The line's bias, PFD and pump go
+        # first, so that the transfer and pump decks of a seed draw theirs alike.
+        lines += ["", ".param mismatch = 1", "", *top_line(), "", *reference]
+    else:
+        lines += ["", *reference, "", *top_line()]
     if bias_shift is not None:
         bias = "xbias vctrl en vbn vbp "
         if sum(line.startswith(bias) for line in lines) != 1:
