@@ -337,3 +337,14 @@ def test_error_per_mismatch_needs_two_levels():
         mismatch.error_per_mismatch([1.0, 2.0], [3.0, 3.0])
     with pytest.raises(measure.MeasureError):
         mismatch.error_per_mismatch([1.0, np.nan], [3.0, 4.0])
+
+
+def test_transfer_skew_is_the_lock_bench_skew_of_tap_12():
+    # the PFD takes tap 0 as ref and tap 12 as fb, and the lock bench counts
+    # tap 12 against tap 0 as measure.lag does, positive when tap 12 is late
+    skews = (-46.0, -3.0, 3.0, 19.2)
+    ref, fb, measured, _ = transfer.edge_times(skews)
+    assert measure.lag(measured, fb[1:], transfer.PERIOD) * 1e12 == pytest.approx(skews)
+    top = (ROOT / "cells" / "phasemult.sp").read_text().split()
+    index = top.index("xpfd")
+    assert top[index + 1:index + 3] == ["tap0", "tap12"]
