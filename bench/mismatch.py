@@ -40,10 +40,11 @@ RERUN_LIMIT = 5e-12
 # from compares at NEAR_SKEWS in one transient of the transfer deck. A zero
 # outside them gets a second transient on its side, whose compares stay
 # within REACH, so a zero further out is never bracketed and fails the bench.
-# They are placed around a guess from the pump's own DC current on that side,
-# because the charge rises with the dn current below zero and with the up
-# current above it, which differ by tens of percent in some seeds, so the
-# slope across zero misplaces them.
+# Their guess takes the lower of two slopes: the one across the first
+# compares and the pump's own DC current on the zero's side (dn below zero,
+# up above it). Either alone has placed them short of the zero in some
+# seeds, where the up and dn currents differ by tens of percent or the
+# charge rises at half the DC current, so one more compare lies further out.
 NEAR_SKEWS = (-3.0, 3.0)          # ps
 REACH = 100.0                     # ps
 WIDE_MARGIN = 4.0                 # ps, or WIDE_SHARE of the guess if more
@@ -344,9 +345,9 @@ def wide_skews(skews, charges, reach=REACH, rise=None):
     """Compares for a second transient around the zero that the first one points to.
 
     They lie beyond the first compares on the zero's side, and within
-    reach, so a zero further out stays unbracketed. rise holds the slope of
-    the charge in fC/ps below zero (-1) and above it (+1). Without it the
-    slope across the first compares is taken.
+    reach, so a zero further out stays unbracketed. rise holds the pump's
+    slope of the charge in fC/ps below zero (-1) and above it (+1), which
+    is taken where it is lower than the slope across the first compares.
     """
     skews = checked(skews, len(skews), "skews")
     charges = checked(charges, len(skews), "charges")
@@ -361,14 +362,15 @@ def wide_skews(skews, charges, reach=REACH, rise=None):
         raise measure.MeasureError("the net charge does not rise with skew")
 
     side = -1.0 if charges[0] > 0 else 1.0
-    slope = across if rise is None else rise[int(side)]
+    slope = across if rise is None else min(across, rise[int(side)])
     if not slope > 0:
         raise measure.MeasureError(f"slope {slope} fC/ps cannot place the compares")
     edge, charge = (skews[0], charges[0]) if side < 0 else (skews[-1], charges[-1])
     guess = edge - charge / slope
     margin = max(WIDE_MARGIN, WIDE_SHARE * abs(guess))
     placed = []
-    for skew in (guess - side * margin, guess, guess + side * margin):
+    for share in (-1, 0, 1, 2):
+        skew = guess + share * side * margin
         distance = min(max(side * skew, side * edge + 1.0), reach)
         skew = round(float(side * distance), 1)
         if skew not in placed:

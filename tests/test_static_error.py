@@ -146,9 +146,9 @@ def test_garbled_charges_fail(garble):
 
 def test_wide_compares_sit_around_the_guess():
     charges = [0.035 * (skew - 20.0) for skew in mismatch.NEAR_SKEWS]
-    assert mismatch.wide_skews(mismatch.NEAR_SKEWS, charges) == (13.0, 20.0, 27.0)
+    assert mismatch.wide_skews(mismatch.NEAR_SKEWS, charges) == (13.0, 20.0, 27.0, 34.0)
     charges = [0.035 * (skew + 5.0) for skew in mismatch.NEAR_SKEWS]
-    assert mismatch.wide_skews(mismatch.NEAR_SKEWS, charges) == (-4.0, -5.0, -9.0)
+    assert mismatch.wide_skews(mismatch.NEAR_SKEWS, charges) == (-4.0, -5.0, -9.0, -13.0)
 
 
 def test_wide_compares_take_the_slope_of_the_zero_side():
@@ -157,11 +157,28 @@ def test_wide_compares_take_the_slope_of_the_zero_side():
     rise = {-1: 0.045, 1: 0.028}
     placed = mismatch.wide_skews(mismatch.NEAR_SKEWS, charges, rise=rise)
     guess = 3 + 0.488 / 0.028
-    assert placed == tuple(round(guess + k * 0.35 * guess, 1) for k in (-1, 0, 1))
+    assert placed == tuple(round(guess + k * 0.35 * guess, 1) for k in (-1, 0, 1, 2))
     across = mismatch.wide_skews(mismatch.NEAR_SKEWS, charges)
     assert across[1] == pytest.approx(3 + 0.488 / (0.255 / 6), abs=0.05)
     with pytest.raises(measure.MeasureError, match="slope"):
         mismatch.wide_skews(mismatch.NEAR_SKEWS, charges, rise={-1: 0.045, 1: 0.0})
+
+
+def test_wide_compares_take_the_slope_across_zero_where_it_is_lower():
+    # charge rising at 0.0166 fC/ps across zero against a dn current of 25.9 uA
+    placed = mismatch.wide_skews(mismatch.NEAR_SKEWS, [0.118, 0.217],
+                                 rise={-1: 0.0259, 1: 0.0292})
+    assert placed[1] == pytest.approx(-3 - 0.118 / (0.099 / 6), abs=0.05)
+
+
+def test_charge_at_half_the_dc_current_is_still_bracketed():
+    # up 29.2 uA, dn 25.9 uA at DC, but the charge rises at 12 to 17 nA a
+    # picosecond near zero, with the zero at -12 ps
+    def slow(skew):
+        return 0.0166 * (skew + 3) + 0.118 if skew > -3 else 0.118 + 0.012 * (skew + 3)
+    charges_at, _ = recorder(slow)
+    found, _, _ = mismatch.static_zero(charges_at, rise={-1: 0.0259, 1: 0.0292})
+    assert found == pytest.approx(-3 - 0.118 / 0.012, abs=1e-9)
 
 
 def test_unequal_side_slopes_are_bracketed_with_the_pump_currents():
