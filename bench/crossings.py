@@ -90,7 +90,8 @@ SAME_ROWS = {"line_periodic": "line"}
 # Crossings kept as rows of the sign-off configuration, each the worst case of
 # its rows in the crossing run, and the figures each prints there
 KEPT = (("ss_fast_rc", "line"), ("ss_cold", "model"), ("ff_hot_high", "model"))
-KEPT_FIGURES = {"line": ("fmin_mhz", "fmax_mhz", "overlap_min_pct"), "model": ("bw_mhz",)}
+KEPT_FIGURES = {"line": ("fmin_mhz", "fmax_mhz", "overlap_min_pct"),
+                "model": ("bw_mhz", "bw_seeds_mhz")}
 
 # Figures held to a row of another bench. The combiner's nominal duty is one
 # sample of the duty row, and the detector alone gives the detection time of

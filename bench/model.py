@@ -22,7 +22,7 @@ import biaslag  # noqa: E402
 import line  # noqa: E402
 from model import coldstart, loop, sampler  # noqa: E402
 from model.params import BANDS, LoopParams  # noqa: E402
-from phasemult import decks, spice  # noqa: E402
+from phasemult import pumpseeds, spice  # noqa: E402
 from phasemult import measure as waves  # noqa: E402
 
 F_HIGH = 667e6
@@ -171,53 +171,10 @@ def fill_table(curve, selected, fast):
 # Pump and PFD
 # ------------------------------------------------------------------------------
 
-def pump_deck(levels, vdd):
-    """Bias block feeding the pump at each vctrl, up alone, then dn alone."""
-    high = f"{vdd:.4f}"
-    lines = ["* model bench, pump currents from the bias block",
-             f"Vdd     vdd    0 {high}",
-             f"Ven     en     0 {high}",
-             f"Vctrl   vctrl  0 {levels[0]:.5f}",
-             "Vup_in  up_in  0 0",
-             f"Vupb_in upb_in 0 {high}",
-             f"Vdn_in  dn_in  0 {high}",
-             "Vdnb_in dnb_in 0 0",
-             "",
-             *decks.driven_pump(),
-             "",
-             ".control"]
-    for k, level in enumerate(levels):
-        lines += [f"alter Vctrl dc = {level:.5f}",
-                  "alter Vup_in dc = 0",
-                  f"alter Vupb_in dc = {high}",
-                  f"alter Vdn_in dc = {high}",
-                  "alter Vdnb_in dc = 0",
-                  "op",
-                  f"let iup_{k} = i(Vctrl)",
-                  f"print iup_{k}",
-                  f"alter Vup_in dc = {high}",
-                  "alter Vupb_in dc = 0",
-                  "alter Vdn_in dc = 0",
-                  f"alter Vdnb_in dc = {high}",
-                  "op",
-                  f"let idn_{k} = -i(Vctrl)",
-                  f"print idn_{k}"]
-    lines += ["echo spice_done", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
 def pump_currents(context, levels):
-    _, figures = spice.run(context.child("pump"), "pump", pump_deck(levels, context.vdd))
-    up, dn = [], []
-    for k in range(len(levels)):
-        if f"iup_{k}" not in figures or f"idn_{k}" not in figures:
-            raise spice.SpiceError(f"pump currents at {levels[k]:.4f} V not printed")
-        up.append(figures[f"iup_{k}"])
-        dn.append(figures[f"idn_{k}"])
-    up, dn = np.array(up), np.array(dn)
-    if np.any(up <= 0) or np.any(dn <= 0):
-        raise spice.SpiceError(f"pump currents of the wrong sign: up {up}, dn {dn}")
-    return up, dn
+    """Up and down currents at each level, from the bias block feeding the pump."""
+    points = pumpseeds.pump_points(context.child("pump"), "pump", levels)
+    return np.array([point.up for point in points]), np.array([point.down for point in points])
 
 
 def overlap_deck(vctrl, vdd, max_step=PFD_STEPS[0]):
@@ -457,6 +414,44 @@ def figures(params):
             "g": loop.gain(params, band, period, lock)}
 
 
+def seed_bandwidths(context, params, band, period=1 / F_HIGH, jobs=1):
+    """Bandwidth at vlo and vhi with the lowest and the highest seed pump current there.
+
+    Each seed's mean pump current at a window end is taken over the nominal
+    one of the same deck type at the same vctrl, and scales the loop gain of
+    the part that locks there.
+    """
+    levels = [params.vlo, params.vhi]
+    nominal, runs = pumpseeds.seed_points(context.child("pumpseeds"), levels, jobs=jobs)
+    ratios = pumpseeds.mean_ratios(nominal, runs)
+    rows = []
+    for index, (end, vctrl) in enumerate(zip(("vlo", "vhi"), levels)):
+        for which, (seed, ratio) in zip(("lowest", "highest"), pumpseeds.extremes(ratios, index)):
+            rows.append({"end": end, "which": which, "seed": seed, "ratio": ratio,
+                         "bw_mhz": loop.locked_bandwidth(params, band, period, vctrl,
+                                                         ratio) / 1e6})
+    return {"nominal": nominal, "seeds": runs, "ratios": ratios, "rows": rows}
+
+
+def seed_report(seeds, out=sys.stderr):
+    """Each seed's currents on out, then bw_seeds_mhz once for each end and extreme."""
+    for seed, points in seeds["seeds"].items():
+        text = ", ".join(f"{end} up {point.up * 1e6:.3f} dn {point.down * 1e6:.3f} uA "
+                         f"{point.mismatch_pct:+.2f}% mean x{ratio:.4f}"
+                         for end, point, ratio in zip(("vlo", "vhi"), points,
+                                                      seeds["ratios"][seed]))
+        print(f"pump seed {seed:2d}: {text}", file=out)
+    for row in seeds["rows"]:
+        print(f"pump seeds: {row['which']} mean current at {row['end']} is seed {row['seed']} "
+              f"(x{row['ratio']:.4f}), bandwidth {row['bw_mhz']:.2f} MHz", file=out)
+    for row in seeds["rows"]:
+        print(f"bw_seeds_mhz = {row['bw_mhz']:.3f}")
+    for index, end in enumerate(("vlo", "vhi")):
+        ratios = [values[index] for values in seeds["ratios"].values()]
+        print(f"pump_seed_min_{end}_pct = {(min(ratios) - 1) * 100:.3f}")
+        print(f"pump_seed_max_{end}_pct = {(max(ratios) - 1) * 100:.3f}")
+
+
 def report(params, result):
     """Print the figures, bw_mhz and cold_start_us once for each point."""
     for value in result["bw_mhz"]:
@@ -482,11 +477,14 @@ def main(argv=None):
         context = spice.Context("model", args.corner, args.wire_scale)
         params = measure(context)
         result = figures(params)
+        spice.progress("model", "pump currents over the seeds at vlo and vhi")
+        seeds = seed_bandwidths(context, params, result["band"])
     except (spice.SpiceError, waves.MeasureError, ValueError, RuntimeError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
     report(params, result)
+    seed_report(seeds)
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
     low, high = result["bw_mhz"]
     print(f"The model locks 667 MHz in band {result['band']} at {result['vlock_v']:.4f} V, with a loop "

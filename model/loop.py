@@ -141,12 +141,13 @@ def gain(params, band, period, vctrl):
     return params.line_gain(vctrl, band) * 0.5 * (i_up + i_dn) / params.c_lf
 
 
-def locked_gain(params, band, period, vctrl):
+def locked_gain(params, band, period, vctrl, pump_scale=1.0):
     """g of a part whose line is one period long at vctrl.
 
     A shift of process, supply, temperature or bias scales the whole delay
     curve, so the part that locks at vctrl has K_dl scaled by T / T_line(vctrl).
-    At the nominal lock point this is gain().
+    At the nominal lock point this is gain(). pump_scale scales the mean pump
+    current, as a mismatch seed does.
     """
     if not (is_count(band) and band < len(params.curves)):
         raise LoopError(f"band {band!r} is not a band of the line")
@@ -157,7 +158,10 @@ def locked_gain(params, band, period, vctrl):
     if not (is_number(vctrl) and params.vlo - 1e-9 <= vctrl <= params.vhi + 1e-9):
         raise LoopError(f"vctrl {vctrl!r} lies outside the window "
                         f"{params.vlo:.4f} to {params.vhi:.4f} V")
-    return gain(params, band, period, vctrl) * period / params.line_delay(vctrl, band)
+    if not (is_number(pump_scale) and pump_scale > 0):
+        raise LoopError(f"pump scale {pump_scale!r} is not a positive number")
+    return (gain(params, band, period, vctrl) * pump_scale * period
+            / params.line_delay(vctrl, band))
 
 
 def closed_loop(g, period):
@@ -188,9 +192,9 @@ def bandwidth(params, band, period, vctrl):
     return bandwidth_from_gain(gain(params, band, period, vctrl), period)
 
 
-def locked_bandwidth(params, band, period, vctrl):
+def locked_bandwidth(params, band, period, vctrl, pump_scale=1.0):
     """-3 dB frequency of the part that locks at vctrl, in Hz."""
-    return bandwidth_from_gain(locked_gain(params, band, period, vctrl), period)
+    return bandwidth_from_gain(locked_gain(params, band, period, vctrl, pump_scale), period)
 
 
 def static_error(params, vctrl):

@@ -310,7 +310,8 @@ def kept_benches(tmp_path, monkeypatch):
 
 LINE_OK = "print('fmin_mhz = 191.1'); print('fmax_mhz = 877.3'); print('overlap_min_pct = 12.5')"
 MODEL_OK = ("print('bw_mhz = 31.25'); print('bw_mhz = 11.5'); print('cold_start_us = 1.2'); "
-            "print('g = 0.2')")
+            "print('g = 0.2'); print('bw_seeds_mhz = 24.5'); print('bw_seeds_mhz = 38.5'); "
+            "print('bw_seeds_mhz = 9.5'); print('bw_seeds_mhz = 14.25')")
 
 
 def test_kept_prints_each_crossing_figure_in_order(kept_benches, capsys, tmp_path):
@@ -318,10 +319,11 @@ def test_kept_prints_each_crossing_figure_in_order(kept_benches, capsys, tmp_pat
     tasks = (("ss_cold", "line"), ("ff_hot", "model"))
     assert crossings.kept(tasks) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[:5] == ["fmin_mhz = 191.1", "fmax_mhz = 877.3", "overlap_min_pct = 12.5",
-                         "bw_mhz = 31.25", "bw_mhz = 11.5"]
-    assert lines[5].startswith("cpu_s = ")
-    assert len(lines) == 6
+    assert lines[:9] == ["fmin_mhz = 191.1", "fmax_mhz = 877.3", "overlap_min_pct = 12.5",
+                         "bw_mhz = 31.25", "bw_mhz = 11.5", "bw_seeds_mhz = 24.5",
+                         "bw_seeds_mhz = 38.5", "bw_seeds_mhz = 9.5", "bw_seeds_mhz = 14.25"]
+    assert lines[9].startswith("cpu_s = ")
+    assert len(lines) == 10
     folder = tmp_path / "run" / "ss_cold" / "line"
     assert (folder / "cells.spice").read_text() == "* planted cells\n"
     assert "* ss_cold " in (folder / "header.spice").read_text()
@@ -339,6 +341,7 @@ def test_kept_crossings_are_crossings_with_figures():
     (LINE_OK, "import sys; print('bw_mhz = 20'); sys.exit(1)"),
     ("print('fmin_mhz = 191.1'); print('fmax_mhz = 877.3')", MODEL_OK),
     (LINE_OK, "print('bw_mhz = fast')"),
+    (LINE_OK, "print('bw_mhz = 31.25'); print('bw_mhz = 11.5')"),
     ("import time; time.sleep(30)", MODEL_OK),
 ])
 def test_kept_crossing_that_fails_fails(kept_benches, line_code, model_code):

@@ -139,6 +139,22 @@ def test_line_of_one_period_keeps_the_gain():
         loop.bandwidth(params, 3, PERIOD, GRID[1]), rel=1e-9)
 
 
+@pytest.mark.parametrize("pump_scale", [0.84, 1.3])
+def test_pump_scale_scales_the_locked_gain(pump_scale):
+    params = stretched_params()
+    expected = STRETCH_GAIN * 0.5 * pump_scale
+    assert loop.locked_gain(params, 3, PERIOD, GRID[0], pump_scale) == pytest.approx(
+        expected, rel=1e-9)
+    assert loop.locked_bandwidth(params, 3, PERIOD, GRID[0], pump_scale) == pytest.approx(
+        loop.bandwidth_from_gain(expected, PERIOD), rel=1e-9)
+
+
+@pytest.mark.parametrize("pump_scale", [0.0, -1.0, float("nan"), None, True])
+def test_garbled_pump_scale_fails(pump_scale):
+    with pytest.raises(loop.LoopError):
+        loop.locked_gain(stretched_params(), 3, PERIOD, GRID[0], pump_scale)
+
+
 @pytest.mark.parametrize("band, period, vctrl", [
     (-1, PERIOD, 0.25),
     (BANDS, PERIOD, 0.25),

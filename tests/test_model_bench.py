@@ -211,6 +211,9 @@ class FakeContext:
         def read_text():
             return ".subckt lf vctrl preset vhi vdd vss\nClf vctrl vss {1p*cspread}\n.ends lf\n"
 
+    def child(self, name):
+        return self
+
 
 def fake_line(calls):
     def line_delay(context, band, vctrl):
@@ -339,3 +342,56 @@ def test_selected_band_is_scaled_to_the_periodic_line(fake_blocks):
     assert params.delay[2, -1] == pytest.approx(FAST[2] * PERIODIC_SHARE)
     assert params.delay[2, 0] == pytest.approx(FAST[2] * (1 + 3.7 * 0.13) * PERIODIC_SHARE)
     assert params.delay[1, -1] == pytest.approx(2 * FAST[2] - FAST[3])
+
+
+# ------------------------------------------------------------------------------
+# Bandwidth over the pump seeds
+# ------------------------------------------------------------------------------
+
+def seed_pumps(monkeypatch, scales):
+    """Seeds whose up and down currents are the nominal 39 uA scaled by scales[seed] at each end."""
+    def points(scale_low, scale_high):
+        return [bench.pumpseeds.PumpPoint(0.2, 39e-6 * scale_low, 39e-6 * scale_low),
+                bench.pumpseeds.PumpPoint(0.33, 39e-6 * scale_high, 39e-6 * scale_high)]
+
+    def seed_points(context, levels, jobs=1):
+        assert levels == [0.2, 0.33]
+        return points(1, 1), {seed: points(*scale) for seed, scale in scales.items()}
+    monkeypatch.setattr(bench.pumpseeds, "seed_points", seed_points)
+
+
+@pytest.mark.parametrize("scales", [{1: (0.8, 1.3), 2: (1.2, 0.9), 3: (1.0, 1.0)},
+                                    {1: (1.2, 0.9), 2: (0.8, 1.3), 3: (1.0, 1.0)}])
+def test_seed_bandwidths_scale_the_gain_at_each_end(fake_blocks, monkeypatch, capsys, scales):
+    params = bench.measure(FakeContext(), 667e6)
+    band = bench.figures(params)["band"]
+    seed_pumps(monkeypatch, scales)
+    seeds = bench.seed_bandwidths(FakeContext(), params, band)
+    low = [seed for seed, scale in scales.items() if scale[0] == 0.8][0]
+    high = [seed for seed, scale in scales.items() if scale[0] == 1.2][0]
+
+    expected = [loop.locked_bandwidth(params, band, PERIOD, 0.2, 0.8),
+                loop.locked_bandwidth(params, band, PERIOD, 0.2, 1.2),
+                loop.locked_bandwidth(params, band, PERIOD, 0.33, 0.9),
+                loop.locked_bandwidth(params, band, PERIOD, 0.33, 1.3)]
+    assert [row["bw_mhz"] for row in seeds["rows"]] == pytest.approx(np.array(expected) / 1e6)
+    assert [row["seed"] for row in seeds["rows"]] == [low, high, high, low]
+    nominal = loop.locked_bandwidth(params, band, PERIOD, 0.2)
+    assert expected[0] < nominal < expected[1]
+
+    bench.seed_report(seeds)
+    lines = capsys.readouterr().out.splitlines()
+    printed = [float(line.split(" = ")[1]) for line in lines if line.startswith("bw_seeds_mhz")]
+    assert printed == pytest.approx(np.array(expected) / 1e6, abs=1e-3)
+    assert "pump_seed_min_vlo_pct = -20.000" in lines
+    assert "pump_seed_max_vhi_pct = 30.000" in lines
+
+
+def test_failed_seed_fails_the_bench(fake_blocks, monkeypatch):
+    params = bench.measure(FakeContext(), 667e6)
+
+    def seed_points(context, levels, jobs=1):
+        raise bench.spice.SpiceError("no operating point")
+    monkeypatch.setattr(bench.pumpseeds, "seed_points", seed_points)
+    with pytest.raises(bench.spice.SpiceError):
+        bench.seed_bandwidths(FakeContext(), params, 2)
