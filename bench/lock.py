@@ -456,21 +456,37 @@ def step_settings(context):
     return (("trap", first, True),) + RETRY_SETTINGS
 
 
-def transistor_run(context, name, band, vctrl0, period, cycles, label):
-    """The whole IP from its DC point at vctrl0, run-in, then cycles compares."""
+def transistor_run(context, name, band, vctrl0, period, cycles, label, solution=None):
+    """The whole IP from its DC point at vctrl0, run-in, then cycles compares.
+
+    With solution, the DC point of another run, the first try starts its own
+    DC point from there, and the tries from zero follow. The result holds
+    this run's DC point under "solution".
+    """
     enable = STEP_START + STEP_RUN_IN * period
     periods = STEP_RUN_IN + cycles + 1
     stop = STEP_START + periods * period
     title = f"lock bench, transistors in lock, {label}, band {band}"
-    tries = [(name if attempt == 0 else f"{name}_retry{attempt}",
-              decks.step_deck(band, context.vdd, period, periods, vctrl0, enable, title, setting,
-                              STEP_START, f"{name}.txt"),
-              spice.setting_text(*setting))
-             for attempt, setting in enumerate(step_settings(context))]
+
+    def deck(setting, start=None):
+        return decks.step_deck(band, context.vdd, period, periods, vctrl0, enable, title, setting,
+                               STEP_START, f"{name}.txt", start)
+
+    settings = step_settings(context)
+    bodies = [(deck(setting), spice.setting_text(*setting)) for setting in settings]
+    if solution:
+        bodies.insert(0, (deck(settings[0], solution),
+                          spice.setting_text(*settings[0]) + " from the step run's DC point"))
+    tries = [(name if attempt == 0 else f"{name}_retry{attempt}", body, setting)
+             for attempt, (body, setting) in enumerate(bodies)]
     progress(f"{name} run: {label}, vctrl {vctrl0:.4f} V, {periods} periods ({stop * 1e9:.1f} ns)")
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run_tries(context, tries, timeout=LOOP_TIMEOUT)
+    used = spice.run_tries(context, tries, timeout=LOOP_TIMEOUT)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    try:
+        own = decks.start_nodes(decks.initial_solution((context.workdir / f"{used}.log").read_text()))
+    except ValueError as error:
+        raise spice.SpiceError(f"{used}: {error}") from error
     time, (tap0, tap12, clk_out, vctrl, current, _) = spice.read_table(
         context.workdir / f"{name}.txt", len(decks.STEP_PROBES))
     progress(f"{name} run: {time[-1] * 1e9:.1f} ns simulated in {cpu:.0f} CPU-s")
@@ -478,6 +494,7 @@ def transistor_run(context, name, band, vctrl0, period, cycles, label):
     # ngspice gives a source's current into its + node, so the supply draw is -i(Vdd)
     result = analyse_run(time, tap0, tap12, clk_out, -current, vctrl, context.vdd, period, enable)
     result.update({"vctrl0": vctrl0, "cpu_s": cpu, "cycles": periods, "time": time,
+                   "solution": own,
                    "vctrl": vctrl, "time_ns": (time[::20] * 1e9).tolist(),
                    "vctrl_v": vctrl[::20].tolist()})
     return result
@@ -541,9 +558,13 @@ def two_runs(context, params, period):
     # Long run, placed from the step run's end
     # The model's gain across the whole step is about 6% above the
     # transistors' at tt, so the long run is placed from the step run's last
-    # sample, which lies much nearer lock.
+    # sample, which lies much nearer lock. Its DC point starts from the step
+    # run's, because from zero under KLU it was not found at ss, 0.665 V,
+    # 125 C, passives 0.8, wire scale 2 and 400 MHz for a vctrl of 0.28 V or
+    # less.
     long_vctrl = long_start(params, band, *end_anchor(step, period, params.bias_tau))
-    long = transistor_run(context, "long", band, long_vctrl, period, LONG_CYCLES, "line long")
+    long = transistor_run(context, "long", band, long_vctrl, period, LONG_CYCLES, "line long",
+                          step["solution"])
     print(f"long_vctrl0_v = {long_vctrl:.5f}")
     print(f"long_cpu_s = {long['cpu_s']:.1f}")
     print(f"long_cycles = {long['cycles']}")

@@ -525,8 +525,12 @@ STEP_PROBES = ("v(xdut.tap0)", "v(xdut.tap12)", "v(clk_out)", "v(xdut.vctrl)", "
                "v(pfd_en)")
 
 
+STEP_SOURCES = ("vdd", "bias_en", "mult0", "mult1", "band0", "band1", "band2", "preset",
+                "pfd_en", "ref_src", "xdut.vctrl")
+
+
 def step_deck(band, vdd, period, cycles, vctrl0, enable, title, method=("trap", 3e-12, True),
-              start=REF_START, table="step.txt"):
+              start=REF_START, table="step.txt", solution=None):
     """The whole IP on transistors alone, started in lock with a phase step.
 
     The loop capacitor starts at vctrl0, the lock point of the settling run
@@ -548,7 +552,8 @@ def step_deck(band, vdd, period, cycles, vctrl0, enable, title, method=("trap", 
     KLU halves the CPU time of the whole IP, but the latches of the PFD's kit
     flip-flops can leave an operating point without a solution under it, so
     the default solver is the fallback. The reference starts at start, and
-    the probes go to table.
+    the probes go to table. solution holds node voltages of another run's
+    DC point that this one's begins from (.nodeset); vctrl keeps its .ic.
     """
     integration, max_step, klu = method
     stop = start + cycles * period
@@ -557,9 +562,11 @@ def step_deck(band, vdd, period, cycles, vctrl0, enable, title, method=("trap", 
     lines = [f"* {title}"]
     lines += top_netlist(band, vdd, reference, "0", pfd_en)
     lines += ["",
-              f".ic v(xdut.vctrl)={vctrl0:.6f}",
-              *transient(stop, max_step, f"method={integration}" + (" klu" if klu else ""),
-                         table, STEP_PROBES)]
+              f".ic v(xdut.vctrl)={vctrl0:.6f}"]
+    if solution:
+        lines += nodesets(solution, STEP_SOURCES)
+    lines += transient(stop, max_step, f"method={integration}" + (" klu" if klu else ""),
+                       table, STEP_PROBES)
     return "\n".join(lines)
 
 

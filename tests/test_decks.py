@@ -198,3 +198,14 @@ def test_step_deck_writes_its_own_table():
                            table="long.txt")
     assert "wrdata long.txt " in deck and "step.txt" not in deck
     assert ".ic v(xdut.vctrl)=0.290000" in deck
+
+
+def test_step_deck_starts_from_a_solution_but_keeps_its_own_vctrl():
+    solution = {"xdut.vctrl": 0.31, "vdd": 0.7, "ref_in": 1e-10, "q9": 0.7, "xdut.vbn": 0.41}
+    deck = decks.step_deck(2, 0.7, 1.5e-9, 14, 0.29, 6.5e-9, "step deck", solution=solution)
+    nodesets = [line for line in deck.splitlines() if line.startswith(".nodeset")]
+    assert nodesets == [".nodeset v(ref_in)=1e-10", ".nodeset v(q9)=0.7",
+                        ".nodeset v(xdut.vbn)=0.41"]
+    assert ".ic v(xdut.vctrl)=0.290000" in deck
+    assert deck.index(".nodeset") < deck.index(".tran")
+    assert ".nodeset" not in decks.step_deck(2, 0.7, 1.5e-9, 14, 0.29, 6.5e-9, "step deck")

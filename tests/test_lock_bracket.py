@@ -280,3 +280,52 @@ def test_end_anchor_reads_the_bias_of_the_last_pass():
     expected = 0.3 + (1e-3 / PERIOD) * (edges[-1] - PERIOD / 2 - tau)
     assert vctrl_seen == pytest.approx(expected, abs=2e-6)
     assert lock.end_anchor(run, PERIOD, 0.0)[0] == pytest.approx(expected + 0.5e-3, abs=2e-6)
+
+
+# ------------------------------------------------------------------------------
+# DC point of the long run
+# ------------------------------------------------------------------------------
+
+class Stop(Exception):
+    pass
+
+
+@pytest.fixture
+def captured_tries(monkeypatch, tmp_path):
+    """The tries that transistor_run hands to run_tries, at tt."""
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.include /pdk/7nm_TT.pm\n")
+
+    class Context:
+        vdd = VDD
+        workdir = tmp_path
+
+    Context.header = header
+    seen = []
+
+    def run_tries(context, tries, **options):
+        seen.extend(tries)
+        raise Stop
+    monkeypatch.setattr(lock.spice, "run_tries", run_tries)
+
+    def run(solution):
+        seen.clear()
+        with pytest.raises(Stop):
+            lock.transistor_run(Context(), "long", 2, 0.29, PERIOD, lock.LONG_CYCLES, "line long",
+                                solution)
+        return seen
+    return run
+
+
+def test_long_run_starts_from_the_step_runs_dc_point_then_from_zero(captured_tries):
+    tries = captured_tries({"q9": 0.7, "xdut.vctrl": 0.31})
+    names = [name for name, _, _ in tries]
+    assert names == ["long"] + [f"long_retry{k}" for k in range(1, len(tries))]
+    assert ".nodeset v(q9)=0.7" in tries[0][1] and "from the step run" in tries[0][2]
+    assert all(".nodeset" not in body for _, body, _ in tries[1:])
+    assert len(tries) == 2 + len(lock.RETRY_SETTINGS)
+
+
+def test_run_without_a_solution_starts_from_zero(captured_tries):
+    tries = captured_tries(None)
+    assert tries[0][0] == "long" and all(".nodeset" not in body for _, body, _ in tries)
