@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "bench"
 CELL = ROOT / "cells" / "tapsamp.sp"
+FLIP_FLOP = ROOT / "cells" / "tapsamp_ff.sp"
 spec = importlib.util.spec_from_file_location("sampler", BENCH / "sampler.py")
 sampler = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(sampler)
@@ -98,9 +99,9 @@ def test_deck_needs_thirteen_skews():
 # Cell
 # ------------------------------------------------------------------------------
 
-def cell_lines():
-    """Instance lines of the cell with continuations joined and comments dropped."""
-    text = CELL.read_text().replace("\n+", " ")
+def cell_lines(path=CELL):
+    """Instance lines of a cell with continuations joined and comments dropped."""
+    text = path.read_text().replace("\n+", " ")
     lines = [line.split("$")[0].strip() for line in text.splitlines()]
     return [line for line in lines if line and not line.startswith("*")]
 
@@ -122,20 +123,33 @@ def test_every_tap_drives_one_buffer_input_alone():
         assert fields[3] == f"tap{k}"
 
 
-def test_own_finfets_carry_their_mismatch():
-    devices = [line for line in cell_lines() if line.startswith("N")]
+def test_every_bit_has_one_flip_flop_on_the_shared_clock():
+    bits = [line.split() for line in cell_lines() if line.split()[-1] == "tapsamp_ff"]
+    assert [fields[1:-1] for fields in bits] == [
+        [f"data{k}", "clock", "clock_b", f"q{k}", "vdd", "vss"] for k in range(1, 14)]
+
+
+def test_flip_flop_ports():
+    header = next(line for line in cell_lines(FLIP_FLOP) if line.startswith(".subckt"))
+    assert header.split()[1:] == ["tapsamp_ff", "data", "clock", "clock_b", "q", "vdd", "vss"]
+
+
+@pytest.mark.parametrize("path", [CELL, FLIP_FLOP], ids=["tapsamp", "tapsamp_ff"])
+def test_own_finfets_carry_their_mismatch(path):
+    devices = [line for line in cell_lines(path) if line.startswith("N")]
     assert devices
     for line in devices:
         nfin = re.search(r"nfin=(\d+)", line).group(1)
         assert f"delvtrand={{dvt({nfin})}}" in line, line
 
 
-def test_no_multiplier_on_any_instance():
-    assert not any(re.search(r"\bm\s*=", line, re.IGNORECASE) for line in cell_lines())
+@pytest.mark.parametrize("path", [CELL, FLIP_FLOP], ids=["tapsamp", "tapsamp_ff"])
+def test_no_multiplier_on_any_instance(path):
+    assert not any(re.search(r"\bm\s*=", line, re.IGNORECASE) for line in cell_lines(path))
 
 
 @pytest.mark.parametrize("node", ["m", "mi", "s"])
 def test_latch_nodes_carry_capacitance(node):
-    caps = {line.split()[1] for line in cell_lines()
+    caps = {line.split()[1] for line in cell_lines(FLIP_FLOP)
             if line.startswith("C") and not line.startswith("Cw_")}
-    assert {f"{node}{k}" for k in range(1, 14)} <= caps
+    assert node in caps
