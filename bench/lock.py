@@ -115,6 +115,9 @@ def compile_logic(folder, band):
 # Operating point
 # ------------------------------------------------------------------------------
 
+STANDBY_SETTLED = 0.05      # supply change over the second half of the standby run
+
+
 def operating_point(context, band):
     """DC point of the whole IP in reset, and its pump against the pump alone."""
     deck = decks.operating_deck(band, context.vdd, f"lock bench, operating point in band {band}")
@@ -139,6 +142,32 @@ def operating_point(context, band):
         raise spice.SpiceError(f"operating point: {worst} is {deviation * 1e3:.1f} mV off the pump alone")
     if figures["op_ref_lost"] < 0.9 * context.vdd:
         raise spice.SpiceError("operating point: ref_lost is low with the reference held")
+    standby_point(context)
+    return figures
+
+
+def standby_point(context):
+    """Supply of the whole IP as the logic leaves it with the reference stopped.
+
+    The sequencer is in reset (band 0, preset high, pfd_en low) and bias_en is
+    low, because ref_lost clears both.
+    """
+    deck = decks.standby_deck(context.vdd, "lock bench, reference stopped, bias off")
+    _, figures = spice.run(context, "standby", deck)
+    names = ("standby_vctrl", "standby_clk_out", "standby_ref_lost", "standby_idd",
+             "standby_idd_half")
+    for name in names:
+        if name not in figures:
+            raise spice.SpiceError(f"standby point: {name} was not printed")
+    if figures["standby_ref_lost"] < 0.9 * context.vdd:
+        raise spice.SpiceError("standby point: ref_lost fell with the reference held")
+    drift = abs(figures["standby_idd"] - figures["standby_idd_half"])
+    if drift > max(STANDBY_SETTLED * figures["standby_idd"], 0.5e-6):
+        raise spice.SpiceError(f"standby point: supply still moving, {drift * 1e6:.2f} uA "
+                               "over the second half of the run")
+    print(f"standby_vctrl_v = {figures['standby_vctrl']:.4f}")
+    print(f"standby_clk_out_v = {figures['standby_clk_out']:.4f}")
+    print(f"standby_idd_ua = {figures['standby_idd'] * 1e6:.1f}")
     return figures
 
 

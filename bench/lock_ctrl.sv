@@ -2,9 +2,9 @@
 // lock_ctrl.sv : control logic as the lock bench runs it
 // =============================================================================
 // d_cosim top for the transistor lock run. Every bridge output sits at 0 V at
-// the operating point, before the logic has run, so preset and bias_en leave
-// inverted and the deck's bridges invert them back. The operating point then
-// sees the reset values of both (high).
+// the operating point, before the logic has run, so preset leaves inverted
+// and the deck's bridge inverts it back. The operating point then sees the
+// reset values: preset high, bias_en and the rest low.
 
 `timescale 1ps / 1ps
 
@@ -16,7 +16,7 @@ module lock_ctrl #(
   input  logic [13:1] q,
   input  logic        ref_lost,
   output logic        preset_n,
-  output logic        bias_en_n,
+  output logic        bias_en,
   output logic        pfd_en,
   output logic [2:0]  band,
   output logic [1:0]  mult,
@@ -30,7 +30,7 @@ module lock_ctrl #(
   logic [1:0] reg_addr;
   logic [7:0] reg_wdata;
   logic [7:0] reg_rdata;
-  logic       preset, bias_en;
+  logic       preset;
   logic [3:0] cycle;
 
   phasemult_ctrl ctrl (
@@ -51,8 +51,7 @@ module lock_ctrl #(
     .cal_fail  (cal_fail)
   );
 
-  assign preset_n  = !preset;
-  assign bias_en_n = !bias_en;
+  assign preset_n = !preset;
 
   // ---------------------------------------------------------------------------
   // Register writes

@@ -2,9 +2,10 @@
 # ==============================================================================
 # pumpstart.py : charge pump settling from a supply ramp
 # ==============================================================================
-"""Pump mismatch and its settling time from power-up and vctrl steps.
+"""Pump mismatch and its settling time from power-up, vctrl steps and a bias restart.
 
-Prints mismatch_pct once for each vctrl level and the worst settle_ns.
+Prints mismatch_pct once for each vctrl level and for the restart, and the
+worst settle_ns of them all.
 """
 import argparse
 import resource
@@ -22,6 +23,7 @@ HOLD      = 150e-9     # time at each level
 SENSE     = 3e-9       # end of each level, up switch off to read I_dn
 TOLERANCE = 0.5        # percentage points of I_dn
 LEVELS    = ("vhi", "vlo", "mid", "vhi")
+RESTART   = 2e-9       # bias_en rise in the restart deck
 
 
 class SettleError(ValueError):
@@ -74,6 +76,45 @@ def deck(vdd, levels, probes=()):
              ".control",
              "run",
              f"wrdata pumpstart.txt {saves}",
+             "echo spice_done",
+             ".endc",
+             ".end", ""]
+    return "\n".join(lines), stop
+
+
+def restart_deck(vdd, vhi, probes=()):
+    """Bias and pump from the DC point with bias_en low, then bias_en rising.
+
+    With the bias off the control window is off too, so the preset switch
+    holds vctrl at vss. vctrl is stepped to vhi as bias_en rises, as the
+    preset switch does once the window is back. Both pump switches stay on
+    except to read I_dn at the end.
+    """
+    stop = RESTART + HOLD
+    off = stop - SENSE
+
+    def pwl(points):
+        return "pwl(" + " ".join(f"{t:.5e} {v:.5f}" for t, v in points) + ")"
+
+    up = [(0.0, vdd), (off, vdd), (off + 20e-12, 0.0)]
+    upb = [(time, vdd - value) for time, value in up]
+    saves = " ".join(["i(Vctrl)"] + [f"v({net})" for net in probes])
+    lines = ["* pump start-up bench, bias restart",
+             f"Vdd   vdd   0 {vdd:.4f}",
+             "Vss   vss   0 0",
+             f"Ven   en    0 {pwl([(0.0, 0.0), (RESTART, 0.0), (RESTART + 20e-12, vdd)])}",
+             f"Vctrl vctrl 0 {pwl([(0.0, 0.0), (RESTART, 0.0), (RESTART + EDGE, vhi)])}",
+             f"Vup   up    0 {pwl(up)}",
+             f"Vupb  upb   0 {pwl(upb)}",
+             "",
+             "xbias vctrl en vbn vbp icp vlo vhi vdd vss bias",
+             "xcp   up upb vdd vss icp vctrl vdd vss cp",
+             "",
+             f".tran 10p {stop:.5e} 0 50p",
+             ".options method=gear",
+             ".control",
+             "run",
+             f"wrdata restart.txt {saves}",
              "echo spice_done",
              ".endc",
              ".end", ""]
@@ -161,9 +202,18 @@ def main(argv=None):
         raise spice.SpiceError(f"transient ended at {time[-1]:.3e} s, before {stop:.3e} s")
 
     results = figures(time, waves[0], levels)
+
+    # Bias restart
+    text, stop = restart_deck(context.vdd, high, args.probe)
+    spice.run(context, "restart", text)
+    time, waves = spice.read_table(context.workdir / "restart.txt", 1 + len(args.probe))
+    if time[-1] < stop * 0.999:
+        raise spice.SpiceError(f"restart transient ended at {time[-1]:.3e} s, before {stop:.3e} s")
+    results.append(level_figures(time, waves[0], RESTART))
+
     print(f"vlo_v = {low:.4f}")
     print(f"vhi_v = {high:.4f}")
-    for name, (mismatch, settle, down) in zip(LEVELS, results):
+    for name, (mismatch, settle, down) in zip(LEVELS + ("restart",), results):
         print(f"idn_{name}_ua = {down * 1e6:.3f}")
         print(f"settle_{name}_ns = {settle * 1e9:.2f}")
     for mismatch, _, _ in results:

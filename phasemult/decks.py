@@ -280,19 +280,19 @@ def pwl(points, vdd):
     return "pwl(" + " ".join(f"{t:.5e} {level * vdd:.4f}" for t, level in points) + ")"
 
 
-def top_netlist(band, vdd, reference, preset, pfd_en):
-    """Sources, the IP and its loads. reference, preset and pfd_en are PWL texts.
+def top_netlist(band, vdd, reference, preset, pfd_en, bias_en=None):
+    """Sources, the IP and its loads. reference, preset, pfd_en and bias_en are PWL texts.
 
-    The control pins stand in for the logic's outputs and start at its reset
-    values, so that the DC point is the one the part reaches by itself. With
-    preset None the deck drives no control pin, and the logic must.
+    The control pins stand in for the logic's outputs. With preset None the
+    deck drives no control pin, and the logic must. bias_en defaults to
+    vdd, the level that the logic holds while the reference runs.
     """
     bits = [(band >> k) & 1 for k in range(3)]
     phases = " ".join(f"ph{k}" for k in range(12))
     high = f"{vdd:.4f}"
     lines = [f"Vdd     vdd     0 {high}"]
     if preset is not None:
-        lines += [f"Vbiasen bias_en 0 {high}",
+        lines += [f"Vbiasen bias_en 0 {high if bias_en is None else bias_en}",
                   "Vmult0  mult0   0 0",
                   "Vmult1  mult1   0 0"]
         lines += [f"Vband{k}  band{k}   0 {high if bit else 0}" for k, bit in enumerate(bits)]
@@ -314,7 +314,7 @@ def top_netlist(band, vdd, reference, preset, pfd_en):
 
 
 def operating_deck(band, vdd, title):
-    """DC point of the whole IP with the reference held low and the logic in reset."""
+    """DC point of the whole IP with the reference held low and the bias on."""
     lines = [f"* {title}"]
     lines += top_netlist(band, vdd, "0", f"{vdd:.4f}", "0")
     figures = {"op_vctrl": "v(xdut.vctrl)", "op_x": "v(xdut.x)", "op_clk_out": "v(clk_out)",
@@ -325,6 +325,48 @@ def operating_deck(band, vdd, title):
               *[f"let {name} = {vector}" for name, vector in figures.items()],
               "print " + " ".join(figures),
               "print all",
+              "echo spice_done",
+              ".endc",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+STANDBY_OFF = 100e-12    # bias_en falls
+STANDBY_STOP = 20e-9     # end of the run, the supply is averaged over its last ns
+
+
+def standby_deck(vdd, title):
+    """The whole IP turning its bias off with the reference held, as ref_lost leaves it.
+
+    The run starts from the DC point with the bias on and the sequencer in
+    reset (band 0, preset high, pfd_en low), and bias_en falls at
+    STANDBY_OFF. With the bias off, most nodes of the line are held by
+    leakage alone, and no DC solution was found for them at tt and ss, so
+    the supply is read at the end of a transient. It is averaged over the
+    last ns and over the ns ending at half the run, to show that it has
+    settled.
+    """
+    bias_en = pwl([(0, 1), (STANDBY_OFF, 1), (STANDBY_OFF + EDGE, 0)], vdd)
+    lines = [f"* {title}"]
+    lines += top_netlist(0, vdd, "0", f"{vdd:.4f}", "0", bias_en)
+    half = STANDBY_STOP / 2
+    measures = {"standby_idd": (STANDBY_STOP - 1e-9, STANDBY_STOP),
+                "standby_idd_half": (half - 1e-9, half)}
+    lines += ["",
+              f".tran 1p {STANDBY_STOP:.4e} 0 200p",
+              ".options method=gear",
+              ".save i(Vdd) v(xdut.vctrl) v(clk_out) v(ref_lost)",
+              ".control",
+              "run",
+              *[f"meas tran {name}_neg avg i(Vdd) from={start:.4e} to={stop:.4e}"
+                for name, (start, stop) in measures.items()],
+              *[f"let {name} = -{name}_neg" for name in measures],
+              f"meas tran standby_vctrl find v(xdut.vctrl) at={STANDBY_STOP:.4e}",
+              f"meas tran standby_clk_out find v(clk_out) at={STANDBY_STOP:.4e}",
+              f"meas tran standby_ref_lost min v(ref_lost) from={STANDBY_OFF:.4e} "
+              f"to={STANDBY_STOP:.4e}",
+              "print " + " ".join([*measures, "standby_vctrl", "standby_clk_out",
+                                   "standby_ref_lost"]),
               "echo spice_done",
               ".endc",
               ".end", ""]
@@ -385,17 +427,20 @@ def transient(stop, max_step, options, table, probes, save=True):
                     "echo spice_done", ".endc", ".end", ""]
 
 
-REFLOSS_PROBES = ("v(ref_buf)", "v(ref_lost)", "v(clk_out)", "i(Vdd)", "v(xdut.x)")
+REFLOSS_PROBES = ("v(ref_buf)", "v(ref_lost)", "v(clk_out)", "i(Vdd)", "v(xdut.x)", "v(bias_en)")
 
 
-def refloss_deck(band, vdd, period, cycles, level, tail, hold, title,
+def refloss_deck(vdd, period, cycles, level, tail, hold, title, program,
                  method=("trap", 3e-12, True)):
-    """The IP in preset with a reference that runs for cycles periods and stops.
+    """The IP and its logic with a reference that runs for cycles periods and stops.
 
-    level is the level the reference stops at (0 or 1). The run ends hold
-    seconds after ref_lost rises, or tail seconds after the last period if
-    it never does, which leaves the stop condition unmet. Step and solver
-    are those of the step deck.
+    The logic (program, the compiled lock_ctrl top) drives every control pin
+    from its reset state, so bias_en is low at the DC point, rises once the
+    sequencer leaves reset, and falls again when ref_lost rises. level is
+    the level the reference stops at (0 or 1). The run ends hold seconds
+    after ref_lost rises, or tail seconds after the last period if it never
+    does, which leaves the stop condition unmet. Step and solver are those
+    of the step deck.
     """
     integration, max_step, klu = method
     points = reference_edges(period, cycles)
@@ -403,10 +448,11 @@ def refloss_deck(band, vdd, period, cycles, level, tail, hold, title,
     if level:
         points.append((stop + EDGE, 1))
     lines = [f"* {title}"]
-    lines += top_netlist(band, vdd, pwl(points, vdd), f"{vdd:.4f}", "0")
+    lines += top_netlist(0, vdd, pwl(points, vdd), None, None)
+    lines += ["", *logic_controls(vdd, program)]
     lines += ["",
               f".tran 1p {stop + tail:.5e} 0 {max_step:.3e}",
-              f".options method={integration}" + (" klu" if klu else ""),
+              f".options method={integration} xtrtol=7" + (" klu" if klu else ""),
               ".save " + " ".join(REFLOSS_PROBES),
               ".control",
               f"stop when time > {stop:.5e} when v(ref_lost) > {vdd / 2:.4f}",
@@ -427,8 +473,8 @@ LOCK_PROBES = ("v(xdut.tap0)", "v(xdut.tap12)", "v(clk_out)", "v(xdut.vctrl)", "
 
 # Logic ports in the order of the d_cosim top, vectors most significant first
 LOGIC_INPUTS = ("ref_buf", "rst_n", *[f"q{k}" for k in range(TAPS - 1, 0, -1)], "ref_lost")
-LOGIC_INVERTED = ("preset", "bias_en")
-LOGIC_OUTPUTS = ("pfd_en", "band2", "band1", "band0", "mult1", "mult0", "locked", "cal_fail")
+LOGIC_INVERTED = ("preset",)
+LOGIC_OUTPUTS = ("bias_en", "pfd_en", "band2", "band1", "band0", "mult1", "mult0", "locked", "cal_fail")
 LOGIC_DRIVE = 200           # ohms, output drive of the logic into the analog pins
 RESET_RELEASE = 1e-9        # rst_n rises before the reference starts
 
@@ -438,8 +484,9 @@ def logic_controls(vdd, program):
 
     program is the compiled lock_ctrl top. Every bridge output sits at its low
     level at the operating point, before the logic has run, and lock_ctrl
-    gives preset and bias_en inverted, so the operating point sees the logic's
-    reset values: preset and bias_en high, everything else low.
+    gives preset inverted, so the operating point sees the logic's reset
+    values: preset high, everything else low. bias_en is low there because
+    ref_lost holds the sequencer in reset while the reference is held.
     """
     half = vdd / 2
     inputs = " ".join(LOGIC_INPUTS)

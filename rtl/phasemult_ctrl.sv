@@ -31,8 +31,10 @@ module phasemult_ctrl (
   // Resets
   // ---------------------------------------------------------------------------
   // ref_lost clears the sequencer at once, with no reference edge, and its
-  // release waits for two edges of the returning reference. The registers
-  // see rst_n alone so that CTRL and TEST survive a lost reference.
+  // release waits for two edges of the returning reference. The sequencer's
+  // reset also turns the bias down, so the stopped part draws little supply.
+  // The registers see rst_n alone so that CTRL and TEST survive a lost
+  // reference.
 
   phasemult_reset_sync regs_reset (
     .clk    (clk),
@@ -83,6 +85,7 @@ module phasemult_ctrl (
     .in_window     (in_window),
     .state         (state),
     .band          (band),
+    .bias_en       (bias_en),
     .preset        (preset),
     .pfd_en        (pfd_en),
     .locked        (locked),
@@ -109,7 +112,5 @@ module phasemult_ctrl (
     .short_counts  (short_counts),
     .restart       (restart)
   );
-
-  assign bias_en = enable;
 
 endmodule

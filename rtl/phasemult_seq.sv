@@ -18,6 +18,7 @@ module phasemult_seq
   input  logic       in_window,
   output logic [2:0] state,
   output logic [2:0] band,
+  output logic       bias_en,
   output logic       preset,
   output logic       pfd_en,
   output logic       locked,
@@ -189,7 +190,9 @@ module phasemult_seq
   // Registers
   // ---------------------------------------------------------------------------
   // Outputs are decoded from the next state and registered, so the analog
-  // controls never see a decode glitch.
+  // controls never see a decode glitch. The reset clears bias_en along with
+  // the rest, so a lost reference turns the bias down without a clock edge,
+  // and the first edge after the release turns it on as STATE_BIAS starts.
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -201,6 +204,7 @@ module phasemult_seq
       votes     <= '0;
       failures  <= '0;
       lost      <= 1'b0;
+      bias_en   <= 1'b0;
       preset    <= 1'b1;
       pfd_en    <= 1'b0;
       locked    <= 1'b0;
@@ -214,6 +218,7 @@ module phasemult_seq
       votes     <= votes_next;
       failures  <= failures_next;
       lost      <= lost_next;
+      bias_en   <= enable;
       preset    <= state_next != STATE_LOCKING && state_next != STATE_LOCKED;
       pfd_en    <= state_next == STATE_LOCKING || state_next == STATE_LOCKED;
       locked    <= state_next == STATE_LOCKED;

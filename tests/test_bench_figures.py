@@ -255,6 +255,44 @@ def test_refloss_with_a_trip_while_running_fails():
         refloss.analyse(*loss_waves(early=4.2e-9), VDD)
 
 
+def bias_wave(t, on, off):
+    """bias_en from low to high at on and back to low at off, None for never."""
+    wave = np.zeros_like(t)
+    if on is not None:
+        wave += ramp(t, on, True)
+    if off is not None:
+        wave -= ramp(t, off, True)
+    return VDD * np.clip(wave, 0, 1)
+
+
+@pytest.mark.parametrize("delay", [0.1e-9, 0.6e-9])
+def test_refloss_bias_turns_off_after_ref_lost(delay):
+    t, ref, lost, out, supply = loss_waves(detect=17e-9)
+    rise = REF_EDGES[-1] + 17e-9
+    result = refloss.analyse(t, ref, lost, out, supply, VDD,
+                             bias_wave(t, REF_EDGES[-1], rise + delay))
+    assert result["bias_off_ns"] == pytest.approx(delay * 1e9, abs=0.01)
+
+
+def test_refloss_bias_left_on_fails():
+    t, ref, lost, out, supply = loss_waves()
+    with pytest.raises(measure.MeasureError):
+        refloss.analyse(t, ref, lost, out, supply, VDD, bias_wave(t, REF_EDGES[-1], None))
+
+
+def test_refloss_bias_never_on_fails():
+    t, ref, lost, out, supply = loss_waves()
+    with pytest.raises(measure.MeasureError):
+        refloss.analyse(t, ref, lost, out, supply, VDD, bias_wave(t, None, None))
+
+
+def test_refloss_bias_off_before_ref_lost_fails():
+    t, ref, lost, out, supply = loss_waves(detect=17e-9)
+    early = REF_EDGES[-1] + 5e-9
+    with pytest.raises(measure.MeasureError):
+        refloss.analyse(t, ref, lost, out, supply, VDD, bias_wave(t, REF_EDGES[-1], early))
+
+
 def test_refloss_run_too_short_after_detection_fails():
     with pytest.raises(measure.MeasureError):
         refloss.analyse(*loss_waves(detect=17e-9, stop=25e-9), VDD)

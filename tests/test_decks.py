@@ -56,16 +56,16 @@ def test_reference_runs_then_holds_low():
 
 
 def test_refloss_deck_holds_the_reference_high():
-    deck = decks.refloss_deck(0, 0.7, 1.5e-9, 3, 1, 30e-9, 3e-9, "t")
+    deck = decks.refloss_deck(0.7, 1.5e-9, 3, 1, 30e-9, 3e-9, "t", "/run/ctl.vvp")
     source = next(line for line in deck.splitlines() if line.startswith("Vref"))
     assert source.rstrip(")").split()[-1] == "0.7000"
-    deck = decks.refloss_deck(0, 0.7, 1.5e-9, 3, 0, 30e-9, 3e-9, "t")
+    deck = decks.refloss_deck(0.7, 1.5e-9, 3, 0, 30e-9, 3e-9, "t", "/run/ctl.vvp")
     source = next(line for line in deck.splitlines() if line.startswith("Vref"))
     assert source.rstrip(")").split()[-1] == "0.0000"
 
 
 def test_refloss_deck_stops_after_the_reference_and_ref_lost():
-    deck = decks.refloss_deck(0, 0.7, 1.5e-9, 3, 0, 30e-9, 3e-9, "t")
+    deck = decks.refloss_deck(0.7, 1.5e-9, 3, 0, 30e-9, 3e-9, "t", "/run/ctl.vvp")
     stop = decks.REF_START + 3 * 1.5e-9
     first = next(line for line in deck.splitlines() if line.startswith("stop when"))
     assert first == f"stop when time > {stop:.5e} when v(ref_lost) > 0.3500"
@@ -98,7 +98,7 @@ def test_logic_ports_follow_the_harness_order():
     assert inputs[-2:] == ["q1", "ref_lost"]
     cosim = next(line for line in deck.splitlines() if line.startswith("alogic "))
     outputs = cosim.split("[")[2].split("]")[0].split()
-    assert outputs[:3] == ["d_preset_n", "d_bias_en_n", "d_pfd_en"]
+    assert outputs[:3] == ["d_preset_n", "d_bias_en", "d_pfd_en"]
     assert outputs[3:6] == ["d_band2", "d_band1", "d_band0"]
 
 
@@ -198,3 +198,49 @@ def test_step_deck_writes_its_own_table():
                            table="long.txt")
     assert "wrdata long.txt " in deck and "step.txt" not in deck
     assert ".ic v(xdut.vctrl)=0.290000" in deck
+
+
+# ------------------------------------------------------------------------------
+# Stopped reference
+# ------------------------------------------------------------------------------
+
+def test_standby_deck_turns_the_bias_off_from_the_operating_point():
+    deck = decks.standby_deck(0.7, "t")
+    source = next(line for line in deck.splitlines() if line.startswith("Vbiasen"))
+    values = [float(v) for v in source.split("pwl(")[1].rstrip(")").split()]
+    assert values[:2] == [0, 0.7]
+    assert values[-2:] == [pytest.approx(decks.STANDBY_OFF + decks.EDGE), 0]
+    assert "uic" not in deck and ".ic" not in deck
+    assert "let standby_idd = -standby_idd_neg" in deck
+    assert f"from={decks.STANDBY_STOP - 1e-9:.4e} to={decks.STANDBY_STOP:.4e}" in deck
+
+
+def test_standby_deck_holds_the_sequencer_in_reset():
+    deck = decks.standby_deck(0.7, "t").splitlines()
+    assert "Vpreset preset  0 0.7000" in deck
+    assert "Vpfden  pfd_en  0 0" in deck
+    assert all(f"Vband{k}  band{k}   0 0" in deck for k in range(3))
+    assert "Vref    ref_src 0 0" in deck
+
+
+def test_operating_deck_keeps_the_bias_on():
+    deck = decks.operating_deck(0, 0.7, "t")
+    assert "Vbiasen bias_en 0 0.7000" in deck.splitlines()
+    assert "let op_idd = -i(Vdd)" in deck
+
+
+def test_refloss_deck_leaves_the_control_pins_to_the_logic():
+    deck = decks.refloss_deck(0.7, 1.5e-9, 3, 0, 30e-9, 3e-9, "t", "/run/ctl.vvp")
+    sources = [line.split()[1] for line in deck.splitlines() if line.startswith("V")]
+    for pin in ("preset", "pfd_en", "bias_en", "band0", "mult0"):
+        assert pin not in sources
+        assert f"Rlogic_{pin} {pin}_drive {pin}" in deck
+    assert "v(bias_en)" in deck
+
+
+def test_bias_en_leaves_the_logic_low_at_the_operating_point():
+    deck = decks.lock_deck(0.7, 1.5e-9, 10, "t", "/run/ctl.vvp")
+    bridge = next(line for line in deck.splitlines() if line.startswith("alogic_out"))
+    assert "bias_en_drive" in bridge
+    model = next(line for line in deck.splitlines() if "from_logic dac_bridge" in line)
+    assert "out_low=0 " in model

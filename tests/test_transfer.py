@@ -180,3 +180,29 @@ def test_short_or_garbled_waveform_fails():
     current[5000] = np.inf
     with pytest.raises(pumpstart.SettleError):
         pumpstart.level_figures(t, current, START, HOLD, SENSE)
+
+
+def pwl_points(deck, source):
+    line = next(line for line in deck.splitlines() if line.startswith(source + " "))
+    values = [float(v) for v in line.split("pwl(")[1].rstrip(")").split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def test_restart_deck_starts_with_the_bias_off():
+    deck, stop = pumpstart.restart_deck(0.7, 0.33)
+    enable = pwl_points(deck, "Ven")
+    assert enable[0] == (0.0, 0.0)
+    assert enable[1] == (pumpstart.RESTART, 0.0)
+    assert enable[-1][1] == pytest.approx(0.7)
+    control = pwl_points(deck, "Vctrl")
+    assert control[0] == (0.0, 0.0)
+    assert control[-1] == (pytest.approx(pumpstart.RESTART + pumpstart.EDGE), pytest.approx(0.33))
+    assert stop == pytest.approx(pumpstart.RESTART + pumpstart.HOLD)
+    assert "uic" not in deck
+
+
+def test_restart_deck_reads_i_dn_at_the_end():
+    deck, stop = pumpstart.restart_deck(0.7, 0.33)
+    up = pwl_points(deck, "Vup")
+    assert up[0][1] == pytest.approx(0.7)
+    assert up[-1] == (pytest.approx(stop - pumpstart.SENSE + 20e-12), 0.0)

@@ -26,6 +26,7 @@ FAIL_HOLD = 1000
 
 ADDR_CTRL, ADDR_TEST, ADDR_STATUS, ADDR_LOSS = range(4)
 STATE_RESET = 0
+STATE_BIAS = 1
 STATE_SEARCH = 2
 STATE_LOCKING = 4
 CTRL_ENABLE = 0x01
@@ -47,7 +48,7 @@ class Harness:
         self.before_step = None
         self.count = 0
         self.locked, self.cal_fail, self.lines, self.status, self.bands = [], [], [], [], []
-        self.presets, self.pfd_ens, self.vctrls = [], [], []
+        self.presets, self.pfd_ens, self.vctrls, self.bias_ens = [], [], [], []
 
     def retune(self, period):
         self.period = period
@@ -79,6 +80,7 @@ class Harness:
             self.status.append(int(dut.reg_rdata.value))
             self.presets.append(preset)
             self.pfd_ens.append(pfd_en)
+            self.bias_ens.append(int(dut.bias_en.value))
             self.vctrls.append(float(out["vctrl"]))
 
             for name, value in self.at_fall.items():
@@ -89,7 +91,7 @@ class Harness:
 
     def clear(self):
         for trace in (self.locked, self.cal_fail, self.lines, self.status, self.bands,
-                      self.presets, self.pfd_ens, self.vctrls):
+                      self.presets, self.pfd_ens, self.vctrls, self.bias_ens):
             trace.clear()
 
     async def run_until(self, condition, limit):
@@ -464,12 +466,14 @@ async def missing_reference(dut):
     await harness.expect_lock(band)
 
     # Clock stopped low, then ref_lost with no edge
+    assert int(dut.bias_en.value) == 1, "bias off in lock"
     dut.ref_lost.value = 1
     await Timer(50, "ps")
     assert int(dut.locked.value) == 0, "lock held without a reference"
     assert int(dut.preset.value) == 1 and int(dut.pfd_en.value) == 0
+    assert int(dut.bias_en.value) == 0, "bias left on without a reference"
     await Timer(20, "ns")
-    assert int(dut.locked.value) == 0
+    assert int(dut.locked.value) == 0 and int(dut.bias_en.value) == 0
 
     # Reference back, detector clears after a few edges
     await harness.cycle(3)
@@ -479,6 +483,61 @@ async def missing_reference(dut):
     await harness.expect_lock(band)
     assert await harness.read(ADDR_CTRL) == ctrl, "CTRL lost with the reference"
     assert int(dut.mult.value) == 2
+
+
+def bias_restart(states, bias_ens):
+    """Cycles of STATE_BIAS with the bias on, from the first cycle with the bias on.
+
+    The bias must come on with the sequencer in STATE_BIAS, stay on from then,
+    and the band search must follow that state directly.
+    """
+    assert 1 in bias_ens, "bias never came back on"
+    first = bias_ens.index(1)
+    assert all(bias_ens[first:]), "bias dropped again after the restart"
+    assert states[first] == STATE_BIAS, f"bias came on in state {states[first]}, not BIAS"
+    assert all(state == STATE_RESET for state in states[:first]), \
+        "sequencer ran with the bias off"
+    assert STATE_SEARCH in states[first:], "band search never started"
+    search = states.index(STATE_SEARCH, first)
+    assert all(state == STATE_BIAS for state in states[first:search]), \
+        "a state other than BIAS came between the bias and the band search"
+    return search - first
+
+
+@cocotb.test()
+async def lost_reference_bias(dut):
+    period = 1 / 533e6
+    band = checks.expected_band(PARAMS, period)
+    harness = Harness(dut, period)
+    await harness.start()
+    await harness.expect_lock(band)
+    assert all(harness.bias_ens[-HOLD:]), "bias off while locked"
+
+    # Turn-down with the clock stopped high, no edge
+    dut.clk.value = 1
+    await Timer(200, "ps")
+    dut.ref_lost.value = 1
+    await Timer(10, "ps")
+    assert int(dut.bias_en.value) == 0, "bias left on with ref_lost high"
+    await Timer(50, "ns")
+    assert int(dut.bias_en.value) == 0, "bias came back without a reference"
+    dut.clk.value = 0
+    await Timer(harness.low_ps, "ps")
+
+    # Detector still high over the first edges of the returning reference
+    harness.clear()
+    await harness.cycle(3)
+    assert not any(harness.bias_ens), "bias on while ref_lost is high"
+    harness.at_fall = {"ref_lost": 0}
+    await harness.cycle()
+    harness.clear()
+    await harness.expect_lock(band)
+
+    states = [status >> 5 for status in harness.status]
+    count = bias_restart(states, harness.bias_ens)
+    settle = CONSTANTS["BIAS_SETTLE_CYCLES"]
+    assert count == settle, f"bias on for {count} cycles before the search, not {settle}"
+    harness.log(f"bias back on, {count} cycles of BIAS before the band search")
 
 
 # ------------------------------------------------------------------------------
