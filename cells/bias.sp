@@ -67,7 +67,19 @@ Rdeg   src   vss   {3.5k*rspread}
 Ncpn   vbn   vg    vdd   vdd  pmos_slvt nfin=640 l=200n delvtrand={dvt(640)}    $ 4x the master, for the doubled stages
 Ndio   ndr   vbn   vss   vss  nmos_slvt nfin=24  l=40n  delvtrand={dvt(24)}     $ 1/4 of a stage's starving device
 Rndr   vbn   ndr   {420*rspread}
-Nbnof  vbn   enb   vss   vss  nmos_lvt  nfin=4          delvtrand={dvt(4)}
+
+* ------------------------------------------------------------------------------
+* Standby trickle
+* ------------------------------------------------------------------------------
+* With en low a few uA still run in both stage diodes. Each starving device
+* then carries four times that, which holds every node of the line at its
+* rail against the leakage of the switches. With the starving devices fully
+* off the taps drifted to mid-supply in 60 ns at ss and 125 C, and every
+* block behind the taps drew crowbar current.
+Ntrn   trn   en    vdd   vdd  pmos_lvt  nfin=1          delvtrand={dvt(1)}
+Rtrn   trn   vbn   {150k*rspread}                                               $ about 3 uA
+Ntrp   trp   enb   vss   vss  nmos_lvt  nfin=1          delvtrand={dvt(1)}
+Rtrp   vbp   trp   {150k*rspread}
 
 * ------------------------------------------------------------------------------
 * PMOS stage bias
@@ -77,7 +89,6 @@ Nmx    mx    mx    vss   vss  nmos_slvt nfin=96  l=200n delvtrand={dvt(96)}
 Nmxof  mx    enb   vss   vss  nmos_lvt  nfin=1          delvtrand={dvt(1)}
 Ncpp   vbp   mx    vss   vss  nmos_slvt nfin=192 l=200n delvtrand={dvt(192)}    $ 4x the master
 Npdio  vbp   vbp   vdd   vdd  pmos_slvt nfin=40  l=40n  delvtrand={dvt(40)}     $ 1/4 of a stage's starving device
-Nbpof  vbp   en    vdd   vdd  pmos_lvt  nfin=4          delvtrand={dvt(4)}
 
 * ------------------------------------------------------------------------------
 * Pump bias
@@ -129,6 +140,8 @@ Cw_mx    mx    vss {cw}
 Cw_vbn   vbn   vss {cw}
 Cw_vbp   vbp   vss {cw}
 Cw_icp   icp   vss {cw}
+Cw_trn   trn   vss {cw}
+Cw_trp   trp   vss {cw}
 Cw_dtop  dtop  vss {cw}
 Cw_vhi   vhi   vss {cw}
 Cw_vlo   vlo   vss {cw}

@@ -332,7 +332,8 @@ def operating_deck(band, vdd, title):
 
 
 STANDBY_OFF = 100e-12    # bias_en falls
-STANDBY_STOP = 20e-9     # end of the run, the supply is averaged over its last ns
+STANDBY_STOP = 200e-9    # end of the run
+STANDBY_WINDOW = 10e-9   # supply averaged over this much before the end and half-way
 
 
 def standby_deck(vdd, title):
@@ -342,22 +343,23 @@ def standby_deck(vdd, title):
     reset (band 0, preset high, pfd_en low), and bias_en falls at
     STANDBY_OFF. With the bias off, most nodes of the line are held by
     leakage alone, and no DC solution was found for them at tt and ss, so
-    the supply is read at the end of a transient. It is averaged over the
-    last ns and over the ns ending at half the run, to show that it has
-    settled.
+    the supply is read at the end of a transient. It is averaged over
+    STANDBY_WINDOW before the end and before half the run, to show that it
+    has settled.
     """
     bias_en = pwl([(0, 1), (STANDBY_OFF, 1), (STANDBY_OFF + EDGE, 0)], vdd)
     lines = [f"* {title}"]
     lines += top_netlist(0, vdd, "0", f"{vdd:.4f}", "0", bias_en)
     half = STANDBY_STOP / 2
-    measures = {"standby_idd": (STANDBY_STOP - 1e-9, STANDBY_STOP),
-                "standby_idd_half": (half - 1e-9, half)}
+    measures = {"standby_idd": (STANDBY_STOP - STANDBY_WINDOW, STANDBY_STOP),
+                "standby_idd_half": (half - STANDBY_WINDOW, half)}
     lines += ["",
-              f".tran 1p {STANDBY_STOP:.4e} 0 200p",
+              f".tran 1p {STANDBY_STOP:.4e} 0 1n",
               ".options method=gear",
-              ".save i(Vdd) v(xdut.vctrl) v(clk_out) v(ref_lost)",
+              ".save i(Vdd) v(xdut.vctrl) v(clk_out) v(ref_lost) v(xdut.tap6) v(xdut.vbn) v(xdut.vbp)",
               ".control",
               "run",
+              "wrdata standby.txt i(Vdd) v(xdut.tap6) v(xdut.vbn) v(xdut.vbp)",
               *[f"meas tran {name}_neg avg i(Vdd) from={start:.4e} to={stop:.4e}"
                 for name, (start, stop) in measures.items()],
               *[f"let {name} = -{name}_neg" for name in measures],

@@ -212,7 +212,7 @@ def test_standby_deck_turns_the_bias_off_from_the_operating_point():
     assert values[-2:] == [pytest.approx(decks.STANDBY_OFF + decks.EDGE), 0]
     assert "uic" not in deck and ".ic" not in deck
     assert "let standby_idd = -standby_idd_neg" in deck
-    assert f"from={decks.STANDBY_STOP - 1e-9:.4e} to={decks.STANDBY_STOP:.4e}" in deck
+    assert f"from={decks.STANDBY_STOP - decks.STANDBY_WINDOW:.4e} to={decks.STANDBY_STOP:.4e}" in deck
 
 
 def test_standby_deck_holds_the_sequencer_in_reset():
