@@ -1,75 +1,140 @@
 * ==============================================================================
-* cp.sp : matched current-steering charge pump with replica trim
+* cp.sp : regulated current-steering charge pump
 * ==============================================================================
 
 .subckt cp up upb dn dnb icp vctrl vdd vss
 
 * ------------------------------------------------------------------------------
-* Down current
+* Amplifier bias
 * ------------------------------------------------------------------------------
-Nbias         icp          icp          vss          vss  nmos_slvt l=40n nfin=24 delvtrand={dvt(24)}
-Ndown         down_source  icp          vss          vss  nmos_slvt l=40n nfin=24 delvtrand={dvt(24)}  $ 1:1 with the diode
-Ndown_out     vctrl        dn           down_source  vss  nmos_slvt l=20n nfin=24 delvtrand={dvt(24)}
-Ndown_dummy   dummy        dnb          down_source  vss  nmos_slvt l=20n nfin=24 delvtrand={dvt(24)}
+* icp only biases the amplifiers here, so its seed spread does not reach the
+* pump current. One unit is icp/16.
+Nbias         icp          icp          vss          vss  nmos_slvt l=200n nfin=48  delvtrand={dvt(48)}
+Npb           pb           icp          vss          vss  nmos_slvt l=200n nfin=12  delvtrand={dvt(12)}   $ 4 units
+Npb_diode     pb           pb           vdd          vdd  pmos_slvt l=200n nfin=16  delvtrand={dvt(16)}
 
 * ------------------------------------------------------------------------------
-* Up current
+* Pump current
 * ------------------------------------------------------------------------------
-* An NMOS copy of icp feeds the PMOS diode, so the up source follows icp by
-* construction. The copy alone gives 75% of the down current and the trim
-* adds 0 to 25%. The trim needed moves by about 11% over the window and the
-* corners, because of the output conductance of both sources, so its range is
-* centred on that span rather than on zero.
-Ncopy         up_bias      icp          vss          vss  nmos_slvt l=40n nfin=9  delvtrand={dvt(9)}
-Nup_diode     up_bias      up_bias      vdd          vdd  pmos_slvt l=40n nfin=12 delvtrand={dvt(12)}
-Nup           up_source    up_bias      vdd          vdd  pmos_slvt l=40n nfin=24 delvtrand={dvt(24)}  $ 2:1 with the diode
-Nup_out       vctrl        upb          up_source    vdd  pmos_slvt l=20n nfin=24 delvtrand={dvt(24)}
-Nup_dummy     dummy        up           up_source    vdd  pmos_slvt l=20n nfin=24 delvtrand={dvt(24)}
+* The amplifier holds ref_v at vctrl, so the branch carries vctrl/8.3k. Both
+* PMOS devices see 0.8 of vctrl across their source resistors, so the copy
+* follows within 1.0% (256 fins each). Amplifier offset 2.1 mV, 0.8% at the
+* lock point.
+Rvi_top       vdd          vi_s         {6.64k*rspread}
+Nvi           ref_v        ref_gate     vi_s         vdd  pmos_slvt l=40n  nfin=256 delvtrand={dvt(256)}
+Rvi           ref_v        vss          {8.3k*rspread}
+
+Nvi_tail      vi_tail      pb           vdd          vdd  pmos_slvt l=200n nfin=8   delvtrand={dvt(8)}    $ 2 units
+Nvi_in1       vi_d1        vctrl        vi_tail       vdd  pmos_rvt  l=40n  nfin=256 delvtrand={dvt(256)}
+Nvi_in2       vi_o1        ref_v        vi_tail       vdd  pmos_rvt  l=40n  nfin=256 delvtrand={dvt(256)}
+Nvi_load1     vi_d1        vi_d1        vi_s1        vss  nmos_lvt  l=200n nfin=256 delvtrand={dvt(256)}
+Nvi_load2     vi_o1        vi_d1        vi_s2        vss  nmos_lvt  l=200n nfin=256 delvtrand={dvt(256)}
+Rvi_load1     vi_s1        vss          {15k*rspread}
+Rvi_load2     vi_s2        vss          {15k*rspread}
+Nvi_gain      ref_gate     vi_o1        vi_s3        vss  nmos_lvt  l=200n nfin=512 delvtrand={dvt(512)}  $ density of the loads
+Rvi_gain      vi_s3        vss          {7.5k*rspread}
+Nvi_src       ref_gate     pb           vdd          vdd  pmos_slvt l=200n nfin=8   delvtrand={dvt(8)}    $ 2 units
+Cvi           vi_z         vi_o1        {2p*cspread}
+Rvi_z         ref_gate     vi_z         {10k*rspread}
 
 * ------------------------------------------------------------------------------
-* Trim
+* Down bias
 * ------------------------------------------------------------------------------
-Ntrim         up_bias      servo_out    trim_tail    vss  nmos_slvt l=40n nfin=3  delvtrand={dvt(3)}
-Ntrim_limit   trim_tail    icp          vss          vss  nmos_slvt l=40n nfin=3  delvtrand={dvt(3)}   $ at most icp/8
+* A copy of the pump current through a diode equal to the down source, and
+* the servo's trim. The trim gives 0 to 8 uA through Rtrim and icp/8 is
+* taken away, so the range is about +-11% of the pump current, centred.
+Nbase         down_gate    ref_gate     base_s       vdd  pmos_slvt l=40n  nfin=256 delvtrand={dvt(256)}
+Rbase_top     vdd          base_s       {6.64k*rspread}
+Ndiode        down_gate    down_gate    diode_s      vss  nmos_slvt l=40n  nfin=768 delvtrand={dvt(768)}
+Rdiode        diode_s      vss          {3k*rspread}
+Rtrim         vdd          trim_s       {50k*rspread}
+Ntrim         down_gate    trim_gate    trim_s       vdd  pmos_slvt l=40n  nfin=8   delvtrand={dvt(8)}
+Ntrim_sink    down_gate    icp          vss          vss  nmos_slvt l=200n nfin=9   delvtrand={dvt(9)}    $ 3icp/16
 
 * ------------------------------------------------------------------------------
-* Replica pump
+* Replica
 * ------------------------------------------------------------------------------
-* Half scale, with both switches held on. The servo holds the node replica
-* at vctrl, so the replica carries the up and down currents at the drain
-* voltages of the main pump.
-Nreplica_up   replica_up   up_bias      vdd          vdd  pmos_slvt l=40n nfin=12 delvtrand={dvt(12)}
-Nreplica_usw  replica      vss          replica_up   vdd  pmos_slvt l=20n nfin=12 delvtrand={dvt(12)}
-Nreplica_dsw  replica      vdd          replica_down vss  nmos_slvt l=20n nfin=12 delvtrand={dvt(12)}
-Nreplica_dn   replica_down icp          vss          vss  nmos_slvt l=40n nfin=12 delvtrand={dvt(12)}
+* A second copy of the pump current into a replica of the down source. The
+* servo holds the replica's drain at vctrl, where the down source works
+* during a pulse, so the down source carries the copy's current, and the
+* copy's drop over Rref_top is the up source's reference. Rsettle ties the
+* replica node to ref_v, which sits at vctrl, so that the node settles
+* fast. The servo's offset drives Vos/Rsettle through it, 0.3% at vlo for
+* 1 mV.
+Rref_top      vdd          ref_up       {6.64k*rspread}
+Nref          replica      ref_gate     ref_up       vdd  pmos_slvt l=40n  nfin=256 delvtrand={dvt(256)}
+Nreplica      replica      down_gate    replica_s    vss  nmos_slvt l=40n  nfin=768 delvtrand={dvt(768)}
+Rreplica      replica_s    vss          {3k*rspread}
+Rsettle       replica      ref_v        {20k*rspread}
+
+Nsv_tail      sv_tail      pb           vdd          vdd  pmos_slvt l=200n nfin=8   delvtrand={dvt(8)}    $ 2 units
+Nsv_in1       sv_d1        replica      sv_tail      vdd  pmos_rvt  l=40n  nfin=1000 delvtrand={dvt(1000)}
+Nsv_in2       sv_o1        vctrl        sv_tail      vdd  pmos_rvt  l=40n  nfin=1000 delvtrand={dvt(1000)}
+Nsv_load1     sv_d1        sv_d1        sv_s1        vss  nmos_lvt  l=200n nfin=256 delvtrand={dvt(256)}
+Nsv_load2     sv_o1        sv_d1        sv_s2        vss  nmos_lvt  l=200n nfin=256 delvtrand={dvt(256)}
+Rsv_load1     sv_s1        vss          {15k*rspread}
+Rsv_load2     sv_s2        vss          {15k*rspread}
+Nsv_gain      trim_gate    sv_o1        sv_s3        vss  nmos_lvt  l=200n nfin=512 delvtrand={dvt(512)}  $ density of the loads
+Rsv_gain      sv_s3        vss          {7.5k*rspread}
+Nsv_src       trim_gate    pb           vdd          vdd  pmos_slvt l=200n nfin=8   delvtrand={dvt(8)}    $ 2 units
+Csv           sv_z         sv_o1        {2p*cspread}
+Rsv_z         trim_gate    sv_z         {10k*rspread}
 
 * ------------------------------------------------------------------------------
-* Servo amplifier
+* Down source
 * ------------------------------------------------------------------------------
-* PMOS pair, because vctrl sits at 0.19 to 0.35 V. A rising replica node
-* lowers servo_out and with it the trim current.
-Nservo_tail   servo_tail   up_bias      vdd          vdd  pmos_slvt l=40n nfin=2  delvtrand={dvt(2)}   $ icp/12
-Nservo_in1    servo_diode  vctrl        servo_tail   vdd  pmos_slvt l=40n nfin=8  delvtrand={dvt(8)}
-Nservo_in2    servo_out    replica      servo_tail   vdd  pmos_slvt l=40n nfin=8  delvtrand={dvt(8)}
-Nservo_load1  servo_diode  servo_diode  vss          vss  nmos_slvt l=40n nfin=2  delvtrand={dvt(2)}
-Nservo_load2  servo_out    servo_diode  vss          vss  nmos_slvt l=40n nfin=2  delvtrand={dvt(2)}
-Cservo        servo_out    vss          {200f*cspread}
+* Equal to the replica. The drop of 0.36 vctrl leaves the source in
+* saturation at vlo, ss and 125 C. Against the replica 0.98% sigma at vlo
+* and 0.76% at the lock point.
+Ndown         down_source  down_gate    down_sense   vss  nmos_slvt l=40n  nfin=768 delvtrand={dvt(768)}
+Rdown         down_sense   vss          {3k*rspread}
+
+* ------------------------------------------------------------------------------
+* Up source
+* ------------------------------------------------------------------------------
+* The same at the supply side, 0.8 of vctrl: 0.6 mV sigma, 0.5% at vlo.
+Nup           up_source    up_gate      up_sense     vdd  pmos_slvt l=40n  nfin=32  delvtrand={dvt(32)}
+Rup           vdd          up_sense     {6.64k*rspread}
+
+Nup_tail      up_tail      icp          vss          vss  nmos_slvt l=200n nfin=15  delvtrand={dvt(15)}   $ 5 units
+Nup_in1       up_d1        up_sense     up_tail      vss  nmos_rvt  l=40n  nfin=1000 delvtrand={dvt(1000)}
+Nup_in2       up_o1        ref_up       up_tail      vss  nmos_rvt  l=40n  nfin=1000 delvtrand={dvt(1000)}
+Nup_load1     up_d1        up_d1        up_s1        vdd  pmos_lvt  l=200n nfin=1000 delvtrand={dvt(1000)}
+Nup_load2     up_o1        up_d1        up_s2        vdd  pmos_lvt  l=200n nfin=1000 delvtrand={dvt(1000)}
+Rup_load1     vdd          up_s1        {8k*rspread}
+Rup_load2     vdd          up_s2        {8k*rspread}
+Nup_gain      up_gate      up_o1        up_s3        vdd  pmos_lvt  l=200n nfin=800 delvtrand={dvt(800)}
+Rup_gain      vdd          up_s3        {10k*rspread}
+Nup_sink      up_gate      icp          vss          vss  nmos_slvt l=200n nfin=6   delvtrand={dvt(6)}    $ 2 units
+Cup           up_z         up_o1        {2p*cspread}
+Rup_z         up_gate      up_z         {10k*rspread}
+
+* ------------------------------------------------------------------------------
+* Switches
+* ------------------------------------------------------------------------------
+Ndown_out     vctrl        dn           down_source  vss  nmos_slvt l=20n  nfin=24  delvtrand={dvt(24)}
+Ndown_dummy   dummy        dnb          down_source  vss  nmos_slvt l=20n  nfin=24  delvtrand={dvt(24)}
+Nup_out       vctrl        upb          up_source    vdd  pmos_slvt l=20n  nfin=24  delvtrand={dvt(24)}
+Nup_dummy     dummy        up           up_source    vdd  pmos_slvt l=20n  nfin=24  delvtrand={dvt(24)}
 
 * ------------------------------------------------------------------------------
 * Dummy buffer
 * ------------------------------------------------------------------------------
-* Unity-gain follower of vctrl. The output stage idles at twice icp, so it
-* can source the down current or sink the up current while a pulse steers
-* one of them away. The sink runs at the current density of the first stage
-* loads, which cancels the systematic offset.
-Nbuffer_tail  buffer_tail  up_bias      vdd          vdd  pmos_slvt l=40n nfin=2  delvtrand={dvt(2)}   $ icp/12
-Nbuffer_in1   buffer_diode dummy        buffer_tail  vdd  pmos_slvt l=40n nfin=8  delvtrand={dvt(8)}
-Nbuffer_in2   buffer_out   vctrl        buffer_tail  vdd  pmos_slvt l=40n nfin=8  delvtrand={dvt(8)}
-Nbuffer_load1 buffer_diode buffer_diode vss          vss  nmos_slvt l=40n nfin=1  delvtrand={dvt(1)}
-Nbuffer_load2 buffer_out   buffer_diode vss          vss  nmos_slvt l=40n nfin=1  delvtrand={dvt(1)}
-Nbuffer_sink  dummy        buffer_out   vss          vss  nmos_slvt l=40n nfin=48 delvtrand={dvt(48)}
-Nbuffer_src   dummy        up_bias      vdd          vdd  pmos_slvt l=40n nfin=48 delvtrand={dvt(48)}  $ twice icp
-Cbuffer       buffer_out   dummy        {40f*cspread}
+* Follower of vctrl. The source gives 1.5 icp, so the sink can take the up
+* current or let the down current through while a pulse steers the other
+* away. The sink runs at the density and drop of the loads, which cancels
+* the systematic offset. Offset 1.7 mV sigma.
+Nbuf_tail     buf_tail     pb           vdd          vdd  pmos_slvt l=200n nfin=32  delvtrand={dvt(32)}   $ 8 units
+Nbuf_in1      buf_d1       dummy        buf_tail     vdd  pmos_rvt  l=40n  nfin=800 delvtrand={dvt(800)}
+Nbuf_in2      buf_o1       vctrl        buf_tail     vdd  pmos_rvt  l=40n  nfin=800 delvtrand={dvt(800)}
+Nbuf_load1    buf_d1       buf_d1       buf_s1       vss  nmos_slvt l=40n  nfin=128 delvtrand={dvt(128)}
+Nbuf_load2    buf_o1       buf_d1       buf_s2       vss  nmos_slvt l=40n  nfin=128 delvtrand={dvt(128)}
+Rbuf_load1    buf_s1       vss          {3.75k*rspread}
+Rbuf_load2    buf_s2       vss          {3.75k*rspread}
+Nbuf_sink     dummy        buf_o1       buf_s3       vss  nmos_slvt l=40n  nfin=768 delvtrand={dvt(768)}
+Rbuf_sink     buf_s3       vss          {625*rspread}
+Nbuf_src      dummy        pb           vdd          vdd  pmos_slvt l=200n nfin=96  delvtrand={dvt(96)}   $ 24 units
+Cbuf          buf_o1       dummy        {40f*cspread}
 
 * The capacitor holds the dummy node through a switch edge, which the buffer
 * is too slow to follow.
@@ -79,18 +144,34 @@ Cdummy        dummy        vss          {100f*cspread}
 * Wire load
 * ------------------------------------------------------------------------------
 Cw_vctrl      vctrl        vss  {cw}
-Cw_down       down_source  vss  {cw}
-Cw_up         up_source    vss  {cw}
-Cw_dummy      dummy        vss  {cw}
-Cw_up_bias    up_bias      vss  {cw}
-Cw_trim_tail  trim_tail    vss  {cw}
+Cw_pb         pb           vss  {cw}
+Cw_vi_s       vi_s         vss  {cw}
+Cw_ref_v      ref_v        vss  {cw}
+Cw_ref_gate   ref_gate     vss  {cw}
+Cw_vi_tail    vi_tail      vss  {cw}
+Cw_vi_d1      vi_d1        vss  {cw}
+Cw_vi_o1      vi_o1        vss  {cw}
+Cw_ref_up     ref_up       vss  {cw}
 Cw_replica    replica      vss  {cw}
-Cw_rep_up     replica_up   vss  {cw}
-Cw_rep_down   replica_down vss  {cw}
-Cw_s_tail     servo_tail   vss  {cw}
-Cw_s_diode    servo_diode  vss  {cw}
-Cw_s_out      servo_out    vss  {cw}
-Cw_b_tail     buffer_tail  vss  {cw}
-Cw_b_diode    buffer_diode vss  {cw}
-Cw_b_out      buffer_out   vss  {cw}
+Cw_replica_s  replica_s    vss  {cw}
+Cw_trim_gate  trim_gate    vss  {cw}
+Cw_trim_s     trim_s       vss  {cw}
+Cw_base_s     base_s       vss  {cw}
+Cw_diode_s    diode_s      vss  {cw}
+Cw_sv_tail    sv_tail      vss  {cw}
+Cw_sv_d1      sv_d1        vss  {cw}
+Cw_sv_o1      sv_o1        vss  {cw}
+Cw_down       down_source  vss  {cw}
+Cw_down_gate  down_gate    vss  {cw}
+Cw_down_sense down_sense   vss  {cw}
+Cw_up         up_source    vss  {cw}
+Cw_up_gate    up_gate      vss  {cw}
+Cw_up_sense   up_sense     vss  {cw}
+Cw_up_tail    up_tail      vss  {cw}
+Cw_up_d1      up_d1        vss  {cw}
+Cw_up_o1      up_o1        vss  {cw}
+Cw_dummy      dummy        vss  {cw}
+Cw_buf_tail   buf_tail     vss  {cw}
+Cw_buf_d1     buf_d1       vss  {cw}
+Cw_buf_o1     buf_o1       vss  {cw}
 .ends cp
