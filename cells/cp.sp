@@ -9,9 +9,9 @@
 * ------------------------------------------------------------------------------
 * icp only biases the amplifiers here, so its seed spread does not reach the
 * pump current. One unit is icp/16.
-Nbias         icp          icp          vss          vss  nmos_slvt l=200n nfin=48  delvtrand={dvt(48)}
-Npb           pb           icp          vss          vss  nmos_slvt l=200n nfin=12  delvtrand={dvt(12)}   $ 4 units
-Npb_diode     pb           pb           vdd          vdd  pmos_slvt l=200n nfin=16  delvtrand={dvt(16)}
+Nbias         icp          icp          vss          vss  nmos_slvt l=200n nfin=192 delvtrand={dvt(192)}
+Npb           pb           icp          vss          vss  nmos_slvt l=200n nfin=48  delvtrand={dvt(48)}   $ 4 units
+Npb_diode     pb           pb           vdd          vdd  pmos_slvt l=200n nfin=64  delvtrand={dvt(64)}
 
 * ------------------------------------------------------------------------------
 * Pump current
@@ -24,7 +24,7 @@ Rvi_top       vdd          vi_s         {6.64k*rspread}
 Nvi           ref_v        ref_gate     vi_s         vdd  pmos_slvt l=40n  nfin=256 delvtrand={dvt(256)}
 Rvi           ref_v        vss          {8.3k*rspread}
 
-Nvi_tail      vi_tail      pb           vdd          vdd  pmos_slvt l=200n nfin=8   delvtrand={dvt(8)}    $ 2 units
+Nvi_tail      vi_tail      pb           vdd          vdd  pmos_slvt l=200n nfin=32  delvtrand={dvt(32)}    $ 2 units
 Nvi_in1       vi_d1        vctrl        vi_tail       vdd  pmos_rvt  l=40n  nfin=256 delvtrand={dvt(256)}
 Nvi_in2       vi_o1        ref_v        vi_tail       vdd  pmos_rvt  l=40n  nfin=256 delvtrand={dvt(256)}
 Nvi_load1     vi_d1        vi_d1        vi_s1        vss  nmos_lvt  l=200n nfin=256 delvtrand={dvt(256)}
@@ -33,7 +33,7 @@ Rvi_load1     vi_s1        vss          {15k*rspread}
 Rvi_load2     vi_s2        vss          {15k*rspread}
 Nvi_gain      ref_gate     vi_o1        vi_s3        vss  nmos_lvt  l=200n nfin=512 delvtrand={dvt(512)}  $ density of the loads
 Rvi_gain      vi_s3        vss          {7.5k*rspread}
-Nvi_src       ref_gate     pb           vdd          vdd  pmos_slvt l=200n nfin=8   delvtrand={dvt(8)}    $ 2 units
+Nvi_src       ref_gate     pb           vdd          vdd  pmos_slvt l=200n nfin=32  delvtrand={dvt(32)}    $ 2 units
 Cvi           vi_z         vi_o1        {2p*cspread}
 Rvi_z         ref_gate     vi_z         {10k*rspread}
 
@@ -45,11 +45,11 @@ Rvi_z         ref_gate     vi_z         {10k*rspread}
 * taken away, so the range is about +-11% of the pump current, centred.
 Nbase         down_gate    ref_gate     base_s       vdd  pmos_slvt l=40n  nfin=256 delvtrand={dvt(256)}
 Rbase_top     vdd          base_s       {6.64k*rspread}
-Ndiode        down_gate    down_gate    diode_s      vss  nmos_slvt l=40n  nfin=768 delvtrand={dvt(768)}
+Ndiode        down_gate    down_gate    diode_s      vss  nmos_slvt l=40n  nfin=1024 delvtrand={dvt(1024)}
 Rdiode        diode_s      vss          {3k*rspread}
 Rtrim         vdd          trim_s       {50k*rspread}
 Ntrim         down_gate    trim_gate    trim_s       vdd  pmos_slvt l=40n  nfin=8   delvtrand={dvt(8)}
-Ntrim_sink    down_gate    icp          vss          vss  nmos_slvt l=200n nfin=9   delvtrand={dvt(9)}    $ 3icp/16
+Ntrim_sink    down_gate    icp          vss          vss  nmos_slvt l=200n nfin=36  delvtrand={dvt(36)}    $ 3icp/16
 
 * ------------------------------------------------------------------------------
 * Replica
@@ -63,20 +63,20 @@ Ntrim_sink    down_gate    icp          vss          vss  nmos_slvt l=200n nfin=
 * 1 mV.
 Rref_top      vdd          ref_up       {6.64k*rspread}
 Nref          replica      ref_gate     ref_up       vdd  pmos_slvt l=40n  nfin=256 delvtrand={dvt(256)}
-Nreplica      replica      down_gate    replica_s    vss  nmos_slvt l=40n  nfin=768 delvtrand={dvt(768)}
+Nreplica      replica      down_gate    replica_s    vss  nmos_slvt l=40n  nfin=1024 delvtrand={dvt(1024)}
 Rreplica      replica_s    vss          {3k*rspread}
-Rsettle       replica      ref_v        {20k*rspread}
+Rsettle       replica      ref_v        {100k*rspread}
 
-Nsv_tail      sv_tail      pb           vdd          vdd  pmos_slvt l=200n nfin=8   delvtrand={dvt(8)}    $ 2 units
-Nsv_in1       sv_d1        replica      sv_tail      vdd  pmos_rvt  l=40n  nfin=1000 delvtrand={dvt(1000)}
-Nsv_in2       sv_o1        vctrl        sv_tail      vdd  pmos_rvt  l=40n  nfin=1000 delvtrand={dvt(1000)}
+Nsv_tail      sv_tail      pb           vdd          vdd  pmos_slvt l=200n nfin=32  delvtrand={dvt(32)}    $ 2 units
+Nsv_in1       sv_d1        replica      sv_tail      vdd  pmos_rvt  l=40n  nfin=256  delvtrand={dvt(256)}
+Nsv_in2       sv_o1        vctrl        sv_tail      vdd  pmos_rvt  l=40n  nfin=256  delvtrand={dvt(256)}
 Nsv_load1     sv_d1        sv_d1        sv_s1        vss  nmos_lvt  l=200n nfin=256 delvtrand={dvt(256)}
 Nsv_load2     sv_o1        sv_d1        sv_s2        vss  nmos_lvt  l=200n nfin=256 delvtrand={dvt(256)}
 Rsv_load1     sv_s1        vss          {15k*rspread}
 Rsv_load2     sv_s2        vss          {15k*rspread}
 Nsv_gain      trim_gate    sv_o1        sv_s3        vss  nmos_lvt  l=200n nfin=512 delvtrand={dvt(512)}  $ density of the loads
 Rsv_gain      sv_s3        vss          {7.5k*rspread}
-Nsv_src       trim_gate    pb           vdd          vdd  pmos_slvt l=200n nfin=8   delvtrand={dvt(8)}    $ 2 units
+Nsv_src       trim_gate    pb           vdd          vdd  pmos_slvt l=200n nfin=32  delvtrand={dvt(32)}    $ 2 units
 Csv           sv_z         sv_o1        {2p*cspread}
 Rsv_z         trim_gate    sv_z         {10k*rspread}
 
@@ -86,7 +86,7 @@ Rsv_z         trim_gate    sv_z         {10k*rspread}
 * Equal to the replica. The drop of 0.36 vctrl leaves the source in
 * saturation at vlo, ss and 125 C. Against the replica 0.98% sigma at vlo
 * and 0.76% at the lock point.
-Ndown         down_source  down_gate    down_sense   vss  nmos_slvt l=40n  nfin=768 delvtrand={dvt(768)}
+Ndown         down_source  down_gate    down_sense   vss  nmos_slvt l=40n  nfin=1024 delvtrand={dvt(1024)}
 Rdown         down_sense   vss          {3k*rspread}
 
 * ------------------------------------------------------------------------------
@@ -96,16 +96,16 @@ Rdown         down_sense   vss          {3k*rspread}
 Nup           up_source    up_gate      up_sense     vdd  pmos_slvt l=40n  nfin=32  delvtrand={dvt(32)}
 Rup           vdd          up_sense     {6.64k*rspread}
 
-Nup_tail      up_tail      icp          vss          vss  nmos_slvt l=200n nfin=15  delvtrand={dvt(15)}   $ 5 units
+Nup_tail      up_tail      icp          vss          vss  nmos_slvt l=200n nfin=60  delvtrand={dvt(60)}   $ 5 units
 Nup_in1       up_d1        up_sense     up_tail      vss  nmos_rvt  l=40n  nfin=1000 delvtrand={dvt(1000)}
 Nup_in2       up_o1        ref_up       up_tail      vss  nmos_rvt  l=40n  nfin=1000 delvtrand={dvt(1000)}
-Nup_load1     up_d1        up_d1        up_s1        vdd  pmos_lvt  l=200n nfin=1000 delvtrand={dvt(1000)}
-Nup_load2     up_o1        up_d1        up_s2        vdd  pmos_lvt  l=200n nfin=1000 delvtrand={dvt(1000)}
-Rup_load1     vdd          up_s1        {8k*rspread}
-Rup_load2     vdd          up_s2        {8k*rspread}
-Nup_gain      up_gate      up_o1        up_s3        vdd  pmos_lvt  l=200n nfin=800 delvtrand={dvt(800)}
-Rup_gain      vdd          up_s3        {10k*rspread}
-Nup_sink      up_gate      icp          vss          vss  nmos_slvt l=200n nfin=6   delvtrand={dvt(6)}    $ 2 units
+Nup_load1     up_d1        up_d1        up_s1        vdd  pmos_rvt  l=200n nfin=1000 delvtrand={dvt(1000)}
+Nup_load2     up_o1        up_d1        up_s2        vdd  pmos_rvt  l=200n nfin=1000 delvtrand={dvt(1000)}
+Rup_load1     vdd          up_s1        {4k*rspread}
+Rup_load2     vdd          up_s2        {4k*rspread}
+Nup_gain      up_gate      up_o1        up_s3        vdd  pmos_rvt  l=200n nfin=800 delvtrand={dvt(800)}
+Rup_gain      vdd          up_s3        {5k*rspread}
+Nup_sink      up_gate      icp          vss          vss  nmos_slvt l=200n nfin=24  delvtrand={dvt(24)}    $ 2 units
 Cup           up_z         up_o1        {2p*cspread}
 Rup_z         up_gate      up_z         {10k*rspread}
 
@@ -124,7 +124,7 @@ Nup_dummy     dummy        up           up_source    vdd  pmos_slvt l=20n  nfin=
 * current or let the down current through while a pulse steers the other
 * away. The sink runs at the density and drop of the loads, which cancels
 * the systematic offset. Offset 1.7 mV sigma.
-Nbuf_tail     buf_tail     pb           vdd          vdd  pmos_slvt l=200n nfin=32  delvtrand={dvt(32)}   $ 8 units
+Nbuf_tail     buf_tail     pb           vdd          vdd  pmos_slvt l=200n nfin=128 delvtrand={dvt(128)}   $ 8 units
 Nbuf_in1      buf_d1       dummy        buf_tail     vdd  pmos_rvt  l=40n  nfin=800 delvtrand={dvt(800)}
 Nbuf_in2      buf_o1       vctrl        buf_tail     vdd  pmos_rvt  l=40n  nfin=800 delvtrand={dvt(800)}
 Nbuf_load1    buf_d1       buf_d1       buf_s1       vss  nmos_slvt l=40n  nfin=128 delvtrand={dvt(128)}
@@ -133,7 +133,7 @@ Rbuf_load1    buf_s1       vss          {3.75k*rspread}
 Rbuf_load2    buf_s2       vss          {3.75k*rspread}
 Nbuf_sink     dummy        buf_o1       buf_s3       vss  nmos_slvt l=40n  nfin=768 delvtrand={dvt(768)}
 Rbuf_sink     buf_s3       vss          {625*rspread}
-Nbuf_src      dummy        pb           vdd          vdd  pmos_slvt l=200n nfin=96  delvtrand={dvt(96)}   $ 24 units
+Nbuf_src      dummy        pb           vdd          vdd  pmos_slvt l=200n nfin=384 delvtrand={dvt(384)}   $ 24 units
 Cbuf          buf_o1       dummy        {40f*cspread}
 
 * The capacitor holds the dummy node through a switch edge, which the buffer
