@@ -7,7 +7,9 @@
 Each seed runs one deck with mismatch on. It reads its own vlo and vhi,
 then sets vctrl to vlo, the corner's lock point and vhi, and at each takes
 the current into vctrl with the up switch alone on and with the down switch
-alone on.
+alone on. With both switches on the dummy side at the lock point, it reads
+the dummy node's offset from vctrl, which sets the charge the switched nodes
+carry at each edge.
 """
 import argparse
 import math
@@ -71,6 +73,14 @@ def deck(lock, vdd, mismatch, title):
              "  echo \"idn_$name = $&idn\"",
              "  let k = k + 1",
              "end",
+             f"alter Vctrl dc = {lock:.5f}",
+             "alter Vup dc = 0",
+             f"alter Vupb dc = {high}",
+             "alter Vdn dc = 0",
+             f"alter Vdnb dc = {high}",
+             "op",
+             "let offset = v(xcp.dummy) - v(vctrl)",
+             "echo \"dummy_offset = $&offset\"",
              "echo spice_done",
              ".endc",
              ".end", ""]
@@ -92,6 +102,9 @@ def level_figures(figures):
             raise spice.SpiceError(f"currents at {level} not positive: up {up}, down {down}")
         result[level] = {"up": up, "down": down, "mismatch": up / down - 1,
                          "mean": (up + down) / 2}
+    if "dummy_offset" not in figures:
+        raise spice.SpiceError("dummy offset missing")
+    result["dummy_offset"] = figures["dummy_offset"]
     return result
 
 
@@ -153,6 +166,10 @@ def main(argv=None):
         print(f"mismatch_{level}_nominal_pct = {nominal[level]['mismatch'] * 100:.3f}")
         print(f"mismatch_{level}_rms_pct = {rms(mismatch) * 100:.3f}")
         print(f"mismatch_{level}_worst_pct = {worst(mismatch) * 100:.3f}")
+
+    offsets = [result["dummy_offset"] for result in seeds]
+    print(f"dummy_offset_rms_mv = {rms(offsets) * 1e3:.3f}")
+    print(f"dummy_offset_worst_mv = {worst(offsets) * 1e3:.3f}")
 
     # Each seed has its own window, so the mean is compared at the lock point alone
     mean = [result["lock"]["mean"] / nominal["lock"]["mean"] - 1 for result in seeds]

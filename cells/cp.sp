@@ -16,10 +16,11 @@ Npb_diode     pb           pb           vdd          vdd  pmos_slvt l=200n nfin=
 * ------------------------------------------------------------------------------
 * Pump current
 * ------------------------------------------------------------------------------
-* The amplifier holds ref_v at vctrl, so the branch carries vctrl/8.3k. Both
-* PMOS devices see 0.8 of vctrl across their source resistors, so the copy
-* follows within 1.0% (256 fins each). Amplifier offset 2.1 mV, 0.8% at the
-* lock point.
+* The amplifier holds ref_v at vctrl, so the branch carries vctrl/8.3k,
+* which sets the pump current. Every copy sees 0.8 of vctrl across its
+* source resistor and follows within 1.2% (256 fins). The amplifier's
+* offset, about 2 mV, moves the current by 0.8% at the lock point. Both
+* errors move the up and down sources alike.
 Rvi_top       vdd          vi_s         {6.64k*rspread}
 Nvi           ref_v        ref_gate     vi_s         vdd  pmos_slvt l=40n  nfin=256 delvtrand={dvt(256)}
 Rvi           ref_v        vss          {8.3k*rspread}
@@ -41,15 +42,17 @@ Rvi_z         ref_gate     vi_z         {10k*rspread}
 * Down bias
 * ------------------------------------------------------------------------------
 * A copy of the pump current through a diode equal to the down source, and
-* the servo's trim. The trim gives 0 to 8 uA through Rtrim and icp/8 is
-* taken away, so the range is about +-11% of the pump current, centred.
+* the servo's trim. The trim gives 0 to about 8 uA through Rtrim and 3 units
+* are taken away. The diode works nearer triode than the down source, so
+* the nominal trim sits at -6% (tt) to -9% (ss, vlo), and the range spans
+* -18% to +5% at tt, about four sigma of the copy and diode errors each way.
 Nbase         down_gate    ref_gate     base_s       vdd  pmos_slvt l=40n  nfin=256 delvtrand={dvt(256)}
 Rbase_top     vdd          base_s       {6.64k*rspread}
 Ndiode        down_gate    down_gate    diode_s      vss  nmos_slvt l=40n  nfin=1024 delvtrand={dvt(1024)}
 Rdiode        diode_s      vss          {3k*rspread}
 Rtrim         vdd          trim_s       {50k*rspread}
 Ntrim         down_gate    trim_gate    trim_s       vdd  pmos_slvt l=40n  nfin=8   delvtrand={dvt(8)}
-Ntrim_sink    down_gate    icp          vss          vss  nmos_slvt l=200n nfin=36  delvtrand={dvt(36)}    $ 3icp/16
+Ntrim_sink    down_gate    icp          vss          vss  nmos_slvt l=200n nfin=36  delvtrand={dvt(36)}    $ 3 units
 
 * ------------------------------------------------------------------------------
 * Replica
@@ -59,8 +62,8 @@ Ntrim_sink    down_gate    icp          vss          vss  nmos_slvt l=200n nfin=
 * during a pulse, so the down source carries the copy's current, and the
 * copy's drop over Rref_top is the up source's reference. Rsettle ties the
 * replica node to ref_v, which sits at vctrl, so that the node settles
-* fast. The servo's offset drives Vos/Rsettle through it, 0.3% at vlo for
-* 1 mV.
+* fast. The offsets of both amplifiers drive a current through it, 0.2% of
+* the pump current at vlo for 4 mV.
 Rref_top      vdd          ref_up       {6.64k*rspread}
 Nref          replica      ref_gate     ref_up       vdd  pmos_slvt l=40n  nfin=256 delvtrand={dvt(256)}
 Nreplica      replica      down_gate    replica_s    vss  nmos_slvt l=40n  nfin=1024 delvtrand={dvt(1024)}
@@ -84,15 +87,20 @@ Rsv_z         trim_gate    sv_z         {10k*rspread}
 * Down source
 * ------------------------------------------------------------------------------
 * Equal to the replica. The drop of 0.36 vctrl leaves the source in
-* saturation at vlo, ss and 125 C. Against the replica 0.98% sigma at vlo
-* and 0.76% at the lock point.
+* saturation at vlo, ss and 125 C. Against the replica 0.9% sigma at vlo and
+* 0.7% at the lock point. Its drain puts 24 fF on the switched node, which
+* costs 1 ps of static error for each mV of dummy offset at ss.
 Ndown         down_source  down_gate    down_sense   vss  nmos_slvt l=40n  nfin=1024 delvtrand={dvt(1024)}
 Rdown         down_sense   vss          {3k*rspread}
 
 * ------------------------------------------------------------------------------
 * Up source
 * ------------------------------------------------------------------------------
-* The same at the supply side, 0.8 of vctrl: 0.6 mV sigma, 0.5% at vlo.
+* The amplifier holds the drop over Rup at the reference's, 0.8 of vctrl.
+* Offset about 1.2 mV sigma, 0.9% at vlo and 0.5% at the lock point. The
+* pair and loads are regular-threshold so that both keep 4 Ut of drain
+* voltage at vlo, ss and 125 C, where the amplifier's gain would otherwise
+* turn the stage-2 mismatch into several mV.
 Nup           up_source    up_gate      up_sense     vdd  pmos_slvt l=40n  nfin=32  delvtrand={dvt(32)}
 Rup           vdd          up_sense     {6.64k*rspread}
 
@@ -123,7 +131,8 @@ Nup_dummy     dummy        up           up_source    vdd  pmos_slvt l=20n  nfin=
 * Follower of vctrl. The source gives 1.5 icp, so the sink can take the up
 * current or let the down current through while a pulse steers the other
 * away. The sink runs at the density and drop of the loads, which cancels
-* the systematic offset. Offset 1.7 mV sigma.
+* the systematic offset. Its offset times the 27 fF of both switched nodes
+* is the largest term of the static error.
 Nbuf_tail     buf_tail     pb           vdd          vdd  pmos_slvt l=200n nfin=128 delvtrand={dvt(128)}   $ 8 units
 Nbuf_in1      buf_d1       dummy        buf_tail     vdd  pmos_rvt  l=40n  nfin=800 delvtrand={dvt(800)}
 Nbuf_in2      buf_o1       vctrl        buf_tail     vdd  pmos_rvt  l=40n  nfin=800 delvtrand={dvt(800)}
