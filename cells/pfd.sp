@@ -7,8 +7,8 @@
 * ------------------------------------------------------------------------------
 * Phase flip-flops
 * ------------------------------------------------------------------------------
-Xff_up       ref vdd reset_n up_q   up_qn    vdd vss pfd_ff
-Xff_dn       fb  vdd reset_n dn_q   dn_qn    vdd vss pfd_ff
+Xff_up       ref reset_n up_q   up_qn    vdd vss pfd_ff
+Xff_dn       fb  reset_n dn_q   dn_qn    vdd vss pfd_ff
 
 * ------------------------------------------------------------------------------
 * Enable retiming
@@ -19,8 +19,8 @@ Xff_dn       fb  vdd reset_n dn_q   dn_qn    vdd vss pfd_ff
 * flip-flop latches without a defined state.
 * Only the rising enable is retimed. That is harmless, because en falls only
 * when the logic restarts or clears the loop.
-Xff_en       ref en  en      enable enable_n vdd vss pfd_ff
-Xff_twin     fb  en  en      twin   twin_n   vdd vss pfd_ff
+Xff_en       ref en      enable enable_n vdd vss pfd_ff
+Xff_twin     fb  en      twin   twin_n   vdd vss pfd_ff
 
 * ------------------------------------------------------------------------------
 * Clear
