@@ -31,8 +31,8 @@ Xff_twin     fb  en      twin   twin_n   vdd vss pfd_ff
 * and twin_n carry equal loads.
 Xclear       vss vdd enable_n up_q dn_q clear_n    AOI21x1_ASAP7_75t_R
 Xclear_twin  vss vdd twin_n   dn_q up_q twin_clear AOI21x1_ASAP7_75t_R
-Xdelay1      vss vdd clear_n  delay1             INVx1_ASAP7_75t_R
-Xdelay2      vss vdd delay1   reset_n            INVx1_ASAP7_75t_R
+Xdelay1      vss vdd clear_n  delay1                 INVx1_ASAP7_75t_R
+Xdelay2      vss vdd delay1   reset_n                INVx1_ASAP7_75t_R
 
 * ------------------------------------------------------------------------------
 * Output gates
@@ -40,8 +40,8 @@ Xdelay2      vss vdd delay1   reset_n            INVx1_ASAP7_75t_R
 * reset_n also blanks both outputs, so a pulse ends as the clear starts and the
 * slow clear-to-output path of the flip-flop stays out of the overlap. The
 * flip-flops have cleared before reset_n rises again.
-Xup_gate     vss vdd up_q reset_n up_g           NAND2x1_ASAP7_75t_R
-Xdn_gate     vss vdd dn_q reset_n dn_g           NAND2x1_ASAP7_75t_R
+Xup_gate     vss vdd up_q reset_n up_g             NAND2x1_ASAP7_75t_R
+Xdn_gate     vss vdd dn_q reset_n dn_g             NAND2x1_ASAP7_75t_R
 
 * ------------------------------------------------------------------------------
 * Complementary outputs
@@ -51,17 +51,17 @@ Xdn_gate     vss vdd dn_q reset_n dn_g           NAND2x1_ASAP7_75t_R
 * (one NMOS fin, two PMOS fins) to match the inverter delay, because any skew
 * between a signal and its complement shows up in the pump as static phase
 * error.
-Xup_split    vss vdd up_g up_inv                 INVx1_ASAP7_75t_R
+Xup_split    vss vdd up_g up_inv                   INVx1_ASAP7_75t_R
 Nup_pass_n   up_g  vdd up_pass vss  nmos_rvt l=20n nfin=1 delvtrand={dvt(1)}
 Nup_pass_p   up_g  vss up_pass vdd  pmos_rvt l=20n nfin=2 delvtrand={dvt(2)}
-Xup_drv      vss vdd up_pass up                  INVx2_ASAP7_75t_R
-Xupb_drv     vss vdd up_inv  upb                 INVx2_ASAP7_75t_R
+Xup_drv      vss vdd up_pass up                    INVx2_ASAP7_75t_R
+Xupb_drv     vss vdd up_inv  upb                   INVx2_ASAP7_75t_R
 
-Xdn_split    vss vdd dn_g dn_inv                 INVx1_ASAP7_75t_R
+Xdn_split    vss vdd dn_g dn_inv                   INVx1_ASAP7_75t_R
 Ndn_pass_n   dn_g  vdd dn_pass vss  nmos_rvt l=20n nfin=1 delvtrand={dvt(1)}
 Ndn_pass_p   dn_g  vss dn_pass vdd  pmos_rvt l=20n nfin=2 delvtrand={dvt(2)}
-Xdn_drv      vss vdd dn_pass dn                  INVx2_ASAP7_75t_R
-Xdnb_drv     vss vdd dn_inv  dnb                 INVx2_ASAP7_75t_R
+Xdn_drv      vss vdd dn_pass dn                    INVx2_ASAP7_75t_R
+Xdnb_drv     vss vdd dn_inv  dnb                   INVx2_ASAP7_75t_R
 
 * ------------------------------------------------------------------------------
 * Wire load
