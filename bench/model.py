@@ -435,6 +435,10 @@ def seed_bandwidths(context, params, band, period=1 / F_HIGH, jobs=1):
 
 def seed_report(seeds, out=sys.stderr):
     """Each seed's currents on out, then bw_seeds_mhz once for each end and extreme."""
+    text = ", ".join(f"{end} up {point.up * 1e6:.3f} dn {point.down * 1e6:.3f} uA "
+                     f"{point.mismatch_pct:+.2f}%"
+                     for end, point in zip(("vlo", "vhi"), seeds["nominal"]))
+    print(f"pump nominal: {text}", file=out)
     for seed, points in seeds["seeds"].items():
         text = ", ".join(f"{end} up {point.up * 1e6:.3f} dn {point.down * 1e6:.3f} uA "
                          f"{point.mismatch_pct:+.2f}% mean x{ratio:.4f}"
