@@ -25,17 +25,19 @@ Rvi_top       vdd          vi_s         {6.64k*rspread}
 Nvi           ref_v        ref_gate     vi_s         vdd  pmos_slvt l=40n  nfin=256 delvtrand={dvt(256)}
 Rvi           ref_v        vss          {8.3k*rspread}
 
-Nvi_tail      vi_tail      pb           vdd          vdd  pmos_slvt l=200n nfin=32  delvtrand={dvt(32)}    $ 2 units
-Nvi_in1       vi_d1        vctrl        vi_tail       vdd  pmos_rvt  l=40n  nfin=256 delvtrand={dvt(256)}
-Nvi_in2       vi_o1        ref_v        vi_tail       vdd  pmos_rvt  l=40n  nfin=256 delvtrand={dvt(256)}
-Nvi_load1     vi_d1        vi_d1        vi_s1        vss  nmos_lvt  l=200n nfin=256 delvtrand={dvt(256)}
-Nvi_load2     vi_o1        vi_d1        vi_s2        vss  nmos_lvt  l=200n nfin=256 delvtrand={dvt(256)}
-Rvi_load1     vi_s1        vss          {15k*rspread}
-Rvi_load2     vi_s2        vss          {15k*rspread}
-Nvi_gain      ref_gate     vi_o1        vi_s3        vss  nmos_lvt  l=200n nfin=512 delvtrand={dvt(512)}  $ density of the loads
-Rvi_gain      vi_s3        vss          {7.5k*rspread}
-Nvi_src       ref_gate     pb           vdd          vdd  pmos_slvt l=200n nfin=32  delvtrand={dvt(32)}    $ 2 units
-Cvi           vi_z         vi_o1        {2p*cspread}
+Nvi_tail      vi_tail      pb           vdd          vdd  pmos_slvt l=200n nfin=96   delvtrand={dvt(96)}    $ 6 units
+Nvi_in1       vi_d1        vctrl        vi_p1         vdd  pmos_rvt  l=40n  nfin=256 delvtrand={dvt(256)}
+Nvi_in2       vi_o1        ref_v        vi_p2         vdd  pmos_rvt  l=40n  nfin=256 delvtrand={dvt(256)}
+Rvi_p1        vi_tail      vi_p1        {7k*rspread}
+Rvi_p2        vi_tail      vi_p2        {7k*rspread}
+Nvi_load1     vi_d1        vi_d1        vi_s1        vss  nmos_lvt  l=200n nfin=768  delvtrand={dvt(768)}
+Nvi_load2     vi_o1        vi_d1        vi_s2        vss  nmos_lvt  l=200n nfin=768  delvtrand={dvt(768)}
+Rvi_load1     vi_s1        vss          {5k*rspread}
+Rvi_load2     vi_s2        vss          {5k*rspread}
+Nvi_gain      ref_gate     vi_o1        vi_s3        vss  nmos_lvt  l=200n nfin=1536 delvtrand={dvt(1536)}  $ density of the loads
+Rvi_gain      vi_s3        vss          {2.5k*rspread}
+Nvi_src       ref_gate     pb           vdd          vdd  pmos_slvt l=200n nfin=96   delvtrand={dvt(96)}    $ 6 units
+Cvi           vi_z         vi_o1        {500f*cspread}
 Rvi_z         ref_gate     vi_z         {10k*rspread}
 
 * ------------------------------------------------------------------------------
@@ -70,17 +72,19 @@ Nreplica      replica      down_gate    replica_s    vss  nmos_slvt l=40n  nfin=
 Rreplica      replica_s    vss          {3k*rspread}
 Rsettle       replica      ref_v        {100k*rspread}
 
-Nsv_tail      sv_tail      pb           vdd          vdd  pmos_slvt l=200n nfin=32  delvtrand={dvt(32)}    $ 2 units
-Nsv_in1       sv_d1        replica      sv_tail      vdd  pmos_rvt  l=40n  nfin=256  delvtrand={dvt(256)}
-Nsv_in2       sv_o1        vctrl        sv_tail      vdd  pmos_rvt  l=40n  nfin=256  delvtrand={dvt(256)}
-Nsv_load1     sv_d1        sv_d1        sv_s1        vss  nmos_lvt  l=200n nfin=256 delvtrand={dvt(256)}
-Nsv_load2     sv_o1        sv_d1        sv_s2        vss  nmos_lvt  l=200n nfin=256 delvtrand={dvt(256)}
-Rsv_load1     sv_s1        vss          {15k*rspread}
-Rsv_load2     sv_s2        vss          {15k*rspread}
-Nsv_gain      trim_gate    sv_o1        sv_s3        vss  nmos_lvt  l=200n nfin=512 delvtrand={dvt(512)}  $ density of the loads
-Rsv_gain      sv_s3        vss          {7.5k*rspread}
-Nsv_src       trim_gate    pb           vdd          vdd  pmos_slvt l=200n nfin=32  delvtrand={dvt(32)}    $ 2 units
-Csv           sv_z         sv_o1        {2p*cspread}
+Nsv_tail      sv_tail      pb           vdd          vdd  pmos_slvt l=200n nfin=96   delvtrand={dvt(96)}    $ 6 units
+Nsv_in1       sv_d1        replica      sv_p1        vdd  pmos_rvt  l=40n  nfin=256  delvtrand={dvt(256)}
+Nsv_in2       sv_o1        vctrl        sv_p2        vdd  pmos_rvt  l=40n  nfin=256  delvtrand={dvt(256)}
+Rsv_p1        sv_tail      sv_p1        {7k*rspread}
+Rsv_p2        sv_tail      sv_p2        {7k*rspread}
+Nsv_load1     sv_d1        sv_d1        sv_s1        vss  nmos_lvt  l=200n nfin=768  delvtrand={dvt(768)}
+Nsv_load2     sv_o1        sv_d1        sv_s2        vss  nmos_lvt  l=200n nfin=768  delvtrand={dvt(768)}
+Rsv_load1     sv_s1        vss          {5k*rspread}
+Rsv_load2     sv_s2        vss          {5k*rspread}
+Nsv_gain      trim_gate    sv_o1        sv_s3        vss  nmos_lvt  l=200n nfin=1536 delvtrand={dvt(1536)}  $ density of the loads
+Rsv_gain      sv_s3        vss          {2.5k*rspread}
+Nsv_src       trim_gate    pb           vdd          vdd  pmos_slvt l=200n nfin=96   delvtrand={dvt(96)}    $ 6 units
+Csv           sv_z         sv_o1        {500f*cspread}
 Rsv_z         trim_gate    sv_z         {10k*rspread}
 
 * ------------------------------------------------------------------------------
@@ -105,16 +109,18 @@ Nup           up_source    up_gate      up_sense     vdd  pmos_slvt l=40n  nfin=
 Rup           vdd          up_sense     {6.64k*rspread}
 
 Nup_tail      up_tail      icp          vss          vss  nmos_slvt l=200n nfin=60  delvtrand={dvt(60)}   $ 5 units
-Nup_in1       up_d1        up_sense     up_tail      vss  nmos_rvt  l=40n  nfin=1000 delvtrand={dvt(1000)}
-Nup_in2       up_o1        ref_up       up_tail      vss  nmos_rvt  l=40n  nfin=1000 delvtrand={dvt(1000)}
+Nup_in1       up_d1        up_sense     up_p1        vss  nmos_rvt  l=40n  nfin=1000 delvtrand={dvt(1000)}
+Nup_in2       up_o1        ref_up       up_p2        vss  nmos_rvt  l=40n  nfin=1000 delvtrand={dvt(1000)}
+Rup_p1        up_p1        up_tail      {10k*rspread}
+Rup_p2        up_p2        up_tail      {10k*rspread}
 Nup_load1     up_d1        up_d1        up_s1        vdd  pmos_rvt  l=200n nfin=1000 delvtrand={dvt(1000)}
 Nup_load2     up_o1        up_d1        up_s2        vdd  pmos_rvt  l=200n nfin=1000 delvtrand={dvt(1000)}
 Rup_load1     vdd          up_s1        {4k*rspread}
 Rup_load2     vdd          up_s2        {4k*rspread}
-Nup_gain      up_gate      up_o1        up_s3        vdd  pmos_rvt  l=200n nfin=800 delvtrand={dvt(800)}
-Rup_gain      vdd          up_s3        {5k*rspread}
-Nup_sink      up_gate      icp          vss          vss  nmos_slvt l=200n nfin=24  delvtrand={dvt(24)}    $ 2 units
-Cup           up_z         up_o1        {2p*cspread}
+Nup_gain      up_gate      up_o1        up_s3        vdd  pmos_rvt  l=200n nfin=2000 delvtrand={dvt(2000)}
+Rup_gain      vdd          up_s3        {2k*rspread}
+Nup_sink      up_gate      icp          vss          vss  nmos_slvt l=200n nfin=60   delvtrand={dvt(60)}    $ 5 units
+Cup           up_z         up_o1        {500f*cspread}
 Rup_z         up_gate      up_z         {10k*rspread}
 
 * ------------------------------------------------------------------------------
