@@ -74,8 +74,8 @@ Rndr   vbn   ndr   {420*rspread}
 * With en low a few uA still run in both stage diodes. Each starving device
 * then carries four times that, which holds every node of the line at its
 * rail against the leakage of the switches. With the starving devices fully
-* off the taps drifted to mid-supply in 60 ns at ss and 125 C, and every
-* block behind the taps drew crowbar current.
+* off the taps rose to 0.27 V within 60 ns at ss and 125 C, still climbing,
+* and the blocks behind them drew over 1 mA.
 Ntrn   trn   en    vdd   vdd  pmos_lvt  nfin=1          delvtrand={dvt(1)}
 Rtrn   trn   vbn   {150k*rspread}                                               $ about 3 uA
 Ntrp   trp   enb   vss   vss  nmos_lvt  nfin=1          delvtrand={dvt(1)}
