@@ -22,6 +22,7 @@ exit. With --full the logic instead runs inside the transistor deck
 through d_cosim, from the DC point in reset to lock.
 """
 import argparse
+import math
 import json
 import os
 import resource
@@ -118,6 +119,13 @@ def compile_logic(folder, band):
 STANDBY_SETTLED = 0.05      # supply change over the second half of the standby run
 
 
+def standby_settled(end, half, share=STANDBY_SETTLED, floor=0.5e-6):
+    """True when the supply at the end lies within share of itself (or floor) of half-way."""
+    if not (math.isfinite(end) and math.isfinite(half)) or end <= 0 or half <= 0:
+        return False
+    return abs(end - half) <= max(share * end, floor)
+
+
 def operating_point(context, band):
     """DC point of the whole IP in reset, and its pump against the pump alone."""
     deck = decks.operating_deck(band, context.vdd, f"lock bench, operating point in band {band}")
@@ -161,9 +169,9 @@ def standby_point(context):
             raise spice.SpiceError(f"standby point: {name} was not printed")
     if figures["standby_ref_lost"] < 0.9 * context.vdd:
         raise spice.SpiceError("standby point: ref_lost fell with the reference held")
-    drift = abs(figures["standby_idd"] - figures["standby_idd_half"])
-    if drift > max(STANDBY_SETTLED * figures["standby_idd"], 0.5e-6):
-        raise spice.SpiceError(f"standby point: supply still moving, {drift * 1e6:.2f} uA "
+    if not standby_settled(figures["standby_idd"], figures["standby_idd_half"]):
+        drift = figures["standby_idd"] - figures["standby_idd_half"]
+        raise spice.SpiceError(f"standby point: supply still moving, {drift * 1e6:+.2f} uA "
                                "over the second half of the run")
     print(f"standby_vctrl_v = {figures['standby_vctrl']:.4f}")
     print(f"standby_clk_out_v = {figures['standby_clk_out']:.4f}")

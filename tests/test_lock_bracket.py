@@ -280,3 +280,28 @@ def test_end_anchor_reads_the_bias_of_the_last_pass():
     expected = 0.3 + (1e-3 / PERIOD) * (edges[-1] - PERIOD / 2 - tau)
     assert vctrl_seen == pytest.approx(expected, abs=2e-6)
     assert lock.end_anchor(run, PERIOD, 0.0)[0] == pytest.approx(expected + 0.5e-3, abs=2e-6)
+
+
+# ------------------------------------------------------------------------------
+# Standby supply
+# ------------------------------------------------------------------------------
+
+def test_standby_settled_supply():
+    assert lock.standby_settled(130e-6, 129e-6)
+    assert lock.standby_settled(129e-6, 130e-6)
+
+
+@pytest.mark.parametrize("end, half", [(60e-6, 45e-6), (45e-6, 60e-6), (200e-6, 100e-6)])
+def test_standby_moving_supply_fails(end, half):
+    assert not lock.standby_settled(end, half)
+
+
+def test_standby_small_supply_uses_the_floor():
+    assert lock.standby_settled(4.3e-6, 4.0e-6)
+    assert not lock.standby_settled(4.3e-6, 3.0e-6)
+
+
+@pytest.mark.parametrize("end, half", [(float("nan"), 1e-6), (1e-6, float("nan")), (-2e-6, -2e-6),
+                                       (0.0, 0.0)])
+def test_standby_garbled_supply_fails(end, half):
+    assert not lock.standby_settled(end, half)
