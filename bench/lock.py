@@ -22,8 +22,8 @@ exit. With --full the logic instead runs inside the transistor deck
 through d_cosim, from the DC point in reset to lock.
 """
 import argparse
-import math
 import json
+import math
 import os
 import resource
 import subprocess
