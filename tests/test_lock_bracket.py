@@ -329,3 +329,28 @@ def test_long_run_starts_from_the_step_runs_dc_point_then_from_zero(captured_tri
 def test_run_without_a_solution_starts_from_zero(captured_tries):
     tries = captured_tries(None)
     assert tries[0][0] == "long" and all(".nodeset" not in body for _, body, _ in tries)
+
+
+# ------------------------------------------------------------------------------
+# Standby supply
+# ------------------------------------------------------------------------------
+
+def test_standby_settled_supply():
+    assert lock.standby_settled(130e-6, 129e-6)
+    assert lock.standby_settled(129e-6, 130e-6)
+
+
+@pytest.mark.parametrize("end, half", [(60e-6, 45e-6), (45e-6, 60e-6), (200e-6, 100e-6)])
+def test_standby_moving_supply_fails(end, half):
+    assert not lock.standby_settled(end, half)
+
+
+def test_standby_small_supply_uses_the_floor():
+    assert lock.standby_settled(4.3e-6, 4.0e-6)
+    assert not lock.standby_settled(4.3e-6, 3.0e-6)
+
+
+@pytest.mark.parametrize("end, half", [(float("nan"), 1e-6), (1e-6, float("nan")), (-2e-6, -2e-6),
+                                       (0.0, 0.0)])
+def test_standby_garbled_supply_fails(end, half):
+    assert not lock.standby_settled(end, half)
