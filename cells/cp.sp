@@ -156,6 +156,25 @@ Cbuf          buf_o1       dummy        {40f*cspread}
 Cdummy        dummy        vss          {100f*cspread}
 
 * ------------------------------------------------------------------------------
+* Idle hold
+* ------------------------------------------------------------------------------
+* With the bias off icp carries nothing and every amplifier output would
+* float, which let the copies of the pump current draw about 150 uA. The
+* sense device loses its current then, so idle falls and the holds turn
+* the copies and the gain stages off.
+Nidle_sense   idle_b       icp          vss          vss  nmos_slvt l=200n nfin=12  delvtrand={dvt(12)}   $ 1 unit against 0.2 uA
+Ridle         vdd          idle_b       {4meg*rspread}
+Nidle_n       idle         idle_b       vss          vss  nmos_rvt  l=20n  nfin=1   delvtrand={dvt(1)}
+Nidle_p       idle         idle_b       vdd          vdd  pmos_rvt  l=20n  nfin=1   delvtrand={dvt(1)}
+Nhold_ref     ref_gate     idle         vdd          vdd  pmos_rvt  l=20n  nfin=2   delvtrand={dvt(2)}
+Nhold_trim    trim_gate    idle         vdd          vdd  pmos_rvt  l=20n  nfin=2   delvtrand={dvt(2)}
+Nhold_up      up_gate      idle         vdd          vdd  pmos_rvt  l=20n  nfin=2   delvtrand={dvt(2)}
+Nhold_up_o1   up_o1        idle         vdd          vdd  pmos_rvt  l=20n  nfin=2   delvtrand={dvt(2)}
+Nhold_vi_o1   vi_o1        idle_b       vss          vss  nmos_rvt  l=20n  nfin=2   delvtrand={dvt(2)}
+Nhold_sv_o1   sv_o1        idle_b       vss          vss  nmos_rvt  l=20n  nfin=2   delvtrand={dvt(2)}
+Nhold_buf_o1  buf_o1       idle_b       vss          vss  nmos_rvt  l=20n  nfin=2   delvtrand={dvt(2)}
+
+* ------------------------------------------------------------------------------
 * Wire load
 * ------------------------------------------------------------------------------
 Cw_vctrl      vctrl        vss  {cw}
@@ -189,4 +208,6 @@ Cw_dummy      dummy        vss  {cw}
 Cw_buf_tail   buf_tail     vss  {cw}
 Cw_buf_d1     buf_d1       vss  {cw}
 Cw_buf_o1     buf_o1       vss  {cw}
+Cw_idle_b     idle_b       vss  {cw}
+Cw_idle       idle         vss  {cw}
 .ends cp
