@@ -65,7 +65,7 @@ plots: $(KIT)
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-unit:
+unit: $(KIT)
 	python3 -m pytest -q tests
 
 # The datasheet's wire-load margin table from a sign-off run, for example
