@@ -553,3 +553,84 @@ that work.
      - The model's agreement stays on the line-length step of the first
        transistor run.
      - ``model_agreement`` row on the step run.
+
+7. Review of the settled lock, the V-to-I and the mismatch bench
+================================================================
+
+The settled transistor lock, the V-to-I over the range and the mismatch bench
+were read as netlists and benches, and checked by runs outside CI: DC points
+of the bias block and pump with mismatch on for 20 seeds at each corner, a
+broken-loop AC run of the V-to-I, the tap sampler at the locked tap pattern
+and the lock bench at four points of the ranges. Five faults were shown. The
+V-to-I's loop and the tap sampler's hold were found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 11 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - W1
+     - With mismatch on, the pump's up current against its down current at
+       the lock ``vctrl`` spreads 19.5% rms at tt, 15.8% at ss and 23.5% at
+       ff, worst -44% and -50%. The replica servo runs out of its trim and
+       corrects only the replica. Times the PFD overlap, the static phase
+       error of a real part is about 15 ps rms and up to 46 ps. The
+       mismatch bench placed a fixed 2.5 ps into ph0 to ph1, so no row saw
+       it.
+     - Static phase error of a real part 4 to 11 times its limit
+     - The mismatch bench measures each seed's static error on transistors,
+       the zero of its net pump charge per compare with the seed's offsets
+       in the PFD, pump and bias, and places it on the seed's line. A pump
+       sized for matching and a PFD with a shorter overlap were built and
+       not taken in (design failures 70 and 71).
+     - ``static_error_seeds`` row at every corner and wire scale, missed
+       and pending. The spacing, duty and spur rows are judged with each
+       seed's own error. Unit tests of the bracketing, the sign and the
+       shared offsets (design failures 67 and 68).
+   * - W2
+     - The same seeds spread the mean pump current by 9 to 13% rms from the
+       pump's 4-fin bias copy, which would take the ss band end near 9 MHz
+       and the fast hot crossing near 51 MHz.
+     - Loop gain spread under mismatch
+     - The model bench and the kept crossings find each seed's pump current
+       from DC points and give the bandwidth at both band ends with the
+       lowest and highest seed. The pump of design failure 70 sets its own
+       current and held it within 2.8%.
+     - ``loop_bandwidth_seeds`` and ``crossing_loop_bandwidth_seeds`` rows,
+       missed and pending.
+   * - W3
+     - The DC point with the reference held and ``vctrl`` at ``vhi`` draws
+       878, 755 and 1157 uA at tt, ss and ff and 1005.5 uA at a slow hot
+       crossing, against the 1000 uA that was judged at tt only.
+     - Supply with the reference stopped over its limit
+     - The sequencer's reset, which ``ref_lost`` asserts without a clock
+       edge, clears ``bias_en``, and the sequencer's start-up raises it
+       before the bias-settle count. A standby current keeps the line at
+       its rails with the bias off (design failure 69).
+     - ``standby_supply`` row on the lock bench's stopped-reference run at
+       every corner and wire scale. Logic bench cases ``missing_reference``
+       and ``lost_reference_bias``. The pump start-up bench's restart case.
+       The missing-reference bench with the logic in the deck. The recovery
+       run (datasheet section 6.10).
+   * - W4
+     - The lock bench's long run at ss, 0.665 V, 125 C, passives 0.8, wire
+       scale 2 and 400 MHz failed its first time point under three settings
+       with KLU.
+     - Solver stop at a crossing
+     - The whole IP's DC point from zero under KLU was not found there, so
+       the long run now starts its DC point from the step run's solution
+       (design failure 73).
+     - The long run at that crossing on its first setting, by hand. Unit
+       tests of the long run's tries.
+   * - W5
+     - The tap sampler wrote one flip-flop out thirteen times, and the PFD
+       used kit flip-flops.
+     - Structure
+     - The sampler's flip-flop is one subcircuit in its own file. The PFD's
+       own flip-flop found no DC point with mismatch on (design failure
+       71), so the PFD keeps the kit cells.
+     - Sampler bench, with the same figures before and after.

@@ -15,7 +15,7 @@ The IP is built from the cells below. Every cell is one hand-written subcircuit 
 | input receiver | `rx.sp` | two inverters that square the reference into `ref_buf` |
 | delay stage | `vcdl_stage.sp` | two current-starved inverters, three binary switched loads on each node |
 | delay line | `vcdl.sp` | stage 0, twelve line stages and stage 13, with equal loads on taps 0 to 13 |
-| tap sampler | `tapsamp.sp` | thirteen static C2MOS master-slave flip-flops of its own that sample taps 1 to 13 on the rising edge of tap 0, clocked through two inverters that match the master's delay |
+| tap sampler | `tapsamp.sp`, `tapsamp_ff.sp` | thirteen instances of one static C2MOS master-slave flip-flop of its own that sample taps 1 to 13 on the rising edge of tap 0, clocked through two inverters that match the master's delay |
 | bias generator | `bias.sp` | regulated V-to-I, stage diodes and pump bias fed from one master, switched control window |
 | PFD | `pfd.sp` | two kit flip-flops with delayed reset and gated outputs, enable retimed by tap 0 |
 | charge pump | `cp.sp` | current steering, up source matched to the down source by construction and trimmed by a replica servo |
@@ -54,7 +54,7 @@ The top-level subcircuit `phasemult` has the ports below. Supplies are `vdd` and
 
 The bias generator forces the control voltage `vctrl` across a resistor R with a current-mirror amplifier, so the master current is `vctrl / R`. The amplifier's low-threshold input pair compares `vctrl` with the top of R, and its output swings near both rails, so it holds the master from `vlo` with fast devices at 125 C to `vhi` with slow devices at 0.665 V. The output drives only the gates of the master and of two copies. One copy feeds the NMOS stage diode, and the other feeds the PMOS stage diode through an NMOS mirror. Each diode carries twice the master current at a quarter of a stage's starving device, so the stage current is eight times the master current, and the heavily loaded `vbn` and `vbp` lines settle through the diodes rather than through the amplifier. The pump takes 0.4 of the master current from `vbp`.
 
-The control window `vlo` to `vhi` is taken from a resistor string across the supply at 0.25 and 0.471 of `vdd`, which fixes it in current as a share of `vdd / R`. The window is 0.175 to 0.330 V at typical, a current span of 1.89:1. With `bias_en` low, the reference, the window string and every branch of the bias generator are off, `vbp` goes to `vdd` and `vbn` to `vss`.
+The control window `vlo` to `vhi` is taken from a resistor string across the supply at 0.25 and 0.471 of `vdd`, which fixes it in current as a share of `vdd / R`. The window is 0.175 to 0.330 V at typical, a current span of 1.89:1. With `bias_en` low, the reference, the window string and every branch of the bias generator are off. A standby current of about 3 uA then runs into each stage diode through 150 kohm, so every starving device carries four times that and holds the line's nodes at their rails against the leakage of the switches (design failure 69).
 
 The table below gives the V-to-I's accuracy (DC sweeps of the bias block and pump by hand on the cells of this release, transistors). The master is the current in R against `vctrl / R`. The stage columns are the currents of a mismatch-free 80-fin PMOS on `vbp` and 48-fin NMOS on `vbn` with their drains at `vdd / 2`, divided by eight, against `vctrl / R`. The floor is the stage current at `vctrl` = 0, where the amplifier has left its range.
 
@@ -99,7 +99,7 @@ The logic starts the loop as follows. With `preset` high the bias settles for 64
 
 ### 4.4 Lost reference
 
-When the reference stops, the reference detector asserts `ref_lost` within 17 ns at tt (11 ns at ff, 26 ns at ss, detector runs outside CI). `ref_lost` pulls the combiner node `x` to `vss`, so `clk_out` holds `vdd` and the output buffer draws no crossover current, and it clears the sequencer of the logic without a reference edge. With the reference held, `ref_lost` is high at the DC point, so the DC point of the whole IP is defined. When the reference returns, the sequencer starts again from RESET and presets the line to `vhi`, which the recovery bench shows on transistors (section 6.10). The hold device adds less than 0.011 ps of duty error at 667 MHz.
+When the reference stops, the reference detector asserts `ref_lost` within 17 ns at tt (11 ns at ff, 26 ns at ss, detector runs outside CI). `ref_lost` pulls the combiner node `x` to `vss`, so `clk_out` holds `vdd` and the output buffer draws no crossover current, and it clears the sequencer of the logic without a reference edge. With the reference held, `ref_lost` is high at the DC point, so the DC point of the whole IP is defined. The sequencer's reset also clears `bias_en`, so the bias generator, the stage currents and the pump are off while the reference is lost, and the supply falls to the leakage of the IP and the standby current of the stage diodes (section 6.4). When the reference returns, the sequencer starts again from RESET, raises `bias_en` on its first edge, lets the bias settle for 64 cycles and presets the line to `vhi`, which the recovery bench shows on transistors (section 6.10). The hold device adds less than 0.011 ps of duty error at 667 MHz.
 
 ### 4.5 Output
 
@@ -125,7 +125,7 @@ Yosys 0.69 (`read_slang`, `synth -top phasemult_ctrl`) maps the logic of commit 
 
 ### 5.1 Ports
 
-The ports of `phasemult_ctrl` are listed in the following table. Every output is driven from a flip-flop except `reg_rdata`, `bias_en` and `mult`, which come straight from registers through the read multiplexer or a wire.
+The ports of `phasemult_ctrl` are listed in the following table. Every output is driven from a flip-flop except `reg_rdata` and `mult`, which come straight from registers through the read multiplexer or a wire.
 
 | port | direction | width | function |
 |---|---|---|---|
@@ -137,7 +137,7 @@ The ports of `phasemult_ctrl` are listed in the following table. Every output is
 | `reg_addr` | in | 2 | register address |
 | `reg_wdata` | in | 8 | register write data |
 | `reg_rdata` | out | 8 | register read data of `reg_addr`, combinational |
-| `bias_en` | out | 1 | bias generator enable, equal to CTRL.enable |
+| `bias_en` | out | 1 | bias generator enable, from the sequencer: low while its reset is asserted (`rst_n` low or `ref_lost` high), otherwise CTRL.enable |
 | `preset` | out | 1 | ties `vctrl` to `vhi` while high |
 | `pfd_en` | out | 1 | PFD enable, retimed to a tap-0 edge inside the PFD |
 | `band` | out | 3 | coarse band, 0 is the fastest |
@@ -241,7 +241,8 @@ The cases and their results are listed in the following table (`python3 bench/lo
 | `fail_restart` | as `fail_enable_cycle`, then the override of band 3 written | FAIL left on the write, lock in band 3 with no search | pass |
 | `drift` | line scale ramped over 2000 cycles to 3% past 12T/11 at `vhi` | loss of lock counted in LOSS, lock again in a faster band | pass (bands 3 then 2) |
 | `reset_in_lock` | `rst_n` pulsed while locking and while locked | outputs at reset values before any edge, lock again | pass |
-| `missing_reference` | clock stopped, then `ref_lost` raised | `locked` low before any edge, CTRL kept, lock again | pass |
+| `missing_reference` | clock stopped, then `ref_lost` raised | `locked` and `bias_en` low before any edge and 20 ns later, CTRL kept, lock again | pass |
+| `lost_reference_bias` | lock, then the clock stopped high and `ref_lost` raised, three edges with `ref_lost` still high, then its release | `bias_en` low within 10 ps and held through the edges, then high in BIAS, exactly 64 cycles of BIAS before SEARCH, lock again | pass |
 | `short_override` | TEST.short and the override band set | lock in the override band, no search | pass |
 
 The reset test reports no unknown output. The whole bench took 24 to 39 CPU-seconds in three runs on this machine (AMD EPYC, family 23, 8 cores, shared with other runs), against 26 to 29 CPU-seconds for the bench of commit 26911cc, without the FAIL hold and the two `fail_` cases, run beside it. A planted bug that drops `q13` from the lock window (`lock_ignores_q13`) makes `unreachable_slow`, `stuck_pump` and `stuck_vhi` fail, because a line of 0.8T to 0.88T then reads as locked.
@@ -568,6 +569,8 @@ The last tap-12 edge before the stop leaves `dn` set, as in the run without the 
 The transient took 4195 CPU-seconds for 191 ns (64619 time points, 22 CPU-seconds a nanosecond), and the model's band search 220 CPU-seconds, on one thread of this machine (AMD EPYC, 8 cores shared with other runs). The step sits at its 3 ps limit almost everywhere, so the stopped reference saves little. Gear at 2 ps without KLU, the setting of the full lock run, took 2175 CPU-seconds for 38 ns in a shorter trial of the deck (one whose reference still ramped through the gap). A trial with trap at 3 ps and KLU stopped on its time step at the restart edge, 5 ns after `ref_lost`, while `preset` was still charging `vctrl` (trouble at a node inside the PFD's up flip-flop). The full run, which restarts with `vctrl` settled at `vhi`, did not stop, and the bench falls back to gear at 2 ps if it does.
 
 The bench was run again on commit c2b7cde, with the tap sampler's own flip-flops, on the same machine beside five lock runs. It recovered with the same cycles, bands, detection time and end errors as the table, a supply current of 811 uA mean and 951 uA peak after `ref_lost`, and took 2449 CPU-seconds for its transient (12.8 CPU-seconds a nanosecond) and 2626 for the whole bench.
+
+The bench was run again after the bias turn-down (commit cbf2aef of a development branch, tt, wire scale 1, trap at 3 ps with KLU). Its cells differ from this release in the delay stage and the stage bias copies, which carried twice the current and load of attempt 3 on the spacing row (design failure 72), and its pump and PFD are those of this release. The deck needed no change beyond `bias_en` coming from the logic. The run recovered. The first lock came at cycle 28 in band 2 and `ref_lost` 17.13 ns after the last edge. The sequencer's reset put the band back to 0 and cleared `bias_en`, `clk_out` stayed within 0.001 mV of `vdd`, `vctrl` fell to 0.4 mV, and the supply while stopped was 23.1 uA mean and 121.7 uA peak, against 811 uA before the turn-down. After the restart `preset` brought `vctrl` back to `vhi` between about 7 and 25 ns, inside the 64-cycle bias settle, and the loop relocked in band 2, the model's band, at cycle 21 of the second burst, with an end error of -0.02 ps mean and 0.92 ps at most and no `cal_fail`. The transient took 1230 CPU-seconds (6.4 CPU-seconds a nanosecond) and the whole bench 1374 on an AMD EPYC (family 25) shared with other runs. The bench was not run on the cells of this release.
 
 ## 7. Benches
 

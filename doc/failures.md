@@ -265,3 +265,31 @@ Placed on the model's curve from the step run's first sample, the long run start
 ## 66. Mismatch seeds run from the DC point
 
 Each seed of the mismatch bench started from the DC point with the reference held, ran three passes of the line and extrapolated them to the settled line, and 19 of 20 seeds ran a second transient because the bias generator's offsets put the line tens of picoseconds off. A corner took about 75 CPU-minutes. With the redesigned bias generator the line settles within one pass at tt, so the bench now keeps the nominal line's state of every named node 100 ps before a reference edge and plays one pass of each seed from it. The first attempt held the bias nets at their nominal values, and the seed's bias then drifted back within the pass, so seed 1 at tt read a 41.6 ps long line where a three-pass run gave 61.8 ps. Leaving the bias nets to the DC point moved the nominal's ph1 - ph0 by 0.12 ps, because the kept ripple on `vbn` and `vbp` was lost. The kept state is now moved node by node by the seed's own DC shift, which agrees with a three-pass run from the DC point within 0.05 ps a spacing, 0.007 points of duty and 0.03 dB of spur at tt (seed 1, by hand). A first `vctrl` that held `vbn - vbp` left the line up to 69 ps off at ff, because the line is about 1.6 times as sensitive to `vbp` as to `vbn` at tt (5.45 against -3.37 ps/mV), so the two sensitivities are now measured on the nominal line and weight each seed's bias shift. The first version also held every node whose DC shift exceeded 0.1 V at its nominal value, taking it for a latch that had settled the other way. In the sign-off run of commit 6c67a54 those nodes were the pump's servo and replica nodes, which are static in this deck, so every node now moves by its own shift, and a node pushed more than 50 mV past a rail fails the bench. The spacing figures did not move (2.025 ps at tt, 2.396 ps at ff, by hand).
+
+## 67. Seeds drew other offsets in every deck
+
+The mismatch bench measures a seed's static error on the PFD-and-pump transfer deck, its pump currents on a DC deck and its spacing on the line deck. ngspice draws the threshold offsets in netlist order, so the same seed gave the same device another offset in each deck, and the three figures belonged to three different parts. With mismatch on, every deck of a seed now lists the bias block, the PFD and the pump first (the DC deck holds an idle PFD for that), and the bench compares the expanded netlists of the three decks and fails unless every FinFET of those blocks carries the same offset in each.
+
+## 68. Static error of a seed outside the compares
+
+The first static-error run of a seed compares at -3 and +3 ps of skew. A second run was placed from the slope across those two compares, and for seed 1 at tt it stopped short of the zero at +19 ps, because that seed's up current (about 28 uA) lies far below the slope across zero (42.5 uA). Seed 15 at tt then ended 0.4 ps short of its zero at -11.9 ps, because its charge rose at about half its DC down current. The second run is now placed from the lower of the slope and the pump's own DC current on the zero's side, with one compare further out, and a seed whose zero lies between no two compares of opposite sign fails the bench.
+
+## 69. Line left floating with the bias off
+
+With `bias_en` cleared while the reference is lost, the first version switched every stage current fully off. The line's nodes were then held by leakage alone, no DC point was found at tt or ss, and a transient at ss, 0.665 V and 125 C showed the taps rising to 0.27 V within 60 ns. The blocks behind the taps then drew over 1.4 mA. The clamps on `vbn` and `vbp` were replaced by a standby current of about 3 uA into each stage diode, switched on only while `en` is low, so every starving device carries four times that and holds the line at its rails.
+
+## 70. Regulated pump too slow after the bias restart
+
+A pump that sets its own current from `vctrl` through its own V-to-I, with its up source held by an amplifier to a reference string and its down source matched to a replica whose drain a servo holds at `vctrl`, reached 1.2 to 1.3% rms up-to-down mismatch over 20 seeds at the lock `vctrl` (2.8% at the worst seed) and held the mean current within 2.8%, against 20% and 30% for the pump of this release. Its three amplifiers are Miller-compensated with 0.5 to 2 pF and run on a few microamperes, and after the bias restart the pump settled in 107 ns at tt and 150 ns at ss, against the 96 ns of the sequencer's bias-settle count. With the bias off its amplifier outputs floated and the copies of its current drew about 150 uA. An idle hold, which turns the copies off while `icp` carries nothing, brought the stopped-reference supply back to 15 to 22 uA at ff and tt in a copy. The design was not taken into the cells, because of the settling, and the pump of this release stays. It stands in `cells/cp.sp` at commit 41f89cc, with the idle hold.
+
+## 71. Own PFD flip-flop without a DC point
+
+A PFD on a flip-flop of the project's own design (23 FinFETs, the clear as its data, a 24-fin clock stack at the rail) with a two-inverter reset delay cut the overlap from 60, 95 and 41 ps to 25, 37 and 18 ps at tt, ss and ff, and kept the dead-zone and zero rows. Its DC point failed under KLU at sizes, corners and seeds that changed with every small edit. With mismatch on and its inputs idle it found no DC point at ff in 19 of 20 seeds under the default solver either, while the same deck without the PFD converged in every seed. The clock stack's threshold offset against the tap ramp gave a ref-to-fb skew of 1.2 to 1.4 ps rms and 3.2 ps at the worst seed. The PFD stays on the kit flip-flops, which carry no mismatch. The design stands in `cells/pfd.sp`, `cells/pfd_ff.sp` and `cells/vcdl.sp` at commit ef98dfe. The tap sampler's own flip-flop is now one subcircuit in its own file, used thirteen times.
+
+## 72. Replay gap of the doubled stage
+
+With twice the current and load in every stage (attempt 3 on the spacing row, 1.778 ps rms at tt over 20 seeds with the fixed 2.5 ps of static error), the mismatch bench at ff stopped on its own check, because the nominal line played from its kept state moved a spacing 0.046 ps from the run it was kept from, against 0.02 ps. The cause was not looked for, and the stage of this release stays. The doubled stage and its bias stand in `cells/vcdl_stage.sp` and `cells/bias.sp` at commit ef98dfe.
+
+## 73. Long run without a DC point at a crossing
+
+At ss, 0.665 V, 125 C with passives at 0.8, wire scale 2 and 400 MHz, the lock bench's long run failed under three settings with KLU. The transient never started: the whole IP's DC point from zero was not found under KLU (gmin and source stepping both failed, and the pseudo-transient search stopped at its first step, naming `ref_in` as the first node that no source fixes). From zero under KLU it failed at `vctrl` 0.275 to 0.280 V and passed at 0.285 and 0.292 V. The two solutions found differ only in the stored bit of the tap sampler's flip-flops. The long run now starts its DC point from the step run's solution, and at that crossing it finished on its first setting in 232 CPU-seconds instead of 1222 (static error -0.12 ps, 60 edges, 1.87 mW).
