@@ -27,25 +27,28 @@ The table gives the main figures of this release. No layout exists on this kit, 
 | band overlap | at least 10% | 27.4% at ss, 14.7% at the worst crossing (ss, 0.665 V, 125 C, passives 0.8) | line bench, sign-off run on commit a257bd8, wire scale 2, transistors |
 | PFD overlap | at most 110 ps | 59.5 ps at tt, 94.7 ps at ss, pump on the bias block | PFD bench, sign-off run on commit ec14b57, transistors |
 | zero of the PFD and pump transfer | within 1 ps | 0.05 ps at tt, 0.47 ps at ss | transfer bench, sign-off run on commit a257bd8, transistors |
-| pump mismatch after power-up | within 1.5%, settled in 96 ns | at most 0.32%, settled in 16 to 38 ns | pump start-up bench, sign-off run on commit a257bd8, transistors |
+| pump mismatch after power-up and after the bias restart | within 1.5%, settled in 96 ns | at most 0.32%, settled in 16.7 to 38.7 ns | pump start-up bench, sign-off run on commit ba9f18b, transistors |
 | lock flag of the logic | asserted and held | cycle 363 at tt, 272 at ss, 459 at ff, held | lock bench settling run, sign-off run on commit ec14b57, RTL around the model |
 | static phase error | at most 4 ps | 0.00 to 0.14 ps at tt, 0.01 to 0.16 ps at ss, 0.40 to 0.44 ps at ff; 0.41 ps at ss and 0.04 ps at ff at 400 MHz | lock bench, sign-off run on commit ec14b57, zero of the pump charge between compares of both signs of two transistor runs; 400 MHz by hand on commit b5c6712 |
+| static phase error of every mismatch seed | within 4 ps | 11 to 13 of 20 seeds outside at every corner and wire scale, worst +39.6 ps at ss, from the pump's up-to-down mismatch, missed | mismatch bench, zero of each seed's pump charge, sign-off run on commit ba9f18b, transistors |
 | output edges in ten periods | 60 | 60 at every corner, on periods within 8 ps of lock | lock bench long transistor run, sign-off run on commit ec14b57 |
 | power in lock | at most 16 mW | 2.03 mW at tt | lock bench long transistor run, sign-off run on commit ec14b57 |
 | loop bandwidth at both ends of the band | 10 to 40 MHz | 19.6 to 20.3 at tt, 10.7 to 11.8 at ss, 35.2 to 35.4 at ff, 10.6 to 36.8 at the crossings | model bench, sign-off run on commit a257bd8, model with transistor block decks |
+| loop bandwidth with the lowest and highest seed pump current | 10 to 40 MHz | 16.0 to 29.7 at tt, 9.2 to 15.8 at ss, 27.1 to 59.1 at ff, missed at ss and ff | model bench with seed DC points, sign-off run on commit ba9f18b |
 | model against transistors | within 20% | 2.3 to 2.6% at tt, 4.3 to 4.6% at ss, 10.0 to 10.3% at ff | lock bench step run, sign-off run on commit ec14b57 |
-| missing reference: detection, supply | 10 to 30 ns, at most 1000 uA | 17.1 and 17.2 ns, 886 uA at tt | missing-reference bench, sign-off run on commit ec14b57, transistors |
+| missing reference: detection, supply | 10 to 30 ns, at most 1000 uA | 17.1 and 17.2 ns, 35 and 37 uA at tt with the bias off | missing-reference bench with the logic in the deck, sign-off run on commit ba9f18b, transistors |
+| supply with the reference stopped, every corner | at most 1000 uA | 19.4 uA at tt, 79.7 uA at ss, 18.3 uA at ff | lock bench standby run, sign-off run on commit ba9f18b, transistors |
 | random jitter, 1 to 100 MHz | at most 4 ps | 0.62 ps at tt, 0.76 ps at ss, 0.65 ps at ff | noise bench, sign-off run on commit a257bd8, estimate from simulated sensitivities and `.noise` |
-| phase spacing error over 20 seeds | at most 2 ps rms | 2.03 ps at tt, 1.86 ps at ss, 2.40 ps at ff, missed at tt and ff | mismatch bench, sign-off runs on commits 6c67a54 and f41c547, transistors, 2.5 ps of static error in ph0 to ph1 |
-| duty cycle, every seed | 47 to 53% | 49.06 to 51.57% at every corner and wire scale | mismatch bench, as above |
-| spur at 667 MHz offset, worst seed | at most -23 dBc | -25.98 dBc at ff | mismatch bench, as above |
+| phase spacing error over 20 seeds | at most 2 ps rms | 3.84 / 4.24 ps at tt, 4.23 / 4.63 at ss, 3.62 / 3.86 at ff (wire scale 1 / 2), each seed with its own static error, missed | mismatch bench, sign-off run on commit ba9f18b, transistors |
+| duty cycle, every seed | 47 to 53% | 48.53 to 52.31% everywhere except 53.005% for one seed at ss and wire scale 2, missed | mismatch bench, as above |
+| spur at 667 MHz offset, worst seed | at most -23 dBc | -18.7 dBc at tt, -14.6 dBc at ss, -19.6 dBc at ff, missed | mismatch bench, as above |
 | logic bench, reset test | no failure, no unknown output, FAIL held | 0, 0, `cal_fail` held 1000 cycles in every failing case | logic bench, Icarus and cocotb, sign-off run on commit ec14b57 |
-| recovery from a lost reference | relock in the right band | relocked in band 2, 26 cycles after the restart, `clk_out` 1 uV from its rail and 811 uA while stopped | `make recovery` by hand on commit c2b7cde, tt, whole IP with the logic in the deck, band override and short counts |
-| time of `.ci/run` | 90 min on 8 cores, each bench inside its CPU budget | 40 min 25 s and 253.3 CPU-minutes on a machine 2.4 to 3.3 times as fast as the slowest seen, so about 100 to 120 minutes there by that ratio (not run there), with the lock, mismatch, line and noise benches over their budgets, missed | `.ci/run` on a clean clone of commit f41c547, AMD EPYC family 25, 8 cores, datasheet section 7 |
+| recovery from a lost reference | relock in the right band | relocked in band 2, 21 cycles after the restart, 23.1 uA while stopped with the bias off | `make recovery` by hand on commit cbf2aef of a development branch (the doubled stages of design failure 72), tt, band override and short counts |
+| time of `.ci/run` | 90 min on 8 cores, each bench inside its CPU budget | 52 min 04 s and 320.7 CPU-minutes on an AMD EPYC (family 25), about 125 to 170 minutes on the slowest machine seen by the recorded ratios (not run there), missed | `.ci/run` on a clean clone of commit ba9f18b, datasheet section 7 |
 
-The sign-off run of `.ci/run` on a clean clone of commit f41c547 (8 cores, empty HOME) took 40 min 25 s and 253.3 CPU-minutes on an AMD EPYC (family 25), and ended SIGNOFF OPEN: every row that failed is on the pending list, and all three planted faults were caught. It and the run of commit 6c67a54 are the first to hold the mismatch bench, whose 20 seeds at every corner and wire scale took 774 to 1112 CPU-seconds a run there.
+The sign-off run of `.ci/run` on a clean clone of commit ba9f18b (8 cores, empty HOME, AMD EPYC family 25) took 52 min 04 s and 320.7 CPU-minutes and ended SIGNOFF FAIL on one row: the duty cycle of one mismatch seed at ss and wire scale 2 was 53.005%. That row was added to the pending list in the next commit, and `.ci/run` was not run again in full on it. Every other failing row was on the pending list, and all three planted faults were caught.
 
-The bias generator is a regulated V-to-I whose master current is `vctrl / R` from the bottom to the top of the control window at every corner and at seven crossings of the ranges, and the stage bias follows `vctrl` with a pole at least 8.1 times the loop bandwidth. With the loop gain taken for a part that locks at each end of its band, the bandwidth is 10.6 to 39.2 MHz over the corners and crossings. The lock bench runs the whole IP twice on transistors, once started 3% of a period short and once about 6 ps long, so the static phase error is the zero of the pump charge per compare between compares of both signs. It is at most 0.44 ps at every corner, wire scale and both ends of the reference range, where the short run alone had given up to 2.24 ps by a line taken past the skews it reached. The edges and power are taken on periods within 8 ps of lock. The model follows the transistors' phase step within 10.3%, and the random jitter estimate is 0.57 to 0.76 ps against 4 ps. A calibration failure now holds `cal_fail` until it is cleared, and the whole IP with the logic in the deck relocks after the reference stops for 50 periods. The mismatch bench plays one pass of each seed from the nominal line's kept state, and every seed meets the duty and spur rows. The phase spacing at tt and ff, the CPU time of the lock and mismatch benches, and the blocks not yet built are open. Every unmet row and every part not yet built is listed in `signoff/pending`.
+The mismatch bench now measures each seed's own static phase error on transistors, as the zero of the net pump charge per compare with the seed's offsets in the PFD, pump and bias, and places it on that seed's line. With the pump of this release, whose up and down currents spread 20% rms over the seeds, 11 to 13 of the 20 seeds rest more than 4 ps off at every corner, up to 39.6 ps, and the spacing, spur and, for one seed, the duty rows follow. A pump that sets its own current and matches its sources to 1.3% rms, and a PFD on the project's own flip-flops with about half the overlap, were built and not taken in (design failures 70 and 71). The nominal part still locks within 0.44 ps at every corner. The model bench gives the loop bandwidth with the lowest and highest seed pump current, which leaves the 10 to 40 MHz row at ss and ff for the same reason. The sequencer now turns the bias off while the reference is lost, so the supply with the reference stopped is 18 to 80 uA at every corner, and the recovery run relocks after it. Every unmet row and every part not yet built is listed in `signoff/pending`.
 
 ## Tools
 
