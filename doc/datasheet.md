@@ -363,9 +363,9 @@ The logic bench (`bench/logic.py`, Icarus and cocotb, no corner) reports no fail
 |---|---|---|---|
 | last edge to `ref_lost` | 10 to 30 ns | 17.13 ns | 17.21 ns |
 | `clk_out` from its rail | at most 20 mV | 1 uV | 1 uV |
-| supply current | at most 1000 uA | 558.4 uA | 559.6 uA |
+| supply current | at most 1000 uA | 35.4 uA | 37.0 uA |
 
-The detector alone trips 17.1 ns (tt), 25.2 ns (ss) and 10.9 ns (ff) after the last edge, and at 400 MHz with 30% duty its timer peaks at 58, 39 and 96 mV against a trip near half the supply (detector runs by hand). The remaining 558 uA is the static draw of the bias generator, the pump and the window divider.
+The detector alone trips 17.1 ns (tt), 25.2 ns (ss) and 10.9 ns (ff) after the last edge, and at 400 MHz with 30% duty its timer peaks at 58, 39 and 96 mV against a trip near half the supply (detector runs by hand). The bench runs the logic inside the deck through d_cosim and drives no control pin from a source, so it starts from the DC state with the bias off and follows the logic, and it fails unless `bias_en` rose after the start and fell with `ref_lost`. The figures above are from the sign-off run of commit ba9f18b. Before the bias turn-down the stopped part drew 558 to 886 uA, the static draw of the bias generator, the pump and the stage currents. The lock bench's standby run holds the supply with the reference stopped at every corner and wire scale: it starts from the DC point in reset with the bias on, drops `bias_en` and runs 200 ns, and fails if the supply still moves over its second half. It gave 19.4 uA at tt, 79.7 uA at ss and 18.3 uA at ff at both wire scales (`standby_supply` row, sign-off run of commit ba9f18b).
 
 ### 6.5 Sign-off run
 
@@ -401,7 +401,7 @@ The mismatch bench (`bench/mismatch.py`, `make mismatch`) runs the loaded line a
 
 The corner's lock point comes from `bench/lockpoint.py`: the band that the logic's band search keeps, and the `vctrl` at which the settled periodic line is one period within 1 ps. The nominal line runs four passes from its DC point at that `vctrl`, its last two passes must agree within 0.25 ps in every spacing, and the voltage of every named node is kept 100 ps before the reference edge that opens the last pass. Played from that state, the nominal line must repeat its last pass within 0.02 ps a spacing and 0.05 ps of line. Each seed finds its own DC point, and the kept state is moved node by node by the seed's shift from the nominal DC point, so a static block such as the pump, whose servo and replica nodes move by more than 0.1 V in 12 of the 20 seeds at tt, starts at its own DC point (the sign-off run of commit 6c67a54 held those nodes at the nominal state instead). A node moved more than 50 mV past a rail would mark a latch that settled the other way at DC, and the bench then fails. The seed's `vctrl` puts the line where the loop locks it, from its `vbn` and `vbp` against the nominal's, weighted by the line's sensitivity to each net, which the bench measures on the nominal line with each net moved 2 mV by a source. Each seed then plays one pass. A seed whose line is still more than 5 ps off plays again at a `vctrl` corrected by the lock point's slope, where it must land within 5 ps, and the length error that is left is scaled out of the tap edges, with each output edge moved by the shift of the tap that drives it (design failure 66). Played this way, seed 1 at tt agreed with a three-pass run from its DC point within 0.05 ps a spacing, 0.007 points of duty and 0.03 dB of spur (by hand).
 
-The loop locks tap 12 to the next tap 0 with the static phase error, which this bench cannot measure, so ph0 to ph1 carries 2.5 ps, the design target of the static-error budget, with tap 12 late as in the lock bench's runs. The static error includes the pump's and the PFD's mismatch, which the lock bench's nominal runs do not hold, so the bench does not take the lock bench's figure. The spacing figure is the rms of all twelve spacings of all twenty seeds against T/12. Duty is the high time of `clk_out` over one reference period, and the spur is the larger of the 5th and 7th harmonics of the reference against the 6th, from the output edges of one period. Both are printed for every seed, so every seed is held to its row.
+The loop locks tap 12 to the next tap 0 with the static phase error of the part, so each seed's own error is placed in ph0 to ph1. The bench measures it on the transfer deck (PFD, pump, bias block and loop filter) with the seed's offsets, at the corner's lock `vctrl`, as the skew at which the net pump charge per compare crosses zero. A first transient compares at -3 and +3 ps, and a seed whose zero lies outside gets a second one whose compares are placed from its own pump current on the zero's side, within 100 ps. The zero is taken only between two compares of opposite sign, and otherwise the bench fails. The seed's pump currents at the lock `vctrl` come from a DC deck with one switch on at a time. Every deck of a seed lists the bias block, the PFD and the pump first, and the bench fails unless the three decks give every FinFET of those blocks the same offset (design failure 67). The bench prints `static_error_ps`, `pump_mismatch_pct` and `pump_current_ua` once for each seed, and the spacing figure's nominal, static and random parts. The spacing figure is the rms of all twelve spacings of all twenty seeds against T/12. Duty is the high time of `clk_out` over one reference period, and the spur is the larger of the 5th and 7th harmonics of the reference against the 6th, from the output edges of one period. Both are printed for every seed, so every seed is held to its row.
 
 The table gives the bench in the sign-off run of `.ci/run` on a clean clone of commit 6c67a54 (transistors, 20 seeds at every corner and wire scale). The sign-off run of commit f41c547, whose bench moves every kept node by the seed's own shift, gave the same spacing, duty and spur figures to the digits below, with the CPU given in section 7. The nominal and random parts split the spacing figure into the rms of the nominal line's pattern and the rms of each seed's spacings less that pattern.
 
@@ -431,6 +431,8 @@ A study in scratch copies held one group of devices at zero offset at a time (se
 | bias block | 2.210 ps | |
 
 The starving devices carry about 79% of the random variance at ff and the tap buffers most of the rest. Three attempts on the starving devices are recorded. Twice the fins with a longer gate at the same current (attempt 1, 2.389 ps at ff on older cells) and twice the fins at twice the length, trimmed to keep the bands (attempt 2, 2.310 ps at ff and 1.944 ps at tt over 8 seeds), did not help, because the longer gate raised gm/I as much as the larger area cut the offset. Attempt 3 doubles the current and the load of every stage at the present 40 nm gate, so the starving devices keep their current density and their offsets fall by 1/sqrt(2), with the stage bias diodes and their copies doubled so that the mirror ratio and the bias pole stay put. In a copy it gave 1.773 ps at tt and 2.012 ps at ff over the 20 seeds, and 1.547 ps at ss over 8, so ff still misses by 0.012 ps. It is not taken into the cells, because the doubled bias copies draw about 340 uA more at the lock point by their mirror ratios, which would take the supply with the reference stopped (886 uA, at most 1000) past its row (estimated, not run), and a mirror ratio of 8 in place of doubled copies would halve the bias pole ratio (8.8 against 4). Both need a whole sign-off run.
+
+In the sign-off run of commit ba9f18b, with each seed's own static error, the spacing figure was 3.84 / 4.24 ps at tt, 4.23 / 4.63 ps at ss and 3.62 / 3.86 ps at ff (wire scale 1 / 2), duty lay within 48.53 to 52.31% except 53.005% for seed 8 at ss and wire scale 2, and the worst spur was -18.7 / -17.7, -15.6 / -14.6 and -20.2 / -19.6 dBc. The seeds' static error was 12.3 / 14.0 ps rms at tt, 14.3 / 15.8 at ss and 11.2 / 12.2 at ff, with 11 to 13 of 20 seeds outside 4 ps and the worst at +39.6 ps (seed 8, ss). The pump's up-to-down mismatch over the seeds (about 20% rms) is the cause, and the table above, with the fixed 2.5 ps, no longer describes the product. The bench took 1311 to 1647 CPU-seconds a run.
 
 ### 6.7 Random jitter
 
@@ -602,7 +604,7 @@ Three planted faults come with the benches. Each is a patch that `signoff` appli
 
 ## 8. Open items
 
-Every row that is not met, and every block of the specification that is not built, is listed in `signoff/pending`, which CI prints. The first-edge timing of the line bench, the CPU time of the benches, the transistor lock with the logic in the deck and the noise bench's own loop gain at ff are open. The lock bench's second transistor run takes it past its CPU budget (section 7). The recovery from a lost reference has been run at tt only, with the band override and the short counts (section 6.10). The mismatch bench runs in CI, where the duty and spur rows are met and the spacing row misses at tt and ff (section 6.6). The bench takes about 2 to 4 times its CPU budget on the slowest machine, and with it `.ci/run` would take about 100 to 120 minutes there by the ratios of section 7, against its 90 minutes (not run there). The production-test monitor, the logic's layout flow and the factors other than 6x are not built.
+Every row that is not met, and every block of the specification that is not built, is listed in `signoff/pending`, which CI prints. The first-edge timing of the line bench, the CPU time of the benches, the transistor lock with the logic in the deck and the noise bench's own loop gain at ff are open. The lock bench's second transistor run takes it past its CPU budget (section 7). The recovery from a lost reference has been run at tt only, with the band override and the short counts (section 6.10). The mismatch bench measures each seed's own static phase error, and with the pump of this release the static error, spacing, spur and duty rows miss over the seeds, as does the loop bandwidth with the seeds' pump currents (section 6.6). The bench takes about 2 to 4 times its CPU budget on the slowest machine, and with it `.ci/run` would take about 100 to 120 minutes there by the ratios of section 7, against its 90 minutes (not run there). The production-test monitor, the logic's layout flow and the factors other than 6x are not built.
 
 ### 8.1 Rules for the production-test monitor
 
