@@ -602,6 +602,8 @@ Every bench is a Python script or a plain ngspice deck in `bench/`. The command 
 
 Three planted faults come with the benches. Each is a patch that `signoff` applies to a copy of the project. `pump_mirror_double` halves the pump's `icp` diode, so both pump currents double, and the model's bandwidth leaves its row at tt. `pfd_no_reset_delay` removes the PFD's reset delay, which opens a dead zone that the transfer bench's gain ratio catches. `lock_ignores_q13` drops `q13` from the lock window, and the logic bench then locks a dead pump and an unreachable reference.
 
+In the sign-off run of `.ci/run` on a clean clone of commit ba9f18b (AMD EPYC family 25, 8 cores, alone on the machine, 52 min 04 s and 320.7 CPU-minutes in all) the benches took the CPU-seconds below for each corner and wire scale, in the order tt, ss and ff at wire scale 1 and 2: mismatch 1514, 1588, 1311, 1349, 1642 and 1647, lock 662, 629, 628, 619, 759 and 749, line 250, 253, 334, 334, 201 and 200, noise 216, 209, 252, 260, 250 and 251, and model 170, 173, 159, 162, 184 and 181. The planted faults took 462 s. The mismatch bench's rise from 774 to 1112 CPU-seconds is each seed's static error and pump currents, and the model bench's about 18 s is the seeds' pump currents.
+
 ## 8. Open items
 
 Every row that is not met, and every block of the specification that is not built, is listed in `signoff/pending`, which CI prints. The first-edge timing of the line bench, the CPU time of the benches, the transistor lock with the logic in the deck and the noise bench's own loop gain at ff are open. The lock bench's second transistor run takes it past its CPU budget (section 7). The recovery from a lost reference has been run at tt only, with the band override and the short counts (section 6.10). The mismatch bench measures each seed's own static phase error, and with the pump of this release the static error, spacing, spur and duty rows miss over the seeds, as does the loop bandwidth with the seeds' pump currents (section 6.6). The bench takes about 2 to 4 times its CPU budget on the slowest machine, and with it `.ci/run` would take about 100 to 120 minutes there by the ratios of section 7, against its 90 minutes (not run there). The production-test monitor, the logic's layout flow and the factors other than 6x are not built.
