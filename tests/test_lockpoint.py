@@ -1,22 +1,14 @@
 # ==============================================================================
 # test_lockpoint.py : settled line and secant of the lock-point search
 # ==============================================================================
-import importlib.util
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "bench"))
+import benches
+from phasemult import measure
 
-from phasemult import measure  # noqa: E402
-
-spec = importlib.util.spec_from_file_location("lockpoint_bench", ROOT / "bench" / "lockpoint.py")
-lockpoint = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(lockpoint)
+lockpoint = benches.load("lockpoint")
 
 PERIOD = 1 / 667e6
 

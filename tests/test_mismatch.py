@@ -1,23 +1,15 @@
 # ==============================================================================
 # test_mismatch.py : spacing, duty and spur of the mismatch bench
 # ==============================================================================
-import importlib.util
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.special import jv
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "bench"))
+import benches
+from phasemult import decks, measure, spice
 
-from phasemult import decks, measure, spice  # noqa: E402
-
-spec = importlib.util.spec_from_file_location("mismatch_bench", ROOT / "bench" / "mismatch.py")
-mismatch = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(mismatch)
+mismatch = benches.load("mismatch")
 
 PERIOD = 1 / 667e6
 STAGE = PERIOD / 12

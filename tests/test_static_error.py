@@ -1,23 +1,16 @@
 # ==============================================================================
 # test_static_error.py : per-seed static error of the mismatch bench
 # ==============================================================================
-import importlib.util
 import re
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "bench"))
+import benches
+from benches import ROOT
+from phasemult import decks, measure, pumpseeds, spice
 
-from phasemult import decks, measure, pumpseeds, spice  # noqa: E402
-
-spec = importlib.util.spec_from_file_location("mismatch_bench", ROOT / "bench" / "mismatch.py")
-mismatch = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(mismatch)
+mismatch = benches.load("mismatch")
 transfer = mismatch.transfer
 
 PERIOD = 1 / 667e6
