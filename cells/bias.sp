@@ -64,8 +64,8 @@ Rdeg   src   vss   {3.5k*rspread}
 * ------------------------------------------------------------------------------
 * The diode's drain sits one resistor drop below vbn, nearer the half-supply
 * drain of a switching stage.
-Ncpn   vbn   vg    vdd   vdd  pmos_slvt nfin=320 l=200n delvtrand={dvt(320)}    $ twice the master
-Ndio   ndr   vbn   vss   vss  nmos_slvt nfin=12  l=40n  delvtrand={dvt(12)}     $ 1/4 of a stage's starving device
+Ncpn   vbn   vg    vdd   vdd  pmos_slvt nfin=640 l=200n delvtrand={dvt(640)}    $ 4x the master, for the doubled stages
+Ndio   ndr   vbn   vss   vss  nmos_slvt nfin=24  l=40n  delvtrand={dvt(24)}     $ 1/4 of a stage's starving device
 Rndr   vbn   ndr   {420*rspread}
 
 * ------------------------------------------------------------------------------
@@ -75,20 +75,21 @@ Rndr   vbn   ndr   {420*rspread}
 * then carries four times that, which holds every node of the line at its
 * rail against the leakage of the switches. With the starving devices fully
 * off the taps rose to 0.27 V within 60 ns at ss and 125 C, still climbing,
-* and the blocks behind them drew over 1 mA.
+* and the blocks behind them drew over 1 mA. The trickle is doubled with
+* the stages, whose switches leak twice as much.
 Ntrn   trn   en    vdd   vdd  pmos_lvt  nfin=1          delvtrand={dvt(1)}
-Rtrn   trn   vbn   {150k*rspread}                                               $ about 3 uA
+Rtrn   trn   vbn   {75k*rspread}                                                $ about 6 uA
 Ntrp   trp   enb   vss   vss  nmos_lvt  nfin=1          delvtrand={dvt(1)}
-Rtrp   vbp   trp   {150k*rspread}
+Rtrp   vbp   trp   {75k*rspread}
 
 * ------------------------------------------------------------------------------
 * PMOS stage bias
 * ------------------------------------------------------------------------------
-Ncpx   mx    vg    vdd   vdd  pmos_slvt nfin=160 l=200n delvtrand={dvt(160)}    $ equal to the master
-Nmx    mx    mx    vss   vss  nmos_slvt nfin=48  l=200n delvtrand={dvt(48)}
+Ncpx   mx    vg    vdd   vdd  pmos_slvt nfin=320 l=200n delvtrand={dvt(320)}    $ twice the master
+Nmx    mx    mx    vss   vss  nmos_slvt nfin=96  l=200n delvtrand={dvt(96)}
 Nmxof  mx    enb   vss   vss  nmos_lvt  nfin=1          delvtrand={dvt(1)}
-Ncpp   vbp   mx    vss   vss  nmos_slvt nfin=96  l=200n delvtrand={dvt(96)}     $ twice the master
-Npdio  vbp   vbp   vdd   vdd  pmos_slvt nfin=20  l=40n  delvtrand={dvt(20)}     $ 1/4 of a stage's starving device
+Ncpp   vbp   mx    vss   vss  nmos_slvt nfin=192 l=200n delvtrand={dvt(192)}    $ 4x the master
+Npdio  vbp   vbp   vdd   vdd  pmos_slvt nfin=40  l=40n  delvtrand={dvt(40)}     $ 1/4 of a stage's starving device
 
 * ------------------------------------------------------------------------------
 * Pump bias
