@@ -84,9 +84,16 @@ SLOPE_STEP = 5e-3
 BIAS = ("vbn", "vbp")
 SHIFT_STEP = 2e-3
 
-# Trap at 3 ps stops on its time step at ref_in on the fast models
-FIRST_STEP = {"ff": 2.5e-12}
-METHODS = (("trap", 3e-12, True), ("trap", 2e-12, True), ("gear", 2e-12, False))
+# Line runs, first setting and retries, by model card. The phase buffers'
+# edges carry a truncation error that follows the time grid, and the replay
+# check needs them repeatable well within REPLAY_SPACING. At ff and 2.5 ps
+# they lay up to 0.04 ps off a run at 1 ps, and a step cut by one Newton
+# failure just before an edge of the nominal's last pass moved that edge by
+# 0.046 ps. At tt and 3 ps they lay up to 0.03 ps off a run at 1.5 ps. At
+# 1.25 ps the ff edges lie within 0.003 ps of the 1 ps run.
+METHODS = {"tt": (("trap", 1.5e-12, True), ("trap", 1e-12, True), ("gear", 1e-12, False)),
+           "ss": (("trap", 1.5e-12, True), ("trap", 1e-12, True), ("gear", 1e-12, False)),
+           "ff": (("trap", 1.25e-12, True), ("trap", 1e-12, True), ("gear", 1e-12, False))}
 RUN_TIMEOUT = 1200          # seconds; a stalled operating point moves on to the next try
 
 # A mismatch run must move the edges against the nominal run and against
@@ -436,8 +443,10 @@ def same_offsets(first, second, what):
 # ------------------------------------------------------------------------------
 
 def methods(context):
-    first = FIRST_STEP.get(spice.model_card(context), METHODS[0][1])
-    return (("trap", first, True), *METHODS[1:])
+    card = spice.model_card(context)
+    if card not in METHODS:
+        raise spice.SpiceError(f"no line-run settings for the {card} model card")
+    return METHODS[card]
 
 
 def transient(context, name, point, vctrl, stop, mismatch, first_edge=decks.PERIODIC_START,
@@ -500,7 +509,8 @@ def operating_point(context, name, point, vctrl, mismatch=False, start=None, lis
     body = decks.periodic_deck(point["band"], vctrl, context.vdd, point["period"],
                                decks.PERIODIC_START / 10, title, ("v(tap0)",), outputs=True,
                                mismatch=mismatch, start=start,
-                               method=("trap", METHODS[0][1], klu), bias_shift=(0.0, 0.0))
+                               method=("trap", methods(context)[0][1], klu),
+                               bias_shift=(0.0, 0.0))
     if listing:
         body = body.replace("\n.control\n", "\n.control\nlisting e\n", 1)
     text, _ = spice.run(context, name, body, timeout=RUN_TIMEOUT)

@@ -406,6 +406,32 @@ def test_bias_vctrl_without_gain_fails(slopes):
 
 
 # ------------------------------------------------------------------------------
+# Line-run settings
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("card", ["tt", "ss", "ff"])
+def test_retries_never_take_a_longer_step(monkeypatch, card):
+    monkeypatch.setattr(mismatch.spice, "model_card", lambda context: card)
+    settings = mismatch.methods(None)
+    steps = [step for _, step, _ in settings]
+    assert settings[0][0] == "trap"
+    assert steps == sorted(steps, reverse=True)
+
+
+def test_line_runs_at_steps_short_enough_to_replay(monkeypatch):
+    monkeypatch.setattr(mismatch.spice, "model_card", lambda context: "ff")
+    assert mismatch.methods(None)[0][1] <= 1.25e-12
+    monkeypatch.setattr(mismatch.spice, "model_card", lambda context: "tt")
+    assert mismatch.methods(None)[0][1] <= 1.5e-12
+
+
+def test_unknown_model_card_fails(monkeypatch):
+    monkeypatch.setattr(mismatch.spice, "model_card", lambda context: "sf")
+    with pytest.raises(spice.SpiceError):
+        mismatch.methods(None)
+
+
+# ------------------------------------------------------------------------------
 # Seeds
 # ------------------------------------------------------------------------------
 
