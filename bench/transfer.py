@@ -107,10 +107,6 @@ def deck(vdd, vctrl, skews_ps, mismatch=False, output="transfer.txt", klu=True):
     return "\n".join(lines), measured, stop
 
 
-def stopped_at_dc(error):
-    return "op failed" in str(error).lower()
-
-
 def net_charges(context, name, vctrl, skews_ps, mismatch=False):
     """Net charge into vctrl in fC over one compare at each skew, and the run's log.
 
@@ -123,7 +119,7 @@ def net_charges(context, name, vctrl, skews_ps, mismatch=False):
         text, measured, stop = deck(context.vdd, vctrl, skews_ps, mismatch, f"{name}.txt", klu)
         tries.append((name if attempt == 0 else f"{name}_retry{attempt}", text,
                       spice.setting_text("trap", MAX_STEP, klu)))
-    used = spice.run_tries(context, tries, again=stopped_at_dc)
+    used = spice.run_tries(context, tries, again=spice.stopped_at_dc)
     log = (context.workdir / f"{used}.log").read_text()
     if "multiple 'option seed" in log.lower():
         raise spice.SpiceError(f"{name}: the deck sets the seed twice, so the seed is unsure")

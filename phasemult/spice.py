@@ -254,6 +254,10 @@ def stopped_on_step(error):
     return "timestep too small" in str(error).lower()
 
 
+def stopped_at_dc(error):
+    return "op failed" in str(error).lower()
+
+
 def model_card(context):
     """The corner of the ASAP7 model card that the context's header includes (tt, ss or ff)."""
     match = re.search(r"7nm_(\w+)\.pm", context.header.read_text())

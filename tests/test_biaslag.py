@@ -180,3 +180,30 @@ def test_main_exits_non_zero_on_a_failed_run(monkeypatch):
     monkeypatch.setattr(bench.spice, "run", broken)
     monkeypatch.setattr(bench.spice, "Context", lambda *args: FakeContext(Path("/nonexistent")))
     assert bench.main(["--band", "2", "--vctrl", "0.3"]) == 1
+
+
+
+def test_lag_run_tries_klu_first_then_the_default_solver_on_a_failed_dc_point(monkeypatch, tmp_path):
+    seen = {}
+
+    class Context:
+        vdd = 0.7
+        workdir = tmp_path
+
+        def child(self, name):
+            return self
+
+    def tries(context, runs, again):
+        seen["runs"], seen["again"] = runs, again
+        raise spice.SpiceError("stop here")
+
+    monkeypatch.setattr(spice, "run_tries", tries)
+    with pytest.raises(spice.SpiceError):
+        bench.bias_lag(Context(), 0.29, 2)
+    (first, body_klu, _), (second, body, _) = seen["runs"]
+    assert ".options method=trap klu" in body_klu
+    assert ".options method=trap\n" in body and " klu" not in body
+    assert body_klu.replace(" klu", "") == body
+    assert seen["again"] is spice.stopped_at_dc
+    assert seen["again"](spice.SpiceError("Error: Transient op failed, timestep too small"))
+    assert not seen["again"](spice.SpiceError("timestep too small at 1.2e-9"))

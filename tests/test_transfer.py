@@ -18,6 +18,7 @@ def load(name):
 
 
 transfer = load("transfer")
+spice = transfer.spice
 pumpstart = load("pumpstart")
 
 PERIOD = transfer.PERIOD
@@ -197,8 +198,8 @@ def test_transfer_deck_solver():
 
 
 def test_only_a_failed_dc_point_is_tried_again():
-    assert transfer.stopped_at_dc(RuntimeError("Error: Transient op failed, timestep too small"))
-    assert not transfer.stopped_at_dc(RuntimeError("timestep too small at 1.2e-9"))
+    assert spice.stopped_at_dc(RuntimeError("Error: Transient op failed, timestep too small"))
+    assert not spice.stopped_at_dc(RuntimeError("timestep too small at 1.2e-9"))
 
 
 def test_restart_deck_starts_with_the_bias_off():
