@@ -584,13 +584,17 @@ V-to-I's loop and the tap sampler's hold were found sound.
      - Static phase error of a real part 4 to 11 times its limit
      - The mismatch bench measures each seed's static error on transistors,
        the zero of its net pump charge per compare with the seed's offsets
-       in the PFD, pump and bias, and places it on the seed's line. A pump
-       sized for matching and a PFD with a shorter overlap were built and
-       not taken in (design failures 70 and 71).
-     - ``static_error_seeds`` row at every corner and wire scale, missed
-       and pending. The spacing, duty and spur rows are judged with each
-       seed's own error. Unit tests of the bracketing, the sign and the
-       shared offsets (design failures 67 and 68).
+       in the PFD, pump and bias, and places it on the seed's line. The
+       pump sets its own current from ``vctrl`` through its own V-to-I,
+       with a regulated up source and a down source matched to a servoed
+       replica (design failures 70 and 74). A PFD on the project's own
+       flip-flop with a shorter overlap was built and not taken in, because
+       with the new pump the whole IP found no DC point at ff (design
+       failure 75).
+     - ``static_error_seeds`` row at every corner and wire scale. The
+       spacing, duty and spur rows are judged with each seed's own error.
+       Unit tests of the bracketing, the sign and the shared offsets
+       (design failures 67 and 68).
    * - W2
      - The same seeds spread the mean pump current by 9 to 13% rms from the
        pump's 4-fin bias copy, which would take the ss band end near 9 MHz
@@ -598,10 +602,11 @@ V-to-I's loop and the tap sampler's hold were found sound.
      - Loop gain spread under mismatch
      - The model bench and the kept crossings find each seed's pump current
        from DC points and give the bandwidth at both band ends with the
-       lowest and highest seed. The pump of design failure 70 sets its own
-       current and held it within 2.8%.
-     - ``loop_bandwidth_seeds`` and ``crossing_loop_bandwidth_seeds`` rows,
-       missed and pending.
+       lowest and highest seed. The pump sets its own current from
+       ``vctrl`` through its own V-to-I, so the seeds no longer spread it
+       through a small bias copy.
+     - ``loop_bandwidth_seeds`` and ``crossing_loop_bandwidth_seeds``
+       rows.
    * - W3
      - The DC point with the reference held and ``vctrl`` at ``vhi`` draws
        878, 755 and 1157 uA at tt, ss and ff and 1005.5 uA at a slow hot
@@ -631,6 +636,7 @@ V-to-I's loop and the tap sampler's hold were found sound.
        used kit flip-flops.
      - Structure
      - The sampler's flip-flop is one subcircuit in its own file. The PFD's
-       own flip-flop found no DC point with mismatch on (design failure
-       71), so the PFD keeps the kit cells.
+       own flip-flop is built in its own file on a branch, and left out of
+       the cells for the DC point of design failure 75, so the PFD keeps
+       the kit cells.
      - Sampler bench, with the same figures before and after.

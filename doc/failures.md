@@ -280,7 +280,7 @@ With `bias_en` cleared while the reference is lost, the first version switched e
 
 ## 70. Regulated pump too slow after the bias restart
 
-A pump that sets its own current from `vctrl` through its own V-to-I, with its up source held by an amplifier to a reference string and its down source matched to a replica whose drain a servo holds at `vctrl`, reached 1.2 to 1.3% rms up-to-down mismatch over 20 seeds at the lock `vctrl` (2.8% at the worst seed) and held the mean current within 2.8%, against 20% and 30% for the pump of this release. Its three amplifiers are Miller-compensated with 0.5 to 2 pF and run on a few microamperes, and after the bias restart the pump settled in 107 ns at tt and 150 ns at ss, against the 96 ns of the sequencer's bias-settle count. With the bias off its amplifier outputs floated and the copies of its current drew about 150 uA. An idle hold, which turns the copies off while `icp` carries nothing, brought the stopped-reference supply back to 15 to 22 uA at ff and tt in a copy. The design was not taken into the cells, because of the settling, and the pump of this release stays. It stands in `cells/cp.sp` at commit 41f89cc, with the idle hold.
+A pump that sets its own current from `vctrl` through its own V-to-I, with its up source held by an amplifier to a reference string and its down source matched to a replica whose drain a servo holds at `vctrl`, reached 1.2 to 1.3% rms up-to-down mismatch over 20 seeds at the lock `vctrl` (2.8% at the worst seed) and held the mean current within 2.8%, against 20% and 30% for the pump of this release. Its three amplifiers are Miller-compensated with 0.5 to 2 pF and run on a few microamperes, and after the bias restart the pump settled in 107 ns at tt and 150 ns at ss, against the 96 ns of the sequencer's bias-settle count. With the bias off its amplifier outputs floated and the copies of its current drew about 150 uA. An idle hold, which turns the copies off while `icp` carries nothing, brought the stopped-reference supply back to 15 to 22 uA at ff and tt in a copy. The design was not taken into the cells, because of the settling, and the pump of this release stays. It stands in `cells/cp.sp` at commit 41f89cc, with the idle hold, and entry 74 takes it in.
 
 ## 71. Own PFD flip-flop without a DC point
 
@@ -288,8 +288,21 @@ A PFD on a flip-flop of the project's own design (23 FinFETs, the clear as its d
 
 ## 72. Replay gap of the doubled stage
 
-With twice the current and load in every stage (attempt 3 on the spacing row, 1.778 ps rms at tt over 20 seeds with the fixed 2.5 ps of static error), the mismatch bench at ff stopped on its own check, because the nominal line played from its kept state moved a spacing 0.046 ps from the run it was kept from, against 0.02 ps. The cause was not looked for, and the stage of this release stays. The doubled stage and its bias stand in `cells/vcdl_stage.sp` and `cells/bias.sp` at commit ef98dfe.
+With twice the current and load in every stage (attempt 3 on the spacing row, 1.778 ps rms at tt over 20 seeds with the fixed 2.5 ps of static error), the mismatch bench at ff stopped on its own check, because the nominal line played from its kept state moved a spacing 0.046 ps from the run it was kept from, against 0.02 ps. The cause was not looked for at first, and entry 76 gives it. The doubled stage and its bias stand in `cells/vcdl_stage.sp` and `cells/bias.sp` at commit ef98dfe.
 
 ## 73. Long run without a DC point at a crossing
 
 At ss, 0.665 V, 125 C with passives at 0.8, wire scale 2 and 400 MHz, the lock bench's long run failed under three settings with KLU. The transient never started: the whole IP's DC point from zero was not found under KLU (gmin and source stepping both failed, and the pseudo-transient search stopped at its first step, naming `ref_in` as the first node that no source fixes). From zero under KLU it failed at `vctrl` 0.275 to 0.280 V and passed at 0.285 and 0.292 V. The two solutions found differ only in the stored bit of the tap sampler's flip-flops. The long run now starts its DC point from the step run's solution, and at that crossing it finished on its first setting in 232 CPU-seconds instead of 1222 (static error -0.12 ps, 60 edges, 1.87 mW).
+
+## 74. Regulated pump compensation
+
+The regulated pump of entry 70 settled after the bias restart in 106 ns at tt and did not settle within 150 ns at ss, because each of its three amplifiers was compensated with 500 fF and 10 kohm while it runs on a few microamperes. A first repair doubled the amplifier currents, halved their resistors and halved the Miller capacitors. It settled in 52.6 ns at ss, but the transfer deck then found no DC point under KLU for seed 13 at tt and seed 20 at ff, while the same decks converged on the default solver. The cause was not found, so the amplifiers keep their earlier currents and sizes, and only the compensation changed to 125 fF and 5 kohm. The pump start-up bench then gave 31.8, 49.7 and 30.9 ns at tt, ss and ff after the restart (by hand, wire scale 1), and every seed's transfer deck converged. A transfer deck that finds no DC point under KLU is now run again on the default solver. A larger dummy buffer (a 1600-fin pair) cut its offset from 1.70 to 1.14 mV rms at ss but rang at ff, and with more compensation it let the dummy node drift under a lone pulse, which lowered the transfer gain, so the buffer was left as it was.
+
+## 75. Own PFD flip-flop and the regulated pump without a DC point
+
+The flip-flop of entry 71, four of them cleared with the clock low, found no DC point at ff in 3 of 4 seeds, with every node diverging under gmin stepping, source stepping and the pseudo-transient search. The cleared state is the only solution, but the keeper loops let Newton run away, and the OSDI model has no Newton limiting. Both keepers were put behind transmission gates that the clear opens, the transfer and model benches held `en` low at the DC point as the sequencer does, and the clear device was moved to the top of the master stack, whose inner nodes had been set only by leakage. With a 64-fin clock device the overlap was 30.8, 43.5 and 21.9 ps at tt, ss and ff, the PFD's own skew 0.85 ps rms and 1.8 ps at the worst seed, and every deck of the mismatch, transfer and lock benches found its DC point for all 20 seeds at every corner with the pump of the earlier release. Together with the regulated pump of entry 74 and the doubled stages, every seed's static error lay within 2.7 ps and the spacing figure was 1.41, 1.31 and 1.65 ps at tt, ss and ff (mismatch bench by hand, wire scale 1). The whole IP then found no DC point at ff, in the lock bench's operating point and in its standby deck, under the default solver and KLU, with gmin stepping, source stepping and the transient search all ending in values that were not numbers. Putting back either the pump or the PFD of the earlier release, with everything else unchanged, let both decks converge, and neither the PFD's tap dummies nor any solver option tried changed the result. The cause was not found, so the PFD stays on the kit flip-flops. The design stands on the branch merged at commit b54e24e (cells) and 6a08196 (benches).
+
+## 76. Replay gap from a changed time grid
+
+The replay gap of entry 72 came from the nominal's last pass, not from the replay. In that pass a Newton failure cut one time step from 2.5 to 0.31 ps about 3 ps before the edge of ph7, and the trapezoidal truncation error of the phase buffers' edges, up to about 0.04 ps at 2.5 ps, follows the time grid. Passes normally repeat exactly, because the grid restarts at each corner of the reference source, and the cut moved the grid under one edge only. The line runs of the mismatch bench now take 1.5 ps steps at tt and ss and 1.25 ps at ff, where the gap fell to 0.0001 ps and every spacing lies within 0.003 ps of a run at 1 ps. The retries take steps no longer than the first setting. The doubled stages are in the cells of this release.
+
