@@ -180,8 +180,9 @@ def pump_currents(context, levels):
 def overlap_deck(vctrl, vdd, max_step=PFD_STEPS[0]):
     """PFD with equal inputs into the pump, icp from the bias block.
 
-    en is high from the start, so the first reference edge enables the PFD
-    and the second gives the pulses that are measured.
+    en is low at the DC point, as the logic holds it out of lock, and rises
+    before the first reference edge, which enables the PFD. The second gives
+    the pulses that are measured.
     """
     high = f"{vdd:.4f}"
     period = PFD_PERIOD
@@ -196,7 +197,8 @@ def overlap_deck(vctrl, vdd, max_step=PFD_STEPS[0]):
              f"Vfb     fb_src  0 {source}",
              "Rref    ref_src ref 500",
              "Rfb     fb_src  fb  500",
-             "Vpfd_en en_src  0 0",
+             f"Vpfd_en en_src  0 pwl(0 {high} {PFD_START / 2:.4e} {high} "
+             f"{PFD_START / 2 + 20e-12:.4e} 0)",
              "xen_drv 0 vdd en_src pfd_en INVx1_ASAP7_75t_R",
              "",
              "xbias vctrl en vbn vbp icp vlo vhi vdd 0 bias",

@@ -21,6 +21,7 @@ from phasemult import decks, spice  # noqa: E402
 PERIOD       = 1.5e-9     # 667 MHz
 FIRST        = 0.3e-9     # first source edge
 EDGE         = 100e-12    # tap-like linear edges, 80 ps from 10 to 90%
+ENABLE       = 0.1e-9     # en rises, a little before the first source edge
 SOURCE_OHMS  = 500
 SKEWS_PS     = (-2, 2, -20, 20)
 LEAD         = 0.6        # share of a cycle before its edge, as the pulses end within 0.6 ns
@@ -41,9 +42,9 @@ class TransferError(ValueError):
 def edge_times(skews_ps, period=PERIOD, first=FIRST):
     """Source edge times of ref and fb, the measured edges and the stop time.
 
-    The enable starts high and the retiming flip-flop starts disabled, so the
-    first ref edge enables the PFD and the second is the first it counts.
-    Each skew then gets one cycle.
+    The enable is low at the DC point, as the logic holds it out of lock, and
+    rises before the first ref edge, which enables the PFD. The second ref
+    edge is the first it counts. Each skew then gets one cycle.
     """
     cycles = np.arange(len(skews_ps) + 1)
     ref = first + cycles * period
@@ -76,7 +77,7 @@ def deck(vdd, vctrl, skews_ps, mismatch=False, output="transfer.txt"):
              f"Vdd      vdd      0 {vdd:.4f}",
              "Vss      vss      0 0",
              "Vpreset  preset   0 0",
-             "Ven      en       0 {vdd}",
+             f"Ven      en       0 pwl(0 0 {ENABLE:.3e} 0 {ENABLE + 20e-12:.3e} {vdd:.4f})",
              *(["", ".param mismatch = 1"] if mismatch else []),
              "",
              "* Tap-like inputs",
@@ -94,7 +95,7 @@ def deck(vdd, vctrl, skews_ps, mismatch=False, output="transfer.txt"):
              "Ccharge  charge 0 1p",
              "xlf      vctrl preset vhi vdd vss lf",
              "",
-             f".ic v(vctrl)={vctrl:.5f} v(xpfd.enable_n)={vdd:.4f} v(charge)=0",
+             f".ic v(vctrl)={vctrl:.5f} v(charge)=0",
              f".tran 1p {stop:.5e} 0 {MAX_STEP:.1e}",
              ".options method=trap abstol=1e-10 vntol=1e-5 klu",
              ".control",

@@ -188,6 +188,16 @@ def pwl_points(deck, source):
     return list(zip(values[0::2], values[1::2]))
 
 
+def test_transfer_deck_holds_the_pfd_cleared_at_the_dc_point():
+    deck, _, _ = transfer.deck(0.7, 0.29, (-3.0, 3.0))
+    enable = pwl_points(deck, "Ven")
+    assert enable[0] == (0.0, 0.0)
+    assert enable[-1][1] == pytest.approx(0.7)
+    ref, _, _, _ = transfer.edge_times((-3.0, 3.0))
+    assert enable[-1][0] < ref[0] - transfer.EDGE / 2
+    assert "enable_n" not in deck
+
+
 def test_restart_deck_starts_with_the_bias_off():
     deck, stop = pumpstart.restart_deck(0.7, 0.33)
     enable = pwl_points(deck, "Ven")
