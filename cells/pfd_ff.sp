@@ -33,10 +33,13 @@ Nrb_p     reset_b  reset_n  vdd    vdd  pmos_rvt nfin=1  l=20n delvtrand={dvt(1)
 * left a node between two off devices at the DC point, where the operating
 * point failed. master_n only falls through the clocked stack and only rises
 * on reset_n, so the clear holds the master at any clock level without a
-* fight.
-Nmc_n     master_n clock_b  ma     vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}    $ beats the 80 nm keeper at ss
-Nml_n     ma       late_b   mb     vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}    $ same
-Nmr_n     mb       reset_n  vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}    $ same
+* fight. The clear device is the top of the stack, so that in the cleared
+* state the clock devices hold ma and mb at vss. Below a clear device at the
+* rail they sat a threshold under vdd, set by leakage alone, and the
+* operating point of the transfer deck under KLU failed in one seed at tt.
+Nmc_n     ma       clock_b  mb     vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}    $ beats the 80 nm keeper at ss
+Nml_n     mb       late_b   vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}    $ same
+Nmr_n     master_n reset_n  ma     vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}    $ same
 Nmr_p     master_n reset_n  vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}    $ clears the master
 Nmf_n     master   master_n vss    vss  nmos_rvt nfin=2  l=20n delvtrand={dvt(2)}    $ drives the slave stack gate
 Nmf_p     master   master_n vdd    vdd  pmos_rvt nfin=2  l=20n delvtrand={dvt(2)}    $ same
