@@ -49,9 +49,7 @@ Xcp       up upb dn dnb icp vctrl vdd vss cp
 .csparam supply = {vdd}
 .csparam cycle  = {period}
 .csparam first  = {start}
-* The default solver, because under KLU the DC point of this deck failed
-* for some flip-flop sizes at one corner or another.
-.options method=trap abstol=1e-10 vntol=1e-5
+.options method=trap abstol=1e-10 vntol=1e-5 klu
 
 .control
 save v(up) v(dn) i(Vctrl) v(vctrl) v(vlo) v(vhi)

@@ -54,8 +54,8 @@ Xdn_gate     vss vdd dn_q reset_n dn_g             NAND2x1_ASAP7_75t_R
 * drives its pair of pump switches through equal inverters. The gate (two
 * NMOS fins, three PMOS fins) matches the INVx2 delay, because any skew
 * between a signal and its complement shows up in the pump as static phase
-* error. Its threshold offsets give 0.15 ps rms of skew from ref to fb at tt,
-* against 0.29 ps with one and two fins.
+* error. Its threshold offsets give about 0.15 ps rms of skew from ref to fb
+* at tt, against 0.29 ps with one and two fins.
 Xup_split    vss vdd up_g up_inv                   INVx2_ASAP7_75t_R
 Nup_pass_n   up_g  vdd up_pass vss  nmos_rvt l=20n nfin=2 delvtrand={dvt(2)}
 Nup_pass_p   up_g  vss up_pass vdd  pmos_rvt l=20n nfin=3 delvtrand={dvt(3)}

@@ -54,11 +54,12 @@ Nmt_p     master_k reset_b  master_n vdd pmos_rvt nfin=1 l=20n delvtrand={dvt(1)
 * The clock pin drives the slave stack directly, so a rising clock reaches q
 * through one stack and one inverter.
 * Skew budget from ref to fb at tt, transfer deck with offsets in the PFD
-* alone, 20 seeds: the clock device 0.59 ps rms (15 mV x sqrt(2/64) against
-* a tap ramp of about 7 mV/ps, twice), the clock inverters 0.28 ps, the
-* master 0.14 ps, the stack top and q inverter 0.17 ps, the slave keeper
-* 0.04 ps, the PFD's output gates 0.15 ps. Each halving of the clock
-* device's share needs four times its fins on every tap.
+* alone, 20 seeds, each group on its own: the clock device 0.59 ps rms
+* (15 mV x sqrt(2/64) against a tap ramp of about 7 mV/ps, twice), the
+* clock inverters 0.28 ps, the master 0.14 ps, the stack top and q inverter
+* 0.17 ps, the slave keeper 0.04 ps, the PFD's output gates about 0.15 ps.
+* All together 0.85 ps rms, 1.53 ps at the worst seed. Each halving of the
+* clock device's share needs four times its fins on every tap.
 * q_n rises only through the reset pair, and only once the master has
 * cleared. A cleared master also lifts sa. Left floating between two off
 * devices, it cost the DC point at ff.
