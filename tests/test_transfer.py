@@ -198,6 +198,19 @@ def test_transfer_deck_holds_the_pfd_cleared_at_the_dc_point():
     assert "enable_n" not in deck
 
 
+def test_transfer_deck_solver():
+    with_klu, _, _ = transfer.deck(0.7, 0.29, (-3.0, 3.0))
+    without, _, _ = transfer.deck(0.7, 0.29, (-3.0, 3.0), klu=False)
+    assert " klu" in with_klu
+    assert " klu" not in without
+    assert with_klu.replace(" klu", "") == without
+
+
+def test_only_a_failed_dc_point_is_tried_again():
+    assert transfer.stopped_at_dc(RuntimeError("Error: Transient op failed, timestep too small"))
+    assert not transfer.stopped_at_dc(RuntimeError("timestep too small at 1.2e-9"))
+
+
 def test_restart_deck_starts_with_the_bias_off():
     deck, stop = pumpstart.restart_deck(0.7, 0.33)
     enable = pwl_points(deck, "Ven")
