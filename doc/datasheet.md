@@ -4,7 +4,7 @@
 
 phasemult is a delay-locked frequency multiplier for the receive lanes of a multi-lane serial link, designed on the ASAP7 FinFET kit. A 12-stage current-starved delay line is locked to one period of a 400 to 667 MHz reference. Its twelve taps leave the block as equally spaced phases, and pairs of phases drive six combiner cells whose shared node toggles on each selected rising edge, so a 6x clock of 2.4 to 4.0 GHz is built without an oscillator in the path. The supply is 0.7 V (0.665 to 0.735 V) over -40 to 125 C.
 
-Every analog block is transistor-level SPICE, and the control logic is synthesisable SystemVerilog. No layout exists, so every figure below comes from the schematic with its estimated wire loads, or from the phase-domain model, as stated with the figure. The production-test monitor, the logic's layout flow and the factors other than 6x are not built yet, and the phase spacing row is missed at tt and ff (section 8).
+Every analog block is transistor-level SPICE, and the control logic is synthesisable SystemVerilog. No layout exists, so every figure below comes from the schematic with its estimated wire loads, or from the phase-domain model, as stated with the figure. The production-test monitor, the logic's layout flow and the factors other than 6x are not built yet, and one of the 120 mismatch seed runs misses the static phase error row (section 8).
 
 ## 2. Blocks
 
@@ -16,9 +16,9 @@ The IP is built from the cells below. Every cell is one hand-written subcircuit 
 | delay stage | `vcdl_stage.sp` | two current-starved inverters, three binary switched loads on each node |
 | delay line | `vcdl.sp` | stage 0, twelve line stages and stage 13, with equal loads on taps 0 to 13 |
 | tap sampler | `tapsamp.sp`, `tapsamp_ff.sp` | thirteen instances of one static C2MOS master-slave flip-flop of its own that sample taps 1 to 13 on the rising edge of tap 0, clocked through two inverters that match the master's delay |
-| bias generator | `bias.sp` | regulated V-to-I, stage diodes and pump bias fed from one master, switched control window |
+| bias generator | `bias.sp` | regulated V-to-I, stage diodes and the pump's amplifier bias fed from one master, switched control window |
 | PFD | `pfd.sp` | two kit flip-flops with delayed reset and gated outputs, enable retimed by tap 0 |
-| charge pump | `cp.sp` | current steering, up source matched to the down source by construction and trimmed by a replica servo |
+| charge pump | `cp.sp` | current steering at `vctrl` / 8.3 kohm from its own V-to-I, regulated up source, down source matched to a replica held at `vctrl` by a servo |
 | loop filter | `lf.sp` | one 0.92 pF capacitor and the preset switch to `vhi` |
 | reference detector | `refdet.sp` | asserts `ref_lost` when no reference edge has come for about 17 ns, and holds `x` |
 | tap buffer | `tapbuf.sp` | `ph` and `phb` with matched delay |
@@ -52,9 +52,9 @@ The top-level subcircuit `phasemult` has the ports below. Supplies are `vdd` and
 
 ### 4.1 Line and bias
 
-The bias generator forces the control voltage `vctrl` across a resistor R with a current-mirror amplifier, so the master current is `vctrl / R`. The amplifier's low-threshold input pair compares `vctrl` with the top of R, and its output swings near both rails, so it holds the master from `vlo` with fast devices at 125 C to `vhi` with slow devices at 0.665 V. The output drives only the gates of the master and of two copies. One copy feeds the NMOS stage diode, and the other feeds the PMOS stage diode through an NMOS mirror. Each diode carries twice the master current at a quarter of a stage's starving device, so the stage current is eight times the master current, and the heavily loaded `vbn` and `vbp` lines settle through the diodes rather than through the amplifier. The pump takes 0.4 of the master current from `vbp`.
+The bias generator forces the control voltage `vctrl` across a resistor R with a current-mirror amplifier, so the master current is `vctrl / R`. The amplifier's low-threshold input pair compares `vctrl` with the top of R, and its output swings near both rails, so it holds the master from `vlo` with fast devices at 125 C to `vhi` with slow devices at 0.665 V. The output drives only the gates of the master and of two copies. One copy feeds the NMOS stage diode, and the other feeds the PMOS stage diode through an NMOS mirror. Each diode carries four times the master current at a quarter of a stage's starving device, so the stage current is sixteen times the master current, and the heavily loaded `vbn` and `vbp` lines settle through the diodes rather than through the amplifier. The pump takes 0.4 of the master current from `vbp` to bias its amplifiers, and sets its own current from `vctrl` (section 4.2).
 
-The control window `vlo` to `vhi` is taken from a resistor string across the supply at 0.25 and 0.471 of `vdd`, which fixes it in current as a share of `vdd / R`. The window is 0.175 to 0.330 V at typical, a current span of 1.89:1. With `bias_en` low, the reference, the window string and every branch of the bias generator are off. A standby current of about 3 uA then runs into each stage diode through 150 kohm, so every starving device carries four times that and holds the line's nodes at their rails against the leakage of the switches (design failure 69).
+The control window `vlo` to `vhi` is taken from a resistor string across the supply at 0.25 and 0.471 of `vdd`, which fixes it in current as a share of `vdd / R`. The window is 0.175 to 0.330 V at typical, a current span of 1.89:1. With `bias_en` low, the reference, the window string and every branch of the bias generator are off. A standby current of about 6 uA then runs into each stage diode through 75 kohm, so every starving device carries four times that and holds the line's nodes at their rails against the leakage of the switches (design failure 69).
 
 The table below gives the V-to-I's accuracy (DC sweeps of the bias block and pump by hand on the cells of this release, transistors). The master is the current in R against `vctrl / R`. The stage columns are the currents of a mismatch-free 80-fin PMOS on `vbp` and 48-fin NMOS on `vbn` with their drains at `vdd / 2`, divided by eight, against `vctrl / R`. The floor is the stage current at `vctrl` = 0, where the amplifier has left its range.
 
@@ -71,15 +71,15 @@ The table below gives the V-to-I's accuracy (DC sweeps of the bias block and pum
 | ff_hot_high | 0.1838, 0.3467 V | -0.3% | +5.9 / +1.3% | +1.9 / +3.1% | 15.6 of 66 uA |
 | ff_hot_slow_rc | 0.1838, 0.3466 V | +0.4% | +11.1 / +4.3% | +9.1 / +8.4% | 13.5 of 44 uA |
 
-The master follows `vctrl / R` within 0.6% everywhere, and the floor lies below the current at `vlo` at every corner and crossing. The stage copies are less exact. With slow devices hot at 0.665 V the copies and the NMOS mirror leave saturation near `vhi`, and the stage current falls up to 18% short, which narrows the band there (section 6.8). With fast devices hot the stage current runs up to 11% high, because the diodes and copies work at other drain voltages than the stage's held `vdd / 2`. At `vlo` at ss and 125 C the input pair has 109 mV across it at 71 mV of source-to-gate voltage, in weak inversion, and the master still holds `vctrl` within 0.3 mV.
+The table was taken on the stages of the earlier release, whose starving devices and diodes carried half the current of this release's at the same density, and it was not run again on the doubled stages. The master follows `vctrl / R` within 0.6% everywhere, and the floor lies below the current at `vlo` at every corner and crossing. The stage copies are less exact. With slow devices hot at 0.665 V the copies and the NMOS mirror leave saturation near `vhi`, and the stage current falls up to 18% short, which narrows the band there (section 6.8). With fast devices hot the stage current runs up to 11% high, because the diodes and copies work at other drain voltages than the stage's held `vdd / 2`. At `vlo` at ss and 125 C the input pair has 109 mV across it at 71 mV of source-to-gate voltage, in weak inversion, and the master still holds `vctrl` within 0.3 mV.
 
-Each stage is two current-starved inverters. Eight bands switch 26, 52 and 104 fF onto both nodes of every stage, on top of a fixed 45 fF. The line delay from tap 0 to tap 12 spans the ranges in the table below (line bench in the sign-off run of `.ci/run` on a clean clone of commit a257bd8, transistors, wire scale 1). Doubling the wire load moves each figure by less than 0.4%. The line bench loads every tap with the sampler's BUFx2 alone, since the buffer keeps the flip-flops behind it off the tap, which cuts a line deck from about 100 to about 40 CPU-seconds at tt. The first deck of a bench finds its DC point from zero by gmin stepping, and every later deck starts from the nearest solution found so far (design failure 40), which brings a point to 18 CPU-seconds in band 0 and 49 in band 7 at tt (transistors, single decks by hand at `vctrl` 0.2 V).
+Each stage is two current-starved inverters. Eight bands switch 26, 52 and 104 fF onto both nodes of every stage, on top of a fixed 45 fF. The line delay from tap 0 to tap 12 spans the ranges in the table below (line bench in the sign-off run of `.ci/run` on a clean clone of commit 72e440c, transistors, wire scale 1, on the doubled stages). Doubling the wire load moves each figure by less than 0.2%. The line bench loads every tap with the sampler's BUFx2 alone, since the buffer keeps the flip-flops behind it off the tap, which cuts a line deck from about 100 to about 40 CPU-seconds at tt. The first deck of a bench finds its DC point from zero by gmin stepping, and every later deck starts from the nearest solution found so far (design failure 40), which brings a point to 18 CPU-seconds in band 0 and 49 in band 7 at tt (transistors, single decks by hand at `vctrl` 0.2 V).
 
 | corner | band 0 at `vhi` | band 7 at `vlo` | lowest `fref` | highest `fref` | least overlap |
 |---|---|---|---|---|---|
-| tt | 0.876 ns | 5.653 ns | 176.9 MHz | 1141.9 MHz | 35.03% |
-| ss | 1.274 ns | 8.264 ns | 121.0 MHz | 785.1 MHz | 27.47% |
-| ff | 0.600 ns | 3.686 ns | 271.3 MHz | 1667.5 MHz | 41.13% |
+| tt | 0.850 ns | 5.569 ns | 179.6 MHz | 1176.5 MHz | 35.51% |
+| ss | 1.242 ns | 8.143 ns | 122.8 MHz | 804.9 MHz | 27.56% |
+| ff | 0.579 ns | 3.635 ns | 275.1 MHz | 1728.4 MHz | 41.79% |
 
 These delays are those of the first edge through a line that has rested at its DC point. In bands 1 to 7 a band capacitor that is switched in rests at `vdd` but runs near `vdd - Vt` at speed, so the settled periodic line runs about 4% faster (design failure 36). The line bench with `--periodic` gave the settled figures below on the earlier bias generator, whose window ran from 0.2857 of `vdd` (by hand, wire scale 1, 1257, 1740 and 1502 CPU-seconds). They met the same rows and were not rerun on the wider window.
 
@@ -91,7 +91,7 @@ These delays are those of the first edge through a line that has rested at its D
 
 ### 4.2 Loop
 
-The PFD compares tap 0 with tap 12 one period later. Its up and dn outputs are blanked while its clear is active, so the overlap for equal inputs is the reset loop alone (58.5 ps at tt, 93.1 ps at ss and wire scale 2). The pump copies `icp` into the down source at 1:1 and into the up source at a nominal 75%, and a replica at `vctrl` trims the up current by 0 to 25% through a servo that settles within 15 to 37 ns of power-up or of a `vctrl` step. The dummy node that takes the steered current is held at `vctrl` by a buffer that sinks and sources. The pump current follows the stage current, so the loop gain per cycle is 0.19 at typical with the 0.92 pF filter. The stage currents follow `vctrl` with a lag of 0.74 ns at tt, 1.53 ns at ss and 0.38 ns at ff at the 667 MHz lock point (lock bench in the sign-off run of commit a257bd8, transistors), set by the amplifier's loop and by the stage diodes with the 300 fF on each bias line, where the old amplifier, which drove `vbp` itself, gave 0.64 to 4.2 ns.
+The PFD compares tap 0 with tap 12 one period later. Its up and dn outputs are blanked while its clear is active, so the overlap for equal inputs is the reset loop alone (section 6.1). The pump sets its own current. An amplifier holds a reference branch at `vctrl` across 8.3 kohm, and copies of that branch feed the up and down sources, so the pump current is `vctrl` / 8.3 kohm and does not follow the bias block's small copy. A second amplifier holds the drop across the up source's degeneration at 0.8 of `vctrl`, as the reference copy's, and the down source is matched to a replica of itself whose drain a servo holds at `vctrl`, where the down source works during a pulse. Over the 20 mismatch seeds the up and down currents at the lock `vctrl` differ by about 1.0% rms and 2.5% at the worst seed, and the mean current spreads by 1.4 to 1.6% rms (seed runs by hand on commit a1fb54a of a development branch, design failure 74). The three amplifiers are Miller-compensated with 125 fF and 5 kohm, and settle within 50 ns of power-up, of a `vctrl` step or of the bias restart at every corner (section 6.1). While `icp` carries nothing, an idle hold turns the current copies off, so the pump draws no current with the bias off. The dummy node that takes the steered current is held at `vctrl` by a buffer that sinks and sources, and its offset against `vctrl` times the capacitance of the switched nodes is the largest term of a seed's static error (section 6.6). The stage currents follow `vctrl` with a lag set by the amplifier's loop and by the stage diodes with the 300 fF on each bias line (section 6.5).
 
 ### 4.3 Start-up
 
@@ -253,16 +253,16 @@ Every figure below names the run that made it. "Sign-off run" is the `signoff ru
 
 ### 6.1 Blocks of the loop
 
-The pump, PFD, transfer and start-up benches give the figures below (transistors, the cells of this release). The table gives the sign-off run of `.ci/run` on a clean clone of commit a257bd8. The sampler row comes from the sampler bench by hand on the flip-flops of commit 8bc4f0f (wire scale 1).
+The pump, PFD, transfer and start-up benches give the figures below (transistors, the cells of this release). The table gives the sign-off run of `.ci/run` on a clean clone of commit 72e440c. The sampler row comes from the sampler bench by hand on the flip-flops of commit 8bc4f0f (wire scale 1).
 
 | figure | limit | tt, wire scale 1 / 2 | ss, wire scale 1 / 2 | ff, wire scale 1 / 2 |
 |---|---|---|---|---|
-| pump mismatch at `vlo`, mid, `vhi` | within 1.5% | -0.03, -0.08, -0.13% | +0.32, -0.12, -0.22% | -0.02, -0.05, -0.10% |
-| PFD overlap | at most 110 ps | 58.5 / 63.8 ps | 84.9 / 93.1 ps | 41.3 / 44.9 ps |
-| pump start-up, worst mismatch | within 1.5% | -0.13% | +0.32% | -0.10% |
-| pump start-up, settling | at most 96 ns | 26.6 / 26.6 ns | 38.0 / 37.9 ns | 16.3 / 16.2 ns |
-| zero of net charge against skew | within 1 ps | 0.05 / 0.04 ps | 0.47 / 0.26 ps | 0.29 / -0.27 ps |
-| gain near zero over gain at 20 ps | at least 0.5 | 1.16 / 1.11 | 1.07 / 1.06 | 1.35 / 1.24 |
+| pump mismatch at `vlo`, mid, `vhi` | within 1.5% | +0.12, +0.09, +0.09% | +0.09, +0.10, +0.08% | +0.08, +0.07, +0.08% |
+| PFD overlap | at most 110 ps | 59.6 / 64.9 ps | 86.2 / 94.4 ps | 42.0 / 45.5 ps |
+| pump start-up, worst mismatch | within 1.5% | 0.12% | 0.10% | 0.08% |
+| pump start-up, settling, worst of power-up, `vctrl` steps and bias restart | at most 96 ns | 32.1 / 32.1 ns | 49.9 / 50.0 ns | 31.2 / 31.3 ns |
+| zero of net charge against skew | within 1 ps | 0.16 / 0.09 ps | 0.13 / -0.02 ps | 0.45 / 0.22 ps |
+| gain near zero over gain at 20 ps | at least 0.5 | 1.13 / 1.09 | 1.07 / 1.05 | 1.17 / 1.21 |
 | tap sampler instant after tap 0 (rising / falling data) | | +4.2 / +0.8 ps | +0.8 / -5.8 ps | +7.5 / +0.8 ps |
 
 The pump mismatch does not depend on the wire load, so one set of figures stands for both wire scales.
@@ -278,30 +278,31 @@ The bias generator's own figures are given below (bias mismatch bench, `make bia
 | stage current sigma, PMOS / NMOS | | 4.24 / 3.63% | 3.49 / 3.30% | 5.50 / 4.48% |
 | line-length error, rms (worst seed) | | 43.4 ps (128.5 ps) | 38.3 ps (109.8 ps) | 54.1 ps (161.3 ps) |
 
-In lock at tt the whole IP draws 2.03 mW (lock bench, section 6.5), so the line, the output path, the PFD, the tap sampler, the receiver and the detector take the remaining 1.49 mW, which was not split further by block. The old bias generator gave 133.2 ps rms at tt on the same bench, and the IP drew 248 uA at ff with `bias_en` low, mostly in its unswitched window divider and reference resistor. The whole IP with `bias_en` low was not run on the new cells. The stage diodes run at the stage's current density, so their share of the error falls only as the square root of their current, and the plan's 0.6 mW for the bias generator and pump leaves no room for more.
+The table was taken on the earlier cells, with the pump on the bias block's copy and the stages at half the current, and was not run again. On the regulated pump the bias generator and pump draw 0.660 mW at tt against 0.542 mW (DC deck by hand at the lock `vctrl` on commit a1fb54a of a development branch), past the plan's 0.6 mW, and the doubled stage copies add to the bias generator's own draw. In lock at tt the whole IP draws 3.59 mW on the cells of this release (lock bench, section 6.5), which was not split further by block. The old bias generator gave 133.2 ps rms at tt on the same bench, and the IP drew 248 uA at ff with `bias_en` low, mostly in its unswitched window divider and reference resistor. The whole IP with `bias_en` low was not run on the new cells. The stage diodes run at the stage's current density, so their share of the error falls only as the square root of their current, and the plan's 0.6 mW for the bias generator and pump leaves no room for more.
 
 ### 6.2 Model
 
 The model takes its parameters from block decks at the corner. The band search simulates only the bands at `vhi` that it needs. It starts at band 2, predicts the band whose line crosses the reference period from the nearly equal step of delay from band to band, and stops at a band that reads short next to one that reads long. The model bench searches at 667 and 400 MHz, and the lock bench at 667 MHz alone. The bands between and beyond those simulated are interpolated in band index and take the selected band's curve shape. The selected band's curve is read at four points from `vlo` to `vhi` and scaled by one periodic run at `vhi` (section 4.1 and design failure 36), and the pump currents, the PFD overlap and `C_lf` follow. For the lock bench the stage bias lag is measured too, as the time constant with which the line delay follows a 5 mV step of `vctrl` on a running line. The bandwidth is taken at 667 MHz at both ends of the selected band, for a part that locks there. A shift of process, supply, temperature or bias mismatch scales the whole delay curve, so such a part has its line one period long at that end, and its gain is `K_dl(v) T / T_line(v) I_cp(v) / C_lf` rather than the nominal curve's `K_dl(v) I_cp(v) / C_lf`. The bandwidth at the lock point (`bw_lock_mhz`) is printed beside them. The bandwidth leaves the bias lag out, and the lock bench holds the bias pole at least four times above the widest of the three (`bias_pole_ratio`).
 
-The table gives the model bench and the lock bench's bias figures in the sign-off run of `.ci/run` on a clean clone of commit a257bd8 (parameters from transistor block decks, bandwidth and cold start from the model, wire scale 1; wire scale 2 within 0.02 MHz and 1 mV, apart from the PFD overlap).
+The table gives the model bench and the lock bench's bias figures in the sign-off run of `.ci/run` on a clean clone of commit 72e440c (parameters from transistor block decks, bandwidth and cold start from the model, wire scale 1; wire scale 2 within 0.01 MHz and 1 mV, apart from the PFD overlap). The seed rows take the lowest and the highest mean pump current of the 20 mismatch seeds at each band end, from DC points of the bias block and pump.
 
 | figure | limit | tt | ss | ff | tt, wire scale 2 | ff |
 |---|---|---|---|---|
-| bandwidth at `vlo` / `vhi` | 10 to 40 MHz | 20.31 / 19.61 MHz | 11.80 / 10.74 MHz | 35.15 / 35.39 MHz |
-| bandwidth at the lock point | | 21.95 MHz | 11.36 MHz | 38.30 MHz |
-| band at 667 MHz, lock `vctrl` | | 2, 0.2938 V | 0, 0.2522 V | 4, 0.2852 V |
-| loop gain a cycle at lock | | 0.186 | 0.101 | 0.300 |
-| line gain at lock | | 4.82 ps/mV | 4.44 ps/mV | 5.07 ps/mV |
-| pump current up / down | | 35.5 / 35.6 uA | 25.2 / 25.2 uA | 43.6 / 43.6 uA |
+| bandwidth at `vlo` / `vhi` | 10 to 40 MHz | 20.90 / 19.37 MHz | 11.91 / 10.65 MHz | 36.12 / 34.56 MHz |
+| bandwidth with the lowest and highest seed pump current | 10 to 40 MHz | 18.94 to 21.83 MHz | 10.42 to 12.45 MHz | 33.48 to 37.80 MHz |
+| bandwidth at the lock point | | 21.94 MHz | 11.44 MHz | 38.35 MHz |
+| band at 667 MHz, lock `vctrl` | | 2, 0.2861 V | 0, 0.2441 V | 4, 0.2782 V |
+| loop gain a cycle at lock | | 0.186 | 0.102 | 0.301 |
+| line gain at lock | | 4.97 ps/mV | 4.60 ps/mV | 5.28 ps/mV |
+| pump current up / down | | 34.44 / 34.41 uA | 24.49 / 24.47 uA | 41.87 / 41.84 uA |
 | PFD overlap, wire scale 1 / 2 | | 59.8 / 65.3 ps | 86.8 / 94.8 ps | 43.3 / 46.3 ps |
 | `C_lf` | | 0.92 pF | 1.104 pF | 0.736 pF |
-| bias lag (lock bench) | | 0.74 ns | 1.53 ns | 0.38 ns |
-| bias pole over the widest bandwidth (lock bench) | at least 4 | 9.80 | 8.81 | 11.01 |
+| bias lag (lock bench) | | 0.74 ns | 1.52 ns | 0.38 ns |
+| bias pole over the widest bandwidth (lock bench) | at least 4 | 9.81 | 8.79 | 11.03 |
 | cold start at 400 / 667 MHz | at most 3 us (stretch) | 1.25 / 0.54 us | 0.90 / 0.40 us | 1.37 / 0.68 us |
-| CPU time, wire scale 1 / 2 | 6 min | 349 / 347 s | 310 / 297 s | 325 / 326 s |
+| CPU time, wire scale 1 / 2 | 6 min | 207 / 220 s | 154 / 149 s | 199 / 189 s |
 
-With the V-to-I's current exactly `vctrl / R`, the gain a cycle is near `alpha (1 - T0 / T) / (R C_lf f_ref)` across the band, where alpha is the pump's share of the stage current and T0 the line's intrinsic delay, so the bandwidth hardly moves from one end of a band to the other. What is left is the spread of R and `C_lf` (1.44:1 against 0.64:1) and of T0 over process, supply and temperature: 10.57 to 39.16 MHz over the corners and crossings, lock points included (section 6.8), against the row's 4:1. The 0.92 pF filter centres that spread (design failure 57). The `pump_mirror_double` fault doubles the pump current, and the row then fails.
+With the V-to-I's current exactly `vctrl / R`, the gain a cycle is near `alpha (1 - T0 / T) / (R C_lf f_ref)` across the band, where alpha is the pump current over the stage current, set by the ratio of the bias block's R to the pump's own 8.3 kohm, and T0 the line's intrinsic delay, so the bandwidth hardly moves from one end of a band to the other. What is left is the spread of R and `C_lf` (1.44:1 against 0.64:1) and of T0 over process, supply and temperature: 10.57 to 39.16 MHz over the corners and crossings, lock points included (section 6.8), against the row's 4:1. The 0.92 pF filter centres that spread (design failure 57). The `pump_mirror_double` fault doubles the pump current, and the row then fails.
 
 The corrected gain changes the old figures too. On the cells before the V-to-I was redesigned (model bench by hand on the cells of commit e246907, wire scale 1), it gave 7.16 / 9.84 MHz at ss with 12.74 MHz at the lock point, and 29.70 / 31.28 MHz at ff, where the uncorrected gain had given 9.3 / 8.6 and 41.5 / 25.5 MHz. The miss at ss came from the old V-to-I, whose floor current sat inside the window and flattened `dI / dvctrl` at `vlo` (design review V1). Three attempts at the row were recorded against the uncorrected figure (design failure 42): an analysis of `C_lf` and the pump ratio, a pump bias with a current sink set by device strength, and a switched-capacitor pump reference clocked by the reference. None was taken, and none is needed with the new V-to-I.
 
@@ -365,11 +366,29 @@ The logic bench (`bench/logic.py`, Icarus and cocotb, no corner) reports no fail
 | `clk_out` from its rail | at most 20 mV | 1 uV | 1 uV |
 | supply current | at most 1000 uA | 35.4 uA | 37.0 uA |
 
-The detector alone trips 17.1 ns (tt), 25.2 ns (ss) and 10.9 ns (ff) after the last edge, and at 400 MHz with 30% duty its timer peaks at 58, 39 and 96 mV against a trip near half the supply (detector runs by hand). The bench runs the logic inside the deck through d_cosim and drives no control pin from a source, so it starts from the DC state with the bias off and follows the logic, and it fails unless `bias_en` rose after the start and fell with `ref_lost`. The figures above are from the sign-off run of commit ba9f18b. Before the bias turn-down the stopped part drew 558 to 886 uA, the static draw of the bias generator, the pump and the stage currents. The lock bench's standby run holds the supply with the reference stopped at every corner and wire scale: it starts from the DC point in reset with the bias on, drops `bias_en` and runs 200 ns, and fails if the supply still moves over its second half. It gave 19.4 uA at tt, 79.7 uA at ss and 18.3 uA at ff at both wire scales (`standby_supply` row, sign-off run of commit ba9f18b).
+The detector alone trips 17.1 ns (tt), 25.2 ns (ss) and 10.9 ns (ff) after the last edge, and at 400 MHz with 30% duty its timer peaks at 58, 39 and 96 mV against a trip near half the supply (detector runs by hand). The bench runs the logic inside the deck through d_cosim and drives no control pin from a source, so it starts from the DC state with the bias off and follows the logic, and it fails unless `bias_en` rose after the start and fell with `ref_lost`. The figures above are from the sign-off run of commit ba9f18b. In the sign-off run of commit 72e440c, on the regulated pump and the doubled stages, detection took 17.13 and 17.20 ns, `clk_out` lay 1 uV from its rail and the supply was 216.1 and 226.4 uA, because the pump's idle hold takes 10 to 15 ns through its 4 Mohm sense resistor to turn the current copies off after `bias_en` falls, and the run ends 3.5 ns after `ref_lost`. Before the bias turn-down the stopped part drew 558 to 886 uA, the static draw of the bias generator, the pump and the stage currents. The lock bench's standby run holds the supply with the reference stopped at every corner and wire scale: it starts from the DC point in reset with the bias on, drops `bias_en` and runs 200 ns, and fails if the supply still moves over its second half. It gave 29.5 uA at tt, 154.1 uA at ss and 24.0 uA at ff at both wire scales (`standby_supply` row, sign-off run of commit 72e440c), on the doubled stages with their doubled standby current, against 19.4, 79.7 and 18.3 uA on the earlier cells.
 
 ### 6.5 Sign-off run
 
-The sign-off run of `.ci/run` on a clean clone of commit ec14b57 (AMD EPYC, 8 cores, empty HOME) gave the line figures of section 4.1, the model figures of section 6.2 and the lock figures below (lock bench: the settling rows from the RTL around the model, the static error from the compares of both transistor runs, the agreement from the step run, and the count and power from the long run). Every transistor run finished on its first setting.
+The sign-off run of `.ci/run` on a clean clone of commit 72e440c (AMD EPYC family 25, 8 cores, empty HOME), on the regulated pump and the doubled stages of this release, gave the lock figures below. Every transistor run finished on its first setting. The bias lag deck at ff and wire scale 1 found no DC point under KLU and ran again on the default solver (design failure 74).
+
+| figure | limit | tt, wire scale 1 / 2 | ss, wire scale 1 / 2 | ff, wire scale 1 / 2 |
+|---|---|---|---|---|
+| lock flag of the settling run | asserted and held | cycle 364, held | cycle 273, held | cycle 460, held |
+| lock `vctrl` of the settling run | | 0.2861 / 0.2865 V | 0.2441 / 0.2444 V | 0.2782 / 0.2785 V |
+| static phase error, zero of the pump charge | at most 4 ps | -0.15 / -0.32 ps | -0.21 / -0.33 ps | +0.01 / +0.10 ps |
+| locked | 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| output edges in the long run's last ten periods | 60 | 60 / 60 | 60 / 60 | 60 / 60 |
+| power over the same periods | at most 16 mW (tt) | 3.59 / 3.60 mW | 2.45 / 2.46 mW | 4.68 / 4.69 mW |
+| model against transistors, step run | at most 20% | 6.9 / 6.7% | 4.6 / 4.3% | 13.3 / 13.1% |
+| supply at the DC point, bias on, `vctrl` at `vhi` | | 1552 uA | 1352 uA | 2037 uA |
+| supply with the reference stopped, bias off | at most 1000 uA | 29.5 / 29.6 uA | 154.1 uA | 24.0 uA |
+| CPU of the block decks, step run and long run | | 169, 223, 225 / 177, 206, 225 s | 125, 212, 217 / 130, 209, 220 s | 167, 291, 254 / 165, 272, 247 s |
+| CPU of the whole bench | at most 18 min (slowest machine) | 689 / 673 s | 610 / 614 s | 786 / 755 s |
+
+The power in lock rose from 2.03 to 3.59 mW at tt with the doubled stages, and the supply with the bias on and the reference held from 878 to 1552 uA, which the bias turn-down keeps out of the stopped part. The table below, from the sign-off run of commit ec14b57, is of the earlier cells (the pump on the bias block's copy, stages at half the current).
+
+The sign-off run of `.ci/run` on a clean clone of commit ec14b57 (AMD EPYC, 8 cores, empty HOME) gave the lock figures below (lock bench: the settling rows from the RTL around the model, the static error from the compares of both transistor runs, the agreement from the step run, and the count and power from the long run). Every transistor run finished on its first setting.
 
 | figure | limit | tt, wire scale 1 / 2 | ss, wire scale 1 / 2 | ff, wire scale 1 / 2 |
 |---|---|---|---|---|
@@ -430,9 +449,25 @@ A study in scratch copies held one group of devices at zero offset at a time (se
 | tap buffers | 1.970 ps | |
 | bias block | 2.210 ps | |
 
-The starving devices carry about 79% of the random variance at ff and the tap buffers most of the rest. Three attempts on the starving devices are recorded. Twice the fins with a longer gate at the same current (attempt 1, 2.389 ps at ff on older cells) and twice the fins at twice the length, trimmed to keep the bands (attempt 2, 2.310 ps at ff and 1.944 ps at tt over 8 seeds), did not help, because the longer gate raised gm/I as much as the larger area cut the offset. Attempt 3 doubles the current and the load of every stage at the present 40 nm gate, so the starving devices keep their current density and their offsets fall by 1/sqrt(2), with the stage bias diodes and their copies doubled so that the mirror ratio and the bias pole stay put. In a copy it gave 1.773 ps at tt and 2.012 ps at ff over the 20 seeds, and 1.547 ps at ss over 8, so ff still misses by 0.012 ps. It is not taken into the cells, because the doubled bias copies draw about 340 uA more at the lock point by their mirror ratios, which would take the supply with the reference stopped (886 uA, at most 1000) past its row (estimated, not run), and a mirror ratio of 8 in place of doubled copies would halve the bias pole ratio (8.8 against 4). Both need a whole sign-off run.
+The starving devices carry about 79% of the random variance at ff and the tap buffers most of the rest. Three attempts on the starving devices are recorded. Twice the fins with a longer gate at the same current (attempt 1, 2.389 ps at ff on older cells) and twice the fins at twice the length, trimmed to keep the bands (attempt 2, 2.310 ps at ff and 1.944 ps at tt over 8 seeds), did not help, because the longer gate raised gm/I as much as the larger area cut the offset. Attempt 3 doubles the current and the load of every stage at the present 40 nm gate, so the starving devices keep their current density and their offsets fall by 1/sqrt(2), with the stage bias diodes and their copies doubled so that the mirror ratio and the bias pole stay put. In a copy it gave 1.773 ps at tt and 2.012 ps at ff over the 20 seeds, and 1.547 ps at ss over 8, so ff still misses by 0.012 ps. It was first left out of the cells, because the doubled bias copies would have taken the supply with the reference stopped past its row. The bias turn-down of section 4.4 freed that supply from the stage current, and attempt 3 is in the cells of this release, with the line runs of this bench at shorter time steps (design failure 76).
 
 In the sign-off run of commit ba9f18b, with each seed's own static error, the spacing figure was 3.84 / 4.24 ps at tt, 4.23 / 4.63 ps at ss and 3.62 / 3.86 ps at ff (wire scale 1 / 2), duty lay within 48.53 to 52.31% except 53.005% for seed 8 at ss and wire scale 2, and the worst spur was -18.7 / -17.7, -15.6 / -14.6 and -20.2 / -19.6 dBc. The seeds' static error was 12.3 / 14.0 ps rms at tt, 14.3 / 15.8 at ss and 11.2 / 12.2 at ff, with 11 to 13 of 20 seeds outside 4 ps and the worst at +39.6 ps (seed 8, ss). The pump's up-to-down mismatch over the seeds (about 20% rms) is the cause, and the table above, with the fixed 2.5 ps, no longer describes the product. The bench took 1311 to 1647 CPU-seconds a run.
+
+The table below gives the bench in the sign-off run of `.ci/run` on a clean clone of commit 72e440c, on the regulated pump and the doubled stages of this release, with each seed's own static error (transistors, 20 seeds at every corner and wire scale). The three parts of the spacing figure are the rms of the nominal line's pattern, of each seed's static error spread over the twelve spacings, and of each seed's spacings less both.
+
+| figure | limit | tt, ws 1 / 2 | ss, ws 1 / 2 | ff, ws 1 / 2 |
+|---|---|---|---|---|
+| spacing error, rms | at most 2 ps | 1.440 / 1.487 ps | 1.341 / 1.361 ps | 1.636 / 1.641 ps |
+| nominal, static and random parts | | 0.43, 0.18 and 1.37 / 0.42, 0.36 and 1.38 ps | 0.32, 0.31 and 1.27 / 0.30, 0.34 and 1.28 ps | 0.61, 0.13 and 1.54 / 0.62, 0.15 and 1.54 ps |
+| static error of every seed | within 4 ps | -1.26 to +1.65 / -5.02 to +1.73 ps, missed by seed 13 | -1.84 to +3.03 / -2.35 to +3.12 ps | -0.81 to +1.38 / -0.75 to +1.64 ps |
+| static error, rms over the seeds | | 0.65 / 1.33 ps | 1.09 / 1.24 ps | 0.50 / 0.55 ps |
+| up-to-down pump mismatch at the lock `vctrl`, rms (worst seed) | | 0.97% (-2.34%) | 1.06% (-2.50%) | 1.02% (-2.51%) |
+| duty, every seed | 47 to 53% | 49.41 to 50.34 / 49.55 to 50.61% | 49.37 to 50.74 / 49.68 to 51.32% | 49.50 to 50.24 / 49.56 to 50.34% |
+| spur at 667 MHz offset, worst seed | at most -23 dBc (-28 stretch) | -30.64 / -30.57 dBc | -32.91 / -33.07 dBc | -28.30 / -28.48 dBc |
+| seeds played twice | | 5 / 5 | 1 / 1 | 7 / 7 |
+| CPU | 15 min | 1631 / 1644 s | 1400 / 1395 s | 1905 / 1983 s |
+
+Seed 13 at tt and wire scale 2 is the one seed outside the static error row. Its pump currents differ by 0.35%, and its net charge per compare rose by 0.11 fC from -3 to +3 ps of skew, where the other seeds rise by about 0.25 fC, so its zero lies at -5.02 ps, against -0.94 ps for the same seed at wire scale 1. The cause of that flat stretch was not looked for. The random part of the spacing figure fell from 1.35 to 1.83 ps to 1.27 to 1.54 ps with the doubled stages, and the static part from 3.2 to 4.0 ps to 0.13 to 0.36 ps with the regulated pump.
 
 ### 6.7 Random jitter
 
@@ -473,7 +508,7 @@ The bias generator's noise still dominates, and the estimate sits a factor of fi
 | ff_hot_high | ff | 0.735 V | 125 C | 0.8 |
 | ff_hot_slow_rc | ff | 0.735 V | 125 C | 1.2 |
 
-The table gives the judged figures of the crossing run on commit c4c12de, whose cells are those of this release (transistors, and the model where named). Every row was met at every crossing. The lock bench is not a block bench and was left out, and so was the whole-IP missing-reference bench, whose detector runs alone here.
+The table gives the judged figures of the crossing run on commit c4c12de, on the earlier cells (the pump on the bias block's copy, stages at half the current), and the full crossing run was not repeated on the cells of this release (transistors, and the model where named). Every row was met at every crossing. The lock bench is not a block bench and was left out, and so was the whole-IP missing-reference bench, whose detector runs alone here.
 
 | crossing | fmin, fmax, overlap (line) | bandwidth at `vlo` / `vhi`, at the lock point (model) | band, lock `vctrl` | random jitter |
 |---|---|---|---|---|
@@ -497,7 +532,7 @@ The block rows were met at every crossing with the margins below (same run).
 | detection of a missing reference (detector alone) | 10 to 30 ns | 11.2 to 26.0 ns |
 | nominal duty (combiner bench) | 47 to 53% | 50.01 to 50.39% |
 
-The band overlap is least at ss, 0.665 V, 125 C with passives at 0.8 (14.71%), where the line's intrinsic delay is a large share and the bias copies leave saturation at `vhi`, so the stage current there falls 15 to 18% short of `vctrl / R` (design failure 55). The loop bandwidth spans 10.57 MHz (ss_cold, `vhi`) to 36.84 MHz (ff_hot_high, `vlo`) at the band ends, and the lock point at ff_hot_high reaches 39.16 MHz, inside the row but with 0.8 MHz to spare, because the gain spread over the crossings is 3.7:1 against the row's 4:1. The zero of the pump charge at ff_hot_slow_rc (0.97 ps) has the least margin of the block rows. The three crossings that bound these rows (the line at ss_fast_rc, the model at ss_cold and at ff_hot_high) are kept as rows of the sign-off configuration, run by `crossings.py kept` in every sign-off run. On the kit flip-flops the tap sampler instant lay within 21 ps of tap 0 at every crossing (20.8 ps falling at ss_fast_rc). The sampler of commit 8bc4f0f lies between -5.8 and +7.5 ps at every crossing (`crossings.py --bench sampler` by hand), and within 12.5 ps at every corner with doubled wire load.
+The band overlap is least at ss, 0.665 V, 125 C with passives at 0.8 (14.71%), where the line's intrinsic delay is a large share and the bias copies leave saturation at `vhi`, so the stage current there falls 15 to 18% short of `vctrl / R` (design failure 55). The loop bandwidth spans 10.57 MHz (ss_cold, `vhi`) to 36.84 MHz (ff_hot_high, `vlo`) at the band ends, and the lock point at ff_hot_high reaches 39.16 MHz, inside the row but with 0.8 MHz to spare, because the gain spread over the crossings is 3.7:1 against the row's 4:1. The zero of the pump charge at ff_hot_slow_rc (0.97 ps) has the least margin of the block rows. The three crossings that bound these rows (the line at ss_fast_rc, the model at ss_cold and at ff_hot_high) are kept as rows of the sign-off configuration, run by `crossings.py kept` in every sign-off run. In the sign-off run of commit 72e440c, on the regulated pump and the doubled stages, they gave 244.4 to 1259.8 MHz with 14.43% of band overlap at ss_fast_rc, 13.51 / 11.71 MHz at ss_cold and 34.42 / 31.93 MHz at ff_hot_high, and 11.37 to 14.12 MHz and 31.19 to 36.05 MHz with the lowest and highest seed pump current. On the kit flip-flops the tap sampler instant lay within 21 ps of tap 0 at every crossing (20.8 ps falling at ss_fast_rc). The sampler of commit 8bc4f0f lies between -5.8 and +7.5 ps at every crossing (`crossings.py --bench sampler` by hand), and within 12.5 ps at every corner with doubled wire load.
 
 The run before the V-to-I was redesigned, on the cells of commit ce87be4, missed the band overlap at ff_hot (9.48%), ff_hot_high (2.95%) and ff_hot_slow_rc (-9.19%, a gap that held 667 MHz), and the loop bandwidth at ss_cold (7.84 MHz) and ss_fast_rc (52.4 MHz, band-end gain not yet corrected) (design failure 51).
 
@@ -600,13 +635,13 @@ Every bench is a Python script or a plain ngspice deck in `bench/`. The command 
 | `sampler.py` | sampling instant of the tap sampler | none, run by hand | under 1 min a corner | |
 | `comb.sp` | tap buffers, phase select, combiner and output buffer | none, run by hand | | |
 
-Three planted faults come with the benches. Each is a patch that `signoff` applies to a copy of the project. `pump_mirror_double` halves the pump's `icp` diode, so both pump currents double, and the model's bandwidth leaves its row at tt. `pfd_no_reset_delay` removes the PFD's reset delay, which opens a dead zone that the transfer bench's gain ratio catches. `lock_ignores_q13` drops `q13` from the lock window, and the logic bench then locks a dead pump and an unreachable reference.
+Three planted faults come with the benches. Each is a patch that `signoff` applies to a copy of the project. `pump_mirror_double` doubles the copies of the pump's V-to-I current and halves their degeneration, so both pump currents double while they stay matched, and the model's bandwidth leaves its row (46.6 / 41.0 MHz at tt and 93.8 / 80.6 MHz at ff, by hand on commit 1edb7e8 of a development branch). `pfd_no_reset_delay` removes the PFD's reset delay, which opens a dead zone that the transfer bench's gain ratio catches. `lock_ignores_q13` drops `q13` from the lock window, and the logic bench then locks a dead pump and an unreachable reference.
 
 In the sign-off run of `.ci/run` on a clean clone of commit ba9f18b (AMD EPYC family 25, 8 cores, alone on the machine, 52 min 04 s and 320.7 CPU-minutes in all) the benches took the CPU-seconds below for each corner and wire scale, in the order tt, ss and ff at wire scale 1 and 2: mismatch 1514, 1588, 1311, 1349, 1642 and 1647, lock 662, 629, 628, 619, 759 and 749, line 250, 253, 334, 334, 201 and 200, noise 216, 209, 252, 260, 250 and 251, and model 170, 173, 159, 162, 184 and 181. The planted faults took 462 s. The mismatch bench's rise from 774 to 1112 CPU-seconds is each seed's static error and pump currents, and the model bench's about 18 s is the seeds' pump currents.
 
 ## 8. Open items
 
-Every row that is not met, and every block of the specification that is not built, is listed in `signoff/pending`, which CI prints. The first-edge timing of the line bench, the CPU time of the benches, the transistor lock with the logic in the deck and the noise bench's own loop gain at ff are open. The lock bench's second transistor run takes it past its CPU budget (section 7). The recovery from a lost reference has been run at tt only, with the band override and the short counts (section 6.10). The mismatch bench measures each seed's own static phase error, and with the pump of this release the static error, spacing, spur and duty rows miss over the seeds, as does the loop bandwidth with the seeds' pump currents (section 6.6). The bench takes about 2 to 4 times its CPU budget on the slowest machine, and with it `.ci/run` would take about 100 to 120 minutes there by the ratios of section 7, against its 90 minutes (not run there). The production-test monitor, the logic's layout flow and the factors other than 6x are not built.
+Every row that is not met, and every block of the specification that is not built, is listed in `signoff/pending`, which CI prints. The first-edge timing of the line bench, the CPU time of the benches, the transistor lock with the logic in the deck and the noise bench's own loop gain at ff are open. The lock bench's second transistor run takes it past its CPU budget (section 7). The recovery from a lost reference has been run at tt only, with the band override and the short counts (section 6.10). The mismatch bench measures each seed's own static phase error, and with the regulated pump every seed lies within the row except seed 13 at tt with doubled wire load (-5.02 ps, section 6.6), while the spacing, duty, spur and seed bandwidth rows are met. The PFD on the project's own flip-flop is left out for the DC point of design failure 75. The mismatch bench takes about 3 to 4 times its CPU budget on the slowest machine, and `.ci/run` would take well over its 90 minutes there by the ratios of section 7 (not run there). The production-test monitor, the logic's layout flow and the factors other than 6x are not built.
 
 ### 8.1 Rules for the production-test monitor
 
