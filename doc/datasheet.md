@@ -639,6 +639,8 @@ Three planted faults come with the benches. Each is a patch that `signoff` appli
 
 In the sign-off run of `.ci/run` on a clean clone of commit ba9f18b (AMD EPYC family 25, 8 cores, alone on the machine, 52 min 04 s and 320.7 CPU-minutes in all) the benches took the CPU-seconds below for each corner and wire scale, in the order tt, ss and ff at wire scale 1 and 2: mismatch 1514, 1588, 1311, 1349, 1642 and 1647, lock 662, 629, 628, 619, 759 and 749, line 250, 253, 334, 334, 201 and 200, noise 216, 209, 252, 260, 250 and 251, and model 170, 173, 159, 162, 184 and 181. The planted faults took 462 s. The mismatch bench's rise from 774 to 1112 CPU-seconds is each seed's static error and pump currents, and the model bench's about 18 s is the seeds' pump currents.
 
+In the sign-off run of `.ci/run` on a clean clone of commit 72e440c (AMD EPYC family 25, 8 cores, 59 min 38 s and 348.6 CPU-minutes in all, with a recovery run by hand on one core beside it for its last 10 minutes) the benches took, in the same order: mismatch 1631, 1644, 1400, 1395, 1905 and 1983, lock 689, 673, 610, 614, 786 and 755, line 223, 213, 281, 283, 178 and 180, noise 217, 203, 241, 245, 322 and 321, and model 207, 220, 154, 149, 199 and 189. The kept crossings took 646 s, the missing-reference bench 386 s and the planted faults 629 s. The mismatch bench's line runs take shorter steps on the doubled stages (design failure 76), and its static error needs one transfer transient a seed with the regulated pump, where the earlier pump needed two for 11 to 13 of the 20 seeds.
+
 ## 8. Open items
 
 Every row that is not met, and every block of the specification that is not built, is listed in `signoff/pending`, which CI prints. The first-edge timing of the line bench, the CPU time of the benches, the transistor lock with the logic in the deck and the noise bench's own loop gain at ff are open. The lock bench's second transistor run takes it past its CPU budget (section 7). The recovery from a lost reference has been run at tt only, with the band override and the short counts (section 6.10). The mismatch bench measures each seed's own static phase error, and with the regulated pump every seed lies within the row except seed 13 at tt with doubled wire load (-5.02 ps, section 6.6), while the spacing, duty, spur and seed bandwidth rows are met. The PFD on the project's own flip-flop is left out for the DC point of design failure 75. The mismatch bench takes about 3 to 4 times its CPU budget on the slowest machine, and `.ci/run` would take well over its 90 minutes there by the ratios of section 7 (not run there). The production-test monitor, the logic's layout flow and the factors other than 6x are not built.
