@@ -475,22 +475,22 @@ Random jitter is an estimate from simulated sensitivities and device noise (`ben
 
 The loop is the model's sampled first-order loop with the gain per cycle from the lock point's line gain, the pump current and `C_lf`. Bias noise is common to every stage and is high-passed by the loop, and pump noise is low-passed. The loop tracks only the common part of the line's noise, so the independent noise of each stage reaches the mean output edge at every offset: at low offsets the output takes 1.06 times one stage's power spectral density, where the whole line would give 12. The estimate assumes each node's noise stationary at its held bias over its sensitive window, no correlation between nodes or stages, a noiseless reference, and the bias lag left out of the loop transfer.
 
-The table gives the estimate in the sign-off run of `.ci/run` on a clean clone of commit a257bd8 (transistors and model), integrated from 1 to 100 MHz at 667 MHz, at wire scale 1 and 2.
+The table gives the estimate in the sign-off run of `.ci/run` on a clean clone of commit 72e440c (transistors and model, the regulated pump and the doubled stages), integrated from 1 to 100 MHz at 667 MHz, at wire scale 1 and 2.
 
 | source | tt, wire scale 1 / 2 | ss, wire scale 1 / 2 | ff, wire scale 1 / 2 |
 |---|---|---|---|
-| line stages | 0.321 / 0.322 ps | 0.343 / 0.344 ps | 0.311 / 0.307 ps |
-| bias generator | 0.515 / 0.514 ps | 0.644 / 0.647 ps | 0.452 / 0.546 ps |
-| pump | 0.131 / 0.137 ps | 0.150 / 0.157 ps | 0.129 / 0.147 ps |
-| receiver | 0.058 / 0.058 ps | 0.085 / 0.086 ps | 0.037 / 0.038 ps |
-| tap buffers, combiner and output buffer | 0.033 / 0.034 ps | 0.049 / 0.050 ps | 0.017 / 0.017 ps |
-| total (limit 4 ps) | 0.624 / 0.625 ps | 0.751 / 0.756 ps | 0.565 / 0.645 ps |
-| loop bandwidth of the bench's own lock point | 20.10 / 20.14 MHz | 11.22 / 11.31 MHz | 36.89 / 49.75 MHz |
-| CPU | 534 / 538 s | 551 / 538 s | 847 / 746 s |
+| line stages | 0.289 / 0.287 ps | 0.314 / 0.319 ps | 0.277 / 0.281 ps |
+| bias generator | 0.472 / 0.471 ps | 0.612 / 0.615 ps | 0.402 / 0.402 ps |
+| pump | 0.111 / 0.114 ps | 0.136 / 0.141 ps | 0.108 / 0.110 ps |
+| receiver | 0.056 / 0.057 ps | 0.084 / 0.087 ps | 0.044 / 0.045 ps |
+| tap buffers, combiner and output buffer | 0.033 / 0.034 ps | 0.048 / 0.050 ps | 0.017 / 0.017 ps |
+| total (limit 4 ps) | 0.569 / 0.567 ps | 0.707 / 0.714 ps | 0.502 / 0.504 ps |
+| loop bandwidth of the bench's own lock point | 20.30 / 20.29 MHz | 11.50 / 11.58 MHz | 36.89 / 36.86 MHz |
+| CPU | 217 / 203 s | 241 / 245 s | 322 / 321 s |
 
-The bias generator's noise still dominates, and the estimate sits a factor of five inside the row. On the old bias generator the same bench gave 0.461, 0.555 and 0.402 ps (sign-off run on commit 2b849f0), with 0.385 ps from the bias generator and 0.216 ps from the line stages at tt. The new generator carries more devices between `vctrl` and the stage lines, and the noise of the line stages rose with it by about half, which was not traced further. At ff and wire scale 2 the bench's own lock point gave a line slope of 6.24 ps/mV against 4.94 ps/mV at wire scale 1 and 5.06 ps/mV in the model bench, so its loop bandwidth reads 49.75 MHz where the model gives 38.3 MHz at the lock point. The slope is the secant of the last two periodic runs of the lock point, which lie close together and each carry the extrapolation of the bias lag, so it is listed as open (section 8).
+The bias generator's noise still dominates, and the estimate sits a factor of five inside the row. On the old bias generator the same bench gave 0.461, 0.555 and 0.402 ps (sign-off run on commit 2b849f0), with 0.385 ps from the bias generator and 0.216 ps from the line stages at tt. The new generator carries more devices between `vctrl` and the stage lines, and the noise of the line stages rose with it by about half, which was not traced further. In the sign-off run of commit a257bd8, at ff and wire scale 2, the bench's own lock point gave a line slope of 6.24 ps/mV against 4.94 ps/mV at wire scale 1 and 5.06 ps/mV in the model bench, so its loop bandwidth read 49.75 MHz where the model gave 38.3 MHz at the lock point. In the run of commit 72e440c both wire scales read 36.9 MHz. The slope is the secant of the last two periodic runs of the lock point, which lie close together and each carry the extrapolation of the bias lag, so it is listed as open (section 8).
 
-`doc/phase_noise_tt.png` shows the phase noise of the 4.0 GHz output by source at tt, from the noise bench by hand at wire scale 1 on commit ac54890 (`make plots`), which gave the sign-off run's 0.624 ps.
+`doc/phase_noise_tt.png` shows the phase noise of the 4.0 GHz output by source at tt, from the noise bench by hand at wire scale 1 on commit ac54890 (`make plots`, the earlier cells), which gave 0.624 ps, and it was not redrawn for this release.
 
 ![Phase noise by source at typical](phase_noise_tt.png)
 
