@@ -467,7 +467,7 @@ The table below gives the bench in the sign-off run of `.ci/run` on a clean clon
 | seeds played twice | | 5 / 5 | 1 / 1 | 7 / 7 |
 | CPU | 15 min | 1631 / 1644 s | 1400 / 1395 s | 1905 / 1983 s |
 
-Seed 13 at tt and wire scale 2 is the one seed outside the static error row. Its pump currents differ by 0.35%, and its net charge per compare rose by 0.11 fC from -3 to +3 ps of skew, where the other seeds rise by about 0.25 fC, so its zero lies at -5.02 ps, against -0.94 ps for the same seed at wire scale 1. By hand on the same cells, the same deck at 0.28645 V, 0.8 mV above the bench's lock `vctrl`, gave a straight curve from -0.218 fC at -6 ps to +0.206 fC at +4 ps with its zero at -0.93 ps, so the flat stretch belongs to a narrow range of `vctrl`, which points at a second DC state of the pump's amplifiers for that seed. It was not looked into further. The random part of the spacing figure fell from 1.35 to 1.83 ps to 1.27 to 1.54 ps with the doubled stages, and the static part from 3.2 to 4.0 ps to 0.13 to 0.36 ps with the regulated pump.
+Seed 13 at tt and wire scale 2 is the one seed outside the static error row. Its pump currents differ by 0.35%, and its net charge per compare rose by 0.11 fC from -3 to +3 ps of skew, where the other seeds rise by about 0.25 fC, so its zero lies at -5.02 ps, against -0.94 ps for the same seed at wire scale 1. By hand on the same cells, the same deck at 0.28645 V, 0.8 mV above the bench's lock `vctrl`, gave a straight curve from -0.218 fC at -6 ps to +0.206 fC at +4 ps with its zero at -0.93 ps, and the deck at the bench's own 0.28562 V on the default solver gave -0.087 and +0.164 fC at -3 and +3 ps, a zero near -1.0 ps. The -5.02 ps therefore comes from a DC point that KLU found for the transfer deck away from the default solver's, whose relaxation the first compares carry, and not from the seed. The transfer deck's DC point on the default solver would remove it, and it is not in this release. The random part of the spacing figure fell from 1.35 to 1.83 ps to 1.27 to 1.54 ps with the doubled stages, and the static part from 3.2 to 4.0 ps to 0.13 to 0.36 ps with the regulated pump.
 
 ### 6.7 Random jitter
 
