@@ -306,3 +306,7 @@ The flip-flop of entry 71, four of them cleared with the clock low, found no DC 
 
 The replay gap of entry 72 came from the nominal's last pass, not from the replay. In that pass a Newton failure cut one time step from 2.5 to 0.31 ps about 3 ps before the edge of ph7, and the trapezoidal truncation error of the phase buffers' edges, up to about 0.04 ps at 2.5 ps, follows the time grid. Passes normally repeat exactly, because the grid restarts at each corner of the reference source, and the cut moved the grid under one edge only. The line runs of the mismatch bench now take 1.5 ps steps at tt and ss and 1.25 ps at ff, where the gap fell to 0.0001 ps and every spacing lies within 0.003 ps of a run at 1 ps. The retries take steps no longer than the first setting. The doubled stages are in the cells of this release.
 
+
+## 77. Transfer deck at a KLU DC point
+
+In the sign-off run of commit 72e440c, seed 13 at tt and wire scale 2 gave a static error of -5.02 ps, against -0.94 ps at wire scale 1, with 0.35% of up-to-down mismatch. By hand, the same transfer deck at the bench's lock `vctrl` of 0.28562 V gave +0.050 and +0.164 fC at -3 and +3 ps under KLU, and -0.087 and +0.164 fC on the default solver, a zero near -1.0 ps. KLU had found a DC point away from the default solver's, and the first compares carried its relaxation. The fix is to find the transfer deck's DC point on the default solver, which costs about 2 CPU-seconds a transient. It was found after the sign-off run and is not in this release, so the seed stays on the pending list.
