@@ -607,7 +607,7 @@ The transient took 4195 CPU-seconds for 191 ns (64619 time points, 22 CPU-second
 
 The bench was run again on commit c2b7cde, with the tap sampler's own flip-flops, on the same machine beside five lock runs. It recovered with the same cycles, bands, detection time and end errors as the table, a supply current of 811 uA mean and 951 uA peak after `ref_lost`, and took 2449 CPU-seconds for its transient (12.8 CPU-seconds a nanosecond) and 2626 for the whole bench.
 
-The bench was run again after the bias turn-down (commit cbf2aef of a development branch, tt, wire scale 1, trap at 3 ps with KLU). Its cells differ from this release in the delay stage and the stage bias copies, which carried twice the current and load of attempt 3 on the spacing row (design failure 72), and its pump and PFD are those of this release. The deck needed no change beyond `bias_en` coming from the logic. The run recovered. The first lock came at cycle 28 in band 2 and `ref_lost` 17.13 ns after the last edge. The sequencer's reset put the band back to 0 and cleared `bias_en`, `clk_out` stayed within 0.001 mV of `vdd`, `vctrl` fell to 0.4 mV, and the supply while stopped was 23.1 uA mean and 121.7 uA peak, against 811 uA before the turn-down. After the restart `preset` brought `vctrl` back to `vhi` between about 7 and 25 ns, inside the 64-cycle bias settle, and the loop relocked in band 2, the model's band, at cycle 21 of the second burst, with an end error of -0.02 ps mean and 0.92 ps at most and no `cal_fail`. The transient took 1230 CPU-seconds (6.4 CPU-seconds a nanosecond) and the whole bench 1374 on an AMD EPYC (family 25) shared with other runs. The bench was not run on the cells of this release.
+The bench was run again after the bias turn-down (commit cbf2aef of a development branch, tt, wire scale 1, trap at 3 ps with KLU). Its delay stages and stage bias copies, at twice the current and load (attempt 3 on the spacing row), and its PFD are those of this release, and its pump is the earlier one on the bias block's copy. The deck needed no change beyond `bias_en` coming from the logic. The run recovered. The first lock came at cycle 28 in band 2 and `ref_lost` 17.13 ns after the last edge. The sequencer's reset put the band back to 0 and cleared `bias_en`, `clk_out` stayed within 0.001 mV of `vdd`, `vctrl` fell to 0.4 mV, and the supply while stopped was 23.1 uA mean and 121.7 uA peak, against 811 uA before the turn-down. After the restart `preset` brought `vctrl` back to `vhi` between about 7 and 25 ns, inside the 64-cycle bias settle, and the loop relocked in band 2, the model's band, at cycle 21 of the second burst, with an end error of -0.02 ps mean and 0.92 ps at most and no `cal_fail`. The transient took 1230 CPU-seconds (6.4 CPU-seconds a nanosecond) and the whole bench 1374 on an AMD EPYC (family 25) shared with other runs. The bench was not run on the cells of this release.
 
 ## 7. Benches
 
