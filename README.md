@@ -43,7 +43,7 @@ The table gives the main figures of this release. No layout exists on this kit, 
 | duty cycle, every seed | 47 to 53% | 49.37 to 51.32% | mismatch bench, as above |
 | spur at 667 MHz offset, worst seed | at most -23 dBc | -30.6 dBc at tt, -32.9 dBc at ss, -28.3 dBc at ff | mismatch bench, as above |
 | logic bench, reset test | no failure, no unknown output, FAIL held | 0, 0, `cal_fail` held 1000 cycles in every failing case | logic bench, Icarus and cocotb, sign-off run on commit ec14b57 |
-| recovery from a lost reference | relock in the right band | relocked in band 2, 21 cycles after the restart, 23.1 uA while stopped with the bias off | `make recovery` by hand on commit cbf2aef of a development branch (the doubled stages of design failure 72), tt, band override and short counts |
+| recovery from a lost reference | relock in the right band | relocked in band 2, 21 cycles after the restart, 40.5 uA mean while stopped with the bias off | `make recovery` by hand on commit cfe1ed6 (the cells of commit 72e440c), tt, band override and short counts |
 | time of `.ci/run` | 90 min on 8 cores, each bench inside its CPU budget | 52 min 04 s and 320.7 CPU-minutes on an AMD EPYC (family 25), about 125 to 170 minutes on the slowest machine seen by the recorded ratios (not run there), missed | `.ci/run` on a clean clone of commit ba9f18b, datasheet section 7 |
 
 The sign-off run of `.ci/run` on a clean clone of commit 72e440c (8 cores, empty HOME, AMD EPYC family 25) ended SIGNOFF FAIL on one row: the static phase error of mismatch seed 13 at tt and wire scale 2 was -5.02 ps. That row was added to the pending list in the next commit, and `.ci/run` was not run again in full on it. Every other failing row was on the pending list.
