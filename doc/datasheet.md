@@ -609,7 +609,7 @@ The bench was run again on commit c2b7cde, with the tap sampler's own flip-flops
 
 The bench was run again after the bias turn-down (commit cbf2aef of a development branch, tt, wire scale 1, trap at 3 ps with KLU). Its delay stages and stage bias copies, at twice the current and load (attempt 3 on the spacing row), and its PFD are those of this release, and its pump is the earlier one on the bias block's copy. The deck needed no change beyond `bias_en` coming from the logic. The run recovered. The first lock came at cycle 28 in band 2 and `ref_lost` 17.13 ns after the last edge. The sequencer's reset put the band back to 0 and cleared `bias_en`, `clk_out` stayed within 0.001 mV of `vdd`, `vctrl` fell to 0.4 mV, and the supply while stopped was 23.1 uA mean and 121.7 uA peak, against 811 uA before the turn-down. After the restart `preset` brought `vctrl` back to `vhi` between about 7 and 25 ns, inside the 64-cycle bias settle, and the loop relocked in band 2, the model's band, at cycle 21 of the second burst, with an end error of -0.02 ps mean and 0.92 ps at most and no `cal_fail`. The transient took 1230 CPU-seconds (6.4 CPU-seconds a nanosecond) and the whole bench 1374 on an AMD EPYC (family 25) shared with other runs. The bench was not run on the cells of this release.
 
-The bench was run again on the cells of this release (commit cfe1ed6, whose cells and benches are those of commit 72e440c, tt, wire scale 1, trap at 3 ps with KLU, by hand, alone on one core for its first 8 minutes and beside the sign-off run after that). It recovered. The first lock came in cycle 28 in band 2, `ref_lost` rose 17.13 ns after the last edge, `preset` rose 3 ps and `locked` and `pfd_en` fell 13 ps after it, and the band went to 0. With the bias off, `vctrl` fell to 0.4 mV and stayed there until the restart, `clk_out` lay 1 uV from its rail and the supply was 40.5 uA mean and 179.6 uA peak after `ref_lost`. After the restart the loop relocked in cycle 21 in band 2, the model's band, without `cal_fail`, and the last compares lay -0.13 ps from one period (1.04 ps worst). The transient took 1786 CPU-seconds for 191 ns (9.4 CPU-seconds a nanosecond) and the bench 2037.
+The bench was run again on the cells of this release (commit cfe1ed6, whose cells and benches are those of commit 72e440c, tt, wire scale 1, trap at 3 ps with KLU, by hand, beside the last 10 minutes of the sign-off run and then alone). It recovered. The first lock came in cycle 28 in band 2, `ref_lost` rose 17.13 ns after the last edge, `preset` rose 3 ps and `locked` and `pfd_en` fell 13 ps after it, and the band went to 0. With the bias off, `vctrl` fell to 0.4 mV and stayed there until the restart, `clk_out` lay 1 uV from its rail and the supply was 40.5 uA mean and 179.6 uA peak after `ref_lost`. After the restart the loop relocked in cycle 21 in band 2, the model's band, without `cal_fail`, and the last compares lay -0.13 ps from one period (1.04 ps worst). The transient took 1786 CPU-seconds for 191 ns (9.4 CPU-seconds a nanosecond) and the bench 2037.
 
 ## 7. Benches
 
