@@ -184,12 +184,8 @@ def bias_lag(context, vctrl, band, period=1 / F_LOCK, step=-STEP):
     sub = context.child(name)
     deck = lag_deck(band, vctrl, step, period, context.vdd,
                     f"bias lag bench, band {band}, vctrl {vctrl:.4f} V")
-    # The regulated pump's DC point under KLU diverged at ff where the
-    # default solver found it by gmin stepping, so that solver follows.
-    tries = [("biaslag", deck, spice.setting_text("trap", MAX_STEP, True)),
-             ("biaslag_retry1", deck.replace("method=trap klu", "method=trap"),
-              spice.setting_text("trap", MAX_STEP))]
-    spice.run_tries(sub, tries, again=spice.stopped_at_dc)
+    spice.run_tries(sub, spice.klu_then_default("biaslag", deck, "trap", MAX_STEP),
+                    again=spice.stopped_at_dc)
     time, (tap0, tap12) = spice.read_table(sub.workdir / "biaslag.txt", len(PROBES))
     half = context.vdd / 2
     starts, delays = edge_delays(measure.crossings(time, tap0, half),

@@ -62,7 +62,7 @@ def pulses(edges, vdd, period=PERIOD, edge=EDGE):
     return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
 
 
-def deck(vdd, vctrl, skews_ps, mismatch=False, output="transfer.txt", klu=True):
+def deck(vdd, vctrl, skews_ps, mismatch=False, output="transfer.txt"):
     """Deck text, measured edges and stop time.
 
     With mismatch every own FinFET takes its offset from the header's seed,
@@ -96,7 +96,7 @@ def deck(vdd, vctrl, skews_ps, mismatch=False, output="transfer.txt", klu=True):
              "",
              f".ic v(vctrl)={vctrl:.5f} v(xpfd.enable_n)={vdd:.4f} v(charge)=0",
              f".tran 1p {stop:.5e} 0 {MAX_STEP:.1e}",
-             ".options method=trap abstol=1e-10 vntol=1e-5" + (" klu" if klu else ""),
+             ".options method=trap abstol=1e-10 vntol=1e-5 klu",
              ".control",
              *(["listing e"] if mismatch else []),
              "run",
@@ -108,18 +108,10 @@ def deck(vdd, vctrl, skews_ps, mismatch=False, output="transfer.txt", klu=True):
 
 
 def net_charges(context, name, vctrl, skews_ps, mismatch=False):
-    """Net charge into vctrl in fC over one compare at each skew, and the run's log.
-
-    The OSDI devices have no Newton limiting, and in a few mismatch seeds the
-    DC point under KLU diverged where the default solver found it by gmin
-    stepping, so a run that fails at its DC point is tried again without KLU.
-    """
-    tries = []
-    for attempt, klu in enumerate((True, False)):
-        text, measured, stop = deck(context.vdd, vctrl, skews_ps, mismatch, f"{name}.txt", klu)
-        tries.append((name if attempt == 0 else f"{name}_retry{attempt}", text,
-                      spice.setting_text("trap", MAX_STEP, klu)))
-    used = spice.run_tries(context, tries, again=spice.stopped_at_dc)
+    """Net charge into vctrl in fC over one compare at each skew, and the run's log."""
+    text, measured, stop = deck(context.vdd, vctrl, skews_ps, mismatch, f"{name}.txt")
+    used = spice.run_tries(context, spice.klu_then_default(name, text, "trap", MAX_STEP),
+                           again=spice.stopped_at_dc)
     log = (context.workdir / f"{used}.log").read_text()
     if "multiple 'option seed" in log.lower():
         raise spice.SpiceError(f"{name}: the deck sets the seed twice, so the seed is unsure")

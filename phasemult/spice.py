@@ -258,6 +258,20 @@ def stopped_at_dc(error):
     return "op failed" in str(error).lower()
 
 
+def klu_then_default(name, body, integration, max_step):
+    """Tries of a deck under KLU and then, after a failed DC point, on the default solver.
+
+    The OSDI devices have no Newton limiting, and with the regulated pump a
+    few DC points under KLU diverged where gmin stepping on the default
+    solver found them. Run them with run_tries(..., again=stopped_at_dc).
+    """
+    plain = re.sub(r"^(\.options .*?) klu$", r"\1", body, count=1, flags=re.M)
+    if plain == body:
+        raise SpiceError(f"{name}: the deck sets no KLU on its .options line")
+    return [(name, body, setting_text(integration, max_step, True)),
+            (f"{name}_retry1", plain, setting_text(integration, max_step))]
+
+
 def model_card(context):
     """The corner of the ASAP7 model card that the context's header includes (tt, ss or ff)."""
     match = re.search(r"7nm_(\w+)\.pm", context.header.read_text())

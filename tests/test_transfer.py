@@ -189,12 +189,19 @@ def pwl_points(deck, source):
     return list(zip(values[0::2], values[1::2]))
 
 
-def test_transfer_deck_solver():
-    with_klu, _, _ = transfer.deck(0.7, 0.29, (-3.0, 3.0))
-    without, _, _ = transfer.deck(0.7, 0.29, (-3.0, 3.0), klu=False)
-    assert " klu" in with_klu
+def test_transfer_tries_klu_then_the_default_solver():
+    deck, _, _ = transfer.deck(0.7, 0.29, (-3.0, 3.0))
+    (first, with_klu, _), (second, without, _) = spice.klu_then_default("near", deck, "trap",
+                                                                         transfer.MAX_STEP)
+    assert (first, second) == ("near", "near_retry1")
+    assert with_klu == deck and " klu" in with_klu
     assert " klu" not in without
     assert with_klu.replace(" klu", "") == without
+
+
+def test_a_deck_without_klu_has_no_retry():
+    with pytest.raises(spice.SpiceError):
+        spice.klu_then_default("plain", ".options method=trap\n.end\n", "trap", 1e-12)
 
 
 def test_only_a_failed_dc_point_is_tried_again():
