@@ -72,6 +72,9 @@ def deck(vdd, vctrl, skews_ps, mismatch=False, output="transfer.txt"):
     offsets for them.
     """
     ref, fb, measured, stop = edge_times(skews_ps)
+
+    # Default solver: under KLU one mismatch seed settled at another DC point,
+    # whose relaxation moved its zero by 4 ps (design failure 77).
     lines = ["* transfer bench, net pump charge against skew" + (", mismatch" if mismatch else ""),
              f"Vdd      vdd      0 {vdd:.4f}",
              "Vss      vss      0 0",
@@ -96,7 +99,7 @@ def deck(vdd, vctrl, skews_ps, mismatch=False, output="transfer.txt"):
              "",
              f".ic v(vctrl)={vctrl:.5f} v(xpfd.enable_n)={vdd:.4f} v(charge)=0",
              f".tran 1p {stop:.5e} 0 {MAX_STEP:.1e}",
-             ".options method=trap abstol=1e-10 vntol=1e-5 klu",
+             ".options method=trap abstol=1e-10 vntol=1e-5",
              ".control",
              *(["listing e"] if mismatch else []),
              "run",
@@ -110,9 +113,8 @@ def deck(vdd, vctrl, skews_ps, mismatch=False, output="transfer.txt"):
 def net_charges(context, name, vctrl, skews_ps, mismatch=False):
     """Net charge into vctrl in fC over one compare at each skew, and the run's log."""
     text, measured, stop = deck(context.vdd, vctrl, skews_ps, mismatch, f"{name}.txt")
-    used = spice.run_tries(context, spice.klu_then_default(name, text, "trap", MAX_STEP),
-                           again=spice.stopped_at_dc)
-    log = (context.workdir / f"{used}.log").read_text()
+    spice.run(context, name, text)
+    log = (context.workdir / f"{name}.log").read_text()
     if "multiple 'option seed" in log.lower():
         raise spice.SpiceError(f"{name}: the deck sets the seed twice, so the seed is unsure")
     time, (charge,) = spice.read_table(context.workdir / f"{name}.txt", 1)

@@ -189,8 +189,14 @@ def pwl_points(deck, source):
     return list(zip(values[0::2], values[1::2]))
 
 
-def test_transfer_tries_klu_then_the_default_solver():
+def test_transfer_deck_runs_on_the_default_solver():
     deck, _, _ = transfer.deck(0.7, 0.29, (-3.0, 3.0))
+    options = [line for line in deck.splitlines() if line.startswith(".options")]
+    assert options == [".options method=trap abstol=1e-10 vntol=1e-5"]
+
+
+def test_klu_then_default_drops_klu_from_the_retry():
+    deck = ".options method=trap abstol=1e-10 klu\n.end\n"
     (first, with_klu, _), (second, without, _) = spice.klu_then_default("near", deck, "trap",
                                                                          transfer.MAX_STEP)
     assert (first, second) == ("near", "near_retry1")

@@ -309,4 +309,4 @@ The replay gap of entry 72 came from the nominal's last pass, not from the repla
 
 ## 77. Transfer deck at a KLU DC point
 
-In the sign-off run of commit 72e440c, seed 13 at tt and wire scale 2 gave a static error of -5.02 ps, against -0.94 ps at wire scale 1, with 0.35% of up-to-down mismatch. By hand, the same transfer deck at the bench's lock `vctrl` of 0.28562 V gave +0.050 and +0.164 fC at -3 and +3 ps under KLU, and -0.087 and +0.164 fC on the default solver, a zero near -1.0 ps. KLU had found a DC point away from the default solver's, and the first compares carried its relaxation. The fix is to find the transfer deck's DC point on the default solver, which costs about 2 CPU-seconds a transient. It was found after the sign-off run and is not in this release, so the seed stays on the pending list.
+In the sign-off run of commit 72e440c, seed 13 at tt and wire scale 2 gave a static error of -5.02 ps, against -0.94 ps at wire scale 1, with 0.35% of up-to-down mismatch. By hand, the same transfer deck at the bench's lock `vctrl` of 0.28562 V gave +0.050 and +0.164 fC at -3 and +3 ps under KLU, and -0.087 and +0.164 fC on the default solver, a zero near -1.0 ps. KLU had found a DC point away from the default solver's, and the first compares carried its relaxation. The transfer deck now runs on the default solver, DC point and transient. By hand on commit 6cce2a8 with that change (`seedstatic` through the mismatch bench's own seed loop, 20 seeds at tt with wire scale 2 at 0.28562 V and at ff with wire scale 2), seed 13 gave -0.91 ps, and every other seed agreed with the sign-off run within 0.01 ps. Its CPU time is not compared here, because those runs shared the machine with other work.
