@@ -4,7 +4,9 @@
 // d_cosim top for the transistor lock run. Every bridge output sits at 0 V at
 // the operating point, before the logic has run, so preset leaves inverted
 // and the deck's bridge inverts it back. The operating point then sees the
-// reset values: preset high, bias_en and the rest low.
+// reset values: preset high, bias_en and the rest low. The monitor is never
+// started here, so its flags are tied to a passing level and its outputs to
+// the cells are left open.
 
 `timescale 1ps / 1ps
 
@@ -27,28 +29,38 @@ module lock_ctrl #(
   import phasemult_pkg::*;
 
   logic       reg_we;
-  logic [1:0] reg_addr;
+  logic [2:0] reg_addr;
   logic [7:0] reg_wdata;
   logic [7:0] reg_rdata;
   logic       preset;
   logic [3:0] cycle;
+  logic       duty_clk, duty_sel, space_sign;
+  logic [3:0] space_pair;
+  logic [1:0] space_offset;
 
   phasemult_ctrl ctrl (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .q         (q),
-    .ref_lost  (ref_lost),
-    .reg_we    (reg_we),
-    .reg_addr  (reg_addr),
-    .reg_wdata (reg_wdata),
-    .reg_rdata (reg_rdata),
-    .bias_en   (bias_en),
-    .preset    (preset),
-    .pfd_en    (pfd_en),
-    .band      (band),
-    .mult      (mult),
-    .locked    (locked),
-    .cal_fail  (cal_fail)
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .q            (q),
+    .ref_lost     (ref_lost),
+    .reg_we       (reg_we),
+    .reg_addr     (reg_addr),
+    .reg_wdata    (reg_wdata),
+    .reg_rdata    (reg_rdata),
+    .bias_en      (bias_en),
+    .preset       (preset),
+    .pfd_en       (pfd_en),
+    .band         (band),
+    .mult         (mult),
+    .locked       (locked),
+    .cal_fail     (cal_fail),
+    .duty_flag    (1'b0),
+    .space_flag   (1'b0),
+    .duty_clk     (duty_clk),
+    .duty_sel     (duty_sel),
+    .space_pair   (space_pair),
+    .space_sign   (space_sign),
+    .space_offset (space_offset)
   );
 
   assign preset_n = !preset;

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# logic.py : logic reset test and closed-loop cases
+# logic.py : logic reset test, loop and monitor cases
 # ==============================================================================
-"""Icarus reset test and cocotb cases of the control logic around the model.
+"""Icarus reset test and cocotb cases of the control logic and its monitor.
 
 Prints reset_unknown_outputs and failures, where a case that did not run
 counts as failing. Exits non-zero when a tool fails or the cocotb run ends
@@ -20,7 +20,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "bench" / "logic"
-CASES = BENCH / "loop_cases.py"
+CASE_MODULES = ("loop_cases", "monitor_cases")
 RESET_BENCH = BENCH / "reset_tb.sv"
 TOP = "phasemult_ctrl"
 TIMESCALE = ("1ps", "1ps")
@@ -44,7 +44,7 @@ def rtl_sources():
 
 
 def case_names(source):
-    """Coroutines of the cases module that carry the cocotb.test decorator."""
+    """Coroutines of one cases module that carry the cocotb.test decorator."""
     names = []
     for node in ast.parse(source).body:
         if not isinstance(node, ast.AsyncFunctionDef):
@@ -55,6 +55,15 @@ def case_names(source):
                 names.append(node.name)
     if not names:
         raise ValueError("no cocotb cases found")
+    return names
+
+
+def all_case_names(sources):
+    """Cases of every module, whose names must not repeat across modules."""
+    names = [name for source in sources for name in case_names(source)]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise ValueError(f"cases named more than once: {', '.join(repeated)}")
     return names
 
 
@@ -112,7 +121,7 @@ def cocotb_cases(workdir, cases, chosen=False):
                  timescale=TIMESCALE, always=True, log_file=workdir / "build.log")
     results = workdir / "results.xml"
     results.unlink(missing_ok=True)
-    runner.test(test_module="loop_cases", hdl_toplevel=TOP, build_dir=workdir,
+    runner.test(test_module=list(CASE_MODULES), hdl_toplevel=TOP, build_dir=workdir,
                 test_dir=workdir, results_xml=str(results), timescale=TIMESCALE,
                 testcase=cases if chosen else None, log_file=workdir / "cocotb.log")
     if not results.is_file():
@@ -133,7 +142,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / "logic")
-    cases = case_names(CASES.read_text())
+    cases = all_case_names((BENCH / f"{module}.py").read_text() for module in CASE_MODULES)
     if args.case:
         unknown = sorted(set(args.case) - set(cases))
         if unknown:

@@ -8,7 +8,7 @@ module phasemult_ctrl (
   input  logic [13:1] q,
   input  logic        ref_lost,
   input  logic        reg_we,
-  input  logic [1:0]  reg_addr,
+  input  logic [2:0]  reg_addr,
   input  logic [7:0]  reg_wdata,
   output logic [7:0]  reg_rdata,
   output logic        bias_en,
@@ -17,7 +17,14 @@ module phasemult_ctrl (
   output logic [2:0]  band,
   output logic [1:0]  mult,
   output logic        locked,
-  output logic        cal_fail
+  output logic        cal_fail,
+  input  logic        duty_flag,
+  input  logic        space_flag,
+  output logic        duty_clk,
+  output logic        duty_sel,
+  output logic [3:0]  space_pair,
+  output logic        space_sign,
+  output logic [1:0]  space_offset
 );
 
   logic        regs_rst_n;
@@ -26,6 +33,7 @@ module phasemult_ctrl (
   logic        short_line, two_runs, long_line, in_window;
   logic        enable, restart, override_en, short_counts, lost;
   logic [2:0]  override_band, state;
+  logic        mon_start, mon_busy, mon_done, mon_duty_fail, mon_space_fail;
 
   // ---------------------------------------------------------------------------
   // Resets
@@ -68,8 +76,10 @@ module phasemult_ctrl (
   );
 
   // ---------------------------------------------------------------------------
-  // Sequencer and registers
+  // Sequencer, monitor and registers
   // ---------------------------------------------------------------------------
+  // The monitor shares the sequencer's reset, so a lost reference stops a run,
+  // and it drives nothing of the loop.
 
   phasemult_seq sequencer (
     .clk           (clk),
@@ -93,24 +103,48 @@ module phasemult_ctrl (
     .lost          (lost)
   );
 
+  phasemult_monitor monitor (
+    .clk        (clk),
+    .rst_n      (seq_rst_n),
+    .start      (mon_start),
+    .duty_flag  (duty_flag),
+    .space_flag (space_flag),
+    .duty_clk   (duty_clk),
+    .duty_sel   (duty_sel),
+    .space_pair (space_pair),
+    .space_sign (space_sign),
+    .busy       (mon_busy),
+    .done       (mon_done),
+    .duty_fail  (mon_duty_fail),
+    .space_fail (mon_space_fail)
+  );
+
   phasemult_regs registers (
-    .clk           (clk),
-    .rst_n         (regs_rst_n),
-    .we            (reg_we),
-    .addr          (reg_addr),
-    .wdata         (reg_wdata),
-    .rdata         (reg_rdata),
-    .locked        (locked),
-    .cal_fail      (cal_fail),
-    .band          (band),
-    .state         (state),
-    .lost          (lost),
-    .enable        (enable),
-    .mult          (mult),
-    .override_en   (override_en),
-    .override_band (override_band),
-    .short_counts  (short_counts),
-    .restart       (restart)
+    .clk            (clk),
+    .rst_n          (regs_rst_n),
+    .we             (reg_we),
+    .addr           (reg_addr),
+    .wdata          (reg_wdata),
+    .rdata          (reg_rdata),
+    .locked         (locked),
+    .cal_fail       (cal_fail),
+    .band           (band),
+    .state          (state),
+    .lost           (lost),
+    .mon_busy       (mon_busy),
+    .mon_done       (mon_done),
+    .mon_duty_sel   (duty_sel),
+    .mon_duty_fail  (mon_duty_fail),
+    .mon_pair       (space_pair),
+    .mon_space_fail (mon_space_fail),
+    .enable         (enable),
+    .mult           (mult),
+    .override_en    (override_en),
+    .override_band  (override_band),
+    .short_counts   (short_counts),
+    .restart        (restart),
+    .mon_start      (mon_start),
+    .mon_offset     (space_offset)
   );
 
 endmodule

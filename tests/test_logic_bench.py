@@ -48,6 +48,21 @@ def test_case_names_take_decorated_coroutines_only():
         bench.case_names("async def first(dut):\n    pass\n")
 
 
+def test_case_names_join_modules_and_refuse_a_repeated_name():
+    other = "import cocotb\n\n@cocotb.test()\nasync def fifth(dut):\n    pass\n"
+    assert bench.all_case_names([CASES_SOURCE, other]) == ["first", "second", "fifth"]
+    with pytest.raises(ValueError, match="second"):
+        bench.all_case_names([CASES_SOURCE, other.replace("fifth", "second")])
+    with pytest.raises(ValueError):
+        bench.all_case_names([CASES_SOURCE, "x = 1\n"])
+
+
+def test_bench_lists_the_monitor_cases():
+    sources = [(bench.BENCH / f"{module}.py").read_text() for module in bench.CASE_MODULES]
+    names = bench.all_case_names(sources)
+    assert "lock_400" in names and "monitor_pass" in names and "monitor_in_lock" in names
+
+
 def test_case_results_count_missing_cases_as_not_run():
     cases = ["first", "second", "third", "fourth", "fifth"]
     results = bench.case_results(RESULTS, cases)

@@ -124,6 +124,8 @@ class Harness:
         dut.reg_addr.value = ADDR_STATUS
         dut.reg_wdata.value = 0
         dut.q.value = 0
+        dut.duty_flag.value = 0
+        dut.space_flag.value = 0
         await Timer(1, "ns")
         await self.cycle(3)
         self.at_fall = {"rst_n": 1}
