@@ -163,7 +163,7 @@ def main(argv=None):
         results, status = {name: "not run" for name in cases}, 1
 
     for name, outcome in results.items():
-        print(f"  {name:<20} {outcome}")
+        print(f"  {name:<24} {outcome}")
     print(f"failures = {sum(outcome != 'pass' for outcome in results.values())}")
     if unknown_outputs is not None:
         print(f"reset_unknown_outputs = {unknown_outputs}")

@@ -144,9 +144,8 @@ def check_schedule(monitor, first, cycles, offset):
 # Flags low at every check. The run is also timed and its schedule checked
 # from the outputs, with the strobe idle before the start and after done.
 
-@cocotb.test()
-async def monitor_pass(dut):
-    harness, monitor = await setup(dut)
+async def passing_part(dut, frequency):
+    harness, monitor = await setup(dut, 1 / frequency)
     await harness.cycle(50)
     assert not any(monitor.clocks), "strobe ran before the start"
     assert set(monitor.pairs) == {0} and set(monitor.signs) == {0} and set(monitor.sels) == {0}
@@ -163,7 +162,23 @@ async def monitor_pass(dut):
     assert set(zip(monitor.pairs[held:], monitor.signs[held:], monitor.sels[held:])) == {(11, 1, 1)}, \
         "outputs moved after done"
     assert (await results(harness))["done"], "done cleared without a start"
-    harness.log(f"monitor done after {cycles} cycles, {cycles * PERIOD * 1e6:.3f} us at 533 MHz")
+    harness.log(f"monitor done after {cycles} cycles, {cycles / frequency * 1e6:.3f} us "
+                f"at {frequency / 1e6:.0f} MHz")
+
+
+@cocotb.test()
+async def monitor_pass(dut):
+    await passing_part(dut, 533e6)
+
+
+@cocotb.test()
+async def monitor_pass_400(dut):
+    await passing_part(dut, 400e6)
+
+
+@cocotb.test()
+async def monitor_pass_667(dut):
+    await passing_part(dut, 667e6)
 
 
 # ------------------------------------------------------------------------------
