@@ -69,6 +69,8 @@ module phasemult_monitor
   // flag is counted on the last step, which sees what the first synchroniser
   // stage took DUTY_STROBE_CYCLES - SYNC_STAGES - 1 cycles after the rising
   // edge. The first strobe after a change of duty_sel is not counted.
+  // Spacing votes start SPACE_WAIT cycles after a new pair or sign, so the
+  // first one counted was taken SPACE_SETTLE_CYCLES + 1 cycles after it.
 
   assign step      = TIMER_BITS'(timer % DUTY_STROBE_CYCLES);
   assign step_next = TIMER_BITS'(timer_next % DUTY_STROBE_CYCLES);
