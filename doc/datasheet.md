@@ -107,7 +107,7 @@ The combiner cell i pulls `x` up while `ph[2i]` is high and `ph[2i+1]` is low, a
 
 ## 5. Control logic
 
-The control logic starts the loop, chooses the band, guards against false lock and reports lock. It is synthesisable SystemVerilog in `rtl/` with `phasemult_ctrl` as its top module, and it is clocked by the receiver output `ref_buf`. The asynchronous active-low reset `rst_n` is released synchronously through a two-stage reset synchroniser. The tap sampler word `q[13:1]` is taken on the rising edge of tap 0, so it is synchronised into the reference domain through `SYNC_STAGES` flip-flops on each bit.
+The control logic starts the loop, chooses the band, guards against false lock, reports lock and runs the production-test monitor. It is synthesisable SystemVerilog in `rtl/` with `phasemult_ctrl` as its top module, and it is clocked by the receiver output `ref_buf`. The asynchronous active-low reset `rst_n` is released synchronously through a two-stage reset synchroniser. The tap sampler word `q[13:1]` is taken on the rising edge of tap 0, so it is synchronised into the reference domain through `SYNC_STAGES` flip-flops on each bit.
 
 The logic is built from the modules below, one to a file.
 
@@ -119,9 +119,11 @@ The logic is built from the modules below, one to a file.
 | `phasemult_word_sync` | sampler word into the reference domain |
 | `phasemult_word` | short line, second run, long line and lock window from the word |
 | `phasemult_seq` | start-up sequencer, band search, false-lock protection and lock detection |
-| `phasemult_regs` | CTRL, TEST, STATUS and LOSS |
+| `phasemult_monitor` | monitor sequencer, duty and spacing checks |
+| `phasemult_flag_sync` | monitor flags into the reference domain |
+| `phasemult_regs` | CTRL, TEST, STATUS, LOSS and the monitor registers |
 
-Yosys 0.69 (`read_slang`, `synth -top phasemult_ctrl`) maps the logic of commit 65c6417 to 454 generic cells, 86 of them flip-flops, with no latch. Mapped to the ASAP7 RVT cells at typical of the stock flow (`dfflibmap` and `abc`) it takes 405 cells and 56.8 um2, of which the 86 flip-flops with asynchronous reset take 32.6 um2.
+Yosys 0.69 (`read_slang`, `synth -top phasemult_ctrl`) maps the logic of commit 60d5d71 to 747 generic cells, 129 of them flip-flops, with no latch, of which the monitor sequencer takes 177 cells and 25 flip-flops. Mapped to the ASAP7 RVT cells at typical of the stock flow (`dfflibmap` and `abc`) it takes 601 cells and 85.7 um2, of which the 129 flip-flops with asynchronous reset take 48.9 um2.
 
 ### 5.1 Ports
 
@@ -134,7 +136,7 @@ The ports of `phasemult_ctrl` are listed in the following table. Every output is
 | `q` | in | 13 | tap sampler word `q[13:1]`, tap k sampled on the rising edge of tap 0 |
 | `ref_lost` | in | 1 | reference-activity detector, high while the reference is absent |
 | `reg_we` | in | 1 | register write enable, sampled on `clk` |
-| `reg_addr` | in | 2 | register address |
+| `reg_addr` | in | 3 | register address |
 | `reg_wdata` | in | 8 | register write data |
 | `reg_rdata` | out | 8 | register read data of `reg_addr`, combinational |
 | `bias_en` | out | 1 | bias generator enable, from the sequencer: low while its reset is asserted (`rst_n` low or `ref_lost` high), otherwise CTRL.enable |
@@ -144,10 +146,17 @@ The ports of `phasemult_ctrl` are listed in the following table. Every output is
 | `mult` | out | 2 | multiplication factor, equal to CTRL.mult |
 | `locked` | out | 1 | lock flag |
 | `cal_fail` | out | 1 | calibration failed |
+| `duty_flag` | in | 1 | duty detector flag, high when the selected check fails |
+| `space_flag` | in | 1 | spacing sampler flag, high when the selected check fails, asynchronous |
+| `duty_clk` | out | 1 | comparator strobe, low unless a duty check runs |
+| `duty_sel` | out | 1 | 0 selects the low-duty check, 1 the high-duty check |
+| `space_pair` | out | 4 | pair k checks the spacing from `ph[k]` to `ph[k+1]`, 0 to 11 |
+| `space_sign` | out | 1 | 0 checks a spacing too long, 1 too short |
+| `space_offset` | out | 2 | spacing offset setting, MONCTRL bits 2:1 |
 
 ### 5.2 Registers
 
-The four registers are listed in the following table. Writes take effect on the rising edge of `clk` while `reg_we` is high, and writes to STATUS and LOSS are ignored. Unused bits read 0.
+The registers are listed in the following table. Writes take effect on the rising edge of `clk` while `reg_we` is high, and writes to STATUS, LOSS and addresses 5 to 7 are ignored. Unused bits read 0.
 
 | address | name | bits | reset | function |
 |---|---|---|---|---|
@@ -161,6 +170,15 @@ The four registers are listed in the following table. Writes take effect on the 
 | 2 | STATUS | 4:2 | 000 | `band` |
 | 2 | STATUS | 7:5 | 000 | sequencer state (section 5.3) |
 | 3 | LOSS | 7:0 | 0 | loss-of-lock count, saturating at 255 |
+| 4 | MONCTRL | 0 | 0 | start, clears every monitor result and starts a run, reads 0 |
+| 4 | MONCTRL | 2:1 | 00 | spacing offset setting, chosen by reference frequency |
+| 5 | MONSTATUS | 0 | 0 | done, set at the end of a run |
+| 5 | MONSTATUS | 1 | 0 | busy |
+| 5 | MONSTATUS | 2 | 0 | duty-low fail |
+| 5 | MONSTATUS | 3 | 0 | duty-high fail |
+| 5 | MONSTATUS | 4 | 0 | any monitor fail |
+| 6 | MONPAIRLO | 7:0 | 0 | spacing fail, pairs 0 to 7, either sign |
+| 7 | MONPAIRHI | 3:0 | 0 | spacing fail, pairs 8 to 11, either sign |
 
 STATUS bit 1 is not sticky. It follows `cal_fail` and clears when the sequencer leaves FAIL (section 5.3). Clearing CTRL.enable holds the sequencer in its reset state and turns the bias off. A write that changes CTRL bits 6:3 or TEST bit 0 restarts the sequencer from its reset state, so the override and the short counts can be written in any order after reset. A change of `mult` alone never disturbs lock. For a run with the override and short counts, CTRL should be written before TEST, so that the short bias settle starts only once the override is in place.
 
@@ -200,7 +218,13 @@ The timing constants below are held in `phasemult_pkg`, one `localparam int` a l
 | `TEST_BIAS_SETTLE_CYCLES` | 4 | bias settle with TEST.short set |
 | `TEST_LOCK_CYCLES` | 8 | lock count with TEST.short set |
 | `TEST_PRESET_CYCLES` | 4 | hold at `vhi` before LOCKING with TEST.short set |
-| `SYNC_STAGES` | 2 | synchroniser flip-flops on each sampler bit |
+| `SYNC_STAGES` | 2 | synchroniser flip-flops on each sampler bit and each monitor flag |
+| `DUTY_SETTLE_CYCLES` | 128 | settle of the duty averages before the first duty check |
+| `DUTY_STROBE_CYCLES` | 4 | period of the comparator strobe |
+| `DUTY_VOTE_STROBES` | 8 | strobes counted in each duty check |
+| `SPACE_SETTLE_CYCLES` | 8 | settle after each change of pair or sign |
+| `SPACE_VOTE_CYCLES` | 16 | samples counted in each spacing check |
+| `SPACE_PAIRS` | 12 | pairs stepped by the spacing check |
 
 From reset to lock the logic needs about 600 reference cycles when the search runs to band 7, which is 1.5 us at 400 MHz. From reset to FAIL by four timeouts it needs about 5830 cycles.
 
@@ -244,8 +268,28 @@ The cases and their results are listed in the following table (`python3 bench/lo
 | `missing_reference` | clock stopped, then `ref_lost` raised | `locked` and `bias_en` low before any edge and 20 ns later, CTRL kept, lock again | pass |
 | `lost_reference_bias` | lock, then the clock stopped high and `ref_lost` raised, three edges with `ref_lost` still high, then its release | `bias_en` low within 10 ps and held through the edges, then high in BIAS, exactly 64 cycles of BIAS before SEARCH, lock again | pass |
 | `short_override` | TEST.short and the override band set | lock in the override band, no search | pass |
+| `monitor_pass`, `monitor_pass_400`, `monitor_pass_667` | both flags low, at 533, 400 and 667 MHz | every monitor bit passes, done after 824 cycles, strobe, `duty_sel`, pair and sign in their order | pass |
+| `monitor_duty_low`, `monitor_duty_high` | duty flag high under one selection | only that duty bit set | pass |
+| `monitor_pair0_long`, `monitor_pair6_short`, `monitor_pair11_short`, `monitor_pair11_long` | spacing flag high for one pair and sign | only that pair's bit set | pass |
+| `monitor_noisy` | flags toggling at the edge of the majority, unsettled cells inverted | 5 of 8 and 9 of 16 fail, 4 of 8 and 8 of 16 pass | pass |
+| `monitor_restart` | start written after a run and during one | sticky bits held until a start and cleared by it, a run restarted | pass |
+| `monitor_in_lock` | two runs from reset, one with a monitor run whose flags fail everywhere | loop outputs, STATUS, line delay and `vctrl` equal every cycle, LOSS 0 | pass |
+| `monitor_lost_reference` | `ref_lost` during a run, and after a finished run | strobe low, busy and done 0, monitor idle after the return, a finished result kept, `rst_n` clears it | pass |
 
-The reset test reports no unknown output. The whole bench took 24 to 39 CPU-seconds in three runs on this machine (AMD EPYC, family 23, 8 cores, shared with other runs), against 26 to 29 CPU-seconds for the bench of commit 26911cc, without the FAIL hold and the two `fail_` cases, run beside it. A planted bug that drops `q13` from the lock window (`lock_ignores_q13`) makes `unreachable_slow`, `stuck_pump` and `stuck_vhi` fail, because a line of 0.8T to 0.88T then reads as locked.
+The reset test reports no unknown output. The whole bench took 24 to 39 CPU-seconds in three runs on this machine (AMD EPYC, family 23, 8 cores, shared with other runs), against 26 to 29 CPU-seconds for the bench of commit 26911cc, without the FAIL hold and the two `fail_` cases, run beside it. The monitor cases were run on commit 60d5d71 (`python3 bench/logic.py`, 32 cases, no failure, no unknown output, 14.4 CPU-seconds on an AMD EPYC, family 25, shared with other runs). Their cell models set the duty flag 150 ps after a rising strobe and the spacing flag at 7/12 of a period after each clock edge, and show the opposite of the final decision until the cell has settled. The monitor cells themselves were not run in this bench. A planted bug that drops `q13` from the lock window (`lock_ignores_q13`) makes `unreachable_slow`, `stuck_pump` and `stuck_vhi` fail, because a line of 0.8T to 0.88T then reads as locked.
+
+### 5.7 Monitor sequencer
+
+A write of MONCTRL.start clears the monitor results and runs the checks below in order, once. The monitor shares the sequencer's reset, so `rst_n` or `ref_lost` stops a run, and it drives nothing of the loop. Its results mean something only when the loop is locked. The steps are given in the following table.
+
+| step | cycles | action |
+|---|---|---|
+| settle | 128 | strobe low, `duty_sel` 0, pair 0, sign 0, for the duty averages |
+| duty low | 36 | nine strobes, the first not counted, fail when more than 4 of 8 are high |
+| duty high | 36 | the same with `duty_sel` 1 |
+| spacing | 24 x 26 | pairs 0 to 11, sign 0 then 1, each 8 cycles of settle, 2 of synchroniser and 16 votes, fail when more than 8 of 16 are high |
+
+The comparator's rising strobe edge decides, and its flag is held until the next one. `duty_sel` changes only between two low strobe cycles. A run takes 824 cycles, 2.06 us at 400 MHz and 1.24 us at 667 MHz. The fail bits are sticky until the next start, and a finished result survives a lost reference, since the monitor registers are reset by `rst_n` alone.
 
 ## 6. Results
 
