@@ -36,12 +36,13 @@ SETTLE       = 2          # output cycles at each duty before the measured perio
 LEAD         = 0.2e-9
 
 # Strobe
-STROBE_EDGE  = 20e-12
+STROBE_EDGE  = 40e-12     # 20 ps stopped on a step too small at the strobe at ff
 STROBE_OHMS  = 200
 STROBE_FIRST = 0.05e-9
 STROBE_READ  = 0.2e-9     # flag read this long after the strobe rises
 SPAN         = 0.012      # volts of input difference either side, over 5 sigma
 STEPS        = 7          # bisection steps, a final bracket of 190 uV
+OFFSET_STOP  = STROBE_FIRST + STROBE_READ
 
 # Whole chain
 CHAIN_MARGIN = 0.0025     # duty shift inside and outside the computed trip
@@ -49,10 +50,12 @@ CHAIN_CYCLES = 3          # reference periods, each with a strobe
 CHAIN_LEAD   = 20e-12     # x held before its first edge, short so the averages hardly move
 MAX_STEP     = 1e-12
 OFFSET_STEP  = 2e-12      # 5 ps stopped on a step too small at the strobe
+OFFSET_TRIES = (("trap", OFFSET_STEP, False), ("trap", 1e-12, True), ("gear", 1e-12, False))
+FIRST_STEP   = 0.1e-12    # 1 ps stopped at the first time point of a few DC points at ff
 
 OFFSET = re.compile(r"^\s*\d+\s*:\s*(n\.(x[^.\s]+)\.\S+)\s.*?\bdelvtrand\s*=\s*(\S+)",
                     re.IGNORECASE | re.MULTILINE)
-STEP_LINE = re.compile(r"^bisect sel (\d) u (\S+) flag (\S+)\s*$", re.MULTILINE)
+STEP_LINE = re.compile(r"^bisect sel (\d) u (\S+) flag (\S+) end (\S+)\s*$", re.MULTILINE)
 BRACKET_LINE = re.compile(r"^bracket sel (\d) lo (\S+) hi (\S+)\s*$", re.MULTILINE)
 
 
@@ -60,15 +63,20 @@ class MonitorError(ValueError):
     pass
 
 
-def latch_nodesets(vdd):
-    """Both output latches start in their passing state.
+def reset_nodesets(vdd):
+    """Both comparators in reset and both output latches in their passing state.
 
-    Each latch is bistable between strobes, and its DC point is found far
-    sooner from one of its stable states than from the middle, where gmin
-    stepping failed.
+    Each latch is bistable between strobes, and the bisection's DC points
+    follow a strobed run whose state is far from reset. From there gmin
+    stepping failed or left a DC point from which the next strobe stopped on
+    a step too small at ff, so every DC point starts from the reset state.
     """
-    return (f".nodeset v(xdet.fail_lo)=0 v(xdet.pass_lo)={vdd:.4f} "
-            f"v(xdet.fail_hi)=0 v(xdet.pass_hi)={vdd:.4f}")
+    high = [f"v(xdet.{node})={vdd:.4f}" for node in ("clk_lo_b", "clk_hi_b", "pass_lo", "pass_hi")]
+    low = [f"v(xdet.{node})=0" for node in ("clk_lo", "clk_hi", "fail_lo", "fail_hi")]
+    for half in ("xlo", "xhi"):
+        high += [f"v(xdet.{half}.{node})={vdd:.4f}" for node in ("rawp", "rawn", "dp", "dn")]
+        low += [f"v(xdet.{half}.{node})=0" for node in ("setp", "setn")]
+    return ".nodeset " + " ".join(high + low)
 
 
 # ------------------------------------------------------------------------------
@@ -120,8 +128,9 @@ def strobe_wave(first, period, count, vdd, edge=STROBE_EDGE):
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-# Every deck places the output buffer first and the detector second, so a seed
-# draws the same offsets for both cells in every deck. The logs' listings show it.
+# Every deck places the detector first and the output buffer second, so a seed
+# draws the same offsets for both cells in every deck that holds them. The
+# logs' listings show it.
 
 def mapping_deck(vdd, mismatch, detector=True, output="map.txt"):
     """Output buffer with real x edges at each mapping duty and frequency.
@@ -138,19 +147,19 @@ def mapping_deck(vdd, mismatch, detector=True, output="map.txt"):
              *(["", ".param mismatch = 1"] if mismatch else []),
              "",
              f"Vx_src   x_src    0 {pwl(x_wave(segments, vdd))}",
-             f"Rx       x_src    x {X_OHMS}",
-             "xbuf     x clk_out clk_outb vdd vss outbuf",
-             f"Cload    clk_out  vss {LOAD:.3e}"]
+             f"Rx       x_src    x {X_OHMS}"]
     if detector:
         lines += ["Vclk     clk      0 0",
                   "Vsel     sel      0 0",
                   "xdet     clk_out clk_outb clk sel flag vdd_det vss dutydet",
-                  latch_nodesets(vdd),
+                  reset_nodesets(vdd),
                   f".ic v(xdet.avg_out)={vdd / 2:.4f} v(xdet.avg_outb)={vdd / 2:.4f} "
                   f"v(xdet.ref_lo)={0.46 * vdd:.4f} v(xdet.ref_hi)={0.46 * vdd:.4f}"]
-    lines += ["",
+    lines += ["xbuf     x clk_out clk_outb vdd vss outbuf",
+              f"Cload    clk_out  vss {LOAD:.3e}",
+              "",
               f".tran 1p {stop:.5e} 0 {MAX_STEP:.1e}",
-              ".options method=trap abstol=1e-10 vntol=1e-5",
+              ".options method=trap abstol=1e-10 vntol=1e-5 klu",
               ".control",
               *(["listing e"] if mismatch else []),
               "run",
@@ -161,7 +170,8 @@ def mapping_deck(vdd, mismatch, detector=True, output="map.txt"):
     return "\n".join(lines), segments, stop
 
 
-def offset_deck(vdd, levels, mismatch, span=SPAN, steps=STEPS):
+def offset_deck(vdd, levels, mismatch, span=SPAN, steps=STEPS, klu=False, method="trap",
+                step=OFFSET_STEP):
     """Bisection of the input difference at which flag turns, for sel = 0 and 1.
 
     For each sel, clk_out and clk_outb are DC levels levels[sel] apart from u,
@@ -170,23 +180,22 @@ def offset_deck(vdd, levels, mismatch, span=SPAN, steps=STEPS):
     levels.
     """
     period = 1 / max(FREQUENCIES)
-    stop = STROBE_FIRST + STROBE_READ
+    stop = OFFSET_STOP
     lines = ["* monitor bench, comparator offset" + (", mismatch" if mismatch else ""),
              f"Vdd      vdd      0 {vdd:.4f}",
              f"Vdet     vdd_det  0 {vdd:.4f}",
              "Vss      vss      0 0",
              *(["", ".param mismatch = 1"] if mismatch else []),
              "",
-             "xbuf     vss idle_out idle_outb vdd vss outbuf",
              f"Vout     clk_out  0 dc {levels[0][0]:.5f}",
              f"Voutb    clk_outb 0 dc {levels[0][1]:.5f}",
              "Vsel     sel      0 dc 0",
              f"Vclk_src clk_src  0 {pwl(strobe_wave(STROBE_FIRST, period, 1, vdd))}",
              f"Rclk     clk_src  clk {STROBE_OHMS}",
              "xdet     clk_out clk_outb clk sel flag vdd_det vss dutydet",
-             latch_nodesets(vdd),
+             reset_nodesets(vdd),
              "",
-             ".options method=trap abstol=1e-10 vntol=1e-5",
+             f".options method={method} abstol=1e-10 vntol=1e-5" + (" klu" if klu else ""),
              ".control",
              *(["listing e"] if mismatch else []),
              "op",
@@ -201,7 +210,7 @@ def offset_deck(vdd, levels, mismatch, span=SPAN, steps=STEPS):
                   f"let hi = {span}",
                   "let n = 0",
                   f"while n < {steps}",
-                  *("  " + line for line in bisect_step(sel, low, high, stop, "(lo + hi) / 2")),
+                  *("  " + line for line in bisect_step(sel, low, high, stop, "(lo + hi) / 2", step)),
                   f"  if last > {vdd / 2:.4f}",
                   f"    let {failed} = u",
                   "  else",
@@ -215,16 +224,17 @@ def offset_deck(vdd, levels, mismatch, span=SPAN, steps=STEPS):
     return "\n".join(lines)
 
 
-def bisect_step(sel, low, high, stop, value):
+def bisect_step(sel, low, high, stop, value, step=OFFSET_STEP):
     """Control lines of one strobed run at u = value, echoing u and the last flag."""
     return [f"let u = {value}",
             f"let level_out = {low:.6f} + u",
             f"let level_outb = {high:.6f} - u",
             "alter vout dc = $&level_out",
             "alter voutb dc = $&level_outb",
-            f"tran 1p {stop:.5e} 0 {OFFSET_STEP:.1e}",
+            f"tran {FIRST_STEP:.1e} {stop:.5e} 0 {step:.1e}",
             "let last = v(flag)[length(v(flag)) - 1]",
-            f"echo bisect sel {sel} u $&u flag $&last"]
+            "let finish = time[length(time) - 1]",
+            f"echo bisect sel {sel} u $&u flag $&last end $&finish"]
 
 
 def chain_deck(vdd, frequency, duty, sel, start, output="chain.txt"):
@@ -249,18 +259,18 @@ def chain_deck(vdd, frequency, duty, sel, start, output="chain.txt"):
              "",
              f"Vx_src   x_src    0 {pwl(x_wave(segments, vdd, settle=cycles - 6))}",
              f"Rx       x_src    x {X_OHMS}",
-             "xbuf     x clk_out clk_outb vdd vss outbuf",
-             f"Cload    clk_out  vss {LOAD:.3e}",
              f"Vsel     sel      0 dc {vdd if sel else 0:.4f}",
              f"Vclk_src clk_src  0 {pwl(strobe_wave(first, period, CHAIN_CYCLES, vdd))}",
              f"Rclk     clk_src  clk {STROBE_OHMS}",
              "xdet     clk_out clk_outb clk sel flag vdd_det vss dutydet",
-             latch_nodesets(vdd),
+             reset_nodesets(vdd),
              f".ic v(xdet.avg_out)={start['avg_out']:.6f} v(xdet.avg_outb)={start['avg_outb']:.6f} "
              f"v(xdet.ref_lo)={start['ref_lo']:.6f} v(xdet.ref_hi)={start['ref_hi']:.6f}",
+             "xbuf     x clk_out clk_outb vdd vss outbuf",
+             f"Cload    clk_out  vss {LOAD:.3e}",
              "",
              f".tran 1p {stop:.5e} 0 {MAX_STEP:.1e}",
-             ".options method=trap abstol=1e-10 vntol=1e-5",
+             ".options method=trap abstol=1e-10 vntol=1e-5 klu",
              ".control",
              "listing e",
              "run",
@@ -323,15 +333,18 @@ def averages(time, out, outb, vdd, segments, settle=SETTLE):
 # Offset and trips
 # ------------------------------------------------------------------------------
 
-def bisection(text, sel, vdd, span=SPAN):
+def bisection(text, sel, vdd, span=SPAN, stop=OFFSET_STOP):
     """Input difference at which flag turns, from the steps and bracket that a deck echoed.
 
     With sel = 0 a high flag puts the turn above u, with sel = 1 below it. A
     bracket that still touches an end of the span means that the turn lies
     outside it. Returns the middle of the final bracket and its width.
     """
-    steps = [(float(u), float(flag)) for chosen, u, flag in STEP_LINE.findall(text)
+    found = [(float(u), float(flag), float(end)) for chosen, u, flag, end in STEP_LINE.findall(text)
              if int(chosen) == sel]
+    if any(end < stop * 0.999 for _, _, end in found):
+        raise MonitorError(f"sel {sel}: a strobed run ended before its flag was read")
+    steps = [(u, flag) for u, flag, _ in found]
     brackets = [(float(low), float(high)) for chosen, low, high in BRACKET_LINE.findall(text)
                 if int(chosen) == sel]
     if len(steps) < 2 or len(brackets) != 1:
@@ -443,8 +456,8 @@ def same_offsets(first, second, what):
 # Runs
 # ------------------------------------------------------------------------------
 
-def run(context, name, text):
-    """spice.run with the detector's own file included when the cell netlist lacks it.
+def with_detector(context, text):
+    """A deck with the detector's own file included when the cell netlist lacks it.
 
     The detector holds two comparators, so sign-off hands over the comparator
     as a leaf and the deck includes the detector, as it does for the other
@@ -454,7 +467,19 @@ def run(context, name, text):
     netlist = context.netlist.read_text().lower()
     if not re.search(r"^\s*\.subckt\s+dutydet\b", netlist, re.MULTILINE):
         rest = f".include {DETECTOR}\n" + rest
-    return spice.run(context, name, title + "\n" + rest)
+    return title + "\n" + rest
+
+
+def run(context, name, text, tries=None):
+    """A deck under KLU and then, after a stop, on the default solver; its log and name."""
+    if tries is None:
+        tries = spice.klu_then_default(name, with_detector(context, text), "trap", MAX_STEP)
+    used = spice.run_tries(context, tries, again=stopped)
+    return (context.workdir / f"{used}.log").read_text(), used
+
+
+def stopped(error):
+    return spice.stopped_on_step(error) or spice.stopped_at_dc(error)
 
 
 def mapping(context, mismatch, detector=True, name="map"):
@@ -479,7 +504,12 @@ def offset_run(context, mismatch, name="offset"):
     """
     vdd = context.vdd
     levels = {0: (0.46 * vdd, 0.54 * vdd), 1: (0.54 * vdd, 0.46 * vdd)}
-    log, _ = run(context, name, offset_deck(vdd, levels, mismatch))
+    tries = []
+    for method, step, klu in OFFSET_TRIES:
+        text = offset_deck(vdd, levels, mismatch, klu=klu, method=method, step=step)
+        tries.append((name if not tries else f"{name}_retry{len(tries)}",
+                      with_detector(context, text), spice.setting_text(method, step, klu)))
+    log, _ = run(context, name, None, tries)
     point = {}
     for node in ("xdet.ref_lo", "xdet.ref_hi", "xdet.avg_out", "xdet.avg_outb", "clk_out",
                  "clk_outb"):
@@ -505,7 +535,7 @@ def seed_offsets(context, seed):
     comparator, log = offset_run(sub, True)
     spice.progress("monitor", f"seed {seed}, offsets {comparator['low']['offset'] * 1e3:+.3f} "
                    f"and {comparator['high']['offset'] * 1e3:+.3f} mV")
-    return {"comparator": comparator, "offsets": offsets(log)}
+    return {"comparator": comparator, "offsets": offsets(log, ("xdet",))}
 
 
 def trips_of(rows, comparator):
@@ -516,7 +546,7 @@ def trips_of(rows, comparator):
             for frequency in FREQUENCIES}
 
 
-def chain_run(context, result, rows, frequency, sel, duty, name):
+def chain_run(context, result, rows, drawn, frequency, sel, duty, name):
     """Flag of the whole chain at one duty of clk_out, from the seed's own averages."""
     rows = rows[frequency]
     mean_out, mean_outb = means_at(rows, duty)
@@ -528,7 +558,7 @@ def chain_run(context, result, rows, frequency, sel, duty, name):
              "ref_hi": comparator["high"]["ratio"] * (mean_out + mean_outb)}
     text, strobes, stop = chain_deck(context.vdd, frequency, setting, sel, start, f"{name}.txt")
     log, _ = run(context, name, text)
-    same_offsets(result["offsets"], offsets(log), f"{name}, chain and offset decks")
+    same_offsets(drawn, offsets(log), f"{name}, chain and mapping decks")
     time, (out, flag, ref, selected, supply) = spice.read_table(
         context.workdir / f"{name}.txt", 5)
     if time[-1] < stop * 0.999:
@@ -552,7 +582,9 @@ def chain_sweep(context, result, trips):
     """
     sub = spice.seed_context(context, CHAIN_SEED)
     rows, log = mapping(sub, True, True)
-    same_offsets(result["offsets"], offsets(log), f"seed {CHAIN_SEED}, mapping and offset decks")
+    drawn = offsets(log)
+    same_offsets(result["offsets"], offsets(log, ("xdet",)),
+                 f"seed {CHAIN_SEED}, mapping and offset decks")
     jobs = []
     for frequency in FREQUENCIES:
         low, high = trips[frequency]
@@ -562,8 +594,8 @@ def chain_sweep(context, result, trips):
                 duty = level + shift * CHAIN_MARGIN
                 jobs.append((frequency, sel, side, duty, f"chain_{frequency / 1e6:.0f}_sel{sel}_{side}"))
     with ThreadPoolExecutor(JOBS) as pool:
-        runs = list(pool.map(lambda job: chain_run(sub, result, rows, job[0], job[1], job[3],
-                                                   job[4]), jobs))
+        runs = list(pool.map(lambda job: chain_run(sub, result, rows, drawn, job[0], job[1],
+                                                   job[3], job[4]), jobs))
     return list(zip(jobs, runs))
 
 

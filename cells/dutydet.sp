@@ -7,11 +7,11 @@
 * Averages
 * ------------------------------------------------------------------------------
 * Each average is its own RC from the outputs, so the network loads clk_out
-* and clk_outb with resistors only. Each reference is 23/50 of the sum of
-* both outputs, so avg(clk_out) meets it at 46% duty and avg(clk_outb) at
-* 54%, for any supply or swing. Every node sees 230 kohm and 440 fF, and each
-* comparator has its own reference, so the kickback of a strobe lands on both
-* of its inputs alike.
+* and clk_outb with resistors only. Each reference is a fixed share of the
+* sum of both outputs, so avg(clk_out) meets it at 46% duty and avg(clk_outb)
+* at 54%, for any supply or swing. Every node sees 230 kohm and 440 fF, and
+* each comparator has its own reference, so the kickback of a strobe lands on
+* both of its inputs alike.
 Rout      clk_out   avg_out   {230k*rspread}                $ 101 ns, above 20 periods at 400 MHz with fast passives
 Cout      avg_out   vss       {440f*cspread}                $ 0.7 mV ripple at 2.4 GHz
 Routb     clk_outb  avg_outb  {230k*rspread}                $ same as avg_out
@@ -20,9 +20,9 @@ Rlo_out   clk_out   ref_lo    {500k*rspread}                $ 4 units
 Rlo_outb  clk_outb  ref_lo    {500k*rspread}                $ 4 units
 Rlo_vss   ref_lo    vss       {2875k*rspread}               $ 23 units, so ref is 23/50 of the sum; 250k || 2875k is 230k
 Clo       ref_lo    vss       {440f*cspread}                $ same time constant as the averages
-Rhi_out   clk_out   ref_hi    {500k*rspread}                $ copy of the low reference
+Rhi_out   clk_out   ref_hi    {500k*rspread}                $ as the low reference
 Rhi_outb  clk_outb  ref_hi    {500k*rspread}
-Rhi_vss   ref_hi    vss       {2875k*rspread}
+Rhi_vss   ref_hi    vss       {3000k*rspread}               $ 6/13 of the sum; the edges of clk_outb put 0.4615 at 54.0%, 0.46 at 54.15%
 Chi       ref_hi    vss       {440f*cspread}
 
 * ------------------------------------------------------------------------------

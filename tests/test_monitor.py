@@ -93,14 +93,15 @@ def test_x_wave_is_low_for_the_duty_of_clk_out():
 # Bisection
 # ------------------------------------------------------------------------------
 
-def bisection_log(sel, turn, span=monitor.SPAN, steps=monitor.STEPS, high=VDD):
+def bisection_log(sel, turn, span=monitor.SPAN, steps=monitor.STEPS, high=VDD,
+                  end=monitor.OFFSET_STOP):
     """Echo lines of a bisection around a comparator that turns at u = turn."""
     low_end, high_end = -span, span
     lines = []
     for _ in range(steps):
         u = (low_end + high_end) / 2
         fails = u > turn if sel else u < turn
-        lines.append(f"bisect sel {sel} u {u:g} flag {high if fails else 2e-6:g}")
+        lines.append(f"bisect sel {sel} u {u:g} flag {high if fails else 2e-6:g} end {end:g}")
         if fails == (sel == 1):
             high_end = u
         else:
@@ -136,9 +137,14 @@ def test_turn_outside_the_span_fails():
 
 
 def test_flag_between_the_rails_fails():
-    text = bisection_log(1, 0.001).replace(f"flag {VDD:g}", "flag 0.35", 1)
+    text = bisection_log(1, 0.001).replace(f"flag {VDD:g} ", "flag 0.35 ", 1)
     with pytest.raises(MonitorError):
         monitor.bisection(text, 1, VDD)
+
+
+def test_step_that_ended_before_its_read_fails():
+    with pytest.raises(MonitorError):
+        monitor.bisection(bisection_log(0, 0.001, end=1.1e-14), 0, VDD)
 
 
 def test_missing_bracket_fails():
@@ -271,17 +277,21 @@ def test_offset_deck_bisects_both_selections_from_the_dc_point():
     text = monitor.offset_deck(VDD, levels, True)
     assert ".param mismatch = 1" in text
     assert text.count("bracket sel") == 2
+    assert text.count("end $&finish") == 2
+    assert "klu" not in text and "klu" in monitor.offset_deck(VDD, levels, True, klu=True)
+    assert f"tran {monitor.FIRST_STEP:.1e} " in text
+    assert "method=gear" in monitor.offset_deck(VDD, levels, True, method="gear")
     assert "uic" not in text
-    assert text.index("xbuf") < text.index("xdet")
+    assert "outbuf" not in text
     assert ".nodeset" in text
 
 
-def test_decks_place_the_buffer_before_the_detector():
+def test_decks_place_the_detector_before_the_buffer():
     mapping, _, _ = monitor.mapping_deck(VDD, True)
     start = {"avg_out": 0.32, "avg_outb": 0.38, "ref_lo": 0.322, "ref_hi": 0.322}
     chain, strobes, stop = monitor.chain_deck(VDD, 400e6, 0.46, 0, start)
     for text in (mapping, chain):
-        assert text.index("xbuf") < text.index("xdet")
+        assert text.index("xdet") < text.index("xbuf")
         assert "listing e" in text
     assert strobes.size == monitor.CHAIN_CYCLES
     assert stop > strobes[-1] + 0.45 / 400e6
@@ -296,13 +306,19 @@ def test_chain_deck_reads_the_selected_comparator():
 
 
 @pytest.mark.parametrize("holds, added", [(True, False), (False, True)])
-def test_detector_file_is_included_only_when_the_netlist_lacks_it(tmp_path, monkeypatch, holds,
-                                                                  added):
+def test_detector_file_is_included_only_when_the_netlist_lacks_it(tmp_path, holds, added):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt dutydet a b\n.ends\n" if holds else ".subckt outbuf a\n.ends\n")
-    seen = {}
-    monkeypatch.setattr(monitor.spice, "run",
-                        lambda context, name, text: seen.setdefault("text", text) and ("", {}))
-    monitor.run(SimpleNamespace(netlist=netlist), "deck", "* title\nVdd vdd 0 0.7\n")
-    assert seen["text"].startswith("* title\n")
-    assert (str(monitor.DETECTOR) in seen["text"]) == added
+    text = monitor.with_detector(SimpleNamespace(netlist=netlist), "* title\nVdd vdd 0 0.7\n")
+    assert text.startswith("* title\n")
+    assert text.endswith("Vdd vdd 0 0.7\n")
+    assert (str(monitor.DETECTOR) in text) == added
+
+
+def test_every_transient_deck_can_drop_klu_for_its_retry():
+    mapping, _, _ = monitor.mapping_deck(VDD, True)
+    start = {"avg_out": 0.32, "avg_outb": 0.38, "ref_lo": 0.322, "ref_hi": 0.322}
+    chain, _, _ = monitor.chain_deck(VDD, 400e6, 0.46, 0, start)
+    for text in (mapping, chain):
+        tries = monitor.spice.klu_then_default("deck", text, "trap", monitor.MAX_STEP)
+        assert " klu" not in tries[1][1]
