@@ -5,10 +5,11 @@
 """Duty trips of the duty detector over the mismatch seeds at 400 and 667 MHz.
 
 Each seed's comparator offset comes from strobes with DC levels on clk_out
-and clk_outb, and is mapped to a duty through the averages that the seed's
-own output buffer gives at four duties. The whole chain, output buffer into
-the detector, is then swept with shifted edges at one seed. Prints
-duty_trip_low_pct and duty_trip_high_pct once a seed and frequency.
+and clk_outb, and is mapped to a duty through the averages that the nominal
+output buffer gives at three duties under the detector's load. The whole
+chain, output buffer into the detector, is then swept with shifted edges at
+one seed. Prints duty_trip_low_pct and duty_trip_high_pct once a seed and
+frequency.
 """
 import argparse
 import re
@@ -570,8 +571,11 @@ def chain_run(context, result, rows, drawn, frequency, sel, duty, name):
     power = -float(np.trapezoid(supply[window], time[window]) /
                    (time[window][-1] - time[window][0])) * context.vdd
     difference = np.interp(strobes, time, ref - selected)
+    rises = measure.crossings(time, flag, context.vdd / 2, "rise")
+    rises = rises[rises > strobes[0]]
+    delay = float(rises[0] - strobes[0] - STROBE_EDGE / 2) if rises.size else None
     return {"flag": settled_flag(reads, context.vdd), "duty": measured, "power": power,
-            "drift": float(difference[-1] - difference[0])}
+            "drift": float(difference[-1] - difference[0]), "delay": delay}
 
 
 def chain_sweep(context, result, trips):
@@ -641,6 +645,9 @@ def duty_figures(context):
         print(f"# {name}: clk_out {run['duty'] * 100:.3f}% for {duty * 100:.3f}%, "
               f"flag {int(run['flag'])}, drift {run['drift'] * 1e6:+.1f} uV")
     print(f"chain_misses = {misses}")
+    delays = [run["delay"] for _, run in chain if run["delay"] is not None]
+    if delays:
+        print(f"flag_delay_ps = {max(delays) * 1e12:.1f}")
     power = max(run["power"] for (frequency, *_), run in chain if frequency == max(FREQUENCIES))
     print(f"detector_power_uw = {power * 1e6:.2f}")
     if misses:

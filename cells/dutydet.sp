@@ -30,20 +30,20 @@ Chi       ref_hi    vss       {440f*cspread}
 * ------------------------------------------------------------------------------
 * Only the selected comparator is strobed, so the idle one kicks no node. A
 * selected average below its reference is a failed check in both cases.
-Nselb_n   sel_b     sel       vss       vss  nmos_lvt  nfin=2  l=20n delvtrand={dvt(2)}
-Nselb_p   sel_b     sel       vdd       vdd  pmos_lvt  nfin=2  l=20n delvtrand={dvt(2)}
+Nselb_n   sel_b     sel       vss       vss  nmos_lvt  nfin=2  l=20n delvtrand={dvt(2)}   $ minimum, drives four gates
+Nselb_p   sel_b     sel       vdd       vdd  pmos_lvt  nfin=2  l=20n delvtrand={dvt(2)}   $ same
 Nglo_p1   clk_lo_b  clk       vdd       vdd  pmos_lvt  nfin=4  l=20n delvtrand={dvt(4)}   $ NAND of clk and sel_b
-Nglo_p2   clk_lo_b  sel_b     vdd       vdd  pmos_lvt  nfin=4  l=20n delvtrand={dvt(4)}
-Nglo_n1   clk_lo_b  clk       glo       vss  nmos_lvt  nfin=4  l=20n delvtrand={dvt(4)}
-Nglo_n2   glo       sel_b     vss       vss  nmos_lvt  nfin=4  l=20n delvtrand={dvt(4)}
-Nilo_p    clk_lo    clk_lo_b  vdd       vdd  pmos_lvt  nfin=16 l=20n delvtrand={dvt(16)}  $ drives the 128-fin tail and the reset gates
-Nilo_n    clk_lo    clk_lo_b  vss       vss  nmos_lvt  nfin=12 l=20n delvtrand={dvt(12)}
+Nglo_p2   clk_lo_b  sel_b     vdd       vdd  pmos_lvt  nfin=4  l=20n delvtrand={dvt(4)}   $ same
+Nglo_n1   clk_lo_b  clk       glo       vss  nmos_lvt  nfin=4  l=20n delvtrand={dvt(4)}   $ as the PMOS, a light load on clk
+Nglo_n2   glo       sel_b     vss       vss  nmos_lvt  nfin=4  l=20n delvtrand={dvt(4)}   $ same
+Nilo_p    clk_lo    clk_lo_b  vdd       vdd  pmos_lvt  nfin=24 l=20n delvtrand={dvt(24)}  $ drives the 192-fin tail and the reset gates
+Nilo_n    clk_lo    clk_lo_b  vss       vss  nmos_lvt  nfin=18 l=20n delvtrand={dvt(18)}  $ same
 Nghi_p1   clk_hi_b  clk       vdd       vdd  pmos_lvt  nfin=4  l=20n delvtrand={dvt(4)}   $ NAND of clk and sel
-Nghi_p2   clk_hi_b  sel       vdd       vdd  pmos_lvt  nfin=4  l=20n delvtrand={dvt(4)}
-Nghi_n1   clk_hi_b  clk       ghi       vss  nmos_lvt  nfin=4  l=20n delvtrand={dvt(4)}
-Nghi_n2   ghi       sel       vss       vss  nmos_lvt  nfin=4  l=20n delvtrand={dvt(4)}
-Nihi_p    clk_hi    clk_hi_b  vdd       vdd  pmos_lvt  nfin=16 l=20n delvtrand={dvt(16)}  $ same as the low strobe
-Nihi_n    clk_hi    clk_hi_b  vss       vss  nmos_lvt  nfin=12 l=20n delvtrand={dvt(12)}
+Nghi_p2   clk_hi_b  sel       vdd       vdd  pmos_lvt  nfin=4  l=20n delvtrand={dvt(4)}   $ same
+Nghi_n1   clk_hi_b  clk       ghi       vss  nmos_lvt  nfin=4  l=20n delvtrand={dvt(4)}   $ same
+Nghi_n2   ghi       sel       vss       vss  nmos_lvt  nfin=4  l=20n delvtrand={dvt(4)}   $ same
+Nihi_p    clk_hi    clk_hi_b  vdd       vdd  pmos_lvt  nfin=24 l=20n delvtrand={dvt(24)}  $ same as the low strobe
+Nihi_n    clk_hi    clk_hi_b  vss       vss  nmos_lvt  nfin=18 l=20n delvtrand={dvt(18)}  $ same
 
 * ------------------------------------------------------------------------------
 * Comparators
@@ -56,10 +56,10 @@ Xhi       ref_hi    avg_outb  clk_hi    fail_hi  pass_hi  vdd  vss  strongarm
 * ------------------------------------------------------------------------------
 * Selection
 * ------------------------------------------------------------------------------
-Nmlo_n    fail_lo   sel_b     flag      vss  nmos_lvt  nfin=2  l=20n delvtrand={dvt(2)}
-Nmlo_p    fail_lo   sel       flag      vdd  pmos_lvt  nfin=2  l=20n delvtrand={dvt(2)}
-Nmhi_n    fail_hi   sel       flag      vss  nmos_lvt  nfin=2  l=20n delvtrand={dvt(2)}
-Nmhi_p    fail_hi   sel_b     flag      vdd  pmos_lvt  nfin=2  l=20n delvtrand={dvt(2)}
+Nmlo_n    fail_lo   sel_b     flag      vss  nmos_lvt  nfin=2  l=20n delvtrand={dvt(2)}   $ flag drives one logic input
+Nmlo_p    fail_lo   sel       flag      vdd  pmos_lvt  nfin=2  l=20n delvtrand={dvt(2)}   $ same
+Nmhi_n    fail_hi   sel       flag      vss  nmos_lvt  nfin=2  l=20n delvtrand={dvt(2)}   $ same
+Nmhi_p    fail_hi   sel_b     flag      vdd  pmos_lvt  nfin=2  l=20n delvtrand={dvt(2)}   $ same
 
 * ------------------------------------------------------------------------------
 * Wire load
