@@ -137,8 +137,9 @@ def mapping_deck(vdd, mismatch, detector=True, output="map.txt"):
     """Output buffer with real x edges at each mapping duty and frequency.
 
     The detector loads clk_out and clk_outb, its strobe held low. Its averages
-    start at rough values, which is harmless because a few ns move them by
-    well under a millivolt, and the load current hardly depends on them.
+    start at half the supply, the middle of the mapped duties. A node 50 mV
+    away from it changes the load current by about 0.2 uA, which moves the
+    means by under 0.1 mV.
     """
     segments, stop = x_segments(FREQUENCIES, MAP_DUTIES)
     lines = ["* monitor bench, output buffer averages" + (", mismatch" if mismatch else ""),
@@ -435,6 +436,13 @@ def settled_flag(flags, vdd):
     return bool(high[0])
 
 
+def flag_delay(time, flag, vdd, strobe, edge=STROBE_EDGE):
+    """Time from the middle of the strobe's rising edge to the first rise of flag, or None."""
+    rises = measure.crossings(time, flag, vdd / 2, "rise")
+    rises = rises[rises > strobe]
+    return float(rises[0] - strobe - edge / 2) if rises.size else None
+
+
 def offsets(log, blocks=("xbuf", "xdet")):
     """Threshold offset of every FinFET of the buffer and detector, from a deck's listing."""
     found = {}
@@ -571,11 +579,9 @@ def chain_run(context, result, rows, drawn, frequency, sel, duty, name):
     power = -float(np.trapezoid(supply[window], time[window]) /
                    (time[window][-1] - time[window][0])) * context.vdd
     difference = np.interp(strobes, time, ref - selected)
-    rises = measure.crossings(time, flag, context.vdd / 2, "rise")
-    rises = rises[rises > strobes[0]]
-    delay = float(rises[0] - strobes[0] - STROBE_EDGE / 2) if rises.size else None
     return {"flag": settled_flag(reads, context.vdd), "duty": measured, "power": power,
-            "drift": float(difference[-1] - difference[0]), "delay": delay}
+            "drift": float(difference[-1] - difference[0]),
+            "delay": flag_delay(time, flag, context.vdd, strobes[0])}
 
 
 def chain_sweep(context, result, trips):

@@ -243,6 +243,20 @@ def test_flag_that_changes_or_sits_between_the_rails_fails(flags):
         monitor.settled_flag(flags, VDD)
 
 
+def test_flag_delay_from_the_middle_of_the_strobe_edge():
+    time = np.linspace(0, 1e-9, 1001)
+    flag = VDD * np.clip((time - 0.3e-9) / 20e-12, 0, 1)
+    delay = monitor.flag_delay(time, flag, VDD, 0.2e-9)
+    assert delay == pytest.approx(0.31e-9 - 0.2e-9 - monitor.STROBE_EDGE / 2, abs=1e-13)
+    assert monitor.flag_delay(time, np.zeros_like(time), VDD, 0.2e-9) is None
+
+
+def test_flag_delay_of_a_garbled_wave_fails():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(Exception):
+        monitor.flag_delay(time, np.full(11, np.nan), VDD, 0.2e-9)
+
+
 LISTING = """\
      12 : n.xbuf.ns1_n s1 x vss vss nmos_lvt nfin=5 l=20n delvtrand=0.0012
      13 : n.xdet.xlo.ninp dp inp tail vss nmos_slvt nfin=256 delvtrand=-0.0008
