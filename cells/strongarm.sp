@@ -1,5 +1,5 @@
 * ==============================================================================
-* strongarm.sp : StrongARM comparator with a NAND output latch
+* strongarm.sp : StrongARM comparator with a held output
 * ==============================================================================
 .subckt strongarm inp inn clk outp outn vdd vss
 
