@@ -24,7 +24,7 @@ COMMON = ROOT / "bench" / "common.sp"
 KIT = ROOT / "build" / "kit"
 
 # Cells that hold other cells. signoff lists leaves only, so decks include these.
-PARENTS = ("vcdl", "tapsamp", "phasemult")
+PARENTS = ("vcdl", "tapsamp", "dutydet", "phasemult")
 
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 

@@ -24,13 +24,14 @@ package phasemult_pkg;
   // ---------------------------------------------------------------------------
   // Monitor timing (reference cycles)
   // ---------------------------------------------------------------------------
-  // The duty detector's averages settle over more than 20 reference periods,
-  // so the first strobe waits DUTY_SETTLE_CYCLES after a start. A strobe
+  // The duty detector's averages have a time constant of up to 146 ns (ss),
+  // so the first strobe waits DUTY_SETTLE_CYCLES, about ten time constants
+  // at 667 MHz, after a start. A strobe
   // period must be at least SYNC_STAGES + 2 cycles, because its flag is
   // counted on its last cycle through the synchroniser and must have been
   // taken at least one cycle after the rising edge.
 
-  localparam int DUTY_SETTLE_CYCLES = 128;
+  localparam int DUTY_SETTLE_CYCLES = 1024;
   localparam int DUTY_STROBE_CYCLES = 4;
   localparam int DUTY_VOTE_STROBES = 8;
   localparam int SPACE_SETTLE_CYCLES = 8;

@@ -219,7 +219,7 @@ The timing constants below are held in `phasemult_pkg`, one `localparam int` a l
 | `TEST_LOCK_CYCLES` | 8 | lock count with TEST.short set |
 | `TEST_PRESET_CYCLES` | 4 | hold at `vhi` before LOCKING with TEST.short set |
 | `SYNC_STAGES` | 2 | synchroniser flip-flops on each sampler bit and each monitor flag |
-| `DUTY_SETTLE_CYCLES` | 128 | settle of the duty averages before the first duty check |
+| `DUTY_SETTLE_CYCLES` | 1024 | settle of the duty averages before the first duty check |
 | `DUTY_STROBE_CYCLES` | 4 | period of the comparator strobe |
 | `DUTY_VOTE_STROBES` | 8 | strobes counted in each duty check |
 | `SPACE_SETTLE_CYCLES` | 8 | settle after each change of pair or sign |
@@ -268,7 +268,7 @@ The cases and their results are listed in the following table (`python3 bench/lo
 | `missing_reference` | clock stopped, then `ref_lost` raised | `locked` and `bias_en` low before any edge and 20 ns later, CTRL kept, lock again | pass |
 | `lost_reference_bias` | lock, then the clock stopped high and `ref_lost` raised, three edges with `ref_lost` still high, then its release | `bias_en` low within 10 ps and held through the edges, then high in BIAS, exactly 64 cycles of BIAS before SEARCH, lock again | pass |
 | `short_override` | TEST.short and the override band set | lock in the override band, no search | pass |
-| `monitor_pass`, `monitor_pass_400`, `monitor_pass_667` | both flags low, at 533, 400 and 667 MHz | every monitor bit passes, done after 824 cycles, strobe, `duty_sel`, pair and sign in their order | pass |
+| `monitor_pass`, `monitor_pass_400`, `monitor_pass_667` | both flags low, at 533, 400 and 667 MHz | every monitor bit passes, done after 1720 cycles, strobe, `duty_sel`, pair and sign in their order | pass |
 | `monitor_duty_low`, `monitor_duty_high` | duty flag high under one selection | only that duty bit set | pass |
 | `monitor_pair0_long`, `monitor_pair6_short`, `monitor_pair11_short`, `monitor_pair11_long` | spacing flag high for one pair and sign | only that pair's bit set | pass |
 | `monitor_noisy` | flags toggling at the edge of the majority, unsettled cells inverted | 5 of 8 and 9 of 16 fail, 4 of 8 and 8 of 16 pass | pass |
@@ -276,7 +276,7 @@ The cases and their results are listed in the following table (`python3 bench/lo
 | `monitor_in_lock` | two runs from reset, one with a monitor run whose flags fail everywhere | loop outputs, STATUS, line delay and `vctrl` equal every cycle, LOSS 0 | pass |
 | `monitor_lost_reference` | `ref_lost` during a run, and after a finished run | strobe low, busy and done 0, monitor idle after the return, a finished result kept, `rst_n` clears it | pass |
 
-The reset test reports no unknown output. The whole bench took 24 to 39 CPU-seconds in three runs on this machine (AMD EPYC, family 23, 8 cores, shared with other runs), against 26 to 29 CPU-seconds for the bench of commit 26911cc, without the FAIL hold and the two `fail_` cases, run beside it. The monitor cases were run on commit 60d5d71 (`python3 bench/logic.py`, 32 cases, no failure, no unknown output, 14.4 CPU-seconds on an AMD EPYC, family 25, shared with other runs). Their cell models set the duty flag 150 ps after a rising strobe and the spacing flag at 7/12 of a period after each clock edge, and show the opposite of the final decision until the cell has settled. The monitor cells themselves were not run in this bench. A planted bug that drops `q13` from the lock window (`lock_ignores_q13`) makes `unreachable_slow`, `stuck_pump` and `stuck_vhi` fail, because a line of 0.8T to 0.88T then reads as locked.
+The reset test reports no unknown output. The whole bench took 24 to 39 CPU-seconds in three runs on this machine (AMD EPYC, family 23, 8 cores, shared with other runs), against 26 to 29 CPU-seconds for the bench of commit 26911cc, without the FAIL hold and the two `fail_` cases, run beside it. The monitor cases were run on commit 60d5d71 (`python3 bench/logic.py`, 32 cases, no failure, no unknown output, 14.4 CPU-seconds on an AMD EPYC, family 25, shared with other runs), and again with the settle raised from 128 to 1024 cycles (no failure, 22.3 CPU-seconds). Their cell models set the duty flag 150 ps after a rising strobe and the spacing flag at 7/12 of a period after each clock edge, and show the opposite of the final decision until the cell has settled. The monitor cells themselves were not run in this bench. A planted bug that drops `q13` from the lock window (`lock_ignores_q13`) makes `unreachable_slow`, `stuck_pump` and `stuck_vhi` fail, because a line of 0.8T to 0.88T then reads as locked.
 
 ### 5.7 Monitor sequencer
 
@@ -284,12 +284,12 @@ A write of MONCTRL.start clears the monitor results and runs the checks below in
 
 | step | cycles | action |
 |---|---|---|
-| settle | 128 | strobe low, `duty_sel` 0, pair 0, sign 0, for the duty averages |
+| settle | 1024 | strobe low, `duty_sel` 0, pair 0, sign 0, for the duty averages |
 | duty low | 36 | nine strobes, the first not counted, fail when more than 4 of 8 are high |
 | duty high | 36 | the same with `duty_sel` 1 |
 | spacing | 24 x 26 | pairs 0 to 11, sign 0 then 1, each 8 cycles of settle, 2 of synchroniser and 16 votes, fail when more than 8 of 16 are high |
 
-The comparator's rising strobe edge decides, and its flag is held until the next one. `duty_sel` changes only between two low strobe cycles. A run takes 824 cycles, 2.06 us at 400 MHz and 1.24 us at 667 MHz. The fail bits are sticky until the next start, and a finished result survives a lost reference, since the monitor registers are reset by `rst_n` alone.
+The comparator's rising strobe edge decides, and its flag is held until the next one. `duty_sel` changes only between two low strobe cycles. A run takes 1720 cycles, 4.30 us at 400 MHz and 2.58 us at 667 MHz. The settle is about ten time constants of the duty averages at 667 MHz (146 ns at ss). The fail bits are sticky until the next start, and a finished result survives a lost reference, since the monitor registers are reset by `rst_n` alone.
 
 ## 6. Results
 
