@@ -3,7 +3,8 @@
 * ==============================================================================
 .subckt phasemult ref_in ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 clk_out clk_outb
 + band0 band1 band2 preset pfd_en bias_en mult0 mult1 ref_buf
-+ q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 ref_lost vdd vss
++ q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 ref_lost
++ duty_clk duty_sel duty_flag vdd vss
 
 * Reference and loop
 xrx   ref_in ref_buf vdd vss rx
@@ -55,6 +56,9 @@ xcomb3 pu_a3 pu_b3 pd_a3 pd_b3 pu_en3 pd_en3 x vdd vss comb_cell
 xcomb4 pu_a4 pu_b4 pd_a4 pd_b4 pu_en4 pd_en4 x vdd vss comb_cell
 xcomb5 pu_a5 pu_b5 pd_a5 pd_b5 pu_en5 pd_en5 x vdd vss comb_cell
 xout  x clk_out clk_outb vdd vss outbuf
+
+* Production-test monitor
+xduty clk_out clk_outb duty_clk duty_sel duty_flag vdd vss dutydet
 
 * Wire load
 * x has six drivers, so its wire load is placed here once.

@@ -299,6 +299,11 @@ def top_netlist(band, vdd, reference, preset, pfd_en, bias_en=None):
         lines += [f"Vpreset preset  0 {preset}",
                   f"Vpfden  pfd_en  0 {pfd_en}"]
     lines += ["",
+              "* Monitor idle, as the logic holds it outside a monitor run",
+              "Vduty_clk duty_clk 0 0",
+              "Vduty_sel duty_sel 0 0",
+              "Cduty_flag duty_flag 0 1f"]
+    lines += ["",
               "* Reference through its source impedance and the pad capacitance",
               f"Vref    ref_src 0 {reference}",
               "Rref    ref_src ref_in 50",
@@ -306,7 +311,8 @@ def top_netlist(band, vdd, reference, preset, pfd_en, bias_en=None):
               "",
               "* The IP and its loads",
               f"xdut ref_in {phases} clk_out clk_outb band0 band1 band2 preset pfd_en bias_en",
-              f"+ mult0 mult1 ref_buf {SAMPLES} ref_lost vdd 0 phasemult"]
+              f"+ mult0 mult1 ref_buf {SAMPLES} ref_lost",
+              "+ duty_clk duty_sel duty_flag vdd 0 phasemult"]
     lines += [f"Cph{k} ph{k} 0 4f" for k in range(12)]
     lines += ["Cout  clk_out  0 50f",
               "Coutb clk_outb 0 2f"]

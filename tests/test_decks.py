@@ -78,7 +78,7 @@ def test_lock_deck_starts_from_the_operating_point():
     deck = decks.lock_deck(0.7, 1.5e-9, 10, "t", "/run/ctl.vvp")
     assert "uic" not in deck
     assert ".ic" not in deck
-    assert "ref_lost vdd 0 phasemult" in deck
+    assert "+ duty_clk duty_sel duty_flag vdd 0 phasemult" in deck
 
 
 def test_lock_deck_leaves_the_control_pins_to_the_logic():
