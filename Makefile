@@ -7,7 +7,7 @@ WIRE_SCALE ?= 1
 KIT        := build/kit/asap7sc7p5t_28_R.sp
 BENCHES    := line pump pfd comb model pumpstart transfer refloss mismatch noise biasmismatch
 
-.PHONY: kit $(BENCHES) lock lock-full recovery logic corner-params crossings unit signoff test plots margins clean
+.PHONY: kit $(BENCHES) lock lock-full recovery logic flow corner-params crossings unit signoff test plots margins clean
 .NOTPARALLEL:
 
 # ------------------------------------------------------------------------------
@@ -45,6 +45,10 @@ recovery: $(KIT)
 
 logic:
 	python3 bench/logic.py
+
+# The control logic routed in the stock OpenROAD flow, results in build/run/flow
+flow:
+	python3 bench/flow.py
 
 # The logic bench's model parameters, remade from a model bench run at tt
 corner-params: $(KIT)
