@@ -43,10 +43,15 @@ export PLACE_DENSITY     = 0.60
 # ------------------------------------------------------------------------------
 # Repair and reports
 # ------------------------------------------------------------------------------
-# Hold is repaired with a margin in ps because the stock flow's last slack can
-# differ from a later timing run by some tens of ps.
+# Hold is repaired to 20 ps, so the slack lost to the routed parasitics leaves
+# it positive at the fast corner.
 
 export HOLD_SLACK_MARGIN     = 20
 export SETUP_SLACK_MARGIN    = 0
 export SKIP_LAST_GASP        = 1
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
+
+# The block routes clean in four passes. Ten passes at most keep a layout that
+# cannot be cleaned from running the default 64, and its violations are still
+# counted.
+export DETAILED_ROUTE_END_ITERATION = 10

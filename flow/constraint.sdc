@@ -30,7 +30,8 @@ set_timing_derate -late  1.05
 # The sampler word comes from the tap-0 domain and every bit has its own
 # two-stage synchroniser, so a skew between bits is tolerated and only the
 # wire into the first stage is bounded. rst_n and ref_lost only clear reset
-# synchronisers asynchronously.
+# synchronisers asynchronously. A monitor flag that gets its own synchroniser
+# belongs in this list too.
 
 set sampler_word [get_ports {q[*]}]
 set async_inputs [get_ports {rst_n ref_lost}]
@@ -46,9 +47,13 @@ set_false_path -from $async_inputs
 # Every other input and output is timed against ref_buf, so ports added later
 # are covered without an edit.
 
+set timed_apart {}
+foreach port [concat $sampler_word $async_inputs] {
+  lappend timed_apart [get_name $port]
+}
 set other_inputs {}
 foreach port [all_inputs -no_clocks] {
-  if {![regexp {^(q\[[0-9]+\]|rst_n|ref_lost)$} [get_name $port]]} {
+  if {[get_name $port] ni $timed_apart} {
     lappend other_inputs $port
   }
 }

@@ -25,14 +25,13 @@ METRICS = {
     "finish__design__core__area": 177.891,
 }
 
-DRC = """violation type: Short
-	srcs: net:_0412_ net:_0413_
-	bbox = ( 4.212, 7.020 ) - ( 4.230, 7.038 ) on Layer M2
-violation type: Metal Spacing
-	srcs: net:band[1] obs:blockage
-	bbox = ( 9.110, 1.404 ) - ( 9.128, 1.422 ) on Layer M3
+DRC = """violation type: Metal Spacing
+	srcs: net:_398_ net:VSS
+	bbox = (7.9200, 7.5870) - (7.9380, 7.5940) on Layer M1
+violation type: Short
+	srcs: net:_0412_ net:band[1]
+	bbox = (4.2120, 7.0200) - (4.2300, 7.0380) on Layer M2
 """
-
 
 def slack_text(values, unit="ps"):
     lines = [f"time_unit {unit}"]
