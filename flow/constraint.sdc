@@ -27,13 +27,12 @@ set_timing_derate -late  1.05
 # ------------------------------------------------------------------------------
 # Asynchronous inputs
 # ------------------------------------------------------------------------------
-# The sampler word comes from the tap-0 domain and every bit has its own
-# two-stage synchroniser, so a skew between bits is tolerated and only the
-# wire into the first stage is bounded. rst_n and ref_lost only clear reset
-# synchronisers asynchronously. A monitor flag that gets its own synchroniser
-# belongs in this list too.
+# The sampler word comes from the tap-0 domain and the monitor flags from
+# the monitor cells, and every bit has its own two-stage synchroniser, so a
+# skew between bits is tolerated and only the wire into the first stage is
+# bounded. rst_n and ref_lost only clear reset synchronisers asynchronously.
 
-set sampler_word [get_ports {q[*]}]
+set sampler_word [get_ports {q[*] duty_flag space_flag}]
 set async_inputs [get_ports {rst_n ref_lost}]
 
 set_input_delay 0 -clock ref_buf [concat $sampler_word $async_inputs]
