@@ -310,3 +310,11 @@ The replay gap of entry 72 came from the nominal's last pass, not from the repla
 ## 77. Transfer deck at a KLU DC point
 
 In the sign-off run of commit 72e440c, seed 13 at tt and wire scale 2 gave a static error of -5.02 ps, against -0.94 ps at wire scale 1, with 0.35% of up-to-down mismatch. By hand, the same transfer deck at the bench's lock `vctrl` of 0.28562 V gave +0.050 and +0.164 fC at -3 and +3 ps under KLU, and -0.087 and +0.164 fC on the default solver, a zero near -1.0 ps. KLU had found a DC point away from the default solver's, and the first compares carried its relaxation. The transfer deck now runs on the default solver, DC point and transient. By hand on commit 6cce2a8 with that change (`seedstatic` through the mismatch bench's own seed loop, 20 seeds at tt with wire scale 2 at 0.28562 V and at ff with wire scale 2), seed 13 gave -0.91 ps, and every other seed agreed with the sign-off run within 0.01 ps. Its CPU time is not compared here, because those runs shared the machine with other work.
+
+## 78. Other factors through twelve combiner cells
+
+A first phase select for 3x, 2x and 1x split the period into twelve one-spacing windows, each with one pull-up and one pull-down stack, on twelve combiner cells with fixed routes and a decode of `mult` from kit cells, so that every `ph` and `phb` kept one load in every mode. Cells 6 to 11 took the place of the dummy loads. On a development branch (commit c555448) every factor locked with the right count and a duty within 47 to 53% at tt in a whole-IP run started in lock (`factors` bench, 1x also at 30% and 70% reference duty), but at 6x the mismatch bench at ss and wire scale 1 gave a duty of 53.19% for seed 17, against 50.74% at worst on the six-cell combiner, and the nominal duty moved by +0.9 points at ss and -0.4 at ff. With the mismatch of cells 6 to 11 switched off the spread fell back to that of the six-cell combiner, so the disabled cells, whose opening devices still switch onto `x` at 6x, cause it. A disabled stack also left its inner nodes to leakage at the DC point until a weak hold device was added, and the mismatch deck's DC point at ss then took 294 CPU-seconds against 15. The change is not in the cells. A cell for the extra windows with its enable device next to `x`, so that it is off `x` at 6x, is the next step.
+
+## 79. Duty detector offsets
+
+The first duty detector shared one comparator between the two checks through transmission gates, which isolated its inputs from the averaging capacitors. The strobe's kickback then dipped both inputs by about 120 mV on unequal loads, a nominal offset of -4.5 and +3.6 mV for the two checks at tt. Each check now has its own comparator on its own equal RC nodes, with the strobe gated by `sel` and the flags selected after the latch. A NAND latch on the comparator's raw outputs loaded them by the state it held and gave 3.5 mV of hysteresis, so equal inverters now drive a NOR latch. With 170 fins a side the offset sigma was 2.4 to 2.6 mV and the worst high trip 54.91%, and with 256 fins 54.90% at ss, both under 0.1% from the limit, so each pair has 384 fins. The edges of `clk_outb` put the high trip 0.10 to 0.22% high with a reference of 0.46 of the sum, so the high reference is 6/13 of the sum (0.4615), which stays ratiometric. Each latch is bistable between strobes, so the offset decks start every DC point from the reset state.
