@@ -25,8 +25,10 @@ The IP is built from the cells below. Every cell is one hand-written subcircuit 
 | phase select | `phsel.sp` | routes for the 6x windows and matching dummy loads |
 | combiner cell | `comb_cell.sp` | pull-up and pull-down windows onto the shared node `x` |
 | output buffer | `outbuf.sp` | tapered chain into 50 fF, and `clk_outb` |
+| duty detector | `dutydet.sp` | RC averages of `clk_out` and `clk_outb`, references at 23/50 and 6/13 of their sum, one strobed comparator for each check |
+| StrongARM | `strongarm.sp` | clocked comparator with a 384-fin pair a side and a NOR output latch |
 | top level | `phasemult.sp` | connects all of the above |
-| control logic | `rtl/` | start-up sequencer, band search, false-lock protection, lock detection, registers (section 5) |
+| control logic | `rtl/` | start-up sequencer, band search, false-lock protection, lock detection, monitor sequencer, registers (section 5) |
 
 The reference passes stage 0 before the line, so both PFD inputs are starved-stage edges with the same slope. Stage 13 loads tap 12 like every other tap. Taps 0 and 12 clock two flip-flops each in the PFD, and every other tap carries two kit inverters with the same clock-pin gates. Every tap carries one sampler input or an equal dummy.
 
@@ -47,6 +49,9 @@ The top-level subcircuit `phasemult` has the ports below. Supplies are `vdd` and
 | `ref_buf` | out | squared reference, the logic clock |
 | `q[13:1]` | out | tap sampler word |
 | `ref_lost` | out | high while no reference edge has come for about 17 ns (tt) |
+| `duty_clk` | in | duty comparator strobe, the rising edge decides |
+| `duty_sel` | in | 0 selects the low-duty check, 1 the high-duty check |
+| `duty_flag` | out | high when the selected duty check fails, valid about 100 ps after the strobe and held to the next one |
 
 ## 4. Operation
 
@@ -654,6 +659,25 @@ The bench was run again on commit c2b7cde, with the tap sampler's own flip-flops
 The bench was run again after the bias turn-down (commit cbf2aef of a development branch, tt, wire scale 1, trap at 3 ps with KLU). Its delay stages and stage bias copies, at twice the current and load (attempt 3 on the spacing row), and its PFD are those of this release, and its pump is the earlier one on the bias block's copy. The deck needed no change beyond `bias_en` coming from the logic. The run recovered. The first lock came at cycle 28 in band 2 and `ref_lost` 17.13 ns after the last edge. The sequencer's reset put the band back to 0 and cleared `bias_en`, `clk_out` stayed within 0.001 mV of `vdd`, `vctrl` fell to 0.4 mV, and the supply while stopped was 23.1 uA mean and 121.7 uA peak, against 811 uA before the turn-down. After the restart `preset` brought `vctrl` back to `vhi` between about 7 and 25 ns, inside the 64-cycle bias settle, and the loop relocked in band 2, the model's band, at cycle 21 of the second burst, with an end error of -0.02 ps mean and 0.92 ps at most and no `cal_fail`. The transient took 1230 CPU-seconds (6.4 CPU-seconds a nanosecond) and the whole bench 1374 on an AMD EPYC (family 25) shared with other runs. The bench was not run on the cells of this release.
 
 The bench was run again on the cells of this release (commit cfe1ed6, whose cells and benches are those of commit 72e440c, tt, wire scale 1, trap at 3 ps with KLU, by hand, beside the last 10 minutes of the sign-off run and then alone). It recovered. The first lock came in cycle 28 in band 2, `ref_lost` rose 17.13 ns after the last edge, `preset` rose 3 ps and `locked` and `pfd_en` fell 13 ps after it, and the band went to 0. With the bias off, `vctrl` fell to 0.4 mV and stayed there until the restart, `clk_out` lay 1 uV from its rail and the supply was 40.5 uA mean and 179.6 uA peak after `ref_lost`. After the restart the loop relocked in cycle 21 in band 2, the model's band, without `cal_fail`, and the last compares lay -0.13 ps from one period (1.04 ps worst). The transient took 1786 CPU-seconds for 191 ns (9.4 CPU-seconds a nanosecond) and the bench 2037.
+
+### 6.11 Production-test monitor
+
+The duty detector averages `clk_out` and `clk_outb` through 230 kohm into 440 fF (101 ns at tt, 65 ns at ff, 146 ns at ss). Each check has its own reference from both outputs, 23/50 of their sum for the low check against the average of `clk_out` and 6/13 for the high check against the average of `clk_outb`, so the trips stay at about 46% and 54% for any supply or swing. The monitor bench maps each mismatch seed's comparator offset, from a bisection of DC input differences with every step started from its DC point, to a duty trip through the averages of the nominal output buffer at 43, 50 and 57% duty. At seed 1 it then runs the whole chain from the output buffer's input with edges 0.25% inside and outside each computed trip for both checks and both frequencies, and every flag read as expected. The trips over the 20 seeds are given in the following table (monitor bench by hand on commit 6abbea0 of a development branch, the cells of this release).
+
+| corner, wire scale | low trip, 400 / 667 MHz | high trip, 400 / 667 MHz | offset sigma, low / high | CPU |
+|---|---|---|---|---|
+| tt, 1 | 45.64 to 46.42 / 45.73 to 46.51% | 53.47 to 54.55 / 53.57 to 54.64% | 1.61 / 2.17 mV | 145 s |
+| tt, 2 | 45.57 to 46.41 / 45.66 to 46.49% | 53.46 to 54.45 / 53.55 to 54.54% | 1.63 / 2.01 mV | 149 s |
+| ss, 1 | 45.56 to 46.46 / 45.66 to 46.57% | 53.40 to 54.65 / 53.51 to 54.76% | 1.65 / 2.35 mV | 146 s |
+| ss, 2 | 45.54 to 46.45 / 45.64 to 46.55% | 53.39 to 54.61 / 53.49 to 54.71% | 1.65 / 2.32 mV | 155 s |
+| ff, 1 | 45.64 to 46.39 / 45.71 to 46.45% | 53.46 to 54.38 / 53.54 to 54.46% | 1.56 / 1.93 mV | 175 s |
+| ff, 2 | 45.64 to 46.38 / 45.70 to 46.45% | 53.48 to 54.45 / 53.55 to 54.53% | 1.58 / 2.05 mV | 214 s |
+
+The smallest margin is the high trip at ss, 54.76% against 55%. The detector moves the duty of `clk_out` by at most 0.0034% and draws 18.3 uW at tt with a strobe every reference period. The strobe samples the ripple of the averages at one phase, which can move a trip by up to about 0.07% of duty, and the whole-chain run covers one phase only. The monitor bench takes 127 to 214 CPU-seconds a corner for the duty checks alone, against about 2 CPU-minutes on this machine that the plan's budget leaves for the whole monitor. The spacing sampler is not built yet (section 8).
+
+### 6.12 Logic layout flow
+
+`flow/run.sh` takes every file of `rtl/` through the stock OpenROAD flow on the ASAP7 cells, synthesised at the slow corner and timed at the slow and fast corners with a 5% derate, the clock at 667 MHz with 50 ps of setup and 20 ps of hold uncertainty. The sampler word and the monitor flags go straight into their two-stage synchronisers, so only the wire into the first stage is bounded (750 ps) and hold is not checked there, while `rst_n` and `ref_lost` are false paths. On commit a3374aa the routed logic had a worst setup slack of 0.478 ns, a worst hold slack of 0.019 ns and no detailed-route violation (`signoff sim signoff/phasemult.toml flow`, 234 CPU-seconds on an AMD EPYC, family 25, shared with other runs). On the logic without the monitor (commit a640e4a of a development branch) the block held 765 cells in a 15.5 um square die at 47.7% utilisation. The fast library has XOR, XNOR and half-adder arcs that the slow one lacks, and OpenSTA drops them with a warning, while both unate arcs of those cells are timed at both corners. The planted fault `flow_wide_rails` gives the block its own grid with 72 nm M1 rails over the cells' pins, which left 139 detailed-route violations in 12.3 CPU-minutes (by hand on commit a640e4a).
 
 ## 7. Benches
 
