@@ -529,7 +529,10 @@ def play(context, name, lock, freq, setting, shifts, signs, mismatch, sweep, pai
     body, probes, rises, sweep_start = check_deck(
         lock, context.vdd, period, setting, f"spacing monitor, {name}", shifts, signs,
         mismatch, sweep, pair)
-    spice.run(context, name, body, timeout=RUN_TIMEOUT)
+    # A few DC points of the arbiter and flag register diverge under KLU and
+    # are found by source stepping on the default solver.
+    tries = spice.klu_then_default(name, body, METHOD[0], METHOD[1])
+    spice.run_tries(context, tries, again=spice.stopped_at_dc, timeout=RUN_TIMEOUT)
     time, waves = read_check(context, name, probes)
     figures = check_figures(time, waves, rises, signs, shifts, period, context.vdd, pair)
     result = {"edges": figures, "time": time, "waves": waves, "rises": rises}

@@ -75,9 +75,9 @@ Cw_enb2b    enb2b   vss {cw}
 
 * Path a, phase gates
 Nna0a     ga0     ph0     sa0     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}         $ 4 fins, under 0.4 fF of each phase a path
-Nna0b     sa0     sel0    vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Npa0a     ga0     ph0     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Npa0b     ga0     sel0    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nna0b     sa0     sel0    vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}         $ select, as the phase device
+Npa0a     ga0     ph0     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}         $ equal to the NMOS, no edge of it is timed
+Npa0b     ga0     sel0    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}         $ select pull-up
 Nna1a     ga1     ph1     sa1     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
 Nna1b     sa1     sel1    vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
 Npa1a     ga1     ph1     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
@@ -128,7 +128,7 @@ Nma00     ma0     ga0     ta01    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt
 Nma01     ta01    ga1     ta02    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
 Nma02     ta02    ga2     ta03    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
 Nma03     ta03    ga3     vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
-Nma00p    ma0     ga0     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nma00p    ma0     ga0     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}         $ rising output is the timed edge
 Nma01p    ma0     ga1     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
 Nma02p    ma0     ga2     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
 Nma03p    ma0     ga3     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
@@ -151,13 +151,13 @@ Nma23p    ma2     ga11    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt
 Nopa0     ua1     ma0     vdd     vdd  pmos_lvt  nfin=12   l=20n  delvtrand={dvt(12)}        $ three in series
 Nopa1     ua2     ma1     ua1     vdd  pmos_lvt  nfin=12   l=20n  delvtrand={dvt(12)}
 Nopa2     oa      ma2     ua2     vdd  pmos_lvt  nfin=12   l=20n  delvtrand={dvt(12)}
-Nona0     oa      ma0     vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nona0     oa      ma0     vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}         $ falling output is the timed edge
 Nona1     oa      ma1     vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
 Nona2     oa      ma2     vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
 
 * Path a, driver into the shaping stages
 Ndna0     da1     oa      vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}         $ taper of 4 into the four shaping stages
-Ndpa0     da1     oa      vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Ndpa0     da1     oa      vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}         $ equal to the NMOS
 Ndna1     da2     da1     vss     vss  nmos_lvt  nfin=32   l=20n  delvtrand={dvt(32)}
 Ndpa1     da2     da1     vdd     vdd  pmos_lvt  nfin=32   l=20n  delvtrand={dvt(32)}
 Ndna2     xa      da2     vss     vss  nmos_lvt  nfin=128  l=20n  delvtrand={dvt(128)}       $ sharp edge into about 1500 fins of stage inputs
@@ -209,9 +209,9 @@ Cw_xa       xa      vss {cw}
 
 * Path b, phase gates
 Nnb0a     gb0     ph1     sb0     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}         $ 4 fins, under 0.4 fF of each phase a path
-Nnb0b     sb0     sel0    vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Npb0a     gb0     ph1     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Npb0b     gb0     sel0    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nnb0b     sb0     sel0    vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}         $ select, as the phase device
+Npb0a     gb0     ph1     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}         $ equal to the NMOS, no edge of it is timed
+Npb0b     gb0     sel0    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}         $ select pull-up
 Nnb1a     gb1     ph2     sb1     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
 Nnb1b     sb1     sel1    vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
 Npb1a     gb1     ph2     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
@@ -262,7 +262,7 @@ Nmb00     mb0     gb0     tb01    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt
 Nmb01     tb01    gb1     tb02    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
 Nmb02     tb02    gb2     tb03    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
 Nmb03     tb03    gb3     vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
-Nmb00p    mb0     gb0     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nmb00p    mb0     gb0     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}         $ rising output is the timed edge
 Nmb01p    mb0     gb1     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
 Nmb02p    mb0     gb2     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
 Nmb03p    mb0     gb3     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
@@ -285,13 +285,13 @@ Nmb23p    mb2     gb11    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt
 Nopb0     ub1     mb0     vdd     vdd  pmos_lvt  nfin=12   l=20n  delvtrand={dvt(12)}        $ three in series
 Nopb1     ub2     mb1     ub1     vdd  pmos_lvt  nfin=12   l=20n  delvtrand={dvt(12)}
 Nopb2     ob      mb2     ub2     vdd  pmos_lvt  nfin=12   l=20n  delvtrand={dvt(12)}
-Nonb0     ob      mb0     vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nonb0     ob      mb0     vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}         $ falling output is the timed edge
 Nonb1     ob      mb1     vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
 Nonb2     ob      mb2     vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
 
 * Path b, driver into the shaping stages
 Ndnb0     db1     ob      vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}         $ taper of 4 into the four shaping stages
-Ndpb0     db1     ob      vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Ndpb0     db1     ob      vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}         $ equal to the NMOS
 Ndnb1     db2     db1     vss     vss  nmos_lvt  nfin=32   l=20n  delvtrand={dvt(32)}
 Ndpb1     db2     db1     vdd     vdd  pmos_lvt  nfin=32   l=20n  delvtrand={dvt(32)}
 Ndnb2     xb      db2     vss     vss  nmos_lvt  nfin=128  l=20n  delvtrand={dvt(128)}       $ sharp edge into about 1500 fins of stage inputs
@@ -370,25 +370,38 @@ xreplica3 ra0 ra vbn vbp band0 band1 band2 vdd vss vcdl_stage
 Ntan      tw      ra0     vss     vss  nmos_lvt  nfin=96   l=20n  delvtrand={dvt(96)}        $ comparator input twin on the replica input
 Ntap      tw      ra0     vdd     vdd  pmos_lvt  nfin=96   l=20n  delvtrand={dvt(96)}
 Nkra0n    kra0    ra0     vss     vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}        $ sampler and clock-pin stand-in
-Nkra0p    kra0    ra0     vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nkra0p    kra0    ra0     vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}        $ twin
 Nkran     kra     ra      vss     vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
 Nkrap     kra     ra      vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
 Nkrbn     krb     rb      vss     vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
 Nkrbp     krb     rb      vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
 
 * Stage input dummies
-* The first inverter of four stages, starved from the same bias, so the
-* node sees the gates of a next stage as a tap does.
+* The first inverter of four stages with its band loads, starved from the
+* same bias, so the node sees the gates of a next stage and their Miller
+* charge as a tap does in every band.
 Ndraps    dpra    vbp     vdd     vdd  pmos_slvt nfin=640  l=40n  delvtrand={dvt(640)}       $ 4 x 160
 Ndrapi    dmra    ra      dpra    vdd  pmos_slvt nfin=960  l=20n  delvtrand={dvt(960)}       $ 4 x 240
 Ndrani    dmra    ra      dnra    vss  nmos_slvt nfin=576  l=20n  delvtrand={dvt(576)}       $ 4 x 144
 Ndrans    dnra    vbn     vss     vss  nmos_slvt nfin=384  l=40n  delvtrand={dvt(384)}       $ 4 x 96
 Cdra      dmra    vss {360f*cspread}
+Ndrab0    dmra    band0   dcra0   vss  nmos_slvt nfin=128  l=20n  delvtrand={dvt(128)}       $ band loads of four stage inputs
+Cdra0     dcra0     vss {208f*cspread}
+Ndrab1    dmra    band1   dcra1   vss  nmos_slvt nfin=256  l=20n  delvtrand={dvt(256)}
+Cdra1     dcra1     vss {416f*cspread}
+Ndrab2    dmra    band2   dcra2   vss  nmos_slvt nfin=512  l=20n  delvtrand={dvt(512)}
+Cdra2     dcra2     vss {832f*cspread}
 Ndrbps    dprb    vbp     vdd     vdd  pmos_slvt nfin=640  l=40n  delvtrand={dvt(640)}
 Ndrbpi    dmrb    rb      dprb    vdd  pmos_slvt nfin=960  l=20n  delvtrand={dvt(960)}
 Ndrbni    dmrb    rb      dnrb    vss  nmos_slvt nfin=576  l=20n  delvtrand={dvt(576)}
 Ndrbns    dnrb    vbn     vss     vss  nmos_slvt nfin=384  l=40n  delvtrand={dvt(384)}
 Cdrb      dmrb    vss {360f*cspread}
+Ndrbb0    dmrb    band0   dcrb0   vss  nmos_slvt nfin=128  l=20n  delvtrand={dvt(128)}
+Cdrb0     dcrb0     vss {208f*cspread}
+Ndrbb1    dmrb    band1   dcrb1   vss  nmos_slvt nfin=256  l=20n  delvtrand={dvt(256)}
+Cdrb1     dcrb1     vss {416f*cspread}
+Ndrbb2    dmrb    band2   dcrb2   vss  nmos_slvt nfin=512  l=20n  delvtrand={dvt(512)}
+Cdrb2     dcrb2     vss {832f*cspread}
 
 * ------------------------------------------------------------------------------
 * Offset banks
@@ -399,34 +412,50 @@ Cdrb      dmrb    vss {360f*cspread}
 * transmission gates keep the bank at the node's swing, and the band loads
 * sit behind NMOS switches as in the stage.
 
+* Centre bank
+* The replica path runs 0.1 to 0.3% of a stage fast against the direct path.
+* A small fixed share of one stage node on ra centres the two checks.
+Cacf      ra      vss {1.800f*cspread}
+Nbac0     ra      band0   cac0    vss  nmos_slvt nfin=1    l=20n  delvtrand={dvt(1)}         $ stage band switch fins at the share
+Cac0      cac0     vss {1.040f*cspread}
+Nbac1     ra      band1   cac1    vss  nmos_slvt nfin=1    l=20n  delvtrand={dvt(1)}
+Cac1      cac1     vss {2.080f*cspread}
+Nbac2     ra      band2   cac2    vss  nmos_slvt nfin=3    l=20n  delvtrand={dvt(3)}
+Cac2      cac2     vss {4.160f*cspread}
+
+* Wire load
+Cw_cac0     cac0    vss {cw}
+Cw_cac1     cac1    vss {cw}
+Cw_cac2     cac2    vss {cw}
+
 * Bank a
-Ngna0     ra      signb   oa0     vss  nmos_lvt  nfin=32   l=20n  delvtrand={dvt(32)}        $ about 150 ohm with its twin
-Ngpa0     ra      sign    oa0     vdd  pmos_lvt  nfin=32   l=20n  delvtrand={dvt(32)}
-Ca0f     oa0     vss {39.870f*cspread}
-Nba00     oa0     band0   ca00    vss  nmos_slvt nfin=14   l=20n  delvtrand={dvt(14)}
-Ca00     ca00     vss {23.036f*cspread}
-Nba01     oa0     band1   ca01    vss  nmos_slvt nfin=28   l=20n  delvtrand={dvt(28)}
-Ca01     ca01     vss {46.072f*cspread}
-Nba02     oa0     band2   ca02    vss  nmos_slvt nfin=57   l=20n  delvtrand={dvt(57)}
-Ca02     ca02     vss {92.144f*cspread}
-Ngna1     ra      ena1    oa1     vss  nmos_lvt  nfin=32   l=20n  delvtrand={dvt(32)}
-Ngpa1     ra      ena1b   oa1     vdd  pmos_lvt  nfin=32   l=20n  delvtrand={dvt(32)}
-Ca1f     oa1     vss {8.865f*cspread}
-Nba10     oa1     band0   ca10    vss  nmos_slvt nfin=3    l=20n  delvtrand={dvt(3)}
-Ca10     ca10     vss {5.122f*cspread}
-Nba11     oa1     band1   ca11    vss  nmos_slvt nfin=6    l=20n  delvtrand={dvt(6)}
-Ca11     ca11     vss {10.244f*cspread}
-Nba12     oa1     band2   ca12    vss  nmos_slvt nfin=13   l=20n  delvtrand={dvt(13)}
-Ca12     ca12     vss {20.488f*cspread}
-Ngna2     ra      ena2    oa2     vss  nmos_lvt  nfin=32   l=20n  delvtrand={dvt(32)}
-Ngpa2     ra      ena2b   oa2     vdd  pmos_lvt  nfin=32   l=20n  delvtrand={dvt(32)}
-Ca2f     oa2     vss {17.694f*cspread}
-Nba20     oa2     band0   ca20    vss  nmos_slvt nfin=6    l=20n  delvtrand={dvt(6)}
-Ca20     ca20     vss {10.223f*cspread}
-Nba21     oa2     band1   ca21    vss  nmos_slvt nfin=13   l=20n  delvtrand={dvt(13)}
-Ca21     ca21     vss {20.446f*cspread}
-Nba22     oa2     band2   ca22    vss  nmos_slvt nfin=25   l=20n  delvtrand={dvt(25)}
-Ca22     ca22     vss {40.893f*cspread}
+Ngna0     ra      signb   oa0     vss  nmos_lvt  nfin=64   l=20n  delvtrand={dvt(64)}        $ about 80 ohm with its twin
+Ngpa0     ra      sign    oa0     vdd  pmos_lvt  nfin=64   l=20n  delvtrand={dvt(64)}        $ twin, full swing
+Ca0f     oa0     vss {37.485f*cspread}
+Nba00     oa0     band0   ca00    vss  nmos_slvt nfin=13   l=20n  delvtrand={dvt(13)}        $ stage band switch fins at the share
+Ca00     ca00     vss {21.658f*cspread}
+Nba01     oa0     band1   ca01    vss  nmos_slvt nfin=27   l=20n  delvtrand={dvt(27)}
+Ca01     ca01     vss {43.316f*cspread}
+Nba02     oa0     band2   ca02    vss  nmos_slvt nfin=53   l=20n  delvtrand={dvt(53)}
+Ca02     ca02     vss {86.632f*cspread}
+Ngna1     ra      ena1    oa1     vss  nmos_lvt  nfin=64   l=20n  delvtrand={dvt(64)}
+Ngpa1     ra      ena1b   oa1     vdd  pmos_lvt  nfin=64   l=20n  delvtrand={dvt(64)}
+Ca1f     oa1     vss {6.570f*cspread}
+Nba10     oa1     band0   ca10    vss  nmos_slvt nfin=2    l=20n  delvtrand={dvt(2)}
+Ca10     ca10     vss {3.796f*cspread}
+Nba11     oa1     band1   ca11    vss  nmos_slvt nfin=5    l=20n  delvtrand={dvt(5)}
+Ca11     ca11     vss {7.592f*cspread}
+Nba12     oa1     band2   ca12    vss  nmos_slvt nfin=9    l=20n  delvtrand={dvt(9)}
+Ca12     ca12     vss {15.184f*cspread}
+Ngna2     ra      ena2    oa2     vss  nmos_lvt  nfin=64   l=20n  delvtrand={dvt(64)}
+Ngpa2     ra      ena2b   oa2     vdd  pmos_lvt  nfin=64   l=20n  delvtrand={dvt(64)}
+Ca2f     oa2     vss {13.140f*cspread}
+Nba20     oa2     band0   ca20    vss  nmos_slvt nfin=5    l=20n  delvtrand={dvt(5)}
+Ca20     ca20     vss {7.592f*cspread}
+Nba21     oa2     band1   ca21    vss  nmos_slvt nfin=9    l=20n  delvtrand={dvt(9)}
+Ca21     ca21     vss {15.184f*cspread}
+Nba22     oa2     band2   ca22    vss  nmos_slvt nfin=19   l=20n  delvtrand={dvt(19)}
+Ca22     ca22     vss {30.368f*cspread}
 
 * Wire load
 Cw_oa0      oa0     vss {cw}
@@ -443,33 +472,33 @@ Cw_ca21     ca21    vss {cw}
 Cw_ca22     ca22    vss {cw}
 
 * Bank b
-Ngnb0     rb      sign    ob0     vss  nmos_lvt  nfin=32   l=20n  delvtrand={dvt(32)}        $ about 150 ohm with its twin
-Ngpb0     rb      signb   ob0     vdd  pmos_lvt  nfin=32   l=20n  delvtrand={dvt(32)}
-Cb0f     ob0     vss {39.870f*cspread}
-Nbb00     ob0     band0   cb00    vss  nmos_slvt nfin=14   l=20n  delvtrand={dvt(14)}
-Cb00     cb00     vss {23.036f*cspread}
-Nbb01     ob0     band1   cb01    vss  nmos_slvt nfin=28   l=20n  delvtrand={dvt(28)}
-Cb01     cb01     vss {46.072f*cspread}
-Nbb02     ob0     band2   cb02    vss  nmos_slvt nfin=57   l=20n  delvtrand={dvt(57)}
-Cb02     cb02     vss {92.144f*cspread}
-Ngnb1     rb      enb1    ob1     vss  nmos_lvt  nfin=32   l=20n  delvtrand={dvt(32)}
-Ngpb1     rb      enb1b   ob1     vdd  pmos_lvt  nfin=32   l=20n  delvtrand={dvt(32)}
-Cb1f     ob1     vss {8.865f*cspread}
-Nbb10     ob1     band0   cb10    vss  nmos_slvt nfin=3    l=20n  delvtrand={dvt(3)}
-Cb10     cb10     vss {5.122f*cspread}
-Nbb11     ob1     band1   cb11    vss  nmos_slvt nfin=6    l=20n  delvtrand={dvt(6)}
-Cb11     cb11     vss {10.244f*cspread}
-Nbb12     ob1     band2   cb12    vss  nmos_slvt nfin=13   l=20n  delvtrand={dvt(13)}
-Cb12     cb12     vss {20.488f*cspread}
-Ngnb2     rb      enb2    ob2     vss  nmos_lvt  nfin=32   l=20n  delvtrand={dvt(32)}
-Ngpb2     rb      enb2b   ob2     vdd  pmos_lvt  nfin=32   l=20n  delvtrand={dvt(32)}
-Cb2f     ob2     vss {17.694f*cspread}
-Nbb20     ob2     band0   cb20    vss  nmos_slvt nfin=6    l=20n  delvtrand={dvt(6)}
-Cb20     cb20     vss {10.223f*cspread}
-Nbb21     ob2     band1   cb21    vss  nmos_slvt nfin=13   l=20n  delvtrand={dvt(13)}
-Cb21     cb21     vss {20.446f*cspread}
-Nbb22     ob2     band2   cb22    vss  nmos_slvt nfin=25   l=20n  delvtrand={dvt(25)}
-Cb22     cb22     vss {40.893f*cspread}
+Ngnb0     rb      sign    ob0     vss  nmos_lvt  nfin=64   l=20n  delvtrand={dvt(64)}        $ about 80 ohm with its twin
+Ngpb0     rb      signb   ob0     vdd  pmos_lvt  nfin=64   l=20n  delvtrand={dvt(64)}        $ twin, full swing
+Cb0f     ob0     vss {37.485f*cspread}
+Nbb00     ob0     band0   cb00    vss  nmos_slvt nfin=13   l=20n  delvtrand={dvt(13)}        $ stage band switch fins at the share
+Cb00     cb00     vss {21.658f*cspread}
+Nbb01     ob0     band1   cb01    vss  nmos_slvt nfin=27   l=20n  delvtrand={dvt(27)}
+Cb01     cb01     vss {43.316f*cspread}
+Nbb02     ob0     band2   cb02    vss  nmos_slvt nfin=53   l=20n  delvtrand={dvt(53)}
+Cb02     cb02     vss {86.632f*cspread}
+Ngnb1     rb      enb1    ob1     vss  nmos_lvt  nfin=64   l=20n  delvtrand={dvt(64)}
+Ngpb1     rb      enb1b   ob1     vdd  pmos_lvt  nfin=64   l=20n  delvtrand={dvt(64)}
+Cb1f     ob1     vss {6.570f*cspread}
+Nbb10     ob1     band0   cb10    vss  nmos_slvt nfin=2    l=20n  delvtrand={dvt(2)}
+Cb10     cb10     vss {3.796f*cspread}
+Nbb11     ob1     band1   cb11    vss  nmos_slvt nfin=5    l=20n  delvtrand={dvt(5)}
+Cb11     cb11     vss {7.592f*cspread}
+Nbb12     ob1     band2   cb12    vss  nmos_slvt nfin=9    l=20n  delvtrand={dvt(9)}
+Cb12     cb12     vss {15.184f*cspread}
+Ngnb2     rb      enb2    ob2     vss  nmos_lvt  nfin=64   l=20n  delvtrand={dvt(64)}
+Ngpb2     rb      enb2b   ob2     vdd  pmos_lvt  nfin=64   l=20n  delvtrand={dvt(64)}
+Cb2f     ob2     vss {13.140f*cspread}
+Nbb20     ob2     band0   cb20    vss  nmos_slvt nfin=5    l=20n  delvtrand={dvt(5)}
+Cb20     cb20     vss {7.592f*cspread}
+Nbb21     ob2     band1   cb21    vss  nmos_slvt nfin=9    l=20n  delvtrand={dvt(9)}
+Cb21     cb21     vss {15.184f*cspread}
+Nbb22     ob2     band2   cb22    vss  nmos_slvt nfin=19   l=20n  delvtrand={dvt(19)}
+Cb22     cb22     vss {30.368f*cspread}
 
 * Wire load
 Cw_ob0      ob0     vss {cw}
@@ -491,9 +520,9 @@ Cw_cb22     cb22    vss {cw}
 * Four tap-buffer inputs in parallel read each ramp, so their offset stays
 * near 0.2 ps.
 Nha1n     ha1     ra      vss     vss  nmos_lvt  nfin=96   l=20n  delvtrand={dvt(96)}        $ 4 x the tap buffer input
-Nha1p     ha1     ra      vdd     vdd  pmos_lvt  nfin=96   l=20n  delvtrand={dvt(96)}
-Nha2n     ha      ha1     vss     vss  nmos_lvt  nfin=24   l=20n  delvtrand={dvt(24)}
-Nha2p     ha      ha1     vdd     vdd  pmos_lvt  nfin=24   l=20n  delvtrand={dvt(24)}
+Nha1p     ha1     ra      vdd     vdd  pmos_lvt  nfin=96   l=20n  delvtrand={dvt(96)}        $ equal fins, mid-rail trip
+Nha2n     ha      ha1     vss     vss  nmos_lvt  nfin=24   l=20n  delvtrand={dvt(24)}        $ sharp edge into the arbiter
+Nha2p     ha      ha1     vdd     vdd  pmos_lvt  nfin=24   l=20n  delvtrand={dvt(24)}        $ rising edge is the timed one
 Nhb1n     hb1     rb      vss     vss  nmos_lvt  nfin=96   l=20n  delvtrand={dvt(96)}
 Nhb1p     hb1     rb      vdd     vdd  pmos_lvt  nfin=96   l=20n  delvtrand={dvt(96)}
 Nhb2n     hb      hb1     vss     vss  nmos_lvt  nfin=24   l=20n  delvtrand={dvt(24)}
@@ -505,9 +534,9 @@ Nhb2p     hb      hb1     vdd     vdd  pmos_lvt  nfin=24   l=20n  delvtrand={dvt
 * Cross-coupled NAND pair. qa falls when ha arrives first. Both outputs see
 * the same gates, so the pair has no offset by construction.
 Nrqan1    qa      ha      rqa     vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}        $ 16 fins, about 0.15 ps of offset
-Nrqan2    rqa     qb      vss     vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
-Nrqap1    qa      ha      vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
-Nrqap2    qa      qb      vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nrqan2    rqa     qb      vss     vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}        $ cross-coupled, as the input
+Nrqap1    qa      ha      vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}        $ reset pull-up
+Nrqap2    qa      qb      vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}        $ holds the loser high
 Nrqbn1    qb      hb      rqb     vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
 Nrqbn2    rqb     qa      vss     vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
 Nrqbp1    qb      hb      vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
@@ -540,6 +569,12 @@ Cw_dnra     dnra    vss {cw}
 Cw_dprb     dprb    vss {cw}
 Cw_dmrb     dmrb    vss {cw}
 Cw_dnrb     dnrb    vss {cw}
+Cw_dcra0    dcra0   vss {cw}
+Cw_dcra1    dcra1   vss {cw}
+Cw_dcra2    dcra2   vss {cw}
+Cw_dcrb0    dcrb0   vss {cw}
+Cw_dcrb1    dcrb1   vss {cw}
+Cw_dcrb2    dcrb2   vss {cw}
 Cw_ha1      ha1     vss {cw}
 Cw_ha       ha      vss {cw}
 Cw_hb1      hb1     vss {cw}
