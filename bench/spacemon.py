@@ -358,16 +358,10 @@ def bias_point(context, vctrl):
     return voltages["vbn"], voltages["vbp"]
 
 
-def lock_point(context, freq):
-    """Band, vctrl and bias at which the timed stage takes one twelfth of the period."""
-    period = 1 / freq
+def lock_in_band(sub, band, period, window, fast):
+    """vctrl and bias in one band at which the timed stage takes one twelfth of the period."""
+    low, high = window
     stage = period / 12
-    sub = context.child(f"lock_{freq / 1e6:.0f}")
-    sub.workdir.mkdir(parents=True, exist_ok=True)
-    _, figures = spice.run(sub, "window", decks.WINDOW)
-    low, high = figures["window_lo"], figures["window_hi"]
-    fast = chain_delays(sub, "bands", list(range(decks.BANDS)), bias_point(sub, high), period)
-    band = search_band(fast, stage)
     points = [(high, fast[band])]
     vctrl = high - 0.3 * (high - low)
     for _ in range(LOCK_TRIES):
@@ -377,10 +371,42 @@ def lock_point(context, freq):
         points.append((vctrl, delay))
         if abs(delay - stage) <= LOCK_TOLERANCE:
             return {"band": band, "vctrl": vctrl, "bias": bias, "stage": delay,
-                    "window": (low, high), "fast": fast}
+                    "window": window, "fast": fast}
         vctrl = float(np.clip(secant(points, stage), low, high))
-    raise spice.SpiceError(f"no lock within {LOCK_TOLERANCE * 1e12:.2f} ps at "
-                           f"{freq / 1e6:.0f} MHz: {points}")
+    raise spice.SpiceError(f"no lock in band {band} within {LOCK_TOLERANCE * 1e12:.2f} ps at "
+                           f"{1 / period / 1e6:.0f} MHz: {points}")
+
+
+def lock_point(context, freq):
+    """The band that the band search keeps, and its lock vctrl and bias."""
+    period = 1 / freq
+    sub = context.child(f"lock_{freq / 1e6:.0f}")
+    sub.workdir.mkdir(parents=True, exist_ok=True)
+    _, figures = spice.run(sub, "window", decks.WINDOW)
+    window = (figures["window_lo"], figures["window_hi"])
+    fast = chain_delays(sub, "bands", list(range(decks.BANDS)), bias_point(sub, window[1]),
+                        period)
+    return lock_in_band(sub, search_band(fast, period / 12), period, window, fast)
+
+
+def lockable(fast, slow, stage, kept):
+    """Bands other than the kept one whose range from vhi to vlo holds the stage delay."""
+    fast = np.asarray(fast, dtype=float)
+    slow = np.asarray(slow, dtype=float)
+    if fast.shape != slow.shape or np.any(slow <= fast):
+        raise measure.MeasureError("each band must be slower at vlo than at vhi")
+    return [band for band in range(fast.size)
+            if band != kept and fast[band] <= stage <= slow[band]]
+
+
+def other_locks(context, freq, lock):
+    """Lock points of every other band in which the loop could hold freq."""
+    period = 1 / freq
+    sub = context.child(f"lock_{freq / 1e6:.0f}")
+    slow = chain_delays(sub, "bands_vlo", list(range(decks.BANDS)),
+                        bias_point(sub, lock["window"][0]), period)
+    return [lock_in_band(sub, band, period, lock["window"], lock["fast"])
+            for band in lockable(lock["fast"], slow, period / 12, lock["band"])]
 
 
 # ------------------------------------------------------------------------------
@@ -614,10 +640,21 @@ def nominal_run(context, lock, freq):
     return {"played": played, "settled": skews, "creep": creep}
 
 
-def spacing_figures(context, seeds=SEEDS, jobs=2, chain_seed=1):
-    """Trips of every seed at both frequencies, with the nominal checks and the chain sweep."""
+def spacing_figures(context, seeds=SEEDS, jobs=2, chain_seed=1, every_band=False):
+    """Trips of every seed at both frequencies, with the nominal checks and the chain sweep.
+
+    With every_band, the nominal checks are also run in each other band in
+    which the loop could hold the frequency.
+    """
     locks = {freq: lock_point(context, freq) for freq in FREQS}
     spice.progress("spacemon", "lock points found")
+    bands = {}
+    if every_band:
+        for freq in FREQS:
+            for other in other_locks(context, freq, locks[freq]):
+                sub = context.child(f"band{other['band']}")
+                bands[(freq, other["band"])] = nominal_run(sub, other, freq)
+        spice.progress("spacemon", f"other bands: {sorted(bands)}")
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         nominal = dict(zip(FREQS, pool.map(lambda freq: nominal_run(context, locks[freq], freq),
@@ -634,7 +671,7 @@ def spacing_figures(context, seeds=SEEDS, jobs=2, chain_seed=1):
         freq = FREQS[-1]
         chain[freq] = whole_chain(context, chain_seed, locks[freq], freq, SETTING[freq],
                                   results[chain_seed][freq]["pairs"])
-    return {"locks": locks, "nominal": nominal, "seeds": results, "chain": chain}
+    return {"locks": locks, "nominal": nominal, "seeds": results, "chain": chain, "bands": bands}
 
 
 # ------------------------------------------------------------------------------
@@ -657,11 +694,19 @@ def report(figures, vdd):
         lines.append(f"{tag}_short_ps = {settled_trips[1] * 1e12:.3f}")
         lines.append(f"{tag}_creep_long_ps = {entry['creep'][0] * 1e12:.3f}")
         lines.append(f"{tag}_creep_short_ps = {entry['creep'][1] * 1e12:.3f}")
+    for (freq, band), entry in sorted(figures.get("bands", {}).items()):
+        edges = entry["played"]["edges"]
+        other = trips(entry["settled"][0], entry["settled"][1], edges[4]["delay"],
+                      edges[5]["delay"])
+        tag = f"nominal_{freq / 1e6:.0f}_band{band}"
+        lines.append(f"{tag}_long_ps = {other[0] * 1e12:.3f}")
+        lines.append(f"{tag}_short_ps = {other[1] * 1e12:.3f}")
     played = figures["nominal"][FREQS[-1]]["played"]
     period = 1 / FREQS[-1]
     start = played["rises"][0] - 0.1 * period
     supply = -mean_over(played["time"], played["waves"]["i(Vddm)"], start, start + period)
     lines.append(f"monitor_power_uw = {supply * vdd * 1e6:.2f}")
+    lines.append(f"monitor_static_uw = {-played['waves']['i(Vddm)'][0] * vdd * 1e6:.2f}")
     lines.append(f"phase_load_ff_min = {played['loads'].min() * 1e15 - PHASE_LOAD * 1e15:.3f}")
     lines.append(f"phase_load_ff_max = {played['loads'].max() * 1e15 - PHASE_LOAD * 1e15:.3f}")
     for freq in FREQS:
@@ -691,10 +736,13 @@ def main(argv=None):
     parser.add_argument("--wire-scale", type=float, default=None)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="first n seeds")
+    parser.add_argument("--every-band", action="store_true",
+                        help="nominal checks in every band that could hold each frequency")
     args = parser.parse_args(argv)
     try:
         context = spice.Context("spacemon", args.corner, args.wire_scale)
-        figures = spacing_figures(context, SEEDS[:args.seeds], args.jobs)
+        figures = spacing_figures(context, SEEDS[:args.seeds], args.jobs,
+                                  every_band=args.every_band)
         with open(context.workdir / "figures.pkl", "wb") as handle:
             pickle.dump(figures, handle)
         lines = report(figures, context.vdd)

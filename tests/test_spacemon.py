@@ -176,6 +176,15 @@ def test_band_search_failures():
         spacemon.search_band(delays[:7], 125 * PS)
 
 
+def test_lockable_bands_hold_the_stage_between_vhi_and_vlo():
+    fast = np.array([69, 85, 105, 128, 151, 175, 199, 224]) * PS
+    slow = fast * 1.9
+    assert spacemon.lockable(fast, slow, 125 * PS, kept=2) == [0, 1]
+    assert spacemon.lockable(fast, slow, 208 * PS, kept=6) == [3, 4, 5]
+    with pytest.raises(MeasureError):
+        spacemon.lockable(fast, fast, 125 * PS, kept=2)
+
+
 # ------------------------------------------------------------------------------
 # Whole-chain verdict and levels
 # ------------------------------------------------------------------------------
