@@ -51,9 +51,9 @@ FIRST_FALL = 100e-12
 FIRST_EDGE = 100e-12
 SIGN_SWITCH = 0.4            # of a period after a fall
 TAIL_STAGES = 3.0            # stage delays after the last rise
-SLOT = 200e-12               # pair select sweep, one slot a pair
-SLOT_RISE = 60e-12
-SLOT_FALL = 140e-12
+SLOT = 220e-12               # pair select sweep, one slot a pair
+SLOT_RISE = 90e-12           # after the pair decode has settled
+SLOT_FALL = 160e-12
 MARGIN = 0.25e-12            # whole-chain shifts either side of a trip
 SETTLE = 3                   # settling cycles before the whole-chain checks
 
@@ -707,6 +707,8 @@ def report(figures, vdd):
     supply = -mean_over(played["time"], played["waves"]["i(Vddm)"], start, start + period)
     lines.append(f"monitor_power_uw = {supply * vdd * 1e6:.2f}")
     lines.append(f"monitor_static_uw = {-played['waves']['i(Vddm)'][0] * vdd * 1e6:.2f}")
+    skews = played["early"] - np.roll(played["late"], -1)
+    lines.append(f"nominal_pair_skew_spread_ps = {(skews.max() - skews.min()) * 1e12:.3f}")
     lines.append(f"phase_load_ff_min = {played['loads'].min() * 1e15 - PHASE_LOAD * 1e15:.3f}")
     lines.append(f"phase_load_ff_max = {played['loads'].max() * 1e15 - PHASE_LOAD * 1e15:.3f}")
     for freq in FREQS:
@@ -719,8 +721,9 @@ def report(figures, vdd):
                   f"pair {index % PAIRS} {'long' if index < PAIRS else 'short'}, core pair long "
                   f"{result[freq]['long'] * 1e12:.3f} / short {result[freq]['short'] * 1e12:.3f} ps",
                   file=sys.stderr)
-        lines.append(f"trip_{freq / 1e6:.0f}_min_ps = {min(values) * 1e12:.3f}")
-        lines.append(f"trip_{freq / 1e6:.0f}_max_ps = {max(values) * 1e12:.3f}")
+        if values:
+            lines.append(f"trip_{freq / 1e6:.0f}_min_ps = {min(values) * 1e12:.3f}")
+            lines.append(f"trip_{freq / 1e6:.0f}_max_ps = {max(values) * 1e12:.3f}")
     for freq, chain in figures["chain"].items():
         lines.append(f"chain_{freq / 1e6:.0f}_pair = {chain['pair']}")
         lines.append(f"chain_{freq / 1e6:.0f}_misses = {len(chain['misses'])}")

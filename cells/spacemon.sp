@@ -74,94 +74,94 @@ Cw_enb2b    enb2b   vss {cw}
 * the gate and merge position of pair k, so both see the same stack.
 
 * Path a, phase gates
-Nna0a     ga0     ph0     sa0     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}         $ 4 fins, under 0.4 fF of each phase a path
-Nna0b     sa0     sel0    vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}         $ select, as the phase device
-Npa0a     ga0     ph0     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}         $ equal to the NMOS, no edge of it is timed
+Nna0a     ga0     ph0     sa0     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}         $ 8 fins, under 0.8 fF of each phase a path
+Nna0b     sa0     sel0    vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}         $ select, as the phase device
+Npa0a     ga0     ph0     vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}         $ equal to the NMOS, no edge of it is timed
 Npa0b     ga0     sel0    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}         $ select pull-up
-Nna1a     ga1     ph1     sa1     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nna1b     sa1     sel1    vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Npa1a     ga1     ph1     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nna1a     ga1     ph1     sa1     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Nna1b     sa1     sel1    vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Npa1a     ga1     ph1     vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
 Npa1b     ga1     sel1    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nna2a     ga2     ph2     sa2     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nna2b     sa2     sel2    vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Npa2a     ga2     ph2     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nna2a     ga2     ph2     sa2     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Nna2b     sa2     sel2    vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Npa2a     ga2     ph2     vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
 Npa2b     ga2     sel2    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nna3a     ga3     ph3     sa3     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nna3b     sa3     sel3    vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Npa3a     ga3     ph3     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nna3a     ga3     ph3     sa3     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Nna3b     sa3     sel3    vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Npa3a     ga3     ph3     vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
 Npa3b     ga3     sel3    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nna4a     ga4     ph4     sa4     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nna4b     sa4     sel4    vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Npa4a     ga4     ph4     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nna4a     ga4     ph4     sa4     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Nna4b     sa4     sel4    vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Npa4a     ga4     ph4     vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
 Npa4b     ga4     sel4    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nna5a     ga5     ph5     sa5     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nna5b     sa5     sel5    vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Npa5a     ga5     ph5     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nna5a     ga5     ph5     sa5     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Nna5b     sa5     sel5    vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Npa5a     ga5     ph5     vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
 Npa5b     ga5     sel5    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nna6a     ga6     ph6     sa6     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nna6b     sa6     sel6    vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Npa6a     ga6     ph6     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nna6a     ga6     ph6     sa6     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Nna6b     sa6     sel6    vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Npa6a     ga6     ph6     vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
 Npa6b     ga6     sel6    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nna7a     ga7     ph7     sa7     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nna7b     sa7     sel7    vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Npa7a     ga7     ph7     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nna7a     ga7     ph7     sa7     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Nna7b     sa7     sel7    vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Npa7a     ga7     ph7     vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
 Npa7b     ga7     sel7    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nna8a     ga8     ph8     sa8     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nna8b     sa8     sel8    vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Npa8a     ga8     ph8     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nna8a     ga8     ph8     sa8     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Nna8b     sa8     sel8    vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Npa8a     ga8     ph8     vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
 Npa8b     ga8     sel8    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nna9a     ga9     ph9     sa9     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nna9b     sa9     sel9    vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Npa9a     ga9     ph9     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nna9a     ga9     ph9     sa9     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Nna9b     sa9     sel9    vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Npa9a     ga9     ph9     vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
 Npa9b     ga9     sel9    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nna10a    ga10    ph10    sa10    vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nna10b    sa10    sel10   vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Npa10a    ga10    ph10    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nna10a    ga10    ph10    sa10    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Nna10b    sa10    sel10   vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Npa10a    ga10    ph10    vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
 Npa10b    ga10    sel10   vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nna11a    ga11    ph11    sa11    vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nna11b    sa11    sel11   vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Npa11a    ga11    ph11    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nna11a    ga11    ph11    sa11    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Nna11b    sa11    sel11   vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Npa11a    ga11    ph11    vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
 Npa11b    ga11    sel11   vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
 
 * Path a, merge
-Nma00     ma0     ga0     ta01    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}         $ four in series, twice the pull-up
-Nma01     ta01    ga1     ta02    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
-Nma02     ta02    ga2     ta03    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
-Nma03     ta03    ga3     vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
-Nma00p    ma0     ga0     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}         $ rising output is the timed edge
-Nma01p    ma0     ga1     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nma02p    ma0     ga2     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nma03p    ma0     ga3     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nma10     ma1     ga4     ta11    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
-Nma11     ta11    ga5     ta12    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
-Nma12     ta12    ga6     ta13    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
-Nma13     ta13    ga7     vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
-Nma10p    ma1     ga4     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nma11p    ma1     ga5     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nma12p    ma1     ga6     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nma13p    ma1     ga7     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nma20     ma2     ga8     ta21    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
-Nma21     ta21    ga9     ta22    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
-Nma22     ta22    ga10    ta23    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
-Nma23     ta23    ga11    vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
-Nma20p    ma2     ga8     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nma21p    ma2     ga9     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nma22p    ma2     ga10    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nma23p    ma2     ga11    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nopa0     ua1     ma0     vdd     vdd  pmos_lvt  nfin=12   l=20n  delvtrand={dvt(12)}        $ three in series
-Nopa1     ua2     ma1     ua1     vdd  pmos_lvt  nfin=12   l=20n  delvtrand={dvt(12)}
-Nopa2     oa      ma2     ua2     vdd  pmos_lvt  nfin=12   l=20n  delvtrand={dvt(12)}
-Nona0     oa      ma0     vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}         $ falling output is the timed edge
-Nona1     oa      ma1     vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nona2     oa      ma2     vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nma00     ma0     ga0     ta01    vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}        $ four in series, 16 fins for a small pair offset
+Nma01     ta01    ga1     ta02    vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nma02     ta02    ga2     ta03    vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nma03     ta03    ga3     vss     vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nma00p    ma0     ga0     vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}        $ rising output is the timed edge
+Nma01p    ma0     ga1     vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nma02p    ma0     ga2     vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nma03p    ma0     ga3     vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nma10     ma1     ga4     ta11    vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nma11     ta11    ga5     ta12    vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nma12     ta12    ga6     ta13    vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nma13     ta13    ga7     vss     vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nma10p    ma1     ga4     vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nma11p    ma1     ga5     vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nma12p    ma1     ga6     vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nma13p    ma1     ga7     vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nma20     ma2     ga8     ta21    vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nma21     ta21    ga9     ta22    vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nma22     ta22    ga10    ta23    vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nma23     ta23    ga11    vss     vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nma20p    ma2     ga8     vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nma21p    ma2     ga9     vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nma22p    ma2     ga10    vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nma23p    ma2     ga11    vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nopa0     ua1     ma0     vdd     vdd  pmos_lvt  nfin=32   l=20n  delvtrand={dvt(32)}        $ three in series
+Nopa1     ua2     ma1     ua1     vdd  pmos_lvt  nfin=32   l=20n  delvtrand={dvt(32)}
+Nopa2     oa      ma2     ua2     vdd  pmos_lvt  nfin=32   l=20n  delvtrand={dvt(32)}
+Nona0     oa      ma0     vss     vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}        $ falling output is the timed edge
+Nona1     oa      ma1     vss     vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nona2     oa      ma2     vss     vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
 
 * Path a, driver into the shaping stages
-Ndna0     da1     oa      vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}         $ taper of 4 into the four shaping stages
-Ndpa0     da1     oa      vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}         $ equal to the NMOS
-Ndna1     da2     da1     vss     vss  nmos_lvt  nfin=32   l=20n  delvtrand={dvt(32)}
-Ndpa1     da2     da1     vdd     vdd  pmos_lvt  nfin=32   l=20n  delvtrand={dvt(32)}
-Ndna2     xa      da2     vss     vss  nmos_lvt  nfin=128  l=20n  delvtrand={dvt(128)}       $ sharp edge into about 1500 fins of stage inputs
-Ndpa2     xa      da2     vdd     vdd  pmos_lvt  nfin=128  l=20n  delvtrand={dvt(128)}
+Ndna0     da1     oa      vss     vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}        $ taper of 3 into the four shaping stages
+Ndpa0     da1     oa      vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}        $ equal to the NMOS
+Ndna1     da2     da1     vss     vss  nmos_lvt  nfin=48   l=20n  delvtrand={dvt(48)}
+Ndpa1     da2     da1     vdd     vdd  pmos_lvt  nfin=48   l=20n  delvtrand={dvt(48)}
+Ndna2     xa      da2     vss     vss  nmos_lvt  nfin=160  l=20n  delvtrand={dvt(160)}       $ sharp edge into about 1500 fins of stage inputs
+Ndpa2     xa      da2     vdd     vdd  pmos_lvt  nfin=160  l=20n  delvtrand={dvt(160)}
 
 * Wire load
 Cw_ga0      ga0     vss {cw}
@@ -208,94 +208,94 @@ Cw_da2      da2     vss {cw}
 Cw_xa       xa      vss {cw}
 
 * Path b, phase gates
-Nnb0a     gb0     ph1     sb0     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}         $ 4 fins, under 0.4 fF of each phase a path
-Nnb0b     sb0     sel0    vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}         $ select, as the phase device
-Npb0a     gb0     ph1     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}         $ equal to the NMOS, no edge of it is timed
+Nnb0a     gb0     ph1     sb0     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}         $ 8 fins, under 0.8 fF of each phase a path
+Nnb0b     sb0     sel0    vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}         $ select, as the phase device
+Npb0a     gb0     ph1     vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}         $ equal to the NMOS, no edge of it is timed
 Npb0b     gb0     sel0    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}         $ select pull-up
-Nnb1a     gb1     ph2     sb1     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nnb1b     sb1     sel1    vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Npb1a     gb1     ph2     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nnb1a     gb1     ph2     sb1     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Nnb1b     sb1     sel1    vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Npb1a     gb1     ph2     vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
 Npb1b     gb1     sel1    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nnb2a     gb2     ph3     sb2     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nnb2b     sb2     sel2    vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Npb2a     gb2     ph3     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nnb2a     gb2     ph3     sb2     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Nnb2b     sb2     sel2    vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Npb2a     gb2     ph3     vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
 Npb2b     gb2     sel2    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nnb3a     gb3     ph4     sb3     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nnb3b     sb3     sel3    vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Npb3a     gb3     ph4     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nnb3a     gb3     ph4     sb3     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Nnb3b     sb3     sel3    vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Npb3a     gb3     ph4     vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
 Npb3b     gb3     sel3    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nnb4a     gb4     ph5     sb4     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nnb4b     sb4     sel4    vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Npb4a     gb4     ph5     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nnb4a     gb4     ph5     sb4     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Nnb4b     sb4     sel4    vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Npb4a     gb4     ph5     vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
 Npb4b     gb4     sel4    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nnb5a     gb5     ph6     sb5     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nnb5b     sb5     sel5    vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Npb5a     gb5     ph6     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nnb5a     gb5     ph6     sb5     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Nnb5b     sb5     sel5    vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Npb5a     gb5     ph6     vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
 Npb5b     gb5     sel5    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nnb6a     gb6     ph7     sb6     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nnb6b     sb6     sel6    vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Npb6a     gb6     ph7     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nnb6a     gb6     ph7     sb6     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Nnb6b     sb6     sel6    vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Npb6a     gb6     ph7     vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
 Npb6b     gb6     sel6    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nnb7a     gb7     ph8     sb7     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nnb7b     sb7     sel7    vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Npb7a     gb7     ph8     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nnb7a     gb7     ph8     sb7     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Nnb7b     sb7     sel7    vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Npb7a     gb7     ph8     vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
 Npb7b     gb7     sel7    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nnb8a     gb8     ph9     sb8     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nnb8b     sb8     sel8    vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Npb8a     gb8     ph9     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nnb8a     gb8     ph9     sb8     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Nnb8b     sb8     sel8    vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Npb8a     gb8     ph9     vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
 Npb8b     gb8     sel8    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nnb9a     gb9     ph10    sb9     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nnb9b     sb9     sel9    vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Npb9a     gb9     ph10    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nnb9a     gb9     ph10    sb9     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Nnb9b     sb9     sel9    vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Npb9a     gb9     ph10    vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
 Npb9b     gb9     sel9    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nnb10a    gb10    ph11    sb10    vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nnb10b    sb10    sel10   vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Npb10a    gb10    ph11    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nnb10a    gb10    ph11    sb10    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Nnb10b    sb10    sel10   vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Npb10a    gb10    ph11    vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
 Npb10b    gb10    sel10   vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nnb11a    gb11    ph0     sb11    vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nnb11b    sb11    sel11   vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Npb11a    gb11    ph0     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nnb11a    gb11    ph0     sb11    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Nnb11b    sb11    sel11   vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
+Npb11a    gb11    ph0     vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
 Npb11b    gb11    sel11   vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
 
 * Path b, merge
-Nmb00     mb0     gb0     tb01    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}         $ four in series, twice the pull-up
-Nmb01     tb01    gb1     tb02    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
-Nmb02     tb02    gb2     tb03    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
-Nmb03     tb03    gb3     vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
-Nmb00p    mb0     gb0     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}         $ rising output is the timed edge
-Nmb01p    mb0     gb1     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nmb02p    mb0     gb2     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nmb03p    mb0     gb3     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nmb10     mb1     gb4     tb11    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
-Nmb11     tb11    gb5     tb12    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
-Nmb12     tb12    gb6     tb13    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
-Nmb13     tb13    gb7     vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
-Nmb10p    mb1     gb4     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nmb11p    mb1     gb5     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nmb12p    mb1     gb6     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nmb13p    mb1     gb7     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nmb20     mb2     gb8     tb21    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
-Nmb21     tb21    gb9     tb22    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
-Nmb22     tb22    gb10    tb23    vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
-Nmb23     tb23    gb11    vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}
-Nmb20p    mb2     gb8     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nmb21p    mb2     gb9     vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nmb22p    mb2     gb10    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nmb23p    mb2     gb11    vdd     vdd  pmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nopb0     ub1     mb0     vdd     vdd  pmos_lvt  nfin=12   l=20n  delvtrand={dvt(12)}        $ three in series
-Nopb1     ub2     mb1     ub1     vdd  pmos_lvt  nfin=12   l=20n  delvtrand={dvt(12)}
-Nopb2     ob      mb2     ub2     vdd  pmos_lvt  nfin=12   l=20n  delvtrand={dvt(12)}
-Nonb0     ob      mb0     vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}         $ falling output is the timed edge
-Nonb1     ob      mb1     vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
-Nonb2     ob      mb2     vss     vss  nmos_lvt  nfin=4    l=20n  delvtrand={dvt(4)}
+Nmb00     mb0     gb0     tb01    vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}        $ four in series, 16 fins for a small pair offset
+Nmb01     tb01    gb1     tb02    vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nmb02     tb02    gb2     tb03    vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nmb03     tb03    gb3     vss     vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nmb00p    mb0     gb0     vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}        $ rising output is the timed edge
+Nmb01p    mb0     gb1     vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nmb02p    mb0     gb2     vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nmb03p    mb0     gb3     vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nmb10     mb1     gb4     tb11    vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nmb11     tb11    gb5     tb12    vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nmb12     tb12    gb6     tb13    vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nmb13     tb13    gb7     vss     vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nmb10p    mb1     gb4     vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nmb11p    mb1     gb5     vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nmb12p    mb1     gb6     vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nmb13p    mb1     gb7     vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nmb20     mb2     gb8     tb21    vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nmb21     tb21    gb9     tb22    vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nmb22     tb22    gb10    tb23    vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nmb23     tb23    gb11    vss     vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nmb20p    mb2     gb8     vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nmb21p    mb2     gb9     vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nmb22p    mb2     gb10    vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nmb23p    mb2     gb11    vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nopb0     ub1     mb0     vdd     vdd  pmos_lvt  nfin=32   l=20n  delvtrand={dvt(32)}        $ three in series
+Nopb1     ub2     mb1     ub1     vdd  pmos_lvt  nfin=32   l=20n  delvtrand={dvt(32)}
+Nopb2     ob      mb2     ub2     vdd  pmos_lvt  nfin=32   l=20n  delvtrand={dvt(32)}
+Nonb0     ob      mb0     vss     vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}        $ falling output is the timed edge
+Nonb1     ob      mb1     vss     vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
+Nonb2     ob      mb2     vss     vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}
 
 * Path b, driver into the shaping stages
-Ndnb0     db1     ob      vss     vss  nmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}         $ taper of 4 into the four shaping stages
-Ndpb0     db1     ob      vdd     vdd  pmos_lvt  nfin=8    l=20n  delvtrand={dvt(8)}         $ equal to the NMOS
-Ndnb1     db2     db1     vss     vss  nmos_lvt  nfin=32   l=20n  delvtrand={dvt(32)}
-Ndpb1     db2     db1     vdd     vdd  pmos_lvt  nfin=32   l=20n  delvtrand={dvt(32)}
-Ndnb2     xb      db2     vss     vss  nmos_lvt  nfin=128  l=20n  delvtrand={dvt(128)}       $ sharp edge into about 1500 fins of stage inputs
-Ndpb2     xb      db2     vdd     vdd  pmos_lvt  nfin=128  l=20n  delvtrand={dvt(128)}
+Ndnb0     db1     ob      vss     vss  nmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}        $ taper of 3 into the four shaping stages
+Ndpb0     db1     ob      vdd     vdd  pmos_lvt  nfin=16   l=20n  delvtrand={dvt(16)}        $ equal to the NMOS
+Ndnb1     db2     db1     vss     vss  nmos_lvt  nfin=48   l=20n  delvtrand={dvt(48)}
+Ndpb1     db2     db1     vdd     vdd  pmos_lvt  nfin=48   l=20n  delvtrand={dvt(48)}
+Ndnb2     xb      db2     vss     vss  nmos_lvt  nfin=160  l=20n  delvtrand={dvt(160)}       $ sharp edge into about 1500 fins of stage inputs
+Ndpb2     xb      db2     vdd     vdd  pmos_lvt  nfin=160  l=20n  delvtrand={dvt(160)}
 
 * Wire load
 Cw_gb0      gb0     vss {cw}
