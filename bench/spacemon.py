@@ -320,7 +320,9 @@ def reference_chain(band, tag, drive):
 
 def chain_deck(bands, bias, vdd, period, title):
     """Reference chains, one a band, behind one phase-like drive."""
-    stop = FIRST_FALL + 1.5 * period + 4 * period / 12
+    # The slowest bands at vhi take up to a quarter of a period a stage, so the
+    # run goes on for half a period after the timed edge.
+    stop = FIRST_FALL + 2.0 * period + period / 12
     waves = [(0.0, 1), (FIRST_FALL, 0), (FIRST_FALL + period / 2, 1),
              (FIRST_FALL + period, 0), (FIRST_FALL + 1.5 * period, 1)]
     lines = [f"* {title}", "Vdd vdd 0 {vdd}", *bias_sources(bias),
@@ -344,7 +346,7 @@ def chain_delays(context, name, bands, bias, period):
     out = []
     for index, _ in enumerate(bands):
         first = edge_after(time, values[2 * index], half, rise, period / 2, what="tap 0")
-        second = edge_after(time, values[2 * index + 1], half, first, period / 4, what="tap 1")
+        second = edge_after(time, values[2 * index + 1], half, first, period / 2, what="tap 1")
         out.append(second - first)
     return out
 
