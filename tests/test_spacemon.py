@@ -356,3 +356,20 @@ def test_wire_load_on_every_internal_net():
         if fields and re.match(r"^N\w+", fields[0]):
             driven.add(fields[1])
     assert driven - ports - loaded == set()
+
+
+def test_sweep_pulses_each_phase_in_its_two_pairs():
+    waves, pair, stop = spacemon.sweep_plan(1e-9)
+    slot = spacemon.SLOT
+    assert [code for _, code in pair[1:]] == list(range(12))
+    assert stop == pytest.approx(1e-9 + 12 * slot)
+    rises = [moment for moment, level in waves[5] if level == 1]
+    assert rises == pytest.approx([1e-9 + 4 * slot + spacemon.SLOT_RISE,
+                                   1e-9 + 5 * slot + spacemon.SLOT_RISE])
+    rises = [moment for moment, level in waves[0] if level == 1]
+    assert rises == pytest.approx([1e-9 + spacemon.SLOT_RISE, 1e-9 + 11 * slot + spacemon.SLOT_RISE])
+
+
+def test_overlapping_phase_edges_are_refused():
+    with pytest.raises(ValueError):
+        spacemon.pwl_text([(0.0, 0), (100e-12, 1), (105e-12, 0)], VDD)
