@@ -61,6 +61,7 @@ SETTLE = 3                   # settling cycles before the whole-chain checks
 LOCK_TOLERANCE = 0.05e-12
 LOCK_TRIES = 6
 METHOD = ("trap", 2e-12)
+FALLBACK = ("gear", 1e-12)
 RUN_TIMEOUT = 1800
 
 
@@ -558,9 +559,18 @@ def play(context, name, lock, freq, setting, shifts, signs, mismatch, sweep, pai
         lock, context.vdd, period, setting, f"spacing monitor, {name}", shifts, signs,
         mismatch, sweep, pair)
     # A few DC points of the arbiter and flag register diverge under KLU and
-    # are found by source stepping on the default solver.
+    # are found by source stepping on the default solver. At ff a run at 400 MHz
+    # stopped on its step at vbn late in the run, so gear at a shorter step
+    # comes last.
     tries = spice.klu_then_default(name, body, METHOD[0], METHOD[1])
-    spice.run_tries(context, tries, again=spice.stopped_at_dc, timeout=RUN_TIMEOUT)
+    gear = tries[-1][1].replace(f"method={METHOD[0]}", f"method={FALLBACK[0]}").replace(
+        f" 0 {METHOD[1]:.3e}\n", f" 0 {FALLBACK[1]:.3e}\n")
+    if gear == tries[-1][1]:
+        raise spice.SpiceError(f"{name}: the fallback setting did not reach the deck")
+    tries.append((f"{name}_retry2", gear, spice.setting_text(*FALLBACK)))
+    spice.run_tries(context, tries,
+                    again=lambda error: spice.stopped_at_dc(error) or spice.stopped_on_step(error),
+                    timeout=RUN_TIMEOUT)
     time, waves = read_check(context, name, probes)
     figures = check_figures(time, waves, rises, signs, shifts, period, context.vdd, pair)
     result = {"edges": figures, "time": time, "waves": waves, "rises": rises}
