@@ -553,31 +553,55 @@ def sweep_delays(time, waves, start, vdd):
 # Runs
 # ------------------------------------------------------------------------------
 
-def play(context, name, lock, freq, setting, shifts, signs, mismatch, sweep, pair=CORE_PAIR):
+def play(context, name, lock, freq, setting, shifts, signs, mismatch, sweep, pair=CORE_PAIR,
+         start=None):
+    """One check run and its figures, with the DC solution that it started from.
+
+    start holds the nominal run's DC solution. It is given as .nodeset only
+    to the tries after a failed operating point, and the run still ends at
+    its own operating point.
+    """
     period = 1 / freq
     body, probes, rises, sweep_start = check_deck(
         lock, context.vdd, period, setting, f"spacing monitor, {name}", shifts, signs,
         mismatch, sweep, pair)
     # A few DC points of the arbiter and flag register diverge under KLU and
-    # are found by source stepping on the default solver. At ff a run at 400 MHz
-    # stopped on its step at vbn late in the run, so gear at a shorter step
-    # comes last.
+    # are found by source stepping on the default solver. At ss one seed's
+    # failed on both and is tried again from the nominal solution. At ff a run
+    # at 400 MHz stopped on its step at vbn late in the run, so gear at a
+    # shorter step comes last.
     tries = spice.klu_then_default(name, body, METHOD[0], METHOD[1])
-    gear = tries[-1][1].replace(f"method={METHOD[0]}", f"method={FALLBACK[0]}").replace(
+    plain = tries[-1][1]
+    if start:
+        guided = plain.replace("\n.tran ", "\n" + "\n".join(start_lines(start)) + "\n.tran ", 1)
+        tries.append((f"{name}_retry2", guided, spice.setting_text(*METHOD) + " from the nominal "
+                      "solution"))
+        plain = guided
+    gear = plain.replace(f"method={METHOD[0]}", f"method={FALLBACK[0]}").replace(
         f" 0 {METHOD[1]:.3e}\n", f" 0 {FALLBACK[1]:.3e}\n")
-    if gear == tries[-1][1]:
+    if gear == plain:
         raise spice.SpiceError(f"{name}: the fallback setting did not reach the deck")
-    tries.append((f"{name}_retry2", gear, spice.setting_text(*FALLBACK)))
-    spice.run_tries(context, tries,
-                    again=lambda error: spice.stopped_at_dc(error) or spice.stopped_on_step(error),
-                    timeout=RUN_TIMEOUT)
+    tries.append((f"{name}_retry{len(tries)}", gear, spice.setting_text(*FALLBACK)))
+    used = spice.run_tries(context, tries,
+                           again=lambda error: (spice.stopped_at_dc(error)
+                                                or spice.stopped_on_step(error)),
+                           timeout=RUN_TIMEOUT)
     time, waves = read_check(context, name, probes)
     figures = check_figures(time, waves, rises, signs, shifts, period, context.vdd, pair)
     result = {"edges": figures, "time": time, "waves": waves, "rises": rises}
+    if not mismatch:
+        log = (context.workdir / f"{used}.log").read_text()
+        result["solution"] = decks.start_nodes(decks.initial_solution(log))
     if sweep:
         result["early"], result["late"], result["loads"] = sweep_delays(
             time, waves, sweep_start, context.vdd)
     return result
+
+
+def start_lines(start):
+    """.nodeset lines for the monitor's own nets of a DC solution."""
+    return [f".nodeset v({node})={volts:.6g}" for node, volts in sorted(start.items())
+            if node.startswith("xmon.")]
 
 
 def seed_trips(played, creep=(0.0, 0.0)):
@@ -605,13 +629,14 @@ def nominal_creep(played):
     return (long_settled, short_settled), (long_settled - skews[0], short_settled - skews[1])
 
 
-def seed_run(context, seed, locks, creep):
+def seed_run(context, seed, locks, creep, starts=None):
     sub = spice.seed_context(context, seed)
     out = {}
     for freq in FREQS:
         sweep = freq == FREQS[-1]
         played = play(sub, f"seed_{freq / 1e6:.0f}", locks[freq], freq, SETTING[freq],
-                      (0.0, 0.0), (0, 1), True, sweep)
+                      (0.0, 0.0), (0, 1), True, sweep,
+                      start=(starts or {}).get(freq))
         long_trip, short_trip = seed_trips(played, creep[freq])
         out[freq] = {"long": long_trip, "short": short_trip, "played": played}
     early, late = out[FREQS[-1]]["played"]["early"], out[FREQS[-1]]["played"]["late"]
@@ -622,7 +647,7 @@ def seed_run(context, seed, locks, creep):
     return out
 
 
-def whole_chain(context, seed, lock, freq, setting, pairs):
+def whole_chain(context, seed, lock, freq, setting, pairs, start=None):
     """Shifted edges just inside and outside the computed trips of the worst pair of a seed.
 
     Three settling cycles go first, so the played checks lie within a few
@@ -638,7 +663,7 @@ def whole_chain(context, seed, lock, freq, setting, pairs):
     expected = (0, 1, 0, 1)
     sub = spice.seed_context(context, seed).child(f"chain_{freq / 1e6:.0f}")
     played = play(sub, "chain", lock, freq, setting, (0.0,) * SETTLE + shifts,
-                  (0,) * SETTLE + signs, True, False, pair)
+                  (0,) * SETTLE + signs, True, False, pair, start=start)
     flags = [edge["flag"] for edge in played["edges"][SETTLE:]]
     return {"pair": pair, "shifts": shifts, "flags": flags,
             "misses": chain_verdict(flags, expected)}
@@ -673,16 +698,17 @@ def spacing_figures(context, seeds=SEEDS, jobs=2, chain_seed=1, every_band=False
                                            FREQS)))
     spice.progress("spacemon", "nominal checks done")
     creep = {freq: nominal[freq]["creep"] for freq in FREQS}
+    starts = {freq: nominal[freq]["played"]["solution"] for freq in FREQS}
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = dict(zip(seeds, pool.map(lambda seed: seed_run(context, seed, locks, creep),
-                                           seeds)))
+        results = dict(zip(seeds, pool.map(
+            lambda seed: seed_run(context, seed, locks, creep, starts), seeds)))
 
     chain = {}
     if chain_seed in results:
         freq = FREQS[-1]
         chain[freq] = whole_chain(context, chain_seed, locks[freq], freq, SETTING[freq],
-                                  results[chain_seed][freq]["pairs"])
+                                  results[chain_seed][freq]["pairs"], starts[freq])
     return {"locks": locks, "nominal": nominal, "seeds": results, "chain": chain, "bands": bands}
 
 
