@@ -5,7 +5,7 @@
 CORNER     ?= tt
 WIRE_SCALE ?= 1
 KIT        := build/kit/asap7sc7p5t_28_R.sp
-BENCHES    := line pump pfd comb model pumpstart transfer refloss mismatch noise biasmismatch monitor
+BENCHES    := line pump pfd comb model pumpstart transfer refloss mismatch noise biasmismatch monitor spacemon
 
 .PHONY: kit $(BENCHES) lock lock-full recovery logic flow corner-params crossings unit signoff test plots margins clean
 .NOTPARALLEL:

@@ -318,3 +318,7 @@ A first phase select for 3x, 2x and 1x split the period into twelve one-spacing 
 ## 79. Duty detector offsets
 
 The first duty detector shared one comparator between the two checks through transmission gates, which isolated its inputs from the averaging capacitors. The strobe's kickback then dipped both inputs by about 120 mV on unequal loads, a nominal offset of -4.5 and +3.6 mV for the two checks at tt. Each check now has its own comparator on its own equal RC nodes, with the strobe gated by `sel` and the flags selected after the latch. A NAND latch on the comparator's raw outputs loaded them by the state it held and gave 3.5 mV of hysteresis, so equal inverters now drive a NOR latch. With 170 fins a side the offset sigma was 2.4 to 2.6 mV and the worst high trip 54.91%, and with 256 fins 54.90% at ss, both under 0.1% from the limit, so each pair has 384 fins. The edges of `clk_outb` put the high trip 0.10 to 0.22% high with a reference of 0.46 of the sum, so the high reference is 6/13 of the sum (0.4615), which stays ratiometric. Each latch is bistable between strobes, so the offset decks start every DC point from the reset state.
+
+## 80. Spacing sampler, attempt 1
+
+The first spacing sampler (`cells/spacemon.sp`) selects phases k and k+1 through NAND gates onto two paths, shapes each with four parallel delay stages on the line's bias and band, delays path a through a replica of four more stages with offset banks, and decides with a cross-coupled arbiter and a flag register. A replica driven straight from a sharp phase edge ran 4.4 to 9.3% of a stage fast, so each path now has its own shaping stage. With phase k+1 in another position of the select stack than phase k, pairs differed by up to 4 ps, and each path now takes its phase through the same merge position. The offset banks copy a share of a stage node's switched capacitors but not its fixed load of about 42 fF, so in band 0 at ss the offset fell to 6.7 ps and 4 of 8 seeds tripped below 6 ps at 667 MHz. Four parallel stages left 1.43 ps rms of random offset at 400 MHz, and 7 of 20 seeds tripped above 10 ps at tt (bench by hand on commit a0ac350 of a development branch). Sixteen parallel stages, or a trim against the mean spacing (the twelve spacings sum to one period), would be needed. The sampler also drew 2.75 mW while a pair was selected at tt against 0.2 mW in the plan, and its bench took 2720 CPU-seconds at tt, so it runs by hand only and is not placed in the top level.
