@@ -673,7 +673,7 @@ The duty detector averages `clk_out` and `clk_outb` through 230 kohm into 440 fF
 | ff, 1 | 45.64 to 46.39 / 45.71 to 46.45% | 53.46 to 54.38 / 53.54 to 54.46% | 1.56 / 1.93 mV | 175 s |
 | ff, 2 | 45.64 to 46.38 / 45.70 to 46.45% | 53.48 to 54.45 / 53.55 to 54.53% | 1.58 / 2.05 mV | 214 s |
 
-The smallest margin is the high trip at ss, 54.76% against 55%. The detector moves the duty of `clk_out` by at most 0.0034% and draws 18.3 uW at tt with a strobe every reference period. The strobe samples the ripple of the averages at one phase, which can move a trip by up to about 0.07% of duty, and the whole-chain run covers one phase only. The monitor bench takes 127 to 214 CPU-seconds a corner for the duty checks alone, against about 2 CPU-minutes on this machine that the plan's budget leaves for the whole monitor. The spacing sampler is not built yet (section 8).
+The smallest margin is the high trip at ss, 54.76% against 55%. The detector moves the duty of `clk_out` by at most 0.0034% and draws 18.3 uW at tt with a strobe every reference period. The strobe samples the ripple of the averages at one phase, which can move a trip by up to about 0.07% of duty, and the whole-chain run covers one phase only. The monitor bench takes 127 to 214 CPU-seconds a corner for the duty checks alone, against about 2 CPU-minutes on this machine that the plan's budget leaves for the whole monitor. The spacing sampler of design failure 80 was run by hand only. At tt and wire scale 1 the worst pair and sign of each of the 20 seeds tripped at 8.64 to 12.22 ps at 400 MHz and 6.09 to 11.02 ps at 667 MHz, and at ss 4 of 8 seeds tripped below 6 ps at 667 MHz, so the spacing monitor row is missed and the sampler is not placed in the top level (bench by hand on commits a0ac350 and ca8656b of a development branch). It adds 1.4 fF to each phase at tt, equal within 0.06 fF.
 
 ### 6.12 Logic layout flow
 
@@ -704,8 +704,11 @@ Every bench is a Python script or a plain ngspice deck in `bench/`. The command 
 | `logic.py` | Icarus reset test and cocotb cases around the model | `logic_bench`, `logic_reset` | 7 s | 15 min with the flow |
 | `sampler.py` | sampling instant of the tap sampler | none, run by hand | under 1 min a corner | |
 | `comb.sp` | tap buffers, phase select, combiner and output buffer | none, run by hand | | |
+| `monitor.py` | duty comparator offsets over 20 seeds mapped to trips, whole chain at seed 1 | `duty_monitor_low`, `duty_monitor_high` | 127 to 214 s by hand (section 6.11), missed | 5 min with the spacing checks |
+| `spacemon.py` | spacing sampler trips over 20 seeds at 400 and 667 MHz | none, run by hand (`spacing_monitor` is listed) | 2720 s at tt by hand | |
+| `flow.py` | the logic through the stock OpenROAD flow | `flow_setup`, `flow_hold`, `flow_violations` | 234 s (section 6.12) | 15 min with the logic bench |
 
-Three planted faults come with the benches. Each is a patch that `signoff` applies to a copy of the project. `pump_mirror_double` doubles the copies of the pump's V-to-I current and halves their degeneration, so both pump currents double while they stay matched, and the model's bandwidth leaves its row (46.6 / 41.0 MHz at tt and 93.8 / 80.6 MHz at ff, by hand on commit 1edb7e8 of a development branch). `pfd_no_reset_delay` removes the PFD's reset delay, which opens a dead zone that the transfer bench's gain ratio catches. `lock_ignores_q13` drops `q13` from the lock window, and the logic bench then locks a dead pump and an unreachable reference.
+Four planted faults come with the benches. Each is a patch that `signoff` applies to a copy of the project. `pump_mirror_double` doubles the copies of the pump's V-to-I current and halves their degeneration, so both pump currents double while they stay matched, and the model's bandwidth leaves its row (46.6 / 41.0 MHz at tt and 93.8 / 80.6 MHz at ff, by hand on commit 1edb7e8 of a development branch). `pfd_no_reset_delay` removes the PFD's reset delay, which opens a dead zone that the transfer bench's gain ratio catches. `lock_ignores_q13` drops `q13` from the lock window, and the logic bench then locks a dead pump and an unreachable reference. `flow_wide_rails` gives the routed logic its own power grid with M1 rails four times as wide as the cells' rails, which short the cells' pins and leave detailed-route violations.
 
 In the sign-off run of `.ci/run` on a clean clone of commit ba9f18b (AMD EPYC family 25, 8 cores, alone on the machine, 52 min 04 s and 320.7 CPU-minutes in all) the benches took the CPU-seconds below for each corner and wire scale, in the order tt, ss and ff at wire scale 1 and 2: mismatch 1514, 1588, 1311, 1349, 1642 and 1647, lock 662, 629, 628, 619, 759 and 749, line 250, 253, 334, 334, 201 and 200, noise 216, 209, 252, 260, 250 and 251, and model 170, 173, 159, 162, 184 and 181. The planted faults took 462 s. The mismatch bench's rise from 774 to 1112 CPU-seconds is each seed's static error and pump currents, and the model bench's about 18 s is the seeds' pump currents.
 
