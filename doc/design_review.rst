@@ -82,10 +82,13 @@ T is the reference period and D the reference duty cycle.
      - Ratiometric taps at 46% and 54% with a 40-fin comparator pair. The
        8 ps spacing offset is a fixed share of the replica load, and the
        arbiter is symmetric. Section 2 shows that this fix is incomplete.
-     - Not covered yet, because the monitor is not built. The monitor bench
-       must shift edges of both signs at every corner for the
-       ``duty_monitor_low``, ``duty_monitor_high`` and ``spacing_monitor``
-       rows.
+     - Duty: the monitor bench at every corner and both wire scales
+       (``duty_monitor_low``, ``duty_monitor_high``), with each of the 20
+       seeds' comparator offsets mapped to a trip and the whole chain run
+       with edges 0.25% inside and outside each trip at seed 1 (datasheet
+       section 6.11). Spacing: ``bench/spacemon.py`` by hand only, where the
+       ``spacing_monitor`` row is missed (design failure 80) and listed as
+       pending.
    * - R6
      - At 0.2 mW for the line, the starving devices run at a gm/I of 10/V
        and the switches cross the ramp at 5.6 mV/ps. A stage then has about
@@ -181,16 +184,17 @@ T is the reference period and D the reference duty cycle.
      - Minor, 1x mode only
      - 1x is built from two 3-spacing windows in each half period, with
        separate enables.
-     - Not covered yet, because the 1x mode is not built. The combiner bench
-       must run 1x at D of 30 and 70%.
+     - Not covered in the cells of this release, because the 1x mode is not
+       in them. The first design (design failure 78) ran 1x at D of 30 and
+       70% in a whole-IP run in lock at tt by hand, with ``x`` never left
+       undriven and the output duty at 50.26 and 49.34%.
 
 2. Second review of the plan
 ============================
 
 A later reading of the plan found three further faults, all in the
-production-test monitor. The monitor is not built, so no simulation was run
-for them. Each rule is carried into the monitor's description and will be
-covered by the monitor bench. The table below lists them in the same form as
+production-test monitor. Each rule is carried into the monitor's design, and
+the coverage below names the runs. The table below lists them in the same form as
 section 1.1.
 
 .. list-table::
@@ -212,7 +216,9 @@ section 1.1.
        frequency (about 6% and 4.5%). Both settings keep the trip within 6
        to 10 ps if the change-over is placed between 500 and 625 MHz. The
        spacing threshold is also run at 400 MHz.
-     - Not covered yet. The rule is carried into the monitor's description.
+     - ``bench/spacemon.py`` by hand at 400 and 667 MHz with offset codes
+       00 and 11 (design failure 80). The spacing row is still missed there
+       and listed as pending.
    * - S2
      - No planned run includes mismatch in the monitor thresholds. With
        40 fins a side the comparator pair has 4.7 mV sigma (14 mV at
@@ -223,7 +229,10 @@ section 1.1.
      - The monitor thresholds are run over the 20 mismatch seeds. The
        comparator gets about 170 fins a side, and the replica and arbiter are
        enlarged or trimmed.
-     - Not covered yet. The rule is carried into the monitor's description.
+     - Duty: the monitor bench runs the trips over the 20 seeds in the
+       sign-off run, with 384 fins a side, since 170 left the worst high
+       trip within 0.1% of the limit (design failure 79). Spacing: over 20
+       seeds at tt by hand only, missed (design failure 80).
    * - S3
      - For duty D the two averages are D times VDD and (1 - D) times VDD. A
        divider between them gives aD + (1 - a)(1 - D) times VDD, which equals
@@ -236,7 +245,10 @@ section 1.1.
        compared with it for low duty and ``avg(clk_outb)`` for high duty,
        which trips at 46% and 54%. The sum is filtered on its own so that it
        does not load the two averages.
-     - Not covered yet. The rule is carried into the monitor's description.
+     - The duty detector uses this reference (23/50 of the sum for the low
+       check, 6/13 for the high check, design failure 79), and the monitor
+       bench's trips at 45.5 to 46.6% and 53.4 to 54.8% show that the two
+       checks trip apart.
 
 3. Review of the first closed loop
 ==================================
@@ -323,8 +335,15 @@ section 1.1, with the coverage that the project now has.
 =============================
 
 The plan as revised for L1 and L2 was read again, with the next work items,
-and five faults were shown. P3 concerns the monitor and is carried with it.
-The table below lists the other four.
+and five faults were shown. P3 found that a full transient for every seed,
+frequency and trip of the monitor would cost 50 to 150 CPU-minutes a corner.
+The monitor bench therefore takes each seed's comparator offset from short
+decks with DC inputs, maps it to a trip through the averages of the nominal
+output buffer, and runs the whole chain at one seed a corner. Its duty checks
+took 127 to 214 CPU-seconds a corner by hand (datasheet section 6.11), over
+the plan's budget and listed as pending, and the spacing sampler's bench, at
+2720 CPU-seconds at tt, runs by hand only. The table below lists the other
+four.
 
 .. list-table::
    :header-rows: 1
