@@ -15,6 +15,8 @@ phasemult is an edge-combining DLL frequency multiplier on ASAP7 FinFETs for the
                                                                         -> band, preset, pfd_en
 
  tap k -> [tap buffer] -> ph[k], phb[k] -> [phase select] -> 6 x [combiner cell] -> x -> [output buffer] -> clk_out
+                                                                                                |
+                                              [logic] <- duty_flag <- [duty detector] <---------+ clk_out, clk_outb
 ```
 
 ## Results
@@ -52,7 +54,7 @@ The charge pump now sets its own current from `vctrl` through its own V-to-I, wi
 
 ## Tools
 
-The project needs ngspice 45 with OSDI and its `d_cosim` code model for Icarus, Icarus Verilog 13 with `libvvp`, the ASAP7 kit under `$PDK_ROOT`, GNU make and Python 3.11 with the packages in `requirements.txt` (cocotb among them).
+The project needs ngspice 45 with OSDI and its `d_cosim` code model for Icarus, Icarus Verilog 13 with `libvvp`, the ASAP7 kit under `$PDK_ROOT`, Yosys with `read_slang`, OpenROAD and KLayout with the stock OpenROAD flow under `$FLOW_HOME`, GNU make and Python 3.11 with the packages in `requirements.txt` (cocotb among them).
 
 It also needs `signoff`, the project's sign-off command, installed on the machine. `make test` runs it on `signoff/phasemult.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off.
 
@@ -63,7 +65,7 @@ On a fresh machine with the tools above, these two commands run the main job (th
     python3 -m pip install -r requirements.txt && make lock
     make test
 
-`make line`, `make pump`, `make pfd`, `make comb`, `make model`, `make pumpstart`, `make transfer`, `make refloss`, `make noise`, `make mismatch` and `make biasmismatch` run one bench at `CORNER` (default tt) and `WIRE_SCALE` (default 1). `make logic` runs the logic bench, and `make corner-params` remakes the logic bench's typical model parameters from a model bench run (about 4 CPU-minutes), and a unit test holds the committed file to the generator's output. `make lock-full` runs the transistor lock with the logic inside the deck, which takes about an hour of CPU. `make recovery` runs the whole IP with the logic inside the deck through lock, a reference stopped for 50 periods and the relock, at about 1.5 CPU-hours (datasheet section 6.10). `make crossings` runs the block benches at the crossings of the specification's ranges, about 4.5 CPU-hours, and the sign-off run keeps its three worst crossings as rows. `make margins RUN="..."` writes the datasheet's wire-load margin table from a sign-off run's `spec/values.csv`. `make plots` redraws the figures in `doc/`. CI runs `.ci/run`, which installs what it uses and then runs `make test`.
+`make line`, `make pump`, `make pfd`, `make comb`, `make model`, `make pumpstart`, `make transfer`, `make refloss`, `make noise`, `make mismatch` and `make biasmismatch` run one bench at `CORNER` (default tt) and `WIRE_SCALE` (default 1). `make monitor` runs the duty checks of the production-test monitor and `make spacemon` the spacing sampler's bench (about 45 CPU-minutes at tt, outside CI). `make flow` takes the logic through the stock OpenROAD flow. `make logic` runs the logic bench, and `make corner-params` remakes the logic bench's typical model parameters from a model bench run (about 4 CPU-minutes), and a unit test holds the committed file to the generator's output. `make lock-full` runs the transistor lock with the logic inside the deck, which takes about an hour of CPU. `make recovery` runs the whole IP with the logic inside the deck through lock, a reference stopped for 50 periods and the relock, at about 1.5 CPU-hours (datasheet section 6.10). `make crossings` runs the block benches at the crossings of the specification's ranges, about 4.5 CPU-hours, and the sign-off run keeps its three worst crossings as rows. `make margins RUN="..."` writes the datasheet's wire-load margin table from a sign-off run's `spec/values.csv`. `make plots` redraws the figures in `doc/`. CI runs `.ci/run`, which installs what it uses and then runs `make test`.
 
 ## Layout
 
@@ -71,6 +73,7 @@ On a fresh machine with the tools above, these two commands run the main job (th
 |---|---|
 | `cells/` | one SPICE subcircuit a block |
 | `rtl/` | control logic in SystemVerilog |
+| `flow/` | configuration, constraints and script of the logic's OpenROAD flow |
 | `model/` | phase-domain model |
 | `bench/` | bench decks, scripts and the logic's testbenches |
 | `phasemult/` | deck assembly, ngspice runner and measurements |
