@@ -603,9 +603,10 @@ def chain_sweep(context, result, trips):
             for side, shift in (("in", -outward), ("out", outward)):
                 duty = level + shift * CHAIN_MARGIN
                 jobs.append((frequency, sel, side, duty, f"chain_{frequency / 1e6:.0f}_sel{sel}_{side}"))
+    # One folder a run, as the runs go side by side
     with ThreadPoolExecutor(JOBS) as pool:
-        runs = list(pool.map(lambda job: chain_run(sub, result, rows, drawn, job[0], job[1],
-                                                   job[3], job[4]), jobs))
+        runs = list(pool.map(lambda job: chain_run(sub.child(job[4]), result, rows, drawn,
+                                                   job[0], job[1], job[3], job[4]), jobs))
     return list(zip(jobs, runs))
 
 

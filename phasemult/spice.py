@@ -14,6 +14,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -174,8 +175,15 @@ def seed_context(context, seed):
 # ------------------------------------------------------------------------------
 
 def write_spiceinit(folder):
+    """The folder's .spiceinit, replaced whole so that a run starting beside it never reads half a file."""
     osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+    text = f"set num_threads=1\nosdi {osdi}\n"
+    path = folder / ".spiceinit"
+    if path.is_file() and path.read_text() == text:
+        return
+    partial = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    partial.write_text(text)
+    os.replace(partial, path)
 
 
 def run(context, name, body, kit=("R",), timeout=3600, stopped=False):

@@ -235,3 +235,23 @@ def test_raw_file_with_a_non_finite_value_fails(tmp_path, bad):
     values[1, 2] = bad
     with pytest.raises(spice.SpiceError, match="not finite"):
         spice.read_raw(raw_file(tmp_path / "snapshot.raw", values))
+
+
+def test_spiceinit_is_written_whole_and_kept_when_unchanged(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "pdk_root", lambda: tmp_path / "pdk")
+    spice.write_spiceinit(tmp_path)
+    path = tmp_path / ".spiceinit"
+    text = path.read_text()
+    assert text.splitlines() == ["set num_threads=1",
+                                 f"osdi {tmp_path / 'pdk' / 'asap7' / 'models' / 'osdi' / 'bsimcmg.osdi'}"]
+    inode = path.stat().st_ino
+    spice.write_spiceinit(tmp_path)
+    assert path.stat().st_ino == inode
+    assert sorted(p.name for p in tmp_path.iterdir() if p.name.startswith(".spiceinit")) == [".spiceinit"]
+
+
+def test_a_stale_spiceinit_is_replaced(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "pdk_root", lambda: tmp_path / "pdk")
+    (tmp_path / ".spiceinit").write_text("osdi /elsewhere/nokit.osdi\n")
+    spice.write_spiceinit(tmp_path)
+    assert "nokit" not in (tmp_path / ".spiceinit").read_text()
