@@ -32,7 +32,7 @@ The table gives the main figures of this release. No layout exists on this kit, 
 | pump mismatch after power-up and after the bias restart | within 1.5%, settled in 96 ns | at most 0.12%, settled in 31.2 to 50.0 ns | pump start-up bench, sign-off run on commit 72e440c, transistors |
 | lock flag of the logic | asserted and held | cycle 364 at tt, 273 at ss, 460 at ff, held | lock bench settling run, sign-off run on commit 72e440c, RTL around the model |
 | static phase error | at most 4 ps | -0.15 / -0.32 ps at tt, -0.21 / -0.33 ps at ss, +0.01 / +0.10 ps at ff (wire scale 1 / 2); 0.41 ps at ss and 0.04 ps at ff at 400 MHz on the earlier cells | lock bench, sign-off run on commit 72e440c, zero of the pump charge between compares of both signs of two transistor runs; 400 MHz by hand on commit b5c6712 |
-| static phase error of every mismatch seed | within 4 ps | every seed within -2.35 to +3.12 ps at every corner and wire scale except seed 13 at tt and wire scale 2 (-5.02 ps), missed by that seed | mismatch bench, zero of each seed's pump charge, sign-off run on commit 72e440c, transistors |
+| static phase error of every mismatch seed | within 4 ps | -1.57 to +1.73 ps at tt, -2.35 to +3.12 ps at ss, -0.81 to +1.64 ps at ff, every seed at both wire scales | mismatch bench, zero of each seed's pump charge, sign-off run on commit de5e9e2, transistors |
 | output edges in ten periods | 60 | 60 at every corner, on periods within 8 ps of lock | lock bench long transistor run, sign-off run on commit 72e440c |
 | power in lock | at most 16 mW | 3.59 mW at tt | lock bench long transistor run, sign-off run on commit 72e440c |
 | loop bandwidth at both ends of the band | 10 to 40 MHz | 19.4 to 20.9 at tt, 10.7 to 11.9 at ss, 34.6 to 36.1 at ff | model bench, sign-off run on commit 72e440c, model with transistor block decks |
@@ -41,9 +41,12 @@ The table gives the main figures of this release. No layout exists on this kit, 
 | missing reference: detection, supply | 10 to 30 ns, at most 1000 uA | 17.1 and 17.2 ns, 216 and 226 uA at tt with the bias turning off | missing-reference bench with the logic in the deck, sign-off run on commit 72e440c, transistors |
 | supply with the reference stopped, every corner | at most 1000 uA | 29.5 uA at tt, 154.1 uA at ss, 24.0 uA at ff | lock bench standby run, sign-off run on commit 72e440c, transistors |
 | random jitter, 1 to 100 MHz | at most 4 ps | 0.57 ps at tt, 0.71 ps at ss, 0.50 ps at ff | noise bench, sign-off run on commit 72e440c, estimate from simulated sensitivities and `.noise` |
-| phase spacing error over 20 seeds | at most 2 ps rms | 1.440 / 1.487 ps at tt, 1.341 / 1.361 at ss, 1.636 / 1.641 at ff (wire scale 1 / 2), each seed with its own static error | mismatch bench, sign-off run on commit 72e440c, transistors |
+| phase spacing error over 20 seeds | at most 2 ps rms | 1.440 / 1.448 ps at tt, 1.341 / 1.361 at ss, 1.636 / 1.641 at ff (wire scale 1 / 2), each seed with its own static error | mismatch bench, sign-off run on commit de5e9e2, transistors |
 | duty cycle, every seed | 47 to 53% | 49.37 to 51.32% | mismatch bench, as above |
 | spur at 667 MHz offset, worst seed | at most -23 dBc | -30.6 dBc at tt, -32.9 dBc at ss, -28.3 dBc at ff | mismatch bench, as above |
+| duty monitor trips, every seed at 400 and 667 MHz | 45 to 47%, 53 to 55% | 45.54 to 46.57%, 53.39 to 54.76% | monitor bench, comparator offsets on transistors mapped through the output buffer's averages, sign-off run on commit de5e9e2 (ff at wire scale 2 by hand on commit 0b77cf4) |
+| spacing monitor trip, every seed | 6 to 10 ps | 8.64 to 12.22 ps at 400 MHz, 6.09 to 11.02 ps at 667 MHz at tt, missed | spacing sampler bench by hand, development branch, commit a0ac350, transistors |
+| routed logic: setup, hold, route violations | at least 0, at least 0, 0 | 0.478 ns, 0.019 ns, 0 | stock OpenROAD flow on ASAP7 cells, slow and fast corners with a 5% derate, sign-off run on commit de5e9e2 |
 | logic bench, reset test | no failure, no unknown output, FAIL held | 0, 0, `cal_fail` held 1000 cycles in every failing case | logic bench, Icarus and cocotb, sign-off run on commit ec14b57 |
 | recovery from a lost reference | relock in the right band | relocked in band 2, 21 cycles after the restart, 40.5 uA mean while stopped with the bias off | `make recovery` by hand on commit cfe1ed6 (the cells of commit 72e440c), tt, band override and short counts |
 | time of `.ci/run` | 90 min on 8 cores, each bench inside its CPU budget | 52 min 04 s and 320.7 CPU-minutes on an AMD EPYC (family 25), about 125 to 170 minutes on the slowest machine seen by the recorded ratios (not run there), missed | `.ci/run` on a clean clone of commit ba9f18b, datasheet section 7 |

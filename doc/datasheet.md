@@ -4,7 +4,7 @@
 
 phasemult is a delay-locked frequency multiplier for the receive lanes of a multi-lane serial link, designed on the ASAP7 FinFET kit. A 12-stage current-starved delay line is locked to one period of a 400 to 667 MHz reference. Its twelve taps leave the block as equally spaced phases, and pairs of phases drive six combiner cells whose shared node toggles on each selected rising edge, so a 6x clock of 2.4 to 4.0 GHz is built without an oscillator in the path. The supply is 0.7 V (0.665 to 0.735 V) over -40 to 125 C.
 
-Every analog block is transistor-level SPICE, and the control logic is synthesisable SystemVerilog. No layout exists, so every figure below comes from the schematic with its estimated wire loads, or from the phase-domain model, as stated with the figure. The production-test monitor, the logic's layout flow and the factors other than 6x are not built yet, and one of the 120 mismatch seed runs misses the static phase error row (section 8).
+Every analog block is transistor-level SPICE, and the control logic is synthesisable SystemVerilog. No layout exists, so every figure below comes from the schematic with its estimated wire loads, or from the phase-domain model, as stated with the figure. The duty checks of the production-test monitor and the logic's layout flow are built. The spacing sampler misses its row and is not placed in the top level, and the factors other than 6x are not in the cells (section 8).
 
 ## 2. Blocks
 
@@ -502,21 +502,21 @@ The starving devices carry about 79% of the random variance at ff and the tap bu
 
 In the sign-off run of commit ba9f18b, with each seed's own static error, the spacing figure was 3.84 / 4.24 ps at tt, 4.23 / 4.63 ps at ss and 3.62 / 3.86 ps at ff (wire scale 1 / 2), duty lay within 48.53 to 52.31% except 53.005% for seed 8 at ss and wire scale 2, and the worst spur was -18.7 / -17.7, -15.6 / -14.6 and -20.2 / -19.6 dBc. The seeds' static error was 12.3 / 14.0 ps rms at tt, 14.3 / 15.8 at ss and 11.2 / 12.2 at ff, with 11 to 13 of 20 seeds outside 4 ps and the worst at +39.6 ps (seed 8, ss). The pump's up-to-down mismatch over the seeds (about 20% rms) is the cause, and the table above, with the fixed 2.5 ps, no longer describes the product. The bench took 1311 to 1647 CPU-seconds a run.
 
-The table below gives the bench in the sign-off run of `.ci/run` on a clean clone of commit 72e440c, on the regulated pump and the doubled stages of this release, with each seed's own static error (transistors, 20 seeds at every corner and wire scale). The three parts of the spacing figure are the rms of the nominal line's pattern, of each seed's static error spread over the twelve spacings, and of each seed's spacings less both.
+The table below gives the bench in the sign-off run of `.ci/run` on a clean clone of commit de5e9e2, on the regulated pump and the doubled stages of this release, with each seed's own static error (transistors, 20 seeds at every corner and wire scale). The three parts of the spacing figure are the rms of the nominal line's pattern, of each seed's static error spread over the twelve spacings, and of each seed's spacings less both.
 
 | figure | limit | tt, ws 1 / 2 | ss, ws 1 / 2 | ff, ws 1 / 2 |
 |---|---|---|---|---|
-| spacing error, rms | at most 2 ps | 1.440 / 1.487 ps | 1.341 / 1.361 ps | 1.636 / 1.641 ps |
-| nominal, static and random parts | | 0.43, 0.18 and 1.37 / 0.42, 0.36 and 1.38 ps | 0.32, 0.31 and 1.27 / 0.30, 0.34 and 1.28 ps | 0.61, 0.13 and 1.54 / 0.62, 0.15 and 1.54 ps |
-| static error of every seed | within 4 ps | -1.26 to +1.65 / -5.02 to +1.73 ps, missed by seed 13 | -1.84 to +3.03 / -2.35 to +3.12 ps | -0.81 to +1.38 / -0.75 to +1.64 ps |
-| static error, rms over the seeds | | 0.65 / 1.33 ps | 1.09 / 1.24 ps | 0.50 / 0.55 ps |
+| spacing error, rms | at most 2 ps | 1.440 / 1.448 ps | 1.341 / 1.361 ps | 1.636 / 1.641 ps |
+| nominal, static and random parts | | 0.43, 0.18 and 1.37 / 0.42, 0.20 and 1.38 ps | 0.32, 0.31 and 1.27 / 0.30, 0.34 and 1.28 ps | 0.61, 0.13 and 1.54 / 0.62, 0.15 and 1.54 ps |
+| static error of every seed | within 4 ps | -1.26 to +1.65 / -1.57 to +1.73 ps | -1.84 to +3.03 / -2.35 to +3.12 ps | -0.81 to +1.38 / -0.75 to +1.64 ps |
+| static error, rms over the seeds | | 0.66 / 0.75 ps | 1.09 / 1.24 ps | 0.50 / 0.55 ps |
 | up-to-down pump mismatch at the lock `vctrl`, rms (worst seed) | | 0.97% (-2.34%) | 1.06% (-2.50%) | 1.02% (-2.51%) |
 | duty, every seed | 47 to 53% | 49.41 to 50.34 / 49.55 to 50.61% | 49.37 to 50.74 / 49.68 to 51.32% | 49.50 to 50.24 / 49.56 to 50.34% |
-| spur at 667 MHz offset, worst seed | at most -23 dBc (-28 stretch) | -30.64 / -30.57 dBc | -32.91 / -33.07 dBc | -28.30 / -28.48 dBc |
+| spur at 667 MHz offset, worst seed | at most -23 dBc (-28 stretch) | -30.70 / -30.56 dBc | -32.92 / -33.06 dBc | -28.30 / -28.48 dBc |
 | seeds played twice | | 5 / 5 | 1 / 1 | 7 / 7 |
-| CPU | 15 min | 1631 / 1644 s | 1400 / 1395 s | 1905 / 1983 s |
+| CPU | 15 min | 1787 / 1813 s | 1574 / 1599 s | 2087 / 2064 s |
 
-Seed 13 at tt and wire scale 2 is the one seed outside the static error row. Its pump currents differ by 0.35%, and its net charge per compare rose by 0.11 fC from -3 to +3 ps of skew, where the other seeds rise by about 0.25 fC, so its zero lies at -5.02 ps, against -0.94 ps for the same seed at wire scale 1. By hand on the same cells, the same deck at 0.28645 V, 0.8 mV above the bench's lock `vctrl`, gave a straight curve from -0.218 fC at -6 ps to +0.206 fC at +4 ps with its zero at -0.93 ps, and the deck at the bench's own 0.28562 V on the default solver gave -0.087 and +0.164 fC at -3 and +3 ps, a zero near -1.0 ps. The -5.02 ps therefore comes from a DC point that KLU found for the transfer deck away from the default solver's, whose relaxation the first compares carry, and not from the seed. The transfer deck's DC point on the default solver would remove it, and it is not in this release. The random part of the spacing figure fell from 1.35 to 1.83 ps to 1.27 to 1.54 ps with the doubled stages, and the static part from 3.2 to 4.0 ps to 0.13 to 0.36 ps with the regulated pump.
+In the sign-off run of commit 72e440c seed 13 at tt and wire scale 2 gave -5.02 ps, because the transfer deck's DC point under KLU lay away from the default solver's and its first compares carried the relaxation (design failure 77). The transfer deck now runs on the default solver, and the same seed gives -0.91 ps, while every other seed's static error is unchanged within 0.01 ps. The CPU times are higher than in that run with the same line runs, because two ngspice runs of a study shared the machine for the first 40 minutes of the sign-off run.
 
 ### 6.7 Random jitter
 
@@ -662,22 +662,22 @@ The bench was run again on the cells of this release (commit cfe1ed6, whose cell
 
 ### 6.11 Production-test monitor
 
-The duty detector averages `clk_out` and `clk_outb` through 230 kohm into 440 fF (101 ns at tt, 65 ns at ff, 146 ns at ss). Each check has its own reference from both outputs, 23/50 of their sum for the low check against the average of `clk_out` and 6/13 for the high check against the average of `clk_outb`, so the trips stay at about 46% and 54% for any supply or swing. The monitor bench maps each mismatch seed's comparator offset, from a bisection of DC input differences with every step started from its DC point, to a duty trip through the averages of the nominal output buffer at 43, 50 and 57% duty. At seed 1 it then runs the whole chain from the output buffer's input with edges 0.25% inside and outside each computed trip for both checks and both frequencies, and every flag read as expected. The trips over the 20 seeds are given in the following table (monitor bench by hand on commit 6abbea0 of a development branch, the cells of this release).
+The duty detector averages `clk_out` and `clk_outb` through 230 kohm into 440 fF (101 ns at tt, 65 ns at ff, 146 ns at ss). Each check has its own reference from both outputs, 23/50 of their sum for the low check against the average of `clk_out` and 6/13 for the high check against the average of `clk_outb`, so the trips stay at about 46% and 54% for any supply or swing. The monitor bench maps each mismatch seed's comparator offset, from a bisection of DC input differences with every step started from its DC point, to a duty trip through the averages of the nominal output buffer at 43, 50 and 57% duty. At seed 1 it then runs the whole chain from the output buffer's input with edges 0.25% inside and outside each computed trip for both checks and both frequencies, and every flag read as expected. The trips over the 20 seeds are given in the following table (monitor bench in the sign-off run of commit de5e9e2, where the run at ff and wire scale 2 stopped on a bench fault after its trips were printed and is given from that run's own log, see below).
 
 | corner, wire scale | low trip, 400 / 667 MHz | high trip, 400 / 667 MHz | offset sigma, low / high | CPU |
 |---|---|---|---|---|
-| tt, 1 | 45.64 to 46.42 / 45.73 to 46.51% | 53.47 to 54.55 / 53.57 to 54.64% | 1.61 / 2.17 mV | 145 s |
-| tt, 2 | 45.57 to 46.41 / 45.66 to 46.49% | 53.46 to 54.45 / 53.55 to 54.54% | 1.63 / 2.01 mV | 149 s |
-| ss, 1 | 45.56 to 46.46 / 45.66 to 46.57% | 53.40 to 54.65 / 53.51 to 54.76% | 1.65 / 2.35 mV | 146 s |
-| ss, 2 | 45.54 to 46.45 / 45.64 to 46.55% | 53.39 to 54.61 / 53.49 to 54.71% | 1.65 / 2.32 mV | 155 s |
-| ff, 1 | 45.64 to 46.39 / 45.71 to 46.45% | 53.46 to 54.38 / 53.54 to 54.46% | 1.56 / 1.93 mV | 175 s |
-| ff, 2 | 45.64 to 46.38 / 45.70 to 46.45% | 53.48 to 54.45 / 53.55 to 54.53% | 1.58 / 2.05 mV | 214 s |
+| tt, 1 | 45.64 to 46.42 / 45.73 to 46.51% | 53.47 to 54.55 / 53.57 to 54.64% | 1.61 / 2.17 mV | 120 s |
+| tt, 2 | 45.57 to 46.41 / 45.66 to 46.49% | 53.46 to 54.45 / 53.55 to 54.54% | 1.63 / 2.01 mV | 124 s |
+| ss, 1 | 45.56 to 46.46 / 45.66 to 46.57% | 53.40 to 54.65 / 53.51 to 54.76% | 1.65 / 2.35 mV | 117 s |
+| ss, 2 | 45.54 to 46.45 / 45.64 to 46.55% | 53.39 to 54.61 / 53.49 to 54.71% | 1.65 / 2.32 mV | 117 s |
+| ff, 1 | 45.64 to 46.39 / 45.71 to 46.45% | 53.46 to 54.38 / 53.54 to 54.46% | 1.56 / 1.93 mV | 140 s |
+| ff, 2 | 45.64 to 46.38 / 45.70 to 46.45% | 53.48 to 54.45 / 53.55 to 54.53% | 1.58 / 2.05 mV | 184 s, by hand on commit 0b77cf4 |
 
-The smallest margin is the high trip at ss, 54.76% against 55%. The detector moves the duty of `clk_out` by at most 0.0034% and draws 18.3 uW at tt with a strobe every reference period. The strobe samples the ripple of the averages at one phase, which can move a trip by up to about 0.07% of duty, and the whole-chain run covers one phase only. The monitor bench takes 127 to 214 CPU-seconds a corner for the duty checks alone, against about 2 CPU-minutes on this machine that the plan's budget leaves for the whole monitor. The spacing sampler of design failure 80 was run by hand only. At tt and wire scale 1 the worst pair and sign of each of the 20 seeds tripped at 8.64 to 12.22 ps at 400 MHz and 6.09 to 11.02 ps at 667 MHz, and at ss 4 of 8 seeds tripped below 6 ps at 667 MHz, so the spacing monitor row is missed and the sampler is not placed in the top level (bench by hand on commits a0ac350 and ca8656b of a development branch). It adds 1.4 fF to each phase at tt, equal within 0.06 fF.
+The smallest margin is the high trip at ss, 54.76% against 55%. At ff and wire scale 2 the whole-chain sweep's runs went side by side in one folder, and one of them read the folder's `.spiceinit` while another rewrote it, so it ran without the device models and the bench stopped. Each chain run now has its own folder, and `.spiceinit` is replaced whole. By hand on commit 0b77cf4 the same bench gave the same trips, no chain miss and 184 CPU-seconds. The detector moves the duty of `clk_out` by at most 0.0034% and draws 18.3 uW at tt with a strobe every reference period. The strobe samples the ripple of the averages at one phase, which can move a trip by up to about 0.07% of duty, and the whole-chain run covers one phase only. The monitor bench takes 117 to 184 CPU-seconds a corner for the duty checks alone, against about 2 CPU-minutes on this machine that the plan's budget leaves for the whole monitor. The spacing sampler of design failure 80 was run by hand only. At tt and wire scale 1 the worst pair and sign of each of the 20 seeds tripped at 8.64 to 12.22 ps at 400 MHz and 6.09 to 11.02 ps at 667 MHz, and at ss 4 of 8 seeds tripped below 6 ps at 667 MHz, so the spacing monitor row is missed and the sampler is not placed in the top level (bench by hand on commits a0ac350 and ca8656b of a development branch). It adds 1.4 fF to each phase at tt, equal within 0.06 fF.
 
 ### 6.12 Logic layout flow
 
-`flow/run.sh` takes every file of `rtl/` through the stock OpenROAD flow on the ASAP7 cells, synthesised at the slow corner and timed at the slow and fast corners with a 5% derate, the clock at 667 MHz with 50 ps of setup and 20 ps of hold uncertainty. The sampler word and the monitor flags go straight into their two-stage synchronisers, so only the wire into the first stage is bounded (750 ps) and hold is not checked there, while `rst_n` and `ref_lost` are false paths. On commit a3374aa the routed logic had a worst setup slack of 0.478 ns, a worst hold slack of 0.019 ns and no detailed-route violation (`signoff sim signoff/phasemult.toml flow`, 234 CPU-seconds on an AMD EPYC, family 25, shared with other runs). On the logic without the monitor (commit a640e4a of a development branch) the block held 765 cells in a 15.5 um square die at 47.7% utilisation. The fast library has XOR, XNOR and half-adder arcs that the slow one lacks, and OpenSTA drops them with a warning, while both unate arcs of those cells are timed at both corners. The planted fault `flow_wide_rails` gives the block its own grid with 72 nm M1 rails over the cells' pins, which left 139 detailed-route violations in 12.3 CPU-minutes (by hand on commit a640e4a).
+`flow/run.sh` takes every file of `rtl/` through the stock OpenROAD flow on the ASAP7 cells, synthesised at the slow corner and timed at the slow and fast corners with a 5% derate, the clock at 667 MHz with 50 ps of setup and 20 ps of hold uncertainty. The sampler word and the monitor flags go straight into their two-stage synchronisers, so only the wire into the first stage is bounded (750 ps) and hold is not checked there, while `rst_n` and `ref_lost` are false paths. In the sign-off run of commit de5e9e2 the routed logic had a worst setup slack of 0.478 ns, a worst hold slack of 0.019 ns and no detailed-route violation, in 219 CPU-seconds. On the logic without the monitor (commit a640e4a of a development branch) the block held 765 cells in a 15.5 um square die at 47.7% utilisation. The fast library has XOR, XNOR and half-adder arcs that the slow one lacks, and OpenSTA drops them with a warning, while both unate arcs of those cells are timed at both corners. The planted fault `flow_wide_rails` gives the block its own grid with 72 nm M1 rails over the cells' pins, which left 139 detailed-route violations in 12.3 CPU-minutes (by hand on commit a640e4a).
 
 ## 7. Benches
 
@@ -704,9 +704,9 @@ Every bench is a Python script or a plain ngspice deck in `bench/`. The command 
 | `logic.py` | Icarus reset test and cocotb cases around the model | `logic_bench`, `logic_reset` | 7 s | 15 min with the flow |
 | `sampler.py` | sampling instant of the tap sampler | none, run by hand | under 1 min a corner | |
 | `comb.sp` | tap buffers, phase select, combiner and output buffer | none, run by hand | | |
-| `monitor.py` | duty comparator offsets over 20 seeds mapped to trips, whole chain at seed 1 | `duty_monitor_low`, `duty_monitor_high` | 127 to 214 s by hand (section 6.11), missed | 5 min with the spacing checks |
+| `monitor.py` | duty comparator offsets over 20 seeds mapped to trips, whole chain at seed 1 | `duty_monitor_low`, `duty_monitor_high` | 117 to 140 s in the sign-off run of commit de5e9e2, 184 s at ff with wire scale 2 by hand (section 6.11), missed | 5 min with the spacing checks |
 | `spacemon.py` | spacing sampler trips over 20 seeds at 400 and 667 MHz | none, run by hand (`spacing_monitor` is listed) | 2720 s at tt by hand | |
-| `flow.py` | the logic through the stock OpenROAD flow | `flow_setup`, `flow_hold`, `flow_violations` | 234 s (section 6.12) | 15 min with the logic bench |
+| `flow.py` | the logic through the stock OpenROAD flow | `flow_setup`, `flow_hold`, `flow_violations` | 219 s (section 6.12) | 15 min with the logic bench |
 
 Four planted faults come with the benches. Each is a patch that `signoff` applies to a copy of the project. `pump_mirror_double` doubles the copies of the pump's V-to-I current and halves their degeneration, so both pump currents double while they stay matched, and the model's bandwidth leaves its row (46.6 / 41.0 MHz at tt and 93.8 / 80.6 MHz at ff, by hand on commit 1edb7e8 of a development branch). `pfd_no_reset_delay` removes the PFD's reset delay, which opens a dead zone that the transfer bench's gain ratio catches. `lock_ignores_q13` drops `q13` from the lock window, and the logic bench then locks a dead pump and an unreachable reference. `flow_wide_rails` gives the routed logic its own power grid with M1 rails four times as wide as the cells' rails, which short the cells' pins and leave detailed-route violations.
 
@@ -716,11 +716,11 @@ In the sign-off run of `.ci/run` on a clean clone of commit 72e440c (AMD EPYC fa
 
 ## 8. Open items
 
-Every row that is not met, and every block of the specification that is not built, is listed in `signoff/pending`, which CI prints. The first-edge timing of the line bench, the CPU time of the benches, the transistor lock with the logic in the deck and the noise bench's own loop gain at ff are open. The lock bench's second transistor run takes it past its CPU budget (section 7). The recovery from a lost reference has been run at tt only, with the band override and the short counts (section 6.10). The mismatch bench measures each seed's own static phase error, and with the regulated pump every seed lies within the row except seed 13 at tt with doubled wire load (-5.02 ps, section 6.6), while the spacing, duty, spur and seed bandwidth rows are met. The PFD on the project's own flip-flop is left out for the DC point of design failure 75. The mismatch bench takes about 3 to 4 times its CPU budget on the slowest machine, and `.ci/run` would take well over its 90 minutes there by the ratios of section 7 (not run there). The production-test monitor, the logic's layout flow and the factors other than 6x are not built.
+Every row that is not met, and every block of the specification that is not built, is listed in `signoff/pending`, which CI prints. The first-edge timing of the line bench, the CPU time of the benches, the transistor lock with the logic in the deck and the noise bench's own loop gain at ff are open. The lock and mismatch benches take them past their CPU budgets, and `.ci/run` would take well over its 90 minutes on the slowest machine by the ratios of section 7 (not run there). The recovery from a lost reference has been run at tt only, with the band override and the short counts (section 6.10). With the transfer deck on the default solver every mismatch seed's static phase error lies within the row at every corner and wire scale (section 6.6). The PFD on the project's own flip-flop is left out for the DC point of design failure 75. The spacing sampler of design failure 80 misses the spacing monitor row, runs by hand only and is not placed in the top level, and the monitor bench's duty checks take about twice the CPU that the plan leaves for the whole monitor. The factors 3x, 2x and 1x were built twice on a development branch (design failure 78). The second attempt met every factor row at tt and the duty row at ss with wire scale 1, but it was not run at the other corners and wire scales, so the cells of this release decode 6x only.
 
 ### 8.1 Rules for the production-test monitor
 
-A second reading of the plan found three faults in the monitor, which is not built yet. Its design must keep to the rules below, and its bench must show each one.
+A second reading of the plan found three faults in the monitor, and its design keeps to the rules below. The duty detector meets the second and third in the sign-off run (section 6.11), with 384 fins a side where 170 left too little margin and a high reference of 6/13 of the sum. The spacing sampler keeps the first, with offset codes 00 at 400 MHz and 11 at 667 MHz, but misses the second (design failure 80).
 
 | rule | reason |
 |---|---|
