@@ -49,9 +49,9 @@ The table gives the main figures of this release. No layout exists on this kit, 
 | routed logic: setup, hold, route violations | at least 0, at least 0, 0 | 0.478 ns, 0.019 ns, 0 | stock OpenROAD flow on ASAP7 cells, slow and fast corners with a 5% derate, sign-off run on commit de5e9e2 |
 | logic bench, reset test | no failure, no unknown output, FAIL held | 0, 0, `cal_fail` held 1000 cycles in every failing case | logic bench, Icarus and cocotb, sign-off run on commit ec14b57 |
 | recovery from a lost reference | relock in the right band | relocked in band 2, 21 cycles after the restart, 40.5 uA mean while stopped with the bias off | `make recovery` by hand on commit cfe1ed6 (the cells of commit 72e440c), tt, band override and short counts |
-| time of `.ci/run` | 90 min on 8 cores, each bench inside its CPU budget | 52 min 04 s and 320.7 CPU-minutes on an AMD EPYC (family 25), about 125 to 170 minutes on the slowest machine seen by the recorded ratios (not run there), missed | `.ci/run` on a clean clone of commit ba9f18b, datasheet section 7 |
+| time of `.ci/run` | 90 min on 8 cores, each bench inside its CPU budget | 79 min 35 s and 405.6 CPU-minutes on an AMD EPYC (family 25), with two ngspice runs of a study beside it for its first 40 minutes and a second `.ci/run` for its last 20, about 170 to 230 minutes on the slowest machine seen by the recorded ratios (not run there), missed | `.ci/run` on a clean clone of commit de5e9e2, datasheet section 7 |
 
-The sign-off run of `.ci/run` on a clean clone of commit 72e440c (8 cores, empty HOME, AMD EPYC family 25) ended SIGNOFF FAIL on one row: the static phase error of mismatch seed 13 at tt and wire scale 2 was -5.02 ps. That row was added to the pending list in the next commit, and `.ci/run` was not run again in full on it. Every other failing row was on the pending list.
+The sign-off run of `.ci/run` on a clean clone of commit de5e9e2 (8 cores, empty HOME, AMD EPYC family 25) ended SIGNOFF FAIL on one bench run: the monitor bench at ff and wire scale 2 stopped after printing its trips, because two of its whole-chain runs shared one folder and one of them read the folder's `.spiceinit` while the other rewrote it, so the duty monitor rows had no value there. Commit 0b77cf4 gives each chain run its own folder and replaces `.spiceinit` whole, and the bench then passed at that corner by hand. Every other row was met or on the pending list, with 39 of 42 specification items passing, and the four planted faults were caught. A second `.ci/run` on a clean clone of commit 0b77cf4 was started but had not ended when this page was written.
 
 The charge pump now sets its own current from `vctrl` through its own V-to-I, with a regulated up source and a down source matched to a servoed replica, so its up and down currents differ by about 1% rms over the mismatch seeds, where the earlier pump's differed by 20%. Each seed's static phase error, measured on transistors inside the mismatch bench, then lies within -2.35 to +3.12 ps at every corner and wire scale, apart from the one seed above, and the spacing, duty and spur rows are met with each seed's own error. The pump's current no longer follows a small bias copy, so the loop bandwidth with the lowest and highest seed pump current stays within 10 to 40 MHz. The delay stages carry twice the current and load of the earlier release, which cut the random part of the spacing figure to 1.27 to 1.54 ps and raised the power in lock to 3.59 mW at tt. A PFD on the project's own flip-flops, with about half the overlap, was built and left out, because together with the new pump the whole IP found no DC point at ff (design failure 75). The sequencer turns the bias off while the reference is lost, so the supply with the reference stopped is 24 to 154 uA at every corner. Every unmet row and every part not yet built is listed in `signoff/pending`.
 

@@ -712,6 +712,8 @@ Four planted faults come with the benches. Each is a patch that `signoff` applie
 
 In the sign-off run of `.ci/run` on a clean clone of commit ba9f18b (AMD EPYC family 25, 8 cores, alone on the machine, 52 min 04 s and 320.7 CPU-minutes in all) the benches took the CPU-seconds below for each corner and wire scale, in the order tt, ss and ff at wire scale 1 and 2: mismatch 1514, 1588, 1311, 1349, 1642 and 1647, lock 662, 629, 628, 619, 759 and 749, line 250, 253, 334, 334, 201 and 200, noise 216, 209, 252, 260, 250 and 251, and model 170, 173, 159, 162, 184 and 181. The planted faults took 462 s. The mismatch bench's rise from 774 to 1112 CPU-seconds is each seed's static error and pump currents, and the model bench's about 18 s is the seeds' pump currents.
 
+In the sign-off run of `.ci/run` on a clean clone of commit de5e9e2 (AMD EPYC family 25, 8 cores, 79 min 35 s and 405.6 CPU-minutes in all, with two ngspice runs of a study beside it for its first 40 minutes and a second `.ci/run` for its last 20) the mismatch bench took 1787, 1813, 1574, 1599, 2087 and 2064 CPU-seconds and the lock bench 726, 729, 672, 659, 841 and 813 in the same order, the monitor bench 117 to 140, the flow 219 and the four planted faults 1224, of which the layout fault's detailed route takes about 10 minutes. The duty detector in the top level adds about 0.02 mW and 2 uA to the whole IP.
+
 In the sign-off run of `.ci/run` on a clean clone of commit 72e440c (AMD EPYC family 25, 8 cores, 59 min 38 s and 348.6 CPU-minutes in all, with a recovery run by hand on one core beside it for its last 10 minutes) the benches took, in the same order: mismatch 1631, 1644, 1400, 1395, 1905 and 1983, lock 689, 673, 610, 614, 786 and 755, line 223, 213, 281, 283, 178 and 180, noise 217, 203, 241, 245, 322 and 321, and model 207, 220, 154, 149, 199 and 189. The kept crossings took 646 s, the missing-reference bench 386 s and the planted faults 629 s. The mismatch bench's line runs take shorter steps on the doubled stages (design failure 76), and its static error needs one transfer transient a seed with the regulated pump, where the earlier pump needed two for 11 to 13 of the 20 seeds.
 
 ## 8. Open items
