@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 import biaslag  # noqa: E402
 import line  # noqa: E402
+import transfer  # noqa: E402
 from model import coldstart, loop, sampler  # noqa: E402
 from model.params import BANDS, LoopParams  # noqa: E402
 from phasemult import pumpseeds, spice  # noqa: E402
@@ -43,6 +44,15 @@ PFD_EDGE = 100e-12
 PFD_START = 0.3e-9
 PFD_PERIOD = 0.8e-9
 PFD_STEPS = (5e-12, 2e-12)  # a run that stops on its step is tried once more at 2 ps
+
+# Pump gain near lock. Each compare's charge moves the next one's by about 4%
+# of the skew step between them, so every skew is run twice and the second
+# compare, which follows its own skew as in a settled loop, is kept. At a 2 ps
+# step a compare scattered by about 0.02 fC, a sixth of the charge at 2 ps.
+GAIN_SKEWS_PS = (-2, 2, -1, 1, 0)
+GAIN_REPEAT = 2
+GAIN_HALF_PS = 2
+GAIN_STEP = 1e-12
 
 
 # ------------------------------------------------------------------------------
@@ -175,6 +185,34 @@ def pump_currents(context, levels):
     """Up and down currents at each level, from the bias block feeding the pump."""
     points = pumpseeds.pump_points(context.child("pump"), "pump", levels)
     return np.array([point.up for point in points]), np.array([point.down for point in points])
+
+
+def pump_gain(context, vctrl, skews=GAIN_SKEWS_PS, half=GAIN_HALF_PS, repeat=GAIN_REPEAT):
+    """Slope of net charge per compare against skew near its zero, in A, with the compares.
+
+    The PFD, pump, bias and filter see tap-like edges at vctrl, as in the
+    transfer bench. The slope is the least-squares line through the last
+    compare of each skew within half ps of the zero, which is where the
+    loop rests.
+    """
+    run = [skew for skew in skews for _ in range(repeat)]
+    charges, _ = transfer.net_charges(context.child("gain"), "gain", vctrl, run,
+                                      max_step=GAIN_STEP)
+    skews = np.asarray(skews, dtype=float)
+    charges = np.asarray(charges, dtype=float)[repeat - 1::repeat]
+    try:
+        zero = transfer.zero_crossing(skews, charges)
+    except transfer.TransferError as error:
+        raise waves.MeasureError(f"pump gain: {error}") from error
+    near = np.abs(skews - zero) <= half + 1e-9
+    if np.count_nonzero(near) < 3 or not skews[near].min() < zero < skews[near].max():
+        raise waves.MeasureError(f"pump gain: zero at {zero:+.2f} ps leaves too few compares "
+                                 f"within {half} ps on either side")
+    slope = np.polyfit(skews[near], charges[near], 1)[0] * 1e-3  # fC/ps to A
+    if not slope > 0:
+        raise waves.MeasureError(f"pump gain: net charge falls with skew near {zero:+.2f} ps")
+    return {"gain": float(slope), "zero_ps": zero, "skews_ps": skews.tolist(),
+            "charges_fc": charges.tolist()}
 
 
 def overlap_deck(vctrl, vdd, max_step=PFD_STEPS[0]):
@@ -362,17 +400,19 @@ def measure(context, freq_hz=F_HIGH, known=None, search_only=False, lag=False):
         step = biaslag.STEP if lock - biaslag.STEP < low else -biaslag.STEP
         bias_tau = biaslag.bias_lag(context.child("biaslag"), lock, band, period, step)["tau"]
 
-    spice.progress("blocks", "pump currents and PFD overlap")
+    spice.progress("blocks", "pump currents, PFD overlap and pump gain near lock")
     pump_levels = [low, lock, high]
     up, dn = pump_currents(context, pump_levels)
     overlap = pfd_overlap(context, lock)
+    near = pump_gain(context, lock)
     c_lf = filter_capacitance(context.netlist.read_text(), context.values)
 
     return LoopParams(corner=context.corner, vlo=low, vhi=high, vctrl_grid=grid, delay=table,
                       i_up=float(up[1]), i_dn=float(dn[1]), overlap=overlap, c_lf=c_lf,
                       pump_vctrl=np.array(pump_levels), pump_up=up, pump_dn=dn,
                       measured=measured, wire_scale=context.values["wire_scale"],
-                      bias_tau=bias_tau)
+                      bias_tau=bias_tau,
+                      pump_gain_ratio=near["gain"] / (0.5 * float(up[1] + dn[1])))
 
 
 # ------------------------------------------------------------------------------
@@ -409,6 +449,8 @@ def figures(params):
             "kdl_ps_per_mv": params.line_gain(lock, band) * 1e9,
             "iup_ua": i_up * 1e6,
             "idn_ua": i_dn * 1e6,
+            "pump_gain_ua": 0.5 * (i_up + i_dn) * params.pump_gain_ratio * 1e6,
+            "pump_gain_ratio": params.pump_gain_ratio,
             "overlap_ps": params.overlap * 1e12,
             "clf_pf": params.c_lf * 1e12,
             "g": loop.gain(params, band, period, lock)}
@@ -465,8 +507,8 @@ def report(params, result):
         print(f"cold_start_us = {value:.4f}")
     print(f"vlo_v = {params.vlo:.4f}")
     print(f"vhi_v = {params.vhi:.4f}")
-    for name in ("band", "vlock_v", "kdl_ps_per_mv", "iup_ua", "idn_ua", "overlap_ps",
-                 "clf_pf", "g"):
+    for name in ("band", "vlock_v", "kdl_ps_per_mv", "iup_ua", "idn_ua", "pump_gain_ua",
+                 "pump_gain_ratio", "overlap_ps", "clf_pf", "g"):
         print(f"{name} = {result[name]:.4g}")
 
 

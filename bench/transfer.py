@@ -62,7 +62,7 @@ def pulses(edges, vdd, period=PERIOD, edge=EDGE):
     return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
 
 
-def deck(vdd, vctrl, skews_ps, mismatch=False, output="transfer.txt"):
+def deck(vdd, vctrl, skews_ps, mismatch=False, output="transfer.txt", max_step=MAX_STEP):
     """Deck text, measured edges and stop time.
 
     With mismatch every own FinFET takes its offset from the header's seed,
@@ -98,11 +98,13 @@ def deck(vdd, vctrl, skews_ps, mismatch=False, output="transfer.txt"):
              "xlf      vctrl preset vhi vdd vss lf",
              "",
              f".ic v(vctrl)={vctrl:.5f} v(xpfd.enable_n)={vdd:.4f} v(charge)=0",
-             f".tran 1p {stop:.5e} 0 {MAX_STEP:.1e}",
+             f".tran 1p {stop:.5e} 0 {max_step:.2e}",
              ".options method=trap abstol=1e-10 vntol=1e-5",
              ".control",
              *(["listing e"] if mismatch else []),
              "run",
+             # steps of under 1e-16 s at a breakpoint need more than the default digits
+             "set numdgt=12",
              f"wrdata {output} v(charge)",
              "echo spice_done",
              ".endc",
@@ -110,9 +112,9 @@ def deck(vdd, vctrl, skews_ps, mismatch=False, output="transfer.txt"):
     return "\n".join(lines), measured, stop
 
 
-def net_charges(context, name, vctrl, skews_ps, mismatch=False):
+def net_charges(context, name, vctrl, skews_ps, mismatch=False, max_step=MAX_STEP):
     """Net charge into vctrl in fC over one compare at each skew, and the run's log."""
-    text, measured, stop = deck(context.vdd, vctrl, skews_ps, mismatch, f"{name}.txt")
+    text, measured, stop = deck(context.vdd, vctrl, skews_ps, mismatch, f"{name}.txt", max_step)
     spice.run(context, name, text)
     log = (context.workdir / f"{name}.log").read_text()
     if "multiple 'option seed" in log.lower():

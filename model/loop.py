@@ -136,9 +136,16 @@ def lock_vctrl(params, band, period):
 
 
 def gain(params, band, period, vctrl):
-    """g = K_dl I_cp / C_lf, with I_cp the mean of the up and down currents."""
+    """g = K_dl I_cp / C_lf near lock.
+
+    I_cp is the slope of net pump charge against skew within a few ps of
+    lock, the mean of the up and down currents times the measured
+    pump_gain_ratio. The time-domain loop keeps the currents alone, because
+    a phase step of tens of ps runs mostly where the slope is the current.
+    """
     i_up, i_dn = params.pump_currents(vctrl)
-    return params.line_gain(vctrl, band) * 0.5 * (i_up + i_dn) / params.c_lf
+    i_cp = 0.5 * (i_up + i_dn) * params.pump_gain_ratio
+    return params.line_gain(vctrl, band) * i_cp / params.c_lf
 
 
 def locked_gain(params, band, period, vctrl, pump_scale=1.0):

@@ -40,6 +40,10 @@ class LoopParams:
 
     # Time constant of the stage bias behind vctrl
     bias_tau: float = 0.0
+
+    # Slope of net pump charge against skew near lock over the mean pump
+    # current, which the PFD's timing lifts above 1 within a few ps of zero
+    pump_gain_ratio: float = 1.0
     wire_scale: float = None
     generated_by: str = None
     curves: list = field(default=None, init=False, repr=False, compare=False)
@@ -49,7 +53,8 @@ class LoopParams:
             value = getattr(self, name)
             if value is not None:
                 setattr(self, name, np.asarray(value, dtype=bool if name == "measured" else float))
-        for name in ("vlo", "vhi", "i_up", "i_dn", "overlap", "c_lf", "bias_tau"):
+        for name in ("vlo", "vhi", "i_up", "i_dn", "overlap", "c_lf", "bias_tau",
+                     "pump_gain_ratio"):
             setattr(self, name, _number(name, getattr(self, name)))
         self.check()
         self.curves = [PchipInterpolator(self.vctrl_grid, row) for row in self.delay]
@@ -82,6 +87,8 @@ class LoopParams:
             raise ParamsError("pump currents and C_lf must be positive, overlap not negative")
         if self.bias_tau < 0:
             raise ParamsError("bias_tau must not be negative")
+        if self.pump_gain_ratio <= 0:
+            raise ParamsError("pump_gain_ratio must be positive")
         pump = (self.pump_vctrl, self.pump_up, self.pump_dn)
         if any(item is not None for item in pump):
             if any(item is None for item in pump):

@@ -230,12 +230,14 @@ def fake_blocks(monkeypatch):
     monkeypatch.setattr(bench, "pump_currents",
                         lambda context, levels: (np.full(3, 39e-6), np.full(3, 39e-6)))
     monkeypatch.setattr(bench, "pfd_overlap", lambda context, vctrl: 60e-12)
+    monkeypatch.setattr(bench, "pump_gain", lambda context, vctrl: {"gain": PUMP_GAIN})
     monkeypatch.setattr(bench, "periodic_share",
                         lambda context, band, vctrl, first_edge: PERIODIC_SHARE)
     return calls
 
 
 PERIODIC_SHARE = 0.96
+PUMP_GAIN = 1.25 * 39e-6
 
 
 def probed_at_vhi(calls):
@@ -395,3 +397,57 @@ def test_failed_seed_fails_the_bench(fake_blocks, monkeypatch):
     monkeypatch.setattr(bench.pumpseeds, "seed_points", seed_points)
     with pytest.raises(bench.spice.SpiceError):
         bench.seed_bandwidths(FakeContext(), params, 2)
+
+
+# ------------------------------------------------------------------------------
+# Pump gain near lock
+# ------------------------------------------------------------------------------
+
+def fake_charges(monkeypatch, charge, record=None):
+    """net_charges of a pump whose charge per compare is charge(skew, previous) in fC."""
+    def net_charges(context, name, vctrl, skews, mismatch=False, max_step=None):
+        if record is not None:
+            record.extend(skews)
+        out, previous = [], 0.0
+        for skew in skews:
+            out.append(charge(skew, previous))
+            previous = skew
+        return np.array(out), ""
+    monkeypatch.setattr(bench.transfer, "net_charges", net_charges)
+
+
+def test_pump_gain_is_the_slope_near_the_zero(monkeypatch):
+    # 48 uA with a third more within 3 ps of a zero at +0.4 ps
+    fake_charges(monkeypatch, lambda skew, previous: 0.064 * (skew - 0.4))
+    result = bench.pump_gain(FakeContext(), 0.3)
+    assert result["gain"] == pytest.approx(64e-6)
+    assert result["zero_ps"] == pytest.approx(0.4)
+
+
+def test_pump_gain_keeps_the_second_compare_of_each_skew(monkeypatch):
+    # Each compare carries 4% of the skew step from the one before it
+    run = []
+    fake_charges(monkeypatch, lambda skew, previous: 0.05 * skew + 0.002 * (previous - skew), run)
+    result = bench.pump_gain(FakeContext(), 0.3)
+    assert run == [skew for skew in bench.GAIN_SKEWS_PS for _ in range(bench.GAIN_REPEAT)]
+    assert result["gain"] == pytest.approx(50e-6)
+
+
+def test_pump_gain_without_a_zero_near_its_compares_fails(monkeypatch):
+    fake_charges(monkeypatch, lambda skew, previous: 0.05 * (skew + 2.3))
+    with pytest.raises(measure.MeasureError):
+        bench.pump_gain(FakeContext(), 0.3)
+    fake_charges(monkeypatch, lambda skew, previous: 0.05 * (skew - 5))
+    with pytest.raises(measure.MeasureError):
+        bench.pump_gain(FakeContext(), 0.3)
+
+
+def test_pump_gain_sets_the_small_signal_gain(fake_blocks):
+    params = bench.measure(FakeContext(), 667e6, search_only=True)
+    assert params.pump_gain_ratio == pytest.approx(1.25)
+    result = bench.figures(params)
+    assert result["pump_gain_ua"] == pytest.approx(48.75)
+    plain = LoopParams.from_dict({**params.to_dict(), "pump_gain_ratio": 1.0})
+    band, lock = result["band"], result["vlock_v"]
+    assert loop.gain(params, band, PERIOD, lock) == pytest.approx(
+        1.25 * loop.gain(plain, band, PERIOD, lock))
