@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * Filter
 * ------------------------------------------------------------------------------
-Clf          vctrl       vss         {0.92p*cspread}                 $ centres the loop gain of the slow cold and fast hot crossings
+Clf          vctrl       vss         {1.12p*cspread}                 $ centres the small-signal loop gain of ss and ff
 
 * ------------------------------------------------------------------------------
 * Preset switch
