@@ -659,3 +659,9 @@ V-to-I's loop and the tap sampler's hold were found sound.
        the cells for the DC point of design failure 75, so the PFD keeps
        the kit cells.
      - Sampler bench, with the same figures before and after.
+   * - W6
+     - Near lock the pump charge rises with skew 1.15 to 1.25 times as
+       fast as the DC current gives, so the bandwidth at ff was 49 MHz.
+     - Fails bandwidth
+     - Gain from the charge slope, 1.12 pF filter (design failure 81).
+     - Model bench ``bw_mhz`` at every corner.

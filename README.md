@@ -35,8 +35,9 @@ The table gives the main figures of this release. No layout exists on this kit, 
 | static phase error of every mismatch seed | within 4 ps | -1.57 to +1.73 ps at tt, -2.35 to +3.12 ps at ss, -0.81 to +1.64 ps at ff, every seed at both wire scales | mismatch bench, zero of each seed's pump charge, sign-off run on commit de5e9e2, transistors |
 | output edges in ten periods | 60 | 60 at every corner, on periods within 8 ps of lock | lock bench long transistor run, sign-off run on commit 72e440c |
 | power in lock | at most 16 mW | 3.59 mW at tt | lock bench long transistor run, sign-off run on commit 72e440c |
-| loop bandwidth at both ends of the band | 10 to 40 MHz | 19.4 to 20.9 at tt, 10.7 to 11.9 at ss, 34.6 to 36.1 at ff | model bench, sign-off run on commit 72e440c, model with transistor block decks |
-| loop bandwidth with the lowest and highest seed pump current | 10 to 40 MHz | 18.9 to 21.8 at tt, 10.4 to 12.4 at ss, 33.5 to 37.8 at ff | model bench with seed DC points, sign-off run on commit 72e440c |
+| loop bandwidth at both ends of the band | 10 to 40 MHz | 19.3 to 21.2 at tt, 10.8 to 12.3 at ss, 33.5 to 36.2 at ff, 38.5 at the ff lock point | model bench by hand on commit f75f5c6, model with transistor block decks and the pump gain near lock |
+| loop bandwidth with the lowest and highest seed pump current | 10 to 40 MHz | 18.9 to 22.2 at tt, 10.6 to 12.9 at ss, 32.5 to 37.9 at ff | model bench with seed DC points, by hand on commit f75f5c6 |
+| loop bandwidth at the seven crossings of the ranges | 10 to 40 MHz | 11.5 to 35.7, seed pump currents included | model bench by hand on commit f75f5c6, wire scale 2 |
 | model against transistors | within 20% | 6.7 to 6.9% at tt, 4.3 to 4.6% at ss, 13.1 to 13.3% at ff | lock bench step run, sign-off run on commit 72e440c |
 | missing reference: detection, supply | 10 to 30 ns, at most 1000 uA | 17.1 and 17.2 ns, 216 and 226 uA at tt with the bias turning off | missing-reference bench with the logic in the deck, sign-off run on commit 72e440c, transistors |
 | supply with the reference stopped, every corner | at most 1000 uA | 29.5 uA at tt, 154.1 uA at ss, 24.0 uA at ff | lock bench standby run, sign-off run on commit 72e440c, transistors |
@@ -53,7 +54,7 @@ The table gives the main figures of this release. No layout exists on this kit, 
 
 The sign-off run of `.ci/run` on a clean clone of commit de5e9e2 (8 cores, empty HOME, AMD EPYC family 25) ended SIGNOFF FAIL on one bench run: the monitor bench at ff and wire scale 2 stopped after printing its trips, because two of its whole-chain runs shared one folder and one of them read the folder's `.spiceinit` while the other rewrote it, so the duty monitor rows had no value there. Commit 0b77cf4 gives each chain run its own folder and replaces `.spiceinit` whole, and the bench then passed at that corner by hand. Every other row was met or on the pending list, with 39 of 42 specification items passing, and the four planted faults were caught. A second `.ci/run` on a clean clone of commit 0b77cf4 was started but had not ended when this page was written.
 
-The charge pump now sets its own current from `vctrl` through its own V-to-I, with a regulated up source and a down source matched to a servoed replica, so its up and down currents differ by about 1% rms over the mismatch seeds, where the earlier pump's differed by 20%. Each seed's static phase error, measured on transistors inside the mismatch bench, then lies within -2.35 to +3.12 ps at every corner and wire scale, apart from the one seed above, and the spacing, duty and spur rows are met with each seed's own error. The pump's current no longer follows a small bias copy, so the loop bandwidth with the lowest and highest seed pump current stays within 10 to 40 MHz. The delay stages carry twice the current and load of the earlier release, which cut the random part of the spacing figure to 1.27 to 1.54 ps and raised the power in lock to 3.59 mW at tt. A PFD on the project's own flip-flops, with about half the overlap, was built and left out, because together with the new pump the whole IP found no DC point at ff (design failure 75). The sequencer turns the bias off while the reference is lost, so the supply with the reference stopped is 24 to 154 uA at every corner. Every unmet row and every part not yet built is listed in `signoff/pending`.
+The charge pump now sets its own current from `vctrl` through its own V-to-I, with a regulated up source and a down source matched to a servoed replica, so its up and down currents differ by about 1% rms over the mismatch seeds, where the earlier pump's differed by 20%. Each seed's static phase error, measured on transistors inside the mismatch bench, then lies within -2.35 to +3.12 ps at every corner and wire scale, apart from the one seed above, and the spacing, duty and spur rows are met with each seed's own error. The pump's current no longer follows a small bias copy, so the loop bandwidth with the lowest and highest seed pump current stays within 10 to 40 MHz. Near lock the PFD and pump deliver 1.15 to 1.26 times the charge a picosecond that the DC pump current gives, so the model takes its small-signal gain from that slope, and the loop filter is 1.12 pF (design failure 81). The delay stages carry twice the current and load of the earlier release, which cut the random part of the spacing figure to 1.27 to 1.54 ps and raised the power in lock to 3.59 mW at tt. A PFD on the project's own flip-flops, with about half the overlap, was built and left out, because together with the new pump the whole IP found no DC point at ff (design failure 75). The sequencer turns the bias off while the reference is lost, so the supply with the reference stopped is 24 to 154 uA at every corner. Every unmet row and every part not yet built is listed in `signoff/pending`.
 
 ## Tools
 

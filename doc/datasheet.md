@@ -331,29 +331,31 @@ The table was taken on the earlier cells, with the pump on the bias block's copy
 
 ### 6.2 Model
 
-The model takes its parameters from block decks at the corner. The band search simulates only the bands at `vhi` that it needs. It starts at band 2, predicts the band whose line crosses the reference period from the nearly equal step of delay from band to band, and stops at a band that reads short next to one that reads long. The model bench searches at 667 and 400 MHz, and the lock bench at 667 MHz alone. The bands between and beyond those simulated are interpolated in band index and take the selected band's curve shape. The selected band's curve is read at four points from `vlo` to `vhi` and scaled by one periodic run at `vhi` (section 4.1 and design failure 36), and the pump currents, the PFD overlap and `C_lf` follow. For the lock bench the stage bias lag is measured too, as the time constant with which the line delay follows a 5 mV step of `vctrl` on a running line. The bandwidth is taken at 667 MHz at both ends of the selected band, for a part that locks there. A shift of process, supply, temperature or bias mismatch scales the whole delay curve, so such a part has its line one period long at that end, and its gain is `K_dl(v) T / T_line(v) I_cp(v) / C_lf` rather than the nominal curve's `K_dl(v) I_cp(v) / C_lf`. The bandwidth at the lock point (`bw_lock_mhz`) is printed beside them. The bandwidth leaves the bias lag out, and the lock bench holds the bias pole at least four times above the widest of the three (`bias_pole_ratio`).
+The model takes its parameters from block decks at the corner. The band search simulates only the bands at `vhi` that it needs. It starts at band 2, predicts the band whose line crosses the reference period from the nearly equal step of delay from band to band, and stops at a band that reads short next to one that reads long. The model bench searches at 667 and 400 MHz, and the lock bench at 667 MHz alone. The bands between and beyond those simulated are interpolated in band index and take the selected band's curve shape. The selected band's curve is read at four points from `vlo` to `vhi` and scaled by one periodic run at `vhi` (section 4.1 and design failure 36), and the pump currents, the PFD overlap, the pump gain near lock and `C_lf` follow. For the lock bench the stage bias lag is measured too, as the time constant with which the line delay follows a 5 mV step of `vctrl` on a running line.
 
-The table gives the model bench and the lock bench's bias figures in the sign-off run of `.ci/run` on a clean clone of commit 72e440c (parameters from transistor block decks, bandwidth and cold start from the model, wire scale 1; wire scale 2 within 0.01 MHz and 1 mV, apart from the PFD overlap). The seed rows take the lowest and the highest mean pump current of the 20 mismatch seeds at each band end, from DC points of the bias block and pump.
+The loop rests within a picosecond or two of zero skew, where the PFD and pump deliver more charge a picosecond than the DC pump current (design failure 81). The bench therefore runs the transfer deck of section 6.1 at the lock `vctrl`, with skews of -2 to +2 ps in 1 ps steps, each twice so that the kept compare follows one of its own skew, and takes the pump gain as the least-squares slope of net charge per compare within 2 ps of its zero. Its ratio to the mean DC current (`pump_gain_ratio`) scales the small-signal gain over the whole window. The time-domain loop of the cold start and the lock bench's step keeps the DC currents, because a step of tens of ps runs mostly where the slope is the DC current.
 
-| figure | limit | tt | ss | ff | tt, wire scale 2 | ff |
+The bandwidth is taken at 667 MHz at both ends of the selected band, for a part that locks there. A shift of process, supply, temperature or bias mismatch scales the whole delay curve, so such a part has its line one period long at that end, and its gain is `K_dl(v) T / T_line(v) I_cp(v) / C_lf` rather than the nominal curve's `K_dl(v) I_cp(v) / C_lf`, with `I_cp` the pump gain near lock. The bandwidth at the lock point (`bw_lock_mhz`) is printed beside them. The bandwidth leaves the bias lag out, and the lock bench holds the bias pole at least four times above the widest of the three (`bias_pole_ratio`).
+
+The table gives the model bench at wire scale 1, by hand on commit f75f5c6 (Intel Xeon at 2.60 GHz, parameters from transistor block decks, bandwidth and cold start from the model), and the lock bench's bias figures from the sign-off run of commit 72e440c. Wire scale 2 lies within 0.4 MHz of it at tt and ss and within 1.4 MHz at ff. The seed rows take the lowest and the highest mean pump current of the 20 mismatch seeds at each band end, from DC points of the bias block and pump.
+
+| figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| bandwidth at `vlo` / `vhi` | 10 to 40 MHz | 20.90 / 19.37 MHz | 11.91 / 10.65 MHz | 36.12 / 34.56 MHz |
-| bandwidth with the lowest and highest seed pump current | 10 to 40 MHz | 18.94 to 21.83 MHz | 10.42 to 12.45 MHz | 33.48 to 37.80 MHz |
-| bandwidth at the lock point | | 21.94 MHz | 11.44 MHz | 38.35 MHz |
+| bandwidth at `vlo` / `vhi` | 10 to 40 MHz | 21.22 / 19.67 MHz | 12.30 / 11.00 MHz | 36.23 / 34.67 MHz |
+| bandwidth with the lowest and highest seed pump current | 10 to 40 MHz | 19.23 to 22.16 MHz | 10.76 to 12.86 MHz | 33.59 to 37.93 MHz |
+| bandwidth at the lock point | | 22.28 MHz | 11.82 MHz | 38.48 MHz |
 | band at 667 MHz, lock `vctrl` | | 2, 0.2861 V | 0, 0.2441 V | 4, 0.2782 V |
-| loop gain a cycle at lock | | 0.186 | 0.102 | 0.301 |
+| loop gain a cycle at lock | | 0.189 | 0.105 | 0.301 |
 | line gain at lock | | 4.97 ps/mV | 4.60 ps/mV | 5.28 ps/mV |
 | pump current up / down | | 34.44 / 34.41 uA | 24.49 / 24.47 uA | 41.87 / 41.84 uA |
+| pump gain near lock, ratio to the DC current | | 42.49 uA, 1.234 | 30.72 uA, 1.255 | 51.10 uA, 1.221 |
 | PFD overlap, wire scale 1 / 2 | | 59.8 / 65.3 ps | 86.8 / 94.8 ps | 43.3 / 46.3 ps |
-| `C_lf` | | 0.92 pF | 1.104 pF | 0.736 pF |
+| `C_lf` | | 1.12 pF | 1.344 pF | 0.896 pF |
 | bias lag (lock bench) | | 0.74 ns | 1.52 ns | 0.38 ns |
-| bias pole over the widest bandwidth (lock bench) | at least 4 | 9.81 | 8.79 | 11.03 |
-| cold start at 400 / 667 MHz | at most 3 us (stretch) | 1.25 / 0.54 us | 0.90 / 0.40 us | 1.37 / 0.68 us |
-| CPU time, wire scale 1 / 2 | 6 min | 207 / 220 s | 154 / 149 s | 199 / 189 s |
+| cold start at 400 / 667 MHz | at most 3 us (stretch) | 1.25 / 0.54 us | 0.91 / 0.40 us | 1.38 / 0.68 us |
+| CPU time, wire scale 1 / 2 | 1.5 min | 347 / 349 s | 285 / 281 s | 329 / 327 s |
 
-With the V-to-I's current exactly `vctrl / R`, the gain a cycle is near `alpha (1 - T0 / T) / (R C_lf f_ref)` across the band, where alpha is the pump current over the stage current, set by the ratio of the bias block's R to the pump's own 8.3 kohm, and T0 the line's intrinsic delay, so the bandwidth hardly moves from one end of a band to the other. What is left is the spread of R and `C_lf` (1.44:1 against 0.64:1) and of T0 over process, supply and temperature: 10.57 to 39.16 MHz over the corners and crossings, lock points included (section 6.8), against the row's 4:1. The 0.92 pF filter centres that spread (design failure 57). The `pump_mirror_double` fault doubles the pump current, and the row then fails.
-
-The corrected gain changes the old figures too. On the cells before the V-to-I was redesigned (model bench by hand on the cells of commit e246907, wire scale 1), it gave 7.16 / 9.84 MHz at ss with 12.74 MHz at the lock point, and 29.70 / 31.28 MHz at ff, where the uncorrected gain had given 9.3 / 8.6 and 41.5 / 25.5 MHz. The miss at ss came from the old V-to-I, whose floor current sat inside the window and flattened `dI / dvctrl` at `vlo` (design review V1). Three attempts at the row were recorded against the uncorrected figure (design failure 42): an analysis of `C_lf` and the pump ratio, a pump bias with a current sink set by device strength, and a switched-capacitor pump reference clocked by the reference. None was taken, and none is needed with the new V-to-I.
+With the V-to-I's current exactly `vctrl / R`, the gain a cycle is near `alpha (1 - T0 / T) / (R C_lf f_ref)` across the band, where alpha is the pump current over the stage current, set by the ratio of the bias block's R to the pump's own 8.3 kohm, and T0 the line's intrinsic delay, so the bandwidth hardly moves from one end of a band to the other. What is left is the spread of R and `C_lf` (1.44:1 against 0.64:1) and of T0 over process, supply and temperature. With the pump gain near lock it spans 10.61 MHz (ss, wire scale 2, lowest seed current at `vhi`) to 38.48 MHz (ff, lock point) over the corners, seeds and crossings (section 6.8), 3.6:1 against the row's 4:1. The nominal ss and ff corners bound it, and the 1.12 pF filter centres them. At the 0.92 pF of the earlier release the same measurement gave 42.4 to 48.9 MHz at ff, past the row (model bench by hand on commit 7ac5f31). The `pump_mirror_double` fault doubles the pump current, and the row then fails.
 
 ### 6.3 Closed loop
 
@@ -557,17 +559,17 @@ The bias generator's noise still dominates, and the estimate sits a factor of fi
 | ff_hot_high | ff | 0.735 V | 125 C | 0.8 |
 | ff_hot_slow_rc | ff | 0.735 V | 125 C | 1.2 |
 
-The table gives the judged figures of the crossing run on commit c4c12de, on the earlier cells (the pump on the bias block's copy, stages at half the current), and the full crossing run was not repeated on the cells of this release (transistors, and the model where named). Every row was met at every crossing. The lock bench is not a block bench and was left out, and so was the whole-IP missing-reference bench, whose detector runs alone here.
+The table gives the judged figures of the crossing run on commit c4c12de, on the earlier cells (the pump on the bias block's copy, stages at half the current), and the full crossing run was not repeated on the cells of this release (transistors). The loop bandwidth at the crossings is given further below for the cells of this release. Every row was met at every crossing. The lock bench is not a block bench and was left out, and so was the whole-IP missing-reference bench, whose detector runs alone here.
 
-| crossing | fmin, fmax, overlap (line) | bandwidth at `vlo` / `vhi`, at the lock point (model) | band, lock `vctrl` | random jitter |
-|---|---|---|---|---|
-| ss_cold | 128.1 MHz, 833.7 MHz, 34.43% | 11.26 / 10.57 MHz, 11.59 MHz | 0, 0.2368 V | 0.704 ps |
-| ff_hot | 255.7 MHz, 1478.5 MHz, 32.18% | 33.69 / 31.87 MHz, 33.49 MHz | 3, 0.2543 V | 0.695 ps |
-| ss_fast_rc | 240.7 MHz, 1229.5 MHz, 14.71% | 23.46 / 13.43 MHz, 20.65 MHz | 2, 0.2237 V | 0.638 ps |
-| ff_slow_rc | 126.9 MHz, 934.7 MHz, 44.28% | 15.56 / 16.94 MHz, 18.67 MHz | 1, 0.3174 V | 0.721 ps |
-| ss_cold_high | 129.9 MHz, 887.3 MHz, 37.26% | 13.69 / 12.80 MHz, 14.45 MHz | 1, 0.3222 V | 0.586 ps |
-| ff_hot_high | 259.3 MHz, 1547.0 MHz, 35.21% | 36.84 / 35.83 MHz, 39.16 MHz | 4, 0.3256 V | 0.544 ps |
-| ff_hot_slow_rc | 123.5 MHz, 899.9 MHz, 41.91% | 17.16 / 19.02 MHz, 19.90 MHz | 1, 0.3360 V | 0.779 ps |
+| crossing | fmin, fmax, overlap (line) | random jitter |
+|---|---|---|
+| ss_cold | 128.1 MHz, 833.7 MHz, 34.43% | 0.704 ps |
+| ff_hot | 255.7 MHz, 1478.5 MHz, 32.18% | 0.695 ps |
+| ss_fast_rc | 240.7 MHz, 1229.5 MHz, 14.71% | 0.638 ps |
+| ff_slow_rc | 126.9 MHz, 934.7 MHz, 44.28% | 0.721 ps |
+| ss_cold_high | 129.9 MHz, 887.3 MHz, 37.26% | 0.586 ps |
+| ff_hot_high | 259.3 MHz, 1547.0 MHz, 35.21% | 0.544 ps |
+| ff_hot_slow_rc | 123.5 MHz, 899.9 MHz, 41.91% | 0.779 ps |
 
 The block rows were met at every crossing with the margins below (same run).
 
@@ -581,7 +583,19 @@ The block rows were met at every crossing with the margins below (same run).
 | detection of a missing reference (detector alone) | 10 to 30 ns | 11.2 to 26.0 ns |
 | nominal duty (combiner bench) | 47 to 53% | 50.01 to 50.39% |
 
-The band overlap is least at ss, 0.665 V, 125 C with passives at 0.8 (14.71%), where the line's intrinsic delay is a large share and the bias copies leave saturation at `vhi`, so the stage current there falls 15 to 18% short of `vctrl / R` (design failure 55). The loop bandwidth spans 10.57 MHz (ss_cold, `vhi`) to 36.84 MHz (ff_hot_high, `vlo`) at the band ends, and the lock point at ff_hot_high reaches 39.16 MHz, inside the row but with 0.8 MHz to spare, because the gain spread over the crossings is 3.7:1 against the row's 4:1. The zero of the pump charge at ff_hot_slow_rc (0.97 ps) has the least margin of the block rows. The three crossings that bound these rows (the line at ss_fast_rc, the model at ss_cold and at ff_hot_high) are kept as rows of the sign-off configuration, run by `crossings.py kept` in every sign-off run. In the sign-off run of commit 72e440c, on the regulated pump and the doubled stages, they gave 244.4 to 1259.8 MHz with 14.43% of band overlap at ss_fast_rc, 13.51 / 11.71 MHz at ss_cold and 34.42 / 31.93 MHz at ff_hot_high, and 11.37 to 14.12 MHz and 31.19 to 36.05 MHz with the lowest and highest seed pump current. On the kit flip-flops the tap sampler instant lay within 21 ps of tap 0 at every crossing (20.8 ps falling at ss_fast_rc). The sampler of commit 8bc4f0f lies between -5.8 and +7.5 ps at every crossing (`crossings.py --bench sampler` by hand), and within 12.5 ps at every corner with doubled wire load.
+The band overlap is least at ss, 0.665 V, 125 C with passives at 0.8 (14.71%), where the line's intrinsic delay is a large share and the bias copies leave saturation at `vhi`, so the stage current there falls 15 to 18% short of `vctrl / R` (design failure 55). The zero of the pump charge at ff_hot_slow_rc (0.97 ps) has the least margin of the block rows. The three crossings that bound these rows (the line at ss_fast_rc, the model at ss_cold and at ff_hot_high) are kept as rows of the sign-off configuration, run by `crossings.py kept` in every sign-off run. In the sign-off run of commit 72e440c, on the regulated pump and the doubled stages, the line at ss_fast_rc gave 244.4 to 1259.8 MHz with 14.43% of band overlap. On the kit flip-flops the tap sampler instant lay within 21 ps of tap 0 at every crossing (20.8 ps falling at ss_fast_rc). The sampler of commit 8bc4f0f lies between -5.8 and +7.5 ps at every crossing (`crossings.py --bench sampler` by hand), and within 12.5 ps at every corner with doubled wire load.
+
+The model bench with the pump gain near lock and the 1.12 pF filter gave the bandwidths below at every crossing (`crossings.py --bench model` by hand on commit f75f5c6, wire scale 2). Every value lies inside the row, and inside the span of the nominal ss and ff corners (section 6.2).
+
+| crossing | band, lock `vctrl` | pump gain ratio | bandwidth at `vlo` / `vhi` | at the lock point | lowest and highest seed pump current |
+|---|---|---|---|---|---|
+| ss_cold | 1, 0.2999 V | 1.226 | 13.62 / 11.80 MHz | 13.00 MHz | 11.46 to 14.23 MHz |
+| ff_hot | 4, 0.2968 V | 1.223 | 33.08 / 30.17 MHz | 33.13 MHz | 29.42 to 34.80 MHz |
+| ss_fast_rc | 2, 0.2162 V | 1.158 | 24.38 / 14.64 MHz | 22.39 MHz | 14.33 to 25.55 MHz |
+| ff_slow_rc | 1, 0.3078 V | 1.231 | 15.62 / 16.42 MHz | 18.16 MHz | 15.02 to 16.81 MHz |
+| ss_cold_high | 1, 0.3136 V | 1.201 | 14.14 / 12.59 MHz | 14.60 MHz | 12.29 to 14.71 MHz |
+| ff_hot_high | 4, 0.3152 V | 1.208 | 34.09 / 31.63 MHz | 35.73 MHz | 30.90 to 35.70 MHz |
+| ff_hot_slow_rc | 1, 0.3224 V | 1.156 | 14.52 / 15.44 MHz | 16.78 MHz | 13.93 to 15.81 MHz |
 
 The run before the V-to-I was redesigned, on the cells of commit ce87be4, missed the band overlap at ff_hot (9.48%), ff_hot_high (2.95%) and ff_hot_slow_rc (-9.19%, a gap that held 667 MHz), and the loop bandwidth at ss_cold (7.84 MHz) and ss_fast_rc (52.4 MHz, band-end gain not yet corrected) (design failure 51).
 

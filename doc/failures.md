@@ -322,3 +322,7 @@ The first duty detector shared one comparator between the two checks through tra
 ## 80. Spacing sampler, attempt 1
 
 The first spacing sampler (`cells/spacemon.sp`) selects phases k and k+1 through NAND gates onto two paths, shapes each with four parallel delay stages on the line's bias and band, delays path a through a replica of four more stages with offset banks, and decides with a cross-coupled arbiter and a flag register. A replica driven straight from a sharp phase edge ran 4.4 to 9.3% of a stage fast, so each path now has its own shaping stage. With phase k+1 in another position of the select stack than phase k, pairs differed by up to 4 ps, and each path now takes its phase through the same merge position. The offset banks copy a share of a stage node's switched capacitors but not its fixed load of about 42 fF, so in band 0 at ss the offset fell to 6.7 ps and 4 of 8 seeds tripped below 6 ps at 667 MHz. Four parallel stages left 1.43 ps rms of random offset at 400 MHz, and 7 of 20 seeds tripped above 10 ps at tt (bench by hand on commit a0ac350 of a development branch). Sixteen parallel stages, or a trim against the mean spacing (the twelve spacings sum to one period), would be needed. The sampler also drew 2.75 mW while a pair was selected at tt against 0.2 mW in the plan, and its bench took 2720 CPU-seconds at tt, so it runs by hand only and is not placed in the top level.
+
+## 81. Loop gain near lock above the DC pump current
+
+The model took the pump gain from the DC currents with one switch on, and at ff its bandwidth of 36.1 / 34.6 MHz at the band ends and 38.4 MHz at the lock point sat inside the row. Near zero skew the PFD and pump deliver more charge a picosecond than the DC current, so the loop that rests there runs faster. In the transfer deck at ff, 0.3207 V and wire scale 1 (by hand on commit fd6167a, 0.5 ps step), the width of the up pulse less that of the dn pulse grew 1.30 ps for each ps of skew within 2 ps of zero and 1.04 ps beyond 6 ps. The pulse of the edge that arrives second starts about 0.7 ps later and ends about 1.3 ps earlier, against the first, at 20 ps of skew than at zero skew, and within a few ps of zero the two edges share that penalty, so the width difference grows faster than the skew. The second flip-flop output rises while both clear gates switch and the first rises alone, which is the likely cause, but no run has isolated it. The model bench now takes the slope of net charge per compare within 2 ps of the zero at the lock `vctrl` and scales the small-signal gain by its ratio to the DC current, 1.15 to 1.25 over the corners and crossings. At 0.92 pF the bandwidth at ff then rose to 48.9 MHz at the lock point (model bench by hand on commit 7ac5f31), so the filter capacitor is 1.12 pF, which centres the nominal ss and ff corners, the widest pair, in the row. Each compare's charge also moves the next one's by about 4% of the skew step between them, so the bench runs every skew twice and keeps the second compare. Removing the penalty would need the clear gates behind buffers of their own, which lengthen the reset loop at ss, and the PFD's DC point with the regulated pump was not found at ff when it last changed (entry 75), so the PFD is unchanged.
