@@ -660,7 +660,7 @@ V-to-I's loop and the tap sampler's hold were found sound.
        the kit cells.
      - Sampler bench, with the same figures before and after.
    * - W6
-     - Near lock the pump charge rises with skew 1.15 to 1.25 times as
+     - Near lock the pump charge rises with skew 1.15 to 1.26 times as
        fast as the DC current gives, so the bandwidth at ff was 49 MHz.
      - Fails bandwidth
      - Gain from the charge slope, 1.12 pF filter (design failure 81).
