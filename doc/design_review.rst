@@ -423,8 +423,8 @@ that covers it.
      - A part that locks at a band end has its whole curve scaled, so the
        band-end gain is ``K_dl(v) T / T_line(v) I_cp(v) / C_lf``. The
        bandwidth at the lock point is printed as ``bw_lock_mhz``. The V-to-I
-       was redesigned (V5), and the loop filter cut to 0.92 pF to centre
-       the gain spread of the crossings.
+       was redesigned (V5), and the loop filter set to centre the gain
+       spread (0.92 pF then, 1.12 pF since W6).
      - Model bench ``bw_mhz`` at both band ends at every corner and wire
        scale (``loop_bandwidth`` row), with the ``pump_mirror_double``
        fault. Unit tests with a curve where the correction halves and

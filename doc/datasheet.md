@@ -19,7 +19,7 @@ The IP is built from the cells below. Every cell is one hand-written subcircuit 
 | bias generator | `bias.sp` | regulated V-to-I, stage diodes and the pump's amplifier bias fed from one master, switched control window |
 | PFD | `pfd.sp` | two kit flip-flops with delayed reset and gated outputs, enable retimed by tap 0 |
 | charge pump | `cp.sp` | current steering at `vctrl` / 8.3 kohm from its own V-to-I, regulated up source, down source matched to a replica held at `vctrl` by a servo |
-| loop filter | `lf.sp` | one 0.92 pF capacitor and the preset switch to `vhi` |
+| loop filter | `lf.sp` | one 1.12 pF capacitor and the preset switch to `vhi` |
 | reference detector | `refdet.sp` | asserts `ref_lost` when no reference edge has come for about 17 ns, and holds `x` |
 | tap buffer | `tapbuf.sp` | `ph` and `phb` with matched delay |
 | phase select | `phsel.sp` | routes for the 6x windows and matching dummy loads |
@@ -403,7 +403,7 @@ The lock bench was run by hand at both ends of the reference range at ss and ff,
 | CPU of the step run, 15 periods | | 356 s | 339 s | 518 s | 443 s | 654 s |
 | CPU of the long run, 14 periods | | 329 s | 324 s | 494 s | 390 s | 706 s |
 
-At ff the step run itself reaches the rest point, and the long run passes it by a fraction of a picosecond with the bias lag, so both runs hold compares on each side and the nearest compares of each sign both lie short of one period. At 400 MHz the step of 3% of the period is 72 to 74 ps. The same bench on commit 81cf268, with the kit flip-flops in the tap sampler, gave 0.00 ps at tt and 0.16 ps at ss, and took 614 to 689 CPU-seconds for the step run there. `doc/lock_tt.png` is drawn by the lock figure of `doc/plots.py` from the tt run of this table.
+At ff the step run itself reaches the rest point, and the long run passes it by a fraction of a picosecond with the bias lag, so both runs hold compares on each side and the nearest compares of each sign both lie short of one period. At 400 MHz the step of 3% of the period is 72 to 74 ps. The same bench on commit 81cf268, with the kit flip-flops in the tap sampler, gave 0.00 ps at tt and 0.16 ps at ss, and took 614 to 689 CPU-seconds for the step run there. `doc/lock_tt.png` is drawn by the lock figure of `doc/plots.py` from the lock bench at tt by hand on commit f75f5c6, with the 1.12 pF filter (static error -0.14 ps, 60 edges, 3.59 mW).
 
 `signoff sim` of the lock bench at ss on commit a8eb39e met every lock row at wire scales 1 and 2, with a static error of 0.16 and 0.01 ps and long runs of 570 and 535 CPU-seconds. With the long run placed from the step run's first sample instead (commit b214fcf), it started 2.80 ps long at tt and 5.70 ps at ss, and the zero came out at 0.21 ps and 0.20 ps. The figure therefore moves by about 0.2 ps with the compares that the fit takes, and near zero at ff the charge of single compares does not follow the skew monotonically, so the figure there carries about 0.3 ps of spread. The charge per compare is not a straight line of skew. Within a picosecond of the zero at tt it rises by 65 to 85 uV a picosecond, against about 43 over the step, so a line through the step run alone puts the zero late.
 
@@ -421,21 +421,24 @@ The detector alone trips 17.1 ns (tt), 25.2 ns (ss) and 10.9 ns (ff) after the l
 
 ### 6.5 Sign-off run
 
-The sign-off run of `.ci/run` on a clean clone of commit 72e440c (AMD EPYC family 25, 8 cores, empty HOME), on the regulated pump and the doubled stages of this release, gave the lock figures below. Every transistor run finished on its first setting. The bias lag deck at ff and wire scale 1 found no DC point under KLU and ran again on the default solver (design failure 74).
+The sign-off run of `.ci/run` on a clean clone of commit aedd0a9 (Intel Xeon at 2.60 GHz, 8 cores, empty HOME), on the cells of this release with the 1.12 pF filter, gave the lock figures below. Every transistor run finished on its first setting. The machine also carried three of the datasheet's runs by hand for the lock bench's whole time, so its CPU figures are upper ones.
 
 | figure | limit | tt, wire scale 1 / 2 | ss, wire scale 1 / 2 | ff, wire scale 1 / 2 |
 |---|---|---|---|---|
-| lock flag of the settling run | asserted and held | cycle 364, held | cycle 273, held | cycle 460, held |
+| lock flag of the settling run | asserted and held | cycle 364, held | cycle 275, held | cycle 460, held |
 | lock `vctrl` of the settling run | | 0.2861 / 0.2865 V | 0.2441 / 0.2444 V | 0.2782 / 0.2785 V |
-| static phase error, zero of the pump charge | at most 4 ps | -0.15 / -0.32 ps | -0.21 / -0.33 ps | +0.01 / +0.10 ps |
+| static phase error, zero of the pump charge | at most 4 ps | -0.14 / -0.37 ps | -0.29 / -0.40 ps | +0.19 / -0.10 ps |
 | locked | 1 | 1 / 1 | 1 / 1 | 1 / 1 |
 | output edges in the long run's last ten periods | 60 | 60 / 60 | 60 / 60 | 60 / 60 |
-| power over the same periods | at most 16 mW (tt) | 3.59 / 3.60 mW | 2.45 / 2.46 mW | 4.68 / 4.69 mW |
-| model against transistors, step run | at most 20% | 6.9 / 6.7% | 4.6 / 4.3% | 13.3 / 13.1% |
-| supply at the DC point, bias on, `vctrl` at `vhi` | | 1552 uA | 1352 uA | 2037 uA |
-| supply with the reference stopped, bias off | at most 1000 uA | 29.5 / 29.6 uA | 154.1 uA | 24.0 uA |
-| CPU of the block decks, step run and long run | | 169, 223, 225 / 177, 206, 225 s | 125, 212, 217 / 130, 209, 220 s | 167, 291, 254 / 165, 272, 247 s |
-| CPU of the whole bench | at most 18 min (slowest machine) | 689 / 673 s | 610 / 614 s | 786 / 755 s |
+| power over the same periods | at most 16 mW (tt) | 3.59 / 3.60 mW | 2.45 / 2.46 mW | 4.68 / 4.70 mW |
+| model against transistors, step run | at most 20% | 6.2 / 6.0% | 3.8 / 3.7% | 12.5 / 12.4% |
+| bias pole over the widest loop bandwidth | at least 4 | 9.67 / 9.83 | 8.51 / 8.64 | 10.99 / 11.42 |
+| supply at the DC point, bias on, `vctrl` at `vhi` | | 1554 uA | 1355 uA | 2039 uA |
+| supply with the reference stopped, bias off | at most 1000 uA | 31.2 uA | 156.5 uA | 26.1 uA |
+| CPU of the block decks, step run and long run | | 312, 260, 224 / 315, 243, 217 s | 266, 237, 215 / 268, 240, 211 s | 299, 313, 277 / 297, 299, 282 s |
+| CPU of the whole bench | at most 7 min with its model (plan) | 867 / 840 s | 789 / 788 s | 974 / 960 s |
+
+The block decks now include the pump gain near lock (about 100 CPU-seconds). The model's step response keeps the DC pump currents, and its agreement with the transistors moved from 6.9 / 6.7%, 4.6 / 4.3% and 13.3 / 13.1% on the 0.92 pF filter (sign-off run of commit 72e440c) to the figures above.
 
 The power in lock rose from 2.03 to 3.59 mW at tt with the doubled stages, and the supply with the bias on and the reference held from 878 to 1552 uA, which the bias turn-down keeps out of the stopped part. The table below, from the sign-off run of commit ec14b57, is of the earlier cells (the pump on the bias block's copy, stages at half the current).
 
@@ -524,24 +527,24 @@ In the sign-off run of commit 72e440c seed 13 at tt and wire scale 2 gave -5.02 
 
 Random jitter is an estimate from simulated sensitivities and device noise (`bench/noise.py`). ngspice devices are silent in transient, so no transient run gives random jitter. The impulse sensitivity of a line stage comes from one transient of the loaded line at the lock point, with 24 charge kicks of 1 fC (4 ps wide) on the first inverter's output and on the stage output of stages 2, 5, 8 and 11, three stages a kick edge and the fourth left free to measure the edge's own drift, and three kicks repeated at 2 fC to check linearity within 10%. The noise currents of those nodes come from `.noise` with the node held at `vdd / 2` and the driving gate's input at the rail the edge ends on (default solver, 100 kHz to 100 GHz). The bias generator's noise on `vbn` and `vbp` is referred to `vctrl`, the pump's noise is taken with up and dn both on and reaches the loop capacitor over the PFD overlap, and the receiver, tap buffers, combiner node and output buffer take an edge model from their node current and capacitance, scaled by the largest shortfall of that model against the kicked line nodes (1.2 to 1.8).
 
-The loop is the model's sampled first-order loop with the gain per cycle from the lock point's line gain, the pump current and `C_lf`. Bias noise is common to every stage and is high-passed by the loop, and pump noise is low-passed. The loop tracks only the common part of the line's noise, so the independent noise of each stage reaches the mean output edge at every offset: at low offsets the output takes 1.06 times one stage's power spectral density, where the whole line would give 12. The estimate assumes each node's noise stationary at its held bias over its sensitive window, no correlation between nodes or stages, a noiseless reference, and the bias lag left out of the loop transfer.
+The loop is the model's sampled first-order loop with the gain per cycle from the lock point's line gain, the DC pump current and `C_lf`, which puts its bandwidth about a fifth below the model bench's (section 6.2 and `signoff/pending`). Bias noise is common to every stage and is high-passed by the loop, and pump noise is low-passed. The loop tracks only the common part of the line's noise, so the independent noise of each stage reaches the mean output edge at every offset: at low offsets the output takes 1.06 times one stage's power spectral density, where the whole line would give 12. The estimate assumes each node's noise stationary at its held bias over its sensitive window, no correlation between nodes or stages, a noiseless reference, and the bias lag left out of the loop transfer.
 
-The table gives the estimate in the sign-off run of `.ci/run` on a clean clone of commit 72e440c (transistors and model, the regulated pump and the doubled stages), integrated from 1 to 100 MHz at 667 MHz, at wire scale 1 and 2.
+The table gives the estimate in the sign-off run of `.ci/run` on a clean clone of commit aedd0a9 (transistors and model, the 1.12 pF filter), integrated from 1 to 100 MHz at 667 MHz, at wire scale 1 and 2.
 
 | source | tt, wire scale 1 / 2 | ss, wire scale 1 / 2 | ff, wire scale 1 / 2 |
 |---|---|---|---|
-| line stages | 0.289 / 0.287 ps | 0.314 / 0.319 ps | 0.277 / 0.281 ps |
-| bias generator | 0.472 / 0.471 ps | 0.612 / 0.615 ps | 0.402 / 0.402 ps |
-| pump | 0.111 / 0.114 ps | 0.136 / 0.141 ps | 0.108 / 0.110 ps |
-| receiver | 0.056 / 0.057 ps | 0.084 / 0.087 ps | 0.044 / 0.045 ps |
+| line stages | 0.291 / 0.288 ps | 0.315 / 0.320 ps | 0.280 / 0.284 ps |
+| bias generator | 0.479 / 0.479 ps | 0.617 / 0.621 ps | 0.414 / 0.413 ps |
+| pump | 0.101 / 0.104 ps | 0.122 / 0.127 ps | 0.099 / 0.101 ps |
+| receiver | 0.056 / 0.056 ps | 0.083 / 0.087 ps | 0.043 / 0.044 ps |
 | tap buffers, combiner and output buffer | 0.033 / 0.034 ps | 0.048 / 0.050 ps | 0.017 / 0.017 ps |
-| total (limit 4 ps) | 0.569 / 0.567 ps | 0.707 / 0.714 ps | 0.502 / 0.504 ps |
-| loop bandwidth of the bench's own lock point | 20.30 / 20.29 MHz | 11.50 / 11.58 MHz | 36.89 / 36.86 MHz |
-| CPU | 217 / 203 s | 241 / 245 s | 322 / 321 s |
+| total (limit 4 ps) | 0.573 / 0.572 ps | 0.710 / 0.717 ps | 0.511 / 0.514 ps |
+| loop bandwidth of the bench's own lock point | 16.36 / 16.35 MHz | 9.35 / 9.42 MHz | 29.19 / 29.17 MHz |
+| CPU | 244 / 236 s | 264 / 266 s | 324 / 343 s |
 
-The bias generator's noise still dominates, and the estimate sits a factor of five inside the row. On the old bias generator the same bench gave 0.461, 0.555 and 0.402 ps (sign-off run on commit 2b849f0), with 0.385 ps from the bias generator and 0.216 ps from the line stages at tt. The new generator carries more devices between `vctrl` and the stage lines, and the noise of the line stages rose with it by about half, which was not traced further. In the sign-off run of commit a257bd8, at ff and wire scale 2, the bench's own lock point gave a line slope of 6.24 ps/mV against 4.94 ps/mV at wire scale 1 and 5.06 ps/mV in the model bench, so its loop bandwidth read 49.75 MHz where the model gave 38.3 MHz at the lock point. In the run of commit 72e440c both wire scales read 36.9 MHz. The slope is the secant of the last two periodic runs of the lock point, which lie close together and each carry the extrapolation of the bias lag, so it is listed as open (section 8).
+The bias generator's noise still dominates, and the estimate sits a factor of five inside the row. On the old bias generator the same bench gave 0.461, 0.555 and 0.402 ps (sign-off run on commit 2b849f0), with 0.385 ps from the bias generator and 0.216 ps from the line stages at tt. The new generator carries more devices between `vctrl` and the stage lines, and the noise of the line stages rose with it by about half, which was not traced further. In the sign-off run of commit a257bd8, at ff and wire scale 2, the bench's own lock point gave a line slope of 6.24 ps/mV against 4.94 ps/mV at wire scale 1 and 5.06 ps/mV in the model bench, so its loop bandwidth read 49.75 MHz where the model gave 38.3 MHz at the lock point. In the run of commit 72e440c, on the 0.92 pF filter, both wire scales read 36.9 MHz. The slope is the secant of the last two periodic runs of the lock point, which lie close together and each carry the extrapolation of the bias lag, so it is listed as open (section 8).
 
-`doc/phase_noise_tt.png` shows the phase noise of the 4.0 GHz output by source at tt, from the noise bench by hand at wire scale 1 on commit ac54890 (`make plots`, the earlier cells), which gave 0.624 ps, and it was not redrawn for this release.
+`doc/phase_noise_tt.png` shows the phase noise of the 4.0 GHz output by source at tt, from the noise bench by hand at wire scale 1 on commit f75f5c6, which gave 0.57 ps with a loop bandwidth of 16.4 MHz at its own lock point.
 
 ![Phase noise by source at typical](phase_noise_tt.png)
 
@@ -604,36 +607,41 @@ The run before the V-to-I was redesigned, on the cells of commit ce87be4, missed
 The wire loads are doubled (`wire_scale` 2) in place of the layout. The table gives, for every row that runs at both wire scales, the worst figure at each, the margin to the limit and how far it moved.
 
 <!-- margins: begin -->
-Generated by tools/margins.py from spec/values.csv of the sign-off run of commit f41c547 (the same figures as that of 6c67a54). Margins are in the row's unit, positive inside the limit, and a row marked * loses more than a third of its margin at wire scale 2.
+Generated by tools/margins.py from spec/values.csv of the sign-off run of commit aedd0a9. Margins are in the row's unit, positive inside the limit, and a row marked * loses more than a third of its margin at wire scale 2.
 
 | row | limit | unit | worst, ws 1 | worst, ws 2 | margin, ws 1 | margin, ws 2 | moved | |
 |---|---|---|---|---|---|---|---|---|
-| fref_min | at most 400 | MHz | 271.3 | 270.6 | 128.7 | 129.4 | +0.69 |  |
-| fref_max | at least 667 | MHz | 785.1 | 783.7 | 118.1 | 116.7 | -1.38 |  |
-| band_overlap | at least 10 | % | 27.47 | 27.38 | 17.47 | 17.38 | -0.09 |  |
-| loop_bandwidth | 10 to 40 | MHz | 10.74 | 10.74 | 0.744 | 0.739 | -0.005 |  |
-| static_phase_error | at most 4 | ps | 0.4404 | 0.4006 | 3.56 | 3.599 | +0.0398 |  |
+| fref_min | at most 400 | MHz | 275.1 | 274.8 | 124.9 | 125.2 | +0.36 |  |
+| fref_max | at least 667 | MHz | 804.9 | 804.2 | 137.9 | 137.2 | -0.71 |  |
+| band_overlap | at least 10 | % | 27.56 | 27.52 | 17.56 | 17.52 | -0.04 |  |
+| loop_bandwidth | 10 to 40 | MHz | 11 | 10.85 | 1 | 0.847 | -0.153 |  |
+| static_phase_error | at most 4 | ps | 0.2858 | 0.396 | 3.714 | 3.604 | -0.11 |  |
 | lock_typical | at least 1 |  | 1 | 1 | 0 | 0 | +0 |  |
 | lock_all_corners | at least 1 |  | 1 | 1 | 0 | 0 | +0 |  |
 | output_count | 60 to 60 |  | 60 | 60 | 0 | 0 | +0 |  |
-| model_agreement | at most 20 | % | 9.985 | 10.26 | 10.02 | 9.74 | -0.275 |  |
-| power | at most 16 | mW | 2.026 | 2.043 | 13.97 | 13.96 | -0.017 |  |
-| phase_spacing | at most 2 | ps | 2.396 | 2.398 | -0.396 | -0.398 | -0.002 |  |
-| duty_cycle | 47 to 53 | % | 50.99 | 51.57 | 2.007 | 1.433 | -0.574 |  |
-| spur | at most -23 | dBc | -25.98 | -26 | 2.98 | 3 | +0.02 |  |
-| random_jitter | at most 4 | ps | 0.751 | 0.756 | 3.249 | 3.244 | -0.005 |  |
-| pump_match_vlo | -1.5 to 1.5 | % | 0.3175 | 0.3175 | 1.183 | 1.183 | +0 |  |
-| pump_match_mid | -1.5 to 1.5 | % | -0.1153 | -0.1153 | 1.385 | 1.385 | +0 |  |
-| pump_match_vhi | -1.5 to 1.5 | % | -0.219 | -0.219 | 1.281 | 1.281 | +0 |  |
-| pfd_overlap | at most 110 | ps | 86.6 | 94.73 | 23.4 | 15.27 | -8.13 | * |
-| pump_start_match | -1.5 to 1.5 | % | 0.3235 | 0.3235 | 1.176 | 1.176 | +0 |  |
-| pump_start_settle | at most 96 | ns | 37.98 | 37.92 | 58.02 | 58.08 | +0.06 |  |
-| pfd_pump_zero | -1 to 1 | ps | 0.468 | -0.273 | 0.532 | 0.727 | +0.195 |  |
-| pfd_dead_zone | at least 0.5 |  | 1.07 | 1.058 | 0.5702 | 0.5581 | -0.0121 |  |
-| bias_pole_ratio | at least 4 |  | 8.81 | 8.826 | 4.81 | 4.826 | +0.016 |  |
+| model_agreement | at most 20 | % | 12.53 | 12.37 | 7.47 | 7.63 | +0.16 |  |
+| power | at most 16 | mW | 3.588 | 3.604 | 12.41 | 12.4 | -0.016 |  |
+| phase_spacing | at most 2 | ps | 1.636 | 1.64 | 0.364 | 0.36 | -0.004 |  |
+| duty_cycle | 47 to 53 | % | 50.74 | 51.32 | 2.257 | 1.678 | -0.579 |  |
+| spur | at most -23 | dBc | -28.31 | -28.49 | 5.31 | 5.49 | +0.18 |  |
+| random_jitter | at most 4 | ps | 0.71 | 0.717 | 3.29 | 3.283 | -0.007 |  |
+| duty_monitor_low | 45 to 47 | % | 46.57 | 46.55 | 0.429 | 0.448 | +0.019 |  |
+| duty_monitor_high | 53 to 55 | % | 54.76 | 54.71 | 0.24 | 0.292 | +0.052 |  |
+| pump_match_vlo | -1.5 to 1.5 | % | 0.1215 | 0.1215 | 1.379 | 1.379 | +0 |  |
+| pump_match_mid | -1.5 to 1.5 | % | 0.1006 | 0.1006 | 1.399 | 1.399 | +0 |  |
+| pump_match_vhi | -1.5 to 1.5 | % | 0.09434 | 0.09434 | 1.406 | 1.406 | +0 |  |
+| pfd_overlap | at most 110 | ps | 86.24 | 94.41 | 23.76 | 15.59 | -8.17 | * |
+| pump_start_match | -1.5 to 1.5 | % | 0.1236 | 0.1236 | 1.376 | 1.376 | +0 |  |
+| pump_start_settle | at most 96 | ns | 49.92 | 49.98 | 46.08 | 46.02 | -0.06 |  |
+| pfd_pump_zero | -1 to 1 | ps | 0.439 | 0.207 | 0.561 | 0.793 | +0.232 |  |
+| pfd_dead_zone | at least 0.5 |  | 1.068 | 1.052 | 0.568 | 0.5523 | -0.0157 |  |
+| standby_supply | at most 1000 | uA | 156.5 | 156.5 | 843.5 | 843.5 | +0 |  |
+| static_error_seeds | -4 to 4 | ps | 3.019 | 3.104 | 0.981 | 0.896 | -0.085 |  |
+| bias_pole_ratio | at least 4 |  | 8.508 | 8.643 | 4.508 | 4.643 | +0.135 |  |
+| loop_bandwidth_seeds | 10 to 40 | MHz | 10.76 | 10.61 | 0.759 | 0.61 | -0.149 |  |
 <!-- margins: end -->
 
-The PFD overlap loses 8.1 of its 23.4 ps at ss, more than a third, because its reset loop runs through the gates and wires that the doubled loads slow, and since its pump is biased by the bias block (commit ec14b57) the margin at wire scale 1 is 1.7 ps smaller than before, so the same slowing is a larger share of it. The duty row loses 0.57 of its 2.0 points at ss, where the nominal duty moves from 50.03 to 50.47% with the doubled loads. Which edge of the output path the loads slow more was not looked at. The spacing row is missed at both wire scales and moves by 0.002 ps. The line range and overlap move by under 1.4%. The loop bandwidth has the least margin, 0.74 MHz at ss at `vhi`, and the crossing rows stand at wire scale 2 alone (section 6.8). The lock rows are pass or fail and have no margin.
+The PFD overlap loses 8.2 of its 23.8 ps at ss, more than a third, because its reset loop runs through the gates and wires that the doubled loads slow. The duty row loses 0.58 of its 2.26 points at ss with the doubled loads, and which edge of the output path they slow more was not looked at. The line range and overlap move by under 1%, and the spacing row by 0.004 ps. The loop bandwidth keeps 0.85 MHz at ss at `vhi` and 3.8 MHz at ff, and with the lowest seed pump current at ss 0.61 MHz, the least margin of the table in MHz, and the crossing rows stand at wire scale 2 alone (section 6.8). The duty monitor's high trip keeps 0.24 points. The lock rows are pass or fail and have no margin.
 
 ### 6.10 Recovery from a lost reference
 
@@ -699,8 +707,8 @@ Every bench is a Python script or a plain ngspice deck in `bench/`. The command 
 
 | bench | what it measures | rows | CPU time | budget |
 |---|---|---|---|---|
-| `lock.py` | block decks and bias lag for the model, settling run of the logic around the model, whole IP in lock on transistors, line short and line long | `lock_typical`, `lock_all_corners`, `static_phase_error`, `output_count`, `power`, `model_agreement`, `bias_pole_ratio` | 598 to 605 s at tt, 549 to 581 s at ss and 697 to 703 s at ff, about 22 to 39 min on the slowest machine (17.2 to 21.5 min on the EPYC family 23 in the sign-off run of commit ec14b57, section 6.5), missed | 18 min |
-| `model.py` | window, line delays of the bands the search needs, one periodic run, pump currents, PFD overlap, then bandwidth and cold start | `loop_bandwidth`, `cold_start` | 133 to 144 s | 6 min |
+| `lock.py` | block decks, pump gain near lock and bias lag for the model, settling run of the logic around the model, whole IP in lock on transistors, line short and line long | `lock_typical`, `lock_all_corners`, `static_phase_error`, `output_count`, `power`, `model_agreement`, `bias_pole_ratio`, `standby_supply` | 840 to 867 s at tt, 788 to 789 s at ss and 960 to 974 s at ff in the sign-off run of commit aedd0a9 (Intel Xeon, section 6.5), missed | 7 min with its model |
+| `model.py` | window, line delays of the bands the search needs, one periodic run, pump currents, PFD overlap, pump gain near lock, then bandwidth and cold start | `loop_bandwidth`, `cold_start`, `loop_bandwidth_seeds` | 272 to 348 s in the sign-off run of commit aedd0a9 (Intel Xeon), of which about 100 s is the pump gain near lock, missed | 1.5 min |
 | `line.py` | first-edge line delay at `vlo` and `vhi` of every band (`--periodic` for settled periodic delays) | `fref_min`, `fref_max`, `band_overlap` | 178 to 184 s at ff, 207 to 225 s at tt, 298 to 299 s at ss | 9 min |
 | `recovery.py` | whole IP with the logic in the deck, lock, reference stopped for 50 periods, relock (section 6.10) | none, run by hand | 2449 s for the transient and 2626 s in all on commit c2b7cde, 4195 s for the transient with the kit flip-flops | |
 | `refloss.py` | whole IP, reference stopped low and high, each run ending 3.5 ns after `ref_lost` | `refloss_detect`, `refloss_out_rail`, `refloss_idd` (tt) | 365 s for both runs side by side | 20 min in all |
@@ -725,6 +733,8 @@ Every bench is a Python script or a plain ngspice deck in `bench/`. The command 
 Four planted faults come with the benches. Each is a patch that `signoff` applies to a copy of the project. `pump_mirror_double` doubles the copies of the pump's V-to-I current and halves their degeneration, so both pump currents double while they stay matched, and the model's bandwidth leaves its row (46.6 / 41.0 MHz at tt and 93.8 / 80.6 MHz at ff, by hand on commit 1edb7e8 of a development branch). `pfd_no_reset_delay` removes the PFD's reset delay, which opens a dead zone that the transfer bench's gain ratio catches. `lock_ignores_q13` drops `q13` from the lock window, and the logic bench then locks a dead pump and an unreachable reference. `flow_wide_rails` gives the routed logic its own power grid with M1 rails four times as wide as the cells' rails, which short the cells' pins and leave detailed-route violations.
 
 In the sign-off run of `.ci/run` on a clean clone of commit ba9f18b (AMD EPYC family 25, 8 cores, alone on the machine, 52 min 04 s and 320.7 CPU-minutes in all) the benches took the CPU-seconds below for each corner and wire scale, in the order tt, ss and ff at wire scale 1 and 2: mismatch 1514, 1588, 1311, 1349, 1642 and 1647, lock 662, 629, 628, 619, 759 and 749, line 250, 253, 334, 334, 201 and 200, noise 216, 209, 252, 260, 250 and 251, and model 170, 173, 159, 162, 184 and 181. The planted faults took 462 s. The mismatch bench's rise from 774 to 1112 CPU-seconds is each seed's static error and pump currents, and the model bench's about 18 s is the seeds' pump currents.
+
+In the sign-off run of `.ci/run` on a clean clone of commit aedd0a9 (Intel Xeon at 2.60 GHz, 8 cores, empty HOME, 85 min 11 s and 485.0 CPU-minutes in all, exit 0, SIGNOFF OPEN with 41 of 42 specification items and 4 of 4 faults, the spec phase 3917 s and the fault phase 1176 s, with the lock, noise and line benches of the plots run by hand beside it for about its first 40 minutes) the benches took the CPU-seconds below, in the order ff, ss and tt at wire scale 1 and 2: mismatch 2481, 2431, 1706, 1761, 1889 and 1914, lock 974, 960, 789, 788, 867 and 840, model 323, 325, 272, 277, 343 and 348, noise 324, 343, 264, 266, 244 and 236, line 187, 184, 289, 292, 227 and 228, and monitor 124 to 192. The kept crossings took 1027, the missing-reference bench 385 and the flow 236. Against the run of commit de5e9e2 on the AMD EPYC (family 25) this machine took 1.06 to 1.19 times the CPU of the mismatch bench, so it is not the slowest machine seen, which the ratios of this section put at 2.4 to 3.3 times the EPYC. The model bench's pump gain near lock adds about 100 CPU-seconds to each run of the model and lock benches, and to each of the six reruns of the model bench in the pump fault.
 
 In the sign-off run of `.ci/run` on a clean clone of commit de5e9e2 (AMD EPYC family 25, 8 cores, 79 min 35 s and 405.6 CPU-minutes in all, with two ngspice runs of a study beside it for its first 40 minutes and a second `.ci/run` for its last 20) the mismatch bench took 1787, 1813, 1574, 1599, 2087 and 2064 CPU-seconds and the lock bench 726, 729, 672, 659, 841 and 813 in the same order, the monitor bench 117 to 140, the flow 219 and the four planted faults 1224, of which the layout fault's detailed route takes about 10 minutes. The duty detector in the top level adds about 0.02 mW and 2 uA to the whole IP.
 
