@@ -660,8 +660,8 @@ V-to-I's loop and the tap sampler's hold were found sound.
        the kit cells.
      - Sampler bench, with the same figures before and after.
    * - W6
-     - Near lock the pump charge rises with skew 1.15 to 1.26 times as
-       fast as the DC current gives, so the bandwidth at ff was 49 MHz.
+     - Near lock the charge slope is 1.15 to 1.26 times the DC pump
+       current, so ff reached 49 MHz.
      - Fails bandwidth
-     - Gain from the charge slope, 1.12 pF filter (design failure 81).
-     - Model bench ``bw_mhz`` at every corner.
+     - Model gain from that slope, 1.12 pF filter (design failure 81).
+     - Model bench ``bw_mhz``, every corner.

@@ -355,7 +355,7 @@ The table gives the model bench at wire scale 1, by hand on commit f75f5c6 (Inte
 | cold start at 400 / 667 MHz | at most 3 us (stretch) | 1.25 / 0.54 us | 0.91 / 0.40 us | 1.38 / 0.68 us |
 | CPU time, wire scale 1 / 2 | 1.5 min | 347 / 349 s | 285 / 281 s | 329 / 327 s |
 
-With the V-to-I's current exactly `vctrl / R`, the gain a cycle is near `alpha (1 - T0 / T) / (R C_lf f_ref)` across the band, where alpha is the pump current over the stage current, set by the ratio of the bias block's R to the pump's own 8.3 kohm, and T0 the line's intrinsic delay, so the bandwidth hardly moves from one end of a band to the other. What is left is the spread of R and `C_lf` (1.44:1 against 0.64:1) and of T0 over process, supply and temperature. With the pump gain near lock it spans 10.61 MHz (ss, wire scale 2, lowest seed current at `vhi`) to 38.48 MHz (ff, lock point) over the corners, seeds and crossings (section 6.8), 3.6:1 against the row's 4:1. The nominal ss and ff corners bound it, and the 1.12 pF filter centres them. At the 0.92 pF of the earlier release the same measurement gave 42.4 to 48.9 MHz at ff, past the row (model bench by hand on commit 7ac5f31). The `pump_mirror_double` fault doubles the pump current, and the row then fails.
+With the V-to-I's current exactly `vctrl / R`, the gain a cycle is near `alpha (1 - T0 / T) / (R C_lf f_ref)` across the band, where alpha is the pump current over the stage current, set by the ratio of the bias block's R to the pump's own 8.3 kohm, and T0 the line's intrinsic delay, so the bandwidth hardly moves from one end of a band to the other. What is left is the spread of R and `C_lf` (1.44:1 against 0.64:1) and of T0 over process, supply and temperature. With the pump gain near lock it spans 10.61 MHz (ss, wire scale 2, lowest seed current at `vhi`) to 38.48 MHz (ff, lock point) over the corners, seeds and crossings (section 6.8), 3.6:1 against the row's 4:1. The nominal ss and ff corners bound it, and the 1.12 pF filter centres them. The `pump_mirror_double` fault doubles the pump current, and the row then fails.
 
 ### 6.3 Closed loop
 
@@ -438,7 +438,7 @@ The sign-off run of `.ci/run` on a clean clone of commit aedd0a9 (Intel Xeon at 
 | CPU of the block decks, step run and long run | | 312, 260, 224 / 315, 243, 217 s | 266, 237, 215 / 268, 240, 211 s | 299, 313, 277 / 297, 299, 282 s |
 | CPU of the whole bench | at most 7 min with its model (plan) | 867 / 840 s | 789 / 788 s | 974 / 960 s |
 
-The block decks now include the pump gain near lock (about 100 CPU-seconds). The model's step response keeps the DC pump currents, and its agreement with the transistors moved from 6.9 / 6.7%, 4.6 / 4.3% and 13.3 / 13.1% on the 0.92 pF filter (sign-off run of commit 72e440c) to the figures above.
+The block decks include the pump gain near lock (about 100 CPU-seconds). The model's step response keeps the DC pump currents, because the step runs mostly where the charge slope is the DC current.
 
 The power in lock rose from 2.03 to 3.59 mW at tt with the doubled stages, and the supply with the bias on and the reference held from 878 to 1552 uA, which the bias turn-down keeps out of the stopped part. The table below, from the sign-off run of commit ec14b57, is of the earlier cells (the pump on the bias block's copy, stages at half the current).
 
@@ -542,7 +542,7 @@ The table gives the estimate in the sign-off run of `.ci/run` on a clean clone o
 | loop bandwidth of the bench's own lock point | 16.36 / 16.35 MHz | 9.35 / 9.42 MHz | 29.19 / 29.17 MHz |
 | CPU | 244 / 236 s | 264 / 266 s | 324 / 343 s |
 
-The bias generator's noise still dominates, and the estimate sits a factor of five inside the row. On the old bias generator the same bench gave 0.461, 0.555 and 0.402 ps (sign-off run on commit 2b849f0), with 0.385 ps from the bias generator and 0.216 ps from the line stages at tt. The new generator carries more devices between `vctrl` and the stage lines, and the noise of the line stages rose with it by about half, which was not traced further. In the sign-off run of commit a257bd8, at ff and wire scale 2, the bench's own lock point gave a line slope of 6.24 ps/mV against 4.94 ps/mV at wire scale 1 and 5.06 ps/mV in the model bench, so its loop bandwidth read 49.75 MHz where the model gave 38.3 MHz at the lock point. In the run of commit 72e440c, on the 0.92 pF filter, both wire scales read 36.9 MHz. The slope is the secant of the last two periodic runs of the lock point, which lie close together and each carry the extrapolation of the bias lag, so it is listed as open (section 8).
+The bias generator's noise still dominates, and the estimate sits a factor of five inside the row. On the old bias generator the same bench gave 0.461, 0.555 and 0.402 ps (sign-off run on commit 2b849f0), with 0.385 ps from the bias generator and 0.216 ps from the line stages at tt. The new generator carries more devices between `vctrl` and the stage lines, and the noise of the line stages rose with it by about half, which was not traced further. In the sign-off run of commit a257bd8, at ff and wire scale 2, the bench's own lock point gave a line slope of 6.24 ps/mV against 4.94 ps/mV at wire scale 1 and 5.06 ps/mV in the model bench, so its loop bandwidth read 49.75 MHz where the model gave 38.3 MHz at the lock point. In the run of commit 72e440c both wire scales read 36.9 MHz. The slope is the secant of the last two periodic runs of the lock point, which lie close together and each carry the extrapolation of the bias lag, so it is listed as open (section 8).
 
 `doc/phase_noise_tt.png` shows the phase noise of the 4.0 GHz output by source at tt, from the noise bench by hand at wire scale 1 on commit f75f5c6, which gave 0.57 ps with a loop bandwidth of 16.4 MHz at its own lock point.
 
