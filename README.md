@@ -50,9 +50,9 @@ The table gives the main figures of this release. No layout exists on this kit, 
 | routed logic: setup, hold, route violations | at least 0, at least 0, 0 | 0.478 ns, 0.019 ns, 0 | stock OpenROAD flow on ASAP7 cells, slow and fast corners with a 5% derate, sign-off run on commit de5e9e2 |
 | logic bench, reset test | no failure, no unknown output, FAIL held | 0, 0, `cal_fail` held 1000 cycles in every failing case | logic bench, Icarus and cocotb, sign-off run on commit ec14b57 |
 | recovery from a lost reference | relock in the right band | relocked in band 2, 21 cycles after the restart, 40.5 uA mean while stopped with the bias off | `make recovery` by hand on commit cfe1ed6 (the cells of commit 72e440c), tt, band override and short counts |
-| time of `.ci/run` | 90 min on 8 cores, each bench inside its CPU budget | 85 min 11 s and 485.0 CPU-minutes on an Intel Xeon at 2.60 GHz, with three benches run by hand beside it for about its first 40 minutes, and 1.06 to 1.19 times the mismatch bench's CPU of the AMD EPYC (family 25) run of commit de5e9e2; about 180 to 250 minutes on the slowest machine seen by the recorded ratios (not run there), missed | `.ci/run` on a clean clone of commit aedd0a9, datasheet section 7 |
+| time of `.ci/run` | 90 min on 8 cores, each bench inside its CPU budget | 83 min 00 s and 512.4 CPU-minutes alone on 8 cores of an Intel Xeon at 2.60 GHz, which took 1.12 to 1.18 times the mismatch bench's CPU of the AMD EPYC (family 25) run of commit de5e9e2; about 180 to 250 minutes on the slowest machine seen by the recorded ratios (not run there), missed | `.ci/run` on a clean clone of commit c95d76a, datasheet section 7 |
 
-The sign-off run of `.ci/run` on a clean clone of commit aedd0a9 (8 cores, empty HOME, CI set, Intel Xeon at 2.60 GHz) exited 0 with SIGNOFF OPEN: 41 of 42 specification items passed, the spacing monitor row is the one open item and is on the pending list, the four planted faults were caught and the 858 unit tests passed. Commits after aedd0a9 change only the documents, the plots and the reasons of pending rows.
+The sign-off run of `.ci/run` on a clean clone of commit aedd0a9 (8 cores, empty HOME, CI set, Intel Xeon at 2.60 GHz) exited 0 with SIGNOFF OPEN: 41 of 42 specification items passed, the spacing monitor row is the one open item and is on the pending list, the four planted faults were caught and the 858 unit tests passed. Commits after aedd0a9 change only the documents, the plots and the reasons of pending rows, and `.ci/run` on a clean clone of commit c95d76a, alone on the same machine, gave the same verdict and counts in 83 min 00 s.
 
 The charge pump now sets its own current from `vctrl` through its own V-to-I, with a regulated up source and a down source matched to a servoed replica, so its up and down currents differ by about 1% rms over the mismatch seeds, where the earlier pump's differed by 20%. Each seed's static phase error, measured on transistors inside the mismatch bench, then lies within -2.36 to +3.10 ps at every corner and wire scale, and the spacing, duty and spur rows are met with each seed's own error. The pump's current no longer follows a small bias copy, so the loop bandwidth with the lowest and highest seed pump current stays within 10 to 40 MHz. Near lock the PFD and pump deliver 1.15 to 1.26 times the charge a picosecond that the DC pump current gives, so the model takes its small-signal gain from that slope, and the loop filter is 1.12 pF (design failure 81). The delay stages carry twice the current and load of the earlier release, which cut the random part of the spacing figure to 1.27 to 1.54 ps and raised the power in lock to 3.59 mW at tt. A PFD on the project's own flip-flops, with about half the overlap, was built and left out, because together with the new pump the whole IP found no DC point at ff (design failure 75). The sequencer turns the bias off while the reference is lost, so the supply with the reference stopped is 24 to 154 uA at every corner. Every unmet row and every part not yet built is listed in `signoff/pending`.
 

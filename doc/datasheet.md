@@ -734,7 +734,7 @@ Four planted faults come with the benches. Each is a patch that `signoff` applie
 
 In the sign-off run of `.ci/run` on a clean clone of commit ba9f18b (AMD EPYC family 25, 8 cores, alone on the machine, 52 min 04 s and 320.7 CPU-minutes in all) the benches took the CPU-seconds below for each corner and wire scale, in the order tt, ss and ff at wire scale 1 and 2: mismatch 1514, 1588, 1311, 1349, 1642 and 1647, lock 662, 629, 628, 619, 759 and 749, line 250, 253, 334, 334, 201 and 200, noise 216, 209, 252, 260, 250 and 251, and model 170, 173, 159, 162, 184 and 181. The planted faults took 462 s. The mismatch bench's rise from 774 to 1112 CPU-seconds is each seed's static error and pump currents, and the model bench's about 18 s is the seeds' pump currents.
 
-In the sign-off run of `.ci/run` on a clean clone of commit aedd0a9 (Intel Xeon at 2.60 GHz, 8 cores, empty HOME, 85 min 11 s and 485.0 CPU-minutes in all, exit 0, SIGNOFF OPEN with 41 of 42 specification items and 4 of 4 faults, the spec phase 3917 s and the fault phase 1176 s, with the lock, noise and line benches of the plots run by hand beside it for about its first 40 minutes) the benches took the CPU-seconds below, in the order ff, ss and tt at wire scale 1 and 2: mismatch 2481, 2431, 1706, 1761, 1889 and 1914, lock 974, 960, 789, 788, 867 and 840, model 323, 325, 272, 277, 343 and 348, noise 324, 343, 264, 266, 244 and 236, line 187, 184, 289, 292, 227 and 228, and monitor 124 to 192. The kept crossings took 1027, the missing-reference bench 385 and the flow 236. Against the run of commit de5e9e2 on the AMD EPYC (family 25) this machine took 1.06 to 1.19 times the CPU of the mismatch bench, so it is not the slowest machine seen, which the ratios of this section put at 2.4 to 3.3 times the EPYC. The model bench's pump gain near lock adds about 100 CPU-seconds to each run of the model and lock benches, and to each of the six reruns of the model bench in the pump fault.
+In the sign-off run of `.ci/run` on a clean clone of commit aedd0a9 (Intel Xeon at 2.60 GHz, 8 cores, empty HOME, 85 min 11 s and 485.0 CPU-minutes in all, exit 0, SIGNOFF OPEN with 41 of 42 specification items and 4 of 4 faults, the spec phase 3917 s and the fault phase 1176 s, with the lock, noise and line benches of the plots run by hand beside it for about its first 40 minutes) the benches took the CPU-seconds below, in the order ff, ss and tt at wire scale 1 and 2: mismatch 2481, 2431, 1706, 1761, 1889 and 1914, lock 974, 960, 789, 788, 867 and 840, model 323, 325, 272, 277, 343 and 348, noise 324, 343, 264, 266, 244 and 236, line 187, 184, 289, 292, 227 and 228, and monitor 124 to 192. The kept crossings took 1027, the missing-reference bench 385 and the flow 236. Against the run of commit de5e9e2 on the AMD EPYC (family 25) this machine took 1.06 to 1.19 times the CPU of the mismatch bench, so it is not the slowest machine seen, which the ratios of this section put at 2.4 to 3.3 times the EPYC. The model bench's pump gain near lock adds about 100 CPU-seconds to each run of the model and lock benches, and to each of the six reruns of the model bench in the pump fault. The run of commit c95d76a, with only documents changed and alone on the same machine, took 83 min 00 s and 512.4 CPU-minutes (spec phase 3828 s, fault phase 1127 s), with the same verdict and counts, and its benches took more CPU than in the shared run: mismatch 1853 to 2389, lock 870 to 1092 and model 330 to 459 CPU-seconds a run.
 
 In the sign-off run of `.ci/run` on a clean clone of commit de5e9e2 (AMD EPYC family 25, 8 cores, 79 min 35 s and 405.6 CPU-minutes in all, with two ngspice runs of a study beside it for its first 40 minutes and a second `.ci/run` for its last 20) the mismatch bench took 1787, 1813, 1574, 1599, 2087 and 2064 CPU-seconds and the lock bench 726, 729, 672, 659, 841 and 813 in the same order, the monitor bench 117 to 140, the flow 219 and the four planted faults 1224, of which the layout fault's detailed route takes about 10 minutes. The duty detector in the top level adds about 0.02 mW and 2 uA to the whole IP.
 
