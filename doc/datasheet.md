@@ -296,6 +296,8 @@ A write of MONCTRL.start clears the monitor results and runs the checks below in
 
 The comparator's rising strobe edge decides, and its flag is held until the next one. `duty_sel` changes only between two low strobe cycles. A run takes 1720 cycles, 4.30 us at 400 MHz and 2.58 us at 667 MHz. The settle is about ten time constants of the duty averages at 667 MHz (146 ns at ss). The fail bits are sticky until the next start, and a finished result survives a lost reference, since the monitor registers are reset by `rst_n` alone.
 
+No spacing sampler is placed in the top level of this release, `cells/phasemult.sp` has no `space_flag` output, and the lock bench's logic wrapper (`bench/lock_ctrl.sv`) ties the logic's input low. The spacing step therefore makes no check, and MONPAIRLO, MONPAIRHI and the spacing part of MONSTATUS.4 read as passed for any part. A tester must not take them as results until the sampler is placed (`signoff/pending`, rows `monitor` and `spacing_monitor`).
+
 ## 6. Results
 
 Every figure below names the run that made it. "Sign-off run" is the `signoff run` of `.ci/run` on a clean clone of this release, whose figures are given in section 6.5 where it finished. The other runs were made by hand on one corner at a time while the blocks were designed, and each says on which cells.
@@ -333,7 +335,7 @@ The table was taken on the earlier cells, with the pump on the bias block's copy
 
 The model takes its parameters from block decks at the corner. The band search simulates only the bands at `vhi` that it needs. It starts at band 2, predicts the band whose line crosses the reference period from the nearly equal step of delay from band to band, and stops at a band that reads short next to one that reads long. The model bench searches at 667 and 400 MHz, and the lock bench at 667 MHz alone. The bands between and beyond those simulated are interpolated in band index and take the selected band's curve shape. The selected band's curve is read at four points from `vlo` to `vhi` and scaled by one periodic run at `vhi` (section 4.1 and design failure 36), and the pump currents, the PFD overlap, the pump gain near lock and `C_lf` follow. For the lock bench the stage bias lag is measured too, as the time constant with which the line delay follows a 5 mV step of `vctrl` on a running line.
 
-The loop rests within a picosecond or two of zero skew, where the PFD and pump deliver more charge a picosecond than the DC pump current (design failure 81). The bench therefore runs the transfer deck of section 6.1 at the lock `vctrl`, with skews of -2 to +2 ps in 1 ps steps, each twice so that the kept compare follows one of its own skew, and takes the pump gain as the least-squares slope of net charge per compare within 2 ps of its zero. Its ratio to the mean DC current (`pump_gain_ratio`) scales the small-signal gain over the whole window. The time-domain loop of the cold start and the lock bench's step keeps the DC currents, because a step of tens of ps runs mostly where the slope is the DC current.
+The loop rests within a picosecond or two of zero skew, where the PFD and pump deliver more charge a picosecond than the DC pump current (design failure 81). The bench therefore runs the transfer deck of section 6.1 at the lock `vctrl`, with skews of -2 to +2 ps in 1 ps steps, each twice so that the kept compare follows one of its own skew, and takes the pump gain as the least-squares slope of net charge per compare within 2 ps of its zero. Its ratio to the mean DC current (`pump_gain_ratio`) scales the small-signal gain over the whole window. The time-domain loop of the cold start and the lock bench's step keeps the DC currents, because a step of tens of ps runs mostly where the slope is the DC current. The ratio is measured at the lock point alone. By hand on commit 73474e2 the same measurement at the band ends gave 1.233 at `vlo` and 1.240 at `vhi` at ff with wire scale 1 (1.221 at lock), and 1.237 and 1.221 at ss with wire scale 2 (1.238 at lock), so the band-end bandwidths carry up to about 1.5% of error from it. The model with those band-end ratios in place of the lock point's (by hand, not in the bench) gives 38.39 MHz at ff with the highest seed current at `vlo` and 10.45 MHz at ss with the lowest at `vhi`, both inside the row. Inside the closed loop the lock bench confirms the gain at ff, where its compares lie within 2 ps of the rest point: the whole IP on transistors, started from its DC point, gave 56.1 and 58.7 uV/ps of `vctrl` per ps of skew in the zero fit at wire scale 1 and 2 (sign-off run of commit c95d76a), 50.3 and 52.6 uA with the 0.896 pF filter, against 51.1 and 49.7 uA from the model bench and 41.9 uA of DC current. At tt and ss the fit spans 10 to 19 ps and reads between the two.
 
 The bandwidth is taken at 667 MHz at both ends of the selected band, for a part that locks there. A shift of process, supply, temperature or bias mismatch scales the whole delay curve, so such a part has its line one period long at that end, and its gain is `K_dl(v) T / T_line(v) I_cp(v) / C_lf` rather than the nominal curve's `K_dl(v) I_cp(v) / C_lf`, with `I_cp` the pump gain near lock. The bandwidth at the lock point (`bw_lock_mhz`) is printed beside them. The bandwidth leaves the bias lag out, and the lock bench holds the bias pole at least four times above the widest of the three (`bias_pole_ratio`).
 

@@ -313,7 +313,7 @@ In the sign-off run of commit 72e440c, seed 13 at tt and wire scale 2 gave a sta
 
 ## 78. Other factors through twelve combiner cells
 
-A first phase select for 3x, 2x and 1x split the period into twelve one-spacing windows, each with one pull-up and one pull-down stack, on twelve combiner cells with fixed routes and a decode of `mult` from kit cells, so that every `ph` and `phb` kept one load in every mode. Cells 6 to 11 took the place of the dummy loads. On a development branch (commit c555448) every factor locked with the right count and a duty within 47 to 53% at tt in a whole-IP run started in lock (`factors` bench, 1x also at 30% and 70% reference duty), but at 6x the mismatch bench at ss and wire scale 1 gave a duty of 53.19% for seed 17, against 50.74% at worst on the six-cell combiner, and the nominal duty moved by +0.9 points at ss and -0.4 at ff. With the mismatch of cells 6 to 11 switched off the spread fell back to that of the six-cell combiner, so the disabled cells, whose opening devices still switch onto `x` at 6x, cause it. A disabled stack also left its inner nodes to leakage at the DC point until a weak hold device was added, and the mismatch deck's DC point at ss then took 294 CPU-seconds against 15. The change is not in the cells. A second attempt on the same branch (commit 4c245e5) put the extra windows on a leaf cell whose enable device sits next to `x`, so that a disabled stack reaches `x` only through the enable's drain, with a weak hold on the enable node, which otherwise floated past a rail under mismatch at the DC point. The mismatch bench at ss and wire scale 1 then gave 49.16 to 51.58% over the 20 seeds, inside the row but about one point wider than the six-cell combiner, with the spur at -30.75 dBc and the spacing at 1.341 ps, and the factor bench met every factor row at tt. It was not run at the other corners and wire scales, and its locked run at ss found no DC point, so it is not in the cells either.
+A first phase select for 3x, 2x and 1x split the period into twelve one-spacing windows, each with one pull-up and one pull-down stack, on twelve combiner cells with fixed routes and a decode of `mult` from kit cells, so that every `ph` and `phb` kept one load in every mode. Cells 6 to 11 took the place of the dummy loads. On a development branch, whose commits did not reach this repository, every factor locked with the right count and a duty within 47 to 53% at tt in a whole-IP run started in lock (`factors` bench, 1x also at 30% and 70% reference duty), but at 6x the mismatch bench at ss and wire scale 1 gave a duty of 53.19% for seed 17, against 50.74% at worst on the six-cell combiner, and the nominal duty moved by +0.9 points at ss and -0.4 at ff. With the mismatch of cells 6 to 11 switched off the spread fell back to that of the six-cell combiner, so the disabled cells, whose opening devices still switch onto `x` at 6x, cause it. A disabled stack also left its inner nodes to leakage at the DC point until a weak hold device was added, and the mismatch deck's DC point at ss then took 294 CPU-seconds against 15. The change is not in the cells. A second attempt on the same branch put the extra windows on a leaf cell whose enable device sits next to `x`, so that a disabled stack reaches `x` only through the enable's drain, with a weak hold on the enable node, which otherwise floated past a rail under mismatch at the DC point. The mismatch bench at ss and wire scale 1 then gave 49.16 to 51.58% over the 20 seeds, inside the row but about one point wider than the six-cell combiner, with the spur at -30.75 dBc and the spacing at 1.341 ps, and the factor bench met every factor row at tt. It was not run at the other corners and wire scales, and its locked run at ss found no DC point, so it is not in the cells either.
 
 ## 79. Duty detector offsets
 
