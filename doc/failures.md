@@ -325,4 +325,4 @@ The first spacing sampler (`cells/spacemon.sp`) selects phases k and k+1 through
 
 ## 81. Loop gain near lock above the DC pump current
 
-The model took the pump gain from the DC currents with one switch on, and at ff its bandwidth of 36.1 / 34.6 MHz at the band ends and 38.4 MHz at the lock point sat inside the row. Near zero skew the PFD and pump deliver more charge a picosecond than the DC current, so the loop that rests there runs faster. In the transfer deck at ff, 0.3207 V and wire scale 1 (by hand on commit fd6167a, steps of 2 and 0.5 ps), the width of the up pulse less that of the dn pulse grew 1.30 ps for each ps of skew within 2 ps of zero and 1.04 ps beyond 6 ps. The pulse of the edge that arrives second starts about 0.7 ps later and ends about 1.3 ps earlier, against the first, at 20 ps of skew than at zero skew, and within a few ps of zero the two edges share that penalty, so the width difference grows faster than the skew. The second flip-flop output rises while both clear gates switch and the first rises alone, which is the likely cause, but no run has isolated it. The model bench now takes the slope of net charge per compare within 2 ps of the zero at the lock `vctrl` and scales the small-signal gain by its ratio to the DC current, 1.15 to 1.26 over the corners and crossings. At 0.92 pF the bandwidth at ff then rose to 48.9 MHz at the lock point (model bench by hand on commit 7ac5f31), so the filter capacitor is 1.12 pF, which centres the nominal ss and ff corners, the widest pair, in the row. Each compare's charge also moves the next one's by about 4% of the skew step between them, so the bench runs every skew twice and keeps the second compare. Buffers between the flip-flop outputs and the clear gates were not tried, because they lengthen the reset loop, whose overlap at ss has 15 ps to spare at wire scale 2, and the PFD's DC point with the regulated pump was lost at ff when it last changed (entry 75), so the PFD is unchanged.
+The model took the pump gain from the DC currents with one switch on, and at ff its bandwidth of 36.1 / 34.6 MHz at the band ends and 38.4 MHz at the lock point sat inside the row. Near zero skew the PFD and pump deliver more charge a picosecond than the DC current, so the loop that rests there runs faster. In the transfer deck at ff, 0.3207 V and wire scale 1 (by hand on commit fd6167a, steps of 2 and 0.5 ps), the width of the up pulse less that of the dn pulse grew 1.30 ps for each ps of skew within 2 ps of zero and 1.04 ps beyond 6 ps. The pulse of the edge that arrives second starts about 0.7 ps later and ends about 1.3 ps earlier, against the first, at 20 ps of skew than at zero skew, and within a few ps of zero the two edges share that penalty, so the width difference grows faster than the skew. The second flip-flop output rises while both clear gates switch and the first rises alone, which is the likely cause, but no run has isolated it. The model bench now takes the slope of net charge per compare within 2 ps of the zero at the lock `vctrl` and scales the small-signal gain by its ratio to the DC current, 1.15 to 1.26 over the corners and crossings. At 0.92 pF the bandwidth at ff then rose to 48.9 MHz at the lock point (model bench by hand on commit 7ac5f31), so the filter capacitor is 1.12 pF, which centres the nominal ss and ff corners, the widest pair, in the row. Each compare's charge also moves the next one's by about 4% of the skew step between them, so the bench runs every skew twice and keeps the second compare. At a 1 ps step the first gain decks stopped as a garbled waveform, because ngspice wrote the tiny steps at a source breakpoint with one printed time, so the transfer deck now writes twelve digits. Buffers between the flip-flop outputs and the clear gates were not tried, because they lengthen the reset loop, whose overlap at ss has 15 ps to spare at wire scale 2, and the PFD's DC point with the regulated pump was lost at ff when it last changed (entry 75), so the PFD is unchanged.
